@@ -1,0 +1,54 @@
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CORNER ?= tt
+RTL := rtl/rentrack_integral.sv rtl/rentrack_loop_logic.sv
+
+.PHONY: all venv build rtl synth loop slice ring divider fvc signoff sim test sizing clean
+
+all: build
+
+# Python environment with the packages the benches and model import
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV) || (apt-get update && apt-get install -y python3-venv && $(PYTHON) -m venv $(VENV))
+	PIP_CACHE_DIR=build/pip-cache $(VPY) -m pip install --quiet --upgrade pip
+	PIP_CACHE_DIR=build/pip-cache $(VPY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+build: venv rtl synth
+
+rtl: build/rtl/loop_logic.vvp
+build/rtl/loop_logic.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s rentrack_loop_logic $(RTL)
+
+synth: build/rtl/synth.log
+build/rtl/synth.log: $(RTL)
+	mkdir -p build/rtl
+	yosys -q -p "read_slang $(RTL); synth -top rentrack_loop_logic; check -assert; stat" -l $@ >/dev/null
+
+# Main job: the whole transistor loop at one corner, with its lock plot
+loop: venv
+	PATH=$(VENV)/bin:$$PATH python3 benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+slice: venv
+	PATH=$(VENV)/bin:$$PATH python3 benches/loop.py --corner $(CORNER) --slice
+
+ring divider fvc: venv
+	PATH=$(VENV)/bin:$$PATH python3 benches/$@.py --corner $(CORNER)
+
+sizing: venv
+	PATH=$(VENV)/bin:$$PATH python3 sizing/tables.py
+
+signoff: venv
+	PATH=$(VENV)/bin:$$PATH signoff run signoff/rentrack.toml
+
+sim: venv
+	PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml $(BENCH) --corner $(CORNER)
+
+test: venv build
+	PATH=$(VENV)/bin:$$PATH python3 -m pytest -q tests
+
+clean:
+	rm -rf build

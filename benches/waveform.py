@@ -1,0 +1,112 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of equal length, at least 2 points")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in one direction, by linear interpolation."""
+    t, v = _check(t, v)
+    above = v >= level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Divider minus reference edge time, for each reference edge with a divider edge within half a period.
+
+    Positive means the divider lags the reference (the ring is slow in phase).
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasureError("no reference or divider edges")
+    times, errors = [], []
+    for edge in ref_edges:
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
+        if abs(nearest - edge) <= 0.5 * period:
+            times.append(edge)
+            errors.append(nearest - edge)
+    if not errors:
+        raise MeasureError("no reference edge has a divider edge within half a period")
+    return np.array(times), np.array(errors)
+
+
+def periods_in_counts(fast_edges, slow_edges):
+    """Number of fast edges in each interval between successive slow edges."""
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if slow_edges.size < 2:
+        raise MeasureError("fewer than two slow edges")
+    return np.diff(np.searchsorted(fast_edges, slow_edges))
+
+
+def count_errors(fast_edges, slow_edges, ratio):
+    """Slow periods that do not hold exactly `ratio` fast periods."""
+    counts = periods_in_counts(fast_edges, slow_edges)
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def spur_dbc(t, v, carrier_hz, offset_hz, step=None):
+    """Largest sideband at carrier +- offset, relative to the carrier, in dBc.
+
+    The record is resampled on a uniform grid and Hann windowed; each tone is read as the
+    peak within two bins of its frequency.
+    """
+    t, v = _check(t, v)
+    span = t[-1] - t[0]
+    if span * offset_hz < 4:
+        raise MeasureError("record shorter than four offset periods")
+    step = step or 1.0 / (carrier_hz * 40)
+    grid = np.arange(t[0], t[-1], step)
+    x = np.interp(grid, t, v)
+    x = (x - x.mean()) * np.hanning(grid.size)
+    spectrum = np.abs(np.fft.rfft(x))
+    freq = np.fft.rfftfreq(grid.size, step)
+    resolution = freq[1]
+
+    def tone(f):
+        if f <= 0 or f >= freq[-1]:
+            raise MeasureError(f"tone at {f:g} Hz lies outside the spectrum")
+        band = np.abs(freq - f) <= 2 * resolution
+        return spectrum[band].max()
+
+    carrier = tone(carrier_hz)
+    side = max(tone(carrier_hz - offset_hz), tone(carrier_hz + offset_hz))
+    if carrier <= 0:
+        raise MeasureError("no carrier")
+    return 20 * np.log10(side / carrier)
+
+
+def settle_index(errors, bound):
+    """Index after which |errors| stays within bound (len(errors) when it never does)."""
+    errors = np.asarray(errors, dtype=float)
+    outside = np.nonzero(np.abs(errors) > bound)[0]
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def worst_abs(values):
+    """Largest magnitude; an empty or non-finite input raises."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values")
+    return float(np.max(np.abs(values)))

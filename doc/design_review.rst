@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design started, and a second
+review added two cases (S1, S2). Each row gives the failing case, its severity, the fix
+taken and the test or run that covers it. "To come" marks a test that does not exist
+yet; the same item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A 2.0 MHz crossover with the 6 to 8 MHz ripple pole and the half-cycle sampling
+       delay gives a closed-loop bandwidth of 2.7 to 2.9 MHz, above the 2.5 MHz limit.
+     - blocks bandwidth
+     - K = 0.21 (crossover 1.35 MHz), held within +-15%. Rp is set from the ring's
+       measured alpha.
+     - ``tests/test_model.py`` known answer for the linear loop; ``model/choose_k.py``
+       sweeps K +-15% and the ripple pole; the model bench's bandwidth row is to come.
+   * - R2
+     - Ki = 1/16 LSB still peaks 2 to 3.7 dB at small phase errors; Ki of 1/2 LSB or
+       more limit-cycles 0.06 to 0.1 UI at 720 MHz.
+     - blocks peaking
+     - 20-bit accumulator, Ki 1/1024 to 1/16, pull-in 1/16, tracking 1/64.
+     - RTL bench (``tests/rtl``) checks the Ki steps; peaking at every Ki and the logic's
+       drop to the tracking value are to come.
+   * - R3
+     - Four sign-only band decisions leave the code at 50 to 98% of its span, and a
+       warming ramp then saturates the DAC.
+     - blocks ramp rows
+     - Fifth decision between the bracketing bands, code within 32 to 68%.
+     - To come (logic bench around the model, ramps from the search code).
+   * - R4
+     - Span 24% with 10% band steps leaves 13% of targets without 20% spare.
+     - blocks drift headroom
+     - Span 28 to 30%, steps at most 7%.
+     - Ring bench prints the worst spare and its target over a continuous sweep
+       (``ring.drift_spare_pct``, ``ring.drift_worst_target_mhz``).
+   * - R5
+     - A fixed pump current against a ring current that moves 24 to 45% over the DAC
+       span uses most of the bandwidth window.
+     - risks bandwidth
+     - I_cp is a tenth of a replica of the ring's tuning current (the ring's ``irep``).
+     - Ring bench prints ``ring.icp_ratio_lo`` and ``ring.icp_ratio_hi``; model bandwidth
+       at 10% and 90% code in ``model/choose_k.py``.
+   * - R6
+     - Drift sampled only at the ends misses a 2.7 to 4.8% bow near room temperature.
+     - risks drift headroom
+     - Ring bench at -40, 0, 27, 85 and 125 C.
+     - Ring bench prints ``ring.bow_pct``.
+   * - R7
+     - At 720 MHz an LSB held by the proportional path, a 30 ps bang-bang offset and a
+       carry error reach 0.047 to 0.061 UI.
+     - risks ramp phase at 720
+     - Sigma-delta dither of the LSB, carries within +-1 LSB, bang-bang zero within
+       20 ps of the PFD's.
+     - ``benches/pd.py`` prints the bang-bang offset; ``benches/idac.py`` prints the
+       worst carry; the mismatch run and the 720 MHz ramp are to come.
+   * - R8
+     - Relock rested on an unmeasured restart, and enabling the PFD with the divider
+       kicks the phase by about 5 UI.
+     - risks relock
+     - PFD, pump and accumulator held until the divider's first edge; restart measured.
+     - The loop bench releases the pump after the first divider edge; the measured
+       standby wake is to come.
+   * - R9
+     - A divider benched to 792 MHz while the search drives the ring past 860 MHz can
+       stall and hang the search.
+     - risks cal_fail
+     - Divider counts at 1.1 times the ring's fastest frequency; 64-cycle timeout.
+     - Divider bench at 1.1 times the fastest ring frequency at every corner; the
+       timeout case of the logic bench is to come.
+   * - R10
+     - An 860 MHz schematic top covers extraction only down to 0.84 of schematic speed.
+     - blocks extracted range
+     - Schematic top of 950 MHz or more at ss, 125 C, 1.71 V.
+     - Ring bench prints ``ring.top_mhz``; the extracted ratio is to come with the layout.
+   * - R11
+     - The whole transistor loop was estimated at 7 to 90 minutes a corner.
+     - risks CI
+     - Lean grids, two workers, loop run at most 1.5 us, logic through d_cosim, a timed
+       50 ns slice first.
+     - ``make slice`` timings at tt and ss in ``doc/loop.md``; every bench prints its
+       wall time.
+   * - R12
+     - A write to N while locked moves the code by more than a third of the span.
+     - degrades margin
+     - A write to N restarts the band search.
+     - To come (logic bench case).
+   * - S1
+     - A write to N during standby (or standby entered during a search) wakes the loop
+       in a band that cannot reach the new frequency, and it never locks.
+     - blocks lock after wake
+     - A codes-valid flag, set by a successful search and cleared by a write to N or an
+       unfinished search; wake runs the search when it is clear.
+     - To come (logic bench case: lock at N = 13, standby, write N = 18, wake).
+   * - S2
+     - The extracted ring is never put back into the loop, so an extracted top band at
+       725 MHz passes its row while leaving 3% of the codes spare.
+     - blocks drift headroom after layout
+     - Run the ring, model and loop benches on the extracted ring and hold its range,
+       overlap, drift, ramp and lock figures to the same limits.
+     - To come with the layout.
