@@ -3,6 +3,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CORNER ?= tt
 RTL := rtl/rentrack_integral.sv rtl/rentrack_loop_logic.sv
+LOGIC := rtl/rentrack_integral.sv rtl/rentrack_logic.sv
 
 .PHONY: all venv build rtl synth loop slice ring divider fvc signoff sim test sizing clean
 
@@ -23,10 +24,13 @@ build/rtl/loop_logic.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s rentrack_loop_logic $(RTL)
 
-synth: build/rtl/synth.log
+synth: build/rtl/synth.log build/rtl/synth_logic.log
 build/rtl/synth.log: $(RTL)
 	mkdir -p build/rtl
 	yosys -q -p "read_slang $(RTL); synth -top rentrack_loop_logic; check -assert; stat" -l $@ >/dev/null
+build/rtl/synth_logic.log: $(LOGIC)
+	mkdir -p build/rtl
+	yosys -q -p "read_slang $(LOGIC); synth -top rentrack_logic; check -assert; stat" -l $@ >/dev/null
 
 # Main job: the whole transistor loop at one corner, with its lock plot
 loop: venv

@@ -19,6 +19,9 @@ CORNERS = {
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
+HARMLESS = re.compile(r"error: time reversal \([^)]*\) in icarus shim vpi!")
+
+
 class BenchError(RuntimeError):
     """A simulation or measurement that could not be completed."""
 
@@ -117,8 +120,10 @@ def run_ngspice(deck, workdir, name="run", timeout=1800):
     if proc.returncode != 0:
         raise BenchError(f"{deck_path}: ngspice exit {proc.returncode}, see {log_path}")
     for line in out.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "fatal" in low or "could not find a valid modelname" in low:
+        # d_cosim's Icarus shim reports a few ps of time reversal at some edges; the codes stay right
+        low = HARMLESS.sub("", line.lower())
+        if any(word in low for word in ("error", "fatal", "could not find a valid modelname",
+                                        "undefined parameter", "cannot compute substitute")):
             raise BenchError(f"{deck_path}: {line.strip()} (see {log_path})")
     return out
 
@@ -143,7 +148,8 @@ def emit(name, value, note=""):
     """Print one figure as signoff reads it."""
     if value is None or value != value:
         raise BenchError(f"figure {name} has no value")
-    print(f"{name} = {value:.6g}")
+    # signoff reads the bare name; the bench's own name is the figure's prefix in the limits
+    print(f"{name.split('.', 1)[-1]} = {value:.6g}")
     if note:
         print(f"  ({name}: {note})")
     sys.stdout.flush()

@@ -1,10 +1,11 @@
-.subckt rentrack ref_in en pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2 t0 t1 t2 t3
+.subckt rentrack ref_in ref_logic en pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2 t0 t1 t2 t3
 + t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26
 + t27 t28 t29 t30 d0 d1 d2 d3 d4 early faster done clk_out vdd vss
 
 * REFERENCE BUFFER
 Xref1 ref_in vss vss vdd vdd ref_n sky130_fd_sc_hd__clkinv_4
 Xref2 ref_n vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_4 $ drives pfd, bbpd and fvc alike
+Xref3 ref_n vss vss vdd vdd ref_logic sky130_fd_sc_hd__clkinv_4 $ clock of the logic
 
 * CONTROL INPUTS FROM THE LOGIC
 Xk_en en vss vss vdd vdd en_k sky130_fd_sc_hd__buf_2

@@ -1,0 +1,450 @@
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import ROOT, BenchError, Corner, emit, run_ngspice  # noqa: E402
+import waveform as wf  # noqa: E402
+
+F_REF = 40e6
+T_REF = 1 / F_REF
+N_DIV = 16
+F_OUT = N_DIV * F_REF
+UI = 1 / F_OUT
+START_ERROR = 0.25          # settling run, of a reference period
+OFFSET = 0.02               # transistor run, of a reference period, either sign
+OFFSET_CYCLES = 2           # cycles held at each offset before the reference returns to nominal
+TRANSISTOR_CYCLES = 10
+LOCK_CYCLES = 20
+SETTLE_TIME = 1.1e-6
+DIV_RELEASE = 10e-9
+SETTLE_FIRST_DIV = 30e-9     # the logic takes its preset code before the release
+STEP_RING = 31e-12          # 50 steps a ring period at 640 MHz
+STEP_SETTLE = 400e-12
+KI_SHIFT = 4
+SLICE_TIME = 50e-9
+
+RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
+       ROOT / "benches" / "loop_probe.sv"]
+TOP = ROOT / "cells" / "rentrack.spice"
+
+
+# PRESET AND RING FIT
+
+def choose_preset(corner, target_mhz=F_OUT / 1e6):
+    """Band and code that put the ring on target at the corner, from the ring bench's own runs."""
+    import ring
+    temp = corner.temp
+    points = [(band, code, temp) for band in range(16) for code in (0, 1023)]
+    freqs = dict(zip(((b, c) for b, c, _ in points), ring.frequencies(corner, points)))
+    best = None
+    for band in range(16):
+        low, high = freqs[(band, 0)], freqs[(band, 1023)]
+        if low < target_mhz < high:
+            code = 1023 * (target_mhz - low) / (high - low)
+            if best is None or abs(code - 512) < abs(best[1] - 512):
+                best = (band, code)
+    if best is None:
+        raise BenchError(f"no band reaches {target_mhz:.1f} MHz at {corner.name}, {temp} C")
+    return best[0], int(round(best[1]))
+
+
+def fit_ring(corner, band, code, target_mhz=F_OUT / 1e6):
+    """Ring frequency against its tuning current near the preset, a quadratic in uA.
+
+    Returns the refined preset code and the fit (current, coefficients), from the real bias,
+    idac and fine_gm feeding the transistor ring at the corner.
+    """
+    import ring
+    temp = corner.temp
+    codes = sorted({max(0, min(1023, code + step)) for step in (-160, -64, 0, 64, 160)})
+    currents = ring.tuning_currents(corner, [(c, temp) for c in codes])
+    amps = np.array([currents[(c, float(temp))] for c in codes])
+    freqs = np.array(ring.frequencies(corner, [(band, c, temp) for c in codes]))
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"ring frequency does not rise with code at band {band}: {freqs}")
+    micro = amps * 1e6
+    center = float(np.interp(target_mhz, freqs, micro))
+    coefficients = np.polyfit(micro - center, freqs, 2)
+    refined = int(round(np.interp(target_mhz, freqs, codes)))
+    residual = np.max(np.abs(np.polyval(coefficients, micro - center) - freqs))
+    print(f"  ring fit at band {band}: codes {codes}, {np.round(micro, 2).tolist()} uA, "
+          f"{np.round(freqs, 2).tolist()} MHz, residual {residual * 1e3:.0f} kHz")
+    return refined, center, coefficients
+
+
+def ring_input_devices():
+    """The ring's diode and replica devices (drain itune or irep, gate itune), on node itune_d."""
+    text = (ROOT / "cells" / "ring.spice").read_text()
+    body = text[text.index(".subckt rentrack_ring "):]
+    body = body[:body.index(".ends")]
+    found = [line.split("$")[0].strip() for line in body.splitlines()
+             if re.match(r"^X\S+ (itune|irep) itune vss vss sky130_fd_pr__", line)]
+    if not any(line.split()[1] == "irep" for line in found) or len(found) < 2:
+        raise BenchError("rentrack_ring has no itune diode and irep replica to copy")
+    return "\n".join(re.sub(r"^(X\S+) (\S+) itune ", lambda m: f"{m.group(1)} "
+                             f"{'itune_d' if m.group(2) == 'itune' else m.group(2)} itune_d ", line)
+                     for line in found)
+
+
+def ring_model_spice(center, coefficients, start_phase, start_time, vdd):
+    """Behavioural ring and divider fitted at the corner; kit devices at its current input."""
+    c2, c1, c0 = coefficients
+    x = f"(i(vsense)*1e6-{center:.6f})"
+    freq_mhz = f"({c0:.9g}+{c1:.9g}*{x}+{c2:.9g}*{x}*{x})"
+    return f"""
+.subckt ring_divider_model en b0 b1 b2 b3 itune irep div ck_out vdd vss
+* input of the transistor ring: its diode and the pump replica, copied from rentrack_ring
+Vsense itune itune_d 0
+{ring_input_devices()}
+* excess phase against {F_OUT / 1e6:.0f} MHz, in ring cycles on xph (1 nF, 1 nA per Hz)
+Bfreq vss xph I=(time > {start_time:.6e}) ? 1e-9*(({freq_mhz})-{F_OUT / 1e6:.6f})*1e6 : 0
+Cph xph vss 1e-9
+Rph xph vss 1e12
+* divider edges from the total phase
+Bdiv divs vss V={vdd / 2}*(1+tanh(60*sin(2*pi*(({F_OUT:.6e})*time+v(xph))/{N_DIV}+{start_phase:.9f})))
+Rdiv divs divr 500
+Xbuf divr vss vss vdd vdd div sky130_fd_sc_hd__buf_2
+Rck ck_out vss 10k
+.ends ring_divider_model
+"""
+
+
+def settling_top():
+    """The top level with the ring, prescaler and swallow counter replaced by the fitted model."""
+    text = TOP.read_text()
+    text = text.replace(".subckt rentrack ", ".subckt rentrack_settling ", 1)
+    text = text.replace(".ends rentrack", ".ends rentrack_settling")
+    text, ring_count = re.subn(r"^Xring (\S+) (\S+ \S+ \S+ \S+) (\S+) (\S+) \S+ (\S+) (\S+ \S+) rentrack_ring\s*$",
+                               r"Xring \1 \2 \3 \4 div \5 \6 ring_divider_model", text, flags=re.M)
+    text, divider_count = re.subn(r"^X(pre|swal) .*$", "", text, flags=re.M)
+    text = re.sub(r"^Cw_(mc|pout|ck_div) .*$", "", text, flags=re.M)
+    if ring_count != 1 or divider_count != 2:
+        raise BenchError("the top level no longer has one ring and two divider instances")
+    return text
+
+
+# DECK
+
+def compile_logic(workdir, band, code):
+    out = workdir / "loop_probe.vvp"
+    cmd = ["iverilog", "-g2012", "-s", "loop_probe", "-o", str(out),
+           f"-Ploop_probe.PRESET_CODE={code}", f"-Ploop_probe.PRESET_BAND={band}",
+           f"-Ploop_probe.KI_SHIFT={KI_SHIFT}"] + [str(p) for p in RTL]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise BenchError(f"iverilog failed: {proc.stderr.strip()}")
+    return out
+
+
+def _bus(prefix, width):
+    return [f"{prefix}{i}" for i in reversed(range(width))]
+
+
+def ref_pwl(edges, vdd, stop, rise=80e-12):
+    """Reference square wave with a rising edge at each given time (50% duty).
+
+    A short pulse at 0.3 ns comes first: the logic takes its reset values on a falling edge,
+    and d_cosim loses an edge at time zero.
+    """
+    points = [(0.0, 0.0), (0.3e-9, 0.0), (0.3e-9 + rise, vdd), (2.3e-9, vdd), (2.3e-9 + rise, 0.0)]
+    for edge in edges:
+        if edge - rise < points[-1][0] + 1e-12 or edge > stop:
+            continue
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd),
+                   (edge + T_REF / 2 - rise / 2, vdd), (edge + T_REF / 2 + rise / 2, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extra="", probes=()):
+    vdd = corner.vdd
+    s = N_DIV - 12
+    logic_d = [f"{name}_d" for name in _bus("band", 4) + _bus("therm", 31) + _bus("bin", 5)]
+    top_ports = _bus("b", 4) + _bus("t", 31) + _bus("d", 5)
+    lines = [
+        f"rentrack loop at {corner.name}, band {band}, code {code}",
+        corner.includes().rstrip(),
+        f".include {TOP}",
+        extra,
+        "* SUPPLY",
+        f"Vdd_ip vdd 0 {vdd}",
+        "",
+        "* DEVICE UNDER TEST",
+        "Xdut ref_in ref_logic en pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2",
+        "+ " + " ".join(f"t{i}" for i in range(31)),
+        "+ " + " ".join(f"d{i}" for i in range(5)) + f" early faster done clk_out vdd 0 {top_name}",
+        "",
+        "* REFERENCE, 100 ohm source with 80 ps edges",
+        f"Vref ref_src 0 PWL({ref_pwl(ref_edges, vdd, stop)})",
+        "Rref ref_src ref_in 100",
+        "",
+        "* CONTROLS, through 1 kohm",
+        # enabled from the operating point: the bias and vmid start settled (preset voltages)
+        f"Ven en_src 0 {vdd}",
+        "Ren en_src en 1k",
+        f"Vdivrst divrst_src 0 PWL(0 {vdd} {DIV_RELEASE:.9e} {vdd} {DIV_RELEASE + 200e-12:.9e} 0)",
+        "Rdivrst divrst_src div_rst 1k",
+        f"Vpden pden_src 0 PWL(0 0 {release:.9e} 0 {release + 200e-12:.9e} {vdd})",
+        "Rpden pden_src pd_en 1k",
+        "Rrst pden_src rst_n 1k",
+        "Vfvc fvc_src 0 0",
+        "Rfvcen fvc_src fvc_en 1k",
+        "Rfvcst fvc_src fvc_start 1k",
+    ]
+    if top_name == "rentrack":
+        # the ring's own stopped state, held through the operating point so it starts at once
+        for stage in range(1, 6):
+            low = stage % 2 == 1
+            lines.append(f".ic v(xdut.xring.p{stage})={0 if low else vdd} "
+                         f"v(xdut.xring.n{stage})={vdd if low else 0}")
+    for bit in range(3):
+        lines.append(f"Vs{bit} s{bit}_src 0 {vdd if (s >> bit) & 1 else 0}")
+        lines.append(f"Rs{bit} s{bit}_src s{bit} 1k")
+    lines += [
+        "",
+        "* LOGIC: the integral path through d_cosim, released with the pump",
+        "Ain [ref_logic rst_n early] [ref_d rst_n_d early_d] logic_in",
+        f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
+        "Alogic [ref_d rst_n_d early_d]",
+        "+ [" + " ".join(logic_d) + "] loop_logic",
+        f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=10p',
+        "Aout [" + " ".join(logic_d) + "]",
+        "+ [" + " ".join(top_ports) + "] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p",
+        "",
+        "* ADC SAMPLER LOAD: 250 fF plus 20 fF of wire",
+        "Csampler clk_out 0 270f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "option bypass=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"tran 10p {stop:.6e} 0 {step:.3e}",
+    ]
+    if probes:
+        lines.append("wrdata wave.txt " + " ".join(probe for probe, _ in probes))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_data(path, probes):
+    if not path.is_file():
+        raise BenchError(f"no waveform file {path}")
+    raw = np.loadtxt(path, skiprows=1)
+    if raw.ndim != 2 or raw.shape[1] != len(probes) + 1:
+        raise BenchError(f"{path}: expected {len(probes) + 1} columns")
+    keep = np.concatenate([[True], np.diff(raw[:, 0]) > 0])
+    raw = raw[keep]
+    data = {"t": raw[:, 0]}
+    for index, (_, name) in enumerate(probes):
+        data[name] = raw[:, index + 1]
+    return data
+
+
+def logic_trace(text):
+    """Rows of (time, DAC code, early, rst_n, accumulator level) printed by the bench wrapper."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 6 and parts[0] == "dac_code":
+            rows.append([float(parts[1]) * 1e-9] + [float(p) for p in parts[2:]])
+    if not rows:
+        raise BenchError("the logic printed no DAC code")
+    return np.array(rows)
+
+
+def simulate(corner, name, text, probes):
+    workdir = corner.workdir(name)
+    started = time.time()
+    out = run_ngspice(text, workdir, "loop")
+    wall = time.time() - started
+    data = read_data(workdir / "wave.txt", probes) if probes else None
+    return data, out, wall
+
+
+SETTLE_PROBES = [("v(xdut.ref)", "ref"), ("v(xdut.div)", "div"), ("v(xdut.vp)", "vp"),
+                 ("v(xdut.vmid)", "vmid")]
+RING_PROBES = SETTLE_PROBES + [("v(xdut.ck_div)", "ck_div"), ("v(clk_out)", "clk_out"),
+                               ("i(vdd_ip)", "idd")]
+
+
+# SETTLING RUN: fitted ring and divider, every other block on transistors
+
+def settling_run(corner, band, code, center, coefficients):
+    sign = +1   # the divider starts START_ERROR periods behind the reference
+    first_div = SETTLE_FIRST_DIV
+    start_phase = -2 * np.pi * first_div / T_REF
+    ref_edges = first_div - sign * START_ERROR * T_REF + np.arange(-1, 200) * T_REF
+    release = first_div + 2e-9
+    stop = release + SETTLE_TIME
+    workdir = corner.workdir("settling")
+    vvp = compile_logic(workdir, band, code)
+    model = ring_model_spice(center, coefficients, start_phase, first_div, corner.vdd)
+    text = deck(corner, "rentrack_settling", band, code, ref_edges, release, stop, STEP_SETTLE, vvp,
+                extra=settling_top() + model, probes=SETTLE_PROBES)
+    data, out, wall = simulate(corner, "settling", text, SETTLE_PROBES)
+    print(f"  settling run (fitted ring and divider): {stop * 1e9:.0f} ns in {wall:.0f} s")
+    ref = wf.crossings(data["t"], data["ref"], corner.vdd / 2)
+    div = wf.crossings(data["t"], data["div"], corner.vdd / 2)
+    times, errors = wf.phase_errors(ref[ref > release], div, T_REF)
+    first = errors[0] / T_REF
+    if np.sign(first) != sign or abs(first) < 0.9 * START_ERROR:
+        raise BenchError(f"settling run started at {first:+.3f} of a period, wanted {sign * START_ERROR:+.2f}")
+    if errors.size < LOCK_CYCLES + 10:
+        raise BenchError(f"settling run: only {errors.size} paired edges")
+    tail = errors[-LOCK_CYCLES:]
+    return dict(times=times - release, errors=errors, first=first, trace=logic_trace(out),
+                lock_ui=wf.worst_abs(tail) / UI, static_ps=abs(float(np.mean(tail))) * 1e12,
+                wall=wall, release=release)
+
+
+# TRANSISTOR RUN: ten reference cycles, every block on transistors, started in lock
+
+def transistor_runs(corner, band, code, slice_only=False):
+    workdir = corner.workdir("transistor_open")
+    vvp = compile_logic(workdir, band, code)
+    if slice_only:
+        text = deck(corner, "rentrack", band, code, 5e-9 + np.arange(3) * T_REF, 1e-3, SLICE_TIME,
+                    STEP_RING, vvp)
+        started = time.time()
+        run_ngspice(text, corner.workdir("slice"), "slice")
+        return time.time() - started
+
+    # open loop: where the divider's edges land after its reset is released. The first edge
+    # follows the release at once, so the second, a whole count later, anchors the reference.
+    stop = DIV_RELEASE + 1.12 * T_REF
+    text = deck(corner, "rentrack", band, code, 5e-9 + np.arange(3) * T_REF, 1e-3, stop, STEP_RING, vvp,
+                probes=RING_PROBES)
+    data, _, wall_open = simulate(corner, "transistor_open", text, RING_PROBES)
+    div = wf.crossings(data["t"], data["div"], corner.vdd / 2)
+    ring = wf.crossings(data["t"], data["ck_div"], corner.vdd / 2)
+    div = div[div > DIV_RELEASE]
+    if div.size < 2 or ring.size < 2 * N_DIV:
+        raise BenchError(f"open loop: {div.size} divider and {ring.size} ring edges")
+    f_ring = 1 / np.median(np.diff(ring[-N_DIV:]))
+    first_div = div[1]
+    print(f"  open loop on transistors: ring {f_ring / 1e6:.2f} MHz, second divider edge "
+          f"{first_div * 1e9:.2f} ns, {stop * 1e9:.0f} ns in {wall_open:.0f} s")
+
+    # closed: the divider lags by OFFSET, then leads by OFFSET, then the reference returns
+    ks = np.arange(-2, TRANSISTOR_CYCLES + 2)
+    shift = np.where((ks >= 1) & (ks <= OFFSET_CYCLES), -OFFSET,
+                     np.where((ks > OFFSET_CYCLES) & (ks <= 2 * OFFSET_CYCLES), OFFSET, 0.0))
+    period = N_DIV / f_ring
+    ref_edges = first_div + ks * period + shift * T_REF
+    release = first_div + 2e-9
+    stop = first_div + (TRANSISTOR_CYCLES + 0.6) * period
+    workdir = corner.workdir("transistor")
+    vvp = compile_logic(workdir, band, code)
+    text = deck(corner, "rentrack", band, code, ref_edges, release, stop, STEP_RING, vvp,
+                probes=RING_PROBES)
+    data, out, wall = simulate(corner, "transistor", text, RING_PROBES)
+    print(f"  transistor run: {stop * 1e9:.0f} ns in {wall:.0f} s")
+    return analyse_transistor(data, logic_trace(out), ref_edges, ks, shift, release, corner.vdd,
+                              wall + wall_open)
+
+
+def analyse_transistor(data, trace, ref_edges, ks, shift, release, vdd, wall):
+    t = data["t"]
+    ring = wf.crossings(t, data["ck_div"], vdd / 2)
+    div = wf.crossings(t, data["div"], vdd / 2)
+    ref = wf.crossings(t, data["ref"], vdd / 2)
+    div_after = div[div > release - 1e-9]
+    bad_counts, counts = wf.count_errors(ring, div_after, N_DIV)
+
+    checks = []
+    for sign, first_k in ((+1, 1), (-1, OFFSET_CYCLES + 1)):
+        # sign +1: the divider lags, so the pump and the code must raise the frequency
+        start = ref_edges[ks == first_k][0] - 1e-9
+        window = (t > start) & (t < start + OFFSET_CYCLES * T_REF)
+        pump = float(np.mean(data["vp"][window] - data["vmid"][window]))
+        rows = trace[(trace[:, 0] > start) & (trace[:, 0] < start + OFFSET_CYCLES * T_REF + 1e-9)]
+        if rows.shape[0] < 2:
+            raise BenchError("too few logic samples in an offset window")
+        level_change = rows[-1, 4] - rows[0, 4]
+        checks.append((np.sign(pump) == sign, np.sign(level_change) == sign, pump, level_change))
+
+    steady = t >= ref_edges[ks == 2 * OFFSET_CYCLES + 1][0]
+    spur = wf.spur_dbc(t[steady], data["clk_out"][steady], F_OUT, F_REF)
+    power = float(np.mean(-data["idd"][steady])) * vdd * 1e3
+    _, errors = wf.phase_errors(ref[ref > release], div, T_REF)
+    return dict(count_errors=bad_counts, counts=counts, checks=checks, spur=spur, power=power,
+                errors=errors, wall=wall)
+
+
+# REPORT
+
+def plot(path, settle, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    axes[0].plot(settle["times"] * 1e6, settle["errors"] / UI, ".-", ms=3)
+    axes[0].axhspan(-0.05, 0.05, color="0.85")
+    axes[0].set_ylabel("phase error (UI at 640 MHz)")
+    trace = settle["trace"]
+    axes[1].step((trace[:, 0] - settle["release"]) * 1e6, trace[:, 4] / 1024, where="post")
+    axes[1].set_ylabel("accumulator (LSB)")
+    axes[1].set_xlabel("time after release (us)")
+    axes[1].set_xlim(0, None)
+    fig.suptitle(f"rentrack settling run at {corner}: schematic blocks, fitted ring and divider")
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--slice", action="store_true", help="time a 50 ns slice of the whole transistor deck")
+    parser.add_argument("--plot", default=None)
+    args = parser.parse_args()
+    corner = Corner("loop", args.corner)
+    started = time.time()
+    print(f"loop bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, N = {N_DIV}")
+
+    if args.slice:
+        # timing only: the preset does not change the work a step takes
+        wall = transistor_runs(corner, 8, 512, slice_only=True)
+        emit("loop.slice_wall_s", wall, f"{SLICE_TIME * 1e9:.0f} ns of the whole transistor loop")
+        return
+
+    band, code = choose_preset(corner)
+    code, center, coefficients = fit_ring(corner, band, code)
+    print(f"  preset: band {band}, code {code}, ring current {center:.2f} uA")
+
+    settle = settling_run(corner, band, code, center, coefficients)
+    print(f"  settling run: start error {settle['first']:+.3f} of a period, "
+          f"accumulator {settle['trace'][0, 4] / 1024:.3f} -> {settle['trace'][-1, 4] / 1024:.3f} LSB")
+    chip = transistor_runs(corner, band, code)
+    print(f"  transistor run: divider counts {chip['counts'].tolist()}")
+    for (pump_ok, bang_ok, pump, level), label in zip(chip["checks"], ("divider lags", "divider leads")):
+        print(f"  transistor run, {label}: mean vp-vmid {pump * 1e3:+.2f} mV, "
+              f"accumulator {level / 1024:+.4f} LSB ({'right' if pump_ok else 'WRONG'}, "
+              f"{'right' if bang_ok else 'WRONG'})")
+    sign_errors = sum(int(not ok) for check in chip["checks"] for ok in check[:2])
+
+    emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
+    emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
+    emit("loop.count_errors", chip["count_errors"], "transistor run, schematic")
+    emit("loop.correction_sign_errors", sign_errors, "transistor run, schematic")
+    emit("loop.ref_spur_dbc", chip["spur"], "transistor run, schematic")
+    emit("loop.power_mw", chip["power"], "transistor run, schematic")
+    if args.plot:
+        plot(args.plot, settle, corner.name)
+    print(f"  wall time {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, wf.MeasureError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

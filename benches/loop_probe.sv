@@ -1,0 +1,35 @@
+// Bench wrapper that runs the loop logic and prints its DAC code each reference cycle.
+`timescale 1ns / 1ps
+
+module loop_probe #(
+  parameter int PRESET_CODE = 512,
+  parameter int PRESET_BAND = 8,
+  parameter int KI_SHIFT = 4
+) (
+  input  logic        \ref ,
+  input  logic        rst_n,
+  input  logic        early,
+  output logic [3:0]  band,
+  output logic [30:0] therm,
+  output logic [4:0]  bin
+);
+
+  rentrack_loop_logic #(
+    .PRESET_CODE(PRESET_CODE),
+    .PRESET_BAND(PRESET_BAND),
+    .KI_SHIFT(KI_SHIFT)
+  ) logic_under_test (
+    .\ref (\ref ),
+    .rst_n(rst_n),
+    .early(early),
+    .band(band),
+    .therm(therm),
+    .bin(bin)
+  );
+
+  // printed after the falling edge has registered the new code
+  always @(negedge \ref )
+    #0.2 $display("dac_code %0.3f %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
+                  logic_under_test.level);
+
+endmodule

@@ -1,0 +1,649 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import common  # noqa: E402
+from common import BenchError  # noqa: E402
+
+BANDS = 16
+MID_BAND = 8
+CODES = (0, 512, 1023)
+MID_CODE = 512
+END_TEMPS = (-40.0, 125.0)
+MIDDLE_TEMPS = (0.0, 27.0, 85.0)
+MIDDLE_BANDS = (0, 5, 10, 15)
+VP_OFFSETS = (-0.1, 0.1)  # V from vmid, at the middle band and the corner temperature
+WORKERS = 2
+
+# Ring points
+SETTLE = 3e-9
+TSTOP = 11e-9
+MAX_STEP = 20e-12  # 50 a cycle up to 1 GHz
+MIN_CYCLES = 2
+FALLBACK_ALPHA = 0.8
+
+# An operating point that has not converged in this time is taken as failed
+TUNING_TIMEOUT = 600  # s
+
+# Pump
+PUMP_OFFSETS = (-0.1, 0.0, 0.1)
+PUMP_TEMPS = (-40.0, 125.0)
+
+# Wake, as the logic's sequencer runs it: bias, ring, divider release, then the loop
+BIAS_CYCLES = 40
+RING_CYCLES = 16
+RELEASE_CYCLES = 2
+REGISTER_CYCLES = 2  # the state leaving OFF, and the registered enables
+F_REF = 40e6
+
+RING_SAVED = ("v(ck_div)", "i(vitune)")
+
+
+# MEASUREMENTS
+
+def rising_crossings(t, v, level, start=0.0):
+    """Interpolated times where v rises through level, after start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise BenchError("waveform: time and value must be equal 1-D arrays of 3 or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise BenchError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("waveform time does not increase")
+    x = v - level
+    hits = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    times = t[hits] - x[hits] * (t[hits + 1] - t[hits]) / (x[hits + 1] - x[hits])
+    return times[times >= start]
+
+
+def ring_frequency(t, v, level, start, min_cycles=MIN_CYCLES):
+    """Mean frequency in Hz over whole cycles after start."""
+    times = rising_crossings(t, v, level, start)
+    if times.size < min_cycles + 1:
+        raise BenchError(f"only {times.size} rising edges after {start * 1e9:.2f} ns (ring stopped or too slow)")
+    return (times.size - 1) / (times[-1] - times[0]), times[0], times[-1]
+
+
+def mean_between(t, y, t0, t1):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    keep = (t >= t0) & (t <= t1)
+    if t1 <= t0 or np.count_nonzero(keep) < 2:
+        raise BenchError("empty averaging window")
+    tw, yw = t[keep], y[keep]
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing waveform {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 4:
+        raise BenchError(f"{path}: too short")
+    header = [h.lower() for h in lines[0].split()]
+    wanted = ["time", *[n.lower() for n in names]]
+    if header != wanted:
+        raise BenchError(f"{path}: columns {header}, expected {wanted}")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as exc:
+        raise BenchError(f"{path}: unreadable number") from exc
+    if data.ndim != 2 or data.shape[1] != len(wanted):
+        raise BenchError(f"{path}: ragged rows")
+    return {name: data[:, i] for i, name in enumerate(["time", *names])}
+
+
+def ring_point(wave, vdd, start=SETTLE):
+    """Frequency in Hz and mean tuning current of one ring point."""
+    t = wave["time"]
+    f, t0, t1 = ring_frequency(t, wave["v(ck_div)"], vdd / 2, start)
+    current = mean_between(t, wave["i(vitune)"], t0, t1)
+    if not current > 0:
+        raise BenchError(f"tuning current {current:.3g} A has the wrong sign")
+    return f, current
+
+
+def pump_figures(values, temps):
+    """Pump gain, down/up mismatch, Rp and Cr at each temperature from the DC and AC points.
+
+    values holds 'idle_<t>_<k>', 'up_<t>_<k>', 'dn_<t>_<k>' (current into the held vp
+    node, A), 'ref_<t>' and 'cr_<t>', with t indexing temps and k PUMP_OFFSETS.
+    """
+    middle = PUMP_OFFSETS.index(0.0)
+    span = PUMP_OFFSETS[-1] - PUMP_OFFSETS[0]
+    figures = {}
+    for ti, temp in enumerate(temps):
+        try:
+            idle = np.array([values[f"idle_{ti}_{k}"] for k in range(len(PUMP_OFFSETS))])
+            up = np.array([values[f"up_{ti}_{k}"] for k in range(len(PUMP_OFFSETS))]) - idle
+            down = idle - np.array([values[f"dn_{ti}_{k}"] for k in range(len(PUMP_OFFSETS))])
+            reference = values[f"ref_{ti}"]
+            capacitance = values[f"cr_{ti}"]
+        except KeyError as exc:
+            raise BenchError(f"pump point {exc} missing at {temp:g} C") from None
+        if not reference > 0 or np.any(up <= 0) or np.any(down <= 0):
+            raise BenchError(f"pump currents at {temp:g} C have the wrong sign")
+        slope = (idle[-1] - idle[0]) / span
+        if not slope < 0 or not capacitance > 0:
+            raise BenchError(f"Rp or Cr at {temp:g} C is not positive")
+        figures[float(temp)] = dict(
+            gain=float(0.5 * (up[middle] + down[middle]) / reference),
+            mismatch=float(down[middle] / up[middle] - 1.0),
+            worst_mismatch=float(np.max(np.abs(down / up - 1.0))),
+            r_p=float(-1.0 / slope), c_r=float(capacitance))
+    return figures
+
+
+# DECKS
+
+def _device(name, d, g, s, b, kind, w, l):
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w:g} l={l:g} "
+            f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}\n")
+
+
+def _driven(net, level):
+    """A static logic input through a kit poly resistor of about 3 kohm."""
+    return (f"V{net}_src {net}_src 0 {level:g}\n"
+            f"Xr{net} {net} {net}_src 0 sky130_fd_pr__res_high_po_0p35 l=1\n")
+
+
+def _buffered(net, source):
+    return f"V{net}_src {net}_src 0 {source}\nXb{net} {net}_src 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2\n"
+
+
+def code_bits(code):
+    """Thermometer and binary levels (0 or 1) of a DAC code."""
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= 1023:
+        raise BenchError(f"DAC code {code!r} out of range")
+    code = int(code)
+    therm = [1 if i < code // 32 else 0 for i in range(31)]
+    binary = [(code >> i) & 1 for i in range(5)]
+    return therm, binary
+
+
+def _tuning_circuit(vdd):
+    """Bias, DAC, fine transconductor and the running ring with their loads."""
+    lines = [f"Vdd vdd 0 {vdd}\n"]
+
+    # ENABLES
+    lines.append(_buffered("bias_en", vdd))
+    lines.append(_buffered("ring_en", vdd))
+
+    # CODES
+    for k in range(4):
+        lines.append(_buffered(f"b{k}", "0"))
+    for i in range(31):
+        lines.append(_driven(f"t{i}", 0))
+    for i in range(5):
+        lines.append(_driven(f"d{i}", 0))
+
+    # TUNING CURRENT
+    lines.append("Xbias bias_en ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n")
+    lines.append(_device("Xfvc_ref", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1))
+    ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
+    lines.append(f"Xidac bias_en {ports} ibias_dac idac_out vdd 0 rentrack_idac\n")
+    lines.append("Vidac idac_out itune 0\n")
+    lines.append("Vvp vp_src vmid 0\nXrvp vp vp_src 0 sky130_fd_pr__res_high_po_0p35 l=3.5\n")
+    lines.append("Xgm vp vmid ibias_gm fine_out vdd 0 rentrack_fine_gm\n")
+    lines.append("Vifine fine_out itune 0\n")
+    lines.append("Vibase ibase itune 0\n")
+
+    # RING
+    lines.append("Vitune itune itune_r 0\n")
+    lines.append("Xring ring_en b0 b1 b2 b3 itune_r irep ck_div ck_out vdd 0 rentrack_ring\n")
+
+    # LOADS
+    lines.append("Virep cp_iref irep 0\n")
+    for net, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd)):
+        lines.append(_driven(f"cp_{net}", level))
+    lines.append("Xcp cp_up cp_upb cp_dn cp_dnb bias_en cp_iref cp_vp vmid vdd 0 rentrack_cp\n")
+    lines.append(_driven("mc", 0))
+    lines.append("Xpre ck_div mc pout vdd 0 rentrack_prescaler\n")
+    lines.append("Xpre_load pout 0 0 vdd vdd pout_b sky130_fd_sc_hd__inv_1\n")
+    lines.append("Xob ck_out clk_out vdd 0 rentrack_outbuf\n")
+    lines.append("Xsampler clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2\n")
+    return "".join(lines)
+
+
+def _setting_lines(vdd, band, code, vp_offset):
+    if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
+        raise BenchError(f"band {band!r} out of range")
+    lines = [f"alter vb{k}_src dc={vdd if (int(band) >> k) & 1 else 0}\n" for k in range(4)]
+    therm, binary = code_bits(code)
+    lines += [f"alter vt{i}_src dc={vdd if bit else 0}\n" for i, bit in enumerate(therm)]
+    lines += [f"alter vd{i}_src dc={vdd if bit else 0}\n" for i, bit in enumerate(binary)]
+    lines.append(f"alter vvp dc={vp_offset:g}\n")
+    return "".join(lines)
+
+
+def tuning_deck(corner, points):
+    """Operating points of the tuning blocks into the running ring: (code, temperature, vp offset)."""
+    vdd = corner.vdd
+    lines = [f"rentrack model bench, tuning currents at {corner.name}\n", corner.includes(),
+             _tuning_circuit(vdd)]
+    lines.append(".control\n" + common.CONTROL_PREAMBLE)
+    for index, (code, temp, vp_offset) in enumerate(points):
+        lines.append(_setting_lines(vdd, MID_BAND, code, vp_offset))
+        lines.append(f"option temp={temp:g}\nop\n")
+        for name, vector in (("total", "i(vitune)"), ("dac", "i(vidac)"), ("fine", "i(vifine)"),
+                             ("irep", "i(virep)")):
+            lines.append(f"let {name}_{index} = {vector}\nprint {name}_{index}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def tuning_points(values, points):
+    """Currents of each tuning point from the printed operating points."""
+    found = []
+    for index, point in enumerate(points):
+        try:
+            entry = {name: values[f"{name}_{index}"] for name in ("total", "dac", "fine", "irep")}
+        except KeyError as exc:
+            raise BenchError(f"tuning point {point} has no value {exc}") from None
+        if not entry["total"] > 0 or entry["dac"] < -1e-9 or entry["fine"] < -1e-9 or not entry["irep"] > 0:
+            raise BenchError(f"tuning point {point}: currents with the wrong sign {entry}")
+        found.append(entry)
+    return found
+
+
+def ring_deck(corner, points, out_dir):
+    """Ring on a kit mirror at each (band, temperature, current) point.
+
+    The ring starts from the state its stop sets, held through the operating point,
+    and its current is read back during the run, so the mirror needs no trim.
+    """
+    vdd = corner.vdd
+    lines = [f"rentrack model bench, ring points at {corner.name}\n", corner.includes(),
+             f"Vdd vdd 0 {vdd}\n", _buffered("ring_en", f"{vdd}")]
+    for k in range(4):
+        lines.append(_buffered(f"b{k}", "0"))
+    for i in range(1, 6):
+        low = i % 2 == 1
+        lines.append(f".ic v(xring.p{i})={0 if low else vdd} v(xring.n{i})={vdd if low else 0}\n")
+
+    # TUNING CURRENT
+    lines.append("Iref sref 0 200u\n")
+    lines.append(_device("Xsd", "sref", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
+    lines.append(_device("Xsm", "itune", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
+
+    # RING AND LOADS
+    lines.append("Vitune itune itune_r 0\n")
+    lines.append("Xring ring_en b0 b1 b2 b3 itune_r irep ck_div ck_out vdd 0 rentrack_ring\n")
+    lines.append(_device("Xpump", "irep", "irep", "vdd", "vdd", "pfet_01v8", 14, 2))
+    lines.append(_driven("mc", 0))
+    lines.append("Xpre ck_div mc pout vdd 0 rentrack_prescaler\n")
+    lines.append("Xpre_load pout 0 0 vdd vdd pout_b sky130_fd_sc_hd__inv_1\n")
+    lines.append("Xob ck_out clk_out vdd 0 rentrack_outbuf\n")
+    lines.append("Xsampler clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2\n")
+
+    lines.append(".control\n" + common.CONTROL_PREAMBLE)
+    lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
+    lines.append("save " + " ".join(RING_SAVED) + "\n")
+    for index, (band, temp, current) in enumerate(points):
+        if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
+            raise BenchError(f"band {band!r} out of range")
+        if not 10e-6 < current < 1e-3:
+            raise BenchError(f"ring current {current!r} A out of range")
+        lines += [f"alter vb{k}_src dc={vdd if (int(band) >> k) & 1 else 0}\n" for k in range(4)]
+        lines.append(f"alter iref dc={current:.6e}\noption temp={temp:g}\n")
+        lines.append(f"tran {MAX_STEP:.3e} {TSTOP:.4e} {SETTLE - 1e-9:.4e} {MAX_STEP:.3e}\n")
+        lines.append(f"wrdata {out_dir}/point{index}.txt " + " ".join(RING_SAVED) + "\n")
+        lines.append("destroy all\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def pump_deck(corner, temps, reference=20e-6):
+    """DC points of the pump: idle, up and down with vp held at vmid + offset."""
+    vdd = corner.vdd
+    lines = [f"rentrack model bench, pump points at {corner.name}\n", corner.includes(),
+             f"Vdd vdd 0 {vdd}\nVvmid vmid 0 {vdd / 2:g}\n"]
+    for net in ("up", "upb", "dn", "dnb", "en"):
+        lines.append(_driven(net, 0))
+    lines.append(f"Iref iref_n 0 {reference:g}\nViref iref iref_n 0\n")
+    lines.append("Vvp vp vmid 0 ac 1\n")
+    lines.append("Xcp up upb dn dnb en iref vp vmid vdd 0 rentrack_cp\n")
+    lines.append(".control\n" + common.CONTROL_PREAMBLE)
+    lines.append(f"alter ven_src dc={vdd}\n")
+    states = {"idle": (0, vdd, 0, vdd), "up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    for ti, temp in enumerate(temps):
+        lines.append(f"option temp={temp:g}\n")
+        for state, levels in states.items():
+            for net, level in zip(("up", "upb", "dn", "dnb"), levels):
+                lines.append(f"alter v{net}_src dc={level:g}\n")
+            for k, offset in enumerate(PUMP_OFFSETS):
+                lines.append(f"alter vvp dc={offset:g}\nop\n")
+                # current the pump sources into vp, less what Rp takes
+                lines.append(f"let {state}_{ti}_{k} = i(vvp)\nprint {state}_{ti}_{k}\n")
+                if state == "idle" and k == 0:
+                    lines.append(f"let ref_{ti} = i(viref)\nprint ref_{ti}\n")
+        for net, level in zip(("up", "upb", "dn", "dnb"), states["idle"]):
+            lines.append(f"alter v{net}_src dc={level:g}\n")
+        lines.append("alter vvp dc=0\nac lin 1 10meg 10meg\n")
+        lines.append(f"let cr_{ti} = -imag(i(vvp)) / (2 * pi * 10e6)\nprint cr_{ti}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+# TRANSISTOR RUNS
+
+def grid_points(temps):
+    points = [(b, c, t) for t in END_TEMPS for b in range(BANDS) for c in CODES]
+    points += [(b, MID_CODE, t) for t in temps if t not in END_TEMPS for b in MIDDLE_BANDS]
+    return list(dict.fromkeys(points))
+
+
+def characterise(corner, temps, workers=WORKERS):
+    """Tuning currents, pump and ring points at the corner, on transistors."""
+    corner_temp = float(corner.temp)
+    tuning = [(c, t, 0.0) for t in temps for c in CODES]
+    tuning += [(MID_CODE, corner_temp, v) for v in VP_OFFSETS]
+    halves = [tuning[0::2], tuning[1::2]]
+    pump_temps = tuple(dict.fromkeys((corner_temp, *PUMP_TEMPS)))
+
+    def tuning_job(index):
+        folder = corner.workdir(f"tuning{index}")
+        out = common.run_ngspice(tuning_deck(corner, halves[index]), folder, "tuning", timeout=TUNING_TIMEOUT)
+        found = tuning_points(common.values(out), halves[index])
+        if index == 1:
+            out = common.run_ngspice(pump_deck(corner, pump_temps), corner.workdir("pump"), "pump")
+            return found, pump_figures(common.values(out), pump_temps)
+        return found, None
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        parts = list(pool.map(tuning_job, range(2)))
+    measured = {}
+    for half, (found, _) in zip(halves, parts):
+        measured.update(zip(half, found))
+    pump = parts[1][1]
+
+    points = grid_points(temps)
+    targets = {(c, t): measured[(c, t, 0.0)]["total"] for c, t, v in tuning if v == 0.0}
+    chunks = [points[0::2], points[1::2]]
+
+    def ring_job(index):
+        folder = corner.workdir(f"ring{index}")
+        for old in folder.glob("point*.txt"):
+            old.unlink()
+        deck = ring_deck(corner, [(b, t, targets[(c, t)]) for b, c, t in chunks[index]], folder)
+        common.run_ngspice(deck, folder, "ring")
+        results = []
+        for k, point in enumerate(chunks[index]):
+            wave = read_table(folder / f"point{k}.txt", RING_SAVED)
+            try:
+                results.append(ring_point(wave, corner.vdd))
+            except BenchError as exc:
+                # A band far below the range may not finish two cycles in the window; the
+                # fit refuses any use of it, so a point needed by the loop still fails.
+                print(f"ring point band {point[0]}, code {point[1]}, {point[2]:g} C: {exc}")
+                results.append((math.nan, math.nan))
+        return results
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        parts = list(pool.map(ring_job, range(2)))
+    found = {}
+    for chunk, part in zip(chunks, parts):
+        found.update(zip(chunk, part))
+    frequency = aligned(found, targets)
+    return measured, pump, frequency, len(points)
+
+
+def aligned(found, targets):
+    """Ring frequencies moved from the mirror's current to the tuning current of their code.
+
+    found maps (band, code, temp) to (Hz, A read back); the band's own alpha across
+    the codes at the nearer end temperature makes the small correction, or a typical
+    alpha where an end code did not run. A point that did not run stays nan.
+    """
+    result = {}
+    for (band, code, temp), (f, current) in found.items():
+        end = min(END_TEMPS, key=lambda e: abs(e - temp))
+        low, high = found[(band, CODES[0], end)], found[(band, CODES[-1], end)]
+        if math.isnan(f):
+            result[(band, code, temp)] = math.nan
+            continue
+        if math.isnan(low[0]) or math.isnan(high[0]):
+            alpha = FALLBACK_ALPHA
+        else:
+            alpha = math.log(high[0] / low[0]) / math.log(high[1] / low[1])
+        if not 0.1 < alpha < 2.0:
+            raise BenchError(f"band {band} at {end:g} C: alpha {alpha:.3f} out of range")
+        result[(band, code, temp)] = f * (targets[(code, temp)] / current) ** alpha
+    return result
+
+
+# MODEL RUNS
+
+RAMP_TIME = 10e-3
+RAMP_STEPS = 166
+DWELL_CYCLES = 10000        # pull-in at the starting temperature before the ramp
+PULL_IN_CYCLES = 6000
+KI_PULL = 1 / 16
+KI_TRACK = 1 / 128
+LOCK_LIMIT_UI = 0.05
+RAMP_CASES = ((13, -40.0, 125.0), (13, 125.0, -40.0), (18, -40.0, 125.0), (18, 125.0, -40.0))
+RELOCK_N = 16
+RELOCK_CYCLES = 4000
+ASSUMED_RESTART = 5e-4      # ring's restart error, relative
+ASSUMED_BB_OFFSET = 10e-12  # s
+RELEASE_OFFSET_UI = 1.0
+# Dither for the phase-modulation sweeps: the model's own estimate, not a jitter figure
+DITHER_RING = 0.85e-12
+DITHER_REF = 1e-12
+
+
+def wake_cycles():
+    """Reference cycles from leaving standby to the loop's enable in the logic's sequencer."""
+    return REGISTER_CYCLES + BIAS_CYCLES + RING_CYCLES + RELEASE_CYCLES
+
+
+def loop_params(fit, pump, band, temp, n_div, **options):
+    from model.params import Params
+
+    return Params(ring=fit.ring(band, temp), r_p=pump["r_p"], c_r=pump["c_r"], f_ref=F_REF, n_div=n_div,
+                  icp_ratio=pump["icp_ratio"], dn_mismatch=pump["mismatch"], bb_offset=pump["bb_offset"],
+                  ki_pull=KI_PULL, ki_track=KI_TRACK, **options)
+
+
+def searched_band(fit, target, temp):
+    band, failed = fit.search(target, temp)
+    if failed:
+        raise BenchError(f"band search fails for {target / 1e6:.0f} MHz at {temp:g} C")
+    return band
+
+
+def ramp(fit, pump, n_div, start, stop):
+    """Search at start, pull in, then ramp to stop in RAMP_TIME; slips and peak error."""
+    from model import loop
+
+    target = n_div * F_REF
+    band = searched_band(fit, target, start)
+    params = loop_params(fit, pump, band, start, n_div, pull_in_cycles=PULL_IN_CYCLES)
+    dwell = DWELL_CYCLES / F_REF
+    temps = np.linspace(start, stop, RAMP_STEPS)
+    times = dwell + np.linspace(0.0, RAMP_TIME, RAMP_STEPS)
+    factors, needed = fit.ramp_drift(band, target, start, times, temps)
+    drift = (np.concatenate(([0.0], times)), np.concatenate(([factors[0]], factors)))
+    state = loop.State(level=MID_CODE << 10)
+
+    settle = loop.simulate(params, DWELL_CYCLES, state=state, drift=drift)
+    run = loop.simulate(params, DWELL_CYCLES + int(round(RAMP_TIME * F_REF)), state=state, drift=drift)
+    locked = float(np.max(np.abs(settle.error_ui[-1000:])))
+    tracked = run.error_ui[DWELL_CYCLES:]
+    return dict(n_div=n_div, start=start, stop=stop, band=band, slips=run.slips - settle.slips,
+                pull_in_slips=settle.slips, locked_ui=locked, error_ui=float(np.max(np.abs(tracked))),
+                code_range=(float(run.code[DWELL_CYCLES:].min()), float(run.code[DWELL_CYCLES:].max())),
+                needed=(float(needed.min()), float(needed.max())), cycles=run.error_ui.size)
+
+
+def relock(fit, pump, temp, restart_error, offset_ui=0.0):
+    """Loop restart after standby with the retained band and code; time from the wake."""
+    from model import loop, measure
+
+    target = RELOCK_N * F_REF
+    band = searched_band(fit, target, temp)
+    code = fit.lock_code(band, temp, target)
+    params = loop_params(fit, pump, band, temp, RELOCK_N, pull_in_cycles=PULL_IN_CYCLES)
+    level = int(round(params.ring.lock_code(target) * (1 << 10)))
+    # the ring runs free from the divider's release to the loop's enable
+    error = offset_ui - restart_error * RELOCK_N * RELEASE_CYCLES
+    drift = (np.array([0.0, 1.0]), np.full(2, 1.0 + restart_error))
+    run = loop.simulate(params, RELOCK_CYCLES, state=loop.State(level=level, error_ui=error), drift=drift)
+    if run.slips:
+        raise BenchError(f"relock run slipped {run.slips} cycles")
+    settle = measure.settling_time(run.time, run.error_ui, LOCK_LIMIT_UI)
+    return dict(band=band, code=code, start_ui=error, settle=settle,
+                total=wake_cycles() / F_REF + settle, cycles=RELOCK_CYCLES)
+
+
+def bandwidth(fit, pump, temp):
+    from model import linear, measure
+
+    band = searched_band(fit, RELOCK_N * F_REF, temp)
+    params = loop_params(fit, pump, band, temp, RELOCK_N, ring_jitter=DITHER_RING, ref_jitter=DITHER_REF)
+    result = measure.bandwidth(params)
+    cycles = sum(s.freq.size for s in result.sweeps) * (measure.SETTLE_CYCLES + measure.LENGTH_CYCLES)
+    return dict(band=band, result=result, gain=linear.gain(params), alpha=params.ring.alpha(
+        params.ring.lock_code(params.f_out)), params=params, cycles=cycles)
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    args = parser.parse_args(argv)
+    corner = common.Corner("model", args.corner)
+    begin = time.time()
+    from model import fit as fitting
+    from model.params import rp_for_k
+
+    corner_temp = float(corner.temp)
+    temps = sorted(set(END_TEMPS + MIDDLE_TEMPS + (corner_temp,)))
+    print(f"model bench at {corner.name}: process {corner.process}, vdd {corner.vdd} V, "
+          f"corner temperature {corner_temp:g} C")
+
+    # CHARACTERISATION
+    measured, pumps, frequency, ring_count = characterise(corner, temps, args.workers)
+    ring_stop = TSTOP
+    transistor_time = time.time() - begin
+    mid = measured[(MID_CODE, corner_temp, 0.0)]
+    fine_vp = [v for v in sorted((0.0,) + VP_OFFSETS)]
+    fine_curve = (fine_vp, [measured[(MID_CODE, corner_temp, v)]["fine"] for v in fine_vp])
+    currents = {(c, t): measured[(c, t, 0.0)] for c in CODES for t in temps}
+    fit = fitting.RingFit(frequency, currents, fine_curve)
+
+    pump = dict(pumps[corner_temp])
+    irep_ratio = mid["irep"] / mid["total"]
+    pump["icp_ratio"] = irep_ratio * pump["gain"]
+    pump["bb_offset"] = ASSUMED_BB_OFFSET
+    r_g = 1.0 / fit.conductance()
+
+    print(f"simulated on transistors: {len(measured)} tuning operating points "
+          f"(codes {', '.join(map(str, CODES))} at {', '.join(f'{t:g}' for t in temps)} C, "
+          f"vp at vmid {', '.join(f'{v * 1e3:+.0f}' for v in VP_OFFSETS)} mV at {corner_temp:g} C), "
+          f"{len(pumps)} pump temperatures, {ring_count} ring points of {ring_stop * 1e9:.1f} ns; "
+          f"{transistor_time:.0f} s wall")
+    print(f"tuning at code {MID_CODE}, {corner_temp:g} C: I_ring {mid['total'] * 1e6:.1f} uA "
+          f"(DAC {mid['dac'] * 1e6:.1f}, fine {mid['fine'] * 1e6:.1f}), R_g {r_g:.0f} ohm, "
+          f"I_rep/I_ring {irep_ratio:.4f}")
+    print("tuning current at code 512 with vp at vmid: " + ", ".join(
+        f"{measured[(MID_CODE, t, 0.0)]['total'] * 1e6:.1f} uA at {t:g} C" for t in temps))
+    for temp, p in pumps.items():
+        print(f"pump at {temp:g} C: I_cp/I_ref {p['gain']:.4f}, down/up mismatch {p['mismatch'] * 100:+.2f}% "
+              f"(worst over vmid +-100 mV {p['worst_mismatch'] * 100:.2f}%), Rp {p['r_p']:.0f} ohm, "
+              f"Cr {p['c_r'] * 1e12:.3f} pF")
+    print(f"assumed: bang-bang offset {ASSUMED_BB_OFFSET * 1e12:.0f} ps (not measured in this bench)")
+    print(f"assumed: ring restart error {ASSUMED_RESTART * 100:.2f}% at the loop's enable "
+          f"(no transistor wake in this bench)")
+    for temp in END_TEMPS:
+        print(f"band table at {temp:g} C, MHz at codes {', '.join(map(str, CODES))}:")
+        for band in range(BANDS):
+            row = [frequency[(band, c, temp)] / 1e6 for c in CODES]
+            alpha = "" if any(math.isnan(f) for f in row) else f"  alpha {fit.alpha(band, MID_CODE, temp):.3f}"
+            print(f"  band {band:2d}: " + " ".join(f"{f:7.1f}" for f in row) + alpha)
+
+    # MODEL
+    started = time.time()
+    width = bandwidth(fit, pump, corner_temp)
+    alpha = width["alpha"]
+    gain = width["gain"]
+    print(f"loop at 640 MHz, {corner_temp:g} C: band {width['band']}, alpha {alpha:.3f}, "
+          f"I_cp/I_ring {pump['icp_ratio']:.4f}, Rp/R_g {pump['r_p'] / r_g:.3f}, K {gain:.3f}, "
+          f"ripple pole {width['params'].ripple_pole / 1e6:.2f} MHz")
+    print(f"Rp for K = 0.23 at this alpha and pump: "
+          f"{rp_for_k(0.23, alpha, r_g, pump['icp_ratio']) / 1e3:.3f} kohm")
+    for sweep in width["result"].sweeps:
+        print(f"phase modulation {sweep.amplitude_ui} UI: {sweep.bandwidth / 1e6:.3f} MHz, {sweep.peaking:.2f} dB")
+
+    ramps, failures = [], []
+    for n, start, stop in RAMP_CASES:
+        try:
+            ramps.append(ramp(fit, pump, n, start, stop))
+        except (BenchError, ValueError) as exc:
+            failures.append(f"ramp N = {n}, {start:g} to {stop:g} C: {exc}")
+            print(f"ramp N = {n}, {start:g} to {stop:g} C failed: {exc}")
+            continue
+        r = ramps[-1]
+        print(f"ramp N = {n}, {start:g} to {stop:g} C: band {r['band']}, "
+              f"{r['slips']} slips (pull-in {r['pull_in_slips']}), peak error {r['error_ui']:.4f} UI, "
+              f"codes {r['code_range'][0]:.0f} to {r['code_range'][1]:.0f} "
+              f"(needed {r['needed'][0]:.0f} to {r['needed'][1]:.0f}), "
+              f"error before the ramp {r['locked_ui']:.4f} UI")
+    restart = relock(fit, pump, corner_temp, ASSUMED_RESTART)
+    print(f"relock at 640 MHz, {corner_temp:g} C: band {restart['band']}, code {restart['code']:.1f}, "
+          f"start error {restart['start_ui']:.4f} UI, settles {restart['settle'] * 1e6:.3f} us after the "
+          f"loop's enable, which the sequencer gives {wake_cycles()} reference cycles "
+          f"({wake_cycles() / F_REF * 1e6:.2f} us) after the wake")
+    offset = relock(fit, pump, corner_temp, ASSUMED_RESTART, RELEASE_OFFSET_UI)
+    print(f"relock with the divider's first edge {RELEASE_OFFSET_UI:g} UI late (not measured, for comparison "
+          f"only): settles {offset['settle'] * 1e6:.3f} us after the loop's enable")
+    model_time = time.time() - started
+    cycles = width["cycles"] + sum(r["cycles"] for r in ramps) + 2 * restart["cycles"]
+    print(f"model: {cycles / 1e6:.2f} million reference cycles ({cycles / F_REF * 1e3:.1f} ms simulated), "
+          f"{model_time:.0f} s wall")
+
+    # FIGURES
+    for n in (13, 18):
+        cases = [r for r in ramps if r["n_div"] == n]
+        frequency_mhz = n * 40
+        if len(cases) != sum(1 for case in RAMP_CASES if case[0] == n):
+            print(f"model.ramp_slips_{frequency_mhz} and model.ramp_phase_error_{frequency_mhz}_ui: "
+                  f"not measured, a ramp at N = {n} did not run")
+            continue
+        common.emit(f"model.ramp_slips_{frequency_mhz}", worst_ramp(cases)["slips"])
+        common.emit(f"model.ramp_phase_error_{frequency_mhz}_ui", worst_ramp(cases)["error_ui"])
+    common.emit("model.relock_us", restart["total"] * 1e6)
+    common.emit("model.bandwidth_mhz", width["result"].bandwidth / 1e6)
+    common.emit("model.peaking_db", width["result"].peaking)
+    print(f"model bench at {corner.name}: wall time {time.time() - begin:.0f} s")
+    if failures:
+        raise BenchError("; ".join(failures))
+    return 0
+
+
+def worst_ramp(cases):
+    """The ramp with more slips, then the larger peak phase error."""
+    if not cases:
+        raise BenchError("no ramp to compare")
+    return max(cases, key=lambda r: (r["slips"], r["error_ui"]))
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,164 @@
+.subckt rentrack_ring_stage inp inn outp outn nbias pbias s0 s1 s2 s3 vdd vss
+* STARVING SOURCES
+Xtail ns nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.3 nf=25 ad=7.25 as=7.25 pd=52 ps=52 $ 1.25 diode units, 250 uA set at mid code, V* 0.14 V (nfet_01v8_tt_vds0p3 table), 2x Lmin for flicker
+Xhead ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=25 ad=14.5 as=14.5 pd=102 ps=102 $ 1.25x the PMOS diode, 2x Lmin for flicker
+Cw_ns ns vss 3f $ 30 um route
+Cw_ps ps vss 3f $ 30 um route
+
+* CORE INVERTERS
+Xnap outp inp ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ LVT, Lmin for speed
+Xpap outp inp ps vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the NMOS for equal edges
+Xnan outn inn ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ LVT, Lmin for speed
+Xpan outn inn ps vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the NMOS for equal edges
+
+* CROSS-COUPLED PAIR
+Xnlp outp outn ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the core, keeps outputs complementary
+Xplp outp outn ps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sixth of the core
+Xnln outn outp ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the core
+Xpln outn outp ps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sixth of the core
+
+* BAND CAPACITORS, OUTP
+Xcp0 outp cp0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF band LSB, smallest MIM
+Xcp1 outp cp1 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ 2 LSB
+Xcp2 outp cp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 4 LSB
+Xcp3 outp cp3 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 8 LSB
+Xsp0 cp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch, on resistance well below stage delay
+Xsp1 cp1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, scaled with its capacitor
+Xsp2 cp2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its capacitor
+Xsp3 cp3 s3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, scaled with its capacitor
+
+* BAND CAPACITORS, OUTN
+Xcn0 outn cn0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF band LSB, smallest MIM
+Xcn1 outn cn1 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ 2 LSB
+Xcn2 outn cn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 4 LSB
+Xcn3 outn cn3 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 8 LSB
+Xsn0 cn0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch, on resistance well below stage delay
+Xsn1 cn1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, scaled with its capacitor
+Xsn2 cn2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its capacitor
+Xsn3 cn3 s3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, scaled with its capacitor
+
+* WIRING
+Cw_outp outp vss 2f $ 20 um route
+Cw_outn outn vss 2f $ 20 um route
+Cw_cp0 cp0 vss 0.3f $ 3 um route
+Cw_cp1 cp1 vss 0.3f $ 3 um route
+Cw_cp2 cp2 vss 0.4f $ 4 um route
+Cw_cp3 cp3 vss 0.5f $ 5 um route
+Cw_cn0 cn0 vss 0.3f $ 3 um route
+Cw_cn1 cn1 vss 0.3f $ 3 um route
+Cw_cn2 cn2 vss 0.4f $ 4 um route
+Cw_cn3 cn3 vss 0.5f $ 5 um route
+.ends rentrack_ring_stage
+
+.subckt rentrack_ring_tap in en out vdd vss
+* NAND INPUT STAGE
+Xpa x in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, sets the load on the ring node
+Xpb x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds x high when stopped
+Xna x in m vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ LVT, threshold near mid swing
+Xnb m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ en gate
+Cw_x x vss 0.5f $ 5 um route
+Cw_m m vss 0.1f $ 1 um route
+
+* DRIVERS
+Xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 2
+Xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout 2
+Xp2 out y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 3, drives about 30 fF
+Xn2 out y vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3
+Cw_y y vss 0.5f $ 5 um route
+.ends rentrack_ring_tap
+
+.subckt rentrack_ring en b0 b1 b2 b3 itune irep ck_div ck_out vdd vss
+* ITUNE DIODE AND REPLICA
+Xd0 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, 20 uA at mid code, 5 uA/um: gm/ID 14.7, Vgs 0.75 V (nfet_01v8_tt_vds0p3 table)
+Xd1 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd2 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd3 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd4 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd5 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd6 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd7 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd8 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd9 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xrep irep itune vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.3 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ I_ring/10 into the pump diode, which sits lower than itune: 0.088 measured with 3.8
+
+* PMOS BIAS
+Xpf pbias itune vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=5.8 as=5.8 pd=42 ps=42 $ copies I_ring into the PMOS diode
+Xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=10 ad=11.6 as=11.6 pd=82 ps=82 $ PMOS diode, 2.5 uA/um: gm/ID 10.9 (pfet_01v8_tt_vds0p3 table), 2x Lmin for flicker
+Cw_itune itune vss 5f $ 50 um route
+Cw_pbias pbias vss 5f $ 50 um route
+
+* ENABLE
+Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable inverter
+Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ enable inverter
+Xoffn itune enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stopped: tails off
+Xoffp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stopped: heads off
+Cw_enb enb vss 1f $ 10 um route
+
+* BAND SWITCH DRIVERS
+Xs0p s0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high band bit removes its capacitor
+Xs0n s0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+Xs1p s1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+Xs1n s1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+Xs2p s2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+Xs2n s2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+Xs3p s3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+Xs3n s3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+Cw_s0 s0 vss 10f $ 100 um route
+Cw_s1 s1 vss 10f $ 100 um route
+Cw_s2 s2 vss 10f $ 100 um route
+Cw_s3 s3 vss 10f $ 100 um route
+
+* FIVE STAGES, LAST ONE CLOSES THE LOOP
+X1 p5 n5 p1 n1 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
+X2 p1 n1 p2 n2 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
+X3 p2 n2 p3 n3 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
+X4 p3 n3 p4 n4 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
+X5 p4 n4 p5 n5 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
+
+* START STATE WHILE STOPPED
+* While en is low, p1 n2 p3 n4 p5 are pulled low, so en rising starts the ring from a defined differential state
+* instead of waiting for the balanced state to break. Nothing is pulled high, because a high node would feed the
+* conflicting first stage through the shared PMOS rail. Every node carries one NMOS and one PMOS of the same size.
+Xkp1n p1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls low while stopped
+Xkp1p p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn1p n1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn1n n1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkp2p p2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkp2n p2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn2n n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls low while stopped
+Xkn2p n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkp3n p3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls low while stopped
+Xkp3p p3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn3p n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn3n n3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkp4p p4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkp4n p4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn4n n4 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls low while stopped
+Xkn4p n4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkp5n p5 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls low while stopped
+Xkp5p p5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn5p n5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+Xkn5n n5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, equal load
+
+* TAPS AND DUMMIES
+Xtdiv p2 en ck_div vdd vss rentrack_ring_tap
+Xtout p4 en ck_out vdd vss rentrack_ring_tap
+Xdn2 n2 en dn2 vdd vss rentrack_ring_tap
+Xdn4 n4 en dn4 vdd vss rentrack_ring_tap
+Xdp1 p1 en dp1 vdd vss rentrack_ring_tap
+Xdn1 n1 en dn1 vdd vss rentrack_ring_tap
+Xdp3 p3 en dp3 vdd vss rentrack_ring_tap
+Xdn3 n3 en dn3 vdd vss rentrack_ring_tap
+Xdp5 p5 en dp5 vdd vss rentrack_ring_tap
+Xdn5 n5 en dn5 vdd vss rentrack_ring_tap
+Cw_dn2 dn2 vss 3f $ 30 um route, as far as the real taps loads reach
+Cw_dn4 dn4 vss 3f $ 30 um route
+Cw_dp1 dp1 vss 3f $ 30 um route
+Cw_dn1 dn1 vss 3f $ 30 um route
+Cw_dp3 dp3 vss 3f $ 30 um route
+Cw_dn3 dn3 vss 3f $ 30 um route
+Cw_dp5 dp5 vss 3f $ 30 um route
+Cw_dn5 dn5 vss 3f $ 30 um route
+Cw_ck_div ck_div vss 3f $ 30 um route
+Cw_ck_out ck_out vss 3f $ 30 um route
+.ends rentrack_ring

@@ -1,0 +1,1 @@
+from .params import Params, Ring, nominal, parametric_ring, rp_for_k

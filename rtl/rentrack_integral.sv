@@ -1,0 +1,88 @@
+// Integral path: bang-bang accumulator, sigma-delta dither and the DAC code split.
+`timescale 1ns / 1ps
+
+module rentrack_integral #(
+  parameter int RESET_CODE = 512  // integer part at reset, zero fraction
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        early,       // retimed on ref_clk's falling edge
+  input  logic        hold,
+  input  logic [3:0]  ki_shift,    // Ki = 2^-ki_shift LSB, 4..10
+  input  logic        load,
+  input  logic [19:0] load_level,  // 10.10 fixed point
+  output logic [19:0] level,       // 10.10 fixed point
+  output logic [9:0]  code,
+  output logic [30:0] therm,
+  output logic [4:0]  bin
+);
+
+  localparam int FRACTION_BITS = 10;
+  localparam int MODULATOR_BITS = 6;
+  localparam logic [19:0] LEVEL_MAX = {10'd1023, 10'd0};
+  localparam logic [9:0] RESET_CODE_BITS = RESET_CODE[9:0];
+
+  // a shift rather than a loop, which Icarus runs several times faster
+  function automatic logic [30:0] thermometer(input logic [4:0] count);
+    thermometer = ~(31'h7fff_ffff << count);
+  endfunction
+
+  // STEP SIZE
+  logic [3:0] shift;
+  logic [10:0] step;
+
+  always_comb begin
+    if (ki_shift < 4'd4)
+      shift = 4'd4;
+    else if (ki_shift > 4'd10)
+      shift = 4'd10;
+    else
+      shift = ki_shift;
+    step = 11'd1 << (4'd10 - shift);
+  end
+
+  // ACCUMULATOR
+  // early is sampled on the rising edge, half a cycle after the retime flop moved it.
+  logic [20:0] raised;
+  logic [20:0] lowered;
+
+  assign raised = {1'b0, level} + {10'd0, step};
+  assign lowered = {1'b0, level} - {10'd0, step};
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      level <= {RESET_CODE_BITS, 10'd0};
+    else if (load)
+      level <= (load_level > LEVEL_MAX) ? LEVEL_MAX : load_level;
+    else if (!hold) begin
+      if (early)
+        level <= lowered[20] ? 20'd0 : lowered[19:0];
+      else
+        level <= (raised > {1'b0, LEVEL_MAX}) ? LEVEL_MAX : raised[19:0];
+    end
+  end
+
+  // MODULATOR AND DAC CODE
+  // Runs on the falling edge so the DAC moves away from the phase detectors' edge.
+  logic [MODULATOR_BITS-1:0] residue;
+  logic [MODULATOR_BITS:0] sum;
+  logic [9:0] next_code;
+
+  assign sum = {1'b0, residue} + {1'b0, level[FRACTION_BITS-1 -: MODULATOR_BITS]};
+  assign next_code = level[19:FRACTION_BITS] + {9'd0, sum[MODULATOR_BITS]};
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      residue <= '0;
+      code <= RESET_CODE_BITS;
+      therm <= thermometer(RESET_CODE_BITS[9:5]);
+      bin <= RESET_CODE_BITS[4:0];
+    end else begin
+      residue <= sum[MODULATOR_BITS-1:0];
+      code <= next_code;
+      therm <= thermometer(next_code[9:5]);
+      bin <= next_code[4:0];
+    end
+  end
+
+endmodule

@@ -1,0 +1,245 @@
+// Self-checking testbench of the integral path.
+`timescale 1ns / 1ps
+
+module tb_rentrack_integral;
+
+  localparam logic [19:0] LEVEL_MAX = {10'd1023, 10'd0};
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        early = 1'b0;
+  logic        hold = 1'b0;
+  logic [3:0]  ki_shift = 4'd4;
+  logic        load = 1'b0;
+  logic [19:0] load_level = '0;
+  wire  [19:0] level;
+  wire  [9:0]  code;
+  wire  [30:0] therm;
+  wire  [4:0]  bin;
+
+  int passed = 0;
+  int failed = 0;
+
+  rentrack_integral #(.RESET_CODE(512)) dut (
+    .ref_clk(ref_clk),
+    .rst_n(rst_n),
+    .early(early),
+    .hold(hold),
+    .ki_shift(ki_shift),
+    .load(load),
+    .load_level(load_level),
+    .level(level),
+    .code(code),
+    .therm(therm),
+    .bin(bin)
+  );
+
+  always #12.5 ref_clk = ~ref_clk;
+
+  // HELPERS
+  task automatic check(input logic condition, input string what);
+    if (condition === 1'b1)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s at %0t ns: level %h code %0d therm %b bin %0d",
+               what, $time, level, code, therm, bin);
+    end
+  endtask
+
+  // early moves just after the falling edge, as the retime flop does.
+  task automatic run(input int count, input logic value);
+    @(negedge ref_clk);
+    #1 early = value;
+    repeat (count) @(posedge ref_clk);
+    #1;
+  endtask
+
+  task automatic load_with(input logic [19:0] value);
+    @(negedge ref_clk);
+    #1 load = 1'b1;
+    load_level = value;
+    @(posedge ref_clk);
+    #1 load = 1'b0;
+  endtask
+
+  task automatic next_fall;
+    @(negedge ref_clk);
+    #1;
+  endtask
+
+  function automatic logic [19:0] fixed(input int integer_part, input int fraction);
+    return {integer_part[9:0], fraction[9:0]};
+  endfunction
+
+  // EDGE MONITOR
+  // Every DAC output change must land on a falling edge of ref_clk.
+  time last_fall = 0;
+  int output_changes = 0;
+  int off_edge_changes = 0;
+
+  always @(negedge ref_clk)
+    last_fall = $time;
+
+  always @(therm or bin or code) begin
+    if (rst_n === 1'b1) begin
+      output_changes++;
+      if (ref_clk !== 1'b0 || $time != last_fall) begin
+        off_edge_changes++;
+        $display("off-edge output change at %0t ns", $time);
+      end
+    end
+  end
+
+  // SEQUENCE
+  int step;
+  int code_sum;
+  int ones;
+  real average;
+  real target;
+  logic [19:0] previous;
+  logic [9:0] value;
+
+  initial begin
+    // reset state
+    #1 rst_n = 1'b0;
+    #4;
+    check(level === fixed(512, 0), "reset level");
+    check(code === 10'd512, "reset code");
+    check(therm === 31'h0000ffff && bin === 5'd0, "reset split");
+    #25 rst_n = 1'b1;
+
+    // one step for every Ki
+    for (int k = 4; k <= 10; k++) begin
+      ki_shift = k[3:0];
+      step = 1 << (10 - k);
+      load_with(fixed(512, 0));
+      run(1, 1'b0);
+      check(level === fixed(512, 0) + step, $sformatf("step up k=%0d", k));
+      run(2, 1'b1);
+      check(level === fixed(512, 0) - step, $sformatf("step down k=%0d", k));
+    end
+
+    // 16 steps of 1/16 make one LSB
+    ki_shift = 4'd4;
+    load_with(fixed(300, 0));
+    run(16, 1'b0);
+    check(level === fixed(301, 0), "16 steps up at k=4");
+    run(32, 1'b1);
+    check(level === fixed(299, 0), "32 steps down at k=4");
+
+    // out-of-range shifts are held to the nearest end
+    ki_shift = 4'd2;
+    load_with(fixed(512, 0));
+    run(1, 1'b0);
+    check(level === fixed(512, 64), "k=2 acts as k=4");
+    ki_shift = 4'd13;
+    load_with(fixed(512, 0));
+    run(1, 1'b0);
+    check(level === fixed(512, 1), "k=13 acts as k=10");
+
+    // early high only across the rising edge still counts as early
+    ki_shift = 4'd4;
+    load_with(fixed(512, 0));
+    @(negedge ref_clk);
+    #1 early = 1'b1;
+    @(posedge ref_clk);
+    #1 early = 1'b0;
+    check(level === fixed(511, 960), "early sampled on the rising edge");
+
+    // saturation at the top
+    load_with(fixed(1021, 0));
+    previous = level;
+    for (int i = 0; i < 100; i++) begin
+      run(1, 1'b0);
+      if (level < previous)
+        check(1'b0, "no wrap at the top");
+      previous = level;
+    end
+    check(level === LEVEL_MAX, "top saturation level");
+    next_fall;
+    check(code === 10'd1023, "top saturation code");
+    check(therm === {31{1'b1}} && bin === 5'd31, "top saturation split");
+    run(1, 1'b1);
+    check(level === fixed(1022, 960), "step down from the top");
+
+    // saturation at the bottom
+    load_with(fixed(2, 0));
+    previous = level;
+    for (int i = 0; i < 100; i++) begin
+      run(1, 1'b1);
+      if (level > previous)
+        check(1'b0, "no wrap at the bottom");
+      previous = level;
+    end
+    check(level === 20'd0, "bottom saturation level");
+    next_fall;
+    check(code === 10'd0, "bottom saturation code");
+    check(therm === 31'd0 && bin === 5'd0, "bottom saturation split");
+    run(1, 1'b0);
+    check(level === fixed(0, 64), "step up from the bottom");
+
+    // load above full scale is clipped
+    load_with(20'hfffff);
+    check(level === LEVEL_MAX, "load clipped to full scale");
+
+    // hold
+    load_with(fixed(600, 512));
+    hold = 1'b1;
+    run(20, 1'b0);
+    check(level === fixed(600, 512), "hold with early low");
+    run(20, 1'b1);
+    check(level === fixed(600, 512), "hold with early high");
+    hold = 1'b0;
+
+    // thermometer and binary split at every MSB boundary
+    hold = 1'b1;
+    for (int m = 0; m <= 32; m++) begin
+      for (int offset = -1; offset <= 1; offset++) begin
+        if (32 * m + offset >= 0 && 32 * m + offset <= 1023) begin
+          value = 32 * m + offset;
+          load_with(fixed(value, 0));
+          next_fall;
+          ones = $countones(therm);
+          check(code === value, $sformatf("code %0d", value));
+          check(ones == value[9:5] && therm === (31'h7fffffff >> (31 - value[9:5])),
+                $sformatf("thermometer at code %0d", value));
+          check(bin === value[4:0], $sformatf("binary at code %0d", value));
+          check(32 * ones + bin == value, $sformatf("DAC weight at code %0d", value));
+        end
+      end
+    end
+
+    // modulator average over 64 cycles
+    for (int f6 = 0; f6 < 64; f6++) begin
+      for (int base = 0; base < 2; base++) begin
+        value = base ? 10'd1022 : 10'd500;
+        load_with(fixed(value, 16 * f6 + (7 * f6) % 16));
+        code_sum = 0;
+        repeat (64) begin
+          next_fall;
+          code_sum += code - value;
+        end
+        average = code_sum / 64.0;
+        target = level[9:0] / 1024.0;
+        check(average - target < 1.0 / 64 && target - average < 1.0 / 64,
+              $sformatf("modulator average %.4f for fraction %.4f at %0d", average, target, value));
+      end
+    end
+    hold = 1'b0;
+
+    check(off_edge_changes == 0, "outputs change on the falling edge only");
+    check(output_changes > 1000, "edge monitor saw the outputs move");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  initial begin
+    #2ms;
+    $display("FAIL timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,56 @@
+// Checks the loop logic's parameters when they are set on the iverilog command line.
+`timescale 1ns / 1ps
+
+// Compiled beside rentrack_loop_logic as a second root, so that -P reaches it.
+module tb_rentrack_parameters;
+
+  int passed = 0;
+  int failed = 0;
+  int expected_code;
+  int expected_band;
+  int expected_shift;
+  int code;
+
+  task automatic check(input logic condition, input string what);
+    if (condition === 1'b1)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s: band %0d therm %b bin %0d", what,
+               rentrack_loop_logic.band, rentrack_loop_logic.therm, rentrack_loop_logic.bin);
+    end
+  endtask
+
+  task automatic cycle;
+    #12.5 force rentrack_loop_logic.\ref  = 1'b1;
+    #12.5 force rentrack_loop_logic.\ref  = 1'b0;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("code=%d", expected_code) || !$value$plusargs("band=%d", expected_band)
+        || !$value$plusargs("shift=%d", expected_shift)) begin
+      $display("FAIL missing plusargs");
+      $display("0 passed, 1 failed");
+      $finish;
+    end
+
+    // reset
+    force rentrack_loop_logic.\ref  = 1'b0;
+    force rentrack_loop_logic.early = 1'b0;
+    force rentrack_loop_logic.rst_n = 1'b1;
+    #1 force rentrack_loop_logic.rst_n = 1'b0;
+    #1;
+    code = 32 * $countones(rentrack_loop_logic.therm) + rentrack_loop_logic.bin;
+    check(code == expected_code, "preset code");
+    check(rentrack_loop_logic.band == expected_band, "preset band");
+    #10 force rentrack_loop_logic.rst_n = 1'b1;
+
+    // one LSB of steps up at the set Ki, then the code must read one higher
+    repeat (1 << expected_shift) cycle;
+    check(rentrack_loop_logic.integral.level == (expected_code + 1) * 1024, "Ki from KI_SHIFT");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,197 @@
+// Self-checking testbench of the sequencer, standby and the codes-valid flag.
+`timescale 1ns / 1ps
+
+module tb_rentrack_sequencer;
+
+  localparam int SEARCH_CYCLES = 100;
+
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic enable = 1'b0;
+  logic standby = 1'b0;
+  logic divide_written = 1'b0;
+  logic search_finished = 1'b0;
+  logic search_cal_fail = 1'b0;
+  wire  bias_enable;
+  wire  ring_enable;
+  wire  divider_reset;
+  wire  loop_enable;
+  wire  search_run;
+  wire  search_abort;
+  wire  codes_valid;
+
+  int passed = 0;
+  int failed = 0;
+
+  rentrack_sequencer dut (
+    .ref_clk(ref_clk),
+    .rst_n(rst_n),
+    .enable(enable),
+    .standby(standby),
+    .divide_written(divide_written),
+    .search_finished(search_finished),
+    .search_cal_fail(search_cal_fail),
+    .bias_enable(bias_enable),
+    .ring_enable(ring_enable),
+    .divider_reset(divider_reset),
+    .loop_enable(loop_enable),
+    .search_run(search_run),
+    .search_abort(search_abort),
+    .codes_valid(codes_valid)
+  );
+
+  always #12.5 ref_clk = ~ref_clk;
+
+  task automatic check(input logic condition, input string what);
+    if (condition === 1'b1)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s at %0t ns: bias %b ring %b divider_reset %b loop %b codes_valid %b",
+               what, $time, bias_enable, ring_enable, divider_reset, loop_enable, codes_valid);
+    end
+  endtask
+
+  // SEARCH STAND-IN
+  // Finishes SEARCH_CYCLES after each request, with the failure the test sets.
+  bit fail_next = 1'b0;
+  bit ignore_abort = 1'b0;
+  int runs = 0;
+  int aborts = 0;
+  int remaining = 0;
+
+  always @(posedge ref_clk) begin
+    search_finished <= 1'b0;
+    if (search_run) begin
+      runs++;
+      remaining = SEARCH_CYCLES;
+    end else if (search_abort && !ignore_abort) begin
+      aborts++;
+      remaining = 0;
+    end else if (remaining > 0) begin
+      remaining--;
+      if (remaining == 0) begin
+        search_finished <= 1'b1;
+        search_cal_fail <= fail_next;
+      end
+    end
+  end
+
+  // ORDER OF THE ENABLES
+  time bias_at, ring_at, release_at, run_at, loop_at;
+
+  always @(posedge bias_enable) bias_at = $time;
+  always @(posedge ring_enable) ring_at = $time;
+  always @(negedge divider_reset) release_at = $time;
+  always @(posedge search_run) run_at = $time;
+  always @(posedge loop_enable) loop_at = $time;
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(negedge ref_clk);
+  endtask
+
+  task automatic write_divide;
+    @(negedge ref_clk);
+    divide_written = 1'b1;
+    @(negedge ref_clk);
+    divide_written = 1'b0;
+  endtask
+
+  function automatic logic all_off;
+    return !bias_enable && !ring_enable && divider_reset && !loop_enable;
+  endfunction
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    check(all_off() && !codes_valid, "reset state");
+
+    // power-up runs a search, then closes the loop
+    enable = 1'b1;
+    wait_cycles(40 + 16 + 2 + 5);
+    check(runs == 1, "search requested at power-up");
+    check(!loop_enable, "loop open during the search");
+    wait_cycles(SEARCH_CYCLES + 5);
+    check(loop_enable && codes_valid, "loop closed with valid codes");
+    check(bias_at < ring_at && ring_at < release_at && release_at < run_at && run_at < loop_at,
+          "bias, ring, divider, search, loop in order");
+    check(ring_at - bias_at >= 40 * 25 && release_at - ring_at >= 16 * 25, "settling times");
+
+    // standby keeps the codes and wakes without a search
+    standby = 1'b1;
+    wait_cycles(3);
+    check(all_off(), "standby turns everything off");
+    check(codes_valid === 1'b1, "standby keeps the codes valid");
+    standby = 1'b0;
+    wait_cycles(40 + 16 + 2 + 5);
+    check(runs == 1 && loop_enable, "wake with valid codes closes the loop without a search");
+
+    // a write to N while locked starts a new search
+    write_divide();
+    wait_cycles(3);
+    check(runs == 2 && !codes_valid && !loop_enable, "write to N restarts the search");
+    wait_cycles(SEARCH_CYCLES + 5);
+    check(loop_enable && codes_valid, "closed again after the new search");
+
+    // a write to N during a search restarts it
+    write_divide();
+    wait_cycles(30);
+    write_divide();
+    wait_cycles(3);
+    check(runs == 4 && !codes_valid, "write to N during a search restarts it");
+    wait_cycles(SEARCH_CYCLES + 5);
+    check(loop_enable && codes_valid, "closed after the restarted search");
+
+    // standby during a search leaves the codes invalid, and wake searches
+    write_divide();
+    wait_cycles(30);
+    standby = 1'b1;
+    wait_cycles(3);
+    check(aborts == 1 && all_off() && !codes_valid, "standby aborts an unfinished search");
+    wait_cycles(SEARCH_CYCLES + 5);
+    check(!codes_valid, "aborted search never validates the codes");
+
+    // a search that ends while asleep does not validate the codes either
+    standby = 1'b0;
+    wait_cycles(40 + 16 + 2 + 5);
+    ignore_abort = 1'b1;
+    standby = 1'b1;
+    wait_cycles(SEARCH_CYCLES + 5);
+    check(!codes_valid, "search ending in standby ignored");
+    ignore_abort = 1'b0;
+    standby = 1'b0;
+    wait_cycles(40 + 16 + 2 + 5);
+    check(runs == 7, "wake after an unfinished search searches");
+    wait_cycles(SEARCH_CYCLES + 5);
+    check(loop_enable && codes_valid, "closed after the wake search");
+
+    // a write to N in standby makes the wake search
+    standby = 1'b1;
+    wait_cycles(3);
+    write_divide();
+    check(!codes_valid, "write to N in standby clears codes valid");
+    standby = 1'b0;
+    wait_cycles(40 + 16 + 2 + 5);
+    check(runs == 8, "wake after a write to N searches");
+    wait_cycles(SEARCH_CYCLES + 5);
+
+    // a failed search keeps the loop open
+    fail_next = 1'b1;
+    write_divide();
+    wait_cycles(SEARCH_CYCLES + 8);
+    check(!loop_enable && !codes_valid && bias_enable && ring_enable, "failed search leaves the loop open");
+    fail_next = 1'b0;
+    write_divide();
+    wait_cycles(SEARCH_CYCLES + 8);
+    check(loop_enable && codes_valid && runs == 10, "a write to N retries after a failure");
+
+    // disable is the same as standby
+    enable = 1'b0;
+    wait_cycles(3);
+    check(all_off() && codes_valid, "disable turns everything off and keeps the codes");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule

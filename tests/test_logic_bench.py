@@ -1,0 +1,156 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import common  # noqa: E402
+import logic  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# HARNESS LINES
+
+def test_harness_lines():
+    lines = (CASES / "logic_harness_lines.txt").read_text().splitlines()
+    out = logic.parse_outputs(lines[0])
+    assert (out.band, out.code, out.swallow, out.divider_reset, out.read_data, out.known) == (8, 512, 4, 1, 32, True)
+    unknown = logic.parse_outputs(lines[1])
+    assert unknown.band == -1 and unknown.read_data == -1 and not unknown.known
+    for line in lines[2:] + ["8 512 1 4 0 0 1 0 0 0 32 4", ""]:
+        with pytest.raises(common.BenchError):
+            logic.parse_outputs(line)
+
+
+# RESET LOG
+
+def test_reset_counts():
+    assert logic.reset_unknowns((CASES / "logic_reset_clean.log").read_text()) == 0
+    assert logic.reset_unknowns((CASES / "logic_reset_unknown.log").read_text()) == 10
+
+
+@pytest.mark.parametrize("log", [
+    (CASES / "logic_reset_garbled.log").read_text(),
+    "reset_unknowns = 0\n",
+    "reset_checks = 0\nreset_unknowns = 0\n",
+    "reset_checks = 4\nreset_unknowns = 0\nreset_unknowns = 0\n",
+])
+def test_reset_log_problems_raise(log):
+    with pytest.raises(common.BenchError):
+        logic.reset_unknowns(log)
+
+
+# FVC
+
+def test_fvc_sign_outside_and_inside_the_dead_band():
+    assert logic.fvc_faster(40.8e6, 40e6) is True
+    assert logic.fvc_faster(39.2e6, 40e6) is False
+    # inside +-1.5% the answer is the wrong one
+    assert logic.fvc_faster(40.4e6, 40e6) is False
+    assert logic.fvc_faster(39.6e6, 40e6) is True
+    assert logic.fvc_faster(40.4e6, 40e6, inside="right") is True
+    assert logic.fvc_faster(39.6e6, 40e6, inside="right") is False
+    with pytest.raises(common.BenchError):
+        logic.fvc_faster(40.4e6, 40e6, inside="either")
+    with pytest.raises(common.BenchError):
+        logic.fvc_faster(0.0, 40e6)
+
+
+def test_fvc_length_follows_the_divided_clock():
+    assert logic.fvc_cycles(40e6, 40e6) == 36
+    assert logic.fvc_cycles(20e6, 40e6) == 52
+    assert logic.fvc_cycles(80e6, 40e6) == 28
+
+
+# DRIFT FLAG RECORD
+
+def test_drift_mismatches():
+    codes = np.array([800] * 5 + [830] * 6 + [800] * 6)
+    late = np.array([0] * 6 + [1] * 6 + [0] * 5)
+    assert logic.drift_mismatches(codes, late) == (0, 0)
+    never = np.zeros_like(codes)
+    assert logic.drift_mismatches(codes, never) == (4, 0)
+    always = np.ones_like(codes)
+    assert logic.drift_mismatches(codes, always) == (0, 7)
+    with pytest.raises(common.BenchError):
+        logic.drift_mismatches(codes, late[:-1])
+
+
+# RING AND LOOP MODEL
+
+def test_band_plan():
+    plan = logic.BandPlan.with_band_at(1.10, 7, 660.0, -40.0)
+    assert logic.TABLE_MHZ * plan.scale(7, -40.0) == pytest.approx(660.0)
+    assert logic.TABLE_MHZ * plan.scale(8, -40.0) == pytest.approx(726.0)
+    assert plan.scale(7, 125.0) / plan.scale(7, -40.0) == pytest.approx((1 - 0.06 * 98 / 165) / (1 + 0.06 * 67 / 165))
+
+
+def running(band=8, code=512, loop=0):
+    return logic.Outputs(band=band, code=code, thermometer_ok=1, swallow=4, bias_enable=1, ring_enable=1,
+                         divider_reset=0, loop_enable=loop, fvc_enable=0, fvc_start=0, read_data=0, ki_shift=4,
+                         known=True)
+
+
+def test_open_loop_frequency_and_edges():
+    model = logic.LoopModel()
+    model.reset()
+    for band in (8, 9):
+        first_total, first_time, first_edges = model.total_cycles, model.time, int(model.flags[logic.I_EDGES])
+        for _ in range(200):
+            model.step(running(band=band), 16)
+        measured = (model.total_cycles - first_total) / (model.time - first_time)
+        assert measured == pytest.approx(640e6 * 1.07 ** (band - 8), rel=1e-6)
+        assert int(model.flags[logic.I_EDGES]) - first_edges == pytest.approx(200 * 1.07 ** (band - 8), abs=2)
+
+
+def test_fast_ring_leads_the_reference():
+    model = logic.LoopModel()
+    model.reset()
+    errors = []
+    for _ in range(12):
+        early, error = model.step(running(code=530), 16)
+        errors.append(error)
+    known = [value for value in errors if not math.isnan(value)]
+    assert len(known) >= 8
+    assert all(later < earlier for earlier, later in zip(known[1:], known[2:]))
+
+
+def test_closed_loop_settles_on_the_needed_code():
+    model = logic.LoopModel()
+    model.reset()
+    # proportional path alone pulls a ring 1% fast into lock
+    for _ in range(3000):
+        model.step(running(code=545, loop=1), 16)
+    errors = []
+    for _ in range(50):
+        errors.append(model.step(running(code=545, loop=1), 16)[1])
+    assert max(abs(value) for value in errors) < 2.0
+    assert model.fs[logic.S_VP] < 0.0
+    assert model.slips < 20
+
+
+# HARNESS WITH THE RTL
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+
+
+@needs_icarus
+@pytest.mark.slow
+def test_registers_case_passes_and_catches_a_fault(tmp_path, monkeypatch):
+    name, passed, lines, cycles = logic.run_worker(tmp_path / "good", ["registers"])[0]
+    assert passed, lines
+
+    source = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    old = "write_data >= 8'd13 && write_data <= 8'd18"
+    assert source.count(old) == 1
+    broken = tmp_path / "rentrack_logic.sv"
+    broken.write_text(source.replace(old, "write_data >= 8'd13 && write_data <= 8'd19"))
+    monkeypatch.setattr(logic, "RTL", [ROOT / "rtl" / "rentrack_integral.sv", broken])
+    name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", ["registers"])[0]
+    assert not passed
+    assert "N = 19 not refused" in lines[0]

@@ -1,0 +1,236 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import ring  # noqa: E402
+from common import BenchError  # noqa: E402
+
+
+def sine(freq, duration=20e-9, step=5e-12, phase=0.0, offset=0.9, amplitude=0.9):
+    t = np.arange(0.0, duration, step)
+    return t, offset + amplitude * np.sin(2 * np.pi * freq * t + phase)
+
+
+# FREQUENCY FROM CROSSINGS
+
+def test_frequency_of_a_sine():
+    t, v = sine(640e6)
+    assert ring.frequency_mhz(t, v, 0.9) == pytest.approx(640.0, rel=1e-4)
+
+
+def test_frequency_of_a_square_with_short_duty():
+    t = np.arange(0.0, 30e-9, 2e-12)
+    v = np.where((t * 500e6) % 1.0 < 0.3, 1.8, 0.0)
+    assert ring.frequency_mhz(t, v, 0.9) == pytest.approx(500.0, rel=2e-3)
+    assert ring.duty_cycle(t, v, 0.9) == pytest.approx(0.3, abs=0.01)
+
+
+def test_frequency_ignores_the_start():
+    t, v = sine(800e6)
+    v[t < 5e-9] = 0.0
+    assert ring.frequency_mhz(t, v, 0.9, start=6e-9) == pytest.approx(800.0, rel=1e-4)
+
+
+def test_rising_and_falling_crossings_differ():
+    t, v = sine(500e6, phase=0.0)
+    rise = ring.crossing_times(t, v, 0.9, "rise", start=1e-10)[0]
+    fall = ring.crossing_times(t, v, 0.9, "fall", start=1e-10)[0]
+    assert rise == pytest.approx(2e-9, abs=2e-12)
+    assert fall == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_phase_of_complementary_sides():
+    t, p = sine(640e6)
+    _, n = sine(640e6, phase=np.pi)
+    assert ring.phase_degrees(t, p, n, 0.9) == pytest.approx(180.0, abs=1.0)
+    _, late = sine(640e6, phase=-np.pi / 2)
+    assert ring.phase_degrees(t, p, late, 0.9) == pytest.approx(90.0, abs=1.0)
+
+
+def test_edge_time_of_a_ramp():
+    t = np.linspace(0.0, 4e-9, 4001)
+    v = np.clip((t - 1e-9) / 100e-12 * 1.8, 0.0, 1.8)
+    assert ring.edge_time(t, v, 0.36, 1.44, "rise") == pytest.approx(60e-12, rel=1e-2)
+
+
+def test_window_mean():
+    t = np.linspace(0.0, 1.0, 101)
+    assert ring.window_mean(t, 2 * t, 0.0, 1.0) == pytest.approx(1.0)
+    with pytest.raises(BenchError):
+        ring.window_mean(t, t, 0.5, 0.5)
+
+
+@pytest.mark.parametrize("bad", [
+    (np.arange(10.0), np.arange(9.0)),
+    (np.array([0.0, 1.0, 1.0, 2.0]), np.zeros(4)),
+    (np.arange(5.0), np.array([0, 1, np.nan, 1, 0.0])),
+    (np.arange(2.0), np.arange(2.0)),
+])
+def test_garbled_waveform_raises(bad):
+    with pytest.raises(BenchError):
+        ring.frequency_mhz(*bad, 0.5)
+
+
+def test_too_few_cycles_raises():
+    t, v = sine(100e6, duration=20e-9)
+    with pytest.raises(BenchError):
+        ring.frequency_mhz(t, v, 0.9)
+    with pytest.raises(BenchError):
+        ring.frequency_mhz(t, np.full_like(t, 0.2), 0.9)
+
+
+# OVERLAP
+
+def test_overlap_known_answer():
+    # spans 100 and 110, overlap 50 -> 50%; spans 110 and 110, overlap 60 -> 54.5%
+    assert ring.band_overlap_pct([100, 150, 200], [200, 260, 310]) == pytest.approx(50.0)
+
+
+def test_overlap_worst_in_either_order():
+    first_worse = ring.band_overlap_pct([100, 180, 200], [200, 260, 310])
+    second_worse = ring.band_overlap_pct([100, 150, 250], [200, 260, 360])
+    assert first_worse == pytest.approx(25.0)
+    assert second_worse == pytest.approx(100 / 11)
+
+
+def test_gap_between_bands_is_negative():
+    assert ring.band_overlap_pct([100, 220], [200, 320]) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("low, high", [([100], [200]), ([100, 150], [200]), ([100, 150], [90, 250]),
+                                       ([100, np.nan], [200, 250]), ([], [])])
+def test_overlap_garbled_raises(low, high):
+    with pytest.raises(BenchError):
+        ring.band_overlap_pct(low, high)
+
+
+# DRIFT SPARE AND BOW
+
+def test_code_for_inverts_and_extrapolates():
+    codes, freqs = [0, 512, 1023], [500.0, 600.0, 700.0]
+    assert ring.code_for(codes, freqs, 550.0) == pytest.approx(256.0)
+    assert ring.code_for(codes, freqs, 650.0) == pytest.approx(512 + 511 / 2)
+    assert ring.code_for(codes, freqs, 450.0) == pytest.approx(-256.0)
+    with pytest.raises(BenchError):
+        ring.code_for(codes, [700.0, 600.0, 500.0], 600.0)
+
+
+def linear_band(cold_low, hot_low, span=200.0):
+    codes = np.array([0.0, 1023.0])
+    return {-40.0: (codes, np.array([cold_low, cold_low + span])),
+            125.0: (codes, np.array([hot_low, hot_low + span]))}
+
+
+def test_drift_spare_known_answer():
+    # Target 600: needs code 511.5 cold and 306.9 hot -> spare min(0.3, 0.5) = 30%
+    bands = {0: linear_band(500.0, 540.0)}
+    spare, target = ring.drift_spare(bands, [600.0])
+    assert spare == pytest.approx(100 * 306.9 / 1023, abs=0.05)
+    assert target == 600.0
+
+
+def test_drift_spare_takes_best_band_and_worst_target():
+    good, poor = linear_band(500.0, 540.0), linear_band(560.0, 580.0)
+    for bands in ({0: good, 1: poor}, {0: poor, 1: good}):
+        spare, _ = ring.drift_spare(bands, [600.0])
+        assert spare == pytest.approx(30.0, abs=0.05)
+    for targets in ([600.0, 690.0], [690.0, 600.0]):
+        spare, target = ring.drift_spare({0: good}, targets)
+        assert target == 690.0
+        assert spare < 10.0
+
+
+def test_drift_spare_garbled_raises():
+    with pytest.raises(BenchError):
+        ring.drift_spare({}, [600.0])
+    with pytest.raises(BenchError):
+        ring.drift_spare({0: linear_band(500.0, 540.0)}, [])
+
+
+def test_bow_known_answer():
+    temps = [-40, 0, 27, 85, 125]
+    line = [600 + 0.2 * (t + 40) for t in temps]
+    bumped = list(line)
+    bumped[2] *= 1.03
+    assert ring.bow_pct(temps, line) == pytest.approx(0.0, abs=1e-9)
+    assert ring.bow_pct(temps, bumped) == pytest.approx(3.0, rel=1e-6)
+    assert ring.bow_pct(temps[::-1], bumped[::-1]) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_bow_picks_largest_either_sign():
+    temps = [-40, 0, 27, 85, 125]
+    freqs = [600.0, 600.0 * 1.01, 600.0 * 0.96, 600.0 * 1.02, 600.0]
+    assert ring.bow_pct(temps, freqs) == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps, freqs", [([-40, 125], [600, 610]), ([-40, 27, 27], [1, 2, 3]),
+                                          ([-40, 27, 125], [600, -1, 610]), ([-40, 27, 125], [600, 610])])
+def test_bow_garbled_raises(temps, freqs):
+    with pytest.raises(BenchError):
+        ring.bow_pct(temps, freqs)
+
+
+def test_band_curves_fill_middle_temperatures():
+    grid = {}
+    for band in (0, 1):
+        for temp, scale in ((-40.0, 1.0), (125.0, 1.1)):
+            for code, f in ((0, 500.0), (512, 600.0), (1023, 700.0)):
+                grid[(band, code, temp)] = f * scale * (1 + 0.05 * band)
+    for temp in (0.0, 27.0, 85.0):
+        grid[(0, 512, temp)] = 600.0 * (1 + 0.1 * (temp + 40) / 165) * 1.02
+    curves = ring.band_curves(grid, 1)
+    mid = list(curves[27.0][0]).index(512)
+    line = 600.0 * 1.05 * (1 + 0.1 * 67 / 165)
+    assert curves[27.0][1][mid] == pytest.approx(line * 1.02)
+    with pytest.raises(BenchError):
+        ring.band_curves({k: v for k, v in grid.items() if k[2] != 0.0}, 1)
+
+
+# WAVEFORM FILES
+
+def test_read_wrdata_round_trip(tmp_path):
+    path = tmp_path / "point0.txt"
+    names = ("v(a)", "i(vb)")
+    rows = "\n".join(f"{i * 1e-12:.6e} {i * 0.1:.6e} {-i:.6e}" for i in range(5))
+    path.write_text(" time v(a) i(vb)\n" + rows + "\n")
+    data = ring.read_wrdata(path, names)
+    assert data["i(vb)"][3] == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n0 1\n1 2\n2 3\n3 4\n",
+                                  " time v(a) i(vb)\n0 1 2\n1 x 2\n2 3 4\n3 4 5\n",
+                                  " time v(a) i(vb)\n0 1 2\n1 2\n2 3 4\n3 4 5\n"])
+def test_read_wrdata_garbled_raises(tmp_path, text):
+    path = tmp_path / "point0.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        ring.read_wrdata(path, ("v(a)", "i(vb)"))
+    with pytest.raises(BenchError):
+        ring.read_wrdata(tmp_path / "missing.txt", ("v(a)", "i(vb)"))
+
+
+def test_code_bits():
+    therm, binary = ring.code_bits(1023)
+    assert sum(therm) == 31 and binary == [1, 1, 1, 1, 1]
+    therm, binary = ring.code_bits(70)
+    assert sum(therm) == 2 and binary == [0, 1, 1, 0, 0]
+    with pytest.raises(BenchError):
+        ring.code_bits(1024)
+
+
+def test_complete_mid_code_from_bow_bands():
+    grid = {}
+    for temp in (-40.0, 125.0):
+        for band in range(3):
+            grid[(band, 0, temp)] = 400.0 * (1 + 0.1 * band)
+            grid[(band, 1023, temp)] = 900.0 * (1 + 0.1 * band)
+        for band in (0, 2):
+            grid[(band, 512, temp)] = 0.99 * 600.0 * (1 + 0.1 * band)
+    full = ring.complete_mid_code(grid)
+    assert full[(1, 512, -40.0)] == pytest.approx(0.99 * 600.0 * 1.1)
+    del grid[(1, 1023, 125.0)]
+    with pytest.raises(BenchError):
+        ring.complete_mid_code(grid)

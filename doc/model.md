@@ -1,0 +1,202 @@
+# Loop model
+
+The loop model in `model/` has two parts. `model/linear.py` is the small-signal loop and
+`model/loop.py` is an event-driven time-domain loop stepped at every reference and divider
+edge. `model/measure.py` takes bandwidth, peaking, static phase error, settling time and slips
+from the event model, and `model/choose_k.py` sizes Rp and prints the bandwidth table below.
+Every figure in this note comes from the model with the parametric ring described under
+"Ring", not from the schematic or a layout. The ring, DAC and fine transconductor tables will
+be replaced by fits to the block testbenches.
+
+## Proportional gain
+
+With the phase error theta in radians of the reference, the pump's average current is
+I_cp * theta / 2pi. Below the ripple pole it develops I_cp * Rp * theta / 2pi across Rp, and
+the fine transconductor turns that into a tuning current 1/R_g times larger. The ring moves by
+df/f = alpha * dI/I_ring, and the divided phase moves at 2pi * df / N with f = N * f_ref, so
+
+    d(theta_div)/dt = f_ref * alpha * (Rp / R_g) * (I_cp / I_ring) * theta = f_ref * K * theta
+
+The 1/2pi of the pump and the 2pi of the ring cancel. The open loop is w_c / s with
+w_c = f_ref * K in rad/s, and the crossover frequency is f_ref * K / 2pi. At 40 MHz,
+K = 0.21 gives w_c = 8.4 Mrad/s, a crossover of 1.34 MHz (1.35 MHz in the Loop section of
+the rentrack architecture, rounded).
+Because I_cp is a tenth of the ring's tuning current, K does not depend on the DAC code.
+
+The ripple capacitor Cr across Rp adds a pole at 1 / (2pi Rp Cr).
+
+## Sampling
+
+The pump delivers a charge I_cp * dt at each reference edge, and the loop sees the ring only at
+the edges. The exact frequency response at the edges is the alias sum
+L_d(s) = sum_n L(s + j n w_ref), which has closed forms for the integrator with the ripple pole
+and for the double integrator of the bang-bang path. This is the "sampled" form in
+`model/linear.py`. The "continuous" form is the usual approximation, with exp(-s T_ref/2)
+across the loop.
+
+The half-cycle delay overstates the phase lag of the proportional path, because a charge
+delivered at the edge is not held over the cycle. It therefore overstates the bandwidth.
+
+| Case (proportional path only) | sampled form | continuous form with T/2 | event model |
+|---|---|---|---|
+| 2 MHz crossover, 6 / 7 / 8 MHz ripple pole | 2.87 / 2.80 / 2.74 MHz | 3.34 / 3.32 / 3.27 MHz | |
+| K = 0.21, 7 MHz ripple pole | 1.68 MHz | 1.91 MHz | 1.68 MHz |
+
+In a sweep run for this note (proportional path alone, nominal parameters, 0.02 UI
+modulation), the event model matched the sampled form to within 0.01 dB and 0.1 degree from
+0.2 to 12 MHz, and `tests/test_model.py` holds the two within 3%. The known answer of the
+design review (R1, 2.7 to 2.9 MHz for a 2 MHz crossover) is the sampled result. The closed
+loop "near 1.95 MHz" that the architecture gives for K = 0.21 is the continuous result. The
+proportional loop at K = 0.21 closes at 1.68 MHz. The bang-bang path raises that to about 1.8 to 2.1 MHz (table below).
+
+## Integral path
+
+The model follows `rtl/rentrack_integral.sv`. The bang-bang detector samples the divider at the
+reference's rising edge, and early is true when the divider edge came first by more than the
+bang-bang offset. The retimed bit is added to the 20-bit accumulator (10.10 fixed point) on the
+next rising edge, lowering it by Ki when early and raising it otherwise, saturating at 0 and
+1023.0. On the falling edge after that, a first-order sigma-delta modulator on the top six
+fractional bits adds its carry to the integer part, and the result is the DAC code. The code
+therefore moves 1.5 reference cycles after the sample. Ki is ki_pull for the first
+pull_in_cycles cycles and ki_track after that.
+
+Linearised with the describing-function gain K_bb of the sign detector (4 / (pi A) for a sine of
+amplitude A in radians), the path is a zero at
+
+    w_i = 2pi f_ref * alpha * (dI_dac / I_ring) * Ki * K_bb / K
+
+At 0.005 UI, Ki = 1/64 LSB and nominal parameters, w_c / w_i = 2.3. The corner is well above
+w_c / 8 at small phase errors, which is where the peaking below comes from.
+
+## Event-driven loop
+
+The state is the ring phase, vp across Rp || Cr, the tri-state PFD, the accumulator, the
+modulator remainder and the DAC code. Between events the pump current is constant, so vp
+relaxes exactly as an exponential and the ring phase is its integral of f(code, vp), taken by
+four-point Gauss-Legendre quadrature. A divider edge is the time the ring phase reaches the next
+multiple of N, found by Newton iteration on the same integral. The events are:
+
+- reference rising edge: phase error sample, accumulator step, bang-bang sample, UP set,
+- reference falling edge: modulator and DAC code,
+- divider rising edge: DN set,
+- PFD reset, 150 ps after both are set.
+
+The pump current is taken as I_cp = I_ring / 10 at the instant each pump output turns on
+(`icp_fixed` replaces it with a fixed current). An edge that reaches a PFD input already set is
+counted as a cycle slip. The phase error at edge k is N * k minus the ring phase in cycles, in
+UI, and it is positive when the reference leads. In seconds it is that number of UI at
+N * f_ref. Reference edges can be shifted by any sequence (phase steps and modulation), and a
+piecewise-linear factor on the ring frequency stands in for a temperature ramp.
+
+Random jitter is optional and seeded: white frequency noise of the ring, given as period jitter,
+and white jitter on the reference edges. The values used below (0.85 ps ring period jitter,
+1 ps on the reference) are an estimate sized to give about 6 ps rms of phase error in lock,
+which is the order of the architecture's jitter budget. They are not measured.
+
+`model.loop.phase_step(params, step_ui, cycles)` starts in lock, moves every reference edge
+from the step on by step_ui early, and returns the run from the step edge, with the phase error
+at each reference edge.
+
+### Ring
+
+Until the block testbenches supply fits, the ring is f = f0 * (I_ring / I0)^alpha with
+I_ring = I_base + code * 68 nA + I_fine, I_base = 115 uA, I_fine = 50 uA + (vp - vmid) / R_g
+clipped to 0 to 100 uA, and R_g = 3.2 kohm. I0 is I_ring at the lock code with vp at vmid, where
+the ring runs at N * f_ref. The model reads the ring as three tables (DAC current against code,
+fine current against vp, frequency against tuning current), interpolated linearly with the last
+one in log-log, so measured points drop in without changing the loop.
+
+## Bandwidth and peaking
+
+The reference is phase modulated by a sine of 0.02 UI and of 0.005 UI, at 30 frequencies from
+0.2 to 12 MHz. Each point runs 800 cycles to settle and 12,800 cycles of lock-in over a whole
+number of modulation periods. The -3 dB point is the first crossing above the peak, and the
+worse of the two amplitudes is reported (for bandwidth, the one closer to an edge of the
+specification's 1.5 to 2.5 MHz window; for peaking, the higher).
+
+The table is from `python3 model/choose_k.py` (alpha 0.9, K = 0.21, tracking Ki = 1/64 LSB,
+jitter estimate on, seed 1). Rp = 7.467 kohm and Cr = 3.045 pF.
+
+| Case | K | f_c (MHz) | 0.02 UI (MHz, dB) | 0.005 UI (MHz, dB) | worse (MHz, dB) |
+|---|---|---|---|---|---|
+| K -15% | 0.178 | 1.136 | 1.532, 1.72 | 1.797, 2.45 | 1.532, 2.45 |
+| nominal | 0.210 | 1.337 | 1.839, 1.46 | 2.109, 2.10 | 1.839, 2.10 |
+| K +15% | 0.241 | 1.537 | 2.143, 1.31 | 2.351, 1.80 | 2.351, 1.80 |
+| ripple pole 6 MHz | 0.210 | 1.337 | 1.891, 1.47 | 2.176, 2.08 | 2.176, 2.08 |
+| ripple pole 8 MHz | 0.210 | 1.337 | 1.801, 1.46 | 2.062, 2.06 | 1.801, 2.06 |
+| code 10% | 0.210 | 1.337 | 1.871, 1.64 | 2.156, 2.36 | 2.156, 2.36 |
+| code 90% | 0.210 | 1.337 | 1.816, 1.40 | 2.054, 1.81 | 1.816, 1.81 |
+| code 10%, I_cp fixed at 20 uA | 0.244 | 1.554 | 2.177, 1.43 | 2.385, 2.00 | 2.385, 2.00 |
+| code 90%, I_cp fixed at 20 uA | 0.184 | 1.174 | 1.571, 1.61 | 1.842, 2.14 | 1.571, 2.14 |
+
+The bandwidth stays inside the window in every case, but the peaking at 0.005 UI exceeds the
+specification's 2 dB at nominal and at K -15%, and reaches 2.61 dB at alpha 1.0 (run
+`--alpha 1.0`). With the pump tracking the ring, codes at 10% and 90% move the bandwidth at
+either amplitude by at most 3%, against 13 to 18% with a fixed pump current.
+
+Halving the tracking Ki to 1/128 LSB brings the worse peaking down by 0.6 to 0.7 dB
+(`--ki-track 0.0078125` at K = 0.21) but takes the K -15% case to 1.46 MHz, and raising K to
+0.23 recentres the bandwidth. Run `python3 model/choose_k.py --k 0.23 --ki-track 0.0078125`
+(alpha 0.9) gives:
+
+| Case | 0.02 UI (MHz, dB) | 0.005 UI (MHz, dB) | worse (MHz, dB) |
+|---|---|---|---|
+| K -15% | 1.620, 1.12 | 1.753, 1.65 | 1.620, 1.65 |
+| nominal | 1.964, 0.94 | 2.128, 1.34 | 2.128, 1.34 |
+| K +15% | 2.300, 0.82 | 2.362, 1.14 | 2.362, 1.14 |
+| ripple pole 6 MHz | 2.018, 0.96 | 2.213, 1.38 | 2.213, 1.38 |
+| ripple pole 8 MHz | 1.928, 0.95 | 2.124, 1.36 | 2.124, 1.36 |
+| code 10% | 1.976, 1.03 | 2.189, 1.38 | 2.189, 1.38 |
+| code 90% | 1.959, 0.88 | 2.180, 1.30 | 2.180, 1.30 |
+
+The same settings at alpha 0.8 and 1.0 keep every tracking case within 1.60 to 2.41 MHz and
+1.69 dB. The tracking Ki of 1/128 still slews about 15 times faster than the 6% ramp below needs.
+
+![Phase transfer, event model](plots/model_bandwidth.png)
+
+The plot is from the default run (K = 0.21, Ki = 1/64). Without jitter the response at 0.005 UI
+is irregular from point to point, because the bang-bang limit cycle locks to modulation
+frequencies that are simple fractions of the reference, so the figures are taken with the
+jitter estimate on.
+
+## Recommended Rp
+
+We recommend K = 0.23 with a tracking Ki of 1/128 LSB (R_g = 3.2 kohm, I_cp / I_ring = 0.1,
+Cr for a 7 MHz ripple pole). K = 0.21 is listed for comparison.
+
+| alpha | Rp at K = 0.23 | Cr | Rp at K = 0.21 | Cr |
+|---|---|---|---|---|
+| 0.8 | 9.200 kohm | 2.471 pF | 8.400 kohm | 2.707 pF |
+| 0.9 | 8.178 kohm | 2.780 pF | 7.467 kohm | 3.045 pF |
+| 1.0 | 7.360 kohm | 3.089 pF | 6.720 kohm | 3.383 pF |
+
+Rp is fixed in the layout while alpha moves with corner and band. The K +-15% rows are the
+allowance for that spread together with the resistor ratio.
+
+## Run time
+
+Numba compiles the event loop on first use in about 7 s. After that, on this machine:
+
+| Run | Cycles | Time |
+|---|---|---|
+| 1.5 us phase step | 60 | 0.9 to 1.5 ms |
+| 10 ms ramp at 40 MHz, ring drifting -6% | 400,000 | 1.6 to 2.8 s |
+| one bandwidth table (9 cases, two amplitudes, two workers) | 0.8 million a case | 40 to 50 s |
+
+The ramp (alpha 0.9, K = 0.21, Ki = 1/64, no jitter) ended with no slip and a peak phase error
+of 0.0056 UI, with the code moving from 512 to 721.
+
+## What the model leaves out
+
+- The ring, DAC and fine transconductor are the parametric tables above. Temperature is a
+  frequency factor, not the five-temperature interpolation, and band search, standby and
+  relock are not modelled yet.
+- Pump pulses are ideal current steps with the 150 ps reset overlap. Up/down mismatch is a
+  parameter (zero here), and there is no charge sharing, clock feedthrough or pump output
+  resistance.
+- The pump current follows the ring's tuning current instantly, and the fine transconductor
+  has no pole.
+- The bang-bang detector has an offset but no metastability or dead zone, and the divider has
+  no delay or jitter of its own.
+- Random jitter is white (no flicker) and is an estimate.
+- Ki switches from pull-in to tracking after a fixed count of cycles, not from a lock detector.
