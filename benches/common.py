@@ -59,7 +59,9 @@ class Corner:
             raise BenchError(f"missing header or netlist for corner {self.name}")
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        # The kit's cells that the bench itself uses (drivers, loads) come from the kit's own
+        # netlist; ngspice keeps the first definition of a cell that both files hold.
+        return f".include {self.header}\n.include {self.netlist}\n.include {STD_CELLS}\n"
 
     def workdir(self, name):
         path = self.dir / name

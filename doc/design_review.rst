@@ -28,14 +28,17 @@ yet; the same item is listed in ``signoff/pending``.
        more limit-cycles 0.06 to 0.1 UI at 720 MHz.
      - blocks peaking
      - 20-bit accumulator, Ki 1/1024 to 1/16, pull-in 1/16, tracking 1/64.
-     - RTL bench (``tests/rtl``) checks the Ki steps; peaking at every Ki and the logic's
-       drop to the tracking value are to come.
+     - RTL bench (``tests/rtl``) checks the Ki steps; the logic bench's ``lock`` case fails
+       on a copy whose tracking Ki is never used. The model's peaking at every Ki is to
+       come; the model puts the tracking value at 1/128 (loop model note).
    * - R3
      - Four sign-only band decisions leave the code at 50 to 98% of its span, and a
        warming ramp then saturates the DAC.
      - blocks ramp rows
      - Fifth decision between the bracketing bands, code within 32 to 68%.
-     - To come (logic bench around the model, ramps from the search code).
+     - Logic bench around the model: ``ramp_520_*`` and ``ramp_720_*`` in both directions
+       from the search's code, ``ramp_660_726`` and ``ramp_660_726_true_sign``. The model
+       bench's ramps from the search code are to come (the ring's drift is too large yet).
    * - R4
      - Span 24% with 10% band steps leaves 13% of targets without 20% spare.
      - blocks drift headroom
@@ -67,15 +70,16 @@ yet; the same item is listed in ``signoff/pending``.
        kicks the phase by about 5 UI.
      - risks relock
      - PFD, pump and accumulator held until the divider's first edge; restart measured.
-     - The loop bench releases the pump after the first divider edge; the measured
-       standby wake is to come.
+     - The loop bench releases the pump and the logic after a divider edge. The logic's
+       sequencer still holds them for a fixed two cycles, not until the divider's first
+       edge, and the measured standby wake is to come.
    * - R9
      - A divider benched to 792 MHz while the search drives the ring past 860 MHz can
        stall and hang the search.
      - risks cal_fail
      - Divider counts at 1.1 times the ring's fastest frequency; 64-cycle timeout.
-     - Divider bench at 1.1 times the fastest ring frequency at every corner; the
-       timeout case of the logic bench is to come.
+     - Divider bench at 1.1 times the fastest ring frequency at every corner
+       (``divider.max_input_mhz``); logic bench case ``divider_held``.
    * - R10
      - An 860 MHz schematic top covers extraction only down to 0.84 of schematic speed.
      - blocks extracted range
@@ -86,20 +90,22 @@ yet; the same item is listed in ``signoff/pending``.
      - risks CI
      - Lean grids, two workers, loop run at most 1.5 us, logic through d_cosim, a timed
        50 ns slice first.
-     - ``make slice`` timings at tt and ss in ``doc/loop.md``; every bench prints its
+     - Slice timings in the loop note; the whole deck would take about 90 minutes a
+       corner, so the loop bench uses the specification's two runs. Every bench prints its
        wall time.
    * - R12
      - A write to N while locked moves the code by more than a third of the span.
      - degrades margin
      - A write to N restarts the band search.
-     - To come (logic bench case).
+     - Logic bench case ``write_n_locked``.
    * - S1
      - A write to N during standby (or standby entered during a search) wakes the loop
        in a band that cannot reach the new frequency, and it never locks.
      - blocks lock after wake
      - A codes-valid flag, set by a successful search and cleared by a write to N or an
        unfinished search; wake runs the search when it is clear.
-     - To come (logic bench case: lock at N = 13, standby, write N = 18, wake).
+     - Logic bench case ``write_n_standby`` (lock at N = 13, standby, write N = 18, wake,
+       lock at 720 MHz).
    * - S2
      - The extracted ring is never put back into the loop, so an extracted top band at
        725 MHz passes its row while leaving 3% of the codes spare.
