@@ -373,7 +373,8 @@ def analyse_transistor(data, trace, ref_edges, ks, shift, release, vdd, wall):
         checks.append((np.sign(pump) == sign, np.sign(level_change) == sign, pump, level_change))
 
     steady = t >= ref_edges[ks == 2 * OFFSET_CYCLES + 1][0]
-    spur = wf.spur_dbc(t[steady], data["clk_out"][steady], F_OUT, F_REF)
+    out_edges = wf.crossings(t[steady], data["clk_out"][steady], vdd / 2)
+    spur = wf.spur_from_edges(out_edges, F_OUT, F_REF)
     power = float(np.mean(-data["idd"][steady])) * vdd * 1e3
     _, errors = wf.phase_errors(ref[ref > release], div, T_REF)
     return dict(count_errors=bad_counts, counts=counts, checks=checks, spur=spur, power=power,

@@ -97,6 +97,29 @@ def spur_dbc(t, v, carrier_hz, offset_hz, step=None):
     return 20 * np.log10(side / carrier)
 
 
+def spur_from_edges(edges, carrier_hz, offset_hz):
+    """Sideband at carrier +- offset in dBc, from the phase modulation of a clock's edges.
+
+    Edge times are detrended by a straight line; the phase deviation's component at the
+    offset, taken over whole offset periods, gives beta and each sideband is beta/2.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need at least 8 rising edge times in order")
+    periods = int(np.floor((edges[-1] - edges[0]) * offset_hz))
+    if periods < 2:
+        raise MeasureError("edges span fewer than two offset periods")
+    edges = edges[edges >= edges[-1] - periods / offset_hz - 0.25 / carrier_hz]
+    index = np.arange(edges.size)
+    residual = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    phase = 2 * np.pi * carrier_hz * residual
+    component = 2 * np.mean(phase * np.exp(-2j * np.pi * offset_hz * edges))
+    beta = abs(component)
+    if beta == 0:
+        return -np.inf
+    return 20 * np.log10(beta / 2)
+
+
 def settle_index(errors, bound):
     """Index after which |errors| stays within bound (len(errors) when it never does)."""
     errors = np.asarray(errors, dtype=float)

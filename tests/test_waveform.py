@@ -85,3 +85,23 @@ def test_worst_abs_both_orders_and_settle():
         wf.worst_abs([])
     assert wf.settle_index([0.5, 0.2, 0.01, 0.02], 0.05) == 2
     assert wf.settle_index([0.01, 0.2, 0.01], 0.05) == 2
+
+
+def pm_edges(beta, fc=640e6, fm=40e6, span=200e-9):
+    t = np.arange(0, span, 1e-12)
+    v = np.cos(2 * np.pi * fc * t + beta * np.sin(2 * np.pi * fm * t))
+    return wf.crossings(t, v, 0.0)
+
+
+def test_spur_from_edges_known_answer():
+    level = wf.spur_from_edges(pm_edges(0.02), 640e6, 40e6)
+    assert level == pytest.approx(-40.0, abs=0.5)
+    assert wf.spur_from_edges(pm_edges(0.04), 640e6, 40e6) - level == pytest.approx(6.0, abs=0.3)
+    assert wf.spur_from_edges(pm_edges(0.0), 640e6, 40e6) < -80
+
+
+def test_spur_from_edges_refuses_short_or_garbled_input():
+    with pytest.raises(wf.MeasureError):
+        wf.spur_from_edges(pm_edges(0.02, span=40e-9), 640e6, 40e6)
+    with pytest.raises(wf.MeasureError):
+        wf.spur_from_edges([1e-9, 3e-9, 2e-9] * 4, 640e6, 40e6)

@@ -1,0 +1,109 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+from common import BenchError  # noqa: E402
+
+VDD = 1.8
+
+
+def square(t, edges, width):
+    """Square wave, high for `width` after each rising edge, with 20 ps ramps."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += np.clip((t - edge) / 20e-12, 0, 1) - np.clip((t - edge - width) / 20e-12, 0, 1)
+    return VDD * np.clip(v, 0, 1)
+
+
+def synthetic_run(pump_sign=+1, level_sign=+1, skip_ring_edge=False):
+    """A locked run as the transistor bench sees it, with the reference offsets of the bench."""
+    first_div = 40e-9
+    period = loop.T_REF
+    ks = np.arange(-2, loop.TRANSISTOR_CYCLES + 2)
+    shift = np.where((ks >= 1) & (ks <= loop.OFFSET_CYCLES), -loop.OFFSET,
+                     np.where((ks > loop.OFFSET_CYCLES) & (ks <= 2 * loop.OFFSET_CYCLES), loop.OFFSET, 0.0))
+    ref_edges = first_div + ks * period + shift * loop.T_REF
+    release = first_div + 2e-9
+    stop = first_div + (loop.TRANSISTOR_CYCLES + 0.6) * period
+    t = np.arange(0, stop, 5e-12)
+    ring_edges = np.arange(0, stop, loop.UI) + 0.3e-9
+    if skip_ring_edge:
+        ring_edges = np.delete(ring_edges, 16 * 6 + 40)
+    div_edges = first_div + np.arange(-1, loop.TRANSISTOR_CYCLES + 1) * period
+    data = {"t": t, "ref": square(t, ref_edges, period / 2), "div": square(t, div_edges, period / 2),
+            "ck_div": square(t, ring_edges, loop.UI / 2), "vmid": np.full_like(t, 0.9),
+            "idd": np.full_like(t, -5e-3)}
+    # the pump answers the offset: up while the divider lags, down while it leads
+    lag = (t > ref_edges[ks == 1][0]) & (t < ref_edges[ks == loop.OFFSET_CYCLES + 1][0] - 1e-9)
+    lead = (t > ref_edges[ks == loop.OFFSET_CYCLES + 1][0]) & (t < ref_edges[ks == 2 * loop.OFFSET_CYCLES + 1][0])
+    data["vp"] = 0.9 + pump_sign * 0.01 * (lag.astype(float) - lead.astype(float))
+    data["clk_out"] = VDD / 2 * (1 + np.cos(2 * np.pi * loop.F_OUT * t + 0.002 * np.sin(2 * np.pi * loop.F_REF * t)))
+    # the accumulator rises while the divider lags and falls while it leads
+    rows = []
+    level = 550 * 1024
+    for k, edge in zip(ks, ref_edges):
+        fall = edge + period / 2
+        if fall > stop:
+            break
+        if fall > release:
+            if 1 <= k <= loop.OFFSET_CYCLES:
+                level += level_sign * 64
+            elif loop.OFFSET_CYCLES < k <= 2 * loop.OFFSET_CYCLES:
+                level -= level_sign * 64
+        rows.append([fall, level // 1024, 0, 1, level])
+    return data, np.array(rows), ref_edges, ks, shift, release
+
+
+def test_transistor_analysis_known_answers():
+    data, trace, ref_edges, ks, shift, release = synthetic_run()
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, shift, release, VDD, 0.0)
+    assert result["count_errors"] == 0
+    assert all(count == loop.N_DIV for count in result["counts"])
+    assert all(pump_ok and level_ok for pump_ok, level_ok, _, _ in result["checks"])
+    assert result["power"] == pytest.approx(9.0, rel=1e-3)
+    # phase modulation of 0.002 rad gives sidebands near -60 dBc
+    assert -63 < result["spur"] < -57
+
+
+@pytest.mark.parametrize("pump_sign, level_sign", [(-1, +1), (+1, -1)])
+def test_transistor_analysis_catches_a_wrong_sign(pump_sign, level_sign):
+    data, trace, ref_edges, ks, shift, release = synthetic_run(pump_sign, level_sign)
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, shift, release, VDD, 0.0)
+    wrong = sum(int(not ok) for check in result["checks"] for ok in check[:2])
+    assert wrong == 2
+
+
+def test_transistor_analysis_counts_a_dropped_ring_edge():
+    data, trace, ref_edges, ks, shift, release = synthetic_run(skip_ring_edge=True)
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, shift, release, VDD, 0.0)
+    assert result["count_errors"] == 1
+
+
+def test_logic_trace_parses_and_refuses_garbage():
+    text = "noise\ndac_code 12.500 550 0 1 563200\ndac_code 37.500 551 1 1 564224\n"
+    rows = loop.logic_trace(text)
+    assert rows.shape == (2, 5)
+    assert rows[1, 0] == pytest.approx(37.5e-9)
+    assert rows[1, 4] == 564224
+    with pytest.raises(BenchError):
+        loop.logic_trace("dac_code 12.5 550\n")
+
+
+def test_reference_wave_rises_where_asked():
+    edges = [10e-9, 35e-9]
+    text = loop.ref_pwl(edges, VDD, 100e-9)
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(values[:, 0]) > 0)
+    rising = values[1:][(values[1:, 1] == VDD) & (values[:-1, 1] == 0.0)][:, 0]
+    assert rising[1:] == pytest.approx(np.array(edges) + 40e-12)
+
+
+def test_settling_top_swaps_ring_and_divider():
+    text = loop.settling_top()
+    assert "ring_divider_model" in text
+    assert "rentrack_prescaler" not in text and "rentrack_swallow" not in text
+    assert ".subckt rentrack_settling" in text
