@@ -1,0 +1,72 @@
+# rentrack datasheet
+
+rentrack multiplies a 40 MHz reference by N = 13 to 18 to clock a SAR ADC at 520 to
+720 MHz on a SKY130 1.8 V die. This sheet describes the first cut: every block is a
+hand-written schematic with junction areas and estimated wire loads, and nothing is drawn
+yet. Each figure names the run that made it and says whether it comes from the schematic or
+the model.
+
+## Top level
+
+`cells/rentrack.spice` holds the analog top, `rentrack`. The logic drives its digital
+inputs through kit buffers (`sky130_fd_sc_hd__buf_2`) inside the top.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_in | in | 40 MHz reference |
+| ref_logic | out | buffered reference that clocks the logic |
+| en | in | enables bias, ring, DAC and fine transconductor (low: standby) |
+| pd_en | in | enables the PFD and pump (low: pump parked at vmid) |
+| div_rst | in | holds the divider's output low and restarts its count |
+| fvc_en, fvc_start | in | enables the frequency-to-voltage converter; starts a conversion |
+| b0..b3 | in | band code, b3 most significant |
+| s0..s2 | in | swallow count S = N - 12 |
+| t0..t30, d0..d4 | in | DAC code: 31 thermometer MSBs of 32 LSB, 5 binary LSBs |
+| early | out | bang-bang detector, high when the divider led the reference |
+| faster, done | out | FVC decision and its valid flag |
+| clk_out | out | sampling clock into the ADC sampler |
+| vdd, vss | supply | 1.8 V +-5% |
+
+## Blocks
+
+Figures in this table come from each block's own bench on the schematic at tt, 27 C,
+unless a corner is named.
+
+| Block | Cell | Design | Key figures |
+|---|---|---|---|
+| Bias | `rentrack_bias` | beta multiplier with start-up, vmid buffer | I_base 95.9 uA; vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz |
+| Ring | `rentrack_ring` | five starved differential stages, 4-bit MIM bands, ten equal tap loads | alpha 0.795, DAC span 27.9% of f, 2.84 mW |
+| DAC | `rentrack_idac` | 31 cascoded PMOS units and 5 binary bits | span 69.7 uA, LSB 68.2 nA, worst carry 0.83 LSB with mismatch (seed 1) |
+| Fine transconductor | `rentrack_fine_gm` | degenerated pair, R_g 3.2 kohm of poly | 296 uS, pole above 180 MHz |
+| Pump | `rentrack_cp` | current steering from the ring's replica, Rp 9.6 kohm, Cr 2.37 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
+| PFD | `rentrack_pfd` | kit flops, delayed reset | reset pulse 579 ps |
+| Bang-bang detector | `rentrack_bbpd` | StrongARM sampler, NAND latch, falling-edge retime | zero 3.9 ps from the PFD's (10.9 ps at ss, -40 C) |
+| Prescaler | `rentrack_prescaler` | TSPC 2/3 | counts to 2164 MHz and beyond |
+| Swallow counter | `rentrack_swallow` | P = 6 Johnson counter of kit flops | div duty 47.1 to 53.9% |
+| FVC | `rentrack_fvc` | offset-free charge redistribution, I_c 20 uA, C1 = C2 = 590 fF | +-1.5% gives +10.3 / -12.5 mV |
+| Comparator | `rentrack_cmp` | StrongARM with NAND latch | offset sigma 1.46 mV (40 mismatch instances) |
+| Output buffer | `rentrack_outbuf` | three tapered inverters into 270 fF | duty 50.4%, 0.77 mW |
+
+## Results against the specification
+
+RESULTS_TABLE
+
+## Operation
+
+At start-up the logic holds the pump parked and the divider in reset, searches the band with
+the FVC, then releases the divider and closes the loop. In lock the PFD and pump set the
+proportional path through Rp and the fine transconductor, and the bang-bang detector steps a
+20-bit accumulator (Ki 1/16 LSB while pulling in) whose integer part, dithered by a
+first-order sigma-delta on six fractional bits, drives the DAC on the reference's falling
+edge. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios of
+like parts apart from alpha.
+
+## Limitations of this cut
+
+- The ring's frequency at a fixed code rises by about 50 to 59% of f from -40 to 125 C,
+  because the bias current rises with temperature as the ring itself speeds up, so the range,
+  drift and ramp rows fail. The bias's temperature behaviour must be turned round.
+- Nothing is drawn; the extracted ring and its rows are to come.
+- The jitter estimate (impulse sensitivity and .noise) is not built.
+- vmid does not settle when the bias is enabled with the pump attached (see the loop note);
+  the loop bench starts from the operating point.
