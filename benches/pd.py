@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import waveform as wf  # noqa: E402
 from common import BenchError  # noqa: E402
 
 PERIOD = 25e-9
@@ -27,22 +28,14 @@ DEAD_ZONE_GAIN = 0.5  # a net pulse carries at least half the skew
 # MEASUREMENT
 
 def crossings(t, v, level, rising=True):
-    """Times where v crosses level in one direction, by linear interpolation."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise BenchError("time and value must be 1-D arrays of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise BenchError("waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise BenchError("time must rise strictly")
-    above = v >= level
-    if rising:
-        idx = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = v[idx], v[idx + 1]
-    return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
+    """waveform.crossings, with a garbled waveform raised as a BenchError.
+
+    Every measurement here fails with a BenchError, the one error main() reports.
+    """
+    try:
+        return wf.crossings(t, v, level, rising)
+    except wf.MeasureError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def first_edges(t, v, level, starts, stops):

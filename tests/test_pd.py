@@ -51,6 +51,13 @@ def test_pulse_areas_match_widths():
     assert abs(area[0] - 600e-12) < 1e-12
 
 
+def test_crossings_interpolate_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    v = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert np.allclose(pd.crossings(t, v, 0.45, rising=True), [0.25e-9], rtol=0, atol=1e-15)
+    assert np.allclose(pd.crossings(t, v, 0.45, rising=False), [2.75e-9], rtol=0, atol=1e-15)
+
+
 def test_crossings_garbled_raise():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(BenchError):

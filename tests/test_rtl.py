@@ -24,7 +24,7 @@ def simulate(folder, sources, plusargs=(), defines=(), tops=None):
     The testbench, the last source, is the root unless tops names the roots.
     """
     image = folder / "sim.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(image)]
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(BENCHES), "-o", str(image)]
     for top in tops or [Path(sources[-1]).stem]:
         command += ["-s", top]
     for name, value in defines:
@@ -50,6 +50,14 @@ def reset_unknowns(log):
     if len(found) != 1:
         raise ValueError(f"expected one reset_unknowns line, found {len(found)}")
     return int(found[0])
+
+
+def passed_without_failure(folder, sources):
+    """Passed checks of a bench run that must end with no failure."""
+    log = simulate(folder, sources)
+    passed, failed = summary(log)
+    assert failed == 0, log
+    return passed
 
 
 def mutated(folder, source, old, new):
@@ -81,13 +89,41 @@ def test_reset_unknowns_rejects_missing():
         reset_unknowns("reset_unknowns = \n")
 
 
+# SHARED CHECKS
+
+SHARED_CHECKS_BENCH = """`timescale 1ns / 1ps
+module tb_shared_checks;
+  `include "checks.svh"
+
+  function automatic string failure_state;
+    return $sformatf(" at %0t ns", $time);
+  endfunction
+
+  initial begin
+    check(1'b1, "true");
+    check(1'b0, "false");
+    check(1'bx, "unknown");
+  end
+
+  initial watchdog(100ns);
+endmodule
+"""
+
+
+def test_shared_checks_count_unknowns_and_time_out(tmp_path):
+    bench = tmp_path / "tb_shared_checks.sv"
+    bench.write_text(SHARED_CHECKS_BENCH)
+    log = simulate(tmp_path, [bench])
+    assert summary(log) == (1, 3), log
+    assert "FAIL false at 0 ns" in log
+    assert "FAIL unknown at 0 ns" in log
+    assert "FAIL timeout" in log
+
+
 # INTEGRAL PATH
 
 def test_integral_bench_passes(tmp_path):
-    log = simulate(tmp_path, [INTEGRAL, BENCHES / "tb_rentrack_integral.sv"])
-    passed, failed = summary(log)
-    assert failed == 0, log
-    assert passed > 500
+    assert passed_without_failure(tmp_path, [INTEGRAL, BENCHES / "tb_rentrack_integral.sv"]) > 500
 
 
 @pytest.mark.parametrize("old, new", [
@@ -146,15 +182,18 @@ def test_parameters_bench_catches_a_wrong_expectation(tmp_path):
     assert summary(log)[1] > 0
 
 
+def test_parameters_bench_fails_without_plusargs(tmp_path):
+    log = simulate(tmp_path, [INTEGRAL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
+                   tops=PARAMETER_ROOTS)
+    assert summary(log) == (0, 1), log
+
+
 # CONTROL PIECES
 
 @pytest.mark.parametrize("bench", ["tb_rentrack_band_search.sv", "tb_rentrack_control.sv",
                                    "tb_rentrack_sequencer.sv"])
 def test_control_bench_passes(tmp_path, bench):
-    log = simulate(tmp_path, [INTEGRAL, CONTROL, BENCHES / bench])
-    passed, failed = summary(log)
-    assert failed == 0, log
-    assert passed > 20
+    assert passed_without_failure(tmp_path, [INTEGRAL, CONTROL, BENCHES / bench]) > 20
 
 
 @pytest.mark.parametrize("bench, old, new", [
@@ -174,10 +213,7 @@ def test_control_bench_catches_a_fault(tmp_path, bench, old, new):
 # WHOLE LOGIC
 
 def test_logic_bench_passes(tmp_path):
-    log = simulate(tmp_path, [INTEGRAL, CONTROL, BENCHES / "tb_rentrack_logic.sv"])
-    passed, failed = summary(log)
-    assert failed == 0, log
-    assert passed > 25
+    assert passed_without_failure(tmp_path, [INTEGRAL, CONTROL, BENCHES / "tb_rentrack_logic.sv"]) > 25
 
 
 @pytest.mark.parametrize("old, new", [

@@ -3,13 +3,13 @@
 
 module tb_rentrack_band_search;
 
+  `include "checks.svh"
+
   localparam real BAND_RATIO = 1.07;
   localparam real DAC_SPAN = 0.29;       // of the frequency at mid-code
   localparam int HALF_STEP = 124;        // half of ln(1.07) / (0.29 / 1024) codes
   localparam int CONVERSION_CYCLES = 36;
 
-  logic       ref_clk = 1'b0;
-  logic       rst_n = 1'b1;
   logic       run = 1'b0;
   logic       abort = 1'b0;
   logic       faster = 1'b0;
@@ -21,9 +21,6 @@ module tb_rentrack_band_search;
   wire        finished;
   wire        cal_fail;
   wire        timed_out;
-
-  int passed = 0;
-  int failed = 0;
 
   rentrack_band_search dut (
     .ref_clk(ref_clk),
@@ -42,17 +39,10 @@ module tb_rentrack_band_search;
     .timed_out(timed_out)
   );
 
-  always #12.5 ref_clk = ~ref_clk;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t ns: band %0d code %0d cal_fail %b timed_out %b",
-               what, $time, band, code, cal_fail, timed_out);
-    end
-  endtask
+  function automatic string failure_state;
+    return $sformatf(" at %0t ns: band %0d code %0d cal_fail %b timed_out %b",
+                     $time, band, code, cal_fail, timed_out);
+  endfunction
 
   // RING AND FVC MODEL
   real target = 1.0;
@@ -186,15 +176,9 @@ module tb_rentrack_band_search;
     needed = needed_code(band);
     check(needed > 512.0 - HALF_STEP - 2 && needed < 512.0 + HALF_STEP + 2, "restarted search result");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    report_and_finish();
   end
 
-  initial begin
-    #20ms;
-    $display("FAIL timeout");
-    $display("%0d passed, %0d failed", passed, failed + 1);
-    $finish;
-  end
+  initial watchdog(20ms);
 
 endmodule

@@ -3,21 +3,11 @@
 
 module tb_rentrack_control;
 
-  logic       ref_clk = 1'b0;
-  logic       rst_n = 1'b1;
-  int passed = 0;
-  int failed = 0;
+  `include "checks.svh"
 
-  always #12.5 ref_clk = ~ref_clk;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t ns", what, $time);
-    end
-  endtask
+  function automatic string failure_state;
+    return $sformatf(" at %0t ns", $time);
+  endfunction
 
   // DRIFT
   logic [9:0] drift_code = 10'd512;
@@ -247,8 +237,7 @@ module tb_rentrack_control;
     @(negedge ref_clk);
     check(!locked && lost_pulses == 3, "inactive clears lock without a loss pulse");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    report_and_finish();
   end
 
 endmodule

@@ -3,10 +3,10 @@
 
 module tb_rentrack_integral;
 
+  `include "checks.svh"
+
   localparam logic [19:0] LEVEL_MAX = {10'd1023, 10'd0};
 
-  logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b1;
   logic        early = 1'b0;
   logic        hold = 1'b0;
   logic [3:0]  ki_shift = 4'd4;
@@ -16,9 +16,6 @@ module tb_rentrack_integral;
   wire  [9:0]  code;
   wire  [30:0] therm;
   wire  [4:0]  bin;
-
-  int passed = 0;
-  int failed = 0;
 
   rentrack_integral #(.RESET_CODE(512)) dut (
     .ref_clk(ref_clk),
@@ -34,18 +31,10 @@ module tb_rentrack_integral;
     .bin(bin)
   );
 
-  always #12.5 ref_clk = ~ref_clk;
-
   // HELPERS
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t ns: level %h code %0d therm %b bin %0d",
-               what, $time, level, code, therm, bin);
-    end
-  endtask
+  function automatic string failure_state;
+    return $sformatf(" at %0t ns: level %h code %0d therm %b bin %0d", $time, level, code, therm, bin);
+  endfunction
 
   // early moves just after the falling edge, as the retime flop does.
   task automatic run(input int count, input logic value);
@@ -231,15 +220,9 @@ module tb_rentrack_integral;
     check(off_edge_changes == 0, "outputs change on the falling edge only");
     check(output_changes > 1000, "edge monitor saw the outputs move");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    report_and_finish();
   end
 
-  initial begin
-    #2ms;
-    $display("FAIL timeout");
-    $display("%0d passed, %0d failed", passed, failed + 1);
-    $finish;
-  end
+  initial watchdog(2ms);
 
 endmodule

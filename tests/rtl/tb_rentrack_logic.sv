@@ -3,6 +3,8 @@
 
 module tb_rentrack_logic;
 
+  `include "checks.svh"
+
   localparam real BAND_RATIO = 1.07;
   localparam real DAC_SPAN = 0.29;
   localparam int CONVERSION_CYCLES = 36;
@@ -20,8 +22,6 @@ module tb_rentrack_logic;
   localparam int CODES_VALID = 4;
   localparam int REFUSED = 5;
 
-  logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b1;
   logic        write = 1'b0;
   logic [3:0]  address = 4'd0;
   logic [7:0]  write_data = 8'd0;
@@ -34,9 +34,6 @@ module tb_rentrack_logic;
   wire  [4:0]  bin;
   wire  [2:0]  swallow;
   wire         bias_enable, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start;
-
-  int passed = 0;
-  int failed = 0;
 
   rentrack_logic dut (
     .\ref (ref_clk),
@@ -60,16 +57,9 @@ module tb_rentrack_logic;
     .fvc_start(fvc_start)
   );
 
-  always #12.5 ref_clk = ~ref_clk;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t ns: band %0d code %0d", what, $time, band, dac_code());
-    end
-  endtask
+  function automatic string failure_state;
+    return $sformatf(" at %0t ns: band %0d code %0d", $time, band, dac_code());
+  endfunction
 
   // LOOP MODEL
   // The proportional path is taken as fast, so early is the sign of the frequency error.
@@ -270,15 +260,9 @@ module tb_rentrack_logic;
     bus_read(STATUS, value);
     check(!value[CAL_FAIL] && !value[TIMED_OUT], "recovers once the divider runs");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    report_and_finish();
   end
 
-  initial begin
-    #50ms;
-    $display("FAIL timeout");
-    $display("%0d passed, %0d failed", passed, failed + 1);
-    $finish;
-  end
+  initial watchdog(50ms);
 
 endmodule

@@ -4,22 +4,18 @@
 // Compiled beside rentrack_loop_logic as a second root, so that -P reaches it.
 module tb_rentrack_parameters;
 
-  int passed = 0;
-  int failed = 0;
+  `define OWN_REF_CLOCK
+  `include "checks.svh"
+
   int expected_code;
   int expected_band;
   int expected_shift;
   int code;
 
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s: band %0d therm %b bin %0d", what,
-               rentrack_loop_logic.band, rentrack_loop_logic.therm, rentrack_loop_logic.bin);
-    end
-  endtask
+  function automatic string failure_state;
+    return $sformatf(": band %0d therm %b bin %0d",
+                     rentrack_loop_logic.band, rentrack_loop_logic.therm, rentrack_loop_logic.bin);
+  endfunction
 
   task automatic cycle;
     #12.5 force rentrack_loop_logic.\ref  = 1'b1;
@@ -30,8 +26,8 @@ module tb_rentrack_parameters;
     if (!$value$plusargs("code=%d", expected_code) || !$value$plusargs("band=%d", expected_band)
         || !$value$plusargs("shift=%d", expected_shift)) begin
       $display("FAIL missing plusargs");
-      $display("0 passed, 1 failed");
-      $finish;
+      failed++;
+      report_and_finish();
     end
 
     // reset
@@ -49,8 +45,7 @@ module tb_rentrack_parameters;
     repeat (1 << expected_shift) cycle;
     check(rentrack_loop_logic.integral.level == (expected_code + 1) * 1024, "Ki from KI_SHIFT");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    report_and_finish();
   end
 
 endmodule

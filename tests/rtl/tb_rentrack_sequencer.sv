@@ -3,10 +3,10 @@
 
 module tb_rentrack_sequencer;
 
+  `include "checks.svh"
+
   localparam int SEARCH_CYCLES = 100;
 
-  logic ref_clk = 1'b0;
-  logic rst_n = 1'b1;
   logic enable = 1'b0;
   logic standby = 1'b0;
   logic divide_written = 1'b0;
@@ -19,9 +19,6 @@ module tb_rentrack_sequencer;
   wire  search_run;
   wire  search_abort;
   wire  codes_valid;
-
-  int passed = 0;
-  int failed = 0;
 
   rentrack_sequencer dut (
     .ref_clk(ref_clk),
@@ -40,17 +37,10 @@ module tb_rentrack_sequencer;
     .codes_valid(codes_valid)
   );
 
-  always #12.5 ref_clk = ~ref_clk;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL %s at %0t ns: bias %b ring %b divider_reset %b loop %b codes_valid %b",
-               what, $time, bias_enable, ring_enable, divider_reset, loop_enable, codes_valid);
-    end
-  endtask
+  function automatic string failure_state;
+    return $sformatf(" at %0t ns: bias %b ring %b divider_reset %b loop %b codes_valid %b",
+                     $time, bias_enable, ring_enable, divider_reset, loop_enable, codes_valid);
+  endfunction
 
   // SEARCH STAND-IN
   // Finishes SEARCH_CYCLES after each request, with the failure the test sets.
@@ -190,8 +180,7 @@ module tb_rentrack_sequencer;
     wait_cycles(3);
     check(all_off() && codes_valid, "disable turns everything off and keeps the codes");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    report_and_finish();
   end
 
 endmodule
