@@ -34,7 +34,7 @@ build/rtl/synth_logic.log: $(LOGIC)
 
 # Main job: the whole transistor loop at one corner, with its lock plot
 loop: venv
-	PATH=$(VENV)/bin:$$PATH python3 benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	PATH=$(VENV)/bin:$$PATH python3 benches/loop.py --corner $(CORNER) --transistor --plot doc/plots/lock_$(CORNER).png
 
 slice: venv
 	PATH=$(VENV)/bin:$$PATH python3 benches/loop.py --corner $(CORNER) --slice

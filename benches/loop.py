@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -406,6 +407,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--slice", action="store_true", help="time a 50 ns slice of the whole transistor deck")
     parser.add_argument("--plot", default=None)
+    parser.add_argument("--transistor", action="store_true",
+                        help="run the ten-cycle transistor run at any corner (it always runs at tt)")
     args = parser.parse_args()
     corner = Corner("loop", args.corner)
     started = time.time()
@@ -421,10 +424,24 @@ def main():
     code, center, coefficients = fit_ring(corner, band, code)
     print(f"  preset: band {band}, code {code}, ring current {center:.2f} uA")
 
-    settle = settling_run(corner, band, code, center, coefficients)
-    print(f"  settling run: start error {settle['first']:+.3f} of a period, "
-          f"accumulator {settle['trace'][0, 4] / 1024:.3f} -> {settle['trace'][-1, 4] / 1024:.3f} LSB")
-    chip = transistor_runs(corner, band, code)
+    # The ten-cycle transistor run costs about 35 minutes of one core; sign-off runs it at tt
+    # and the other corners take it from `make loop CORNER=ss` (the loop note).
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, corner, band, code, center, coefficients)
+        chip = pool.submit(transistor_runs, corner, band, code) \
+            if corner.process == "tt" or args.transistor else None
+        settle = settling.result()
+        emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
+        emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
+        print(f"  settling run: start error {settle['first']:+.3f} of a period, "
+              f"accumulator {settle['trace'][0, 4] / 1024:.3f} -> {settle['trace'][-1, 4] / 1024:.3f} LSB")
+        if args.plot:
+            plot(args.plot, settle, corner.name)
+        if chip is None:
+            print(f"  ten-cycle transistor run not made at {corner.name}")
+            print(f"  wall time {time.time() - started:.0f} s")
+            return
+        chip = chip.result()
     print(f"  transistor run: divider counts {chip['counts'].tolist()}")
     for (pump_ok, bang_ok, pump, level), label in zip(chip["checks"], ("divider lags", "divider leads")):
         print(f"  transistor run, {label}: mean vp-vmid {pump * 1e3:+.2f} mV, "
@@ -432,14 +449,10 @@ def main():
               f"{'right' if bang_ok else 'WRONG'})")
     sign_errors = sum(int(not ok) for check in chip["checks"] for ok in check[:2])
 
-    emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
-    emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
     emit("loop.count_errors", chip["count_errors"], "transistor run, schematic")
     emit("loop.correction_sign_errors", sign_errors, "transistor run, schematic")
     emit("loop.ref_spur_dbc", chip["spur"], "transistor run, schematic")
     emit("loop.power_mw", chip["power"], "transistor run, schematic")
-    if args.plot:
-        plot(args.plot, settle, corner.name)
     print(f"  wall time {time.time() - started:.0f} s")
 
 
