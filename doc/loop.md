@@ -18,8 +18,8 @@ other simulations shared it, so they are upper bounds.
 | whole deck at tt, 4 ns, `option bypass=1` against none | 4 ns | 28 s against 42 s of analysis | 49 ms against 74 ms |
 
 The ring's ten outputs switch every 78 ps at 640 MHz, so the step stays near 10 ps, about
-100 steps a nanosecond. The settling run needs about 1.1 us, which is 110,000 steps, or
-roughly 90 minutes a corner at 49 ms a step. That is past the 30 minutes that the
+100 steps a nanosecond. The settling run needs about 1.4 us, which is 140,000 steps, or
+roughly 115 minutes a corner at 49 ms a step. That is past the 30 minutes that the
 specification allows a corner, so the bench uses the specification's two runs.
 
 - **Settling run.** The ring, prescaler and swallow counter are replaced by a model fitted
@@ -29,7 +29,7 @@ specification allows a corner, so the bench uses the specification's two runs.
   and integrates `f(I_ring)`, a quadratic fitted to five transistor-ring points around the
   preset (real bias, idac and fine_gm feeding the ring). Divider edges come from the total
   phase and reach the loop through a kit buffer. The run starts with the divider 0.25 of a
-  reference period behind the reference and lasts 1.1 us after the pump and the logic are
+  reference period behind the reference and lasts 1.4 us after the pump and the logic are
   released. Its figures are `lock_error_ui` (largest error over the last 20 cycles) and
   `static_phase_error_ps` (mean over the same cycles).
 - **Transistor run.** Every block is the schematic. A short open-loop run finds where the
