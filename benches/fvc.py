@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""FVC and comparator: sign of the frequency error at +-1.5% and +-5% around a 40 MHz reference."""
 
 import argparse
 import re

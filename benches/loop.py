@@ -349,11 +349,11 @@ def transistor_runs(corner, band, code, slice_only=False):
                 probes=RING_PROBES)
     data, out, wall = simulate(corner, "transistor", text, RING_PROBES)
     print(f"  transistor run: {stop * 1e9:.0f} ns in {wall:.0f} s")
-    return analyse_transistor(data, logic_trace(out), ref_edges, ks, shift, release, corner.vdd,
+    return analyse_transistor(data, logic_trace(out), ref_edges, ks, release, corner.vdd,
                               wall + wall_open)
 
 
-def analyse_transistor(data, trace, ref_edges, ks, shift, release, vdd, wall):
+def analyse_transistor(data, trace, ref_edges, ks, release, vdd, wall):
     t = data["t"]
     ring = wf.crossings(t, data["ck_div"], vdd / 2)
     div = wf.crossings(t, data["div"], vdd / 2)

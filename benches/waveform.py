@@ -66,37 +66,6 @@ def count_errors(fast_edges, slow_edges, ratio):
     return int(np.count_nonzero(counts != ratio)), counts
 
 
-def spur_dbc(t, v, carrier_hz, offset_hz, step=None):
-    """Largest sideband at carrier +- offset, relative to the carrier, in dBc.
-
-    The record is resampled on a uniform grid and Hann windowed; each tone is read as the
-    peak within two bins of its frequency.
-    """
-    t, v = _check(t, v)
-    span = t[-1] - t[0]
-    if span * offset_hz < 4:
-        raise MeasureError("record shorter than four offset periods")
-    step = step or 1.0 / (carrier_hz * 40)
-    grid = np.arange(t[0], t[-1], step)
-    x = np.interp(grid, t, v)
-    x = (x - x.mean()) * np.hanning(grid.size)
-    spectrum = np.abs(np.fft.rfft(x))
-    freq = np.fft.rfftfreq(grid.size, step)
-    resolution = freq[1]
-
-    def tone(f):
-        if f <= 0 or f >= freq[-1]:
-            raise MeasureError(f"tone at {f:g} Hz lies outside the spectrum")
-        band = np.abs(freq - f) <= 2 * resolution
-        return spectrum[band].max()
-
-    carrier = tone(carrier_hz)
-    side = max(tone(carrier_hz - offset_hz), tone(carrier_hz + offset_hz))
-    if carrier <= 0:
-        raise MeasureError("no carrier")
-    return 20 * np.log10(side / carrier)
-
-
 def spur_from_edges(edges, carrier_hz, offset_hz):
     """Sideband at carrier +- offset in dBc, from the phase modulation of a clock's edges.
 
@@ -118,13 +87,6 @@ def spur_from_edges(edges, carrier_hz, offset_hz):
     if beta == 0:
         return -np.inf
     return 20 * np.log10(beta / 2)
-
-
-def settle_index(errors, bound):
-    """Index after which |errors| stays within bound (len(errors) when it never does)."""
-    errors = np.asarray(errors, dtype=float)
-    outside = np.nonzero(np.abs(errors) > bound)[0]
-    return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
 def worst_abs(values):

@@ -55,12 +55,12 @@ def synthetic_run(pump_sign=+1, level_sign=+1, skip_ring_edge=False):
             elif loop.OFFSET_CYCLES < k <= 2 * loop.OFFSET_CYCLES:
                 level -= level_sign * 64
         rows.append([fall, level // 1024, 0, 1, level])
-    return data, np.array(rows), ref_edges, ks, shift, release
+    return data, np.array(rows), ref_edges, ks, release
 
 
 def test_transistor_analysis_known_answers():
-    data, trace, ref_edges, ks, shift, release = synthetic_run()
-    result = loop.analyse_transistor(data, trace, ref_edges, ks, shift, release, VDD, 0.0)
+    data, trace, ref_edges, ks, release = synthetic_run()
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD, 0.0)
     assert result["count_errors"] == 0
     assert all(count == loop.N_DIV for count in result["counts"])
     assert all(pump_ok and level_ok for pump_ok, level_ok, _, _ in result["checks"])
@@ -71,15 +71,15 @@ def test_transistor_analysis_known_answers():
 
 @pytest.mark.parametrize("pump_sign, level_sign", [(-1, +1), (+1, -1)])
 def test_transistor_analysis_catches_a_wrong_sign(pump_sign, level_sign):
-    data, trace, ref_edges, ks, shift, release = synthetic_run(pump_sign, level_sign)
-    result = loop.analyse_transistor(data, trace, ref_edges, ks, shift, release, VDD, 0.0)
+    data, trace, ref_edges, ks, release = synthetic_run(pump_sign, level_sign)
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD, 0.0)
     wrong = sum(int(not ok) for check in result["checks"] for ok in check[:2])
     assert wrong == 2
 
 
 def test_transistor_analysis_counts_a_dropped_ring_edge():
-    data, trace, ref_edges, ks, shift, release = synthetic_run(skip_ring_edge=True)
-    result = loop.analyse_transistor(data, trace, ref_edges, ks, shift, release, VDD, 0.0)
+    data, trace, ref_edges, ks, release = synthetic_run(skip_ring_edge=True)
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD, 0.0)
     assert result["count_errors"] == 1
 
 

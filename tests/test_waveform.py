@@ -51,24 +51,6 @@ def test_count_errors_catches_off_by_one():
     assert bad_skip == 1
 
 
-def test_spur_known_sideband():
-    fc, fm = 640e6, 40e6
-    t = np.arange(0, 600e-9, 5e-12)
-    beta = 0.02  # sidebands at beta/2 each: -40 dBc
-    v = np.cos(2 * np.pi * fc * t + beta * np.sin(2 * np.pi * fm * t))
-    level = wf.spur_dbc(t, v, fc, fm)
-    assert -41.5 < level < -38.5
-    beta2 = 0.04
-    v2 = np.cos(2 * np.pi * fc * t + beta2 * np.sin(2 * np.pi * fm * t))
-    assert wf.spur_dbc(t, v2, fc, fm) - level == pytest.approx(6.0, abs=1.0)
-
-
-def test_spur_short_record_raises():
-    t = np.linspace(0, 50e-9, 1000)
-    with pytest.raises(wf.MeasureError):
-        wf.spur_dbc(t, np.sin(t), 640e6, 40e6)
-
-
 def test_garbled_waveform_raises():
     with pytest.raises(wf.MeasureError):
         wf.crossings([0, 1, 1], [0, 1, 0], 0.5)
@@ -78,13 +60,11 @@ def test_garbled_waveform_raises():
         wf.crossings([0, 1], [0, 1, 2], 0.5)
 
 
-def test_worst_abs_both_orders_and_settle():
+def test_worst_abs_both_orders():
     assert wf.worst_abs([0.01, -0.04]) == pytest.approx(0.04)
     assert wf.worst_abs([-0.04, 0.01]) == pytest.approx(0.04)
     with pytest.raises(wf.MeasureError):
         wf.worst_abs([])
-    assert wf.settle_index([0.5, 0.2, 0.01, 0.02], 0.05) == 2
-    assert wf.settle_index([0.01, 0.2, 0.01], 0.05) == 2
 
 
 def pm_edges(beta, fc=640e6, fm=40e6, span=200e-9):
