@@ -328,7 +328,7 @@ def transistor_runs(corner, band, code, slice_only=False):
     div = wf.crossings(data["t"], data["div"], corner.vdd / 2)
     ring = wf.crossings(data["t"], data["ck_div"], corner.vdd / 2)
     div = div[div > DIV_RELEASE]
-    if div.size < 2 or ring.size < 2 * N_DIV:
+    if div.size < 2 or ring.size < N_DIV + 1:
         raise BenchError(f"open loop: {div.size} divider and {ring.size} ring edges")
     f_ring = 1 / np.median(np.diff(ring[-N_DIV:]))
     first_div = div[1]

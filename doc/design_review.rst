@@ -84,7 +84,8 @@ yet; the same item is listed in ``signoff/pending``.
      - An 860 MHz schematic top covers extraction only down to 0.84 of schematic speed.
      - blocks extracted range
      - Schematic top of 950 MHz or more at ss, 125 C, 1.71 V.
-     - Ring bench prints ``ring.top_mhz``; the extracted ratio is to come with the layout.
+     - Ring bench prints ``ring.top_mhz``: 851 MHz at ss in the sign-off run, short of
+       950 MHz, so this stays open; the extracted ratio is to come with the layout.
    * - R11
      - The whole transistor loop was estimated at 7 to 90 minutes a corner.
      - risks CI

@@ -22,29 +22,30 @@ ref ─►[refbuf]─┬──────────────────�
 
 ## Results
 
-The figures below come from each bench's own standalone run on the schematic (ring,
-divider, fvc, model, logic and flow benches) and from the loop bench's development run at
-tt; `signoff/pending` lists what is unmet. "Schematic" means hand-written SPICE with
-junction areas and estimated wire loads; nothing is extracted yet.
+The figures below come from one `signoff run` of every bench at tt, ss and ff, in a fresh
+clone (the sign-off run), except where a row names another run. "Schematic" means
+hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet.
+`signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 525.6 | 392.3 | 732.2 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 705.8 | 562.6 | 957.5 | ring bench, schematic |
-| Band overlap (>= 20%) | 78.3 | 69.9 | 84.5 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | -55.5 | -108.9 | -102.6 | ring bench, schematic |
-| Schematic top band at 125 C (>= 950 MHz at ss) | 1186 | 975.8 | 1469 | ring bench, schematic |
-| Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch seeds at tt |
-| Closed-loop bandwidth (1.5 to 2.5 MHz) | 1.40 | 1.15 | not run | model bench, first pump (Rp 8 kohm) |
-| Peaking (<= 2 dB) | 1.85 | 2.09 | not run | model bench, first pump |
-| Lock, phase error over the last 20 cycles (<= 0.05 UI) | 0.014 after 24 cycles | | | loop bench development run, settling run, first pump |
+| Lowest band reaches down (<= 520 MHz) | 444.9 | 331.8 | 625.1 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 584.9 | 467.2 | 800.6 | ring bench, schematic |
+| Band overlap (>= 20%) | 80.0 | 72.0 | 85.7 | ring bench, schematic |
+| Drift headroom (>= 20% spare) | -93.2 | -214.0 | -55.6 | ring bench, schematic |
+| Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
+| FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.049 | 0.031 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 0.16 | 37.6 | 23.1 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.83 | 2.36 | model bench, model fitted to schematic blocks; voided by its failed ramps |
+| Peaking (<= 2 dB) | 1.24 | 1.36 | 1.15 | model bench, as above |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 18, 0 | | | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 2.29, 0.149, 6.54, 0.163 | | | stock flow on sky130hd |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.07, 0.14, 6.55, 0.16 | | | stock flow on sky130hd, routed |
 
-The ring's frequency at a fixed code rises by 50 to 59% of f from -40 to 125 C, because
-the bias current rises with temperature while the ring itself speeds up hot, so the range,
-drift and ramp rows fail at present.
+The ring's frequency at a fixed code rises steeply from -40 to 125 C, because the bias
+current rises with temperature while the ring itself speeds up hot, so the range, drift
+and ramp rows fail at present. The ten-cycle transistor run (count, correction, spur and
+power) is made at tt; its figures are in the loop note.
 
 ## Getting started
 

@@ -35,7 +35,7 @@ unless a corner is named.
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
 | Bias | `rentrack_bias` | beta multiplier with start-up, vmid buffer | I_base 95.9 uA; vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz |
-| Ring | `rentrack_ring` | five starved differential stages, 4-bit MIM bands, ten equal tap loads | alpha 0.795, DAC span 27.9% of f, 2.84 mW |
+| Ring | `rentrack_ring` | five starved differential stages, 4-bit MIM bands, ten equal tap loads | alpha 0.84, DAC span 29.1% of f, 2.42 mW, top band 1030 MHz at 125 C (ring bench in the sign-off run) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units and 5 binary bits | span 69.7 uA, LSB 68.2 nA, worst carry 0.83 LSB with mismatch (seed 1) |
 | Fine transconductor | `rentrack_fine_gm` | degenerated pair, R_g 3.2 kohm of poly | 296 uS, pole above 180 MHz |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 9.6 kohm, Cr 2.37 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
@@ -49,24 +49,23 @@ unless a corner is named.
 
 ## Results against the specification
 
-Figures from each bench's standalone run on the schematic, at the corner named;
-the sign-off run's own figures are in `build/signoff/rentrack/report.json` after
-`make signoff`, and `signoff/pending` lists every unmet row.
+Figures from the sign-off run in a fresh clone, at the corner named. `signoff/pending`
+lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 525.6 | 392.3 | 732.2 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 705.8 | 562.6 | 957.5 | ring bench, schematic |
-| Band overlap (>= 20%) | 78.3 | 69.9 | 84.5 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | -55.5 | -108.9 | -102.6 | ring bench, schematic |
-| Schematic top band at 125 C (>= 950 MHz at ss) | 1186 | 975.8 | 1469 | ring bench, schematic |
-| Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch seeds at tt |
-| Closed-loop bandwidth (1.5 to 2.5 MHz) | 1.40 | 1.15 | not run | model bench, first pump (Rp 8 kohm) |
-| Peaking (<= 2 dB) | 1.85 | 2.09 | not run | model bench, first pump |
-| Lock, phase error over the last 20 cycles (<= 0.05 UI) | 0.014 after 24 cycles | | | loop bench development run, settling run, first pump |
+| Lowest band reaches down (<= 520 MHz) | 444.9 | 331.8 | 625.1 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 584.9 | 467.2 | 800.6 | ring bench, schematic |
+| Band overlap (>= 20%) | 80.0 | 72.0 | 85.7 | ring bench, schematic |
+| Drift headroom (>= 20% spare) | -93.2 | -214.0 | -55.6 | ring bench, schematic |
+| Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
+| FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.049 | 0.031 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 0.16 | 37.6 | 23.1 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.83 | 2.36 | model bench, model fitted to schematic blocks; voided by its failed ramps |
+| Peaking (<= 2 dB) | 1.24 | 1.36 | 1.15 | model bench, as above |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 18, 0 | | | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 2.29, 0.149, 6.54, 0.163 | | | stock flow on sky130hd |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.07, 0.14, 6.55, 0.16 | | | stock flow on sky130hd, routed |
 
 ## Operation
 
@@ -80,9 +79,12 @@ like parts apart from alpha.
 
 ## Limitations of this cut
 
-- The ring's frequency at a fixed code rises by about 50 to 59% of f from -40 to 125 C,
-  because the bias current rises with temperature as the ring itself speeds up, so the range,
-  drift and ramp rows fail. The bias's temperature behaviour must be turned round.
+- The ring's frequency at a fixed code rises steeply from -40 to 125 C, because the bias
+  current rises with temperature as the ring itself speeds up, so the range, drift and ramp
+  rows fail (drift spare -56 to -214% in the sign-off run). The bias's temperature
+  behaviour must be turned round.
+- The schematic top band reaches 851 MHz at ss, 125 C, 1.71 V in the sign-off run, short of
+  the 950 MHz the ring needs before extraction.
 - Nothing is drawn; the extracted ring and its rows are to come.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
 - vmid does not settle when the bias is enabled with the pump attached (see the loop note);
