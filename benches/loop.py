@@ -310,13 +310,13 @@ def settling_run(corner, band, code, center, coefficients):
 # TRANSISTOR RUN: ten reference cycles, every block on transistors, started in lock
 
 def transistor_runs(corner, band, code, slice_only=False):
-    workdir = corner.workdir("transistor_open")
+    workdir = corner.workdir("slice" if slice_only else "transistor_open")
     vvp = compile_logic(workdir, band, code)
     if slice_only:
         text = deck(corner, "rentrack", band, code, 5e-9 + np.arange(3) * T_REF, 1e-3, SLICE_TIME,
                     STEP_RING, vvp)
         started = time.time()
-        run_ngspice(text, corner.workdir("slice"), "slice")
+        run_ngspice(text, workdir, "slice")
         return time.time() - started
 
     # open loop: where the divider's edges land after its reset is released. The first edge

@@ -91,9 +91,9 @@ yet; the same item is listed in ``signoff/pending``.
      - risks CI
      - Lean grids, two workers, loop run at most 1.5 us, logic through d_cosim, a timed
        50 ns slice first.
-     - Slice timings in the loop note; the whole deck would take about 90 minutes a
-       corner, so the loop bench uses the specification's two runs. Every bench prints its
-       wall time.
+     - Slice timings at tt and ss in the loop note; the whole deck would take about two
+       hours a corner, so the loop bench uses the specification's two runs. Every bench
+       prints its wall time; the sign-off run in a fresh clone took 49 minutes.
    * - R12
      - A write to N while locked moves the code by more than a third of the span.
      - degrades margin

@@ -16,6 +16,7 @@ other simulations shared it, so they are upper bounds.
 | whole deck at tt, first cut, from the operating point | 50 ns | 333 s, of which about 130 s loading | about 70 ms |
 | whole deck at tt, open loop, ring started from its stopped state | 50 ns | 625 s (4908 steps of 9 ps median) | 113 ms |
 | whole deck at tt, 4 ns, `option bypass=1` against none | 4 ns | 28 s against 42 s of analysis | 49 ms against 74 ms |
+| whole deck at ss, `make slice CORNER=ss`, bypass on, two other runs sharing the machine | 50 ns | 329 s, loading included | |
 
 The ring's ten outputs switch every 78 ps at 640 MHz, so the step stays near 10 ps, about
 100 steps a nanosecond. The settling run needs about 1.4 us, which is 140,000 steps, or
@@ -57,6 +58,16 @@ K = 0.23 with a tracking Ki of 1/128, so Rp was raised to twelve 800 ohm units (
 K about 0.22) with Cr of 2.37 pF for a 7 MHz ripple pole, and the ring's pump replica was
 widened from 3.8 to 4.3 um, because the pump's diode sits lower than itune and the replica
 delivered 0.088 of I_ring in place of 0.1.
+
+## Sign-off run
+
+In the sign-off run in a fresh clone the settling run held the phase error over its last 20
+reference cycles to 0.019 UI at tt, 0.049 UI at ss and 0.031 UI at ff, with static phase
+errors of 0.16, 37.6 and 23.1 ps (settling run: fitted ring and divider, other blocks
+schematic). At ss the lock figure is within 0.001 UI of its limit, most of it the static
+error. The preset was band 13, code 567 at tt. The ten-cycle transistor run at tt stopped
+in that run on a bench fault: its open-loop check asked for two counts of ring edges from a
+run that holds only one and a half. The check now asks for one count.
 
 ## Development run at tt
 
