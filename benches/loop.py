@@ -262,10 +262,10 @@ def logic_trace(text):
     return np.array(rows)
 
 
-def simulate(corner, name, text, probes):
+def simulate(corner, name, text, probes, timeout=1800):
     workdir = corner.workdir(name)
     started = time.time()
-    out = run_ngspice(text, workdir, "loop")
+    out = run_ngspice(text, workdir, "loop", timeout=timeout)
     wall = time.time() - started
     data = read_data(workdir / "wave.txt", probes) if probes else None
     return data, out, wall
@@ -347,7 +347,7 @@ def transistor_runs(corner, band, code, slice_only=False):
     vvp = compile_logic(workdir, band, code)
     text = deck(corner, "rentrack", band, code, ref_edges, release, stop, STEP_RING, vvp,
                 probes=RING_PROBES)
-    data, out, wall = simulate(corner, "transistor", text, RING_PROBES)
+    data, out, wall = simulate(corner, "transistor", text, RING_PROBES, timeout=3 * 3600)
     print(f"  transistor run: {stop * 1e9:.0f} ns in {wall:.0f} s")
     return analyse_transistor(data, logic_trace(out), ref_edges, ks, release, corner.vdd,
                               wall + wall_open)
@@ -408,7 +408,7 @@ def main():
     parser.add_argument("--slice", action="store_true", help="time a 50 ns slice of the whole transistor deck")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--transistor", action="store_true",
-                        help="run the ten-cycle transistor run at any corner (it always runs at tt)")
+                        help="also make the ten-cycle run with every block on transistors")
     args = parser.parse_args()
     corner = Corner("loop", args.corner)
     started = time.time()
@@ -424,12 +424,11 @@ def main():
     code, center, coefficients = fit_ring(corner, band, code)
     print(f"  preset: band {band}, code {code}, ring current {center:.2f} uA")
 
-    # The ten-cycle transistor run costs about 35 minutes of one core; sign-off runs it at tt
-    # and the other corners take it from `make loop CORNER=ss` (the loop note).
+    # The ten-cycle transistor run takes over 30 minutes of one core, so it runs only when
+    # asked (`make loop`), not in sign-off (the loop note).
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, corner, band, code, center, coefficients)
-        chip = pool.submit(transistor_runs, corner, band, code) \
-            if corner.process == "tt" or args.transistor else None
+        chip = pool.submit(transistor_runs, corner, band, code) if args.transistor else None
         settle = settling.result()
         emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
         emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")

@@ -44,8 +44,9 @@ hand-written SPICE with junction areas and estimated wire loads; nothing is extr
 
 The ring's frequency at a fixed code rises steeply from -40 to 125 C, because the bias
 current rises with temperature while the ring itself speeds up hot, so the range, drift
-and ramp rows fail at present. The ten-cycle transistor run (count, correction, spur and
-power) is made at tt; its figures are in the loop note.
+and ramp rows fail at present. The ten-cycle run with every block on transistors (count,
+correction, spur and power) takes over 30 minutes of one core, so sign-off does not make it
+yet; see the loop note.
 
 ## Getting started
 

@@ -39,7 +39,10 @@ specification allows a corner, so the bench uses the specification's two runs.
   (the divider leads), then on time. The bench checks that the pump's mean `vp - vmid` and
   the accumulator move the right way in each window (`correction_sign_errors`), that every
   divider period holds exactly 16 ring periods (`count_errors`), and takes the reference
-  spur of `clk_out` and the supply power over the last cycles.
+  spur of `clk_out` and the supply power over the last cycles. This run is 300 ns with
+  about 100 steps a nanosecond; at tt it passed the 1800 s limit of one ngspice run, so
+  sign-off does not make it yet and `make loop` makes it with a longer limit. Its rows
+  stand on the pending list.
 
 ## Preset
 
@@ -67,7 +70,10 @@ errors of 0.16, 37.6 and 23.1 ps (settling run: fitted ring and divider, other b
 schematic). At ss the lock figure is within 0.001 UI of its limit, most of it the static
 error. The preset was band 13, code 567 at tt. The ten-cycle transistor run at tt stopped
 in that run on a bench fault: its open-loop check asked for two counts of ring edges from a
-run that holds only one and a half. The check now asks for one count.
+run that holds only one and a half. The check now asks for one count. A standalone run at
+tt after the fix (band 9, code 550, lock 0.029 UI in its settling run) found the ring at
+641.26 MHz in the open-loop run, but its 300 ns closed transistor run passed the 1800 s
+limit of one ngspice run and gave no figures.
 
 ## Development run at tt
 
