@@ -93,8 +93,8 @@ yet; the same item is listed in ``signoff/pending``.
        50 ns slice first.
      - Slice timings at tt and ss in the loop note; the whole deck would take about two
        hours a corner, so the loop bench uses the specification's two runs. Every bench
-       prints its wall time. CI in a fresh clone took 49 minutes with the ten-cycle
-       transistor run stopped early by a bench fault; with that run, about 75 minutes.
+       prints its wall time. CI in a fresh clone took 49 minutes; the ten-cycle
+       transistor run passed 30 minutes at tt and is not in sign-off yet.
    * - R12
      - A write to N while locked moves the code by more than a third of the span.
      - degrades margin
