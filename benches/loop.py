@@ -304,7 +304,7 @@ def settling_run(corner, band, code, center, coefficients):
     tail = errors[-LOCK_CYCLES:]
     return dict(times=times - release, errors=errors, first=first, trace=logic_trace(out),
                 lock_ui=wf.worst_abs(tail) / UI, static_ps=abs(float(np.mean(tail))) * 1e12,
-                wall=wall, release=release)
+                release=release)
 
 
 # TRANSISTOR RUN: ten reference cycles, every block on transistors, started in lock
@@ -349,15 +349,13 @@ def transistor_runs(corner, band, code, slice_only=False):
                 probes=RING_PROBES)
     data, out, wall = simulate(corner, "transistor", text, RING_PROBES, timeout=3 * 3600)
     print(f"  transistor run: {stop * 1e9:.0f} ns in {wall:.0f} s")
-    return analyse_transistor(data, logic_trace(out), ref_edges, ks, release, corner.vdd,
-                              wall + wall_open)
+    return analyse_transistor(data, logic_trace(out), ref_edges, ks, release, corner.vdd)
 
 
-def analyse_transistor(data, trace, ref_edges, ks, release, vdd, wall):
+def analyse_transistor(data, trace, ref_edges, ks, release, vdd):
     t = data["t"]
     ring = wf.crossings(t, data["ck_div"], vdd / 2)
     div = wf.crossings(t, data["div"], vdd / 2)
-    ref = wf.crossings(t, data["ref"], vdd / 2)
     div_after = div[div > release - 1e-9]
     bad_counts, counts = wf.count_errors(ring, div_after, N_DIV)
 
@@ -377,9 +375,7 @@ def analyse_transistor(data, trace, ref_edges, ks, release, vdd, wall):
     out_edges = wf.crossings(t[steady], data["clk_out"][steady], vdd / 2)
     spur = wf.spur_from_edges(out_edges, F_OUT, F_REF)
     power = float(np.mean(-data["idd"][steady])) * vdd * 1e3
-    _, errors = wf.phase_errors(ref[ref > release], div, T_REF)
-    return dict(count_errors=bad_counts, counts=counts, checks=checks, spur=spur, power=power,
-                errors=errors, wall=wall)
+    return dict(count_errors=bad_counts, counts=counts, checks=checks, spur=spur, power=power)
 
 
 # REPORT

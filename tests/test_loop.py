@@ -60,7 +60,7 @@ def synthetic_run(pump_sign=+1, level_sign=+1, skip_ring_edge=False):
 
 def test_transistor_analysis_known_answers():
     data, trace, ref_edges, ks, release = synthetic_run()
-    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD, 0.0)
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD)
     assert result["count_errors"] == 0
     assert all(count == loop.N_DIV for count in result["counts"])
     assert all(pump_ok and level_ok for pump_ok, level_ok, _, _ in result["checks"])
@@ -72,14 +72,14 @@ def test_transistor_analysis_known_answers():
 @pytest.mark.parametrize("pump_sign, level_sign", [(-1, +1), (+1, -1)])
 def test_transistor_analysis_catches_a_wrong_sign(pump_sign, level_sign):
     data, trace, ref_edges, ks, release = synthetic_run(pump_sign, level_sign)
-    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD, 0.0)
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD)
     wrong = sum(int(not ok) for check in result["checks"] for ok in check[:2])
     assert wrong == 2
 
 
 def test_transistor_analysis_counts_a_dropped_ring_edge():
     data, trace, ref_edges, ks, release = synthetic_run(skip_ring_edge=True)
-    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD, 0.0)
+    result = loop.analyse_transistor(data, trace, ref_edges, ks, release, VDD)
     assert result["count_errors"] == 1
 
 
