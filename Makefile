@@ -34,10 +34,12 @@ build/rtl/synth_logic.log: $(LOGIC)
 
 # Main job: the whole transistor loop at one corner, with its lock plot
 loop: venv
-	PATH=$(VENV)/bin:$$PATH python3 benches/loop.py --corner $(CORNER) --transistor --plot doc/plots/lock_$(CORNER).png
+	PATH=$(VENV)/bin:$$PATH LOOP_PLOT=doc/plots/lock_$(CORNER).png signoff sim signoff/rentrack.toml loop --corner $(CORNER)
 
+# Timing only: sign-off's rows stay unmeasured, so the slice's own line is the result
 slice: venv
-	PATH=$(VENV)/bin:$$PATH python3 benches/loop.py --corner $(CORNER) --slice
+	-PATH=$(VENV)/bin:$$PATH LOOP_SLICE=1 signoff sim signoff/rentrack.toml loop --corner $(CORNER) --out build/slice >/dev/null
+	grep "slice run:" build/slice/spec/loop/$(CORNER)/command.log
 
 ring divider fvc: venv
 	PATH=$(VENV)/bin:$$PATH python3 benches/$@.py --corner $(CORNER)

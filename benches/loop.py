@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -29,6 +30,7 @@ STEP_RING = 31e-12          # 50 steps a ring period at 640 MHz
 STEP_SETTLE = 400e-12
 KI_SHIFT = 4
 SLICE_TIME = 50e-9
+XTRTOL = 7                  # whole transistor decks only; the settling run keeps trtol at 1 (loop note)
 
 RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
        ROOT / "benches" / "loop_probe.sv"]
@@ -162,7 +164,7 @@ def ref_pwl(edges, vdd, stop, rise=80e-12):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extra="", probes=()):
+def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extra="", probes=(), xtrtol=None):
     vdd = corner.vdd
     s = N_DIV - 12
     logic_d = [f"{name}_d" for name in _bus("band", 4) + _bus("therm", 31) + _bus("bin", 5)]
@@ -223,12 +225,19 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         "",
         ".control",
         "set num_threads=1",
+    ]
+    if xtrtol:
+        # The XSPICE bridges force trtol to 1, and xtrtol restores the usual error control. The
+        # largest step stays bounded, because without it the ring's period drifts.
+        lines.append(f"set xtrtol={xtrtol}")
+    lines += [
         "option klu",
         "option bypass=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
         f"tran 10p {stop:.6e} 0 {step:.3e}",
+        "rusage trantime tranpoints",
     ]
     if probes:
         lines.append("wrdata wave.txt " + " ".join(probe for probe, _ in probes))
@@ -262,13 +271,28 @@ def logic_trace(text):
     return np.array(rows)
 
 
-def simulate(corner, name, text, probes, timeout=1800):
+def step_count(text):
+    """Accepted time points and analysis seconds, from ngspice's rusage lines."""
+    points = re.search(r"^Transient timepoints = (\d+)\s*$", text, re.M)
+    seconds = re.search(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", text, re.M)
+    if not points or not seconds:
+        raise BenchError("ngspice printed no transient time points")
+    return int(points.group(1)), float(seconds.group(1))
+
+
+def simulate(corner, name, text, probes, stop):
+    """Run one loop deck; print its simulated time, wall time and steps."""
     workdir = corner.workdir(name)
     started = time.time()
-    out = run_ngspice(text, workdir, "loop", timeout=timeout)
+    # No wall-clock limit, so a loaded machine gives the same figures. The stop time bounds
+    # the run, and sign-off's bench minutes stop a hung one.
+    out = run_ngspice(text, workdir, "loop", timeout=None)
     wall = time.time() - started
+    points, seconds = step_count(out)
+    print(f"  {name} run: {stop * 1e9:.0f} ns in {wall:.0f} s, {points} steps "
+          f"({points / (stop * 1e9):.0f} a ns, {1e3 * seconds / points:.0f} ms a step)")
     data = read_data(workdir / "wave.txt", probes) if probes else None
-    return data, out, wall
+    return data, out
 
 
 SETTLE_PROBES = [("v(xdut.ref)", "ref"), ("v(xdut.div)", "div"), ("v(xdut.vp)", "vp"),
@@ -291,8 +315,7 @@ def settling_run(corner, band, code, center, coefficients):
     model = ring_model_spice(center, coefficients, start_phase, first_div, corner.vdd)
     text = deck(corner, "rentrack_settling", band, code, ref_edges, release, stop, STEP_SETTLE, vvp,
                 extra=settling_top() + model, probes=SETTLE_PROBES)
-    data, out, wall = simulate(corner, "settling", text, SETTLE_PROBES)
-    print(f"  settling run (fitted ring and divider): {stop * 1e9:.0f} ns in {wall:.0f} s")
+    data, out = simulate(corner, "settling", text, SETTLE_PROBES, stop)
     ref = wf.crossings(data["t"], data["ref"], corner.vdd / 2)
     div = wf.crossings(data["t"], data["div"], corner.vdd / 2)
     times, errors = wf.phase_errors(ref[ref > release], div, T_REF)
@@ -314,17 +337,17 @@ def transistor_runs(corner, band, code, slice_only=False):
     vvp = compile_logic(workdir, band, code)
     if slice_only:
         text = deck(corner, "rentrack", band, code, 5e-9 + np.arange(3) * T_REF, 1e-3, SLICE_TIME,
-                    STEP_RING, vvp)
+                    STEP_RING, vvp, xtrtol=XTRTOL)
         started = time.time()
-        run_ngspice(text, workdir, "slice")
+        simulate(corner, "slice", text, (), SLICE_TIME)
         return time.time() - started
 
     # open loop: where the divider's edges land after its reset is released. The first edge
     # follows the release at once, so the second, a whole count later, anchors the reference.
     stop = DIV_RELEASE + 1.12 * T_REF
     text = deck(corner, "rentrack", band, code, 5e-9 + np.arange(3) * T_REF, 1e-3, stop, STEP_RING, vvp,
-                probes=RING_PROBES)
-    data, _, wall_open = simulate(corner, "transistor_open", text, RING_PROBES)
+                probes=RING_PROBES, xtrtol=XTRTOL)
+    data, _ = simulate(corner, "transistor_open", text, RING_PROBES, stop)
     div = wf.crossings(data["t"], data["div"], corner.vdd / 2)
     ring = wf.crossings(data["t"], data["ck_div"], corner.vdd / 2)
     div = div[div > DIV_RELEASE]
@@ -333,7 +356,7 @@ def transistor_runs(corner, band, code, slice_only=False):
     f_ring = 1 / np.median(np.diff(ring[-N_DIV:]))
     first_div = div[1]
     print(f"  open loop on transistors: ring {f_ring / 1e6:.2f} MHz, second divider edge "
-          f"{first_div * 1e9:.2f} ns, {stop * 1e9:.0f} ns in {wall_open:.0f} s")
+          f"{first_div * 1e9:.2f} ns")
 
     # closed: the divider lags by OFFSET, then leads by OFFSET, then the reference returns
     ks = np.arange(-2, TRANSISTOR_CYCLES + 2)
@@ -346,9 +369,8 @@ def transistor_runs(corner, band, code, slice_only=False):
     workdir = corner.workdir("transistor")
     vvp = compile_logic(workdir, band, code)
     text = deck(corner, "rentrack", band, code, ref_edges, release, stop, STEP_RING, vvp,
-                probes=RING_PROBES)
-    data, out, wall = simulate(corner, "transistor", text, RING_PROBES, timeout=3 * 3600)
-    print(f"  transistor run: {stop * 1e9:.0f} ns in {wall:.0f} s")
+                probes=RING_PROBES, xtrtol=XTRTOL)
+    data, out = simulate(corner, "transistor", text, RING_PROBES, stop)
     return analyse_transistor(data, logic_trace(out), ref_edges, ks, release, corner.vdd)
 
 
@@ -401,10 +423,10 @@ def plot(path, settle, corner):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--slice", action="store_true", help="time a 50 ns slice of the whole transistor deck")
-    parser.add_argument("--plot", default=None)
-    parser.add_argument("--transistor", action="store_true",
-                        help="also make the ten-cycle run with every block on transistors")
+    # under `signoff sim` the bench takes no arguments, so the make targets pass these in the environment
+    parser.add_argument("--slice", action="store_true", default=bool(os.environ.get("LOOP_SLICE")),
+                        help="time a 50 ns slice of the whole transistor deck")
+    parser.add_argument("--plot", default=os.environ.get("LOOP_PLOT"))
     args = parser.parse_args()
     corner = Corner("loop", args.corner)
     started = time.time()
@@ -420,11 +442,9 @@ def main():
     code, center, coefficients = fit_ring(corner, band, code)
     print(f"  preset: band {band}, code {code}, ring current {center:.2f} uA")
 
-    # The ten-cycle transistor run takes over 30 minutes of one core, so it runs only when
-    # asked (`make loop`), not in sign-off (the loop note).
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, corner, band, code, center, coefficients)
-        chip = pool.submit(transistor_runs, corner, band, code) if args.transistor else None
+        chip = pool.submit(transistor_runs, corner, band, code)
         settle = settling.result()
         emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
         emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
@@ -432,10 +452,6 @@ def main():
               f"accumulator {settle['trace'][0, 4] / 1024:.3f} -> {settle['trace'][-1, 4] / 1024:.3f} LSB")
         if args.plot:
             plot(args.plot, settle, corner.name)
-        if chip is None:
-            print(f"  ten-cycle transistor run not made at {corner.name}")
-            print(f"  wall time {time.time() - started:.0f} s")
-            return
         chip = chip.result()
     print(f"  transistor run: divider counts {chip['counts'].tolist()}")
     for (pump_ok, bang_ok, pump, level), label in zip(chip["checks"], ("divider lags", "divider leads")):

@@ -107,3 +107,12 @@ def test_settling_top_swaps_ring_and_divider():
     assert "ring_divider_model" in text
     assert "rentrack_prescaler" not in text and "rentrack_swallow" not in text
     assert ".subckt rentrack_settling" in text
+
+
+def test_step_count_reads_rusage_and_refuses_a_missing_line():
+    text = "Transient analysis time = 412.5\n\nTransient timepoints = 10800\n"
+    assert loop.step_count(text) == (10800, pytest.approx(412.5))
+    with pytest.raises(BenchError):
+        loop.step_count("Transient analysis time = 412.5\n")
+    with pytest.raises(BenchError):
+        loop.step_count("Transient timepoints = many\nTransient analysis time = 1\n")
