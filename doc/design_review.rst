@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the specification before design started, and a second
-review added two cases (S1, S2). Each row gives the failing case, its severity, the fix
+review added two cases (S1, S2). The first transistor loop was then reviewed from its
+netlists and its sign-off run (R13 to R21). Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -91,10 +92,9 @@ yet; the same item is listed in ``signoff/pending``.
      - risks CI
      - Lean grids, two workers, loop run at most 1.5 us, logic through d_cosim, a timed
        50 ns slice first.
-     - Slice timings at tt and ss in the loop note; the whole deck would take about two
-       hours a corner, so the loop bench uses the specification's two runs. Every bench
-       prints its wall time. CI in a fresh clone took 49 minutes; the ten-cycle
-       transistor run passed 30 minutes at tt and is not in sign-off yet.
+     - Slice timings at tt and ss in the loop note; the whole deck would take over an
+       hour a corner, so the loop bench uses the specification's two runs. Every loop run
+       prints its simulated time, wall time and steps. CI's wall time is in the README.
    * - R12
      - A write to N while locked moves the code by more than a third of the span.
      - degrades margin
@@ -115,3 +115,68 @@ yet; the same item is listed in ``signoff/pending``.
      - Run the ring, model and loop benches on the extracted ring and hold its range,
        overlap, drift, ramp and lock figures to the same limits.
      - To come with the layout.
+   * - R13
+     - A standalone run starts ngspice without the kit's start-up settings. An nfet of
+       w = 50, nf = 25 then carries 13% more than 25 fingers of w = 2, and the ring runs
+       about 20% faster than in sign-off.
+     - every standalone figure
+     - Every simulation under the kit's settings, make targets through ``signoff sim``.
+     - ``make loop`` and ``make slice`` go through ``signoff sim``. The other make targets,
+       the sizing tables and the test of the run path are to come.
+   * - R14
+     - The XSPICE bridges force trtol to 1, so the whole transistor deck takes about 100
+       steps a ns and its ten-cycle run passed 30 minutes.
+     - blocks lock count and correction
+     - ``set xtrtol=7`` in the whole transistor decks, with the 31 ps largest step kept.
+       The settling deck keeps trtol at 1 (R19 and the loop note).
+     - Slice timings with xtrtol at tt and ss in the loop note, and the closed run at tt
+       with and without xtrtol compared there; the ten-cycle run is in sign-off at tt, ss
+       and ff (``loop.count_errors``, ``loop.correction_sign_errors``,
+       ``loop.ref_spur_dbc``, ``loop.power_mw``).
+   * - R15
+     - The bias current rises 53% from -40 to 125 C while the ring speeds up 0.12%/C at
+       fixed current, so the ring moves 53 to 63% of f at fixed code.
+     - blocks range, drift, ramps
+     - A bias whose temperature slope cancels the ring's.
+     - To come. The range and drift rows are on the pending list.
+   * - R16
+     - An off band capacitor's plate floats, so the ring's frequency depends on how it was
+       started.
+     - degrades every ring figure
+     - A defined plate level through an element of negligible capacitance.
+     - To come; ``ring_band_plate`` on the pending list.
+   * - R17
+     - With the pump and fine transconductor attached, vmid does not return to 0.9 V after
+       standby.
+     - blocks relock
+     - Mend the vmid buffer.
+     - To come; ``bias_wake`` on the pending list.
+   * - R18
+     - Relock is printed as exactly 1.50 us, all of it the sequencer's fixed wait, from an
+       assumed restart.
+     - no margin on relock
+     - Wait only as long as the measured wake needs, and release on the divider's first
+       edge.
+     - To come; ``relock`` and ``release_on_divider_edge`` on the pending list.
+   * - R19
+     - At ss the lock figure is 0.049 UI against 0.05. At tt the same settling run gave
+       0.019, 0.022, 0.033 and 0.050 UI under four solver settings, because the last 20
+       cycles sample a slow bang-bang wander of the integral path at its pull-in Ki
+       (about 1 LSB and 50 to 130 ps peak over 1 us).
+     - thin margin on lock
+     - Reduce the wander the row samples (the tracking Ki once lock is flagged, as the
+       product does) and find the static offset at ss in pump, PFD or detector.
+     - To come (``lock_margin`` on the pending list); the loop note records the four runs.
+   * - R20
+     - The model assumes the ring's restart error and the bang-bang offset instead of
+       taking them from benches at the corner.
+     - hides relock and ramp faults
+     - Take both from simulations at the same corner.
+     - To come; ``model_parameters`` on the pending list.
+   * - R21
+     - The logic bench closes its loops around constants of its own (6% drift) that the
+       fitted ring did not meet.
+     - hides logic faults
+     - Loop values that cover every corner's fitted ones; the model's band search equals
+       the RTL's.
+     - To come; ``logic_bench_values`` on the pending list.

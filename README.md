@@ -37,6 +37,10 @@ hand-written SPICE with junction areas and estimated wire loads; nothing is extr
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.049 | 0.031 | loop bench, settling run: fitted ring and divider, other blocks schematic |
 | Static phase error (stretch, <= 60 ps) | 0.16 | 37.6 | 23.1 | loop bench, settling run |
+| Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
+| Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
+| Reference spur (<= -30 dBc) | -37.9 | -42.6 | -44.8 | loop bench, transistor run |
+| Power at 640 MHz (<= 25 mW, tt) | 4.24 | | | loop bench, transistor run |
 | Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.83 | 2.36 | model bench, model fitted to schematic blocks; voided by its failed ramps |
 | Peaking (<= 2 dB) | 1.24 | 1.36 | 1.15 | model bench, as above |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 18, 0 | | | logic bench, RTL around the model |
@@ -44,9 +48,9 @@ hand-written SPICE with junction areas and estimated wire loads; nothing is extr
 
 The ring's frequency at a fixed code rises steeply from -40 to 125 C, because the bias
 current rises with temperature while the ring itself speeds up hot, so the range, drift
-and ramp rows fail at present. The ten-cycle run with every block on transistors (count,
-correction, spur and power) takes over 30 minutes of one core, so sign-off does not make it
-yet; see the loop note.
+and ramp rows fail at present. The lock figure samples a slow wander of the integral path
+at its pull-in gain, and at tt it moved between 0.019 and 0.050 UI with the solver's step
+control, so the lock rows have little margin yet (see the loop note).
 
 ## Getting started
 
@@ -58,9 +62,10 @@ make loop      # the whole loop at the typical corner, with its lock plot in doc
 make test      # the tests
 ```
 
-`make signoff` runs the sign-off, `make ring`, `make divider` and `make fvc` run one bench
-(`CORNER=ss` picks the corner), and `make slice` times a 50 ns slice of the whole transistor
-loop.
+`make loop` runs the loop bench through `signoff sim`, so it simulates exactly as the
+sign-off does. `make signoff` runs the sign-off, `make ring`, `make divider` and `make fvc`
+run one bench (`CORNER=ss` picks the corner), and `make slice` times a 50 ns slice of the
+whole transistor loop.
 
 ## Sign-off
 

@@ -62,6 +62,10 @@ lists every unmet row with its reason.
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.049 | 0.031 | loop bench, settling run: fitted ring and divider, other blocks schematic |
 | Static phase error (stretch, <= 60 ps) | 0.16 | 37.6 | 23.1 | loop bench, settling run |
+| Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
+| Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
+| Reference spur (<= -30 dBc) | -37.9 | -42.6 | -44.8 | loop bench, transistor run |
+| Power at 640 MHz (<= 25 mW, tt) | 4.24 | | | loop bench, transistor run |
 | Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.83 | 2.36 | model bench, model fitted to schematic blocks; voided by its failed ramps |
 | Peaking (<= 2 dB) | 1.24 | 1.36 | 1.15 | model bench, as above |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 18, 0 | | | logic bench, RTL around the model |
@@ -89,3 +93,6 @@ like parts apart from alpha.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
 - vmid does not settle when the bias is enabled with the pump attached (see the loop note);
   the loop bench starts from the operating point.
+- The lock figure samples a slow wander of the integral path at its pull-in gain. At tt the
+  same settling deck gave 0.019 to 0.050 UI under four solver settings (loop note), so the
+  lock rows have little margin yet.

@@ -3,25 +3,30 @@
 The loop bench (`benches/loop.py`) closes rentrack's loop at one corner, at 640 MHz
 (N = 16), with the integral path's RTL acting through `d_cosim` in Icarus. It finds its
 own preset from the ring at the same corner, runs the loop, and prints the figures of the
-lock, count, correction, spur, power and static phase error rows.
+lock, count, correction, spur, power and static phase error rows. Every run prints its
+simulated time, wall time and number of steps.
 
 ## Why the run is split
 
-We timed slices of the whole transistor deck (every block on transistors, the logic in
-Icarus) before writing the bench. The numbers below are wall times on this machine while
-other simulations shared it, so they are upper bounds.
+We timed 50 ns slices of the whole transistor deck (every block on transistors, the logic in
+Icarus) before writing the bench, and again after the solver change below. The ring's ten
+outputs switch every 78 ps at 640 MHz, so the step stays short.
 
-| Run | Simulated | Wall time | Per time step |
-|---|---|---|---|
-| whole deck at tt, first cut, from the operating point | 50 ns | 333 s, of which about 130 s loading | about 70 ms |
-| whole deck at tt, open loop, ring started from its stopped state | 50 ns | 625 s (4908 steps of 9 ps median) | 113 ms |
-| whole deck at tt, 4 ns, `option bypass=1` against none | 4 ns | 28 s against 42 s of analysis | 49 ms against 74 ms |
-| whole deck at ss, `make slice CORNER=ss`, bypass on, two other runs sharing the machine | 50 ns | 329 s, loading included | |
+| Run | Solver | Steps a ns | Time a step | Wall time for 50 ns |
+|---|---|---|---|---|
+| whole deck at tt, first cut, open loop | trtol forced to 1 | about 100 | 49 to 113 ms | 333 to 625 s |
+| whole deck at tt, `make slice` | xtrtol = 7, 31 ps largest step | 40 | 61 ms | 136 s |
+| whole deck at ss, `make slice CORNER=ss` | xtrtol = 7, 31 ps largest step | 35 | 60 ms | 116 s |
 
-The ring's ten outputs switch every 78 ps at 640 MHz, so the step stays near 10 ps, about
-100 steps a nanosecond. The settling run needs about 1.4 us, which is 140,000 steps, or
-roughly 115 minutes a corner at 49 ms a step. That is past the 30 minutes that the
-specification allows a corner, so the bench uses the specification's two runs.
+The first row comes from the first cut's runs without the kit's start-up settings; the
+last two were run under them, with KLU and `option bypass=1`, one other simulation sharing
+the machine. A deck with any XSPICE `A` device (the bridges and `d_cosim`) has its trtol
+forced to 1, and `set xtrtol=7` restores the usual error control. The 31 ps largest step
+stays, because without it the ring's period drifts by about 1%.
+
+With xtrtol a settling run of 1.4 us on transistors alone would still take about 56,000
+steps, near an hour a corner at 60 ms a step, which is past the 30 minutes that the
+specification allows a corner. The bench therefore makes the specification's two runs.
 
 - **Settling run.** The ring, prescaler and swallow counter are replaced by a model fitted
   at the corner; every other block (bias, idac, fine_gm, pump, PFD, bang-bang detector, FVC,
@@ -32,25 +37,73 @@ specification allows a corner, so the bench uses the specification's two runs.
   phase and reach the loop through a kit buffer. The run starts with the divider 0.25 of a
   reference period behind the reference and lasts 1.4 us after the pump and the logic are
   released. Its figures are `lock_error_ui` (largest error over the last 20 cycles) and
-  `static_phase_error_ps` (mean over the same cycles).
-- **Transistor run.** Every block is the schematic. A short open-loop run finds where the
-  divider's edges land after its reset, then the closed run starts in lock: the reference is
-  placed 0.02 of a period early for two cycles (the divider lags), 0.02 late for two cycles
-  (the divider leads), then on time. The bench checks that the pump's mean `vp - vmid` and
-  the accumulator move the right way in each window (`correction_sign_errors`), that every
-  divider period holds exactly 16 ring periods (`count_errors`), and takes the reference
-  spur of `clk_out` and the supply power over the last cycles. This run is 300 ns with
-  about 100 steps a nanosecond; at tt it passed the 1800 s limit of one ngspice run, so
-  sign-off does not make it yet and `make loop` makes it with a longer limit. Its rows
-  stand on the pending list.
+  `static_phase_error_ps` (mean over the same cycles). This deck keeps trtol at 1; see
+  "Settling run and solver" below.
+- **Transistor run.** Every block is the schematic, and the deck uses xtrtol. A short
+  open-loop run finds where the divider's edges land after its reset, then the closed run
+  starts in lock: the reference is placed 0.02 of a period early for two cycles (the divider
+  lags), 0.02 late for two cycles (the divider leads), then on time. The bench checks that
+  the pump's mean `vp - vmid` and the accumulator move the right way in each window
+  (`correction_sign_errors`), that every divider period holds exactly 16 ring periods
+  (`count_errors`), and takes the reference spur of `clk_out` and the supply power over the
+  five cycles after the offsets. The closed run is about 300 ns, 10,000 to 17,000 steps.
+
+## Settling run and solver
+
+The lock figure is the largest error over the last 20 cycles of the settling run, and those
+cycles sample a slow wander of the integral path. With Ki at its pull-in value of 1/16 LSB
+the accumulator ramps by about 1.5 LSB peak to peak over roughly a microsecond, and the
+phase error follows it by 20 to 130 ps. The loop's lock detector needs two windows of 64
+cycles, so the tracking Ki is never reached in the 1.4 us run.
+
+The wander is sensitive to the time step. We ran the same settling deck at tt (band 13,
+code 567, schematic blocks with the fitted ring and divider, under the kit's start-up
+settings) four ways:
+
+| Solver | Steps | lock_error_ui | static_phase_error_ps |
+|---|---|---|---|
+| trtol forced to 1, 400 ps largest step, bypass on (the bench) | 10,714 | 0.019 | -0.2 |
+| trtol forced to 1, 100 ps largest step, bypass off | 20,181 | 0.022 | -20.0 |
+| xtrtol = 7, 400 ps largest step, bypass on | 6,429 | 0.033 | 19.5 |
+| xtrtol = 7, 100 ps largest step, bypass on | 15,964 | 0.050 | -40.7 |
+
+The four trajectories agree until about 0.45 us after the release and then take different
+phases of the same wander. None of them is wrong, so the spread, not one run, shows the
+margin: the lock row has almost none at tt either. The bench keeps the settling deck on
+trtol 1 with the 400 ps step, which reproduces the earlier sign-off figures exactly (0.049
+UI at ss in both), and xtrtol is used only on the whole transistor decks, where it was
+checked. Reducing the wander itself is the fix, and it is on the pending list
+(`lock_margin`).
+
+## Transistor run and solver
+
+We checked xtrtol on the closed transistor run at tt by running its deck again with trtol
+left at 1 (same open-loop start, band 13, code 567, under the kit's start-up settings). It
+took 30,491 steps and 1978 s, against 10,631 steps and 773 s with xtrtol.
+
+| Figure | xtrtol = 7 (the bench) | trtol 1 |
+|---|---|---|
+| divider periods of the wrong count | 0 | 0 |
+| mean vp - vmid, divider lagging / leading | +2.34 / -2.87 mV | +1.18 / -4.85 mV |
+| accumulator, divider lagging / leading | +1/16 / -1/16 LSB | +1/16 / -1/16 LSB |
+| ring period after 200 ns | 1564.95 ps | 1564.34 ps |
+| power | 4.24 mW | 4.33 mW |
+| reference spur | -37.9 dBc | -51.6 dBc |
+
+Counts and signs agree. The ring runs 0.04% faster with trtol 1, and since the reference was
+placed from the xtrtol open-loop run, that run starts about 10 ps a cycle off lock, which
+explains the lopsided pump voltages. The spur is read over the five cycles after the phase
+kicks, where the loop's answer to them is still in the record, so it depends on the
+trajectory. Reading it on a locked stretch is on the pending list (`spur_locked_stretch`),
+and until then the bench prints the xtrtol figure, the worse of the two.
 
 ## Preset
 
 `choose_preset` asks the ring bench's `frequencies` for every band at codes 0 and 1023 at the
 corner's temperature, takes the band whose code for 640 MHz lies nearest mid-scale, and
-`fit_ring` refines the code from five points around it. At tt this gave band 9 and code 550
-(schematic, loop bench development run), and the open-loop transistor run then measured
-640.56 MHz, 3 LSB above target.
+`fit_ring` refines the code from five points around it. Under the kit's start-up settings
+this gave band 13, code 567 at tt, band 12, code 621 at ss and band 13, code 526 at ff, and
+the open-loop transistor runs then measured the ring at 639.13, 638.32 and 640.23 MHz.
 
 ## Loop gain
 
@@ -62,26 +115,9 @@ K about 0.22) with Cr of 2.37 pF for a 7 MHz ripple pole, and the ring's pump re
 widened from 3.8 to 4.3 um, because the pump's diode sits lower than itune and the replica
 delivered 0.088 of I_ring in place of 0.1.
 
-## Sign-off run
+## Results
 
-In the sign-off run in a fresh clone the settling run held the phase error over its last 20
-reference cycles to 0.019 UI at tt, 0.049 UI at ss and 0.031 UI at ff, with static phase
-errors of 0.16, 37.6 and 23.1 ps (settling run: fitted ring and divider, other blocks
-schematic). At ss the lock figure is within 0.001 UI of its limit, most of it the static
-error. The preset was band 13, code 567 at tt. The ten-cycle transistor run at tt stopped
-in that run on a bench fault: its open-loop check asked for two counts of ring edges from a
-run that holds only one and a half. The check now asks for one count. A standalone run at
-tt after the fix (band 9, code 550, lock 0.029 UI in its settling run) found the ring at
-641.26 MHz in the open-loop run, but its 300 ns closed transistor run passed the 1800 s
-limit of one ngspice run and gave no figures.
-
-## Development run at tt
-
-Before Rp was raised, a 0.63 us settling run at tt (schematic blocks, fitted ring and
-divider, development run) pulled the phase error from 0.25 of a period to 0.0009 of a
-period (0.014 UI) in 24 reference cycles, without overshoot, while the DAC code stepped from 550
-to 552. The sign-off figures come from the bench's own runs and are in the
-datasheet.
+FIGURES_FROM_SIGNOFF
 
 ## Start-up seen in the loop
 
