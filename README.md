@@ -46,6 +46,9 @@ hand-written SPICE with junction areas and estimated wire loads; nothing is extr
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 18, 0 | | | logic bench, RTL around the model |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.07, 0.14, 6.55, 0.16 | | | stock flow on sky130hd, routed |
 
+CI (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 72 minutes for this run,
+most of it the loop bench's transistor runs and the FVC's mismatch samples.
+
 The ring's frequency at a fixed code rises steeply from -40 to 125 C, because the bias
 current rises with temperature while the ring itself speeds up hot, so the range, drift
 and ramp rows fail at present. The lock figure samples a slow wander of the integral path

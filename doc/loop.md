@@ -60,7 +60,7 @@ The wander is sensitive to the time step. We ran the same settling deck at tt (b
 code 567, schematic blocks with the fitted ring and divider, under the kit's start-up
 settings) four ways:
 
-| Solver | Steps | lock_error_ui | static_phase_error_ps |
+| Solver | Time points written | lock_error_ui | static_phase_error_ps |
 |---|---|---|---|
 | trtol forced to 1, 400 ps largest step, bypass on (the bench) | 10,714 | 0.019 | -0.2 |
 | trtol forced to 1, 100 ps largest step, bypass off | 20,181 | 0.022 | -20.0 |
@@ -79,7 +79,7 @@ checked. Reducing the wander itself is the fix, and it is on the pending list
 
 We checked xtrtol on the closed transistor run at tt by running its deck again with trtol
 left at 1 (same open-loop start, band 13, code 567, under the kit's start-up settings). It
-took 30,491 steps and 1978 s, against 10,631 steps and 773 s with xtrtol.
+wrote 30,491 time points in 1978 s, against 10,631 in 773 s with xtrtol.
 
 | Figure | xtrtol = 7 (the bench) | trtol 1 |
 |---|---|---|
@@ -117,7 +117,25 @@ delivered 0.088 of I_ring in place of 0.1.
 
 ## Results
 
-FIGURES_FROM_SIGNOFF
+The sign-off run in a fresh clone (`.ci/run`) gave these figures. The settling run's are
+from the fitted ring and divider with every other block schematic; the transistor run's
+are from every block schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, code | 13, 567 | 12, 621 | 13, 526 |
+| lock_error_ui, settling run | 0.019 | 0.049 | 0.031 |
+| static_phase_error_ps, settling run | 0.16 | 37.6 | 23.1 |
+| count_errors, transistor run | 0 | 0 | 0 |
+| correction_sign_errors, transistor run | 0 | 0 | 0 |
+| ref_spur_dbc, transistor run | -37.9 | -42.6 | -44.8 |
+| power_mw, transistor run | 4.24 | 4.18 | 4.47 |
+| closed transistor run, steps | 11,910 | 10,449 | 16,889 |
+
+The ff corner takes the most steps (56 a ns against 35 to 40), because its edges are the
+fastest. In that run, with the other benches sharing the machine, the loop bench took 23
+minutes at tt, 21 at ss and 37 at ff, of which the closed transistor run took 13, 12 and
+24 minutes.
 
 ## Start-up seen in the loop
 
