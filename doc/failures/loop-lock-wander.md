@@ -1,7 +1,8 @@
 # Lock figure set by the integral path's wander
 
-When the whole transistor decks moved to `set xtrtol=7`, the settling run at tt moved too,
-from 0.019 to 0.033 UI, with the same preset (band 13, code 567) and the same fitted ring.
+When `set xtrtol=7` was first put in every loop deck, the settling deck included, the
+settling run at tt moved from 0.019 to 0.033 UI, with the same preset (band 13, code 567)
+and the same fitted ring.
 Two more runs of that deck, with a 100 ps largest step, gave 0.022 UI (trtol 1, bypass
 off) and 0.050 UI (xtrtol 7). All four runs were made under the kit's start-up settings.
 
