@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -6,32 +7,49 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 STD_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-
-# Corners of the specification, for runs outside signoff
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.8, temp=27, rescap="res_typical__cap_typical"),
-    "ss": dict(process="ss", vdd=1.71, temp=125, rescap="res_high__cap_high"),
-    "ff": dict(process="ff", vdd=1.89, temp=-40, rescap="res_low__cap_low"),
-}
+KIT_SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
 HARMLESS = re.compile(r"error: time reversal \([^)]*\) in icarus shim vpi!")
 
+# Benches with a make target of their own; the others run through make sim BENCH=...
+MAKE_TARGETS = {name: f"make {name} CORNER=tt" for name in ("loop", "ring", "divider", "fvc", "bias")} | {"sizing": "make sizing"}
+
 
 class BenchError(RuntimeError):
     """A simulation or measurement that could not be completed."""
 
 
+def how_to_run(bench):
+    make = MAKE_TARGETS.get(bench, f"make sim BENCH={bench} CORNER=tt")
+    return (f"{make}, or signoff sim signoff/rentrack.toml {bench} --corner tt "
+            f"(add --at temp=125 --at vdd=1.62 for other conditions, --samples 8 for mismatch)")
+
+
+def bench_parser(bench, description=None):
+    """Options of a bench; signoff sets its corner, and the epilog says how to run it."""
+    parser = argparse.ArgumentParser(description=description, epilog=f"Runs under signoff only: {how_to_run(bench)}.")
+
+    class Moved(argparse.Action):
+        def __call__(self, parser, namespace, values, option_string=None):
+            parser.error(f"signoff sets what {option_string} did: {how_to_run(bench)}")
+
+    parser.add_argument("--corner", "--temp", "--vdd", "--mismatch", nargs="?", action=Moved, help=argparse.SUPPRESS)
+    return parser
+
+
 class Corner:
-    """Where a bench runs: under signoff (environment) or standalone (--corner)."""
+    """The corner that signoff runs a bench at, from the environment that it sets."""
 
     def __init__(self, bench, name=None):
         self.bench = bench
-        if name is None and os.environ.get("SIGNOFF_DIR"):
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise BenchError(f"bench {bench} runs under signoff, which gives it the corner's models "
+                             f"and the kit's start-up settings: {how_to_run(bench)}")
+        try:
             self.name = os.environ.get("SIGNOFF_CORNER", "tt")
             self.process = os.environ.get("SIGNOFF_PROCESS", self.name)
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -40,21 +58,10 @@ class Corner:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.dir = Path(os.environ["SIGNOFF_DIR"])
-            self.standalone = False
-        else:
-            name = name or "tt"
-            if name not in CORNERS:
-                raise BenchError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
-            spec = CORNERS[name]
-            self.name, self.process = name, spec["process"]
-            self.vdd, self.temp, self.seed = spec["vdd"], spec["temp"], "1"
-            self.dir = ROOT / "build" / "bench" / bench / name
-            self.dir.mkdir(parents=True, exist_ok=True)
-            self.header = self.dir / "header.spice"
-            self.header.write_text(_standalone_header(spec))
-            self.netlist = self.dir / "cells.spice"
-            self.netlist.write_text(_standalone_netlist())
-            self.standalone = True
+        except (KeyError, ValueError) as exc:
+            raise BenchError(f"signoff's environment is incomplete ({exc}): {how_to_run(bench)}") from None
+        if name is not None and name != self.name:
+            raise BenchError(f"bench {bench} asked for corner {name} in a run at {self.name}")
         if not self.header.is_file() or not self.netlist.is_file():
             raise BenchError(f"missing header or netlist for corner {self.name}")
 
@@ -69,44 +76,42 @@ class Corner:
         return path
 
 
-def _standalone_header(spec):
-    base = COMBINED / "continuous"
-    corner = spec["process"]
-    res, cap = {"res_typical__cap_typical": ("nom", "nom"),
-                "res_high__cap_high": ("high", "high"),
-                "res_low__cap_low": ("low", "low")}[spec["rescap"]]
-    lines = [
-        f"* standalone {corner}",
-        ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-        ".param process_mc_factor=1", ".param mismatch_factor=1",
-        f".include {base}/parameters_fet_{corner}.spice",
-        f".include {base}/parameters_res_{res}.spice",
-        f".include {base}/parameters_cap_{cap}.spice",
-    ]
-    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {base}/models_{part}.spice")
-    lines += [
-        f".include {COMBINED}/corners/{corner}.spice",
-        f".include {COMBINED}/corners/{corner}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/{spec['rescap']}.spice",
-        f".include {COMBINED}/rescap/{spec['rescap']}__lin.spice",
-        ".option seed=1",
-        f".temp {spec['temp']}",
-        f".param vdd={spec['vdd']}",
-    ]
-    return "\n".join(lines) + "\n"
+# START-UP SETTINGS
+def kit_settings():
+    """The set lines of the kit's ngspice start-up file."""
+    try:
+        text = KIT_SPINIT.read_text()
+    except OSError as exc:
+        raise BenchError(f"the kit's start-up file {KIT_SPINIT} can't be read: {exc.strerror}") from None
+    lines = [" ".join(line.split()) for line in text.splitlines() if line.split()[:1] == ["set"]]
+    if not lines:
+        raise BenchError(f"the kit's start-up file {KIT_SPINIT} holds no set line")
+    return lines
 
 
-def _standalone_netlist():
-    parts = [f"* cells of the project\n.include {STD_CELLS}\n"]
-    for path in sorted((ROOT / "cells").glob("*.spice")):
-        if path.name != "rentrack.spice":
-            parts.append(f".include {path}\n")
-    return "".join(parts)
+def check_startup():
+    """Raise unless ngspice will read the kit's start-up settings from SPICE_USERINIT_DIR."""
+    # Without set ngbehavior=hsa a device of nf fingers carries more than nf devices of one
+    # finger (1.426 against 1.257 mA for w = 50, nf = 25 at tt), so no run may go without it.
+    hint = "run the bench through signoff sim signoff/rentrack.toml BENCH --corner tt, or its make target"
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        raise BenchError(f"SPICE_USERINIT_DIR is not set, so ngspice would start without the kit's "
+                         f"start-up settings ({KIT_SPINIT}); {hint}")
+    path = Path(folder) / ".spiceinit"
+    try:
+        present = {" ".join(line.split()) for line in path.read_text().splitlines()}
+    except OSError:
+        raise BenchError(f"SPICE_USERINIT_DIR={folder} holds no readable .spiceinit, so ngspice would "
+                         f"start without the kit's start-up settings ({KIT_SPINIT}); {hint}") from None
+    missing = [line for line in kit_settings() if line not in present]
+    if missing:
+        raise BenchError(f"{path} lacks the kit's start-up settings {'; '.join(missing)} (from {KIT_SPINIT}); {hint}")
 
 
 def run_ngspice(deck, workdir, name="run", timeout=1800):
-    """Run one deck in batch mode with one thread; return its output or raise."""
+    """Run one deck in batch mode with one thread, under the kit's start-up settings; return its output or raise."""
+    check_startup()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{name}.sp"

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import re
 import sys
@@ -184,11 +183,9 @@ def park_control(temps):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Charge pump: current, up/down match, parking")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args(argv)
+    common.bench_parser("cp", "Charge pump: current, up/down match, parking").parse_args(argv)
     started = time.time()
-    corner = common.Corner("cp", args.corner)
+    corner = common.Corner("cp")
 
     temps = sorted({float(corner.temp), *END_TEMPS})
     tags = [(f"t{k}", temp) for k, temp in enumerate(temps)]

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 import threading
 import time
@@ -334,11 +333,9 @@ def analyse_run(path, windows, counted, vdd, mhz):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Divide ratio of prescaler and swallow counter")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args(argv)
+    common.bench_parser("divider", "Divide ratio of prescaler and swallow counter").parse_args(argv)
     started = time.time()
-    corner = common.Corner("divider", args.corner)
+    corner = common.Corner("divider")
     ring = (common.ROOT / "cells" / "ring.spice").is_file()
     work_plan = plan(corner, ring)
     divider = divider_circuit(corner)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import argparse
 import re
 import sys
 import time
@@ -160,30 +159,6 @@ quit
 """
 
 
-def standalone_header(corner, seed=None, temp=None, vdd=None):
-    """Standalone header with mismatch switched on (seed given) or temperature and supply moved."""
-    text = corner.header.read_text()
-    for needle in (".param MC_MM_SWITCH=0", ".option seed=", ".temp ", ".param vdd="):
-        if needle not in text:
-            raise common.BenchError(f"{corner.header} has no '{needle.strip()}' line to set")
-    tag = corner.name
-    if seed is not None:
-        text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-        text = re.sub(r"\.option seed=\S+", f".option seed={seed}", text)
-        tag += f"_mm{seed}"
-    if temp is not None:
-        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
-        corner.temp = temp
-        tag += f"_t{temp:g}"
-    if vdd is not None:
-        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
-        corner.vdd = vdd
-        tag += f"_v{vdd:g}"
-    path = corner.dir / f"header_{tag}.spice"
-    path.write_text(text)
-    return f".include {path}\n.include {corner.netlist}\n", tag
-
-
 def run_point(includes, corner, error, folder):
     name = f"e{'p' if error > 0 else 'm'}{abs(error) * 1000:.0f}"
     out = common.run_ngspice(point_deck(includes, corner.vdd, error), folder, name=name)
@@ -193,28 +168,15 @@ def run_point(includes, corner, error, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--mismatch", type=int, default=None, metavar="SEED",
-                        help="switch on the kit's mismatch with this seed (standalone only)")
-    parser.add_argument("--temp", type=float, default=None, help="move the temperature (standalone only)")
-    parser.add_argument("--vdd", type=float, default=None, help="move the supply (standalone only)")
+    parser = common.bench_parser("fvc", "Sign of the FVC and comparator around a 40 MHz reference")
     parser.add_argument("--sign-only", action="store_true", help="run the +-1.5%% points only")
     args = parser.parse_args(argv)
     started = time.time()
     try:
-        corner = common.Corner("fvc", args.corner)
+        corner = common.Corner("fvc")
         includes = corner.includes()
-        label, tag = corner.name, "nominal"
-        if args.mismatch is not None or args.temp is not None or args.vdd is not None:
-            if not corner.standalone:
-                raise common.BenchError("--mismatch, --temp and --vdd are for standalone runs")
-            includes, tag = standalone_header(corner, args.mismatch, args.temp, args.vdd)
-            if args.mismatch is not None:
-                label = f"{corner.name}, mismatch seed {args.mismatch}"
-        elif not corner.standalone:
-            label = f"{corner.name}, seed {corner.seed}"
-        folder = corner.workdir(tag)
+        label = f"{corner.name}, seed {corner.seed}"
+        folder = corner.workdir("nominal")
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             errors = [e for e in ERRORS if abs(e) <= SIGN_BAND] if args.sign_only else ERRORS
             points = list(pool.map(lambda e: run_point(includes, corner, e, folder), errors))

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import re
 import sys
@@ -145,20 +144,9 @@ def control(codes, temps, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Current DAC: span, LSB, unit carries and DNL")
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--mismatch", action="store_true",
-                        help="standalone only: switch the kit's device mismatch on")
-    args = parser.parse_args(argv)
+    common.bench_parser("idac", "Current DAC: span, LSB, unit carries and DNL").parse_args(argv)
     started = time.time()
-    corner = common.Corner("idac", args.corner)
-    if args.mismatch:
-        if not corner.standalone:
-            raise common.BenchError("--mismatch is for standalone runs; signoff's header sets it")
-        header = corner.dir / "header_mismatch.spice"
-        text = corner.header.read_text().replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-        header.write_text(text)
-        corner.header = header
+    corner = common.Corner("idac")
 
     temps = sorted({float(corner.temp), *END_TEMPS})
     tags = [(f"t{k}", temp) for k, temp in enumerate(temps)]

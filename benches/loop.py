@@ -1,4 +1,3 @@
-import argparse
 import os
 import re
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, Corner, emit, run_ngspice  # noqa: E402
+from common import ROOT, BenchError, Corner, bench_parser, emit, run_ngspice  # noqa: E402
 import waveform as wf  # noqa: E402
 
 F_REF = 40e6
@@ -421,14 +420,13 @@ def plot(path, settle, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
+    parser = bench_parser("loop")
     # under `signoff sim` the bench takes no arguments, so the make targets pass these in the environment
     parser.add_argument("--slice", action="store_true", default=bool(os.environ.get("LOOP_SLICE")),
                         help="time a 50 ns slice of the whole transistor deck")
     parser.add_argument("--plot", default=os.environ.get("LOOP_PLOT"))
     args = parser.parse_args()
-    corner = Corner("loop", args.corner)
+    corner = Corner("loop")
     started = time.time()
     print(f"loop bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, N = {N_DIV}")
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import sys
 import time
@@ -521,11 +520,10 @@ def bandwidth(fit, pump, temp):
 # MAIN
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
+    parser = common.bench_parser("model")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
-    corner = common.Corner("model", args.corner)
+    corner = common.Corner("model")
     begin = time.time()
     from model import fit as fitting
     from model.params import rp_for_k

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 import time
 from pathlib import Path
@@ -67,11 +66,9 @@ def analyse(path, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Duty cycle and power of the output buffer")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args(argv)
+    common.bench_parser("outbuf", "Duty cycle and power of the output buffer").parse_args(argv)
     started = time.time()
-    corner = common.Corner("outbuf", args.corner)
+    corner = common.Corner("outbuf")
     folder = corner.workdir("run")
     deck = testbench(corner) + ".control\n" + control(corner) + "\n.endc\n.end\n"
     common.run_ngspice(deck, folder, name="outbuf")

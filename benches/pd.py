@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import sys
 import time
@@ -367,34 +366,12 @@ def input_capacitance(corner):
     return caps
 
 
-def cross_corner(corner, temp, vdd):
-    """Move a standalone corner to another temperature or supply, in its own folder."""
-    if not corner.standalone:
-        raise BenchError("--temp and --vdd apply to standalone runs only")
-    corner.temp = corner.temp if temp is None else temp
-    corner.vdd = corner.vdd if vdd is None else vdd
-    corner.dir = corner.dir.parent / f"{corner.name}_{corner.temp:g}C_{corner.vdd:g}V"
-    corner.dir.mkdir(parents=True, exist_ok=True)
-    header = re.sub(r"^\.temp .*$", f".temp {corner.temp:g}", corner.header.read_text(), flags=re.M)
-    header = re.sub(r"^\.param vdd=.*$", f".param vdd={corner.vdd:g}", header, flags=re.M)
-    corner.header = corner.dir / "header.spice"
-    corner.header.write_text(header)
-    netlist = corner.dir / "cells.spice"
-    netlist.write_text(corner.netlist.read_text())
-    corner.netlist = netlist
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
+    parser = common.bench_parser("pd")
     parser.add_argument("--load", choices=("auto", "replica", "cp"), default="auto")
-    parser.add_argument("--temp", type=float, help="standalone only: temperature in C")
-    parser.add_argument("--vdd", type=float, help="standalone only: supply in V")
     args = parser.parse_args()
     started = time.time()
-    corner = common.Corner("pd", args.corner)
-    if args.temp is not None or args.vdd is not None:
-        cross_corner(corner, args.temp, args.vdd)
+    corner = common.Corner("pd")
     use_cp = bool(cp_available()) if args.load == "auto" else args.load == "cp"
     print(f"pd: corner {corner.name}, {corner.process} {corner.vdd} V {corner.temp} C, "
           f"pump load {'rentrack_cp' if use_cp else 'switch-gate replica'}")

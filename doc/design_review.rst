@@ -121,8 +121,13 @@ yet; the same item is listed in ``signoff/pending``.
        about 20% faster than in sign-off.
      - every standalone figure
      - Every simulation under the kit's settings, make targets through ``signoff sim``.
-     - ``make loop`` and ``make slice`` go through ``signoff sim``. The other make targets,
-       the sizing tables and the test of the run path are to come.
+     - Every make target that runs a bench, ``make sizing`` included, goes through
+       ``signoff sim``, and a bench outside signoff stops with the command to use.
+       ``run_ngspice`` refuses to start ngspice unless ``SPICE_USERINIT_DIR`` holds every
+       ``set`` line of the kit's ``spinit``. ``tests/test_run_path.py`` runs nf = 25
+       against nf = 1 through ``signoff sim`` (ratio 25.00) and checks the refusal. The
+       rebuilt tables moved by under 0.02% at tt; at 125 and -40 C hsa moves them by up
+       to 2% in current density at gm/ID 8 to 15 and 5% in weak inversion.
    * - R14
      - The XSPICE bridges force trtol to 1, so the whole transistor deck takes about 100
        steps a ns and its ten-cycle run passed 30 minutes.

@@ -32,7 +32,7 @@ class TableFormatError(ValueError):
 def read_table(path, required=()):
     path = Path(path)
     if not path.is_file():
-        raise TableMissingError(f"no table {path}; build it with python3 sizing/tables.py")
+        raise TableMissingError(f"no table {path}; build it with make sizing (sizing/tables.py under signoff)")
     with open(path, newline="") as handle:
         lines = [line for line in handle if not line.startswith("#")]
     rows = list(csv.DictReader(lines))

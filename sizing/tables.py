@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 
-import argparse
 import math
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import common  # noqa: E402
 
-BUILD = ROOT / "build" / "sizing"
-MAX_JOBS = 2
+WORKERS = 2
 
 # DEVICES AND GRIDS
 DEVICES = {
@@ -50,8 +49,7 @@ def fet(name, d, g, s, b, device, w, l):
 
 
 def corner_text(corner):
-    spec = common.CORNERS[corner]
-    return f"{corner} ({spec['process']}, {spec['vdd']:g} V, {spec['temp']:g} C)"
+    return f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"
 
 
 def write_csv(path, comment, columns, rows, formats):
@@ -70,13 +68,6 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def header_for(folder, corner):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(common._standalone_header(common.CORNERS[corner]))
-    return f".include {path}\n"
-
-
 # GM/ID TABLES
 def mos_table_name(device, corner, vds):
     return f"{device}_{corner}_vds{vds:.1f}".replace(".", "p")
@@ -84,13 +75,13 @@ def mos_table_name(device, corner, vds):
 
 def mos_table(device, corner, vds, out):
     spec = DEVICES[device]
-    vdd = common.CORNERS[corner]["vdd"]
+    vdd = corner.vdd
     sign = 1 if spec["polarity"] == "n" else -1
-    name = mos_table_name(device, corner, vds)
-    folder = BUILD / name
+    name = mos_table_name(device, corner.name, vds)
+    folder = corner.workdir(name)
 
     # PMOS is swept with source and bulk at ground and negative gate and drain
-    deck = [f"* gm/ID sweep {device} {corner} vds {vds}\n", header_for(folder, corner)]
+    deck = [f"* gm/ID sweep {device} {corner.name} vds {vds}\n", f".include {corner.header}\n"]
     deck.append(f"Vg g 0 dc 0 ac 1\nVd d 0 {sign * vds}\n")
     probes = []
     for index, l in enumerate(spec["lengths"]):
@@ -190,7 +181,7 @@ def inverter(prefix, node_in, node_out, nmos, wn, l):
 
 def transient(deck_body, folder, name, corner, windows, nodes):
     """One deck, one transient for each (tstop, tmax) window; the waves of each window."""
-    deck = [f"* {name}\n", header_for(folder, corner), ".options method=trap\n",
+    deck = [f"* {name}\n", f".include {corner.header}\n", ".options method=trap\n",
             "Vdd vdd 0 {vdd}\n", deck_body]
     deck.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n")
     deck.append(f"save {' '.join(f'v({n})' for n in nodes)}\n")
@@ -204,9 +195,9 @@ def transient(deck_body, folder, name, corner, windows, nodes):
 
 # INVERTER DELAY
 def inverter_table(corner, out):
-    vdd = common.CORNERS[corner]["vdd"]
-    name = f"inverter_{corner}"
-    folder = BUILD / name
+    vdd = corner.vdd
+    name = f"inverter_{corner.name}"
+    folder = corner.workdir(name)
     t_rise, t_fall, edge = 0.2e-9, 1.2e-9, 50e-12
 
     # pulse, shaping stage, device under test, load stage, terminal loads, every node at fanout h
@@ -254,9 +245,9 @@ def starved_stage(prefix, node_in, node_out, wn, l, nbias, pbias):
 
 
 def starved_table(corner, out):
-    vdd = common.CORNERS[corner]["vdd"]
-    name = f"starved_{corner}"
-    folder = BUILD / name
+    vdd = corner.vdd
+    name = f"starved_{corner.name}"
+    folder = corner.workdir(name)
     t_rise, edge = 0.5e-9, 50e-12
 
     # each current gets its own bias pair and input timing, from a load estimate of 8 fF per um of
@@ -305,44 +296,43 @@ def starved_table(corner, out):
 
 
 # MAIN
-def jobs(corners, kinds):
-    for corner in corners:
-        if "delay" in kinds:
-            yield inverter_table, (corner,)
-            yield starved_table, (corner,)
-        if "mos" in kinds:
-            for device in DEVICES:
-                for vds in VDS_VALUES:
-                    yield mos_table, (device, corner, vds)
+def jobs(corner, out):
+    yield inverter_table, (corner, out)
+    yield starved_table, (corner, out)
+    for device in DEVICES:
+        for vds in VDS_VALUES:
+            yield mos_table, (device, corner, vds, out)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Build the gm/ID and delay tables from ngspice runs.")
-    parser.add_argument("--out", type=Path, default=ROOT / "sizing" / "tables")
-    parser.add_argument("--quick", action="store_true", help="tt corner only")
-    parser.add_argument("--corner", action="append", choices=sorted(common.CORNERS))
-    parser.add_argument("--only", choices=("mos", "delay"), help="one kind of table")
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
-    args = parser.parse_args(argv)
+    common.bench_parser("sizing", "Build the gm/ID and delay tables of one corner from ngspice runs.").parse_args(argv)
+    corner = common.Corner("sizing")
+    out = corner.workdir("tables")
+    started = time.time()
 
-    corners = args.corner or (["tt"] if args.quick else ["tt", "ss", "ff"])
-    kinds = {args.only} if args.only else {"mos", "delay"}
-    args.out.mkdir(parents=True, exist_ok=True)
-    workers = max(1, min(args.jobs, MAX_JOBS))
-
-    failures = 0
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(function, params, pool.submit(function, *params, args.out))
-                   for function, params in jobs(corners, kinds)]
-        for function, params, future in futures:
+    written, failures = [], 0
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(function, pool.submit(function, *arguments)) for function, arguments in jobs(corner, out)]
+        for function, future in futures:
             try:
                 path = future.result()
-                print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
             except common.BenchError as error:
                 failures += 1
-                print(f"FAILED {function.__name__}{params}: {error}", file=sys.stderr)
-    return 1 if failures else 0
+                print(f"{function.__name__} failed: {error}", file=sys.stderr)
+                continue
+            written.append(path)
+            print(f"  {path.name}: {len(path.read_text().splitlines()) - 2} rows")
+    print(f"sizing: corner {corner_text(corner)}, {len(written)} tables in {out}, "
+          f"wall time {time.time() - started:.0f} s")
+    if failures:
+        return 1
+    common.emit("sizing.tables", len(written), "gm/ID, inverter and starved-stage tables of the corner")
+    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except common.BenchError as exc:
+        print(f"sizing: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
-SOURCES = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_loop_logic.sv"]
+CONFIG = ROOT / "tests" / "cases" / "run_path.toml"
 IVLNG = Path("/usr/local/lib/ngspice/ivlng.so")
 
 VDD = 1.8
@@ -132,15 +131,12 @@ def test_read_codes_rejects_mid_rail_and_missing(tmp_path):
 @pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("iverilog") is None
                     or not IVLNG.is_file(), reason="ngspice with ivlng or iverilog missing")
 def test_cosim_smoke(tmp_path):
-    subprocess.run(["iverilog", "-g2012", "-s", "rentrack_loop_logic", "-o",
-                    str(tmp_path / "rentrack_loop_logic.vvp"), *map(str, SOURCES)],
-                   check=True, capture_output=True, text=True, timeout=60)
-    run = subprocess.run(["ngspice", "-b", str(DECK)], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=600)
-    (tmp_path / "ngspice.log").write_text(run.stdout + run.stderr)
+    # through the project's run path, so that ngspice starts under the kit's settings
+    run = subprocess.run(["signoff", "sim", str(CONFIG), "cosim", "--corner", "tt", "--out", str(tmp_path), "-j", "1"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
-    results = read_codes(tmp_path / "cosim_smoke.txt", SAMPLE_TIMES)
+    results = read_codes(tmp_path / "spec" / "cosim" / "tt" / "smoke" / "cosim_smoke.txt", SAMPLE_TIMES)
     bands = [band for band, _ in results]
     codes = [code for _, code in results]
     assert bands == [PRESET_BAND] * CYCLES

@@ -1,9 +1,6 @@
 rentrack loop logic through d_cosim, smoke run
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8
-.temp 27
+* Models, vdd, temperature and the kit's cells come from the bench under signoff.
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}

@@ -66,9 +66,14 @@ make test      # the tests
 ```
 
 `make loop` runs the loop bench through `signoff sim`, so it simulates exactly as the
-sign-off does. `make signoff` runs the sign-off, `make ring`, `make divider` and `make fvc`
-run one bench (`CORNER=ss` picks the corner), and `make slice` times a 50 ns slice of the
-whole transistor loop.
+sign-off does. `make signoff` runs the sign-off; `make ring`, `make divider`, `make fvc`
+and `make bias` run one bench the same way (`CORNER=ss` picks the corner, `SAMPLES=0`
+leaves out the FVC's mismatch samples); `make sim BENCH=pd` runs any other bench; `make
+sizing` rebuilds the gm/ID and delay tables at tt, ss and ff; and `make slice` times a
+50 ns slice of the whole transistor loop. A bench started by hand stops and names these
+commands: ngspice runs only under signoff, which gives it the kit's start-up settings
+(`set ngbehavior=hsa`), without which a device of many fingers carries 13% more than as
+many single fingers.
 
 ## Sign-off
 
