@@ -2,10 +2,12 @@ PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 CORNER ?= tt
+# Runs that signoff sim starts at once; each bench starts two ngspice of its own
+JOBS ?= 1
 RTL := rtl/rentrack_integral.sv rtl/rentrack_loop_logic.sv
 LOGIC := rtl/rentrack_integral.sv rtl/rentrack_logic.sv
 
-.PHONY: all venv build rtl synth loop slice ring divider fvc signoff sim test sizing clean
+.PHONY: all venv build rtl synth loop slice ring divider fvc bias crossings signoff sim test sizing clean
 
 all: build
 
@@ -44,17 +46,36 @@ slice: venv
 	-PATH=$(VENV)/bin:$$PATH LOOP_SLICE=1 signoff sim signoff/rentrack.toml loop --corner $(CORNER) --out build/slice >/dev/null
 	grep "slice run:" build/slice/spec/loop/$(CORNER)/command.log
 
-ring divider fvc: venv
-	PATH=$(VENV)/bin:$$PATH python3 benches/$@.py --corner $(CORNER)
+# One bench at one corner, with its own figure line as the status, as for the loop.
+# SAMPLES=0 leaves out the mismatch samples of the fvc bench's row.
+SAMPLES ?=
+FIGURE_ring = high_mhz
+FIGURE_divider = ratio_errors
+FIGURE_fvc = sign_errors
+FIGURE_bias = ibase_ua
+ring divider fvc bias: venv
+	-PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml $@ --corner $(CORNER) --out build/$@ -j $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
+	grep "^$(FIGURE_$@) = " build/$@/spec/$@/$(CORNER)/command.log
 
+# The gm/ID and delay tables of every corner. No row names the bench, so signoff sim's status
+# is the runs' own, and the tables are copied only when all three corners are built.
 sizing: venv
-	PATH=$(VENV)/bin:$$PATH python3 sizing/tables.py
+	PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml sizing --corner tt,ss,ff --out build/sizing -j $(JOBS)
+	for corner in tt ss ff; do grep -q "^tables = " build/sizing/spec/sizing/$$corner/command.log || exit 1; done
+	cp build/sizing/spec/sizing/*/tables/*.csv sizing/tables/
+
+# Bias, ring and divider at the crossings that the specification's ranges allow, outside CI.
+# The corners are in benches/crossings.toml; every failure there is written in doc/crossings.md.
+CROSSINGS ?= ss_cold,ff_hot_low,ff_passives_high,ss_passives_low
+crossings: venv
+	-PATH=$(VENV)/bin:$$PATH signoff sim benches/crossings.toml bias ring divider --corner $(CROSSINGS) --out build/crossings -j $(JOBS)
+	cat build/crossings/spec/table.md
 
 signoff: venv
 	PATH=$(VENV)/bin:$$PATH signoff run signoff/rentrack.toml
 
 sim: venv
-	PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml $(BENCH) --corner $(CORNER)
+	PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 test: venv build
 	PATH=$(VENV)/bin:$$PATH python3 -m pytest -q tests

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import re
 import sys
@@ -31,6 +30,16 @@ LSB_AMPS = 68e-9
 FINE_AMPS = 50e-6
 
 BOW_BANDS = (0, 5, 10, 15)
+
+# Proportional gain K = alpha * (Rp / R_g) * (I_cp / I_ring); Rp is twelve units and R_g four
+K_DESIGN = 0.21
+RP_OVER_RG = 12 / 4
+LOCK_RANGE_MHZ = (520.0, 720.0)
+
+# Enable restart: the ring is held stopped for RESTART_AT, and measured from RESTART_SETTLE after
+# en rises, once the PMOS bias line (about 3 pF of head gates) has been pulled back down
+RESTART_AT = 2e-9
+RESTART_SETTLE = 25e-9
 
 SETTLE = 3e-9
 WINDOW = 9e-9
@@ -255,6 +264,58 @@ def band_curves(grid, band, temps=TEMPS, ends=END_TEMPS):
     return curves
 
 
+def bow_at(temps, freqs, temp):
+    """Departure of f at temp from the straight line between the end temperatures, in % of the line."""
+    temps = np.asarray(temps, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if temps.ndim != 1 or temps.shape != freqs.shape or temps.size < 3:
+        raise BenchError("bow needs three or more temperatures")
+    if temp not in temps:
+        raise BenchError(f"no point at {temp:g} C")
+    cold, hot = int(np.argmin(temps)), int(np.argmax(temps))
+    line = freqs[cold] + (freqs[hot] - freqs[cold]) * (temp - temps[cold]) / (temps[hot] - temps[cold])
+    return float((freqs[list(temps).index(temp)] / line - 1) * 100.0)
+
+
+def drift_fixed_pct(temps, freqs, reference=27.0):
+    """Largest minus smallest f over temperature at a fixed band and code, in % of f at reference."""
+    temps = list(np.asarray(temps, dtype=float))
+    freqs = np.asarray(freqs, dtype=float)
+    if len(temps) != freqs.size or freqs.size < 2 or reference not in temps:
+        raise BenchError("fixed-code drift needs f at two or more temperatures, reference included")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise BenchError("fixed-code drift: invalid frequency")
+    return float((freqs.max() - freqs.min()) / freqs[temps.index(reference)] * 100.0)
+
+
+def gain_values(spans, icp_ratio, lock_range=LOCK_RANGE_MHZ, rp_over_rg=RP_OVER_RG):
+    """K = alpha * (Rp / R_g) * (I_cp / I_ring) for every band whose code span meets the lock range.
+
+    spans maps (band, temperature) to (f at code 0, f at code 1023, alpha over the span).
+    """
+    if not spans:
+        raise BenchError("gain: no band spans")
+    if not (0 < icp_ratio < 1):
+        raise BenchError(f"gain: pump ratio {icp_ratio} out of range")
+    values = {}
+    for key, (low, high, alpha) in spans.items():
+        if not (np.isfinite(low) and np.isfinite(high) and np.isfinite(alpha)) or high <= low or alpha <= 0:
+            raise BenchError(f"gain: invalid span at {key}")
+        if high >= lock_range[0] and low <= lock_range[1]:
+            values[key] = alpha * rp_over_rg * icp_ratio
+    if not values:
+        raise BenchError("gain: no band reaches the lock range")
+    return values
+
+
+def gain_spread_pct(values, design=K_DESIGN):
+    """Largest departure of K from its design value, in %, with its sign."""
+    if not values:
+        raise BenchError("gain spread: no values")
+    worst = max(values.values(), key=lambda k: abs(k / design - 1))
+    return float((worst / design - 1) * 100.0)
+
+
 def read_wrdata(path, names=SAVED):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -338,7 +399,7 @@ def code_bits(code):
 
 
 def frequency_guess(band, code):
-    return 640e6 * 1.045 ** (band - MID_BAND) * ((165 + 0.068 * code) / 200) ** 0.8
+    return 560e6 * 1.084 ** (band - MID_BAND) * ((165 + 0.068 * code) / 200) ** 0.75
 
 
 def time_step(corner, band, code):
@@ -353,18 +414,21 @@ def stop_time(band, code):
     return SETTLE + window
 
 
-def _header_lines(corner, codes_driven):
+def _header_lines(corner, codes_driven, restart=False):
     vdd = corner.vdd
     lines = [f"rentrack ring bench, {corner.name}\n", corner.includes()]
     lines.append(f"Vdd vdd 0 {vdd}\nVring vddr 0 {vdd}\n")
 
     # ENABLES AND CODES
-    lines.append(f"Venr enr_src 0 {vdd}\n")
+    if restart:
+        lines.append(f"Venr enr_src 0 PWL(0 0 {RESTART_AT:.4g} 0 {RESTART_AT + 50e-12:.4g} {vdd})\n")
+    else:
+        lines.append(f"Venr enr_src 0 {vdd}\n")
     lines.append(_buffer("benr", "enr_src", "en_ring"))
 
     # Start state held through the operating point, the one the cell sets while stopped,
     # so the ring starts at once without disturbing the bias lines
-    for i in range(1, 6):
+    for i in range(1, 6) if not restart else ():
         low = i % 2 == 1
         lines.append(f".ic v(xring.p{i})={0 if low else vdd} v(xring.n{i})={vdd if low else 0}\n")
     for k in range(4):
@@ -423,11 +487,12 @@ def nominal_current(code):
     return BASE_AMPS + FINE_AMPS + LSB_AMPS * code
 
 
-def deck_text(corner, points, out_dir, direct, cells, currents=None):
+def deck_text(corner, points, out_dir, direct, cells, currents=None, restart=False):
     """Transient deck. direct: the real tuning blocks drive itune. Otherwise the kit
-    mirror does, trimmed at the operating point to currents[(code, temp)]."""
+    mirror does, trimmed at the operating point to currents[(code, temp)]. restart: the
+    ring starts from its stopped state through en instead of from a held operating point."""
     vdd = corner.vdd
-    lines = _header_lines(corner, direct) + _load_lines(cells)
+    lines = _header_lines(corner, direct, restart) + _load_lines(cells)
     lines.append(".control\n" + common.CONTROL_PREAMBLE)
     lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
     for index, (band, code, temp) in enumerate(points):
@@ -443,8 +508,9 @@ def deck_text(corner, points, out_dir, direct, cells, currents=None):
             target = currents[(code, temp)] if currents else nominal_current(code)
             lines.append(f"alter iref dc={target:.6e}\n")
         step = time_step(corner, band, code)
+        stop = stop_time(band, code) + (RESTART_AT + RESTART_SETTLE - SETTLE if restart else 0.0)
         lines.append("save " + " ".join(SAVED) + "\n")
-        lines.append(f"tran {step:.3e} {stop_time(band, code):.4e} 0 {step:.3e}\n")
+        lines.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}\n")
         lines.append(f"wrdata {out_dir}/point{index}.txt " + " ".join(SAVED) + "\n")
         lines.append("destroy all\n")
     lines.append(".endc\n.end\n")
@@ -506,7 +572,7 @@ def tuning_currents(corner, pairs, workers=2):
     return currents
 
 
-def simulate(corner, points, workers=2, direct=False, currents=None):
+def simulate(corner, points, workers=2, direct=False, currents=None, restart=False):
     """Measure every (band, code, temperature) point; one ngspice session per worker.
 
     Fed by the kit mirror, f is moved to the wanted current with the slope
@@ -518,7 +584,8 @@ def simulate(corner, points, workers=2, direct=False, currents=None):
         raise BenchError("no points to simulate")
     _, cells = real_tuning(corner)
     chunks = _split(points, workers)
-    tag = "direct" if direct else "worker"
+    tag = "restart" if restart else ("direct" if direct else "worker")
+    start = RESTART_AT + RESTART_SETTLE if restart else SETTLE
 
     def job(worker):
         def run():
@@ -526,9 +593,9 @@ def simulate(corner, points, workers=2, direct=False, currents=None):
             for old in folder.glob("point*.txt"):
                 old.unlink()
             chosen = [points[i] for i in chunks[worker]]
-            deck = deck_text(corner, chosen, folder, direct, cells, currents)
+            deck = deck_text(corner, chosen, folder, direct, cells, currents, restart)
             common.run_ngspice(deck, folder, "ring")
-            return [measure_point(read_wrdata(folder / f"point{k}.txt"), corner.vdd)
+            return [measure_point(read_wrdata(folder / f"point{k}.txt"), corner.vdd, start)
                     for k in range(len(chosen))]
         return run
 
@@ -574,11 +641,10 @@ def alpha_between(a, b):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
+    parser = common.bench_parser("ring")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
-    corner = common.Corner("ring", args.corner)
+    corner = common.Corner("ring")
     begin = time.time()
 
     tc = float(corner.temp)
@@ -590,7 +656,11 @@ def main(argv=None):
     at = dict(zip(points, results))
     grid = complete_mid_code({p: r["f_mhz"] for p, r in at.items()})
     direct = dict(zip(middle, simulate(corner, middle, args.workers, direct=real)))
-    simulated = sum(stop_time(b, c) for b, c, _ in points + middle)
+    # The restart runs on the trimmed mirror, as the grid does, so that it compares the ring's own
+    # start states; the tuning blocks' recovery from a stop is the bias bench's wake
+    again = (MID_BAND, MID_CODE, tc)
+    restarted = simulate(corner, [again], 1, currents=currents, restart=True)[0]
+    simulated = sum(stop_time(b, c) for b, c, _ in points + middle + [again]) + RESTART_AT + RESTART_SETTLE - SETTLE
 
     print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, "
           f"temperatures {', '.join(f'{t:g}' for t in TEMPS)} C, corner temperature {tc:g} C")
@@ -630,8 +700,10 @@ def main(argv=None):
     bands = {b: band_curves(grid, b) for b in range(BANDS)}
     spare, worst_target = drift_spare(bands, TARGETS_MHZ)
     bow = max(bow_pct(TEMPS, [grid[(b, MID_CODE, t)] for t in TEMPS]) for b in BOW_BANDS)
-    drift = max((max(grid[(b, MID_CODE, t)] for t in TEMPS) - min(grid[(b, MID_CODE, t)] for t in TEMPS))
-                / grid[(b, MID_CODE, 27.0)] * 100 for b in BOW_BANDS)
+    drift = max(drift_fixed_pct(TEMPS, [grid[(b, MID_CODE, t)] for t in TEMPS]) for b in BOW_BANDS)
+    middle_temps = [t for t in TEMPS if t not in END_TEMPS]
+    bows = {t: max((bow_at(TEMPS, [grid[(b, MID_CODE, u)] for u in TEMPS], t) for b in BOW_BANDS), key=abs)
+            for t in middle_temps}
 
     # MIDDLE BAND AT THE CORNER TEMPERATURE
     mid = {c: direct[(MID_BAND, c, tc)] for c in MIDDLE_CODES}
@@ -641,6 +713,15 @@ def main(argv=None):
     ratio_hi = mid[921]["i_irep"] / mid[921]["i_itune"]
     centre = mid[MID_CODE]
     power = (centre["i_ring"] + centre["i_itune"]) * corner.vdd * 1e3
+    restart_diff = (restarted["f_mhz"] / at[again]["f_mhz"] - 1) * 100
+
+    # LOOP GAIN OVER THE BANDS THAT SERVE THE LOCK RANGE
+    icp = centre["i_irep"] / centre["i_itune"]
+    spans = {(b, t): (at[(b, 0, t)]["f_mhz"], at[(b, FULL_CODE, t)]["f_mhz"],
+                      alpha_between(at[(b, 0, t)], at[(b, FULL_CODE, t)]))
+             for t in END_TEMPS for b in range(BANDS)}
+    gains = gain_values(spans, icp)
+    k_spread = gain_spread_pct(gains)
 
     common.emit("ring.low_mhz", low)
     common.emit("ring.high_mhz", high)
@@ -648,7 +729,12 @@ def main(argv=None):
     common.emit("ring.drift_spare_pct", spare)
     common.emit("ring.drift_worst_target_mhz", worst_target)
     common.emit("ring.bow_pct", bow)
-    common.emit("ring.top_mhz", grid[(BANDS - 1, FULL_CODE, 125.0)])
+    common.emit("ring.drift_fixed_pct", drift)
+    common.emit("ring.restart_diff_pct", abs(restart_diff))
+    common.emit("ring.k_min", min(gains.values()))
+    common.emit("ring.k_max", max(gains.values()))
+    common.emit("ring.k_spread_pct", abs(k_spread))
+    common.emit("ring.top_mhz", high)
     common.emit("ring.alpha", alpha)
     common.emit("ring.span_pct", span)
     common.emit("ring.icp_ratio_lo", ratio_lo)
@@ -663,7 +749,16 @@ def main(argv=None):
     print(f"band steps at mid code, -40 and 125 C: {min(steps) * 100:.2f} to {max(steps) * 100:.2f}%")
     errors = [abs(r.get("mirror_error", 0.0)) for r in results]
     print(f"mirror current error before correction: at most {max(errors) * 100:.2f}%")
-    print(f"largest drift at mid code, -40 to 125 C: {drift:.2f}% of f at 27 C")
+    print(f"largest drift at mid code, -40 to 125 C: {drift:.2f}% of f at 27 C; bow against the "
+          f"end-to-end line at " + ", ".join(f"{t:g} C {bows[t]:+.2f}%" for t in middle_temps)
+          + f" (worst of bands {', '.join(map(str, BOW_BANDS))})")
+    print(f"restart: band {MID_BAND}, code {MID_CODE} at {tc:g} C, fed by the trimmed mirror, ran {at[again]['f_mhz']:.2f} "
+          f"MHz from the held operating point and {restarted['f_mhz']:.2f} MHz after an enable restart "
+          f"({restart_diff:+.3f}%)")
+    print(f"K estimate = alpha * {RP_OVER_RG:g} (Rp/R_g by unit count) * I_cp/I_ring {icp:.4f} (into the bench's pump "
+          f"diode), over {len(gains)} band spans meeting {LOCK_RANGE_MHZ[0]:g} to {LOCK_RANGE_MHZ[1]:g} MHz at -40 and "
+          f"125 C: {min(gains.values()):.3f} to {max(gains.values()):.3f}, worst {k_spread:+.1f}% from {K_DESIGN:g}; "
+          f"the model bench's K uses the measured pump and resistors")
     print(f"simulated {len(points) + len(middle)} points, {simulated * 1e9:.0f} ns in all, "
           f"{args.workers} workers, wall time {time.time() - begin:.0f} s")
     return 0

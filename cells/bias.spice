@@ -1,36 +1,58 @@
 .subckt rentrack_bias en ibase ibias_dac ibias_gm ibias_fvc vmid vdd vss
 
 * ENABLE
-Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; logic inverter, static load only
-Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; logic inverter, static load only
-Xoffp vpg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; standby: mirror gates to vdd
-Xoffn vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; standby: mirror gates to vss
+Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; logic inverter for the output switches
+Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; logic inverter
+* The core, the divider and the vmid buffer stay on in standby, about 120 uA, and en only
+* switches the outputs. A woken core took 150 ns to start and vmid 0.6 us to settle with the
+* pump and fine transconductor on it, which the relock budget cannot carry.
 
 * BETA MULTIPLIER
-Xn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA at gm/ID 12, 2x L for output mirrors
-Xn2 vpg vn vr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; K = 4 against Xn1
+* Biases the threshold stage below. Its own current rises about 50% from -40 to 125 C.
+Xn1 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA at gm/ID 12
+Xn2 vpb vnb vr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; K = 4 against Xn1
 Xrs1 vr vrs vss sky130_fd_pr__res_high_po_0p35 l=3.5 ; Rs half, 10 uA core
 Xrs2 vrs vss vss sky130_fd_pr__res_high_po_0p35 l=3.5 ; Rs half
-Xp1 vn vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 10 uA at gm/ID 6
-Xp2 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; diode of the PMOS mirror
+Xp1 vnb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 10 uA at gm/ID 6
+Xp2 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; diode of the PMOS mirror
+
+* THRESHOLD STAGE
+* Xm1 takes the beta multiplier's current I_b, and the follower Xm2 holds vth at its Vgs,
+* so I = Vgs(Xm1) / R. Vgs falls when hot, so the current falls about 10% from 27 to 125 C
+* and rises 7% at -40 C, about what the ring gains and loses at fixed current. Every output
+* is a copy of this current.
+Xc1 va vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; I_b into Xm1
+Xm1 va vth vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; low density, so Vgs falls about 1 mV/C; 1.5 pF of gate puts the vth pole near 30 MHz
+Xm2 vpc va vth vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; follower
+Xrc1 vth vrc vss sky130_fd_pr__res_high_po_0p35 l=25 ; R half, 46 kohm in all for 10 uA
+Xrc2 vrc vss vss sky130_fd_pr__res_high_po_0p35 l=25 ; R half
+Xc2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; LVT diode, leaves room for Vgs(Xm1) at ss, 1.71 V, -40 C
+Xc3 vn vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 1:1 into the output diode
+Xca va vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 ; 2.6 pF, the follower loop crosses near 18 MHz, below the vth pole
+
+* OUTPUT DIODES
+Xn3 vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; gate of every NMOS output
+Xn4 vpg vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1:1 into the PMOS diode
+Xp4 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gate of every PMOS output
 
 * START-UP
-Xsu_pull xs enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; bleed of about 0.3 uA
-Xsu_sense xs vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls xs low once vn is up
-Xsu_kick vpg xs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pulls vpg down while the core is off
-Xsu_off xs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; keeps xs low in standby
+Xsu_pull xs vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; bleed of about 0.3 uA
+Xsu_sense xs vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls xs low once vnb is up
+Xsu_kick vpb xs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pulls the core on, about 20 uA so it starts in a few ns
 
 * OUTPUT MIRRORS
-Xbase ibase vpg vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=2 nf=8 ad=22.04 as=22.04 pd=152.6 ps=152.6  ; 9.5x Xp1 for 95 uA, so I_base + I0 stays 165 uA
-Xdac ibias_dac vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn1
-Xgm ibias_gm vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn1
-Xfvc ibias_fvc vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn1
+Xbase ibs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6  ; 8x Xp4 for 80 uA, so I_base + I0 is 150 uA and the DAC spans 28% of f
+Xbsw ibase enb ibs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; standby switch, 20 mV at 95 uA
+Xdac ids vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn3
+Xdsw ibias_dac en ids vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby switch
+Xgm igs vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn3
+Xgsw ibias_gm en igs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby switch
+Xfvc ifs vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn3
+Xfsw ibias_fvc en ifs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby switch
 
 * MID-SUPPLY REFERENCE
-Xdivp vdt enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby cut
-Xdivt vdt vref vss sky130_fd_pr__res_xhigh_po_0p35 l=40 ; 230 kohm, 4 uA divider
-Xdivb vref vdb vss sky130_fd_pr__res_xhigh_po_0p35 l=40 ; 230 kohm
-Xdivn vdb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby cut
+Xdivt vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=40 ; 230 kohm, 4 uA divider
+Xdivb vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=40 ; 230 kohm
 Xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, divider noise pole near 0.8 MHz
 
 * VMID BUFFER
@@ -45,21 +67,29 @@ Xlda vad vad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 Xldb vg vad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; mirror load
 Xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, outer loop near 3 MHz
 Xfol vx vg vmid vmid sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; follower at 20 uA, own n-well
-Xfolb vx vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 20 uA sink, 2x Xn1
+Xfolb vx vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 20 uA sink, 2x Xn3
 Xshunt vmid vx vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 40 uA idle at Vgs 0.6 V, 1 um to keep gm near Xfol
 Xcx1 vx vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.3 pF, two give the 2.5 pF above
 Xcx2 vx vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-Xtop vmid vpg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 60 uA, 6x Xp1, covers 30 uA sourced
+Xtop vmid vpg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 60 uA, 6x Xp4, covers 30 uA sourced
 
 * WIRING
 Cw_vn vn vss 3f ; 30 um route
 Cw_vpg vpg vss 4f ; 40 um route
+Cw_vnb vnb vss 1f ; 10 um route
+Cw_vpb vpb vss 1f ; 10 um route
+Cw_va va vss 1f ; 10 um route
+Cw_vpc vpc vss 2f ; 20 um route
+Cw_vth vth vss 1f ; 10 um route
+Cw_vrc vrc vss 0.5f ; 5 um route
 Cw_vr vr vss 0.5f ; 5 um route
 Cw_vrs vrs vss 0.5f ; 5 um route
 Cw_xs xs vss 0.5f ; 5 um route
+Cw_ibs ibs vss 1f ; 10 um route
+Cw_ids ids vss 0.5f ; 5 um route
+Cw_igs igs vss 0.5f ; 5 um route
+Cw_ifs ifs vss 0.5f ; 5 um route
 Cw_enb enb vss 2f ; 20 um route
-Cw_vdt vdt vss 0.5f ; 5 um route
-Cw_vdb vdb vss 0.5f ; 5 um route
 Cw_vref vref vss 1f ; 10 um route
 Cw_vg vg vss 1f ; 10 um route
 Cw_vt vt vss 0.5f ; 5 um route

@@ -1,7 +1,7 @@
-.subckt rentrack_ring_stage inp inn outp outn nbias pbias s0 s1 s2 s3 vdd vss
+.subckt rentrack_ring_stage inp inn outp outn nbias pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss
 * STARVING SOURCES
-Xtail ns nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.3 nf=25 ad=7.25 as=7.25 pd=52 ps=52 $ 1.25 diode units, 250 uA set at mid code, V* 0.14 V (nfet_01v8_tt_vds0p3 table), 2x Lmin for flicker
-Xhead ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=25 ad=14.5 as=14.5 pd=102 ps=102 $ 1.25x the PMOS diode, 2x Lmin for flicker
+Xtail ns nbias vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.3 nf=51 ad=14.79 as=14.79 pd=106 ps=106 $ 2.55 diode units, 470 uA at mid code, so the top band reaches 950 MHz at ss, 2x Lmin for flicker
+Xhead ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=204 l=0.3 nf=51 ad=29.58 as=29.58 pd=212 ps=212 $ 2.55x the PMOS diode, 2x Lmin for flicker
 Cw_ns ns vss 3f $ 30 um route
 Cw_ps ps vss 3f $ 30 um route
 
@@ -18,24 +18,37 @@ Xnln outn outp ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xpln outn outp ps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sixth of the core
 
 * BAND CAPACITORS, OUTP
-Xcp0 outp cp0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF band LSB, smallest MIM
-Xcp1 outp cp1 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ 2 LSB
-Xcp2 outp cp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 4 LSB
-Xcp3 outp cp3 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 8 LSB
-Xsp0 cp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch, on resistance well below stage delay
-Xsp1 cp1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, scaled with its capacitor
-Xsp2 cp2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its capacitor
-Xsp3 cp3 s3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, scaled with its capacitor
+Xcp0 outp cp0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ 6 fF band LSB, 16 bands over a 3.3:1 range
+Xcp1 outp cp1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 2 LSB
+Xcp2 outp cp2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 4 LSB
+Xcp3 outp cp3 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ 8 LSB
+Xsp0 cp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on resistance well below stage delay
+Xsp1 cp1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its capacitor
+Xsp2 cp2 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, scaled with its capacitor
+Xsp3 cp3 s3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, scaled with its capacitor
 
 * BAND CAPACITORS, OUTN
-Xcn0 outn cn0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF band LSB, smallest MIM
-Xcn1 outn cn1 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ 2 LSB
-Xcn2 outn cn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 4 LSB
-Xcn3 outn cn3 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 8 LSB
-Xsn0 cn0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch, on resistance well below stage delay
-Xsn1 cn1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, scaled with its capacitor
-Xsn2 cn2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its capacitor
-Xsn3 cn3 s3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, scaled with its capacitor
+Xcn0 outn cn0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ 6 fF band LSB, 16 bands over a 3.3:1 range
+Xcn1 outn cn1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 2 LSB
+Xcn2 outn cn2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 4 LSB
+Xcn3 outn cn3 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ 8 LSB
+Xsn0 cn0 s0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on resistance well below stage delay
+Xsn1 cn1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its capacitor
+Xsn2 cn2 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, scaled with its capacitor
+Xsn3 cn3 s3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, scaled with its capacitor
+
+* PLATE LEVELS
+* An off plate is held at half supply through a resistor, so it swings clear of both
+* junctions and the ring starts the same from any state. R C is 1.8 ns for every bit: the
+* plate settles within a few ns of a start, and at 600 MHz under 3% of the capacitor stays.
+Xrp0 cp0 pb0 vss sky130_fd_pr__res_xhigh_po_0p35 l=45 $ 300 kohm
+Xrp1 cp1 pb1 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ 150 kohm
+Xrp2 cp2 pb2 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.2 $ 75 kohm
+Xrp3 cp3 pb3 vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6 $ 38 kohm
+Xrn0 cn0 pb0 vss sky130_fd_pr__res_xhigh_po_0p35 l=45 $ 300 kohm
+Xrn1 cn1 pb1 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ 150 kohm
+Xrn2 cn2 pb2 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.2 $ 75 kohm
+Xrn3 cn3 pb3 vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6 $ 38 kohm
 
 * WIRING
 Cw_outp outp vss 2f $ 20 um route
@@ -79,7 +92,7 @@ Xd6 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.5
 Xd7 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
 Xd8 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
 Xd9 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xrep irep itune vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.3 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ I_ring/10 into the pump diode, which sits lower than itune: 0.088 measured with 3.8
+Xrep irep itune vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.3 ad=1.175 as=1.175 pd=8.68 ps=8.68 $ I_ring/10 into the pump diode, which sits higher than itune: 0.094 measured with 3.8, 0.110 with 4.3
 
 * PMOS BIAS
 Xpf pbias itune vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=5.8 as=5.8 pd=42 ps=42 $ copies I_ring into the PMOS diode
@@ -108,12 +121,32 @@ Cw_s1 s1 vss 10f $ 100 um route
 Cw_s2 s2 vss 10f $ 100 um route
 Cw_s3 s3 vss 10f $ 100 um route
 
+* PLATE LEVEL LINES
+* Each line follows its switch gate inverted, at vh instead of vdd, so an off plate sits
+* at half supply and an on plate draws nothing through its resistor.
+Xvht vh vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=60 $ 400 kohm, 2.2 uA divider
+Xvhb vh vss vss sky130_fd_pr__res_xhigh_po_0p35 l=60 $ 400 kohm
+Xcvh vh vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds vh against plate coupling
+Xpb0p pb0 s0 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+Xpb0n pb0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
+Xpb1p pb1 s1 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+Xpb1n pb1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
+Xpb2p pb2 s2 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+Xpb2n pb2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
+Xpb3p pb3 s3 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+Xpb3n pb3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
+Cw_vh vh vss 2f $ 20 um route
+Cw_pb0 pb0 vss 10f $ 100 um route
+Cw_pb1 pb1 vss 10f $ 100 um route
+Cw_pb2 pb2 vss 10f $ 100 um route
+Cw_pb3 pb3 vss 10f $ 100 um route
+
 * FIVE STAGES, LAST ONE CLOSES THE LOOP
-X1 p5 n5 p1 n1 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
-X2 p1 n1 p2 n2 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
-X3 p2 n2 p3 n3 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
-X4 p3 n3 p4 n4 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
-X5 p4 n4 p5 n5 itune pbias s0 s1 s2 s3 vdd vss rentrack_ring_stage
+X1 p5 n5 p1 n1 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X2 p1 n1 p2 n2 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X3 p2 n2 p3 n3 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X4 p3 n3 p4 n4 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X5 p4 n4 p5 n5 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
 
 * START STATE WHILE STOPPED
 * While en is low, p1 n2 p3 n4 p5 are pulled low, so en rising starts the ring from a defined differential state

@@ -142,20 +142,34 @@ yet; the same item is listed in ``signoff/pending``.
      - The bias current rises 53% from -40 to 125 C while the ring speeds up 0.12%/C at
        fixed current, so the ring moves 53 to 63% of f at fixed code.
      - blocks range, drift, ramps
-     - A bias whose temperature slope cancels the ring's.
-     - To come. The range and drift rows are on the pending list.
+     - The beta multiplier biases a threshold stage whose current, Vgs/R, falls about 10%
+       from 27 to 125 C; the ring carries 2.55 times the tuning current, 6 fF band LSB, and
+       the DAC spans 28% of f (failure notes on the ring's temperature and the bias's
+       threshold stage).
+     - The ring bench prints ``ring.drift_fixed_pct`` with the bow at 0, 27 and 85 C, and the
+       range, overlap and drift rows at every corner; the design row ``drift_fixed`` holds
+       the 6%. The ring's own slope differs by corner, so at ss the drift (12%) and the
+       drift spare stay unmet and are listed, with the fixes that remain.
    * - R16
      - An off band capacitor's plate floats, so the ring's frequency depends on how it was
        started.
      - degrades every ring figure
-     - A defined plate level through an element of negligible capacitance.
-     - To come; ``ring_band_plate`` on the pending list.
+     - Each off plate is held at half supply through an xhigh poly resistor (R C of 1.8 ns
+       for every bit) from a plate line that follows its switch.
+     - The ring bench starts band 8 at the mid code from the held operating point and
+       through an enable restart and prints ``ring.restart_diff_pct``; the design row
+       ``band_plate_restart`` holds it under 0.2%.
    * - R17
      - With the pump and fine transconductor attached, vmid does not return to 0.9 V after
        standby.
      - blocks relock
-     - Mend the vmid buffer.
-     - To come; ``bias_wake`` on the pending list.
+     - The bias core, the vmid divider and buffer stay on in standby (about 120 uA) and en
+       switches only the outputs; the threshold stage's follower loop was stabilised.
+     - The bias bench's wake transient (bias, ring, idac, fine_gm, parked pump) prints
+       ``bias.vmid_wake_ns`` (design row ``vmid_wake``, 300 ns) and the ring's restart
+       (``bias.ring_wake_ns``, ``bias.restart_error_pct``). The ring needs far longer than
+       300 ns, because the idac and fine transconductor recharge their reference gates;
+       ``ring_wake`` is listed.
    * - R18
      - Relock is printed as exactly 1.50 us, all of it the sequencer's fixed wait, from an
        assumed restart.

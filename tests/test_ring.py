@@ -234,3 +234,65 @@ def test_complete_mid_code_from_bow_bands():
     del grid[(1, 1023, 125.0)]
     with pytest.raises(BenchError):
         ring.complete_mid_code(grid)
+
+
+# FIXED-CODE DRIFT, BOW AT A TEMPERATURE AND LOOP GAIN
+
+def test_drift_fixed_known_answer():
+    temps = (-40.0, 0.0, 27.0, 85.0, 125.0)
+    freqs = (600.0, 620.0, 625.0, 640.0, 630.0)
+    assert ring.drift_fixed_pct(temps, freqs) == pytest.approx(40.0 / 625.0 * 100)
+
+
+def test_drift_fixed_takes_the_spread_in_either_order():
+    temps = (-40.0, 27.0, 125.0)
+    assert ring.drift_fixed_pct(temps, (500.0, 520.0, 540.0)) == pytest.approx(ring.drift_fixed_pct(temps, (540.0, 520.0, 500.0)))
+    assert ring.drift_fixed_pct(temps, (500.0, 520.0, 540.0)) == pytest.approx(40.0 / 520.0 * 100)
+
+
+@pytest.mark.parametrize("temps, freqs", [((-40.0, 125.0), (500.0, 510.0)), ((-40.0, 27.0), (500.0, -1.0)),
+                                          ((-40.0, 27.0, 125.0), (500.0, np.nan, 510.0))])
+def test_drift_fixed_garbled_raises(temps, freqs):
+    with pytest.raises(BenchError):
+        ring.drift_fixed_pct(temps, freqs)
+
+
+def test_bow_at_known_answer_and_sign():
+    temps = (-40.0, 27.0, 125.0)
+    # the end-to-end line passes 533.5 at 27 C
+    assert ring.bow_at(temps, (500.0, 560.0, 582.5), 27.0) == pytest.approx((560.0 / 533.5 - 1) * 100)
+    assert ring.bow_at(temps, (500.0, 507.0, 582.5), 27.0) == pytest.approx((507.0 / 533.5 - 1) * 100)
+    assert ring.bow_at(temps, (500.0, 507.0, 582.5), 27.0) < 0
+
+
+def test_bow_at_missing_temperature_raises():
+    with pytest.raises(BenchError):
+        ring.bow_at((-40.0, 27.0, 125.0), (500.0, 510.0, 520.0), 85.0)
+
+
+def test_gain_known_answer_and_lock_range():
+    spans = {(3, -40.0): (400.0, 510.0, 0.8), (8, -40.0): (500.0, 650.0, 0.7), (15, 125.0): (900.0, 1200.0, 0.6)}
+    gains = ring.gain_values(spans, 0.1, rp_over_rg=3.0)
+    assert set(gains) == {(8, -40.0)}
+    assert gains[(8, -40.0)] == pytest.approx(0.21)
+
+
+def test_gain_spread_takes_the_worst_either_way():
+    assert ring.gain_spread_pct({1: 0.20, 2: 0.25}, design=0.21) == pytest.approx((0.25 / 0.21 - 1) * 100)
+    assert ring.gain_spread_pct({1: 0.25, 2: 0.15}, design=0.21) == pytest.approx((0.15 / 0.21 - 1) * 100)
+    assert ring.gain_spread_pct({1: 0.15, 2: 0.25}, design=0.21) < 0
+
+
+@pytest.mark.parametrize("spans, ratio", [({}, 0.1), ({(0, 27.0): (500.0, 450.0, 0.7)}, 0.1),
+                                          ({(0, 27.0): (500.0, 600.0, 0.7)}, 1.5),
+                                          ({(0, 27.0): (800.0, 900.0, 0.7)}, 0.1)])
+def test_gain_garbled_raises(spans, ratio):
+    with pytest.raises(BenchError):
+        ring.gain_values(spans, ratio)
+
+
+def test_gain_constants_follow_the_cells():
+    root = Path(__file__).resolve().parents[1]
+    count = lambda path, prefix: sum(1 for line in (root / "cells" / path).read_text().splitlines()
+                                     if line.startswith(prefix) and "res_high_po_0p35 l=0.64" in line)
+    assert count("cp.spice", "Xrp") / count("fine_gm.spice", "Xrg") == pytest.approx(ring.RP_OVER_RG)

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+import ring  # noqa: E402
+from common import BenchError  # noqa: E402
+
+TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
+
+# Output loads at their working levels: itune sits near 0.75 V, the PMOS diodes that the
+# NMOS outputs feed about 0.6 V below the supply
+ITUNE_VOLTS = 0.75
+DIODE_DROP = 0.6
+
+# Wake transient
+BAND = 8
+CODE = 512
+EN_RISE = 20e-9
+WAKE_STOP = 600e-9
+HOLD_STOP = 60e-9
+STEP = 25e-12
+VMID_TOLERANCE = 5e-3
+RING_TOLERANCE = 5e-4
+WAKE_SAVED = ("v(vmid)", "v(ck_div)", "v(vp)", "v(itune)")
+
+
+# MEASUREMENTS
+
+def settle_time(t, y, final, tolerance, start):
+    """Time after start from which y stays within tolerance of final; 0 if it never leaves."""
+    t, y = ring._trace(t, y)
+    if not np.isfinite(final) or tolerance <= 0:
+        raise BenchError("settle time needs a finite final value and a positive tolerance")
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise BenchError("settle time: nothing simulated after the start")
+    t, y = t[keep], y[keep]
+    outside = np.nonzero(np.abs(y - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == t.size - 1:
+        raise BenchError(f"still {abs(y[-1] - final):.3g} from its final value at the end of the run")
+    return float(t[outside[-1] + 1] - start)
+
+
+def cycle_frequencies(t, v, level, start=0.0):
+    """Frequency of every whole cycle from rising crossings, with the time each cycle ends."""
+    rises = ring.crossing_times(t, v, level, "rise", start)
+    if rises.size < 3:
+        raise BenchError(f"ring did not restart ({rises.size} rising crossings after {start:.3g} s)")
+    return rises[1:], 1.0 / np.diff(rises)
+
+
+def ring_settle(ends, freqs, target, tolerance, start):
+    """Time after start from which every cycle is within tolerance of target, the first cycle's
+    error, and whether it settled. Unsettled, the time is the last cycle's end, a lower bound."""
+    ends = np.asarray(ends, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if ends.size < 2 or ends.shape != freqs.shape or not target > 0:
+        raise BenchError("ring settle needs two or more cycles and a positive target")
+    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(freqs))):
+        raise BenchError("ring settle: non-finite cycle")
+    error = freqs / target - 1.0
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if outside.size and outside[-1] == ends.size - 1:
+        return float(ends[-1] - start), float(error[0]), False
+    settled = ends[outside[-1] + 1] - start if outside.size else ends[0] - start
+    return float(settled), float(error[0]), True
+
+
+# DECKS
+
+def dc_deck(corner):
+    vdd = corner.vdd
+    lines = [f"rentrack bias bench, {corner.name}\n", corner.includes(),
+             f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n",
+             "Xbias en ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n",
+             f"Vbase ibase 0 {ITUNE_VOLTS}\n",
+             f"Vdac vdd ibias_dac {DIODE_DROP}\nVgm vdd ibias_gm {DIODE_DROP}\nVfvc vdd ibias_fvc {DIODE_DROP}\n",
+             ".control\n" + common.CONTROL_PREAMBLE]
+    for temp in TEMPS:
+        lines.append(f"option temp={temp:g}\nop\n")
+        lines.append("print i(vbase) i(vdac) i(vgm) i(vfvc) v(vmid) i(vdd)\ndestroy all\n")
+    # Standby draw: the core and vmid stay up, the outputs are switched off
+    lines.append(f"alter ven dc=0\noption temp={corner.temp:g}\nop\nprint i(vdd) v(vmid)\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def wake_deck(corner, out_dir, wake):
+    """bias, ring, idac, fine_gm and the parked pump; wake: from standby, otherwise held on."""
+    vdd = corner.vdd
+    therm, binary = ring.code_bits(CODE)
+    en = (f"PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + 100e-12:.4g} {vdd})" if wake else f"{vdd}")
+    lines = [f"rentrack bias wake, {corner.name}\n", corner.includes(),
+             f"Vdd vdd 0 {vdd}\nVen en_src 0 {en}\n", ring._buffer("ben", "en_src", "en")]
+    for k in range(4):
+        lines.append(f"Vb{k} b{k} 0 {vdd if (BAND >> k) & 1 else 0}\n")
+    for i, bit in enumerate(therm):
+        lines.append(f"Vt{i} t{i} 0 {vdd if bit else 0}\n")
+    for i, bit in enumerate(binary):
+        lines.append(f"Vd{i} d{i} 0 {vdd if bit else 0}\n")
+    ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
+    lines += [
+        "Xbias en itune ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n",
+        "Xring en b0 b1 b2 b3 itune irep ck_div ck_out vdd 0 rentrack_ring\n",
+        f"Xidac en {ports} ibias_dac itune vdd 0 rentrack_idac\n",
+        "Xgm vp vmid ibias_gm itune vdd 0 rentrack_fine_gm\n",
+        # PUMP PARKED
+        f"Vpd pd 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n",
+        "Xcp up upb dn dnb pd irep vp vmid vdd 0 rentrack_cp\n",
+        # LOADS
+        ring._device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1),
+        "Xpre ck_div 0 0 vdd vdd pre_in sky130_fd_sc_hd__inv_2\n",
+        "Xob ck_out 0 0 vdd vdd ob_in sky130_fd_sc_hd__inv_4\n",
+    ]
+    stop = WAKE_STOP if wake else HOLD_STOP
+    lines.append(".control\n" + common.CONTROL_PREAMBLE + "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
+    lines.append("save " + " ".join(WAKE_SAVED) + "\n")
+    lines.append(f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\n")
+    lines.append(f"wrdata {out_dir}/wake.txt " + " ".join(WAKE_SAVED) + "\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+# RUNS
+
+def run_dc(corner):
+    folder = corner.workdir("dc")
+    out = common.run_ngspice(dc_deck(corner), folder, "dc")
+    columns = {}
+    for name in ("i(vbase)", "i(vdac)", "i(vgm)", "i(vfvc)", "v(vmid)", "i(vdd)"):
+        columns[name] = [float(m) for m in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", out, re.M)]
+    want = len(TEMPS)
+    if any(len(columns[n]) != want for n in ("i(vbase)", "i(vdac)", "i(vgm)", "i(vfvc)")) or \
+            len(columns["v(vmid)"]) != want + 1 or len(columns["i(vdd)"]) != want + 1:
+        raise BenchError(f"{folder}: expected {want} operating points and one in standby")
+    return columns
+
+
+def run_wake(corner, wake):
+    folder = corner.workdir("wake" if wake else "held")
+    common.run_ngspice(wake_deck(corner, folder, wake), folder, "wake")
+    return ring.read_wrdata(folder / "wake.txt", WAKE_SAVED)
+
+
+def main(argv=None):
+    parser = common.bench_parser("bias")
+    parser.parse_args(argv)
+    corner = common.Corner("bias")
+    begin = time.time()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        held_job = pool.submit(run_wake, corner, False)
+        wake_job = pool.submit(run_wake, corner, True)
+        dc = run_dc(corner)
+        held, woken = held_job.result(), wake_job.result()
+
+    # CURRENTS AND VMID AGAINST TEMPERATURE
+    base = [x * 1e6 for x in dc["i(vbase)"]]
+    dac = [x * 1e6 for x in dc["i(vdac)"]]
+    gm = [x * 1e6 for x in dc["i(vgm)"]]
+    fvc = [x * 1e6 for x in dc["i(vfvc)"]]
+    vmid = dc["v(vmid)"][:len(TEMPS)]
+    if min(base + dac + gm + fvc) <= 0:
+        raise BenchError("an output current of the bias flows the wrong way or not at all")
+    at27 = TEMPS.index(27.0)
+    print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, outputs at itune {ITUNE_VOLTS} V "
+          f"and {DIODE_DROP} V below the supply")
+    print(f"{'temp C':>7}{'I_base uA':>11}{'I_dac uA':>10}{'I_gm uA':>9}{'I_fvc uA':>10}{'vmid V':>9}{'supply uA':>11}")
+    for k, temp in enumerate(TEMPS):
+        print(f"{temp:7g}{base[k]:11.2f}{dac[k]:10.3f}{gm[k]:9.3f}{fvc[k]:10.3f}{vmid[k]:9.4f}"
+              f"{-dc['i(vdd)'][k] * 1e6:11.1f}")
+    standby_ua = -dc["i(vdd)"][-1] * 1e6
+    print(f"standby at {corner.temp:g} C: {standby_ua:.1f} uA from the supply, vmid {dc['v(vmid)'][-1]:.4f} V "
+          f"(core, divider and vmid buffer stay on)")
+    ratios = [b / base[at27] for b in base]
+    dac_ratio = [d / b / (dac[at27] / base[at27]) for d, b in zip(dac, base)]
+    print(f"I_base against 27 C: {ratios[0]:.3f} at -40 C, {ratios[-1]:.3f} at 125 C; I_dac/I_base moves "
+          f"{(min(dac_ratio) - 1) * 100:+.2f} to {(max(dac_ratio) - 1) * 100:+.2f}% over temperature")
+
+    # WAKE
+    vdd = corner.vdd
+    ends, freqs = cycle_frequencies(held["time"], held["v(ck_div)"], vdd / 2, 10e-9)
+    retained = float(np.mean(freqs[len(freqs) // 2:]))
+    w_ends, w_freqs = cycle_frequencies(woken["time"], woken["v(ck_div)"], vdd / 2, EN_RISE)
+    ring_ns, first_error, settled = ring_settle(w_ends, w_freqs, retained, RING_TOLERANCE, EN_RISE)
+    last_error = w_freqs[-1] / retained - 1
+    vmid_final = float(held["v(vmid)"][-1])
+    vmid_ns = settle_time(woken["time"], woken["v(vmid)"], vmid_final, VMID_TOLERANCE, EN_RISE)
+    first_edge = (w_ends[0] - 1.0 / w_freqs[0]) - EN_RISE
+    print(f"wake at band {BAND}, code {CODE}, pump parked: ring restarts {first_edge * 1e9:.2f} ns after en, "
+          f"first cycle {first_error * 100:+.2f}% from the retained {retained / 1e6:.2f} MHz, "
+          + (f"within {RING_TOLERANCE * 100:g}% after {ring_ns * 1e9:.0f} ns" if settled else
+             f"still {last_error * 100:+.3f}% at the end of the {WAKE_STOP * 1e9:.0f} ns run, so the printed "
+             f"{ring_ns * 1e9:.0f} ns is a lower bound")
+          + f"; vmid within {VMID_TOLERANCE * 1e3:g} mV of {vmid_final:.4f} V after {vmid_ns * 1e9:.0f} ns")
+
+    common.emit("bias.ibase_ua", base[at27])
+    common.emit("bias.ibase_cold_ratio", ratios[0])
+    common.emit("bias.ibase_hot_ratio", ratios[-1])
+    common.emit("bias.vmid_offset_mv", max(abs(v - vdd / 2) for v in vmid) * 1e3)
+    common.emit("bias.standby_ua", standby_ua)
+    common.emit("bias.vmid_wake_ns", vmid_ns * 1e9)
+    common.emit("bias.ring_wake_ns", ring_ns * 1e9, None if settled else "not settled in the run, a lower bound")
+    common.emit("bias.restart_error_pct", abs(first_error) * 100)
+    print(f"simulated {len(TEMPS) + 1} operating points, {(WAKE_STOP + HOLD_STOP) * 1e9:.0f} ns of transient, "
+          f"wall time {time.time() - begin:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as exc:
+        print(f"bias bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

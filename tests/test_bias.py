@@ -1,0 +1,86 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import bias  # noqa: E402
+from common import BenchError  # noqa: E402
+
+
+# SETTLE TIME
+
+def step_response(final=0.9, start=20e-9, tau=50e-9, stop=1e-6, begin=0.25):
+    t = np.linspace(0.0, stop, 20001)
+    y = np.where(t < start, begin, final + (begin - final) * np.exp(-(t - start) / tau))
+    return t, y
+
+
+def test_settle_time_of_an_exponential():
+    t, y = step_response()
+    # |0.65 exp(-x / 50 ns)| falls to 5 mV at x = 50 ns ln(130)
+    assert bias.settle_time(t, y, 0.9, 5e-3, 20e-9) == pytest.approx(50e-9 * np.log(0.65 / 5e-3), rel=0.01)
+
+
+def test_settle_time_the_same_from_above_and_below():
+    t, low = step_response(begin=0.25)
+    _, high = step_response(begin=1.55)
+    assert bias.settle_time(t, low, 0.9, 5e-3, 20e-9) == pytest.approx(bias.settle_time(t, high, 0.9, 5e-3, 20e-9))
+
+
+def test_settle_time_zero_when_it_never_leaves():
+    t = np.linspace(0.0, 1e-6, 101)
+    assert bias.settle_time(t, np.full_like(t, 0.9), 0.9, 5e-3, 20e-9) == 0.0
+
+
+def test_settle_time_unsettled_raises():
+    t, y = step_response(tau=2e-6)
+    with pytest.raises(BenchError):
+        bias.settle_time(t, y, 0.9, 5e-3, 20e-9)
+
+
+# RING RESTART
+
+def test_ring_settle_and_first_cycle_error():
+    ends = np.arange(1, 41) * 2e-9 + 20e-9
+    freqs = 500e6 * (1 - 0.02 * np.exp(-np.arange(40) / 5.0))
+    settled, first, done = bias.ring_settle(ends, freqs, 500e6, 5e-4, 20e-9)
+    # 2% exp(-k / 5) is inside 0.05% from k = 19, the cycle ending 20 periods after the start
+    assert settled == pytest.approx(40e-9)
+    assert first == pytest.approx(-0.02)
+    assert done
+
+
+def test_ring_settle_sign_of_a_fast_restart():
+    ends = np.arange(1, 41) * 2e-9
+    freqs = 500e6 * (1 + 0.02 * np.exp(-np.arange(40) / 5.0))
+    assert bias.ring_settle(ends, freqs, 500e6, 5e-4, 0.0)[1] == pytest.approx(0.02)
+
+
+def test_ring_settle_unsettled_gives_a_lower_bound():
+    ends = np.arange(1, 11) * 2e-9
+    settled, first, done = bias.ring_settle(ends, np.full(10, 510e6), 500e6, 5e-4, 0.0)
+    assert not done
+    assert settled == pytest.approx(20e-9)
+    assert first == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("ends, freqs", [([2e-9], [5e8]), ([2e-9, 4e-9], [5e8, np.nan]), ([2e-9, 4e-9], [5e8])])
+def test_ring_settle_garbled_raises(ends, freqs):
+    with pytest.raises(BenchError):
+        bias.ring_settle(ends, freqs, 500e6, 5e-4, 0.0)
+
+
+def test_cycle_frequencies_of_a_square():
+    t = np.arange(0.0, 40e-9, 5e-12)
+    v = np.where((t * 400e6) % 1.0 < 0.5, 1.8, 0.0)
+    ends, freqs = bias.cycle_frequencies(t, v, 0.9, 1e-9)
+    assert np.allclose(freqs, 400e6, rtol=3e-3)
+    assert ends.size == freqs.size
+
+
+def test_cycle_frequencies_of_a_stopped_ring_raise():
+    t = np.arange(0.0, 40e-9, 5e-12)
+    with pytest.raises(BenchError):
+        bias.cycle_frequencies(t, np.zeros_like(t), 0.9)

@@ -25,3 +25,8 @@ the PMOS bias line (about 1.7 pF of head gates) is pulled down again only by the
 nanoseconds after en rises. The testbench therefore holds the same start state through
 its operating point (.ic on the stage outputs) with en high, and the ring starts at
 once with its bias lines already settled.
+
+The redesigned stages carry 2.55 times the tuning current through heads of 204 um, so the
+PMOS bias line holds about 3 pF, and after en rises the first ck_div edge now comes about
+14 ns later at ss and 17 ns later in the bias bench's wake at tt. The ring bench's restart
+run therefore measures from 25 ns after en.
