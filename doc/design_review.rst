@@ -45,7 +45,10 @@ yet; the same item is listed in ``signoff/pending``.
      - blocks drift headroom
      - Span 28 to 30%, steps at most 7%.
      - Ring bench prints the worst spare and its target over a continuous sweep
-       (``ring.drift_spare_pct``, ``ring.drift_worst_target_mhz``).
+       (``ring.drift_spare_pct``, ``ring.drift_worst_target_mhz``). The redesigned ring
+       spans 27% of f, but its binary band capacitors step 5% at the bottom and 15 to 17%
+       at the top, where ss locks, so the 7% steps are not met and the spare at ss is
+       unmet (R15).
    * - R5
      - A fixed pump current against a ring current that moves 24 to 45% over the DAC
        span uses most of the bandwidth window.
@@ -80,7 +83,8 @@ yet; the same item is listed in ``signoff/pending``.
      - risks cal_fail
      - Divider counts at 1.1 times the ring's fastest frequency; 64-cycle timeout.
      - Divider bench at 1.1 times the fastest ring frequency at every corner
-       (``divider.max_input_mhz``); logic bench case ``divider_held``.
+       (``divider.max_input_mhz``), and at the corner crossings of ``make crossings``
+       (corner crossings note); logic bench case ``divider_held``.
    * - R10
      - An 860 MHz schematic top covers extraction only down to 0.84 of schematic speed.
      - blocks extracted range

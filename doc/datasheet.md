@@ -1,10 +1,10 @@
 # rentrack datasheet
 
 rentrack multiplies a 40 MHz reference by N = 13 to 18 to clock a SAR ADC at 520 to
-720 MHz on a SKY130 1.8 V die. This sheet describes the first cut: every block is a
-hand-written schematic with junction areas and estimated wire loads, and nothing is drawn
-yet. Each figure names the run that made it and says whether it comes from the schematic or
-the model.
+720 MHz on a SKY130 1.8 V die. This sheet describes the second cut, whose ring and bias hold
+the band as the die warms. Every block is a hand-written schematic with junction areas and
+estimated wire loads, and nothing is drawn yet. Each figure names the run that made it and
+says whether it comes from the schematic or the model.
 
 ## Top level
 
@@ -34,8 +34,8 @@ unless a corner is named.
 
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
-| Bias | `rentrack_bias` | beta multiplier with start-up, vmid buffer | I_base 95.9 uA; vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz |
-| Ring | `rentrack_ring` | five starved differential stages, 4-bit MIM bands, ten equal tap loads | alpha 0.84, DAC span 29.1% of f, 2.42 mW, top band 1030 MHz at 125 C (ring bench in the sign-off run) |
+| Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; core and vmid stay on in standby | I_base 74.8 uA, at 1.072 of it at -40 C and 0.894 at 125 C; standby 118 uA (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
+| Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB with held plates, ten equal tap loads | alpha 0.717, DAC span 27.2% of f, 3.41 mW, drift at fixed code 3.98% (ring bench in the sign-off run) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units and 5 binary bits | span 69.7 uA, LSB 68.2 nA, worst carry 0.83 LSB with mismatch (seed 1) |
 | Fine transconductor | `rentrack_fine_gm` | degenerated pair, R_g 3.2 kohm of poly | 296 uS, pole above 180 MHz |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 9.6 kohm, Cr 2.37 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
@@ -54,22 +54,35 @@ lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 444.9 | 331.8 | 625.1 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 584.9 | 467.2 | 800.6 | ring bench, schematic |
-| Band overlap (>= 20%) | 80.0 | 72.0 | 85.7 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | -93.2 | -214.0 | -55.6 | ring bench, schematic |
+| Lowest band reaches down (<= 520 MHz) | 308.5 | 232.9 | 426.4 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 1358.3 | 1054.4 | 1638.6 | ring bench, schematic |
+| Band overlap (>= 20%) | 42.6 | 24.7 | 56.8 | ring bench, schematic |
+| Drift headroom (>= 20% spare) | 24.2 | 0.8 | 33.5 | ring bench, schematic |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.049 | 0.031 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 0.16 | 37.6 | 23.1 | loop bench, settling run |
+| Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.009, 0.013 | 0.135, 4.231 | 0.009, 0.012 | model bench |
+| Relock from standby (<= 1.5 us) | 1.50 | 1.50 | 1.50 | model bench |
+| Bandwidth (1.5 to 2.5 MHz) | 1.60 | 1.45 | 1.61 | model bench |
+| Peaking (<= 2 dB) | 1.50 | 1.56 | 1.49 | model bench |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.047 | 0.044 | 0.077 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 31.1 | 35.2 | 42.0 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -37.9 | -42.6 | -44.8 | loop bench, transistor run |
-| Power at 640 MHz (<= 25 mW, tt) | 4.24 | | | loop bench, transistor run |
-| Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.83 | 2.36 | model bench, model fitted to schematic blocks; voided by its failed ramps |
-| Peaking (<= 2 dB) | 1.24 | 1.36 | 1.15 | model bench, as above |
+| Reference spur (<= -30 dBc) | -50.7 | -43.5 | -48.6 | loop bench, transistor run |
+| Power at 640 MHz (<= 25 mW, tt) | 5.19 | | | loop bench, transistor run |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 18, 0 | | | logic bench, RTL around the model |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.07, 0.14, 6.55, 0.16 | | | stock flow on sky130hd, routed |
+
+The project's own design rows, from the same run:
+
+| Design row (limit) | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 3.98 | 11.65 | 6.29 | ring bench, schematic |
+| Top band at ss, -40 and 125 C (>= 950 MHz) | | 1054.4 | | ring bench, schematic |
+| Restart against held start (<= 0.2%) | 0.45 | 0.51 | 0.34 | ring bench, schematic |
+| vmid back within 5 mV after enable (<= 300 ns) | 74 | 114 | 53 | bias bench, schematic |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 579 | 578 | 579 | bias bench, schematic; a lower bound where it did not settle |
 
 ## Operation
 
@@ -83,16 +96,15 @@ like parts apart from alpha.
 
 ## Limitations of this cut
 
-- The ring's frequency at a fixed code rises steeply from -40 to 125 C, because the bias
-  current rises with temperature as the ring itself speeds up, so the range, drift and ramp
-  rows fail (drift spare -56 to -214% in the sign-off run). The bias's temperature
-  behaviour must be turned round.
-- The schematic top band reaches 851 MHz at ss, 125 C, 1.71 V in the sign-off run, short of
-  the 950 MHz the ring needs before extraction.
+- At ss the lock range falls on bands 11 to 14, where the binary band capacitors step 10 to
+  17% of f, and the ring gains about twice as much at fixed current as at tt. Drift headroom,
+  the fixed-code drift, the ramp phase rows and the bandwidth (K 0.171) are unmet there. A
+  band ladder in equal frequency ratios and a bias whose slope follows the corner remain.
+- The ring needs far more than 300 ns to return within 0.05% of its frequency after standby,
+  because the DAC and the fine transconductor recharge their reference gates at wake.
+- An enable restart runs the ring about 0.4% faster than a held start; the state that holds
+  it is not found yet.
 - Nothing is drawn; the extracted ring and its rows are to come.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
-- vmid does not settle when the bias is enabled with the pump attached (see the loop note);
-  the loop bench starts from the operating point.
-- The lock figure samples a slow wander of the integral path at its pull-in gain. At tt the
-  same settling deck gave 0.019 to 0.050 UI under four solver settings (loop note), so the
-  lock rows have little margin yet.
+- The lock figure samples a slow wander of the integral path at its pull-in gain, and at ff
+  it reads above the 0.05 UI limit (loop note).

@@ -101,46 +101,43 @@ and until then the bench prints the xtrtol figure, the worse of the two.
 
 `choose_preset` asks the ring bench's `frequencies` for every band at codes 0 and 1023 at the
 corner's temperature, takes the band whose code for 640 MHz lies nearest mid-scale, and
-`fit_ring` refines the code from five points around it. Under the kit's start-up settings
-this gave band 13, code 567 at tt, band 12, code 621 at ss and band 13, code 526 at ff, and
-the open-loop transistor runs then measured the ring at 639.13, 638.32 and 640.23 MHz.
+`fit_ring` refines the code from five points around it. With the redesigned ring the
+sign-off run chose band 9, code 530 at tt, band 11, code 706 at ss and band 5, code 460 at ff.
 
 ## Loop gain
 
-The ring bench measured alpha = 0.79 at tt (schematic). With the pump current a tenth of
-the ring's current and R_g of 3.38 kohm effective, the first pump's 8 kohm gave K of about
-0.17. The model (see the loop model note) puts the bandwidth and peaking rows in reach at
-K = 0.23 with a tracking Ki of 1/128, so Rp was raised to twelve 800 ohm units (9.6 kohm,
-K about 0.22) with Cr of 2.37 pF for a 7 MHz ripple pole, and the ring's pump replica was
-widened from 3.8 to 4.3 um, because the pump's diode sits lower than itune and the replica
-delivered 0.088 of I_ring in place of 0.1.
+The first ring's alpha of 0.79 at tt set Rp at twelve 800 ohm units (9.6 kohm) for K near
+0.22, with Cr of 2.37 pF for a 7 MHz ripple pole. The redesigned ring is less starved: the
+model bench in the sign-off run measured alpha 0.712 at 640 MHz at tt and 0.627 at ss, where
+640 MHz falls on band 11. The pump replica was trimmed from 4.3 to 4.05 um, because with the
+new bias and stages it delivered 0.110 of I_ring into the ring bench's pump diode; the model
+bench measures I_cp/I_ring of 0.096 into the pump itself at tt. K is then 0.194 at tt and
+0.171 at ss, which takes the bandwidth at ss below 1.5 MHz (listed under gain_spread).
 
 ## Results
 
-The sign-off run in a fresh clone (`.ci/run`) gave these figures. The settling run's are
-from the fitted ring and divider with every other block schematic; the transistor run's
-are from every block schematic.
+The sign-off run in a fresh clone (`.ci/run`) gave these figures with the redesigned ring and
+bias. The settling run's are from the fitted ring and divider with every other block
+schematic; the transistor run's are from every block schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, code | 13, 567 | 12, 621 | 13, 526 |
-| lock_error_ui, settling run | 0.019 | 0.049 | 0.031 |
-| static_phase_error_ps, settling run | 0.16 | 37.6 | 23.1 |
+| lock_error_ui, settling run | 0.047 | 0.044 | 0.077 |
+| static_phase_error_ps, settling run | 31.1 | 35.2 | 42.0 |
 | count_errors, transistor run | 0 | 0 | 0 |
 | correction_sign_errors, transistor run | 0 | 0 | 0 |
-| ref_spur_dbc, transistor run | -37.9 | -42.6 | -44.8 |
-| power_mw, transistor run | 4.24 | 4.18 | 4.47 |
-| closed transistor run, steps | 11,910 | 10,449 | 16,889 |
+| ref_spur_dbc, transistor run | -50.7 | -43.5 | -48.6 |
+| power_mw, transistor run | 5.19 | 4.45 | 6.17 |
 
-The ff corner takes the most steps (56 a ns against 35 to 40), because its edges are the
-fastest. In that run, with the other benches sharing the machine, the loop bench took 23
-minutes at tt, 21 at ss and 37 at ff, of which the closed transistor run took 13, 12 and
-24 minutes.
+At ff the settling run carries the phase about 0.09 UI past zero at the pull-in Ki, and the
+last 20 cycles still hold its return, so the lock row reads above 0.05 UI there (the wander
+under lock_margin). With the first ring the same run gave 0.019, 0.049 and 0.031 UI.
 
 ## Start-up seen in the loop
 
 The first settling runs enabled the bias at 1 ns, with the pump parked. `vmid` rose to
 1.41 V and stayed between 1.23 and 1.26 V for the 290 ns simulated, where the bias alone
-settles at 0.907 V. The loop then ran slow and the phase error grew. The bench now starts
-from the operating point with every block enabled, which is the preset the specification
-allows, and the wake of the bias with the pump and fine_gm attached is on the pending list.
+settles at 0.907 V. The bias's core, divider and vmid buffer now stay on in standby, and the
+bias bench's wake with the pump and fine transconductor attached keeps vmid within 5 mV
+(the bias's failure note). The bench still starts from the operating point with every block
+enabled, which is the preset the specification allows.

@@ -29,7 +29,7 @@ through an enable restart, and prints the difference (``ring.restart_diff_pct``)
 row holds it under 0.2%.
 
 With the plates held, the restart still ran 0.45% faster than the held start at tt (0.51% at
-ss, 0.31% at ff, ring bench runs before the sign-off run, both fed by the trimmed mirror).
+ss, 0.34% at ff, ring bench in the sign-off run, both fed by the trimmed mirror).
 Both runs are settled within their windows, cycle to cycle within 0.07%, and the plates settle
 in about 2 ns, so a start state is still held somewhere else in the stage. It is not found
 yet, and the design row ``band_plate_restart`` stays on the pending list.

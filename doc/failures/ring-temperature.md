@@ -30,14 +30,14 @@ between ss and ff, and the DAC spans 28% of f (I_base + I0 is 150 uA, was 165 uA
 
 The ring's own slope at fixed current depends on the corner: at ss it gains about twice
 what it gains at tt, and at ff it barely gains, and the bands at the top gain most. One
-bias slope cannot cancel all three. Ring bench runs of the redesigned ring with the present
-bias (schematic):
+bias slope cannot cancel all three. The ring bench in the sign-off run (schematic), where the
+top band at ff loses 6% hot as the band at ss gains 12%:
 
 | Corner | drift at fixed code (bands 0, 5, 10, 15) | band overlap | drift spare |
 |---|---|---|---|
-| tt | 4.49% | 43.8% | 24.5% |
-| ss | 12.26% | 24.8% | 1.9% |
-| ff | 5.87% | 57.2% | 33.5% |
+| tt | 3.98% | 42.6% | 24.2% |
+| ss | 11.65% | 24.7% | 0.8% |
+| ff | 6.29% | 56.8% | 33.5% |
 
 At ss the lock range falls on bands 11 to 14, where the binary band capacitors give steps
 of 10 to 17% of f, and there no drift leaves 20% of the codes spare. Two fixes remain: a

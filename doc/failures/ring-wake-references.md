@@ -3,8 +3,8 @@
 The bias bench wakes the bias outputs, the ring, the idac at code 512 and the fine
 transconductor with the pump parked, and compares every ring cycle with the frequency of
 the same band and code held on. The ring's first edge comes 17 to 23 ns after en, but its
-first cycle is 33 to 42% slow and it is still 7 to 10% slow 600 ns after en at tt, ss and ff
-(bias bench runs before the sign-off run, schematic), against the 300 ns that the relock
+first cycle is 39 to 42% slow and it is still 5 to 10% slow 600 ns after en at tt, ss and ff
+(bias bench in the sign-off run, schematic), against the 300 ns that the relock
 budget gives the restart.
 
 vmid is not the cause: it stays within 5 mV (back within 53 to 114 ns) now that the bias core
