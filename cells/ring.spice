@@ -1,6 +1,6 @@
 .subckt rentrack_ring_stage inp inn outp outn nbias pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss
 * STARVING SOURCES
-Xtail ns nbias vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.3 nf=51 ad=14.79 as=14.79 pd=106 ps=106 $ 2.55 diode units, 470 uA at mid code, so the top band reaches 950 MHz at ss, 2x Lmin for flicker
+Xtail ns nbias vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.3 nf=51 ad=14.79 as=14.79 pd=106 ps=106 $ 2.55 diode units, 440 uA at mid code, so the top band reaches 950 MHz at ss, 2x Lmin for flicker
 Xhead ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=204 l=0.3 nf=51 ad=29.58 as=29.58 pd=212 ps=212 $ 2.55x the PMOS diode, 2x Lmin for flicker
 Cw_ns ns vss 3f $ 30 um route
 Cw_ps ps vss 3f $ 30 um route

@@ -15,16 +15,17 @@ settings at tt unless stated, on the schematic.
   source put a pole near 12 MHz, while the loop through the drain of Xm1 (0.2 pF) crossed near
   200 MHz. The operating point was right, but a wake transient with the idac, the fine
   transconductor and the parked pump attached left the bias outputs swinging by 20% for the
-  whole 2 us, and vmid with them. Xm1 is now w = 20, l = 1 (the same current density, a
-  twelfth of the gate) with 0.8 pF on its drain, and the same transient settles.
+  whole 2 us, and vmid with them. With w = 20, l = 1 (the same current density, a twelfth of
+  the gate) and 0.8 pF on its drain the same transient settled, but the current fell only 9%
+  from 27 to 125 C. Xm1 is now w = 60, l = 3 (1.5 pF, the follower's pole near 30 MHz) with
+  2.6 pF on its drain (crossing near 18 MHz), which settles and falls 10.6%.
 - **A slow wake.** Woken from standby, the beta multiplier took about 150 ns to start through
   its 0.3 uA bleed, the follower's drain capacitor took as long again, and the vmid buffer then
   overshot to 1.2 V and needed about 0.6 us to come back within 5 mV, because its outer loop
   slews 2.5 uA into 1.8 pF. The core, the divider and the vmid buffer now stay on in standby
-  (about 125 uA at tt), and en only switches the four outputs. vmid stays within 5 mV through
-  the wake (bias bench).
+  (118 uA at tt), and en only switches the four outputs. vmid is back within 5 mV 53 to 114 ns
+  after en (bias bench in the sign-off run).
 
-The stage's output first followed Vgs alone and fell 9% from 27 to 125 C at tt. The ring at
-the slow corner gains more than that at fixed current, so the output now also gives up 0.15
-of the beta multiplier's current (Xsub), which steepens the fall to about 14% (operating
-points at tt, ss and ff).
+A cut that also took 0.15 of the beta multiplier's current from the output steepened the
+slope at tt, but more at ff than at ss, the wrong way for the ring (operating points at tt, ss
+and ff), so it was not kept.

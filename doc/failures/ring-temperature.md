@@ -18,8 +18,8 @@ No kit resistor has the temperature coefficient that a beta multiplier alone wou
 biases a threshold stage, and every output of the bias is a copy of that stage's current,
 Vgs(Xm1) / R, which falls when hot (the bias's failure note has the stage's own faults).
 The stage's device (LVT, w = 60, l = 3) and the high-po resistor were chosen from
-operating points at tt, ss and ff for a slope near the ring's: the bias bench at tt gives
-I_base at 1.071 of its 27 C value at -40 C and 0.895 at 125 C.
+operating points at tt, ss and ff for a slope near the ring's: the bias bench in the sign-off run
+gives I_base at 1.072 of its 27 C value at -40 C and 0.894 at 125 C at tt.
 
 The ring was redesigned with it, because the flatter ring is slower hot and the top band
 must still reach 950 MHz at ss, 1.71 V. The stages carry 2.55 times the tuning current
