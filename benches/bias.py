@@ -188,7 +188,7 @@ def main(argv=None):
 
     # WAKE
     vdd = corner.vdd
-    ends, freqs = cycle_frequencies(held["time"], held["v(ck_div)"], vdd / 2, 10e-9)
+    _, freqs = cycle_frequencies(held["time"], held["v(ck_div)"], vdd / 2, 10e-9)
     retained = float(np.mean(freqs[len(freqs) // 2:]))
     w_ends, w_freqs = cycle_frequencies(woken["time"], woken["v(ck_div)"], vdd / 2, EN_RISE)
     ring_ns, first_error, settled = ring_settle(w_ends, w_freqs, retained, RING_TOLERANCE, EN_RISE)

@@ -12,3 +12,11 @@ The cause is not found yet. The vmid buffer is a follower with a shunt NMOS and 
 enough drive to pull vmid down. The loop bench now starts from the operating point with
 every block enabled, which the specification allows as a preset, and the wake from standby
 stays on the pending list until the bias is mended and the standby wake is simulated.
+
+The cause, found with the bias's wake transient (bias, ring, idac, fine transconductor and
+parked pump, under the kit's start-up settings): in standby the vref divider was cut and the
+buffer's outer amplifier left its gate node at a stale level, so at wake vmid followed that
+gate up to 1.2 to 1.4 V and came back only as fast as 2.5 uA slews 1.8 pF, while the follower's
+gain node, discharged in standby, let the fixed 60 uA source push vmid past its target. The
+core, divider and vmid buffer now stay on in standby and en switches only the bias outputs;
+in the bias bench of the sign-off run vmid is back within 5 mV 53 to 114 ns after en.
