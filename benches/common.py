@@ -109,7 +109,7 @@ def check_startup():
         raise BenchError(f"{path} lacks the kit's start-up settings {'; '.join(missing)} (from {KIT_SPINIT}); {hint}")
 
 
-def run_ngspice(deck, workdir, name="run", timeout=1800):
+def run_ngspice(deck, workdir, name="run"):
     """Run one deck in batch mode with one thread, under the kit's start-up settings; return its output or raise."""
     check_startup()
     workdir = Path(workdir)
@@ -117,11 +117,9 @@ def run_ngspice(deck, workdir, name="run", timeout=1800):
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{deck_path}: ngspice passed {timeout} s") from exc
+    # no wall-clock limit: a deck's work is bounded by its stop time and step, and signoff's own
+    # per-bench limit stops a run that hangs
+    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     log_path.write_text(out)
     if proc.returncode != 0:

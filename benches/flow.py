@@ -21,7 +21,6 @@ CORNER_LIBERTY = {
     "slow": LIBERTY / "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": LIBERTY / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
-FLOW_MINUTES = 20
 
 VIOLATION_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 SLACK_LINE = re.compile(r"^rentrack (setup|hold) slack ([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*$", re.M)
@@ -92,11 +91,7 @@ def run_flow(work, flow_home, cores):
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}"]
     with open(work / "flow.log", "w") as log:
-        try:
-            finished = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT,
-                                      timeout=FLOW_MINUTES * 60)
-        except subprocess.TimeoutExpired as exc:
-            raise common.BenchError(f"flow passed {FLOW_MINUTES} minutes, see {work / 'flow.log'}") from exc
+        finished = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
     if finished.returncode != 0:
         raise common.BenchError(f"flow exit {finished.returncode}, see {work / 'flow.log'}")
 
@@ -116,11 +111,8 @@ def time_corner(work, corner, odb, spef):
     script = folder / f"{corner}.tcl"
     script.write_text(TIMING_SCRIPT.format(odb=odb, liberty=liberty, spef=spef, sdc=CONSTRAINTS,
                                            folder=folder, corner=corner))
-    try:
-        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                             capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired as exc:
-        raise common.BenchError(f"timing at {corner} passed 10 minutes") from exc
+    run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                         capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{corner}.log").write_text(log)
     if run.returncode != 0:

@@ -499,7 +499,7 @@ class Harness:
         image = self.folder / "logic_harness.vvp"
         compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "logic_harness", "-o", str(image),
                                    *map(str, RTL), str(source)],
-                                  capture_output=True, text=True, timeout=120)
+                                  capture_output=True, text=True)
         (self.folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
         if compiled.returncode != 0:
             raise common.BenchError(f"iverilog failed, see {self.folder / 'compile.log'}")
@@ -986,10 +986,10 @@ class Bench:
 def run_reset_test(folder):
     image = folder / "reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_rentrack_reset", "-o", str(image),
-                               *map(str, RESET_SOURCES)], capture_output=True, text=True, timeout=120)
+                               *map(str, RESET_SOURCES)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise common.BenchError(f"reset test did not compile: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120, cwd=folder)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise common.BenchError(f"reset test exit {run.returncode}")

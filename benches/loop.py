@@ -285,7 +285,7 @@ def simulate(corner, name, text, probes, stop):
     started = time.time()
     # No wall-clock limit, so a loaded machine gives the same figures. The stop time bounds
     # the run, and sign-off's bench minutes stop a hung one.
-    out = run_ngspice(text, workdir, "loop", timeout=None)
+    out = run_ngspice(text, workdir, "loop")
     wall = time.time() - started
     points, seconds = step_count(out)
     print(f"  {name} run: {stop * 1e9:.0f} ns in {wall:.0f} s, {points} steps "

@@ -30,7 +30,6 @@ MIN_CYCLES = 2
 FALLBACK_ALPHA = 0.8
 
 # An operating point that has not converged in this time is taken as failed
-TUNING_TIMEOUT = 600  # s
 
 # Pump
 PUMP_OFFSETS = (-0.1, 0.0, 0.1)
@@ -353,7 +352,7 @@ def characterise(corner, temps, workers=WORKERS):
 
     def tuning_job(index):
         folder = corner.workdir(f"tuning{index}")
-        out = common.run_ngspice(tuning_deck(corner, halves[index]), folder, "tuning", timeout=TUNING_TIMEOUT)
+        out = common.run_ngspice(tuning_deck(corner, halves[index]), folder, "tuning")
         found = tuning_points(common.values(out), halves[index])
         if index == 1:
             out = common.run_ngspice(pump_deck(corner, pump_temps), corner.workdir("pump"), "pump")

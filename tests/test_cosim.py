@@ -133,7 +133,7 @@ def test_read_codes_rejects_mid_rail_and_missing(tmp_path):
 def test_cosim_smoke(tmp_path):
     # through the project's run path, so that ngspice starts under the kit's settings
     run = subprocess.run(["signoff", "sim", str(CONFIG), "cosim", "--corner", "tt", "--out", str(tmp_path), "-j", "1"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+                         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
     results = read_codes(tmp_path / "spec" / "cosim" / "tt" / "smoke" / "cosim_smoke.txt", SAMPLE_TIMES)

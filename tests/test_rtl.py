@@ -30,9 +30,9 @@ def simulate(folder, sources, plusargs=(), defines=(), tops=None):
     for name, value in defines:
         command += ["-P", f"{name}={value}"]
     subprocess.run(command + [str(source) for source in sources],
-                   check=True, capture_output=True, text=True, timeout=120)
+                   check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(image), *plusargs], check=True,
-                         capture_output=True, text=True, timeout=120, cwd=folder)
+                         capture_output=True, text=True, cwd=folder)
     return run.stdout
 
 

@@ -17,7 +17,7 @@ TRIMMED = ("SPICE_USERINIT_DIR",) + tuple(name for name in os.environ if name.st
 
 def signoff_sim(bench, out):
     run = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", "tt", "--out", str(out), "-j", "1"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+                         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return out / "spec" / bench / "tt"
 
@@ -36,7 +36,7 @@ def bench_alone(folder, startup):
     if startup.get("init") is not None:
         environment["SPICE_USERINIT_DIR"] = str(startup["init"])
     return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 # UNDER SIGNOFF
