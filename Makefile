@@ -7,7 +7,7 @@ JOBS ?= 1
 RTL := rtl/rentrack_integral.sv rtl/rentrack_loop_logic.sv
 LOGIC := rtl/rentrack_integral.sv rtl/rentrack_logic.sv
 
-.PHONY: all venv build rtl synth loop slice ring divider fvc bias crossings signoff sim test sizing clean
+.PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings signoff sim test sizing clean
 
 all: build
 
@@ -40,6 +40,11 @@ LOOP_LOG = build/loop/spec/loop/$(CORNER)/command.log
 loop: venv
 	-PATH=$(VENV)/bin:$$PATH LOOP_PLOT=doc/plots/lock_$(CORNER).png signoff sim signoff/rentrack.toml loop --corner $(CORNER) --out build/loop
 	grep "^power_mw = " $(LOOP_LOG)
+
+# The settling run alone, for the lock rows
+settling: venv
+	-PATH=$(VENV)/bin:$$PATH LOOP_SETTLING=1 signoff sim signoff/rentrack.toml loop --corner $(CORNER) --out build/settling >/dev/null
+	grep "^lock_error_ui = \|settling run" build/settling/spec/loop/$(CORNER)/command.log
 
 # Timing only: sign-off's rows stay unmeasured, so the slice's own line is the result
 slice: venv

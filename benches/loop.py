@@ -22,7 +22,8 @@ OFFSET = 0.02               # transistor run, of a reference period, either sign
 OFFSET_CYCLES = 2           # cycles held at each offset before the reference returns to nominal
 TRANSISTOR_CYCLES = 10
 LOCK_CYCLES = 20
-SETTLE_TIME = 1.4e-6
+SETTLE_TIME = 2.0e-6
+SETTLED_UI = 0.05            # the settling time printed is the last entry into this band
 DIV_RELEASE = 10e-9
 SETTLE_FIRST_DIV = 30e-9     # the logic takes its preset code before the release
 STEP_RING = 31e-12          # 50 steps a ring period at 640 MHz
@@ -324,9 +325,13 @@ def settling_run(corner, band, code, center, coefficients):
     if errors.size < LOCK_CYCLES + 10:
         raise BenchError(f"settling run: only {errors.size} paired edges")
     tail = errors[-LOCK_CYCLES:]
+    try:
+        settled = wf.last_entry(times, errors / UI, SETTLED_UI) - release
+    except wf.MeasureError:
+        settled = None
     return dict(times=times - release, errors=errors, first=first, trace=logic_trace(out),
                 lock_ui=wf.worst_abs(tail) / UI, static_ps=abs(float(np.mean(tail))) * 1e12,
-                release=release)
+                release=release, settled=settled)
 
 
 # TRANSISTOR RUN: ten reference cycles, every block on transistors, started in lock
@@ -424,6 +429,8 @@ def main():
     # under `signoff sim` the bench takes no arguments, so the make targets pass these in the environment
     parser.add_argument("--slice", action="store_true", default=bool(os.environ.get("LOOP_SLICE")),
                         help="time a 50 ns slice of the whole transistor deck")
+    parser.add_argument("--settling-only", action="store_true", default=bool(os.environ.get("LOOP_SETTLING")),
+                        help="the settling run alone, for its lock figures")
     parser.add_argument("--plot", default=os.environ.get("LOOP_PLOT"))
     args = parser.parse_args()
     corner = Corner("loop")
@@ -442,14 +449,21 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, corner, band, code, center, coefficients)
-        chip = pool.submit(transistor_runs, corner, band, code)
+        chip = None if args.settling_only else pool.submit(transistor_runs, corner, band, code)
         settle = settling.result()
         emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
         emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
         print(f"  settling run: start error {settle['first']:+.3f} of a period, "
               f"accumulator {settle['trace'][0, 4] / 1024:.3f} -> {settle['trace'][-1, 4] / 1024:.3f} LSB")
+        if settle["settled"] is None:
+            print(f"  settling run: the phase error ends outside {SETTLED_UI} UI")
+        else:
+            print(f"  settling run: phase error last enters {SETTLED_UI} UI {settle['settled'] * 1e6:.3f} us "
+                  f"after the release, of {SETTLE_TIME * 1e6:.1f} us run")
         if args.plot:
             plot(args.plot, settle, corner.name)
+        if chip is None:
+            return
         chip = chip.result()
     print(f"  transistor run: divider counts {chip['counts'].tolist()}")
     for (pump_ok, bang_ok, pump, level), label in zip(chip["checks"], ("divider lags", "divider leads")):

@@ -95,3 +95,14 @@ def worst_abs(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values")
     return float(np.max(np.abs(values)))
+
+
+def last_entry(times, values, bound):
+    """Time of the first sample after which |value| stays within bound; raises if the last is outside."""
+    times, values = _check(times, values)
+    outside = np.flatnonzero(np.abs(values) > bound)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == values.size - 1:
+        raise MeasureError(f"the last value {values[-1]:+.4g} is outside +-{bound:g}")
+    return float(times[outside[-1] + 1])

@@ -39,8 +39,8 @@ Xdnon ddn dn vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xdnoff ddn dnb vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dump to vmid, as Xdnon
 
 * RP AND CR
-* Rp is twelve 800 ohm units, each a parallel pair of the 1.6 kohm segment used in R_g.
-* Twelve set K near 0.22 with the ring's measured alpha of 0.79 at tt.
+* Rp is fifteen 800 ohm units, each a parallel pair of the 1.6 kohm segment used in R_g.
+* Fifteen give K near 0.24 at tt (alpha 0.71) and keep ss, where alpha is 0.63, above 0.2.
 * Change the unit count to move Rp/R_g in steps of 0.25.
 Xrp1a vp rp1 vss sky130_fd_pr__res_high_po_0p35 l=0.64 ; 1.6 kohm segment
 Xrp1b vp rp1 vss sky130_fd_pr__res_high_po_0p35 l=0.64 ; 1.6 kohm segment
@@ -64,12 +64,18 @@ Xrp10a rp9 rp10 vss sky130_fd_pr__res_high_po_0p35 l=0.64
 Xrp10b rp9 rp10 vss sky130_fd_pr__res_high_po_0p35 l=0.64
 Xrp11a rp10 rp11 vss sky130_fd_pr__res_high_po_0p35 l=0.64
 Xrp11b rp10 rp11 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp12a rp11 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp12b rp11 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xcr1 vp vmid sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 ; 0.59 pF, four give Cr = 2.37 pF and a 7 MHz ripple pole
-Xcr2 vp vmid sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-Xcr3 vp vmid sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-Xcr4 vp vmid sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+Xrp12a rp11 rp12 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp12b rp11 rp12 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp13a rp12 rp13 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp13b rp12 rp13 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp14a rp13 rp14 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp14b rp13 rp14 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp15a rp14 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp15b rp14 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xcr1 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3 ; 0.47 pF, four give Cr = 1.9 pF and a 7 MHz ripple pole with 12 kohm
+Xcr2 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+Xcr3 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+Xcr4 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 
 * WIRING
 Cw_enb enb vss 2f ; 20 um route

@@ -85,3 +85,25 @@ def test_spur_from_edges_refuses_short_or_garbled_input():
         wf.spur_from_edges(pm_edges(0.02, span=40e-9), 640e6, 40e6)
     with pytest.raises(wf.MeasureError):
         wf.spur_from_edges([1e-9, 3e-9, 2e-9] * 4, 640e6, 40e6)
+
+
+def test_last_entry_known_answer():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert wf.last_entry(times, [0.5, -0.2, 0.3, 0.01, -0.02], 0.05) == pytest.approx(3.0)
+    assert wf.last_entry(times, [0.5, 0.01, -0.3, 0.01, -0.02], 0.05) == pytest.approx(3.0)
+    assert wf.last_entry(times, [0.01, -0.01, 0.02, 0.01, -0.02], 0.05) == pytest.approx(0.0)
+
+
+def test_last_entry_sign_does_not_matter():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert wf.last_entry(times, [-0.4, 0.04, -0.04, 0.0], 0.05) == pytest.approx(1.0)
+    assert wf.last_entry(times, [0.4, -0.04, 0.04, 0.0], 0.05) == pytest.approx(1.0)
+
+
+def test_last_entry_unsettled_or_garbled_fails():
+    with pytest.raises(wf.MeasureError):
+        wf.last_entry([0.0, 1.0, 2.0], [0.0, 0.01, 0.2], 0.05)
+    with pytest.raises(wf.MeasureError):
+        wf.last_entry([0.0, 1.0, 2.0], [0.0, float("nan"), 0.0], 0.05)
+    with pytest.raises(wf.MeasureError):
+        wf.last_entry([0.0, 2.0, 1.0], [0.0, 0.0, 0.0], 0.05)

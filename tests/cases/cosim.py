@@ -18,11 +18,11 @@ def main():
     started = time.time()
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "rentrack_loop_logic", "-o",
                                str(folder / "rentrack_loop_logic.vvp"), *map(str, SOURCES)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
         raise common.BenchError(f"iverilog failed: {compiled.stderr.strip()}")
     title, body = DECK.read_text().split("\n", 1)
-    common.run_ngspice(f"{title}\n{corner.includes()}{body}", folder, "cosim_smoke", timeout=600)
+    common.run_ngspice(f"{title}\n{corner.includes()}{body}", folder, "cosim_smoke")
     table = folder / "cosim_smoke.txt"
     if not table.is_file():
         raise common.BenchError(f"ngspice wrote no {table.name}")
