@@ -53,6 +53,13 @@ DRIFT_RAMP_CYCLES = 100000
 DRIFT_RAMP_CODE = 850
 LOCK_ERROR_UI = 0.05
 
+# Sequencer waits in reference cycles; a wake is timed from the edge that takes the write
+BIAS_CYCLES = 40
+RING_CYCLES = 16
+WAKE_RING_CYCLES = 12
+RELEASE_CYCLES = 2
+ENABLE_DELAY = 2             # the state leaving off, then the registered enables
+
 # REGISTER MAP
 CONTROL, DIVIDE, KI, LOCK, BAND, STATUS, BAND_READ, CODE_HIGH, CODE_LOW = range(9)
 LOCKED, CAL_FAIL, TIMED_OUT, DRIFT_BIT, CODES_VALID, REFUSED, BUSY = range(7)
@@ -692,6 +699,44 @@ class Bench:
         self.check(self.read(BAND_READ) == band, "band readback")
         return band, needed
 
+    def enable_events(self, control, limit):
+        """Write control and count cycles from that write to each step of the sequencer.
+
+        Stops when the loop closes, or after limit cycles.
+        """
+        self.pending_write = (CONTROL, control)
+        events = {}
+        for count in range(limit):
+            out = self.cycle()
+            for name in ("bias_enable", "ring_enable", "loop_enable", "fvc_start"):
+                if getattr(out, name) == 1 and name not in events:
+                    events[name] = count
+            if out.divider_reset == 0 and "release" not in events:
+                events["release"] = count
+            if self.bit(CODES_VALID) and "valid" not in events:
+                events["valid"] = count
+            if "loop_enable" in events:
+                break
+        return events
+
+    def cold_path_checks(self, events, what):
+        """Full path: bias, ring, divider release, search, codes valid, loop, with the cold waits."""
+        order = [events.get(name, math.inf) for name in ("bias_enable", "ring_enable", "release", "fvc_start",
+                                                         "valid", "loop_enable")]
+        self.check(all(math.isfinite(value) for value in order), f"{what} stopped: {events}")
+        self.check(order == sorted(order), f"{what} out of order: {events}")
+        if all(math.isfinite(value) for value in order):
+            self.check(order[0] == ENABLE_DELAY, f"bias {order[0]} cycles after the write, not {ENABLE_DELAY}")
+            self.check(order[1] - order[0] == BIAS_CYCLES,
+                       f"bias to ring {order[1] - order[0]} cycles, not {BIAS_CYCLES}")
+            self.check(order[2] - order[1] == RING_CYCLES,
+                       f"ring to divider release {order[2] - order[1]} cycles, not {RING_CYCLES}")
+
+    @staticmethod
+    def describe(events):
+        return (f"bias {events.get('bias_enable')}, ring {events.get('ring_enable')}, "
+                f"release {events.get('release')}, loop {events.get('loop_enable')} cycles after the write")
+
     def lock_checks(self, target_hz, what):
         cycles, error_pct, worst = self.settle_lock(target_hz)
         self.check(cycles is not None, f"no lock {what}")
@@ -709,33 +754,11 @@ class Bench:
         self.check(self.out.code == MID_CODE and self.out.thermometer_ok == 1, "DAC not at mid-code after reset")
         self.write(DIVIDE, 16)
         self.check(self.out.swallow == 4, "S is not N - 12")
-        self.keep_history = True
-        self.history = []
-        self.pending_write = (CONTROL, ENABLE)
-        events = {}
-        for count in range(3000):
-            out = self.cycle()
-            for name in ("bias_enable", "ring_enable", "loop_enable", "fvc_start"):
-                if getattr(out, name) == 1 and name not in events:
-                    events[name] = count
-            if out.divider_reset == 0 and "release" not in events:
-                events["release"] = count
-            if self.bit(CODES_VALID) and "valid" not in events:
-                events["valid"] = count
-            if "loop_enable" in events:
-                break
-        self.keep_history = False
-        order = [events.get(name, math.inf) for name in ("bias_enable", "ring_enable", "release", "fvc_start",
-                                                         "valid", "loop_enable")]
-        self.check(all(math.isfinite(value) for value in order), f"start-up stopped: {events}")
-        self.check(order == sorted(order), f"start-up out of order: {events}")
-        if all(math.isfinite(value) for value in order):
-            self.check(order[1] - order[0] == 40, f"bias to ring {order[1] - order[0]} cycles, not 40")
-            self.check(order[2] - order[1] == 16, f"ring to divider release {order[2] - order[1]} cycles, not 16")
+        events = self.enable_events(ENABLE, 3000)
+        self.cold_path_checks(events, "start-up")
         self.check(self.fvc.conversions in (5, 6), f"{self.fvc.conversions} conversions")
         self.check(self.out.code == MID_CODE or self.out.code == MID_CODE + 1, "search leaves the code off mid")
-        return (f"bias {events.get('bias_enable')}, ring {events.get('ring_enable')}, "
-                f"release {events.get('release')}, loop {events.get('loop_enable')} cycles after enable")
+        return self.describe(events)
 
     def search(self, n_div, temp=ROOM_C):
         def body():
@@ -864,6 +887,47 @@ class Bench:
         self.check(self.fvc.conversions == conversions, "wake ran a search")
         self.check(self.out.band == band, "wake changed the band")
         return f"band {band}, code {code_high * 4}+, relock after {relock} cycles"
+
+    def locked_then_standby(self, n_div):
+        """Power up, lock, then standby for 100 cycles; returns the conversions so far."""
+        self.restart()
+        self.power_up(n_div)
+        self.check(self.wait_for(CODES_VALID, 1, 2000) is not None, "search did not finish")
+        self.check(self.wait_for(LOCKED, 1, LOCK_CYCLES) is not None, f"no lock at N = {n_div}")
+        self.run(300)
+        self.write(CONTROL, ENABLE | STANDBY)
+        self.run(100)
+        return self.fvc.conversions
+
+    def short_wake(self):
+        target = 16 * F_REF
+        conversions = self.locked_then_standby(16)
+        band = self.out.band
+        events = self.enable_events(ENABLE, 200)
+        wake = ENABLE_DELAY + WAKE_RING_CYCLES + RELEASE_CYCLES
+        self.check(events.get("loop_enable") == wake, f"loop enabled {events.get('loop_enable')} cycles after the "
+                   f"wake, not {wake}")
+        self.check(events.get("bias_enable") == ENABLE_DELAY and events.get("ring_enable") == ENABLE_DELAY,
+                   "bias and ring not enabled together on the short path")
+        release = events.get("release", math.inf)
+        self.check(release - ENABLE_DELAY == WAKE_RING_CYCLES,
+                   f"ring to divider release {release - ENABLE_DELAY} cycles, not {WAKE_RING_CYCLES}")
+        self.check("fvc_start" not in events and self.fvc.conversions == conversions, "wake ran a search")
+        relock, error_pct, worst = self.lock_checks(target, "after the short wake")
+        self.check(self.out.band == band, "wake changed the band")
+        return f"{self.describe(events)}, relock after {relock} more"
+
+    def cold_wake(self):
+        conversions = self.locked_then_standby(16)
+        self.write(DIVIDE, 15)
+        self.check(self.bit(CODES_VALID) == 0, "write to N in standby left codes valid")
+        events = self.enable_events(ENABLE, 3000)
+        self.cold_path_checks(events, "wake after a write to N")
+        self.check(self.fvc.conversions - conversions in (5, 6),
+                   f"{self.fvc.conversions - conversions} conversions at the wake")
+        band, needed = self.searched(15 * F_REF)
+        relock, error_pct, worst = self.lock_checks(15 * F_REF, "at N = 15 after the wake")
+        return f"{self.describe(events)}, band {band}, lock after {relock} more"
 
     def registers(self):
         self.restart()
@@ -1007,6 +1071,8 @@ def case_table(bench):
         "loss_of_lock": bench.loss_of_lock,
         "drift_flag": bench.drift_flag,
         "standby_wake": bench.standby_wake,
+        "short_wake": bench.short_wake,
+        "cold_wake": bench.cold_wake,
         "registers": bench.registers,
         "write_n_locked": bench.write_n_locked,
         "write_n_standby": bench.write_n_standby,
@@ -1021,15 +1087,15 @@ def case_table(bench):
 
 
 CASES = ("start_up", "search_520", "search_720", "reference_out_of_range", "lock", "loss_of_lock",
-         "drift_flag", "standby_wake", "registers", "write_n_locked", "write_n_standby", "divider_held",
-         "ramp_520_cold_to_hot", "ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold",
+         "drift_flag", "standby_wake", "short_wake", "cold_wake", "registers", "write_n_locked", "write_n_standby",
+         "divider_held", "ramp_520_cold_to_hot", "ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold",
          "ramp_660_726", "ramp_660_726_true_sign")
 
 # Two workers, each with its own vvp, split so that the long ramps balance
 WORKER_CASES = (
     ("start_up", "search_520", "search_720", "reference_out_of_range", "lock", "loss_of_lock", "standby_wake",
-     "registers", "write_n_locked", "write_n_standby", "divider_held", "drift_flag", "ramp_520_cold_to_hot",
-     "ramp_660_726"),
+     "short_wake", "cold_wake", "registers", "write_n_locked", "write_n_standby", "divider_held", "drift_flag",
+     "ramp_520_cold_to_hot", "ramp_660_726"),
     ("ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold", "ramp_660_726_true_sign"),
 )
 

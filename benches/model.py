@@ -35,9 +35,9 @@ FALLBACK_ALPHA = 0.8
 PUMP_OFFSETS = (-0.1, 0.0, 0.1)
 PUMP_TEMPS = (-40.0, 125.0)
 
-# Wake, as the logic's sequencer runs it: bias, ring, divider release, then the loop
-BIAS_CYCLES = 40
-RING_CYCLES = 16
+# Wake with valid codes, as the logic's sequencer runs it: ring, divider release, then the loop.
+# The cold start's bias wait is left out, since the bias core stays on in standby.
+WAKE_RING_CYCLES = 12
 RELEASE_CYCLES = 2
 REGISTER_CYCLES = 2  # the state leaving OFF, and the registered enables
 F_REF = 40e6
@@ -443,7 +443,7 @@ DITHER_REF = 1e-12
 
 def wake_cycles():
     """Reference cycles from leaving standby to the loop's enable in the logic's sequencer."""
-    return REGISTER_CYCLES + BIAS_CYCLES + RING_CYCLES + RELEASE_CYCLES
+    return REGISTER_CYCLES + WAKE_RING_CYCLES + RELEASE_CYCLES
 
 
 def loop_params(fit, pump, band, temp, n_div, **options):

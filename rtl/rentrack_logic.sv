@@ -428,9 +428,10 @@ module rentrack_lock_detect #(
 endmodule
 
 module rentrack_sequencer #(
-  parameter int BIAS_CYCLES = 40,    // bias core and filter settling
-  parameter int RING_CYCLES = 16,    // ring start
-  parameter int RELEASE_CYCLES = 2   // divider release to its first edge
+  parameter int BIAS_CYCLES = 40,       // bias core and filter settling
+  parameter int RING_CYCLES = 16,       // ring start
+  parameter int WAKE_RING_CYCLES = 12,  // ring restart from standby, 300 ns
+  parameter int RELEASE_CYCLES = 2      // divider release to its first edge
 ) (
   input  logic ref_clk,
   input  logic rst_n,
@@ -452,14 +453,21 @@ module rentrack_sequencer #(
 
   state_t state;
   logic [6:0] count;
+  logic short_wake;  // wake with valid codes, bias wait skipped
   logic asleep;
+  logic wait_over;
 
   assign asleep = !enable || standby;
+  assign wait_over = (state == BIAS && count == 7'(BIAS_CYCLES - 1))
+                  || (state == RING && !short_wake && count == 7'(RING_CYCLES - 1))
+                  || (state == RING && short_wake && count == 7'(WAKE_RING_CYCLES - 1))
+                  || (state == RELEASE && count == 7'(RELEASE_CYCLES - 1));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= OFF;
       count <= '0;
+      short_wake <= 1'b0;
       search_run <= 1'b0;
       codes_valid <= 1'b0;
     end else begin
@@ -476,15 +484,20 @@ module rentrack_sequencer #(
         count <= '0;
       end else begin
         case (state)
+          // A wake with valid codes skips the bias wait, because the bias core stays on in standby.
           OFF: begin
-            state <= BIAS;
             count <= '0;
+            if (codes_valid && !divide_written) begin
+              state <= RING;
+              short_wake <= 1'b1;
+            end else begin
+              state <= BIAS;
+              short_wake <= 1'b0;
+            end
           end
 
           BIAS, RING, RELEASE: begin
-            if ((state == BIAS && count == 7'(BIAS_CYCLES - 1))
-                || (state == RING && count == 7'(RING_CYCLES - 1))
-                || (state == RELEASE && count == 7'(RELEASE_CYCLES - 1))) begin
+            if (wait_over) begin
               count <= '0;
               case (state)
                 BIAS: state <= RING;
@@ -549,6 +562,7 @@ module rentrack_logic #(
   parameter int HALF_STEP = 124,     // half a band step in DAC codes
   parameter int BIAS_CYCLES = 40,
   parameter int RING_CYCLES = 16,
+  parameter int WAKE_RING_CYCLES = 12,
   parameter int RELEASE_CYCLES = 2
 ) (
   input  logic        \ref ,
@@ -628,6 +642,7 @@ module rentrack_logic #(
   rentrack_sequencer #(
     .BIAS_CYCLES(BIAS_CYCLES),
     .RING_CYCLES(RING_CYCLES),
+    .WAKE_RING_CYCLES(WAKE_RING_CYCLES),
     .RELEASE_CYCLES(RELEASE_CYCLES)
   ) sequencer (
     .ref_clk(\ref ),

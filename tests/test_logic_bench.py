@@ -139,18 +139,45 @@ def test_closed_loop_settles_on_the_needed_code():
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 
 
+def broken_rtl(tmp_path, monkeypatch, old, new):
+    source = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    assert source.count(old) == 1
+    broken = tmp_path / "rentrack_logic.sv"
+    broken.write_text(source.replace(old, new))
+    monkeypatch.setattr(logic, "RTL", [ROOT / "rtl" / "rentrack_integral.sv", broken])
+
+
 @needs_icarus
 @pytest.mark.slow
 def test_registers_case_passes_and_catches_a_fault(tmp_path, monkeypatch):
     name, passed, lines, cycles = logic.run_worker(tmp_path / "good", ["registers"])[0]
     assert passed, lines
 
-    source = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
-    old = "write_data >= 8'd13 && write_data <= 8'd18"
-    assert source.count(old) == 1
-    broken = tmp_path / "rentrack_logic.sv"
-    broken.write_text(source.replace(old, "write_data >= 8'd13 && write_data <= 8'd19"))
-    monkeypatch.setattr(logic, "RTL", [ROOT / "rtl" / "rentrack_integral.sv", broken])
+    broken_rtl(tmp_path, monkeypatch, "write_data >= 8'd13 && write_data <= 8'd18",
+               "write_data >= 8'd13 && write_data <= 8'd19")
     name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", ["registers"])[0]
     assert not passed
     assert "N = 19 not refused" in lines[0]
+
+
+@needs_icarus
+@pytest.mark.slow
+def test_wake_cases_pass(tmp_path):
+    results = logic.run_worker(tmp_path, ["short_wake", "cold_wake"])
+    for name, passed, lines, cycles in results:
+        assert passed, lines
+    assert "loop 16 cycles after the write" in results[0][2][1]
+    assert "bias 2, ring 42, release 58" in results[1][2][1]
+
+
+@needs_icarus
+@pytest.mark.slow
+@pytest.mark.parametrize("case, new, message", [
+    ("short_wake", "if (1'b0) begin", "loop enabled 60 cycles after the wake, not 16"),
+    ("cold_wake", "if (1'b1) begin", "bias to ring 0 cycles, not 40"),
+])
+def test_wake_cases_catch_the_wrong_path(tmp_path, monkeypatch, case, new, message):
+    broken_rtl(tmp_path, monkeypatch, "if (codes_valid && !divide_written) begin", new)
+    name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", [case])[0]
+    assert not passed
+    assert message in lines[0]

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -204,9 +205,23 @@ def test_code_bits_known_answer():
         bench.code_bits(1024)
 
 
+def sequencer_parameters():
+    text = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    header = re.search(r"module rentrack_sequencer #\((.*?)\) \(", text, re.S)
+    if header is None:
+        raise ValueError("no rentrack_sequencer parameter list")
+    return {name: int(value) for name, value in re.findall(r"parameter int (\w+) = (\d+)", header.group(1))}
+
+
 def test_wake_counts_the_sequencer():
-    assert bench.wake_cycles() == 60
-    assert math.isclose(bench.wake_cycles() / bench.F_REF, 1.5e-6)
+    assert bench.wake_cycles() == 16
+    assert math.isclose(bench.wake_cycles() / bench.F_REF, 0.4e-6)
+
+
+def test_wake_follows_the_rtl():
+    rtl = sequencer_parameters()
+    assert rtl["WAKE_RING_CYCLES"] == bench.WAKE_RING_CYCLES
+    assert rtl["RELEASE_CYCLES"] == bench.RELEASE_CYCLES
 
 
 def test_ring_point_known_frequency():

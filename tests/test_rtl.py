@@ -203,6 +203,9 @@ def test_control_bench_passes(tmp_path, bench):
     ("tb_rentrack_control.sv", "write_data <= 8'd18;", "write_data <= 8'd19;"),
     ("tb_rentrack_control.sv", "(code <= 10'(LOW_LIMIT))", "(code < 10'(LOW_LIMIT))"),
     ("tb_rentrack_sequencer.sv", "if (divide_written || search_run)", "if (search_run)"),
+    ("tb_rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", "if (1'b0) begin"),
+    ("tb_rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", "if (codes_valid) begin"),
+    ("tb_rentrack_sequencer.sv", "count == 7'(WAKE_RING_CYCLES - 1)", "count == 7'(WAKE_RING_CYCLES)"),
 ])
 def test_control_bench_catches_a_fault(tmp_path, bench, old, new):
     copy = mutated(tmp_path, CONTROL, old, new)

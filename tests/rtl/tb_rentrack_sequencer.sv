@@ -105,7 +105,7 @@ module tb_rentrack_sequencer;
     check(loop_enable && codes_valid, "loop closed with valid codes");
     check(bias_at < ring_at && ring_at < release_at && release_at < run_at && run_at < loop_at,
           "bias, ring, divider, search, loop in order");
-    check(ring_at - bias_at >= 40 * 25 && release_at - ring_at >= 16 * 25, "settling times");
+    check(ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25, "cold start: bias 40, ring 16 cycles");
 
     // standby keeps the codes and wakes without a search
     standby = 1'b1;
@@ -113,8 +113,10 @@ module tb_rentrack_sequencer;
     check(all_off(), "standby turns everything off");
     check(codes_valid === 1'b1, "standby keeps the codes valid");
     standby = 1'b0;
-    wait_cycles(40 + 16 + 2 + 5);
+    wait_cycles(12 + 2 + 3);
     check(runs == 1 && loop_enable, "wake with valid codes closes the loop without a search");
+    check(ring_at == bias_at && release_at - ring_at == 12 * 25 && loop_at - release_at == 2 * 25,
+          "short wake: ring with the bias, release 12 cycles later, loop 2 after that");
 
     // a write to N while locked starts a new search
     write_divide();
@@ -163,6 +165,8 @@ module tb_rentrack_sequencer;
     standby = 1'b0;
     wait_cycles(40 + 16 + 2 + 5);
     check(runs == 8, "wake after a write to N searches");
+    check(ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25,
+          "wake after a write to N: bias 40, ring 16 cycles");
     wait_cycles(SEARCH_CYCLES + 5);
 
     // a failed search keeps the loop open
@@ -179,6 +183,24 @@ module tb_rentrack_sequencer;
     enable = 1'b0;
     wait_cycles(3);
     check(all_off() && codes_valid, "disable turns everything off and keeps the codes");
+
+    // enable with valid codes takes the short wake
+    enable = 1'b1;
+    wait_cycles(12 + 2 + 3);
+    check(loop_enable && runs == 10 && ring_at == bias_at && release_at - ring_at == 12 * 25,
+          "enable with valid codes: short wake");
+
+    // a write to N on the wake's own edge takes the full path
+    standby = 1'b1;
+    wait_cycles(3);
+    @(negedge ref_clk);
+    standby = 1'b0;
+    divide_written = 1'b1;
+    @(negedge ref_clk);
+    divide_written = 1'b0;
+    wait_cycles(40 + 16 + 2 + 5);
+    check(runs == 11 && ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25,
+          "write to N on the wake edge: full path and a search");
 
     report_and_finish();
   end

@@ -94,6 +94,22 @@ first-order sigma-delta on six fractional bits, drives the DAC on the reference'
 edge. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios of
 like parts apart from alpha.
 
+Standby keeps the band and the integral code. The bias core, its reference divider and the
+vmid buffer stay on, and en switches only their outputs. A wake with valid codes therefore
+skips the bias wait and the band search, enables the bias outputs and the ring together and
+gives the ring 12 reference cycles (300 ns) before the divider's release. A cold start waits
+40 cycles for the bias and 16 for the ring, and searches. It follows reset, a write to N, or
+a search that did not finish. The sequencer's steps, in reference cycles after the edge that
+registers the write to the control register (logic bench, cases `start_up`, `cold_wake` and
+`short_wake`):
+
+| Step | Cold start | Wake with valid codes |
+|---|---|---|
+| Bias enable | 2 | 2 |
+| Ring enable | 42 | 2 |
+| Divider release | 58 | 14 |
+| Loop enable (PFD, pump, accumulator) | after the band search | 16 (0.40 us) |
+
 ## Limitations of this cut
 
 - At ss the lock range falls on bands 11 to 14, where the binary band capacitors step 10 to
@@ -101,7 +117,8 @@ like parts apart from alpha.
   the fixed-code drift, the ramp phase rows and the bandwidth (K 0.171) are unmet there. A
   band ladder in equal frequency ratios and a bias whose slope follows the corner remain.
 - The ring needs far more than 300 ns to return within 0.05% of its frequency after standby,
-  because the DAC and the fine transconductor recharge their reference gates at wake.
+  because the DAC and the fine transconductor recharge their reference gates at wake. The
+  wake's 12-cycle ring wait and the model's relock figure rest on that 300 ns.
 - An enable restart runs the ring about 0.4% faster than a held start; the state that holds
   it is not found yet.
 - Nothing is drawn; the extracted ring and its rows are to come.
