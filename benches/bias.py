@@ -28,7 +28,7 @@ HOLD_STOP = 60e-9
 STEP = 25e-12
 VMID_TOLERANCE = 5e-3
 RING_TOLERANCE = 5e-4
-WAKE_SAVED = ("v(vmid)", "v(ck_div)", "v(vp)", "v(itune)")
+WAKE_SAVED = ("v(vmid)", "v(ck_div)", "v(vp)", "v(itune)", "i(vdd)")
 
 
 # MEASUREMENTS
@@ -73,6 +73,15 @@ def ring_settle(ends, freqs, target, tolerance, start):
         return float(ends[-1] - start), float(error[0]), False
     settled = ends[outside[-1] + 1] - start if outside.size else ends[0] - start
     return float(settled), float(error[0]), True
+
+
+def standby_draw(t, supply_current, before):
+    """Mean current drawn from the supply before the wake edge, from the supply source's branch current."""
+    t, current = ring._trace(t, supply_current)
+    keep = t < before
+    if not np.any(keep):
+        raise BenchError("standby draw: nothing simulated before the wake edge")
+    return float(-np.mean(current[keep]))
 
 
 # DECKS
@@ -196,18 +205,21 @@ def main(argv=None):
     vmid_final = float(held["v(vmid)"][-1])
     vmid_ns = settle_time(woken["time"], woken["v(vmid)"], vmid_final, VMID_TOLERANCE, EN_RISE)
     first_edge = (w_ends[0] - 1.0 / w_freqs[0]) - EN_RISE
+    blocks_ua = standby_draw(woken["time"], woken["i(vdd)"], EN_RISE) * 1e6
     print(f"wake at band {BAND}, code {CODE}, pump parked: ring restarts {first_edge * 1e9:.2f} ns after en, "
           f"first cycle {first_error * 100:+.2f}% from the retained {retained / 1e6:.2f} MHz, "
           + (f"within {RING_TOLERANCE * 100:g}% after {ring_ns * 1e9:.0f} ns" if settled else
              f"still {last_error * 100:+.3f}% at the end of the {WAKE_STOP * 1e9:.0f} ns run, so the printed "
              f"{ring_ns * 1e9:.0f} ns is a lower bound")
           + f"; vmid within {VMID_TOLERANCE * 1e3:g} mV of {vmid_final:.4f} V after {vmid_ns * 1e9:.0f} ns")
+    print(f"standby draw of bias, ring, idac at code {CODE}, fine transconductor and parked pump: {blocks_ua:.1f} uA")
 
     common.emit("bias.ibase_ua", base[at27])
     common.emit("bias.ibase_cold_ratio", ratios[0])
     common.emit("bias.ibase_hot_ratio", ratios[-1])
     common.emit("bias.vmid_offset_mv", max(abs(v - vdd / 2) for v in vmid) * 1e3)
     common.emit("bias.standby_ua", standby_ua)
+    common.emit("bias.standby_blocks_ua", blocks_ua, f"bias, ring, idac at code {CODE}, fine transconductor, parked pump")
     common.emit("bias.vmid_wake_ns", vmid_ns * 1e9)
     common.emit("bias.ring_wake_ns", ring_ns * 1e9, None if settled else "not settled in the run, a lower bound")
     common.emit("bias.restart_error_pct", abs(first_error) * 100)

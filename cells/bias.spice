@@ -44,9 +44,13 @@ Xsu_kick vpb xs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 Xbase ibs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6  ; 8x Xp4 for 80 uA, so I_base + I0 is 150 uA and the DAC spans 28% of f
 Xbsw ibase enb ibs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; standby switch, 20 mV at 95 uA
 Xdac ids vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn3
-Xdsw ibias_dac en ids vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby switch
+Xdsw ibias_dac vdd ids vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; always on, the idac reference runs in standby
 Xgm igs vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn3
 Xgsw ibias_gm en igs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby switch
+* In standby Xgkeep holds the fine transconductor's reference near threshold, so its 2 pF
+* of source gates wake from about 0.2 V above their level instead of from the supply.
+Xgkeep igk vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.5 uA
+Xgksw ibias_gm enb igk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; standby only
 Xfvc ifs vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1x Xn3
 Xfsw ibias_fvc en ifs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby switch
 
@@ -89,6 +93,7 @@ Cw_ibs ibs vss 1f ; 10 um route
 Cw_ids ids vss 0.5f ; 5 um route
 Cw_igs igs vss 0.5f ; 5 um route
 Cw_ifs ifs vss 0.5f ; 5 um route
+Cw_igk igk vss 0.2f ; 2 um route
 Cw_enb enb vss 2f ; 20 um route
 Cw_vref vref vss 1f ; 10 um route
 Cw_vg vg vss 1f ; 10 um route

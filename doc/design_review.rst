@@ -171,9 +171,11 @@ yet; the same item is listed in ``signoff/pending``.
        switches only the outputs; the threshold stage's follower loop was stabilised.
      - The bias bench's wake transient (bias, ring, idac, fine_gm, parked pump) prints
        ``bias.vmid_wake_ns`` (design row ``vmid_wake``, 300 ns) and the ring's restart
-       (``bias.ring_wake_ns``, ``bias.restart_error_pct``). The ring needs far longer than
-       300 ns, because the idac and fine transconductor recharge their reference gates;
-       ``ring_wake`` is listed.
+       (``bias.ring_wake_ns``, ``bias.restart_error_pct``). The idac now runs through
+       standby with its output parked and the fine transconductor's reference waits near
+       threshold, so the references are back within about 110 ns at tt. The ring's own
+       restart offset still holds it 0.1 to 0.2% fast until about 330 ns; ``ring_wake`` is
+       listed.
    * - R18
      - Relock is printed as exactly 1.50 us, all of it the sequencer's fixed wait, from an
        assumed restart.

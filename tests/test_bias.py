@@ -40,6 +40,29 @@ def test_settle_time_unsettled_raises():
         bias.settle_time(t, y, 0.9, 5e-3, 20e-9)
 
 
+# STANDBY DRAW
+
+def test_standby_draw_before_the_edge_only():
+    t = np.linspace(0.0, 60e-9, 601)
+    # 200 uA drawn is a negative branch current of the supply source; 2 mA after the edge
+    current = np.where(t < 20e-9, -200e-6, -2e-3)
+    assert bias.standby_draw(t, current, 20e-9) == pytest.approx(200e-6)
+
+
+def test_standby_draw_with_nothing_before_the_edge_raises():
+    t = np.linspace(30e-9, 60e-9, 31)
+    with pytest.raises(BenchError):
+        bias.standby_draw(t, np.full_like(t, -200e-6), 20e-9)
+
+
+def test_standby_draw_garbled_raises():
+    t = np.linspace(0.0, 60e-9, 61)
+    current = np.full_like(t, -200e-6)
+    current[3] = np.nan
+    with pytest.raises(BenchError):
+        bias.standby_draw(t, current, 20e-9)
+
+
 # RING RESTART
 
 def test_ring_settle_and_first_cycle_error():
