@@ -51,6 +51,9 @@ Bias bench, signoff sim at tt, schematic:
 | standby_ua (bias cell alone) | 118.5 | 128.6 |
 | standby_blocks_ua (bias, ring, idac at code 512, fine transconductor, parked pump) | 120.5 | 209.3 |
 
+The bench did not print standby_blocks_ua before the fix. The 120.5 uA comes from the bench's
+own wake deck run to 21 ns with the earlier cells (signoff sim at tt, schematic).
+
 After the fix the ring reaches its held frequency about 105 ns after en, then runs up to 0.21%
 fast and is back within 0.05% only about 330 ns after en (eight-cycle averages of the same run). That tail is the
 ring's own. With the ring alone woken and bias, idac and fine transconductor held on, the ring
