@@ -4,7 +4,7 @@ VPY := $(VENV)/bin/python
 CORNER ?= tt
 # Runs that signoff sim starts at once; each bench starts two ngspice of its own
 JOBS ?= 1
-RTL := rtl/rentrack_integral.sv rtl/rentrack_loop_logic.sv
+RTL := rtl/rentrack_integral.sv rtl/rentrack_logic.sv rtl/rentrack_loop_logic.sv
 LOGIC := rtl/rentrack_integral.sv rtl/rentrack_logic.sv
 
 .PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings signoff sim test sizing clean

@@ -28,6 +28,7 @@ HOLD_STOP = 60e-9
 STEP = 25e-12
 VMID_TOLERANCE = 5e-3
 RING_TOLERANCE = 5e-4
+RING_WINDOW = 8              # cycles a frequency is taken over; one cycle scatters 0.1% at the 25 ps step
 WAKE_SAVED = ("v(vmid)", "v(ck_div)", "v(vp)", "v(itune)", "i(vdd)")
 
 
@@ -56,6 +57,18 @@ def cycle_frequencies(t, v, level, start=0.0):
     if rises.size < 3:
         raise BenchError(f"ring did not restart ({rises.size} rising crossings after {start:.3g} s)")
     return rises[1:], 1.0 / np.diff(rises)
+
+
+def window_frequencies(ends, freqs, cycles):
+    """Mean frequency over each run of `cycles` whole cycles, with the time the run ends."""
+    ends = np.asarray(ends, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if cycles < 1 or ends.shape != freqs.shape or ends.size < cycles:
+        raise BenchError(f"window of {cycles} cycles needs that many cycles, got {ends.size}")
+    if not (np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+        raise BenchError("window frequencies: a cycle that is not a positive finite frequency")
+    elapsed = np.concatenate(([0.0], np.cumsum(1.0 / freqs)))
+    return ends[cycles - 1:], cycles / (elapsed[cycles:] - elapsed[:-cycles])
 
 
 def ring_settle(ends, freqs, target, tolerance, start):
@@ -200,15 +213,17 @@ def main(argv=None):
     _, freqs = cycle_frequencies(held["time"], held["v(ck_div)"], vdd / 2, 10e-9)
     retained = float(np.mean(freqs[len(freqs) // 2:]))
     w_ends, w_freqs = cycle_frequencies(woken["time"], woken["v(ck_div)"], vdd / 2, EN_RISE)
-    ring_ns, first_error, settled = ring_settle(w_ends, w_freqs, retained, RING_TOLERANCE, EN_RISE)
-    last_error = w_freqs[-1] / retained - 1
+    first_error = w_freqs[0] / retained - 1
+    m_ends, m_freqs = window_frequencies(w_ends, w_freqs, RING_WINDOW)
+    ring_ns, _, settled = ring_settle(m_ends, m_freqs, retained, RING_TOLERANCE, EN_RISE)
+    last_error = m_freqs[-1] / retained - 1
     vmid_final = float(held["v(vmid)"][-1])
     vmid_ns = settle_time(woken["time"], woken["v(vmid)"], vmid_final, VMID_TOLERANCE, EN_RISE)
     first_edge = (w_ends[0] - 1.0 / w_freqs[0]) - EN_RISE
     blocks_ua = standby_draw(woken["time"], woken["i(vdd)"], EN_RISE) * 1e6
     print(f"wake at band {BAND}, code {CODE}, pump parked: ring restarts {first_edge * 1e9:.2f} ns after en, "
           f"first cycle {first_error * 100:+.2f}% from the retained {retained / 1e6:.2f} MHz, "
-          + (f"within {RING_TOLERANCE * 100:g}% after {ring_ns * 1e9:.0f} ns" if settled else
+          + (f"within {RING_TOLERANCE * 100:g}% over {RING_WINDOW} cycles after {ring_ns * 1e9:.0f} ns" if settled else
              f"still {last_error * 100:+.3f}% at the end of the {WAKE_STOP * 1e9:.0f} ns run, so the printed "
              f"{ring_ns * 1e9:.0f} ns is a lower bound")
           + f"; vmid within {VMID_TOLERANCE * 1e3:g} mV of {vmid_final:.4f} V after {vmid_ns * 1e9:.0f} ns")

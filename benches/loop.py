@@ -22,7 +22,7 @@ OFFSET = 0.02               # transistor run, of a reference period, either sign
 OFFSET_CYCLES = 2           # cycles held at each offset before the reference returns to nominal
 TRANSISTOR_CYCLES = 10
 LOCK_CYCLES = 20
-SETTLE_TIME = 2.0e-6
+SETTLE_TIME = 5.8e-6          # the lock flag needs two good windows of 64 cycles, then 40 cycles on the tracking Ki
 SETTLED_UI = 0.05            # the settling time printed is the last entry into this band
 DIV_RELEASE = 10e-9
 SETTLE_FIRST_DIV = 30e-9     # the logic takes its preset code before the release
@@ -32,7 +32,7 @@ KI_SHIFT = 4
 SLICE_TIME = 50e-9
 XTRTOL = 7                  # whole transistor decks only; the settling run keeps trtol at 1 (loop note)
 
-RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
+RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
        ROOT / "benches" / "loop_probe.sv"]
 TOP = ROOT / "cells" / "rentrack.spice"
 
@@ -260,11 +260,11 @@ def read_data(path, probes):
 
 
 def logic_trace(text):
-    """Rows of (time, DAC code, early, rst_n, accumulator level) printed by the bench wrapper."""
+    """Rows of (time, DAC code, early, rst_n, accumulator level, lock flag) printed by the bench wrapper."""
     rows = []
     for line in text.splitlines():
         parts = line.split()
-        if len(parts) == 6 and parts[0] == "dac_code":
+        if len(parts) == 7 and parts[0] == "dac_code":
             rows.append([float(parts[1]) * 1e-9] + [float(p) for p in parts[2:]])
     if not rows:
         raise BenchError("the logic printed no DAC code")
@@ -307,7 +307,7 @@ def settling_run(corner, band, code, center, coefficients):
     sign = +1   # the divider starts START_ERROR periods behind the reference
     first_div = SETTLE_FIRST_DIV
     start_phase = -2 * np.pi * first_div / T_REF
-    ref_edges = first_div - sign * START_ERROR * T_REF + np.arange(-1, 200) * T_REF
+    ref_edges = first_div - sign * START_ERROR * T_REF + np.arange(-1, round(SETTLE_TIME / T_REF) + 10) * T_REF
     release = first_div + 2e-9
     stop = release + SETTLE_TIME
     workdir = corner.workdir("settling")
@@ -455,6 +455,12 @@ def main():
         emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
         print(f"  settling run: start error {settle['first']:+.3f} of a period, "
               f"accumulator {settle['trace'][0, 4] / 1024:.3f} -> {settle['trace'][-1, 4] / 1024:.3f} LSB")
+        flagged = settle["trace"][settle["trace"][:, 5] > 0, 0]
+        if flagged.size:
+            print(f"  settling run: lock flagged {(flagged[0] - settle['release']) * 1e6:.3f} us after the release, "
+                  f"Ki 1/16 LSB before and 1/64 after")
+        else:
+            print("  settling run: lock never flagged, so Ki stayed at its pull-in 1/16 LSB")
         if settle["settled"] is None:
             print(f"  settling run: the phase error ends outside {SETTLED_UI} UI")
         else:

@@ -29,7 +29,7 @@ module loop_probe #(
 
   // printed after the falling edge has registered the new code
   always @(negedge \ref )
-    #0.2 $display("dac_code %0.3f %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
-                  logic_under_test.level);
+    #0.2 $display("dac_code %0.3f %0d %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
+                  logic_under_test.level, logic_under_test.locked);
 
 endmodule

@@ -31,9 +31,9 @@ FINE_AMPS = 50e-6
 
 BOW_BANDS = (0, 5, 10, 15)
 
-# Proportional gain K = alpha * (Rp / R_g) * (I_cp / I_ring); Rp is fifteen units and R_g four
-K_DESIGN = 0.24
-RP_OVER_RG = 15 / 4
+# Proportional gain K = alpha * (Rp / R_g) * (I_cp / I_ring); Rp is fourteen units and R_g four
+K_DESIGN = 0.23
+RP_OVER_RG = 14 / 4
 LOCK_RANGE_MHZ = (520.0, 720.0)
 
 # Enable restart: the ring is held stopped for RESTART_AT, and measured from RESTART_SETTLE after

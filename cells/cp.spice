@@ -39,8 +39,8 @@ Xdnon ddn dn vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xdnoff ddn dnb vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dump to vmid, as Xdnon
 
 * RP AND CR
-* Rp is fifteen 800 ohm units, each a parallel pair of the 1.6 kohm segment used in R_g.
-* Fifteen give K near 0.24 at tt (alpha 0.71) and keep ss, where alpha is 0.63, above 0.2.
+* Rp is fourteen 800 ohm units, each a parallel pair of the 1.6 kohm segment used in R_g.
+* Fourteen give K near 0.23 at tt (alpha 0.71), and 0.2 at ss, where alpha is 0.63.
 * Change the unit count to move Rp/R_g in steps of 0.25.
 Xrp1a vp rp1 vss sky130_fd_pr__res_high_po_0p35 l=0.64 ; 1.6 kohm segment
 Xrp1b vp rp1 vss sky130_fd_pr__res_high_po_0p35 l=0.64 ; 1.6 kohm segment
@@ -68,14 +68,12 @@ Xrp12a rp11 rp12 vss sky130_fd_pr__res_high_po_0p35 l=0.64
 Xrp12b rp11 rp12 vss sky130_fd_pr__res_high_po_0p35 l=0.64
 Xrp13a rp12 rp13 vss sky130_fd_pr__res_high_po_0p35 l=0.64
 Xrp13b rp12 rp13 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp14a rp13 rp14 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp14b rp13 rp14 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp15a rp14 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp15b rp14 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xcr1 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3 ; 0.47 pF, four give Cr = 1.9 pF and a 7 MHz ripple pole with 12 kohm
-Xcr2 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
-Xcr3 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
-Xcr4 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+Xrp14a rp13 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp14b rp13 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xcr1 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF, four give Cr = 2.0 pF and a 7 MHz ripple pole with 11.2 kohm
+Xcr2 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+Xcr3 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+Xcr4 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * WIRING
 Cw_enb enb vss 2f ; 20 um route

@@ -1,11 +1,12 @@
-// Loop logic for the transistor loop bench: fixed band and the integral path.
+// Loop logic for the transistor loop bench: fixed band, the integral path and its lock detector.
 `timescale 1ns / 1ps
 
 // ref is a SystemVerilog keyword, so that port is an escaped identifier.
 module rentrack_loop_logic #(
   parameter int PRESET_CODE = 512,
   parameter int PRESET_BAND = 8,
-  parameter int KI_SHIFT = 4
+  parameter int KI_SHIFT = 4,     // pull-in
+  parameter int TRACK_SHIFT = 6   // once lock is flagged, as the logic's reset KI register
 ) (
   input  logic        \ref ,
   input  logic        rst_n,
@@ -17,11 +18,14 @@ module rentrack_loop_logic #(
 
   localparam logic [3:0] BAND_BITS = PRESET_BAND[3:0];
   localparam logic [3:0] SHIFT_BITS = KI_SHIFT[3:0];
+  localparam logic [3:0] TRACK_BITS = TRACK_SHIFT[3:0];
 
   assign band = BAND_BITS;
 
   logic [19:0] level;
   logic [9:0] code;
+  logic locked;
+  logic lock_lost;
 
   rentrack_integral #(
     .RESET_CODE(PRESET_CODE)
@@ -30,13 +34,27 @@ module rentrack_loop_logic #(
     .rst_n(rst_n),
     .early(early),
     .hold(1'b0),
-    .ki_shift(SHIFT_BITS),
+    .ki_shift(locked ? TRACK_BITS : SHIFT_BITS),
     .load(1'b0),
     .load_level(20'd0),
     .level(level),
     .code(code),
     .therm(therm),
     .bin(bin)
+  );
+
+  // LOCK
+  // The logic's reset windows: early count within 8 of half, code spread within 4.
+  rentrack_lock_detect lock_detect (
+    .ref_clk(\ref ),
+    .rst_n(rst_n),
+    .active(1'b1),
+    .early(early),
+    .code(level[19:10]),
+    .balance_window(4'd8),
+    .spread_window(4'd4),
+    .locked(locked),
+    .lock_lost(lock_lost)
   );
 
 endmodule

@@ -107,3 +107,24 @@ def test_cycle_frequencies_of_a_stopped_ring_raise():
     t = np.arange(0.0, 40e-9, 5e-12)
     with pytest.raises(BenchError):
         bias.cycle_frequencies(t, np.zeros_like(t), 0.9)
+
+
+def test_window_frequencies_known_answer():
+    freqs = np.array([400e6, 400e6, 600e6, 600e6])
+    ends = np.cumsum(1 / freqs)
+    w_ends, w_freqs = bias.window_frequencies(ends, freqs, 2)
+    assert w_ends == pytest.approx(ends[1:])
+    assert w_freqs == pytest.approx([400e6, 480e6, 600e6])
+
+
+def test_window_frequencies_single_cycle_is_the_cycle():
+    freqs = np.array([500e6, 510e6, 490e6])
+    ends = np.cumsum(1 / freqs)
+    assert bias.window_frequencies(ends, freqs, 1)[1] == pytest.approx(freqs)
+
+
+def test_window_frequencies_bad_input_raises():
+    with pytest.raises(bias.BenchError):
+        bias.window_frequencies([1e-9, 2e-9], [1e9, 1e9], 3)
+    with pytest.raises(bias.BenchError):
+        bias.window_frequencies([1e-9, 2e-9], [1e9, 0.0], 2)

@@ -84,13 +84,16 @@ def test_transistor_analysis_counts_a_dropped_ring_edge():
 
 
 def test_logic_trace_parses_and_refuses_garbage():
-    text = "noise\ndac_code 12.500 550 0 1 563200\ndac_code 37.500 551 1 1 564224\n"
+    text = "noise\ndac_code 12.500 550 0 1 563200 0\ndac_code 37.500 551 1 1 564224 1\n"
     rows = loop.logic_trace(text)
-    assert rows.shape == (2, 5)
+    assert rows.shape == (2, 6)
     assert rows[1, 0] == pytest.approx(37.5e-9)
     assert rows[1, 4] == 564224
+    assert rows[:, 5].tolist() == [0, 1]
     with pytest.raises(BenchError):
         loop.logic_trace("dac_code 12.5 550\n")
+    with pytest.raises(BenchError):
+        loop.logic_trace("dac_code 12.500 550 0 1 563200\n")
 
 
 def test_reference_wave_rises_where_asked():

@@ -268,3 +268,12 @@ def test_aligned_keeps_a_point_that_did_not_run():
     result = bench.aligned(found, targets)
     assert math.isnan(result[(3, 0, 125.0)])
     assert result[(3, 1023, 125.0)] == pytest.approx(1e9 * targets[(1023, 125.0)] ** 0.8)
+
+
+def test_ki_follows_the_rtl_reset():
+    text = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    pull = re.search(r"pull_in_shift <= 4'd(\d+);", text)
+    track = re.search(r"tracking_shift <= 4'd(\d+);", text)
+    assert pull is not None and track is not None
+    assert bench.KI_PULL == 2.0 ** -int(pull.group(1))
+    assert bench.KI_TRACK == 2.0 ** -int(track.group(1))

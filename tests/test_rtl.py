@@ -168,7 +168,7 @@ def test_loop_logic_parameters(tmp_path, code, band, shift):
     defines = [("rentrack_loop_logic.PRESET_CODE", code),
                ("rentrack_loop_logic.PRESET_BAND", band),
                ("rentrack_loop_logic.KI_SHIFT", shift)]
-    log = simulate(tmp_path, [INTEGRAL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
+    log = simulate(tmp_path, [INTEGRAL, CONTROL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
                    plusargs=[f"+code={code}", f"+band={band}", f"+shift={shift}"], defines=defines,
                    tops=PARAMETER_ROOTS)
     assert summary(log) == (3, 0), log
@@ -176,14 +176,14 @@ def test_loop_logic_parameters(tmp_path, code, band, shift):
 
 def test_parameters_bench_catches_a_wrong_expectation(tmp_path):
     defines = [("rentrack_loop_logic.PRESET_CODE", 700)]
-    log = simulate(tmp_path, [INTEGRAL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
+    log = simulate(tmp_path, [INTEGRAL, CONTROL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
                    plusargs=["+code=701", "+band=8", "+shift=4"], defines=defines,
                    tops=PARAMETER_ROOTS)
     assert summary(log)[1] > 0
 
 
 def test_parameters_bench_fails_without_plusargs(tmp_path):
-    log = simulate(tmp_path, [INTEGRAL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
+    log = simulate(tmp_path, [INTEGRAL, CONTROL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
                    tops=PARAMETER_ROOTS)
     assert summary(log) == (0, 1), log
 

@@ -38,7 +38,7 @@ unless a corner is named.
 | Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB with held plates, ten equal tap loads | alpha 0.717, DAC span 27.2% of f, 3.41 mW, drift at fixed code 3.98% (ring bench in the sign-off run) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units and 5 binary bits | span 69.7 uA, LSB 68.2 nA, worst carry 0.83 LSB with mismatch (seed 1) |
 | Fine transconductor | `rentrack_fine_gm` | degenerated pair, R_g 3.2 kohm of poly | 296 uS, pole above 180 MHz |
-| Pump | `rentrack_cp` | current steering from the ring's replica, Rp 9.6 kohm, Cr 2.37 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
+| Pump | `rentrack_cp` | current steering from the ring's replica, Rp 11.2 kohm (fourteen units), Cr 2.0 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
 | PFD | `rentrack_pfd` | kit flops, delayed reset | reset pulse 579 ps |
 | Bang-bang detector | `rentrack_bbpd` | StrongARM sampler, NAND latch, falling-edge retime | zero 3.9 ps from the PFD's (10.9 ps at ss, -40 C) |
 | Prescaler | `rentrack_prescaler` | TSPC 2/3 | counts to 2164 MHz and beyond |
@@ -89,7 +89,7 @@ The project's own design rows, from the same run:
 At start-up the logic holds the pump parked and the divider in reset, searches the band with
 the FVC, then releases the divider and closes the loop. In lock the PFD and pump set the
 proportional path through Rp and the fine transconductor, and the bang-bang detector steps a
-20-bit accumulator (Ki 1/16 LSB while pulling in) whose integer part, dithered by a
+20-bit accumulator (Ki 1/16 LSB while pulling in, 1/128 once lock is flagged) whose integer part, dithered by a
 first-order sigma-delta on six fractional bits, drives the DAC on the reference's falling
 edge. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios of
 like parts apart from alpha.

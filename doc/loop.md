@@ -24,7 +24,7 @@ the machine. A deck with any XSPICE `A` device (the bridges and `d_cosim`) has i
 forced to 1, and `set xtrtol=7` restores the usual error control. The 31 ps largest step
 stays, because without it the ring's period drifts by about 1%.
 
-With xtrtol a settling run of 1.4 us on transistors alone would still take about 56,000
+With xtrtol a settling run of 5.8 us on transistors alone would still take about 230,000
 steps, near an hour a corner at 60 ms a step, which is past the 30 minutes that the
 specification allows a corner. The bench therefore makes the specification's two runs.
 
@@ -35,9 +35,12 @@ specification allows a corner. The bench therefore makes the specification's two
   and integrates `f(I_ring)`, a quadratic fitted to five transistor-ring points around the
   preset (real bias, idac and fine_gm feeding the ring). Divider edges come from the total
   phase and reach the loop through a kit buffer. The run starts with the divider 0.25 of a
-  reference period behind the reference and lasts 1.4 us after the pump and the logic are
-  released. Its figures are `lock_error_ui` (largest error over the last 20 cycles) and
-  `static_phase_error_ps` (mean over the same cycles). This deck keeps trtol at 1; see
+  reference period behind the reference and lasts 5.8 us after the pump and the logic are
+  released. The loop logic holds the product's lock detector, so Ki drops from 1/16 to 1/64
+  LSB once two windows of 64 cycles are good, as in the IP. Its figures are `lock_error_ui`
+  (largest error over the last 20 cycles) and `static_phase_error_ps` (mean over the same
+  cycles), and it prints when lock was flagged and when the phase error last entered 0.05 UI.
+  `make settling CORNER=ff` runs it alone. This deck keeps trtol at 1; see
   "Settling run and solver" below.
 - **Transistor run.** Every block is the schematic, and the deck uses xtrtol. A short
   open-loop run finds where the divider's edges land after its reset, then the closed run
@@ -50,11 +53,20 @@ specification allows a corner. The bench therefore makes the specification's two
 
 ## Settling run and solver
 
-The lock figure is the largest error over the last 20 cycles of the settling run, and those
-cycles sample a slow wander of the integral path. With Ki at its pull-in value of 1/16 LSB
-the accumulator ramps by about 1.5 LSB peak to peak over roughly a microsecond, and the
-phase error follows it by 20 to 130 ps. The loop's lock detector needs two windows of 64
-cycles, so the tracking Ki is never reached in the 1.4 us run.
+The lock figure is the largest error over the last 20 cycles of the settling run. At the
+pull-in Ki of 1/16 LSB those cycles sample a slow wander of the integral path: the
+accumulator ramps by about 1.5 LSB peak to peak over roughly a microsecond, and the phase
+error follows it by 20 to 130 ps. The lock detector needs two good windows of 64 cycles
+before it drops Ki to 1/64.
+
+Until the redesigned ring the run was 1.4 us long with Ki fixed at 1/16. At ff the
+proportional path pulls the 0.25 period in while the bang-bang detector reports the same sign
+for about 20 cycles, so the accumulator winds up by 1.4 LSB and carries the phase 0.09 UI past
+zero, and the last 20 cycles still held the return (0.077 UI in the sign-off run). A 2 us run
+of the same deck read 0.029 UI with Rp of twelve units, but 0.051 UI with fifteen, where the
+pull-in was clean and the wander at 1/16 itself reached the row (`make settling CORNER=ff`).
+The figure a user sees is the one after lock is flagged, so the settling run now carries the
+lock detector and runs long enough for the tracking Ki to act.
 
 The wander is sensitive to the time step. We ran the same settling deck at tt (band 13,
 code 567, schematic blocks with the fitted ring and divider, under the kit's start-up

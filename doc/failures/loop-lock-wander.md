@@ -18,3 +18,18 @@ the earlier sign-off figures, and xtrtol stays on the whole transistor decks, wh
 checked against a run without it (loop note). The design fix is to shrink the wander that
 the row samples, with the tracking Ki once lock is flagged, and it is listed as
 `lock_margin` on the pending list.
+
+## Pull-in overshoot at ff
+
+With the redesigned ring the sign-off run gave 0.077 UI at ff. The settling run at ff starts
+on band 5, code 460, and the accumulator winds up by about 1.4 LSB while the proportional path
+pulls the 0.25 period in, because the bang-bang detector gives the same sign for about 20
+cycles. The phase then overshoots to -0.093 UI and only returns inside 0.05 UI 1.07 us after
+the release, so the last 20 cycles of the 1.4 us run still held the return.
+
+The run was too short for the corner. A 2 us run of the same deck gave 0.029 UI and 7.0 ps
+(`make settling CORNER=ff`, Rp of twelve units, schematic with the fitted ring). With Rp at
+fifteen units the pull-in no longer overshot, but the wander at 1/16 LSB itself read 0.051 UI
+over the last 20 cycles of a 2 us run. The settling run now holds the product's lock detector,
+so Ki drops to the tracking 1/64 LSB after two good windows of 64 cycles as it does in the IP,
+and it runs 5.8 us so that the last 20 cycles fall on the tracking Ki.

@@ -28,3 +28,13 @@ or to raise Rp. At the measured alpha, pump ratio and R_g, K = 0.23 needs Rp = 1
 is 13.5 of the 800 ohm units, so 13 or 14 units. Cr then drops to about 2.1 pF for the same
 7 MHz ripple pole. Alpha falls to about 0.7 at 125 C in the measured ring, so Rp must be
 chosen after the ring's temperature drift is fixed (see the ramp note).
+
+## With the redesigned ring
+
+The sign-off run of the redesigned ring and bias gave K = 0.194 at tt and 0.171 at ss with Rp
+at twelve units (alpha 0.71 and 0.63), and 1.45 MHz at ss. Fifteen units took the model bench
+(`signoff sim signoff/rentrack.toml model`, block values from the schematic, loop figures from
+the model, Ki 1/64 once tracking) to 2.33, 2.20 and 2.30 MHz at tt, ss and ff, with 1.49 to
+1.53 dB of peaking, so the top of the window had under a tenth of its value to spare at tt.
+Rp is now fourteen units (11.2 kohm) with Cr of 2.0 pF, K near 0.23 at tt, which is the
+loop model's recommendation.
