@@ -38,7 +38,7 @@ Xsn2 cn2 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 Xsn3 cn3 s3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, scaled with its capacitor
 
 * PLATE LEVELS
-* An off plate is held at half supply through a resistor, so it swings clear of both
+* An off plate is held near half supply through a resistor, so it swings clear of both
 * junctions and the ring starts the same from any state. R C is 1.8 ns for every bit: the
 * plate settles within a few ns of a start, and at 600 MHz under 3% of the capacitor stays.
 Xrp0 cp0 pb0 vss sky130_fd_pr__res_xhigh_po_0p35 l=45 $ 300 kohm
@@ -123,18 +123,27 @@ Cw_s3 s3 vss 10f $ 100 um route
 
 * PLATE LEVEL LINES
 * Each line follows its switch gate inverted, at vh instead of vdd, so an off plate sits
-* at half supply and an on plate draws nothing through its resistor.
-Xvht vh vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=60 $ 400 kohm, 2.2 uA divider
-Xvhb vh vss vss sky130_fd_pr__res_xhigh_po_0p35 l=60 $ 400 kohm
-Xcvh vh vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds vh against plate coupling
-Xpb0p pb0 s0 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+* near half supply and an on plate draws nothing through its resistor.
+Xpb0p pb0 s0 vh vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate line to vh, scaled with its plates
 Xpb0n pb0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
-Xpb1p pb1 s1 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+Xpb1p pb1 s1 vh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plate line to vh
 Xpb1n pb1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
-Xpb2p pb2 s2 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+Xpb2p pb2 s2 vh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plate line to vh
 Xpb2n pb2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
-Xpb3p pb3 s3 vh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vh
+Xpb3p pb3 s3 vh vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ plate line to vh
 Xpb3n pb3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plate line to vss
+
+* PLATE LEVEL
+* vh takes back the common charge of every off plate, which a start or a band change moves by
+* up to 1 V. A push-pull follower returns it with a time constant near 5 ns at 19 uA, where a
+* divider took 200 ns.
+Xvrt gn vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4 $ 16 kohm, 4 uA reference
+Xvrb gp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 107 kohm, sets vr near 1.0 V
+Xvnd gn gn vr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT for headroom
+Xvpd gp gp vr vr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well at its source, for headroom
+Xvno vdd gn vh vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources, 4x the diode
+Xvpo vss gp vh vh sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks, 4x the diode, own well at vh
+Cw_vr vr vss 1f $ 10 um route
 Cw_vh vh vss 2f $ 20 um route
 Cw_pb0 pb0 vss 10f $ 100 um route
 Cw_pb1 pb1 vss 10f $ 100 um route

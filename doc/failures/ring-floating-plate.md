@@ -28,8 +28,67 @@ when it is off. The ring bench now runs one point twice, from the held operating
 through an enable restart, and prints the difference (``ring.restart_diff_pct``); the design
 row holds it under 0.2%.
 
+## Plate common level after a start
+
 With the plates held, the restart still ran 0.45% faster than the held start at tt (0.51% at
-ss, 0.34% at ff, ring bench in the sign-off run, both fed by the trimmed mirror).
-Both runs are settled within their windows, cycle to cycle within 0.07%, and the plates settle
-in about 2 ns, so a start state is still held somewhere else in the stage. It is not found
-yet, and the design row ``band_plate_restart`` stays on the pending list.
+ss, 0.34% at ff, ring bench in the sign-off run, both fed by the trimmed mirror), although
+both runs were settled cycle to cycle within 0.07%.
+
+The state that was held is the common level of the off plates. While the ring is stopped,
+five nodes are pulled low and the other five float between 0 and 0.67 V, a mean of 0.20 V,
+where the running ring keeps a mean of 0.89 V. At the start every off plate follows its node
+up. Each resistor settles its plate against its plate line within about 2 ns, but the line
+hands the charge on to vh, which came from two 400 kohm resistors with 0.2 pF and had the ten
+plates of each off bit hanging on it (0.49 pF for bit 3 alone). So the common level returned
+with a time constant of about 200 ns, far beyond the measuring window. The held start is
+barely disturbed, because its outputs start at 0 and 1.8 V, whose mean is close to the
+running one. We ran band 8 at 27 C for 80 ns on the kit mirror at 199.8 uA (schematic,
+started as in the ring bench), and averaged over the ring bench's windows, 3 to 12 ns for
+the held start and 27 to 36 ns for the restart:
+
+| Start | vh (V) | off plates of stage 1 (V) | f (MHz) |
+|---|---|---|---|
+| held operating point | 0.899 | 0.894 | 652.11 |
+| enable restart | 1.287 | 1.315 | 655.23 (+0.48%) |
+
+vh peaked at 1.30 V 23 ns after en rose and was still at 1.22 V 65 ns after it. A higher
+plate reverse-biases the switch's drain junction further, so less of the removed capacitor
+stays on the node and the ring runs faster. A band change moves the plates of a bit that
+turns off by about 1 V in the same way.
+
+Two parts limited the return: the divider's 200 kohm source and the PMOS that passed vh to
+each line. With its gate at 0 V, its body at vdd and its source near 1 V, that PMOS barely
+conducts.
+In a trial with a follower already driving vh at 0.79 V, the bit 3 line still sat 0.075 V
+above vh 38 ns after en rose.
+
+## Fix
+
+vh now comes from a push-pull follower. An LVT NMOS diode and an LVT PMOS diode in its own
+well, in series with 16 and 107 kohm, carry 4 uA and set vr at 1.00 V (0.997 V at -40 C and
+1.007 V at 125 C, tt operating point). An NMOS follower that sources and a PMOS follower that sinks, each
+four times its diode, hold vh at vr with 19 uA at rest and far more once vh is pulled away.
+The 0.2 pF capacitor is gone: the ten plates of a line sit at ten equally spaced phases,
+their currents into the line cancel, and vh moves by 0.3 mV peak to peak in the running
+ring. The pass PMOS of each line is scaled with its plates, from 1 um for bit 0 to 8 um for
+bit 3. After a restart the off plates now come back to vh with a time constant of about
+5 ns. In the same 80 ns transient on the kit mirror at 171.5 uA, the held start ran at
+587.07 MHz with the plates at 1.006 V, and the restart at 587.11 MHz (+0.007%) with the
+plates at 1.023 V.
+
+The ring bench, run through signoff sim at tt before and after the change (trimmed mirror,
+schematic):
+
+| Figure | before | after |
+|---|---|---|
+| restart_diff_pct | 0.454 | 0.024 |
+| band 8, code 512, held and restarted (MHz) | 587.14, 589.80 | 587.89, 588.03 |
+| low_mhz, high_mhz | 308.5, 1358.3 | 308.5, 1364.5 |
+| overlap_pct | 42.60 | 42.28 |
+| drift_fixed_pct, bow_pct | 3.98, 2.55 | 4.00, 2.58 |
+| drift_spare_pct | 24.2 | 24.9 |
+| power_mw | 3.410 | 3.450 |
+
+The plates rest 0.1 V higher than before, so the bands with plates off run up to 0.45%
+faster, the top band most. The follower adds 40 uW and stays on while the ring is stopped,
+so that vh is settled when en rises.
