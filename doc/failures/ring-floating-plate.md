@@ -89,6 +89,22 @@ schematic):
 | drift_spare_pct | 24.2 | 24.9 |
 | power_mw | 3.410 | 3.450 |
 
-The plates rest 0.1 V higher than before, so the bands with plates off run up to 0.45%
-faster, the top band most. The follower adds 40 uW and stays on while the ring is stopped,
-so that vh is settled when en rises.
+At ss and ff we ran the ring bench after the change only, so the figures before are those of
+the sign-off run:
+
+| Figure | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| restart_diff_pct | 0.51 | 0.022 | 0.34 | 0.002 |
+| overlap_pct | 24.7 | 24.38 | 56.8 | 56.82 |
+| drift_fixed_pct | 11.65 | 11.66 | 6.29 | 6.39 |
+| drift_spare_pct | 0.8 | 0.67 | 33.5 | 33.53 |
+| top_mhz | 1054.4 | 1058.5 | | 1644.4 |
+
+vr is 0.93 to 0.94 V at ss (1.71 V) and 1.07 to 1.08 V at ff (1.89 V) from -40 to 125 C
+(operating point). The plates rest about 0.1 V higher than with the divider, so the bands with
+plates off run up to 0.45% faster at tt, the top band most. The band steps grow with them
+(15.64% against 15.55% at most, tt), the overlap is 0.3 point lower at tt and ss, and the
+fixed-code drift at ff is 0.1 point higher. A vr near 0.9 V with wider pass devices would keep
+the old plate level; it is not tried yet. The
+follower adds 40 uW and stays on while the ring is stopped, so that vh is settled when en
+rises.
