@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design started, and a second
 review added two cases (S1, S2). The first transistor loop was then reviewed from its
-netlists and its sign-off run (R13 to R21). Each row gives the failing case, its severity, the fix
+netlists and its sign-off run (R13 to R23). Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -180,18 +180,24 @@ yet; the same item is listed in ``signoff/pending``.
      - Relock is printed as exactly 1.50 us, all of it the sequencer's fixed wait, from an
        assumed restart.
      - no margin on relock
-     - Wait only as long as the measured wake needs, and release on the divider's first
-       edge.
-     - To come; ``relock`` and ``release_on_divider_edge`` on the pending list.
+     - A wake with valid codes skips the bias wait (the bias core stays on in standby) and
+       gives the ring 12 reference cycles, the ``ring_wake`` design row, so the loop closes
+       16 cycles (0.40 us) after the wake. A cold start keeps the full path. Releasing on
+       the divider's first edge needs a flop on the divider's clock and is still open.
+     - The logic bench's ``short_wake`` and ``cold_wake`` cases, the sequencer testbench in
+       ``tests/test_rtl.py``, and the model's relock row (0.40 us at tt, ss and ff, model
+       bench). ``release_on_divider_edge`` stays on the pending list.
    * - R19
      - At ss the lock figure is 0.049 UI against 0.05. At tt the same settling run gave
        0.019, 0.022, 0.033 and 0.050 UI under four solver settings, because the last 20
        cycles sample a slow bang-bang wander of the integral path at its pull-in Ki
        (about 1 LSB and 50 to 130 ps peak over 1 us).
      - thin margin on lock
-     - Reduce the wander the row samples (the tracking Ki once lock is flagged, as the
-       product does) and find the static offset at ss in pump, PFD or detector.
-     - To come (``lock_margin`` on the pending list); the loop note records the four runs.
+     - The settling run's loop logic now holds the product's lock detector, so Ki drops to
+       1/64 LSB once two windows of 64 cycles are good, and the run lasts 5.8 us so that
+       the last 20 cycles fall on the tracking Ki.
+     - The loop bench's settling run prints when lock was flagged and when the phase last
+       entered 0.05 UI; the loop note records the runs.
    * - R20
      - The model assumes the ring's restart error and the bang-bang offset instead of
        taking them from benches at the corner.
@@ -205,3 +211,19 @@ yet; the same item is listed in ``signoff/pending``.
      - Loop values that cover every corner's fitted ones; the model's band search equals
        the RTL's.
      - To come; ``logic_bench_values`` on the pending list.
+   * - R22
+     - The model's tracking Ki was 1/128 LSB while the logic resets it to 1/64, so the
+       bandwidth, peaking and ramp rows described a loop the IP does not build.
+     - hides bandwidth and peaking faults
+     - The model takes both Ki values from the logic's reset. Moving the logic to 1/128 made
+       the lock flag drop 209 to 265 times in each ramp case of the logic bench, so the
+       logic keeps 1/64.
+     - ``tests/test_model_fit.py`` reads the reset values from the RTL; the model bench's
+       bandwidth and peaking rows.
+   * - R23
+     - With the redesigned ring, K fell to 0.171 at ss (alpha 0.63 in band 11), and the
+       bandwidth to 1.45 MHz.
+     - blocks bandwidth
+     - Rp of fourteen units (11.2 kohm) with Cr of 2.0 pF, K near 0.23 at tt and 0.2 at
+       ss.
+     - The model bench's bandwidth and peaking rows at tt, ss and ff.
