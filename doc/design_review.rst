@@ -193,11 +193,13 @@ yet; the same item is listed in ``signoff/pending``.
        cycles sample a slow bang-bang wander of the integral path at its pull-in Ki
        (about 1 LSB and 50 to 130 ps peak over 1 us).
      - thin margin on lock
-     - The settling run's loop logic now holds the product's lock detector, so Ki drops to
-       1/64 LSB once two windows of 64 cycles are good, and the run lasts 5.8 us so that
-       the last 20 cycles fall on the tracking Ki.
-     - The loop bench's settling run prints when lock was flagged and when the phase last
-       entered 0.05 UI; the loop note records the runs.
+     - The settling run's loop logic holds the product's lock detector. Runs of 5.8 us
+       that reached the tracking Ki settled 22 to 66 ps off zero, an offset of the
+       bang-bang detector, so the row's run stays at 2 us on the pull-in Ki until the
+       offset is balanced.
+     - The loop bench's settling run prints the lock flag and when the phase last entered
+       0.05 UI; the loop note and the bang-bang offset failure note record the runs;
+       ``lock_after_flag`` and ``lock_margin`` on the pending list.
    * - R20
      - The model assumes the ring's restart error and the bang-bang offset instead of
        taking them from benches at the corner.

@@ -88,7 +88,8 @@ sign-off does. `make signoff` runs the sign-off; `make ring`, `make divider`, `m
 and `make bias` run one bench the same way (`CORNER=ss` picks the corner, `SAMPLES=0`
 leaves out the FVC's mismatch samples); `make sim BENCH=pd` runs any other bench; `make
 sizing` rebuilds the gm/ID and delay tables at tt, ss and ff; and `make slice` times a
-50 ns slice of the whole transistor loop; `make crossings` runs the bias, ring and divider
+50 ns slice of the whole transistor loop; `make settling` runs the loop's settling run
+alone; `make crossings` runs the bias, ring and divider
 at the corner crossings of `benches/crossings.toml` (results in `doc/crossings.md`). A bench started by hand stops and names these
 commands: ngspice runs only under signoff, which gives it the kit's start-up settings
 (`set ngbehavior=hsa`), without which a device of many fingers carries 13% more than as

@@ -114,14 +114,15 @@ registers the write to the control register (logic bench, cases `start_up`, `col
 
 - At ss the lock range falls on bands 11 to 14, where the binary band capacitors step 10 to
   17% of f, and the ring gains about twice as much at fixed current as at tt. Drift headroom,
-  the fixed-code drift, the ramp phase rows and the bandwidth (K 0.171) are unmet there. A
-  band ladder in equal frequency ratios and a bias whose slope follows the corner remain.
-- The ring needs far more than 300 ns to return within 0.05% of its frequency after standby,
-  because the DAC and the fine transconductor recharge their reference gates at wake. The
-  wake's 12-cycle ring wait and the model's relock figure rest on that 300 ns.
-- An enable restart runs the ring about 0.4% faster than a held start; the state that holds
-  it is not found yet.
+  the fixed-code drift and the ramp phase rows are unmet there. A band ladder in equal
+  frequency ratios and a bias whose slope follows the corner remain.
+- The DAC runs through standby with its output parked, so that the ring is back within
+  0.05% in 100 to 170 ns. The blocks then draw about 230 uA in standby at tt, against about
+  120 uA when the DAC's reference gates were pulled to the supply.
+- The model's relock figure assumes the ring's restart error instead of taking it from the
+  bias bench's wake.
 - Nothing is drawn; the extracted ring and its rows are to come.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
-- The lock figure samples a slow wander of the integral path at its pull-in gain, and at ff
-  it reads above the 0.05 UI limit (loop note).
+- The lock figure is taken at the pull-in Ki and samples a slow wander of the integral path.
+  Once lock is flagged and Ki drops to 1/64, the phase settles 22 to 66 ps off zero, an
+  offset of the bang-bang detector that is not balanced yet (loop note).

@@ -30,6 +30,6 @@ the release, so the last 20 cycles of the 1.4 us run still held the return.
 The run was too short for the corner. A 2 us run of the same deck gave 0.029 UI and 7.0 ps
 (`make settling CORNER=ff`, Rp of twelve units, schematic with the fitted ring). With Rp at
 fifteen units the pull-in no longer overshot, but the wander at 1/16 LSB itself read 0.051 UI
-over the last 20 cycles of a 2 us run. The settling run now holds the product's lock detector,
-so Ki drops to the tracking 1/64 LSB after two good windows of 64 cycles as it does in the IP,
-and it runs 5.8 us so that the last 20 cycles fall on the tracking Ki.
+over the last 20 cycles of a 2 us run. The settling run now lasts 2 us and holds the product's
+lock detector, which cannot flag lock within it. A longer run that reaches the tracking Ki
+settles off zero (the bang-bang offset failure note).

@@ -62,7 +62,21 @@ ran 0.38% fast 30 ns after en, 0.21% fast at 155 ns and 0.09% fast at 280 ns, wi
 the restart offset that the ``band_plate_restart`` row already holds. ``ring_wake`` stays
 pending until the ring restarts to its held frequency. ss and ff were not run with the fix.
 
-The measurement itself has a floor. At the bench's 25 ps step a single cycle of the held run
-scatters by -0.12 to +0.10% about its mean, so a ring at its exact frequency fails the 0.05%
-test on single cycles. The bench needs to judge the frequency over several cycles before the
-row can be met.
+The measurement itself had a floor. At the bench's 25 ps step a single cycle of the held run
+scatters by -0.12 to +0.10% about its mean, so a ring at its exact frequency failed the 0.05%
+test on single cycles. The bench now judges the frequency over eight cycles (12 to 14 ns).
+
+## With the plate bias follower
+
+The restart offset was the off band plates' common level, which the ring's note on floating
+plates describes with its fix (a follower for vh). With that fix and the idac above, the bias
+bench gave these figures (signoff sim at each corner, schematic, eight-cycle frequency):
+
+| Corner | ring_wake_ns | vmid_wake_ns | restart_error_pct (first cycle) | standby_blocks_ua |
+|---|---|---|---|---|
+| tt | 131 | 41 | 15.5 | 230 |
+| ss | 168 | 58 | 15.9 | 197 |
+| ff | 102 | 29 | 13.8 | 278 |
+
+The ring is back within 0.05% of its held frequency well inside the 300 ns that the wake's
+12-cycle ring wait allows, at every corner.
