@@ -69,9 +69,12 @@ beta multiplier biases a threshold stage whose current falls when hot, and the r
 more current with larger band capacitors. Range and overlap are met at every corner and
 the drift rows at tt and ff. At ss the lock range falls on the top bands, whose binary
 capacitor steps are large, and the ring's own slope at fixed current is twice that at tt,
-so drift headroom, the ramp phase rows and the bandwidth stay open there (see the ring's
-temperature failure note). The ring also returns from standby slowly, because the DAC and
-fine transconductor recharge their reference gates.
+so drift headroom and the ramp phase rows stay open there (see the ring's temperature
+failure note). A wake with valid codes closes the loop 0.40 us after the wake: the bias core
+stays on in standby, the DAC runs into a park switch, and the off band plates are held by
+a follower, so the ring is back within 0.05% in 100 to 170 ns. The lock row is met at tt and
+ss and missed at ff, where the integral path's wander at its pull-in Ki reaches the last
+cycles (loop note).
 
 ## Getting started
 

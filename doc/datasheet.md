@@ -34,9 +34,9 @@ unless a corner is named.
 
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
-| Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; core and vmid stay on in standby | I_base 74.8 uA, at 1.072 of it at -40 C and 0.894 at 125 C; standby 118 uA (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
-| Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB with held plates, ten equal tap loads | alpha 0.717, DAC span 27.2% of f, 3.41 mW, drift at fixed code 3.98% (ring bench in the sign-off run) |
-| DAC | `rentrack_idac` | 31 cascoded PMOS units and 5 binary bits | span 69.7 uA, LSB 68.2 nA, worst carry 0.83 LSB with mismatch (seed 1) |
+| Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; core and vmid stay on in standby | I_base 74.8 uA, at 1.072 of it at -40 C and 0.894 at 125 C; standby 129 uA, 230 uA with the ring, DAC, fine transconductor and parked pump (bias bench, signoff sim at tt); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
+| Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads | alpha 0.719, DAC span 27.2% of f, 3.45 mW, drift at fixed code 4.00%, restart 0.024% (ring bench in the sign-off run) |
+| DAC | `rentrack_idac` | 31 cascoded PMOS units and 5 binary bits; in standby the units keep running into a park switch | span 69.7 uA, LSB 68.2 nA, worst carry 0.83 LSB with mismatch (seed 1) |
 | Fine transconductor | `rentrack_fine_gm` | degenerated pair, R_g 3.2 kohm of poly | 296 uS, pole above 180 MHz |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 11.2 kohm (fourteen units), Cr 2.0 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
 | PFD | `rentrack_pfd` | kit flops, delayed reset | reset pulse 579 ps |
