@@ -27,9 +27,10 @@ module loop_probe #(
     .bin(bin)
   );
 
-  // printed after the falling edge has registered the new code
+  // printed after the falling edge has registered the new code; the lock flag is unknown
+  // until the first reset, and is printed as 1 only when it is set
   always @(negedge \ref )
     #0.2 $display("dac_code %0.3f %0d %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
-                  logic_under_test.level, logic_under_test.locked);
+                  logic_under_test.level, logic_under_test.locked === 1'b1);
 
 endmodule

@@ -55,34 +55,34 @@ lists every unmet row with its reason.
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Lowest band reaches down (<= 520 MHz) | 308.5 | 232.9 | 426.4 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 1358.3 | 1054.4 | 1638.6 | ring bench, schematic |
-| Band overlap (>= 20%) | 42.6 | 24.7 | 56.8 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | 24.2 | 0.8 | 33.5 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 1364.4 | 1058.4 | 1644.6 | ring bench, schematic |
+| Band overlap (>= 20%) | 42.3 | 24.4 | 56.8 | ring bench, schematic |
+| Drift headroom (>= 20% spare) | 24.9 | 0.7 | 33.6 | ring bench, schematic |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.009, 0.013 | 0.135, 4.231 | 0.009, 0.012 | model bench |
-| Relock from standby (<= 1.5 us) | 1.50 | 1.50 | 1.50 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 1.60 | 1.45 | 1.61 | model bench |
-| Peaking (<= 2 dB) | 1.50 | 1.56 | 1.49 | model bench |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.047 | 0.044 | 0.077 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 31.1 | 35.2 | 42.0 | loop bench, settling run |
-| Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
-| Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -50.7 | -43.5 | -48.6 | loop bench, transistor run |
-| Power at 640 MHz (<= 25 mW, tt) | 5.19 | | | loop bench, transistor run |
-| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 18, 0 | | | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.07, 0.14, 6.55, 0.16 | | | stock flow on sky130hd, routed |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.009, 0.013 | 0.040, 3.407 | 0.009, 0.013 | model bench |
+| Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
+| Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.80 | 2.23 | model bench |
+| Peaking (<= 2 dB) | 1.69 | 1.67 | 1.66 | model bench |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.043 | 0.048 | 0.069 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 24.4 | 19.6 | 38.3 | loop bench, settling run |
+| Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | no value (bench stopped) | loop bench, transistor run: every block schematic |
+| Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | no value (bench stopped) | loop bench, transistor run |
+| Reference spur (<= -30 dBc) | -48.2 | -46.9 | no value (bench stopped) | loop bench, transistor run |
+| Power at 640 MHz (<= 25 mW, tt) | 5.26 |  |  | loop bench, transistor run |
+| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 20, 0 |  |  | logic bench, RTL around the model |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 0.97, 0.64, 6.20, 0.16 |  |  | stock flow on sky130hd, routed |
 
 The project's own design rows, from the same run:
 
 | Design row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 3.98 | 11.65 | 6.29 | ring bench, schematic |
-| Top band at ss, -40 and 125 C (>= 950 MHz) | | 1054.4 | | ring bench, schematic |
-| Restart against held start (<= 0.2%) | 0.45 | 0.51 | 0.34 | ring bench, schematic |
-| vmid back within 5 mV after enable (<= 300 ns) | 74 | 114 | 53 | bias bench, schematic |
-| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 579 | 578 | 579 | bias bench, schematic; a lower bound where it did not settle |
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 4.00 | 11.66 | 6.39 | ring bench, schematic |
+| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1058.4 |  | ring bench, schematic |
+| Restart against held start (<= 0.2%) | 0.024 | 0.022 | 0.002 | ring bench, schematic |
+| vmid back within 5 mV after enable (<= 300 ns) | 41 | 58 | 29 | bias bench, schematic |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 131 | 168 | 102 | bias bench, schematic; a lower bound where it did not settle |
 
 ## Operation
 
