@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import ring  # noqa: E402
+import waveform as wf  # noqa: E402
 from common import BenchError  # noqa: E402
 
 TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
@@ -43,12 +44,11 @@ def settle_time(t, y, final, tolerance, start):
     if np.count_nonzero(keep) < 2:
         raise BenchError("settle time: nothing simulated after the start")
     t, y = t[keep], y[keep]
-    outside = np.nonzero(np.abs(y - final) > tolerance)[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == t.size - 1:
-        raise BenchError(f"still {abs(y[-1] - final):.3g} from its final value at the end of the run")
-    return float(t[outside[-1] + 1] - start)
+    try:
+        entry = wf.last_entry(t, y - final, tolerance)
+    except wf.MeasureError:
+        raise BenchError(f"still {abs(y[-1] - final):.3g} from its final value at the end of the run") from None
+    return 0.0 if entry == t[0] else float(entry - start)
 
 
 def cycle_frequencies(t, v, level, start=0.0):
@@ -72,8 +72,8 @@ def window_frequencies(ends, freqs, cycles):
 
 
 def ring_settle(ends, freqs, target, tolerance, start):
-    """Time after start from which every cycle is within tolerance of target, the first cycle's
-    error, and whether it settled. Unsettled, the time is the last cycle's end, a lower bound."""
+    """Time after start from which every cycle is within tolerance of target, and whether it
+    settled. Unsettled, the time is the last cycle's end, a lower bound."""
     ends = np.asarray(ends, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
     if ends.size < 2 or ends.shape != freqs.shape or not target > 0:
@@ -83,9 +83,17 @@ def ring_settle(ends, freqs, target, tolerance, start):
     error = freqs / target - 1.0
     outside = np.nonzero(np.abs(error) > tolerance)[0]
     if outside.size and outside[-1] == ends.size - 1:
-        return float(ends[-1] - start), float(error[0]), False
+        return float(ends[-1] - start), False
     settled = ends[outside[-1] + 1] - start if outside.size else ends[0] - start
-    return float(settled), float(error[0]), True
+    return float(settled), True
+
+
+def restart_error(freqs, retained):
+    """The first cycle's frequency error after the wake, as a fraction of the retained frequency."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.size == 0 or not np.isfinite(freqs[0]) or not retained > 0:
+        raise BenchError("restart error needs a first cycle and a positive retained frequency")
+    return float(freqs[0] / retained - 1.0)
 
 
 def standby_draw(t, supply_current, before):
@@ -213,9 +221,9 @@ def main(argv=None):
     _, freqs = cycle_frequencies(held["time"], held["v(ck_div)"], vdd / 2, 10e-9)
     retained = float(np.mean(freqs[len(freqs) // 2:]))
     w_ends, w_freqs = cycle_frequencies(woken["time"], woken["v(ck_div)"], vdd / 2, EN_RISE)
-    first_error = w_freqs[0] / retained - 1
+    first_error = restart_error(w_freqs, retained)
     m_ends, m_freqs = window_frequencies(w_ends, w_freqs, RING_WINDOW)
-    ring_ns, _, settled = ring_settle(m_ends, m_freqs, retained, RING_TOLERANCE, EN_RISE)
+    ring_ns, settled = ring_settle(m_ends, m_freqs, retained, RING_TOLERANCE, EN_RISE)
     last_error = m_freqs[-1] / retained - 1
     vmid_final = float(held["v(vmid)"][-1])
     vmid_ns = settle_time(woken["time"], woken["v(vmid)"], vmid_final, VMID_TOLERANCE, EN_RISE)

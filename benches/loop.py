@@ -259,6 +259,14 @@ def read_data(path, probes):
     return data
 
 
+def track_shift(path=RTL[2]):
+    """The loop logic's Ki shift once lock is flagged."""
+    found = re.search(r"parameter int TRACK_SHIFT = (\d+)", Path(path).read_text())
+    if not found:
+        raise BenchError(f"{path} sets no TRACK_SHIFT")
+    return int(found.group(1))
+
+
 def logic_trace(text):
     """Rows of (time, DAC code, early, rst_n, accumulator level, lock flag) printed by the bench wrapper."""
     rows = []
@@ -458,9 +466,9 @@ def main():
         flagged = settle["trace"][settle["trace"][:, 5] > 0, 0]
         if flagged.size:
             print(f"  settling run: lock flagged {(flagged[0] - settle['release']) * 1e6:.3f} us after the release, "
-                  f"Ki 1/16 LSB before and 1/64 after")
+                  f"Ki 1/{2 ** KI_SHIFT} LSB before and 1/{2 ** track_shift()} after")
         else:
-            print("  settling run: lock never flagged, so Ki stayed at its pull-in 1/16 LSB")
+            print(f"  settling run: lock never flagged, so Ki stayed at its pull-in 1/{2 ** KI_SHIFT} LSB")
         if settle["settled"] is None:
             print(f"  settling run: the phase error ends outside {SETTLED_UI} UI")
         else:

@@ -65,28 +65,38 @@ def test_standby_draw_garbled_raises():
 
 # RING RESTART
 
-def test_ring_settle_and_first_cycle_error():
+def test_ring_settle_of_a_slow_restart():
     ends = np.arange(1, 41) * 2e-9 + 20e-9
     freqs = 500e6 * (1 - 0.02 * np.exp(-np.arange(40) / 5.0))
-    settled, first, done = bias.ring_settle(ends, freqs, 500e6, 5e-4, 20e-9)
+    settled, done = bias.ring_settle(ends, freqs, 500e6, 5e-4, 20e-9)
     # 2% exp(-k / 5) is inside 0.05% from k = 19, the cycle ending 20 periods after the start
     assert settled == pytest.approx(40e-9)
-    assert first == pytest.approx(-0.02)
     assert done
 
 
-def test_ring_settle_sign_of_a_fast_restart():
+def test_ring_settle_the_same_from_above_and_below():
     ends = np.arange(1, 41) * 2e-9
-    freqs = 500e6 * (1 + 0.02 * np.exp(-np.arange(40) / 5.0))
-    assert bias.ring_settle(ends, freqs, 500e6, 5e-4, 0.0)[1] == pytest.approx(0.02)
+    slow = 500e6 * (1 - 0.02 * np.exp(-np.arange(40) / 5.0))
+    fast = 500e6 * (1 + 0.02 * np.exp(-np.arange(40) / 5.0))
+    assert bias.ring_settle(ends, slow, 500e6, 5e-4, 0.0) == bias.ring_settle(ends, fast, 500e6, 5e-4, 0.0)
 
 
 def test_ring_settle_unsettled_gives_a_lower_bound():
     ends = np.arange(1, 11) * 2e-9
-    settled, first, done = bias.ring_settle(ends, np.full(10, 510e6), 500e6, 5e-4, 0.0)
+    settled, done = bias.ring_settle(ends, np.full(10, 510e6), 500e6, 5e-4, 0.0)
     assert not done
     assert settled == pytest.approx(20e-9)
-    assert first == pytest.approx(0.02)
+
+
+def test_restart_error_sign_and_size():
+    assert bias.restart_error([490e6, 500e6], 500e6) == pytest.approx(-0.02)
+    assert bias.restart_error([510e6, 500e6], 500e6) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("freqs, retained", [([], 500e6), ([np.nan], 500e6), ([5e8], 0.0)])
+def test_restart_error_garbled_raises(freqs, retained):
+    with pytest.raises(BenchError):
+        bias.restart_error(freqs, retained)
 
 
 @pytest.mark.parametrize("ends, freqs", [([2e-9], [5e8]), ([2e-9, 4e-9], [5e8, np.nan]), ([2e-9, 4e-9], [5e8])])

@@ -119,3 +119,13 @@ def test_step_count_reads_rusage_and_refuses_a_missing_line():
         loop.step_count("Transient analysis time = 412.5\n")
     with pytest.raises(BenchError):
         loop.step_count("Transient timepoints = many\nTransient analysis time = 1\n")
+
+
+def test_track_shift_reads_the_loop_logic(tmp_path):
+    assert loop.track_shift() == 6
+    other = tmp_path / "logic.sv"
+    other.write_text("  parameter int TRACK_SHIFT = 9   // once lock is flagged\n")
+    assert loop.track_shift(other) == 9
+    other.write_text("  parameter int KI_SHIFT = 4\n")
+    with pytest.raises(BenchError):
+        loop.track_shift(other)

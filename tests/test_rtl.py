@@ -158,6 +158,38 @@ def test_reset_test_catches_an_unassigned_output(tmp_path, target, line):
     assert reset_unknowns(log) > 0
 
 
+# LOOP LOGIC AGAINST THE LOGIC'S RESET VALUES
+# The loop bench's logic copies the lock windows and tracking Ki of the register block's reset.
+def reset_value(text, register):
+    found = re.findall(rf"\b{register} <= 4'd(\d+);", text)
+    assert len(found) == 1, f"{register}: {len(found)} reset assignments"
+    return int(found[0])
+
+
+def loop_logic_values(text):
+    track = re.search(r"parameter int TRACK_SHIFT = (\d+)", text)
+    balance = re.search(r"\.balance_window\(4'd(\d+)\)", text)
+    spread = re.search(r"\.spread_window\(4'd(\d+)\)", text)
+    assert track and balance and spread, "loop logic lacks TRACK_SHIFT or a lock window"
+    return int(track.group(1)), int(balance.group(1)), int(spread.group(1))
+
+
+def test_loop_logic_follows_the_logic_reset():
+    control = CONTROL.read_text()
+    assert loop_logic_values(LOOP_LOGIC.read_text()) == (
+        reset_value(control, "tracking_shift"), reset_value(control, "balance_window"),
+        reset_value(control, "spread_window"))
+
+
+def test_reset_values_are_told_apart():
+    text = "a <= 4'd6;\nb <= 4'd8;\n"
+    assert (reset_value(text, "a"), reset_value(text, "b")) == (6, 8)
+    with pytest.raises(AssertionError):
+        reset_value(text, "c")
+    with pytest.raises(AssertionError):
+        loop_logic_values("parameter int TRACK_SHIFT = 6")
+
+
 # PARAMETERS FROM THE COMMAND LINE
 # -P reaches root modules only, so the loop logic is a root beside its testbench.
 PARAMETER_ROOTS = ["tb_rentrack_parameters", "rentrack_loop_logic"]
