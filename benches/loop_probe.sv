@@ -27,10 +27,11 @@ module loop_probe #(
     .bin(bin)
   );
 
-  // printed after the falling edge has registered the new code; the lock flag is unknown
-  // until the first reset, and is printed as 1 only when it is set
+  // printed after the falling edge has registered the new code, from the first edge at which
+  // the accumulator is known (the logic's first reset); the lock flag is printed as 1 only when set
   always @(negedge \ref )
-    #0.2 $display("dac_code %0.3f %0d %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
-                  logic_under_test.level, logic_under_test.locked === 1'b1);
+    #0.2 if (!$isunknown(logic_under_test.level))
+      $display("dac_code %0.3f %0d %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
+               logic_under_test.level, logic_under_test.locked === 1'b1);
 
 endmodule
