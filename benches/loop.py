@@ -31,6 +31,8 @@ STEP_SETTLE = 400e-12
 KI_SHIFT = 4
 SLICE_TIME = 50e-9
 XTRTOL = 7                  # whole transistor decks only; the settling run keeps trtol at 1 (loop note)
+OP_ITERATIONS = 2000        # whole transistor decks: Newton iterations for the operating point
+OPEN_LOOP_TOLERANCE = 0.02  # the transistor ring at the preset against the fitted ring's frequency
 
 RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
        ROOT / "benches" / "loop_probe.sv"]
@@ -82,7 +84,7 @@ def fit_ring(corner, band, code, target_mhz=F_OUT / 1e6):
 
 
 def ring_input_devices():
-    """The ring's diode and replica devices (drain itune or irep, gate itune), on node itune_d."""
+    """The ring's diode and replica devices (drain itune or irep, gate itune)."""
     text = (ROOT / "cells" / "ring.spice").read_text()
     body = text[text.index(".subckt rentrack_ring "):]
     body = body[:body.index(".ends")]
@@ -90,32 +92,61 @@ def ring_input_devices():
              if re.match(r"^X\S+ (itune|irep) itune vss vss sky130_fd_pr__", line)]
     if not any(line.split()[1] == "irep" for line in found) or len(found) < 2:
         raise BenchError("rentrack_ring has no itune diode and irep replica to copy")
-    return "\n".join(re.sub(r"^(X\S+) (\S+) itune ", lambda m: f"{m.group(1)} "
-                             f"{'itune_d' if m.group(2) == 'itune' else m.group(2)} itune_d ", line)
-                     for line in found)
+    return "\n".join(found)
+
+
+def ring_sense_device(devices):
+    """A copy of one ring diode with its drain junction left out, and the number of diodes.
+
+    The ring's stages mirror the diode's voltage, so the model reads the diode's conducted
+    current. Read through the sense source in series with the diodes, the current also carries
+    their gate charge, which under trap alternates by about 1 uA from step to step at 400 ps
+    steps (the loop note). The copy's drain follows the diode's voltage, so it conducts 1/n of
+    the ring current and nothing of the node's charge.
+    """
+    diodes = [line.split() for line in devices.splitlines() if line.split()[1:3] == ["itune", "itune"]]
+    if not diodes or any(d[3:] != diodes[0][3:] for d in diodes):
+        raise BenchError("rentrack_ring's itune diodes are missing or not all alike")
+    fields = ["Xsense", "dsense"] + diodes[0][2:]
+    fields = [re.sub(r"^(ad|pd)=\S+$", r"\1=0", f) for f in fields]
+    return " ".join(fields), len(diodes)
 
 
 def ring_model_spice(center, coefficients, start_phase, start_time, vdd):
     """Behavioural ring and divider fitted at the corner; kit devices at its current input."""
     c2, c1, c0 = coefficients
-    x = f"(i(vsense)*1e6-{center:.6f})"
+    devices = ring_input_devices()
+    sense, count = ring_sense_device(devices)
+    x = f"({count}*i(vsense)*1e6-{center:.6f})"
     freq_mhz = f"({c0:.9g}+{c1:.9g}*{x}+{c2:.9g}*{x}*{x})"
     return f"""
 .subckt ring_divider_model en b0 b1 b2 b3 itune irep div ck_out vdd vss
 * input of the transistor ring: its diode and the pump replica, copied from rentrack_ring
-Vsense itune itune_d 0
-{ring_input_devices()}
+{devices}
+* ring current read from one diode's copy, drain held at the diode's voltage
+{sense}
+Esense dsense_e vss itune vss 1
+Vsense dsense_e dsense 0
 * excess phase against {F_OUT / 1e6:.0f} MHz, in ring cycles on xph (1 nF, 1 nA per Hz)
 Bfreq vss xph I=(time > {start_time:.6e}) ? 1e-9*(({freq_mhz})-{F_OUT / 1e6:.6f})*1e6 : 0
 Cph xph vss 1e-9
 Rph xph vss 1e12
-* divider edges from the total phase
+* divider edges from the total phase, through the swallow counter's output cell
 Bdiv divs vss V={vdd / 2}*(1+tanh(60*sin(2*pi*(({F_OUT:.6e})*time+v(xph))/{N_DIV}+{start_phase:.9f})))
 Rdiv divs divr 500
-Xbuf divr vss vss vdd vdd div sky130_fd_sc_hd__buf_2
+Xbuf divr vss vss vdd vdd div {swallow_output_cell()}
 Rck ck_out vss 10k
 .ends ring_divider_model
 """
+
+
+def swallow_output_cell(text=None):
+    """The kit cell that drives div at the swallow counter's output."""
+    text = (ROOT / "cells" / "swallow.spice").read_text() if text is None else text
+    found = re.findall(r"^X\S+ \S+ vss vss vdd vdd div (sky130_fd_sc_hd__\w+)", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"rentrack_swallow has {len(found)} cells driving div, not one")
+    return found[0]
 
 
 def settling_top():
@@ -230,8 +261,12 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         # The XSPICE bridges force trtol to 1, and xtrtol restores the usual error control. The
         # largest step stays bounded, because without it the ring's period drifts.
         lines.append(f"set xtrtol={xtrtol}")
+    lines.append("option klu")
+    if xtrtol:
+        # With bypass on and the default 100 iterations, the whole deck's operating point at ff
+        # came out of true gmin stepping with every kit cell near half supply (loop note).
+        lines.append(f"option itl1={OP_ITERATIONS}")
     lines += [
-        "option klu",
         "option bypass=1",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -344,6 +379,14 @@ def settling_run(corner, band, code, center, coefficients):
 
 # TRANSISTOR RUN: ten reference cycles, every block on transistors, started in lock
 
+def check_open_loop(f_ring, expected=F_OUT):
+    """Refuse a transistor ring far from the preset's frequency, the mark of a wrong operating point."""
+    if not np.isfinite(f_ring) or abs(f_ring / expected - 1) > OPEN_LOOP_TOLERANCE:
+        raise BenchError(f"open loop: the transistor ring runs at {f_ring / 1e6:.2f} MHz where the preset "
+                         f"gives {expected / 1e6:.2f} MHz (more than {OPEN_LOOP_TOLERANCE:.0%} apart); "
+                         f"look at the deck's operating point")
+
+
 def transistor_runs(corner, band, code, slice_only=False):
     workdir = corner.workdir("slice" if slice_only else "transistor_open")
     vvp = compile_logic(workdir, band, code)
@@ -369,6 +412,7 @@ def transistor_runs(corner, band, code, slice_only=False):
     first_div = div[1]
     print(f"  open loop on transistors: ring {f_ring / 1e6:.2f} MHz, second divider edge "
           f"{first_div * 1e9:.2f} ns")
+    check_open_loop(f_ring)
 
     # closed: the divider lags by OFFSET, then leads by OFFSET, then the reference returns
     ks = np.arange(-2, TRANSISTOR_CYCLES + 2)

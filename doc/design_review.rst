@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design started, and a second
 review added two cases (S1, S2). The first transistor loop was then reviewed from its
-netlists and its sign-off run (R13 to R23). Each row gives the failing case, its severity, the fix
+netlists and its sign-off run (R13 to R25). Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -229,3 +229,21 @@ yet; the same item is listed in ``signoff/pending``.
      - Rp of fourteen units (11.2 kohm) with Cr of 2.0 pF, K near 0.23 at tt and 0.2 at
        ss.
      - The model bench's bandwidth and peaking rows at tt, ss and ff.
+   * - R24
+     - The settling run's fitted ring read its current through a source that carried the
+       diodes' gate charge, which rings from step to step under trap, and its divider drove
+       div through a weaker cell than the swallow counter's. The bang-bang offset of 22 to
+       66 ps blamed on the detector came from these.
+     - false lock and offset figures
+     - The model reads one diode copy whose drain follows the diode's voltage, and drives div
+       through the swallow counter's own output cell.
+     - ``tests/test_loop.py`` (the sense copy and the output cell); the loop bench's settling
+       run at tt, ss and ff; the model sense failure note. ``lock_margin`` stays listed.
+   * - R25
+     - The whole transistor deck's operating point at ff came out of true gmin stepping with
+       every kit cell near half supply, so its ring ran at 731 MHz at the 640 MHz preset and
+       the closed run started far from lock.
+     - false count, sign and spur figures
+     - The whole transistor decks allow 2000 Newton iterations for the operating point, and
+       the bench refuses an open-loop ring more than 2% from the preset's frequency.
+     - ``tests/test_loop.py`` (the open-loop check); the loop bench's transistor run at ff.

@@ -1,10 +1,13 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from common import BenchError  # noqa: E402
 
@@ -129,3 +132,56 @@ def test_track_shift_reads_the_loop_logic(tmp_path):
     other.write_text("  parameter int KI_SHIFT = 4\n")
     with pytest.raises(BenchError):
         loop.track_shift(other)
+
+
+def test_ring_sense_device_copies_one_diode_without_drain_junction():
+    devices = loop.ring_input_devices()
+    sense, count = loop.ring_sense_device(devices)
+    fields = sense.split()
+    assert fields[:5] == ["Xsense", "dsense", "itune", "vss", "vss"]
+    assert "ad=0" in fields and "pd=0" in fields
+    diodes = [line for line in devices.splitlines() if line.split()[1:3] == ["itune", "itune"]]
+    assert count == len(diodes) > 1
+    assert [f for f in fields if f.startswith(("w=", "l="))] == [f for f in diodes[0].split() if f.startswith(("w=", "l="))]
+
+
+def test_ring_sense_device_refuses_unlike_or_missing_diodes():
+    like = "Xa itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1 pd=1\n"
+    assert loop.ring_sense_device(like * 3)[1] == 3
+    with pytest.raises(BenchError):
+        loop.ring_sense_device(like + "Xb itune itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=1 pd=1\n")
+    with pytest.raises(BenchError):
+        loop.ring_sense_device("Xrep irep itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3\n")
+
+
+def test_swallow_output_cell():
+    assert loop.swallow_output_cell() == "sky130_fd_sc_hd__buf_4"
+    line = "Xout qa vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_8 $ comment\n"
+    assert loop.swallow_output_cell(line) == "sky130_fd_sc_hd__clkbuf_8"
+    with pytest.raises(BenchError):
+        loop.swallow_output_cell(line + line)
+    with pytest.raises(BenchError):
+        loop.swallow_output_cell("Xout qa vss vss vdd vdd divx sky130_fd_sc_hd__buf_4\n")
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def test_probe_rows_parse_from_an_edge_before_reset(tmp_path):
+    image = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_loop_probe", "-o", str(image)]
+                   + [str(p) for p in loop.RTL] + [str(ROOT / "tests" / "rtl" / "tb_loop_probe.sv")],
+                   check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    rows = loop.logic_trace(out)
+    assert rows.shape[0] >= 10
+    assert rows[0, 3] == 0 and rows[-1, 3] == 1
+    assert np.all(rows[:, 1] == 457) or np.ptp(rows[:, 1]) <= 1
+    assert rows[0, 4] == 457 * 1024
+
+
+def test_open_loop_check_refuses_a_far_ring():
+    loop.check_open_loop(639.35e6)
+    loop.check_open_loop(652e6)
+    loop.check_open_loop(628e6)
+    for wrong in (730.69e6, 320e6, 1280e6, float("nan")):
+        with pytest.raises(BenchError):
+            loop.check_open_loop(wrong)

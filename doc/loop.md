@@ -31,10 +31,12 @@ specification allows a corner. The bench therefore makes the specification's two
 - **Settling run.** The ring, prescaler and swallow counter are replaced by a model fitted
   at the corner; every other block (bias, idac, fine_gm, pump, PFD, bang-bang detector, FVC,
   output buffer and the kit buffers) is the schematic, and the logic is the RTL. The model
-  senses the real tuning current through copies of the ring's own diode and pump replica,
-  and integrates `f(I_ring)`, a quadratic fitted to five transistor-ring points around the
+  loads the real tuning node with copies of the ring's own diodes and pump replica, reads
+  the diodes' conducted current from one more copy whose drain follows their voltage (the
+  model sense failure note), and integrates `f(I_ring)`, a quadratic fitted to five
+  transistor-ring points around the
   preset (real bias, idac and fine_gm feeding the ring). Divider edges come from the total
-  phase and reach the loop through a kit buffer. The run starts with the divider 0.25 of a
+  phase and reach the loop through the swallow counter's output cell. The run starts with the divider 0.25 of a
   reference period behind the reference and lasts 2 us after the pump and the logic are
   released. The loop logic holds the product's lock detector, which cannot flag lock before
   two windows of 64 cycles (3.2 us), so Ki stays at its pull-in 1/16 LSB throughout. Its
@@ -67,8 +69,11 @@ of the same deck read 0.029 UI with Rp of twelve units, but 0.051 UI with fiftee
 pull-in was clean and the wander at 1/16 itself reached the row (`make settling CORNER=ff`).
 The figure a user sees is the one after lock is flagged. Runs of 5.8 us with the lock
 detector, in which Ki dropped to 1/64, settled 22 to 66 ps off zero and read 0.050 to 0.089
-UI (the bang-bang offset failure note), so the row's run stays at 2 us on the pull-in Ki until
-the detector's offset is balanced.
+UI (the bang-bang offset failure note). That offset came from the model's sensing and its
+divider cell (the model sense failure note); with both mended a 5.8 us run at tt settled 8.7
+ps from zero, yet still read 0.050 UI, because the phase swings by about 0.05 UI within a few
+cycles while the DAC code stays put. Until that swing is found, the row's run stays at 2 us
+on the pull-in Ki.
 
 The wander is sensitive to the time step. We ran the same settling deck at tt (band 13,
 code 567, schematic blocks with the fitted ring and divider, under the kit's start-up
@@ -155,3 +160,16 @@ settles at 0.907 V. The bias's core, divider and vmid buffer now stay on in stan
 bias bench's wake with the pump and fine transconductor attached keeps vmid within 5 mV
 (the bias's failure note). The bench still starts from the operating point with every block
 enabled, which is the preset the specification allows.
+
+## Operating point of the whole transistor deck at ff
+
+The sign-off run in a fresh clone after the plate follower printed the open-loop ring at
+730.69 MHz at ff where the preset gives 640 MHz. In that deck's operating point every kit cell
+sat near half supply (the enable's buffer at 0.90 V with its input at 1.89 V): with bypass on,
+dynamic gmin stepping failed, and true gmin stepping ended on that state. The ring then spent
+the 38 ns open-loop run recovering, and the closed run started far from lock, so the pump's
+mean voltage had the wrong sign in both windows and the spur read -19.8 dBc (a run of the
+loop bench at ff under `signoff sim`). The same deck with bypass off, or with 2000 Newton
+iterations, found the right operating point. The whole transistor decks now allow 2000
+iterations, and the bench stops with an error when the open-loop ring is more than 2% from
+the preset's frequency.

@@ -25,3 +25,13 @@ the pull-in value, as before, and the bench prints the lock flag's state. The de
 offset must be found on its own bench and balanced before the tracking Ki can be used in
 the run. The
 case is listed under ``lock_after_flag``.
+
+## Located in the model, not the detector
+
+With the detector's own nodes written in a 1.2 us run of the ff settling deck, its decision
+flipped where the divider led by 20 to 25 ps at the pins but by only 4 ps at the sampler: the
+model's divider drove div through a buf_2 with 83 ps edges, so both detectors' input buffers
+saw it late. The model also read the ring current through a source that carried the diodes'
+gate charge (the model sense failure note). With both mended, a 5.8 us run at tt flagged lock
+at 3.2 us and settled 8.7 ps from zero. The lock figure of that run was still 0.050 UI, now
+from a fast swing of the phase that is not the integral path's (``lock_margin``).
