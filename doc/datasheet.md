@@ -65,12 +65,12 @@ lists every unmet row with its reason.
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
 | Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.80 | 2.23 | model bench |
 | Peaking (<= 2 dB) | 1.69 | 1.67 | 1.66 | model bench |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.043 | 0.048 | 0.069 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 24.4 | 19.6 | 38.3 | loop bench, settling run |
-| Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | no value (bench stopped) | loop bench, transistor run: every block schematic |
-| Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | no value (bench stopped) | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -48.2 | -46.9 | no value (bench stopped) | loop bench, transistor run |
-| Power at 640 MHz (<= 25 mW, tt) | 5.26 |  |  | loop bench, transistor run |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.062 | 0.059 | 0.042 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 10.8 | 15.0 | 33.0 | loop bench, settling run |
+| Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
+| Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
+| Reference spur (<= -30 dBc) | -52.4 | -52.4 | -47.3 | loop bench, transistor run |
+| Power at 640 MHz (<= 25 mW, tt) | 5.24 |  |  | loop bench, transistor run |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 20, 0 |  |  | logic bench, RTL around the model |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 0.97, 0.64, 6.20, 0.16 |  |  | stock flow on sky130hd, routed |
 

@@ -34,16 +34,16 @@ specification allows a corner. The bench therefore makes the specification's two
   loads the real tuning node with copies of the ring's own diodes and pump replica, reads
   the diodes' conducted current from one more copy whose drain follows their voltage (the
   model sense failure note), and integrates `f(I_ring)`, a quadratic fitted to five
-  transistor-ring points around the
-  preset (real bias, idac and fine_gm feeding the ring). Divider edges come from the total
-  phase and reach the loop through the swallow counter's output cell. The run starts with the divider 0.25 of a
-  reference period behind the reference and lasts 2 us after the pump and the logic are
-  released. The loop logic holds the product's lock detector, which cannot flag lock before
-  two windows of 64 cycles (3.2 us), so Ki stays at its pull-in 1/16 LSB throughout. Its
-  figures are `lock_error_ui` (largest error over the last 20 cycles) and
-  `static_phase_error_ps` (mean over the same cycles), and it prints the lock flag and when
-  the phase error last entered 0.05 UI. `make settling CORNER=ff` runs it alone. This deck keeps trtol at 1; see
-  "Settling run and solver" below.
+  transistor-ring points around the preset (real bias, idac and fine_gm feeding the ring).
+  Divider edges come from the total phase and reach the loop through the swallow counter's
+  output cell. The run starts with the divider 0.25 of a reference period behind the
+  reference and lasts 2 us after the pump and the logic are released. The loop logic holds
+  the product's lock detector, which cannot flag lock before two windows of 64 cycles
+  (3.2 us), so Ki stays at its pull-in 1/16 LSB throughout. Its figures are `lock_error_ui`
+  (largest error over the last 20 cycles) and `static_phase_error_ps` (mean over the same
+  cycles), and it prints the lock flag and when the phase error last entered 0.05 UI.
+  `make settling CORNER=ff` runs it alone. This deck keeps trtol at 1; see "Settling run and
+  solver" below.
 - **Transistor run.** Every block is the schematic, and the deck uses xtrtol. A short
   open-loop run finds where the divider's edges land after its reset, then the closed run
   starts in lock: the reference is placed 0.02 of a period early for two cycles (the divider
