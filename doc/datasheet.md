@@ -123,6 +123,6 @@ registers the write to the control register (logic bench, cases `start_up`, `col
   bias bench's wake.
 - Nothing is drawn; the extracted ring and its rows are to come.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
-- The lock figure is taken at the pull-in Ki and samples a slow wander of the integral path.
-  Once lock is flagged and Ki drops to 1/64, the phase settles 22 to 66 ps off zero, an
-  offset of the bang-bang detector that is not balanced yet (loop note).
+- The lock figure is taken at the pull-in Ki and samples a swing of the phase of about
+  0.05 UI that stays once lock is flagged and Ki drops to 1/64 (a 5.8 us settling run at tt
+  settled 8.7 ps from zero and read 0.050 UI); its source is being traced (loop note).
