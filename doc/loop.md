@@ -173,3 +173,24 @@ loop bench at ff under `signoff sim`). The same deck with bypass off, or with 20
 iterations, found the right operating point. The whole transistor decks now allow 2000
 iterations, and the bench stops with an error when the open-loop ring is more than 2% from
 the preset's frequency.
+
+## Tracing the phase swing
+
+The settling run's phase error swings by about 0.05 UI within three or four cycles, at the
+pull-in Ki and after lock is flagged alike. We ran the tt settling deck for 1.6 us with 0 V
+sources between the tuning node and each block that feeds it (fitted ring and divider,
+every other block schematic, under the kit's start-up settings; diagnostic runs outside the
+bench). Over each reference cycle after 0.6 us:
+
+- the bias's base current (about 74.7 uA) moved by 0.34 uA peak to peak from cycle to
+  cycle, and the PMOS gate line it shares with the vmid buffer and the other outputs by
+  0.6 mV; at the ring's 2.3 MHz/uA that is enough to move the phase by 0.01 UI a cycle;
+- the DAC's mean current differed by 0.17 uA between cycles at codes 524 and 525, against a
+  63 nA LSB, because each code change adds about 3 fC (``idac_switch_charge``);
+- the fine transconductor's current followed vp - vmid as designed.
+
+A 5 pF capacitor on that gate line (an ideal part, for the experiment only) cut the base
+current's movement to 0.20 uA and the line's to 0.4 mV, but the phase error's rms over the
+same stretch rose from 0.020 to 0.026 UI, so the gate line alone does not set the swing.
+What moves the bias's outputs from cycle to cycle (the pump's dump currents into vmid and
+the vmid buffer on the shared gate line are the candidates) is the next thing to find.
