@@ -32,7 +32,7 @@ KI_SHIFT = 4
 SLICE_TIME = 50e-9
 XTRTOL = 7                  # whole transistor decks only; the settling run keeps trtol at 1 (loop note)
 OP_ITERATIONS = 2000        # whole transistor decks: Newton iterations for the operating point
-OPEN_LOOP_TOLERANCE = 0.02  # the transistor ring at the preset against the fitted ring's frequency
+OPEN_LOOP_TOLERANCE = 0.02  # the transistor ring at the preset against the frequency the preset was chosen for
 
 RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
        ROOT / "benches" / "loop_probe.sv"]
@@ -101,7 +101,7 @@ def ring_sense_device(devices):
     The ring's stages mirror the diode's voltage, so the model reads the diode's conducted
     current. Read through the sense source in series with the diodes, the current also carries
     their gate charge, which under trap alternates by about 1 uA from step to step at 400 ps
-    steps (the loop note). The copy's drain follows the diode's voltage, so it conducts 1/n of
+    steps (the model sense failure note). The copy's drain follows the diode's voltage, so it conducts 1/n of
     the ring current and nothing of the node's charge.
     """
     diodes = [line.split() for line in devices.splitlines() if line.split()[1:3] == ["itune", "itune"]]
