@@ -192,5 +192,11 @@ bench). Over each reference cycle after 0.6 us:
 A 5 pF capacitor on that gate line (an ideal part, for the experiment only) cut the base
 current's movement to 0.20 uA and the line's to 0.4 mV, but the phase error's rms over the
 same stretch rose from 0.020 to 0.026 UI, so the gate line alone does not set the swing.
-What moves the bias's outputs from cycle to cycle (the pump's dump currents into vmid and
-the vmid buffer on the shared gate line are the candidates) is the next thing to find.
+A third run fed the pump and the fine transconductor from an ideal vmid at the bias's own
+level and left the bias's vmid buffer unloaded: the phase error's rms stayed at 0.020 UI and
+the base current still moved by 0.31 uA, so vmid's loading is not the path either. What
+remains is the tuning node itself: the base current's source (64/2 um, no cascode) has its
+drain on that node, which moves with every change of the fine and DAC currents, and a
+wide device couples that movement into the shared gate line. That would feed part of the
+proportional correction back through the bias, with the gate line's delay, which the model
+does not have. A cascode on the base current's source is the first thing to try.
