@@ -41,22 +41,63 @@ TOP = ROOT / "cells" / "rentrack.spice"
 
 # PRESET AND RING FIT
 
+def best_band(freqs, bands, target_mhz, full_code=1023):
+    """Of the bands measured at both code ends, the one whose code for the target is nearest mid-scale."""
+    best = None
+    for band in bands:
+        low, high = freqs[(band, 0)], freqs[(band, full_code)]
+        if low < target_mhz < high:
+            code = full_code * (target_mhz - low) / (high - low)
+            if best is None or abs(code - 512) < abs(best[1] - 512):
+                best = (band, code)
+    return best
+
+
+def search_preset(measure, target_mhz, bands=16, mid_code=512, full_code=1023):
+    """Band and code for the target, measuring few ring points.
+
+    measure takes [(band, code), ...] and returns MHz. The ring rises with band at every code,
+    so two bands at mid-scale a round narrow down the pair whose mid-scale frequencies bracket
+    the target. A band below the pair needs a code further above mid-scale than the pair's
+    lower band, and one above it a code further below, so the pair, measured at both code
+    ends, holds the whole scan's choice. Where neither brackets the target, every band is
+    measured.
+    """
+    lo, hi = -1, bands   # the bracket's ends, unmeasured at the edges
+    while hi - lo > 1:
+        span = hi - lo
+        probes = sorted({min(hi - 1, lo + max(1, span // 3)), min(hi - 1, lo + max(1, 2 * span // 3))})
+        for band, f in zip(probes, measure([(b, mid_code) for b in probes])):
+            if f <= target_mhz:
+                lo = max(lo, band)
+            else:
+                hi = min(hi, band)
+                break
+    near = [b for b in (lo, hi) if 0 <= b < bands]
+    freqs = dict(zip([(b, c) for b in near for c in (0, full_code)],
+                     measure([(b, c) for b in near for c in (0, full_code)])))
+    best = best_band(freqs, near, target_mhz, full_code)
+    if best is None:
+        rest = [b for b in range(bands) if b not in near]
+        freqs.update(zip([(b, c) for b in rest for c in (0, full_code)],
+                         measure([(b, c) for b in rest for c in (0, full_code)])))
+        best = best_band(freqs, range(bands), target_mhz, full_code)
+    if best is None:
+        raise BenchError(f"no band reaches {target_mhz:.1f} MHz")
+    return best[0], int(round(best[1]))
+
+
 def choose_preset(corner, target_mhz=F_OUT / 1e6):
     """Band and code that put the ring on target at the corner, from the ring bench's own runs."""
     import ring
     temp = corner.temp
-    points = [(band, code, temp) for band in range(16) for code in (0, 1023)]
-    freqs = dict(zip(((b, c) for b, c, _ in points), ring.frequencies(corner, points)))
-    best = None
-    for band in range(16):
-        low, high = freqs[(band, 0)], freqs[(band, 1023)]
-        if low < target_mhz < high:
-            code = 1023 * (target_mhz - low) / (high - low)
-            if best is None or abs(code - 512) < abs(best[1] - 512):
-                best = (band, code)
-    if best is None:
-        raise BenchError(f"no band reaches {target_mhz:.1f} MHz at {corner.name}, {temp} C")
-    return best[0], int(round(best[1]))
+
+    def measure(pairs):
+        return ring.frequencies(corner, [(band, code, temp) for band, code in pairs])
+    try:
+        return search_preset(measure, target_mhz)
+    except BenchError as exc:
+        raise BenchError(f"{exc} at {corner.name}, {temp} C") from None
 
 
 def fit_ring(corner, band, code, target_mhz=F_OUT / 1e6):
@@ -266,8 +307,14 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         # With bypass on and the default 100 iterations, the whole deck's operating point at ff
         # came out of true gmin stepping with every kit cell near half supply (loop note).
         lines.append(f"option itl1={OP_ITERATIONS}")
+        # bypass keeps the whole deck's ten-cycle run within its time, and leaves in it the stairs
+        # described below (listed as transistor_run_bypass)
+        lines.append("option bypass=1")
+    else:
+        # Bypass left the bias's slow nodes unevaluated for many steps, and vmid and the base
+        # current moved in sub-millivolt stairs that the loop answered as a phase swing (loop note).
+        lines.append("option bypass=0")
     lines += [
-        "option bypass=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",

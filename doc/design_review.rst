@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design started, and a second
 review added two cases (S1, S2). The first transistor loop was then reviewed from its
-netlists and its sign-off run (R13 to R25). Each row gives the failing case, its severity, the fix
+netlists and its sign-off run (R13 to R26). Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -238,7 +238,7 @@ yet; the same item is listed in ``signoff/pending``.
      - The model reads one diode copy whose drain follows the diode's voltage, and drives div
        through the swallow counter's own output cell.
      - ``tests/test_loop.py`` (the sense copy and the output cell); the loop bench's settling
-       run at tt, ss and ff; the model sense failure note. ``lock_margin`` stays listed.
+       run at tt, ss and ff; the model sense failure note.
    * - R25
      - The whole transistor deck's operating point at ff came out of true gmin stepping with
        every kit cell near half supply, so its ring ran at 731 MHz at the 640 MHz preset and
@@ -247,3 +247,13 @@ yet; the same item is listed in ``signoff/pending``.
      - The whole transistor decks allow 2000 Newton iterations for the operating point, and
        the bench refuses an open-loop ring more than 2% from the preset's frequency.
      - ``tests/test_loop.py`` (the open-loop check); the loop bench's transistor run at ff.
+   * - R26
+     - The settling deck ran with device bypass. The bias's slow core nodes went unevaluated
+       for many steps and moved in sub-millivolt stairs, vmid by 1 mV and the base current by
+       0.33 uA from cycle to cycle, and the loop answered with a phase swing of about
+       0.05 UI that the lock row sampled.
+     - false lock figures
+     - The settling deck turns bypass off. The whole transistor decks keep it for their run
+       time, listed as ``transistor_run_bypass``.
+     - ``tests/test_loop.py`` (the decks' bypass options); the loop bench's settling run at tt,
+       ss and ff; the bypass failure note.

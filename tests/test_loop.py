@@ -185,3 +185,77 @@ def test_open_loop_check_refuses_a_far_ring():
     for wrong in (730.69e6, 320e6, 1280e6, float("nan")):
         with pytest.raises(BenchError):
             loop.check_open_loop(wrong)
+
+
+class _StubCorner:
+    name = "tt"
+    vdd = 1.8
+
+    @staticmethod
+    def includes():
+        return "* models"
+
+
+def _options(text):
+    return [line for line in text.splitlines() if line.startswith("option ")]
+
+
+def test_settling_deck_turns_bypass_off_and_transistor_deck_keeps_it(tmp_path):
+    vvp = tmp_path / "loop_probe.vvp"
+    edges = [1e-9 + k * loop.T_REF for k in range(3)]
+    settling = loop.deck(_StubCorner, "rentrack_settling", 9, 524, edges, 2e-9, 80e-9, 4e-10, vvp)
+    whole = loop.deck(_StubCorner, "rentrack", 9, 524, edges, 2e-9, 80e-9, 3.1e-11, vvp, xtrtol=7)
+    assert "option bypass=0" in _options(settling)
+    assert not any("bypass=1" in line for line in _options(settling))
+    assert "option bypass=1" in _options(whole)
+    assert not any("bypass=0" in line for line in _options(whole))
+
+
+def _ring_table(step=1.084, span=0.3):
+    """A ring whose bands rise by `step` and whose code spans `span` of f, in MHz."""
+    return {(b, c): 560 * step ** (b - 8) * (1 + span * (c / 1023 - 0.5)) for b in range(16) for c in range(1024)}
+
+
+def _full_scan(table, target):
+    best = loop.best_band(table, range(16), target)
+    return best[0], int(round(best[1]))
+
+
+@pytest.mark.parametrize("target", [430.0, 517.3, 560.0, 601.9, 640.0, 688.8, 720.0, 905.0])
+def test_preset_search_matches_the_full_scan_with_fewer_points(target):
+    table = _ring_table()
+    asked = []
+
+    def measure(pairs):
+        asked.extend(pairs)
+        return [table[p] for p in pairs]
+    assert loop.search_preset(measure, target) == _full_scan(table, target)
+    assert len(asked) <= 10
+
+
+def test_preset_search_known_answer():
+    # bands rise 8.4% and codes span 30% of f: band 9 spans 516 to 698 MHz and needs code 697
+    # for 640 MHz, band 10 spans 559 to 757 MHz and needs 418, nearer mid-scale
+    table = _ring_table()
+    assert loop.search_preset(lambda pairs: [table[p] for p in pairs], 640.0) == (10, 418)
+
+
+def test_preset_search_scans_every_band_where_the_pair_does_not_reach():
+    # narrow bands leave a gap at 700 MHz between bands 10 and 11; only band 3, out of order,
+    # reaches it
+    table = _ring_table(span=0.01)
+    for c in range(1024):
+        table[(3, c)] = 600 + 200 * c / 1023
+    asked = []
+
+    def measure(pairs):
+        asked.extend(pairs)
+        return [table[p] for p in pairs]
+    assert loop.search_preset(measure, 700.0) == (3, 512)
+    assert {(b, 0) for b in range(16)} <= set(asked)
+
+
+def test_preset_search_refuses_a_target_no_band_reaches():
+    table = _ring_table()
+    with pytest.raises(BenchError, match="no band reaches"):
+        loop.search_preset(lambda pairs: [table[p] for p in pairs], 2000.0)

@@ -15,7 +15,8 @@ CONTROL = RTL / "rentrack_logic.sv"
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 UNKNOWNS = re.compile(r"^reset_unknowns = (\d+)$", re.M)
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+# only the tests that run a simulator need Icarus
+needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 
 
 def simulate(folder, sources, plusargs=(), defines=(), tops=None):
@@ -110,6 +111,7 @@ endmodule
 """
 
 
+@needs_iverilog
 def test_shared_checks_count_unknowns_and_time_out(tmp_path):
     bench = tmp_path / "tb_shared_checks.sv"
     bench.write_text(SHARED_CHECKS_BENCH)
@@ -122,6 +124,7 @@ def test_shared_checks_count_unknowns_and_time_out(tmp_path):
 
 # INTEGRAL PATH
 
+@needs_iverilog
 def test_integral_bench_passes(tmp_path):
     assert passed_without_failure(tmp_path, [INTEGRAL, BENCHES / "tb_rentrack_integral.sv"]) > 500
 
@@ -132,6 +135,7 @@ def test_integral_bench_passes(tmp_path):
     ("thermometer = ~(31'h7fff_ffff << count);", "thermometer = ~(31'h7fff_ffff << (count + 5'd1));"),
     ("level <= lowered[20] ? 20'd0 : lowered[19:0];", "level <= lowered[19:0];"),
 ])
+@needs_iverilog
 def test_integral_bench_catches_a_fault(tmp_path, old, new):
     copy = mutated(tmp_path, INTEGRAL, old, new)
     passed, failed = summary(simulate(tmp_path, [copy, BENCHES / "tb_rentrack_integral.sv"]))
@@ -140,6 +144,7 @@ def test_integral_bench_catches_a_fault(tmp_path, old, new):
 
 # RESET
 
+@needs_iverilog
 def test_reset_leaves_no_unknown(tmp_path):
     log = simulate(tmp_path, [INTEGRAL, LOOP_LOGIC, CONTROL, BENCHES / "tb_rentrack_reset.sv"])
     assert reset_unknowns(log) == 0, log
@@ -149,6 +154,7 @@ def test_reset_leaves_no_unknown(tmp_path):
     ("integral", "      bin <= RESET_CODE_BITS[4:0];\n"),
     ("control", "      divider_reset <= 1'b1;\n"),
 ])
+@needs_iverilog
 def test_reset_test_catches_an_unassigned_output(tmp_path, target, line):
     sources = {"integral": INTEGRAL, "control": CONTROL}
     copy = mutated(tmp_path, sources[target], line, "")
@@ -195,6 +201,7 @@ def test_reset_values_are_told_apart():
 PARAMETER_ROOTS = ["tb_rentrack_parameters", "rentrack_loop_logic"]
 
 
+@needs_iverilog
 @pytest.mark.parametrize("code, band, shift", [(512, 8, 4), (700, 3, 6), (1, 15, 10)])
 def test_loop_logic_parameters(tmp_path, code, band, shift):
     defines = [("rentrack_loop_logic.PRESET_CODE", code),
@@ -206,6 +213,7 @@ def test_loop_logic_parameters(tmp_path, code, band, shift):
     assert summary(log) == (3, 0), log
 
 
+@needs_iverilog
 def test_parameters_bench_catches_a_wrong_expectation(tmp_path):
     defines = [("rentrack_loop_logic.PRESET_CODE", 700)]
     log = simulate(tmp_path, [INTEGRAL, CONTROL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
@@ -214,6 +222,7 @@ def test_parameters_bench_catches_a_wrong_expectation(tmp_path):
     assert summary(log)[1] > 0
 
 
+@needs_iverilog
 def test_parameters_bench_fails_without_plusargs(tmp_path):
     log = simulate(tmp_path, [INTEGRAL, CONTROL, LOOP_LOGIC, BENCHES / "tb_rentrack_parameters.sv"],
                    tops=PARAMETER_ROOTS)
@@ -224,6 +233,7 @@ def test_parameters_bench_fails_without_plusargs(tmp_path):
 
 @pytest.mark.parametrize("bench", ["tb_rentrack_band_search.sv", "tb_rentrack_control.sv",
                                    "tb_rentrack_sequencer.sv"])
+@needs_iverilog
 def test_control_bench_passes(tmp_path, bench):
     assert passed_without_failure(tmp_path, [INTEGRAL, CONTROL, BENCHES / bench]) > 20
 
@@ -239,6 +249,7 @@ def test_control_bench_passes(tmp_path, bench):
     ("tb_rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", "if (codes_valid) begin"),
     ("tb_rentrack_sequencer.sv", "count == 7'(WAKE_RING_CYCLES - 1)", "count == 7'(WAKE_RING_CYCLES)"),
 ])
+@needs_iverilog
 def test_control_bench_catches_a_fault(tmp_path, bench, old, new):
     copy = mutated(tmp_path, CONTROL, old, new)
     passed, failed = summary(simulate(tmp_path, [INTEGRAL, copy, BENCHES / bench]))
@@ -247,6 +258,7 @@ def test_control_bench_catches_a_fault(tmp_path, bench, old, new):
 
 # WHOLE LOGIC
 
+@needs_iverilog
 def test_logic_bench_passes(tmp_path):
     assert passed_without_failure(tmp_path, [INTEGRAL, CONTROL, BENCHES / "tb_rentrack_logic.sv"]) > 25
 
@@ -256,6 +268,7 @@ def test_logic_bench_passes(tmp_path):
     ("assign ki_shift = locked ? tracking_shift : pull_in_shift;", "assign ki_shift = pull_in_shift;"),
     ("assign integral_hold = !loop_enable || hold;", "assign integral_hold = hold;"),
 ])
+@needs_iverilog
 def test_logic_bench_catches_a_fault(tmp_path, old, new):
     copy = mutated(tmp_path, CONTROL, old, new)
     passed, failed = summary(simulate(tmp_path, [INTEGRAL, copy, BENCHES / "tb_rentrack_logic.sv"]))

@@ -89,7 +89,7 @@ The project's own design rows, from the same run:
 At start-up the logic holds the pump parked and the divider in reset, searches the band with
 the FVC, then releases the divider and closes the loop. In lock the PFD and pump set the
 proportional path through Rp and the fine transconductor, and the bang-bang detector steps a
-20-bit accumulator (Ki 1/16 LSB while pulling in, 1/128 once lock is flagged) whose integer part, dithered by a
+20-bit accumulator (Ki 1/16 LSB while pulling in, 1/64 once lock is flagged) whose integer part, dithered by a
 first-order sigma-delta on six fractional bits, drives the DAC on the reference's falling
 edge. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios of
 like parts apart from alpha.

@@ -42,8 +42,8 @@ specification allows a corner. The bench therefore makes the specification's two
   (3.2 us), so Ki stays at its pull-in 1/16 LSB throughout. Its figures are `lock_error_ui`
   (largest error over the last 20 cycles) and `static_phase_error_ps` (mean over the same
   cycles), and it prints the lock flag and when the phase error last entered 0.05 UI.
-  `make settling CORNER=ff` runs it alone. This deck keeps trtol at 1; see "Settling run and
-  solver" below.
+  `make settling CORNER=ff` runs it alone. This deck keeps trtol at 1 and turns device bypass
+  off; see "Settling run and solver" below.
 - **Transistor run.** Every block is the schematic, and the deck uses xtrtol. A short
   open-loop run finds where the divider's edges land after its reset, then the closed run
   starts in lock: the reference is placed 0.02 of a period early for two cycles (the divider
@@ -72,8 +72,9 @@ detector, in which Ki dropped to 1/64, settled 22 to 66 ps off zero and read 0.0
 UI (the bang-bang offset failure note). That offset came from the model's sensing and its
 divider cell (the model sense failure note); with both mended a 5.8 us run at tt settled 8.7
 ps from zero, yet still read 0.050 UI, because the phase swings by about 0.05 UI within a few
-cycles while the DAC code stays put. Until that swing is found, the row's run stays at 2 us
-on the pull-in Ki.
+cycles while the DAC code stays put. That swing came from device bypass (the bypass failure
+note, and "Tracing the phase swing" below); with bypass off the 2 us run reads 0.019 UI at tt
+and 0.025 UI at ss. The row's run stays at 2 us on the pull-in Ki.
 
 The wander is sensitive to the time step. We ran the same settling deck at tt (band 13,
 code 567, schematic blocks with the fitted ring and divider, under the kit's start-up
@@ -81,18 +82,16 @@ settings) four ways:
 
 | Solver | Time points written | lock_error_ui | static_phase_error_ps |
 |---|---|---|---|
-| trtol forced to 1, 400 ps largest step, bypass on (the bench) | 10,714 | 0.019 | -0.2 |
+| trtol forced to 1, 400 ps largest step, bypass on (the bench then) | 10,714 | 0.019 | -0.2 |
 | trtol forced to 1, 100 ps largest step, bypass off | 20,181 | 0.022 | -20.0 |
 | xtrtol = 7, 400 ps largest step, bypass on | 6,429 | 0.033 | 19.5 |
 | xtrtol = 7, 100 ps largest step, bypass on | 15,964 | 0.050 | -40.7 |
 
 The four trajectories agree until about 0.45 us after the release and then take different
-phases of the same wander. None of them is wrong, so the spread, not one run, shows the
-margin: the lock row has almost none at tt either. The bench keeps the settling deck on
-trtol 1 with the 400 ps step, which reproduces the earlier sign-off figures exactly (0.049
-UI at ss in both), and xtrtol is used only on the whole transistor decks, where it was
-checked. Reducing the wander itself is the fix, and it is on the pending list
-(`lock_margin`).
+phases of the same wander. Three of the four had device bypass on, which itself made a swing
+of about 0.05 UI (the bypass failure note), so their spread says more about the solver than
+about the loop. The bench keeps the settling deck on trtol 1 with the 400 ps step and now turns
+bypass off; xtrtol is used only on the whole transistor decks, where it was checked.
 
 ## Transistor run and solver
 
@@ -118,9 +117,15 @@ and until then the bench prints the xtrtol figure, the worse of the two.
 
 ## Preset
 
-`choose_preset` asks the ring bench's `frequencies` for every band at codes 0 and 1023 at the
-corner's temperature, takes the band whose code for 640 MHz lies nearest mid-scale, and
-`fit_ring` refines the code from five points around it. With the redesigned ring the
+`choose_preset` takes the band whose code for 640 MHz at the corner's temperature lies nearest
+mid-scale, and `fit_ring` refines the code from five points around it. It asks the ring
+bench's `frequencies` for two bands at mid-scale at a time until it has the pair whose
+mid-scale frequencies bracket 640 MHz, then for that pair at codes 0 and 1023: since the ring
+rises with band at every code, any other band needs a code further from mid-scale. That is
+at most ten ring points instead of 32 (the bench's tests hold it to the whole scan's choice),
+and it measures every band where the pair does not reach. With it the preset and fit took 5 to 6 minutes at ss and ff in `signoff sim`
+runs with four other simulations on the machine, and chose the same bands and codes as the
+whole scan. With the redesigned ring the
 sign-off run chose band 9, code 530 at tt, band 11, code 706 at ss and band 5, code 460 at ff.
 
 ## Loop gain
@@ -199,4 +204,17 @@ remains is the tuning node itself: the base current's source (64/2 um, no cascod
 drain on that node, which moves with every change of the fine and DAC currents, and a
 wide device couples that movement into the shared gate line. That would feed part of the
 proportional correction back through the bias, with the gate line's delay, which the model
-does not have. A cascode on the base current's source is the first thing to try.
+does not have. A cascode on the base current's source was the next thing to try.
+
+Before trying it we wrote the bias's internal nodes. Every node of its core moved by 0.5 to
+0.8 mV from cycle to cycle with no trend, including the beta multiplier's PMOS gate, which no
+load reaches, and vmid moved by 1.0 mV. An ideal reference for the fine transconductor left the
+phase error's rms at 0.023 UI; an ideal base current cut it to 0.016 UI. The deck had device
+bypass on, which skips a device whose terminal voltages moved less than the tolerances. With
+bypass off and nothing else changed, the core's nodes held to within 1 nV, vmid to 5.5 uV, the
+base current to 45 pA, and the phase error's rms fell from 0.021 to 0.007 UI over the same
+stretch, in about the same wall time. The swing was the simulator's, not the circuit's; the
+settling deck now turns bypass off (the bypass failure note). What remains is the DAC's
+modulator and the integral path's slow wander: with the relative tolerance at 1e-4 as well the
+phase error's rms was 0.0065 UI, the per-cycle phase step followed the summed tuning currents
+with a correlation of 0.998, and the DAC carried 98% of their variance.

@@ -1,0 +1,39 @@
+# Device bypass made the settling run's phase swing
+
+The settling run's phase error swung by about 0.05 UI within three or four reference cycles,
+at the pull-in Ki and after lock was flagged alike, and the lock row read 0.062 UI at tt and
+0.059 UI at ss in the sign-off run, where it had been met before. The DAC code stayed put
+during the swing, so it was not the integral path's.
+
+We ran the tt settling deck for 1.2 us with 0 V sources between the tuning node and each block
+that feeds it, and wrote the bias's internal nodes (fitted ring and divider, every other block
+schematic, under the kit's start-up settings; diagnostic runs outside the bench). Averaged over
+each reference cycle after 0.6 us, every node of the bias's core moved by 0.5 to 0.8 mV from
+cycle to cycle (the beta multiplier's PMOS gate, the output diodes' gates, the threshold
+stage), vmid by 1.0 mV and the base current by 0.33 uA, with no trend and no lasting
+correlation with the loop. Feeding the fine transconductor's reference from an ideal source
+did not reduce the phase error's rms (0.023 UI against 0.021 UI); an ideal base current cut it
+to 0.016 UI.
+
+The deck set `option bypass=1`. With bypass a device whose terminal voltages moved less than
+the tolerances between iterations is not evaluated again, and the bias's core is a set of
+slow, high-impedance nodes whose steps were within the 1e-3 relative tolerance. The same deck
+with bypass off, all else equal, took about the same wall time and gave:
+
+| Figure, tt, 0.6 to 1.2 us | bypass on | bypass off |
+|---|---|---|
+| beta multiplier's PMOS gate, peak to peak of the cycle means | 0.64 mV | below 1 nV |
+| vmid, peak to peak | 1.03 mV | 5.5 uV |
+| base current, peak to peak | 0.33 uA | 45 pA |
+| phase error, rms / peak to peak | 0.021 / 0.072 UI | 0.007 / 0.029 UI |
+
+With a relative tolerance of 1e-4 as well the phase error fell to 0.0065 UI rms, 0.019 UI
+peak to peak, all of it the DAC's modulator and a slow wander of the integral path, but the
+run took 2.2 times as many steps; the bench keeps the default tolerance.
+
+The settling deck now sets bypass off. In `signoff sim` runs of the loop bench's settling run
+alone (`make settling`) the lock figure fell from 0.062 to 0.019 UI at tt and from 0.059 to
+0.025 UI at ss, with static phase errors of 9.8 and 12.6 ps. The whole transistor decks keep
+bypass on for their run time; their stairs are listed as `transistor_run_bypass` until a run
+with bypass off is compared. The three solver variants of the loop note's table that had
+bypass on read 0.019 to 0.050 UI, which this explains.
