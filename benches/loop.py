@@ -307,8 +307,8 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         # With bypass on and the default 100 iterations, the whole deck's operating point at ff
         # came out of true gmin stepping with every kit cell near half supply (loop note).
         lines.append(f"option itl1={OP_ITERATIONS}")
-        # bypass keeps the whole deck's ten-cycle run within its time, and leaves in it the stairs
-        # described below (listed as transistor_run_bypass)
+        # Bypass off cost 1.4 times the wall time a step here; at tt the closed run with it off kept
+        # the counts, signs and power and moved the spur by 2.5 dB (listed as transistor_run_bypass).
         lines.append("option bypass=1")
     else:
         # Bypass left the bias's slow nodes unevaluated for many steps, and vmid and the base

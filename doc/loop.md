@@ -17,10 +17,12 @@ outputs switch every 78 ps at 640 MHz, so the step stays short.
 | whole deck at tt, first cut, open loop | trtol forced to 1 | about 100 | 49 to 113 ms | 333 to 625 s |
 | whole deck at tt, `make slice` | xtrtol = 7, 31 ps largest step | 40 | 61 ms | 136 s |
 | whole deck at ss, `make slice CORNER=ss` | xtrtol = 7, 31 ps largest step | 35 | 60 ms | 116 s |
+| whole deck at tt, `make slice`, bypass off | xtrtol = 7, 31 ps largest step | 41 | 90 ms | 195 s |
 
 The first row comes from the first cut's runs without the kit's start-up settings; the
-last two were run under them, with KLU and `option bypass=1`, one other simulation sharing
-the machine. A deck with any XSPICE `A` device (the bridges and `d_cosim`) has its trtol
+others were run under them, with KLU and `option bypass=1` unless the row says otherwise, one
+other simulation sharing the machine. The whole decks keep bypass on for their run time (the
+bypass failure note). A deck with any XSPICE `A` device (the bridges and `d_cosim`) has its trtol
 forced to 1, and `set xtrtol=7` restores the usual error control. The 31 ps largest step
 stays, because without it the ring's period drifts by about 1%.
 

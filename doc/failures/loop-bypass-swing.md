@@ -34,6 +34,9 @@ run took 2.2 times as many steps; the bench keeps the default tolerance.
 The settling deck now sets bypass off. In `signoff sim` runs of the loop bench's settling run
 alone (`make settling`) the lock figure fell from 0.062 to 0.019 UI at tt and from 0.059 to
 0.025 UI at ss, with static phase errors of 9.8 and 12.6 ps. The whole transistor decks keep
-bypass on for their run time; their stairs are listed as `transistor_run_bypass` until a run
-with bypass off is compared. The three solver variants of the loop note's table that had
+bypass on: with it off a 50 ns slice at tt took 195 s against 136 s, one other simulation on
+the machine each time. We ran the tt closed transistor run of the last sign-off run again with
+bypass off: the divider counts stayed right, the pump's and accumulator's signs stayed right
+(mean vp - vmid +3.86 and -3.44 mV against +3.25 and -4.53 mV), power read 5.25 mW against
+5.24 mW, and the spur -49.9 dBc against -52.4 dBc. This is listed as `transistor_run_bypass`. The three solver variants of the loop note's table that had
 bypass on read 0.019 to 0.050 UI, which this explains.
