@@ -123,6 +123,11 @@ registers the write to the control register (logic bench, cases `start_up`, `col
   bias bench's wake.
 - Nothing is drawn; the extracted ring and its rows are to come.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
-- The lock figure is taken at the pull-in Ki and samples a swing of the phase of about
-  0.05 UI that stays once lock is flagged and Ki drops to 1/64 (a 5.8 us settling run at tt
-  settled 8.7 ps from zero and read 0.050 UI); its source is being traced (loop note).
+- The lock figure is taken in a 2 us settling run at the pull-in Ki, with the ring and divider
+  a model fitted at the corner. Once lock is flagged and Ki drops to 1/64 the phase error
+  over the last 20 cycles of a 5.8 us run at tt read 0.017 UI (loop note); ss and ff were not
+  run that long.
+- The whole transistor runs keep the solver's device bypass on for their run time. In the
+  settling run it made a phase swing of about 0.05 UI (the bypass failure note); at tt the
+  closed transistor run with it off kept the counts, signs and power and read the spur
+  2.5 dB higher.

@@ -76,7 +76,9 @@ divider cell (the model sense failure note); with both mended a 5.8 us run at tt
 ps from zero, yet still read 0.050 UI, because the phase swings by about 0.05 UI within a few
 cycles while the DAC code stays put. That swing came from device bypass (the bypass failure
 note, and "Tracing the phase swing" below); with bypass off the 2 us run reads 0.019 UI at tt
-and 0.025 UI at ss. The row's run stays at 2 us on the pull-in Ki.
+and 0.025 UI at ss, and a 5.8 us run at tt flagged lock 3.2 us after the release and read
+0.017 UI and 9.3 ps over its last 20 cycles with Ki at 1/64 (the loop bench with its run
+lengthened, under `signoff sim`). The row's run stays at 2 us on the pull-in Ki.
 
 The wander is sensitive to the time step. We ran the same settling deck at tt (band 13,
 code 567, schematic blocks with the fitted ring and divider, under the kit's start-up
