@@ -193,13 +193,14 @@ yet; the same item is listed in ``signoff/pending``.
        cycles sample a slow bang-bang wander of the integral path at its pull-in Ki
        (about 1 LSB and 50 to 130 ps peak over 1 us).
      - thin margin on lock
-     - The settling run's loop logic holds the product's lock detector. Runs of 5.8 us
-       that reached the tracking Ki settled 22 to 66 ps off zero, an offset of the
-       bang-bang detector, so the row's run stays at 2 us on the pull-in Ki until the
-       offset is balanced.
+     - The settling run's loop logic holds the product's lock detector. The 22 to 66 ps
+       offsets of 5.8 us runs came from the model's sensing (R24), and three of the four
+       solver settings had device bypass on, whose stairs in the bias made a swing of
+       about 0.05 UI (R26). With both mended the row reads 0.019, 0.025 and 0.010 UI at
+       tt, ss and ff, and a 5.8 us run at tt 0.017 UI after lock is flagged.
      - The loop bench's settling run prints the lock flag and when the phase last entered
-       0.05 UI; the loop note and the bang-bang offset failure note record the runs;
-       ``lock_after_flag`` and ``lock_margin`` on the pending list.
+       0.05 UI; the loop note and the bypass failure note record the runs;
+       ``lock_after_flag`` on the pending list (ss and ff not run for 5.8 us).
    * - R20
      - The model assumes the ring's restart error and the bang-bang offset instead of
        taking them from benches at the corner.

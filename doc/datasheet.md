@@ -65,8 +65,8 @@ lists every unmet row with its reason.
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
 | Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.80 | 2.23 | model bench |
 | Peaking (<= 2 dB) | 1.69 | 1.67 | 1.66 | model bench |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.062 | 0.059 | 0.042 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 10.8 | 15.0 | 33.0 | loop bench, settling run |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.025 | 0.010 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 9.8 | 12.6 | 11.3 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
 | Reference spur (<= -30 dBc) | -52.4 | -52.4 | -47.3 | loop bench, transistor run |

@@ -144,22 +144,23 @@ bench measures I_cp/I_ring of 0.096 into the pump itself at tt. K is then 0.194 
 
 ## Results
 
-The sign-off run in a fresh clone (`.ci/run`) gave these figures with the redesigned ring and
-bias. The settling run's are from the fitted ring and divider with every other block
-schematic; the transistor run's are from every block schematic.
+The sign-off run in a fresh clone (`.ci/run`, 81 minutes, after the settling deck turned
+device bypass off) gave these figures. The settling run's are from the fitted ring and
+divider with every other block schematic; the transistor run's are from every block
+schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_error_ui, settling run | 0.047 | 0.044 | 0.077 |
-| static_phase_error_ps, settling run | 31.1 | 35.2 | 42.0 |
+| lock_error_ui, settling run | 0.019 | 0.025 | 0.010 |
+| static_phase_error_ps, settling run | 9.8 | 12.6 | 11.3 |
 | count_errors, transistor run | 0 | 0 | 0 |
 | correction_sign_errors, transistor run | 0 | 0 | 0 |
-| ref_spur_dbc, transistor run | -50.7 | -43.5 | -48.6 |
-| power_mw, transistor run | 5.19 | 4.45 | 6.17 |
+| ref_spur_dbc, transistor run | -52.4 | -52.4 | -47.3 |
+| power_mw, transistor run | 5.24 | 4.48 | 6.23 |
 
-At ff the settling run carries the phase about 0.09 UI past zero at the pull-in Ki, and the
-last 20 cycles still hold its return, so the lock row reads above 0.05 UI there (the wander
-under lock_margin). With the first ring the same run gave 0.019, 0.049 and 0.031 UI.
+The settling run's figures are those that `signoff sim` of the settling run alone gave at each
+corner before, to every printed digit. With the first ring the same run gave 0.019, 0.049 and
+0.031 UI, and with the redesigned ring and bypass on 0.062, 0.059 and 0.042 UI.
 
 ## Start-up seen in the loop
 
