@@ -41,14 +41,14 @@ TOP = ROOT / "cells" / "rentrack.spice"
 
 # PRESET AND RING FIT
 
-def best_band(freqs, bands, target_mhz, full_code=1023):
+def best_band(freqs, bands, target_mhz, mid_code=512, full_code=1023):
     """Of the bands measured at both code ends, the one whose code for the target is nearest mid-scale."""
     best = None
     for band in bands:
         low, high = freqs[(band, 0)], freqs[(band, full_code)]
         if low < target_mhz < high:
             code = full_code * (target_mhz - low) / (high - low)
-            if best is None or abs(code - 512) < abs(best[1] - 512):
+            if best is None or abs(code - mid_code) < abs(best[1] - mid_code):
                 best = (band, code)
     return best
 
@@ -63,11 +63,17 @@ def search_preset(measure, target_mhz, bands=16, mid_code=512, full_code=1023):
     ends, holds the whole scan's choice. Where neither brackets the target, every band is
     measured.
     """
+    def measured(pairs):
+        found = list(measure(pairs))
+        if len(found) != len(pairs):
+            raise BenchError(f"ring gave {len(found)} frequencies for {len(pairs)} points")
+        return found
+
     lo, hi = -1, bands   # the bracket's ends, unmeasured at the edges
     while hi - lo > 1:
         span = hi - lo
         probes = sorted({min(hi - 1, lo + max(1, span // 3)), min(hi - 1, lo + max(1, 2 * span // 3))})
-        for band, f in zip(probes, measure([(b, mid_code) for b in probes])):
+        for band, f in zip(probes, measured([(b, mid_code) for b in probes])):
             if f <= target_mhz:
                 lo = max(lo, band)
             else:
@@ -75,13 +81,13 @@ def search_preset(measure, target_mhz, bands=16, mid_code=512, full_code=1023):
                 break
     near = [b for b in (lo, hi) if 0 <= b < bands]
     freqs = dict(zip([(b, c) for b in near for c in (0, full_code)],
-                     measure([(b, c) for b in near for c in (0, full_code)])))
-    best = best_band(freqs, near, target_mhz, full_code)
+                     measured([(b, c) for b in near for c in (0, full_code)])))
+    best = best_band(freqs, near, target_mhz, mid_code, full_code)
     if best is None:
         rest = [b for b in range(bands) if b not in near]
         freqs.update(zip([(b, c) for b in rest for c in (0, full_code)],
-                         measure([(b, c) for b in rest for c in (0, full_code)])))
-        best = best_band(freqs, range(bands), target_mhz, full_code)
+                         measured([(b, c) for b in rest for c in (0, full_code)])))
+        best = best_band(freqs, range(bands), target_mhz, mid_code, full_code)
     if best is None:
         raise BenchError(f"no band reaches {target_mhz:.1f} MHz")
     return best[0], int(round(best[1]))

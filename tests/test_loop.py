@@ -259,3 +259,8 @@ def test_preset_search_refuses_a_target_no_band_reaches():
     table = _ring_table()
     with pytest.raises(BenchError, match="no band reaches"):
         loop.search_preset(lambda pairs: [table[p] for p in pairs], 2000.0)
+
+
+def test_preset_search_refuses_a_short_answer():
+    with pytest.raises(BenchError, match="2 points"):
+        loop.search_preset(lambda pairs: [600.0], 640.0)
