@@ -75,9 +75,9 @@ def search_preset(measure, target_mhz, bands=16, mid_code=512, full_code=1023):
         probes = sorted({min(hi - 1, lo + max(1, span // 3)), min(hi - 1, lo + max(1, 2 * span // 3))})
         for band, f in zip(probes, measured([(b, mid_code) for b in probes])):
             if f <= target_mhz:
-                lo = max(lo, band)
+                lo = band
             else:
-                hi = min(hi, band)
+                hi = band
                 break
     near = [b for b in (lo, hi) if 0 <= b < bands]
     freqs = dict(zip([(b, c) for b in near for c in (0, full_code)],
