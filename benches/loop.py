@@ -69,6 +69,10 @@ def search_preset(measure, target_mhz, bands=16, mid_code=512, full_code=1023):
             raise BenchError(f"ring gave {len(found)} frequencies for {len(pairs)} points")
         return found
 
+    def code_ends(chosen):
+        pairs = [(b, c) for b in chosen for c in (0, full_code)]
+        return dict(zip(pairs, measured(pairs)))
+
     lo, hi = -1, bands   # the bracket's ends, unmeasured at the edges
     while hi - lo > 1:
         span = hi - lo
@@ -80,13 +84,10 @@ def search_preset(measure, target_mhz, bands=16, mid_code=512, full_code=1023):
                 hi = band
                 break
     near = [b for b in (lo, hi) if 0 <= b < bands]
-    freqs = dict(zip([(b, c) for b in near for c in (0, full_code)],
-                     measured([(b, c) for b in near for c in (0, full_code)])))
+    freqs = code_ends(near)
     best = best_band(freqs, near, target_mhz, mid_code, full_code)
     if best is None:
-        rest = [b for b in range(bands) if b not in near]
-        freqs.update(zip([(b, c) for b in rest for c in (0, full_code)],
-                         measured([(b, c) for b in rest for c in (0, full_code)])))
+        freqs.update(code_ends([b for b in range(bands) if b not in near]))
         best = best_band(freqs, range(bands), target_mhz, mid_code, full_code)
     if best is None:
         raise BenchError(f"no band reaches {target_mhz:.1f} MHz")
