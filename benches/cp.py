@@ -131,9 +131,10 @@ def testbench(corner, parked):
         "Xdn2 dnb 0 0 drv drv dn sky130_fd_sc_hd__inv_2",
         "Cw_up up 0 5f", "Cw_upb upb 0 5f", "Cw_dn dn 0 5f", "Cw_dnb dnb 0 5f",
         "",
-        "Xbias bias_en ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias",
+        "Vfast fast_start 0 0",
+        "Xbias bias_en fast_start ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias",
         "Xcp up upb dn dnb cp_en iref vp vmid vdd 0 rentrack_cp",
-        "Xgm vp vmid ibias_gm ifine vdd 0 rentrack_fine_gm",
+        "Xgm fast_start vp vmid ibias_gm ifine vdd 0 rentrack_fine_gm",
         "Xdac_ref ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         "Xfvc_ref ibias_fvc ibias_fvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         # itune stand-in, the ring's diode input

@@ -107,8 +107,10 @@ def testbench(corner):
                   f"Cw_{name} {name} 0 5f"]
     lines += [
         "",
-        "Xbias en ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias",
-        f"Xdac en {' '.join(inputs)} ibias_dac idac vdd 0 rentrack_idac",
+        "Vfast fast_start 0 0",
+        "Vf0 f0 0 0", "Vf1 f1 0 0", "Vf2 f2 0 0",
+        "Xbias en fast_start ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias",
+        f"Xdac en fast_start {' '.join(inputs)} f0 f1 f2 ibias_dac idac vdd 0 rentrack_idac",
         "Xgm_ref ibias_gm ibias_gm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         "Xfvc_ref ibias_fvc ibias_fvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         "Vmeas idac itune 0",

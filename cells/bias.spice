@@ -1,4 +1,4 @@
-.subckt rentrack_bias en ibase ibias_dac ibias_gm ibias_fvc vmid vdd vss
+.subckt rentrack_bias en fast_start ibase ibias_dac ibias_gm ibias_fvc vmid vdd vss
 
 * ENABLE
 Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; logic inverter for the output switches

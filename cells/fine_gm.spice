@@ -1,4 +1,4 @@
-.subckt rentrack_fine_gm vp vmid ibias ifine vdd vss
+.subckt rentrack_fine_gm fast_start vp vmid ibias ifine vdd vss
 
 * BIAS
 Xref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 10 uA reference diode, gm/ID 6

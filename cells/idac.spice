@@ -1,4 +1,4 @@
-.subckt rentrack_idac en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 d0 d1 d2 d3 d4 ibias idac vdd vss
+.subckt rentrack_idac en fast_start t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 d0 d1 d2 d3 d4 f0 f1 f2 ibias idac vdd vss
 
 * REFERENCE
 * The 10 uA from the bias flows through the cascode and Rc, so the cascode gate vc
