@@ -111,9 +111,9 @@ def dc_deck(corner):
     vdd = corner.vdd
     lines = [f"rentrack bias bench, {corner.name}\n", corner.includes(),
              f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n",
-             "Vfast fast_start 0 0\nXbias en fast_start ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n",
+             "Vfast fast_start 0 0\nXbias en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
              f"Vbase ibase 0 {ITUNE_VOLTS}\n",
-             f"Vdac vdd ibias_dac {DIODE_DROP}\nVgm vdd ibias_gm {DIODE_DROP}\nVfvc vdd ibias_fvc {DIODE_DROP}\n",
+             f"Vdac vdd ibias_dac {DIODE_DROP}\nVfvc vdd ibias_fvc {DIODE_DROP}\n",
              ".control\n" + common.CONTROL_PREAMBLE]
     for temp in TEMPS:
         lines.append(f"option temp={temp:g}\nop\n")
@@ -140,10 +140,10 @@ def wake_deck(corner, out_dir, wake):
     ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)] + [f"f{i}" for i in range(3)])
     lines += [
         "Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
-        "Xbias en fast_start itune ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n",
+        "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
         "Xring en b0 b1 b2 b3 itune irep ck_div ck_out vdd 0 rentrack_ring\n",
         f"Xidac en fast_start {ports} ibias_dac itune vdd 0 rentrack_idac\n",
-        "Xgm fast_start vp vmid ibias_gm itune vdd 0 rentrack_fine_gm\n",
+        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
         # PUMP PARKED
         f"Vpd pd 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n",
         "Xcp up upb dn dnb pd irep vp vmid vdd 0 rentrack_cp\n",

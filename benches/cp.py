@@ -132,9 +132,9 @@ def testbench(corner, parked):
         "Cw_up up 0 5f", "Cw_upb upb 0 5f", "Cw_dn dn 0 5f", "Cw_dnb dnb 0 5f",
         "",
         "Vfast fast_start 0 0",
-        "Xbias bias_en fast_start ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias",
+        "Xbias bias_en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias",
         "Xcp up upb dn dnb cp_en iref vp vmid vdd 0 rentrack_cp",
-        "Xgm fast_start vp vmid ibias_gm ifine vdd 0 rentrack_fine_gm",
+        "Xgm vp vmid ifine vdd 0 rentrack_fine_gm",
         "Xdac_ref ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         "Xfvc_ref ibias_fvc ibias_fvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         # itune stand-in, the ring's diode input

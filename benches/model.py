@@ -188,13 +188,13 @@ def _tuning_circuit(vdd):
 
     # TUNING CURRENT
     lines.append("Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n")
-    lines.append("Xbias bias_en fast_start ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n")
+    lines.append("Xbias bias_en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n")
     lines.append(_device("Xfvc_ref", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1))
     ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
     lines.append(f"Xidac bias_en fast_start {ports} f0 f1 f2 ibias_dac idac_out vdd 0 rentrack_idac\n")
     lines.append("Vidac idac_out itune 0\n")
     lines.append("Vvp vp_src vmid 0\nXrvp vp vp_src 0 sky130_fd_pr__res_high_po_0p35 l=3.5\n")
-    lines.append("Xgm fast_start vp vmid ibias_gm fine_out vdd 0 rentrack_fine_gm\n")
+    lines.append("Xgm vp vmid fine_out vdd 0 rentrack_fine_gm\n")
     lines.append("Vifine fine_out itune 0\n")
     lines.append("Vibase ibase itune 0\n")
 

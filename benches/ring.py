@@ -439,7 +439,7 @@ def _header_lines(corner, codes_driven, restart=False):
         lines.append(f"Venb enb_src 0 {vdd}\n")
         lines.append(_buffer("benb", "enb_src", "en_blocks"))
         lines.append("Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n")
-        lines.append("Xbias en_blocks fast_start ibase ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n")
+        lines.append("Xbias en_blocks fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n")
         lines.append("Vibase ibase itune 0\n")
         ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
         lines.append(f"Xidac en_blocks fast_start {ports} f0 f1 f2 ibias_dac itune vdd 0 rentrack_idac\n")
@@ -447,7 +447,7 @@ def _header_lines(corner, codes_driven, restart=False):
             lines.append(f"Vt{i} t{i}_src 0 0\n" + _buffer(f"bt{i}", f"t{i}_src", f"t{i}"))
         for i in range(5):
             lines.append(f"Vd{i} d{i}_src 0 0\n" + _buffer(f"bd{i}", f"d{i}_src", f"d{i}"))
-        lines.append("Xgm fast_start vp vmid ibias_gm itune vdd 0 rentrack_fine_gm\n")
+        lines.append("Xgm vp vmid itune vdd 0 rentrack_fine_gm\n")
         lines.append("Xrp vp vmid 0 sky130_fd_pr__res_high_po_0p35 l=3.5\n")
         lines.append(_device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1))
     else:

@@ -100,9 +100,9 @@ def circuit(vdd, band, code):
     ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
     lines += [
         "Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
-        "Xbias en fast_start itune ibias_dac ibias_gm ibias_fvc vmid vdd 0 rentrack_bias\n",
+        "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
         f"Xidac en fast_start {ports} f0 f1 f2 ibias_dac itune vdd 0 rentrack_idac\n",
-        "Xgm fast_start vp vmid ibias_gm itune vdd 0 rentrack_fine_gm\n",
+        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
         # Idle pump: up and down off, so Rp holds vp at vmid
         _buffered("up", 0), _buffered("upb", vdd), _buffered("dn", 0), _buffered("dnb", vdd),
         "Xcp up upb dn dnb pd_en irep vp vmid vdd 0 rentrack_cp\n",

@@ -62,12 +62,12 @@ Xk_f1 f1 vss vss vdd vdd f1_k sky130_fd_sc_hd__buf_2
 Xk_f2 f2 vss vss vdd vdd f2_k sky130_fd_sc_hd__buf_2
 
 * BIAS AND OSCILLATOR
-Xbias en_k fast_start_k itune ibias_dac ibias_gm ibias_fvc vmid vdd vss rentrack_bias
+Xbias en_k fast_start_k itune ibias_dac ibias_fvc vmid vdd vss rentrack_bias
 Xring en_k b0_k b1_k b2_k b3_k itune irep ck_div ck_out vdd vss rentrack_ring
 Xidac en_k fast_start_k t0_k t1_k t2_k t3_k t4_k t5_k t6_k t7_k t8_k t9_k t10_k t11_k t12_k t13_k t14_k
 + t15_k t16_k t17_k t18_k t19_k t20_k t21_k t22_k t23_k t24_k t25_k t26_k t27_k t28_k
 + t29_k t30_k d0_k d1_k d2_k d3_k d4_k f0_k f1_k f2_k ibias_dac itune vdd vss rentrack_idac
-Xgm fast_start_k vp vmid ibias_gm itune vdd vss rentrack_fine_gm
+Xgm vp vmid itune vdd vss rentrack_fine_gm
 
 * PROPORTIONAL PATH
 Xpfd ref div pd_en_k up upb dn dnb vdd vss rentrack_pfd
@@ -106,7 +106,6 @@ Cw_mc mc vss 2.0f $ 20 um
 Cw_pout pout vss 2.0f $ 20 um
 Cw_early_i early_i vss 2.0f $ 20 um
 Cw_ibias_dac ibias_dac vss 6.0f $ 60 um
-Cw_ibias_gm ibias_gm vss 6.0f $ 60 um
 Cw_ibias_fvc ibias_fvc vss 10.0f $ 100 um
 Cw_ref_n ref_n vss 1.0f $ 10 um
 
