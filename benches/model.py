@@ -19,7 +19,7 @@ MID_CODE = 512
 END_TEMPS = (-40.0, 125.0)
 MIDDLE_TEMPS = (0.0, 27.0, 85.0)
 MIDDLE_BANDS = (0, 5, 10, 15)
-VP_OFFSETS = (-0.1, 0.1)  # V from vmid, at the middle band and the corner temperature
+VP_OFFSETS = (-0.15, -0.1, 0.1, 0.15)  # V from vmid, at the middle band and the corner temperature
 WORKERS = 2
 
 # Ring points
@@ -250,7 +250,8 @@ def tuning_points(values, points):
             entry = {name: values[f"{name}_{index}"] for name in ("total", "dac", "fine", "irep")}
         except KeyError as exc:
             raise BenchError(f"tuning point {point} has no value {exc}") from None
-        if not entry["total"] > 0 or entry["dac"] < -1e-9 or entry["fine"] < -1e-9 or not entry["irep"] > 0:
+        # the fine transconductor's output is the difference of its two sides, of either sign
+        if not entry["total"] > 0 or entry["dac"] < -1e-9 or not entry["irep"] > 0:
             raise BenchError(f"tuning point {point}: currents with the wrong sign {entry}")
         found.append(entry)
     return found

@@ -39,43 +39,53 @@ Xdnon ddn dn vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xdnoff ddn dnb vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dump to vmid, as Xdnon
 
 * RP AND CR
-* Rp is fourteen 800 ohm units, each a parallel pair of the 1.6 kohm segment used in R_g.
-* Fourteen give K near 0.23 at tt (alpha 0.71), and 0.2 at ss, where alpha is 0.63.
-* Change the unit count to move Rp/R_g in steps of 0.25.
-Xrp1a vp rp1 vss sky130_fd_pr__res_high_po_0p35 l=0.64 ; 1.6 kohm segment
-Xrp1b vp rp1 vss sky130_fd_pr__res_high_po_0p35 l=0.64 ; 1.6 kohm segment
-Xrp2a rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp2b rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp3a rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp3b rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp4a rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp4b rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp5a rp4 rp5 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp5b rp4 rp5 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp6a rp5 rp6 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp6b rp5 rp6 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp7a rp6 rp7 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp7b rp6 rp7 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp8a rp7 rp8 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp8b rp7 rp8 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp9a rp8 rp9 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp9b rp8 rp9 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp10a rp9 rp10 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp10b rp9 rp10 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp11a rp10 rp11 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp11b rp10 rp11 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp12a rp11 rp12 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp12b rp11 rp12 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp13a rp12 rp13 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp13b rp12 rp13 vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp14a rp13 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xrp14b rp13 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
-Xcr1 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF, four give Cr = 2.0 pF and a 7 MHz ripple pole with 11.2 kohm
-Xcr2 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-Xcr3 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-Xcr4 vp vmid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* Rp is twenty-one 1.6 kohm segments in series, the segment of the fine transconductor's
+* resistors, so Rp times its conductance is a ratio of like parts: K near 0.23 at tt.
+Xrp1 vp rp1 vss sky130_fd_pr__res_high_po_0p35 l=0.64 ; 1.6 kohm segment
+Xrp2 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp3 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp4 rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp5 rp4 rp5 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp6 rp5 rp6 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp7 rp6 rp7 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp8 rp7 rp8 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp9 rp8 rp9 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp10 rp9 rp10 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp11 rp10 rp11 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp12 rp11 rp12 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp13 rp12 rp13 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp14 rp13 rp14 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp15 rp14 rp15 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp16 rp15 rp16 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp17 rp16 rp17 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp18 rp17 rp18 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp19 rp18 rp19 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp20 rp19 rp20 vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xrp21 rp20 vmid vss sky130_fd_pr__res_high_po_0p35 l=0.64
+Xcr1 vp vmid sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 ; 0.33 pF, two give Cr = 0.67 pF and a 7 MHz ripple pole with 33.6 kohm
+Xcr2 vp vmid sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 
 * WIRING
+Cw_rp1 rp1 vss 0.3f ; 3 um route
+Cw_rp2 rp2 vss 0.3f ; 3 um route
+Cw_rp3 rp3 vss 0.3f ; 3 um route
+Cw_rp4 rp4 vss 0.3f ; 3 um route
+Cw_rp5 rp5 vss 0.3f ; 3 um route
+Cw_rp6 rp6 vss 0.3f ; 3 um route
+Cw_rp7 rp7 vss 0.3f ; 3 um route
+Cw_rp8 rp8 vss 0.3f ; 3 um route
+Cw_rp9 rp9 vss 0.3f ; 3 um route
+Cw_rp10 rp10 vss 0.3f ; 3 um route
+Cw_rp11 rp11 vss 0.3f ; 3 um route
+Cw_rp12 rp12 vss 0.3f ; 3 um route
+Cw_rp13 rp13 vss 0.3f ; 3 um route
+Cw_rp14 rp14 vss 0.3f ; 3 um route
+Cw_rp15 rp15 vss 0.3f ; 3 um route
+Cw_rp16 rp16 vss 0.3f ; 3 um route
+Cw_rp17 rp17 vss 0.3f ; 3 um route
+Cw_rp18 rp18 vss 0.3f ; 3 um route
+Cw_rp19 rp19 vss 0.3f ; 3 um route
+Cw_rp20 rp20 vss 0.3f ; 3 um route
 Cw_enb enb vss 2f ; 20 um route
 Cw_sref sref vss 0.3f ; 3 um route
 Cw_vcp vcp vss 3f ; 30 um route
@@ -89,16 +99,5 @@ Cw_na na vss 2f ; 20 um route
 Cw_snr snr vss 0.3f ; 3 um route
 Cw_sdn sdn vss 0.3f ; 3 um route
 Cw_ddn ddn vss 0.5f ; 5 um route
-Cw_rp1 rp1 vss 0.3f ; 3 um route
-Cw_rp2 rp2 vss 0.3f ; 3 um route
-Cw_rp3 rp3 vss 0.3f ; 3 um route
-Cw_rp4 rp4 vss 0.3f ; 3 um route
-Cw_rp5 rp5 vss 0.3f ; 3 um route
-Cw_rp6 rp6 vss 0.3f ; 3 um route
-Cw_rp7 rp7 vss 0.3f ; 3 um route
-Cw_rp8 rp8 vss 0.3f ; 3 um route
-Cw_rp9 rp9 vss 0.3f ; 3 um route
-Cw_rp10 rp10 vss 0.3f ; 3 um route
-Cw_rp11 rp11 vss 0.3f ; 3 um route
 
 .ends rentrack_cp

@@ -100,8 +100,7 @@ class RingFit:
 
     def _current_at(self, code, temp, vp=0.0):
         codes, dac, base, fine0 = self._current_parts(temp)
-        fine = np.maximum(fine0 + self.fine_shift(vp), 0.0)
-        return base + np.interp(code, codes, dac) + fine
+        return base + np.interp(code, codes, dac) + fine0 + self.fine_shift(vp)
 
     # FREQUENCY AT A MEASURED TEMPERATURE
 
@@ -220,10 +219,12 @@ class RingFit:
         dac = np.maximum(dac, 0.0)
 
         vp = np.linspace(-2 * FINE_LIMIT, 2 * FINE_LIMIT, 241)
-        fine = np.maximum(fine0 + self.fine_shift(vp), 0.0)
+        fine = fine0 + self.fine_shift(vp)
 
-        low_current = base + dac[0]
-        high_current = base + dac[-1] + fine.max()
+        low_current = base + dac[0] + min(fine.min(), 0.0)
+        high_current = base + dac[-1] + max(fine.max(), 0.0)
+        if not low_current > 0:
+            raise ValueError(f"band {band} at {temp:g} C: the fine current can take the tuning current below zero")
         current = np.geomspace(0.7 * low_current, 1.3 * high_current, 96)
         # f(I) through the fitted frequency, read back along a DAC-like current axis
         reference = self.current(codes, temp)
