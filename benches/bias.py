@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import loop  # noqa: E402
 import ring  # noqa: E402
 import waveform as wf  # noqa: E402
 from common import BenchError  # noqa: E402
@@ -31,6 +32,16 @@ VMID_TOLERANCE = 5e-3
 RING_TOLERANCE = 5e-4
 RING_WINDOW = 8              # cycles a frequency is taken over; one cycle scatters 0.1% at the 25 ps step
 WAKE_SAVED = ("v(vmid)", "v(ck_div)", "v(vp)", "v(itune)", "i(vdd)")
+
+# Slow wake and cold start: the tuning blocks into a copy of the ring's input devices, which
+# does not oscillate, over about five time constants of the 2 kHz gate-line filters. The ring
+# moves by alpha (below one) times the current's change, so the current's tolerance bounds it.
+SLOW_STOP = 400e-6
+SLOW_STEP = 50e-9
+SUPPLY_RISE = 1e-6
+COLD_AT = 2e-6
+F_REF = 40e6
+SLOW_SAVED = ("i(vsense)", "v(vmid)")
 
 
 # MEASUREMENTS
@@ -117,7 +128,7 @@ def dc_deck(corner):
              ".control\n" + common.CONTROL_PREAMBLE]
     for temp in TEMPS:
         lines.append(f"option temp={temp:g}\nop\n")
-        lines.append("print i(vbase) i(vdac) i(vgm) i(vfvc) v(vmid) i(vdd)\ndestroy all\n")
+        lines.append("print i(vbase) i(vdac) i(vfvc) v(vmid) i(vdd)\ndestroy all\n")
     # Standby draw: the core and vmid stay up, the outputs are switched off
     lines.append(f"alter ven dc=0\noption temp={corner.temp:g}\nop\nprint i(vdd) v(vmid)\n")
     lines.append(".endc\n.end\n")
@@ -161,16 +172,90 @@ def wake_deck(corner, out_dir, wake):
     return "".join(lines)
 
 
+def ring_input_lines():
+    """The ring's itune diodes, pump replica and stop device, renamed onto this bench's nets."""
+    text = (common.ROOT / "cells" / "ring.spice").read_text()
+    body = text[text.index(".subckt rentrack_ring "):]
+    body = body[:body.index(".ends")]
+    stops = [line.split("$")[0].strip() for line in body.splitlines()
+             if re.match(r"^X\S+ itune enb vss vss sky130_fd_pr__", line)
+             or re.match(r"^X\S+ enb en (vdd|vss) (vdd|vss) sky130_fd_pr__", line)]
+    if len(stops) != 3:
+        raise BenchError("rentrack_ring's stop device and enable inverter were not found")
+    lines = loop.ring_input_devices().splitlines() + stops
+    renamed = [re.sub(r"\b(itune|irep|enb)\b", r"\1_r", re.sub(r"\bvss\b", "0", line)) for line in lines]
+    return "\n".join(f"{line.split()[0]}_r {' '.join(line.split()[1:])}" for line in renamed) + "\n"
+
+
+def slow_deck(corner, out_dir, mode):
+    """The tuning blocks into the ring's input devices. mode: wake (from standby), held (enabled
+    operating point only) or cold (supply ramp, then the logic's cold start with fast_start)."""
+    vdd = corner.vdd
+    therm, binary = ring.code_bits(CODE)
+    fast_cycles = common.rtl_parameter("FAST_START_CYCLES")
+    if mode == "wake":
+        supply, en, fast = f"{vdd}", f"PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + 100e-12:.4g} {vdd})", "0"
+    elif mode == "held":
+        supply, en, fast = f"{vdd}", f"{vdd}", "0"
+    elif mode == "cold":
+        fall = COLD_AT + fast_cycles / F_REF
+        supply = f"PWL(0 0 {SUPPLY_RISE:.4g} {vdd})"
+        en = f"PWL(0 0 {COLD_AT:.4g} 0 {COLD_AT + 100e-12:.4g} {vdd})"
+        fast = f"PWL(0 0 {COLD_AT:.4g} 0 {COLD_AT + 100e-12:.4g} {vdd} {fall:.4g} {vdd} {fall + 100e-12:.4g} 0)"
+    else:
+        raise BenchError(f"unknown slow run {mode!r}")
+    lines = [f"rentrack bias {mode}, {corner.name}\n", corner.includes(),
+             f"Vdd vdd 0 {supply}\nVen en_src 0 {en}\nVfast fast_src 0 {fast}\n",
+             ring._buffer("ben", "en_src", "en"), ring._buffer("bfast", "fast_src", "fast_start")]
+    for i, bit in enumerate(therm):
+        lines.append(f"Vt{i} t{i} 0 {vdd if bit else 0}\n")
+    for i, bit in enumerate(binary):
+        lines.append(f"Vd{i} d{i} 0 {vdd if bit else 0}\n")
+    ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)] + [f"f{i}" for i in range(3)])
+    lines += [
+        "Vf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
+        "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
+        f"Xidac en fast_start {ports} ibias_dac itune vdd 0 rentrack_idac\n",
+        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
+        f"Vpd pd 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n",
+        "Xcp up upb dn dnb pd irep_r vp vmid vdd 0 rentrack_cp\n",
+        ring._device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1),
+        # RING INPUT
+        "Vsense itune itune_r 0\n",
+        ring_input_lines(),
+    ]
+    lines.append(".control\n" + common.CONTROL_PREAMBLE + "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
+    if mode == "held":
+        lines.append("op\nprint i(vsense)\n")
+    else:
+        lines.append("save " + " ".join(SLOW_SAVED) + "\n")
+        lines.append(f"tran 1n {SLOW_STOP:.4e} 0 {SLOW_STEP:.3e}\n")
+        lines.append(f"wrdata {out_dir}/slow.txt " + " ".join(SLOW_SAVED) + "\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
 # RUNS
+
+def run_slow(corner, mode):
+    folder = corner.workdir(f"slow_{mode}")
+    out = common.run_ngspice(slow_deck(corner, folder, mode), folder, "slow")
+    if mode == "held":
+        found = re.findall(r"^i\(vsense\)\s*=\s*(\S+)", out, re.M)
+        if len(found) != 1 or not float(found[0]) > 0:
+            raise BenchError(f"{folder}: no positive tuning current at the enabled operating point")
+        return float(found[0])
+    return ring.read_wrdata(folder / "slow.txt", SLOW_SAVED)
+
 
 def run_dc(corner):
     folder = corner.workdir("dc")
     out = common.run_ngspice(dc_deck(corner), folder, "dc")
     columns = {}
-    for name in ("i(vbase)", "i(vdac)", "i(vgm)", "i(vfvc)", "v(vmid)", "i(vdd)"):
+    for name in ("i(vbase)", "i(vdac)", "i(vfvc)", "v(vmid)", "i(vdd)"):
         columns[name] = [float(m) for m in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", out, re.M)]
     want = len(TEMPS)
-    if any(len(columns[n]) != want for n in ("i(vbase)", "i(vdac)", "i(vgm)", "i(vfvc)")) or \
+    if any(len(columns[n]) != want for n in ("i(vbase)", "i(vdac)", "i(vfvc)")) or \
             len(columns["v(vmid)"]) != want + 1 or len(columns["i(vdd)"]) != want + 1:
         raise BenchError(f"{folder}: expected {want} operating points and one in standby")
     return columns
@@ -197,17 +282,16 @@ def main(argv=None):
     # CURRENTS AND VMID AGAINST TEMPERATURE
     base = [x * 1e6 for x in dc["i(vbase)"]]
     dac = [x * 1e6 for x in dc["i(vdac)"]]
-    gm = [x * 1e6 for x in dc["i(vgm)"]]
     fvc = [x * 1e6 for x in dc["i(vfvc)"]]
     vmid = dc["v(vmid)"][:len(TEMPS)]
-    if min(base + dac + gm + fvc) <= 0:
+    if min(base + dac + fvc) <= 0:
         raise BenchError("an output current of the bias flows the wrong way or not at all")
     at27 = TEMPS.index(27.0)
     print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, outputs at itune {ITUNE_VOLTS} V "
           f"and {DIODE_DROP} V below the supply")
-    print(f"{'temp C':>7}{'I_base uA':>11}{'I_dac uA':>10}{'I_gm uA':>9}{'I_fvc uA':>10}{'vmid V':>9}{'supply uA':>11}")
+    print(f"{'temp C':>7}{'I_base uA':>11}{'I_dac uA':>10}{'I_fvc uA':>10}{'vmid V':>9}{'supply uA':>11}")
     for k, temp in enumerate(TEMPS):
-        print(f"{temp:7g}{base[k]:11.2f}{dac[k]:10.3f}{gm[k]:9.3f}{fvc[k]:10.3f}{vmid[k]:9.4f}"
+        print(f"{temp:7g}{base[k]:11.2f}{dac[k]:10.3f}{fvc[k]:10.3f}{vmid[k]:9.4f}"
               f"{-dc['i(vdd)'][k] * 1e6:11.1f}")
     standby_ua = -dc["i(vdd)"][-1] * 1e6
     print(f"standby at {corner.temp:g} C: {standby_ua:.1f} uA from the supply, vmid {dc['v(vmid)'][-1]:.4f} V "

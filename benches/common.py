@@ -133,6 +133,21 @@ def run_ngspice(deck, workdir, name="run"):
     return out
 
 
+def rtl_parameter(name, module="rentrack_logic", path=ROOT / "rtl" / "rentrack_logic.sv"):
+    """The default of an integer parameter of the logic's top module, which benches time their runs by."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise BenchError(f"the logic's source {path} can't be read: {exc.strerror}") from None
+    header = re.search(rf"^module\s+{re.escape(module)}\s*#\((.*?)\)\s*\(", text, re.M | re.S)
+    if not header:
+        raise BenchError(f"{path} has no parameterised module {module}")
+    found = re.findall(rf"\bparameter\s+int\s+{re.escape(name)}\s*=\s*(\d+)\b", header.group(1))
+    if len(found) != 1:
+        raise BenchError(f"module {module} declares parameter {name} {len(found)} times, not once")
+    return int(found[0])
+
+
 def values(text, names=None):
     """The last value printed under each name; every name asked for must be there."""
     found = {}

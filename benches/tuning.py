@@ -15,7 +15,6 @@ from common import BenchError  # noqa: E402
 # Codes at the ends and middle of the band search's window (32 to 68% of the span), vp at vmid
 CODES = (328, 512, 696)
 BAND = 8
-FREQUENCIES = (1e4, 1e5, 1e6)
 SPOT = (1e4, 1e6)
 BLOCKS = ("bias", "idac", "gm", "cp", "ring")
 NAMES = {"bias": "bias", "idac": "idac", "gm": "fine_gm", "cp": "pump and Rp", "ring": "ring"}
@@ -77,6 +76,16 @@ def relative(power, current, blocks=TUNING_BLOCKS):
     return np.sqrt(sum(power[b] for b in blocks)) / current
 
 
+def worst_code(figures):
+    """(value, code) of the largest figure over codes."""
+    if not figures:
+        raise BenchError("no code to compare")
+    code = max(figures, key=lambda c: figures[c])
+    if not np.isfinite(figures[code]):
+        raise BenchError(f"figure at code {code} is not finite")
+    return float(figures[code]), code
+
+
 # DECK
 
 def _buffered(net, level):
@@ -116,18 +125,16 @@ def circuit(vdd, band, code):
     return "".join(lines)
 
 
-def noise_deck(corner, band, code, out_dir):
+def noise_deck(corner, band, code, out_dir, sweep=(1, SPOT[0], SPOT[-1])):
     lines = [f"rentrack tuning current noise, {corner.name}, code {code}\n", corner.includes(),
              circuit(corner.vdd, band, code)]
     # KLU gives wrong .noise results, so this deck keeps the default solver
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
     lines.append(f"option temp={corner.temp:g}\nop\nprint i(vsense)\n")
-    points = len(FREQUENCIES)
-    lines.append(f"noise v(sense) vdd dec 1 {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g} 1\n")
+    per_decade, start, stop = sweep
+    lines.append(f"noise v(sense) vdd dec {int(per_decade)} {start:g} {stop:g} 1\n")
     lines.append(f"setplot noise1\nwrdata {out_dir}/noise.txt all\n")
     lines.append(".endc\n.end\n")
-    if points != 3:
-        raise BenchError("the deck's sweep holds one point a decade")
     return "".join(lines)
 
 
@@ -154,10 +161,13 @@ def read_spectra(path):
 
 # RUNS
 
-def run_noise(corner, code, band=BAND, tag=None):
-    """Block shares of the itune current noise at one code: (frequencies, power by block, current)."""
+def run_noise(corner, code, band=BAND, tag=None, sweep=(1, SPOT[0], SPOT[-1])):
+    """Block shares of the itune current noise at one code: (frequencies, power by block, current).
+
+    sweep is (points a decade, first and last frequency in Hz); ngspice's .noise runs at the
+    corner's temperature with vp held at vmid by the idle pump."""
     folder = corner.workdir(tag or f"noise{code}")
-    out = common.run_ngspice(noise_deck(corner, band, code, folder), folder, "noise")
+    out = common.run_ngspice(noise_deck(corner, band, code, folder, sweep), folder, "noise")
     found = re.findall(r"^i\(vsense\)\s*=\s*(\S+)", out, re.M)
     if len(found) != 1:
         raise BenchError(f"{folder}: no tuning current printed")
@@ -190,7 +200,7 @@ def main(argv=None):
 
     print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, {corner.temp:g} C; band {BAND}, "
           f"vp held at vmid by the idle pump's Rp; .noise of the current into the ring's itune diode")
-    worst = {}
+    spot = {f: {} for f in SPOT}
     for code, (frequencies, power, current) in runs.items():
         rel = relative(power, current)
         print(f"code {code}: I_itune {current * 1e6:.1f} uA; bias, idac and fine_gm together "
@@ -201,13 +211,12 @@ def main(argv=None):
                 f"{NAMES.get(b, b)} {math.sqrt(at(frequencies, power[b], f)) / current * 1e9:.1f} ppb "
                 f"({at(frequencies, power[b], f) / total * 100:.0f}%)" for b in BLOCKS + ("other",)))
         for f in SPOT:
-            value = at(frequencies, rel, f)
-            if value > worst.get(f, (0.0, None))[0]:
-                worst[f] = (value, code)
+            spot[f][code] = at(frequencies, rel, f)
 
-    common.emit("tuning.noise_10khz_ppb", worst[1e4][0] * 1e9, f"worst code {worst[1e4][1]}")
-    common.emit("tuning.noise_1mhz_ppb", worst[1e6][0] * 1e9, f"worst code {worst[1e6][1]}")
-    print(f"simulated {len(CODES)} operating points with .noise at {len(FREQUENCIES)} frequencies, "
+    for f, name in zip(SPOT, ("tuning.noise_10khz_ppb", "tuning.noise_1mhz_ppb")):
+        value, code = worst_code(spot[f])
+        common.emit(name, value * 1e9, f"worst code {code}")
+    print(f"simulated {len(CODES)} operating points with .noise at {len(SPOT) + 1} frequencies, "
           f"wall time {time.time() - begin:.0f} s")
     return 0
 

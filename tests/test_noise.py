@@ -1,0 +1,72 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import noise  # noqa: E402
+
+ALPHA = 0.72
+F_OUT = 640e6
+WHITE = (30e-9) ** 2
+
+
+def band_grid(points_per_decade=50):
+    return np.geomspace(1e3, 1e8, 5 * points_per_decade + 1)
+
+
+# CURRENT NOISE TO JITTER
+
+def test_white_noise_without_loop_known_answer():
+    freq = band_grid()
+    jitter = noise.tuning_jitter(freq, np.full(freq.size, WHITE), ALPHA, F_OUT, np.ones(freq.size))
+    variance = (ALPHA * F_OUT) ** 2 * WHITE * (1 / 1e4 - 1 / 2e7)
+    assert jitter == pytest.approx(math.sqrt(variance) / (2 * math.pi * F_OUT), rel=1e-3)
+
+
+def test_first_order_high_pass_known_answer():
+    freq = band_grid()
+    corner = 1.5e6
+    transfer = freq / np.sqrt(freq ** 2 + corner ** 2)
+    jitter = noise.tuning_jitter(freq, np.full(freq.size, WHITE), ALPHA, F_OUT, transfer)
+    variance = (ALPHA * F_OUT) ** 2 * WHITE / corner * (math.atan(2e7 / corner) - math.atan(1e4 / corner))
+    assert jitter == pytest.approx(math.sqrt(variance) / (2 * math.pi * F_OUT), rel=5e-3)
+
+
+def test_jitter_scales_with_alpha_and_noise_amplitude():
+    freq = band_grid(10)
+    flat = np.ones(freq.size)
+    base = noise.tuning_jitter(freq, np.full(freq.size, WHITE), ALPHA, F_OUT, flat)
+    assert noise.tuning_jitter(freq, np.full(freq.size, 4 * WHITE), ALPHA, F_OUT, flat) == pytest.approx(2 * base)
+    assert noise.tuning_jitter(freq, np.full(freq.size, WHITE), 2 * ALPHA, F_OUT, flat) == pytest.approx(2 * base)
+
+
+def test_power_law_between_sparse_points():
+    # 1/f noise given at one point a decade integrates as its power law
+    freq = np.geomspace(1e3, 1e8, 6)
+    psd = WHITE * 1e6 / freq
+    jitter = noise.tuning_jitter(freq, psd, ALPHA, F_OUT, np.ones(freq.size))
+    variance = (ALPHA * F_OUT) ** 2 * WHITE * 1e6 * 0.5 * (1 / 1e4 ** 2 - 1 / 2e7 ** 2)
+    assert jitter == pytest.approx(math.sqrt(variance) / (2 * math.pi * F_OUT), rel=1e-3)
+
+
+@pytest.mark.parametrize("freq, psd", [
+    (np.array([1e3, 1e8]), np.array([WHITE, math.nan])),
+    (np.array([1e3, 1e8]), np.array([WHITE, -WHITE])),
+    (np.array([1e8, 1e3]), np.array([WHITE, WHITE])),
+    (np.array([1e5, 1e8]), np.array([WHITE, WHITE])),
+    (np.array([1e3]), np.array([WHITE])),
+])
+def test_garbled_spectrum_fails(freq, psd):
+    with pytest.raises(ValueError):
+        noise.tuning_jitter(freq, psd, ALPHA, F_OUT, np.ones(freq.size))
+
+
+def test_transfer_of_wrong_length_fails():
+    freq = band_grid(5)
+    with pytest.raises(ValueError):
+        noise.tuning_jitter(freq, np.full(freq.size, WHITE), ALPHA, F_OUT, np.ones(freq.size - 1))
