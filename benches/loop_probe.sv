@@ -1,4 +1,4 @@
-// Bench wrapper that runs the loop logic and prints its DAC code each reference cycle.
+// Bench wrapper that runs the loop logic and prints its DAC word each reference cycle.
 `timescale 1ns / 1ps
 
 module loop_probe #(
@@ -11,7 +11,8 @@ module loop_probe #(
   input  logic        early,
   output logic [3:0]  band,
   output logic [30:0] therm,
-  output logic [4:0]  bin
+  output logic [4:0]  bin,
+  output logic [2:0]  fine
 );
 
   rentrack_loop_logic #(
@@ -24,14 +25,15 @@ module loop_probe #(
     .early(early),
     .band(band),
     .therm(therm),
-    .bin(bin)
+    .bin(bin),
+    .fine(fine)
   );
 
-  // printed after the falling edge has registered the new code, from the first edge at which
+  // printed after the falling edge has registered the new word, from the first edge at which
   // the accumulator is known (the logic's first reset); the lock flag is printed as 1 only when set
   always @(negedge \ref )
     #0.2 if (!$isunknown(logic_under_test.level))
-      $display("dac_code %0.3f %0d %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
-               logic_under_test.level, logic_under_test.locked === 1'b1);
+      $display("dac_code %0.3f %0d %0d %0d %0d %0d %0d", $realtime, $countones(therm) * 32 + bin, early, rst_n,
+               logic_under_test.level, logic_under_test.locked === 1'b1, fine);
 
 endmodule

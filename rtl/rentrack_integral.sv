@@ -1,4 +1,4 @@
-// Integral path: bang-bang accumulator, sigma-delta dither and the DAC code split.
+// Integral path: bang-bang accumulator, sigma-delta dither and the DAC word split.
 `timescale 1ns / 1ps
 
 module rentrack_integral #(
@@ -12,14 +12,16 @@ module rentrack_integral #(
   input  logic        load,
   input  logic [19:0] load_level,  // 10.10 fixed point
   output logic [19:0] level,       // 10.10 fixed point
-  output logic [9:0]  code,
+  output logic [9:0]  code,        // integer part of the DAC word
   output logic [30:0] therm,
-  output logic [4:0]  bin
+  output logic [4:0]  bin,
+  output logic [2:0]  fine         // 1/2, 1/4 and 1/8 LSB
 );
 
-  localparam int FRACTION_BITS = 10;
+  localparam int WORD_BITS = 13;
+  localparam int WORD_SHIFT = 20 - WORD_BITS;
   localparam int MODULATOR_BITS = 6;
-  localparam logic [19:0] LEVEL_MAX = {10'd1023, 10'd0};
+  localparam logic [19:0] LEVEL_MAX = '1;  // 1023 + 1023/1024, so the word reaches 1023 + 7/8
   localparam logic [9:0] RESET_CODE_BITS = RESET_CODE[9:0];
 
   // a shift rather than a loop, which Icarus runs several times faster
@@ -53,23 +55,26 @@ module rentrack_integral #(
     if (!rst_n)
       level <= {RESET_CODE_BITS, 10'd0};
     else if (load)
-      level <= (load_level > LEVEL_MAX) ? LEVEL_MAX : load_level;
+      level <= load_level;
     else if (!hold) begin
       if (early)
         level <= lowered[20] ? 20'd0 : lowered[19:0];
       else
-        level <= (raised > {1'b0, LEVEL_MAX}) ? LEVEL_MAX : raised[19:0];
+        level <= raised[20] ? LEVEL_MAX : raised[19:0];
     end
   end
 
-  // MODULATOR AND DAC CODE
-  // Runs on the falling edge so the DAC moves away from the phase detectors' edge.
+  // MODULATOR AND DAC WORD
+  // Runs on the falling edge so the DAC moves away from the phase detectors' edge. The
+  // 13-bit word is level[19:7], and the residue takes level[6:1], so the dither is 1/8 LSB.
   logic [MODULATOR_BITS-1:0] residue;
   logic [MODULATOR_BITS:0] sum;
-  logic [9:0] next_code;
+  logic [WORD_BITS:0] carried;
+  logic [WORD_BITS-1:0] next_word;
 
-  assign sum = {1'b0, residue} + {1'b0, level[FRACTION_BITS-1 -: MODULATOR_BITS]};
-  assign next_code = level[19:FRACTION_BITS] + {9'd0, sum[MODULATOR_BITS]};
+  assign sum = {1'b0, residue} + {1'b0, level[WORD_SHIFT-1 -: MODULATOR_BITS]};
+  assign carried = {1'b0, level[19:WORD_SHIFT]} + {{WORD_BITS{1'b0}}, sum[MODULATOR_BITS]};
+  assign next_word = carried[WORD_BITS] ? {WORD_BITS{1'b1}} : carried[WORD_BITS-1:0];
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -77,11 +82,13 @@ module rentrack_integral #(
       code <= RESET_CODE_BITS;
       therm <= thermometer(RESET_CODE_BITS[9:5]);
       bin <= RESET_CODE_BITS[4:0];
+      fine <= '0;
     end else begin
       residue <= sum[MODULATOR_BITS-1:0];
-      code <= next_code;
-      therm <= thermometer(next_code[9:5]);
-      bin <= next_code[4:0];
+      code <= next_word[12:3];
+      therm <= thermometer(next_word[12:8]);
+      bin <= next_word[7:3];
+      fine <= next_word[2:0];
     end
   end
 

@@ -429,6 +429,7 @@ endmodule
 
 module rentrack_sequencer #(
   parameter int BIAS_CYCLES = 40,       // bias core and filter settling
+  parameter int FAST_START_CYCLES = 24, // filter resistors shorted, from the start of the bias wait
   parameter int RING_CYCLES = 16,       // ring start
   parameter int WAKE_RING_CYCLES = 12,  // ring restart from standby, 300 ns
   parameter int RELEASE_CYCLES = 2      // divider release to its first edge
@@ -441,6 +442,7 @@ module rentrack_sequencer #(
   input  logic search_finished,
   input  logic search_cal_fail,
   output logic bias_enable,
+  output logic fast_start,       // cold start only
   output logic ring_enable,
   output logic divider_reset,
   output logic loop_enable,      // PFD, pump and accumulator
@@ -539,15 +541,19 @@ module rentrack_sequencer #(
 
   // OUTPUTS
   // Registered from the state, one cycle behind it, so the analog enables never glitch.
+  // fast_start rises with bias_enable and falls BIAS_CYCLES - FAST_START_CYCLES cycles
+  // before the ring is enabled, so the switches' charge steps settle first.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       bias_enable <= 1'b0;
+      fast_start <= 1'b0;
       ring_enable <= 1'b0;
       divider_reset <= 1'b1;
       loop_enable <= 1'b0;
       search_abort <= 1'b0;
     end else begin
       bias_enable <= state != OFF;
+      fast_start <= state == BIAS && count < 7'(FAST_START_CYCLES);
       ring_enable <= state != OFF && state != BIAS;
       divider_reset <= state == OFF || state == BIAS || state == RING;
       loop_enable <= state == CLOSED;
@@ -561,6 +567,7 @@ endmodule
 module rentrack_logic #(
   parameter int HALF_STEP = 124,     // half a band step in DAC codes
   parameter int BIAS_CYCLES = 40,
+  parameter int FAST_START_CYCLES = 24,
   parameter int RING_CYCLES = 16,
   parameter int WAKE_RING_CYCLES = 12,
   parameter int RELEASE_CYCLES = 2
@@ -581,8 +588,10 @@ module rentrack_logic #(
   output logic [3:0]  band,
   output logic [30:0] therm,
   output logic [4:0]  bin,
+  output logic [2:0]  fine,          // 1/2, 1/4 and 1/8 LSB
   output logic [2:0]  swallow,       // S = N - 12
   output logic        bias_enable,
+  output logic        fast_start,    // shorts the tuning filters' resistors
   output logic        ring_enable,
   output logic        divider_reset,
   output logic        loop_enable,   // PFD and pump
@@ -641,6 +650,7 @@ module rentrack_logic #(
 
   rentrack_sequencer #(
     .BIAS_CYCLES(BIAS_CYCLES),
+    .FAST_START_CYCLES(FAST_START_CYCLES),
     .RING_CYCLES(RING_CYCLES),
     .WAKE_RING_CYCLES(WAKE_RING_CYCLES),
     .RELEASE_CYCLES(RELEASE_CYCLES)
@@ -653,6 +663,7 @@ module rentrack_logic #(
     .search_finished(search_finished),
     .search_cal_fail(cal_fail),
     .bias_enable(bias_enable),
+    .fast_start(fast_start),
     .ring_enable(ring_enable),
     .divider_reset(divider_reset),
     .loop_enable(loop_enable),
@@ -709,7 +720,8 @@ module rentrack_logic #(
     .level(level),
     .code(),
     .therm(therm),
-    .bin(bin)
+    .bin(bin),
+    .fine(fine)
   );
 
   assign code = level[19:10];

@@ -13,7 +13,8 @@ module rentrack_loop_logic #(
   input  logic        early,
   output logic [3:0]  band,
   output logic [30:0] therm,
-  output logic [4:0]  bin
+  output logic [4:0]  bin,
+  output logic [2:0]  fine
 );
 
   localparam logic [3:0] BAND_BITS = PRESET_BAND[3:0];
@@ -40,7 +41,8 @@ module rentrack_loop_logic #(
     .level(level),
     .code(code),
     .therm(therm),
-    .bin(bin)
+    .bin(bin),
+    .fine(fine)
   );
 
   // LOCK

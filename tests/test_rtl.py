@@ -134,6 +134,10 @@ def test_integral_bench_passes(tmp_path):
     ("always_ff @(negedge ref_clk", "always_ff @(posedge ref_clk"),
     ("thermometer = ~(31'h7fff_ffff << count);", "thermometer = ~(31'h7fff_ffff << (count + 5'd1));"),
     ("level <= lowered[20] ? 20'd0 : lowered[19:0];", "level <= lowered[19:0];"),
+    ("assign next_word = carried[WORD_BITS] ? {WORD_BITS{1'b1}} : carried[WORD_BITS-1:0];",
+     "assign next_word = carried[WORD_BITS-1:0];"),
+    ("fine <= next_word[2:0];", "fine <= {next_word[0], next_word[1], next_word[2]};"),
+    ("level[WORD_SHIFT-1 -: MODULATOR_BITS]", "level[WORD_SHIFT+2 -: MODULATOR_BITS]"),
 ])
 @needs_iverilog
 def test_integral_bench_catches_a_fault(tmp_path, old, new):
@@ -152,7 +156,9 @@ def test_reset_leaves_no_unknown(tmp_path):
 
 @pytest.mark.parametrize("target, line", [
     ("integral", "      bin <= RESET_CODE_BITS[4:0];\n"),
+    ("integral", "      fine <= '0;\n"),
     ("control", "      divider_reset <= 1'b1;\n"),
+    ("control", "      fast_start <= 1'b0;\n"),
 ])
 @needs_iverilog
 def test_reset_test_catches_an_unassigned_output(tmp_path, target, line):
@@ -248,6 +254,10 @@ def test_control_bench_passes(tmp_path, bench):
     ("tb_rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", "if (1'b0) begin"),
     ("tb_rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", "if (codes_valid) begin"),
     ("tb_rentrack_sequencer.sv", "count == 7'(WAKE_RING_CYCLES - 1)", "count == 7'(WAKE_RING_CYCLES)"),
+    ("tb_rentrack_sequencer.sv", "fast_start <= state == BIAS && count < 7'(FAST_START_CYCLES);",
+     "fast_start <= state == BIAS;"),
+    ("tb_rentrack_sequencer.sv", "fast_start <= state == BIAS && count < 7'(FAST_START_CYCLES);",
+     "fast_start <= state != OFF && count < 7'(FAST_START_CYCLES);"),
 ])
 @needs_iverilog
 def test_control_bench_catches_a_fault(tmp_path, bench, old, new):

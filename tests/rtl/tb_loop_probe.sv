@@ -9,6 +9,7 @@ module tb_loop_probe;
   logic [3:0] band;
   logic [30:0] therm;
   logic [4:0] bin;
+  logic [2:0] fine;
 
   loop_probe #(.PRESET_CODE(457), .PRESET_BAND(5)) probe (
     .\ref (ref_clk),
@@ -16,7 +17,8 @@ module tb_loop_probe;
     .early(early),
     .band(band),
     .therm(therm),
-    .bin(bin)
+    .bin(bin),
+    .fine(fine)
   );
 
   // the first falling edge comes at 0.2 ns, before any rising edge has applied the reset

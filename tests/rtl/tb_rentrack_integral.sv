@@ -5,7 +5,8 @@ module tb_rentrack_integral;
 
   `include "checks.svh"
 
-  localparam logic [19:0] LEVEL_MAX = {10'd1023, 10'd0};
+  localparam logic [19:0] LEVEL_MAX = 20'hfffff;
+  localparam logic [12:0] WORD_MAX = 13'h1fff;
 
   logic        early = 1'b0;
   logic        hold = 1'b0;
@@ -16,6 +17,7 @@ module tb_rentrack_integral;
   wire  [9:0]  code;
   wire  [30:0] therm;
   wire  [4:0]  bin;
+  wire  [2:0]  fine;
 
   rentrack_integral #(.RESET_CODE(512)) dut (
     .ref_clk(ref_clk),
@@ -28,12 +30,18 @@ module tb_rentrack_integral;
     .level(level),
     .code(code),
     .therm(therm),
-    .bin(bin)
+    .bin(bin),
+    .fine(fine)
   );
 
   // HELPERS
   function automatic string failure_state;
-    return $sformatf(" at %0t ns: level %h code %0d therm %b bin %0d", $time, level, code, therm, bin);
+    return $sformatf(" at %0t ns: level %h code %0d therm %b bin %0d fine %0d", $time, level, code, therm, bin,
+                     fine);
+  endfunction
+
+  function automatic int word;
+    return 8 * (32 * $countones(therm) + bin) + fine;
   endfunction
 
   // early moves just after the falling edge, as the retime flop does.
@@ -70,7 +78,7 @@ module tb_rentrack_integral;
   always @(negedge ref_clk)
     last_fall = $time;
 
-  always @(therm or bin or code) begin
+  always @(therm or bin or fine or code) begin
     if (rst_n === 1'b1) begin
       output_changes++;
       if (ref_clk !== 1'b0 || $time != last_fall) begin
@@ -82,10 +90,9 @@ module tb_rentrack_integral;
 
   // SEQUENCE
   int step;
-  int code_sum;
+  int word_sum;
   int ones;
-  real average;
-  real target;
+  bit held;
   logic [19:0] previous;
   logic [9:0] value;
 
@@ -95,7 +102,7 @@ module tb_rentrack_integral;
     #4;
     check(level === fixed(512, 0), "reset level");
     check(code === 10'd512, "reset code");
-    check(therm === 31'h0000ffff && bin === 5'd0, "reset split");
+    check(therm === 31'h0000ffff && bin === 5'd0 && fine === 3'd0, "reset split");
     #25 rst_n = 1'b1;
 
     // one step for every Ki
@@ -146,11 +153,16 @@ module tb_rentrack_integral;
       previous = level;
     end
     check(level === LEVEL_MAX, "top saturation level");
-    next_fall;
-    check(code === 10'd1023, "top saturation code");
-    check(therm === {31{1'b1}} && bin === 5'd31, "top saturation split");
+    held = 1'b1;
+    repeat (70) begin
+      next_fall;
+      if (word() != WORD_MAX || code !== 10'd1023)
+        held = 1'b0;
+    end
+    check(held, "word held at 1023 + 7/8 while the modulator carries");
+    check(therm === {31{1'b1}} && bin === 5'd31 && fine === 3'd7, "top saturation split");
     run(1, 1'b1);
-    check(level === fixed(1022, 960), "step down from the top");
+    check(level === fixed(1023, 959), "step down from the top");
 
     // saturation at the bottom
     load_with(fixed(2, 0));
@@ -164,13 +176,13 @@ module tb_rentrack_integral;
     check(level === 20'd0, "bottom saturation level");
     next_fall;
     check(code === 10'd0, "bottom saturation code");
-    check(therm === 31'd0 && bin === 5'd0, "bottom saturation split");
+    check(therm === 31'd0 && bin === 5'd0 && fine === 3'd0, "bottom saturation split");
     run(1, 1'b0);
     check(level === fixed(0, 64), "step up from the bottom");
 
-    // load above full scale is clipped
+    // full scale loads as it is
     load_with(20'hfffff);
-    check(level === LEVEL_MAX, "load clipped to full scale");
+    check(level === LEVEL_MAX, "load of full scale");
 
     // hold
     load_with(fixed(600, 512));
@@ -199,20 +211,30 @@ module tb_rentrack_integral;
       end
     end
 
-    // modulator average over 64 cycles
+    // fine bits: 1/2, 1/4 and 1/8 LSB, with no carry from the zero residue input
+    for (int f = 0; f < 8; f++) begin
+      load_with(fixed(700, 128 * f));
+      held = 1'b1;
+      repeat (8) begin
+        next_fall;
+        if (fine !== f[2:0] || code !== 10'd700)
+          held = 1'b0;
+      end
+      check(held, $sformatf("fine bits for %0d/8 LSB", f));
+    end
+
+    // modulator over 64 cycles: exactly level[6:1] carries of 1/8 LSB, whatever the residue
     for (int f6 = 0; f6 < 64; f6++) begin
       for (int base = 0; base < 2; base++) begin
         value = base ? 10'd1022 : 10'd500;
         load_with(fixed(value, 16 * f6 + (7 * f6) % 16));
-        code_sum = 0;
+        word_sum = 0;
         repeat (64) begin
           next_fall;
-          code_sum += code - value;
+          word_sum += word() - 8 * value;
         end
-        average = code_sum / 64.0;
-        target = level[9:0] / 1024.0;
-        check(average - target < 1.0 / 64 && target - average < 1.0 / 64,
-              $sformatf("modulator average %.4f for fraction %.4f at %0d", average, target, value));
+        check(word_sum == 64 * level[9:7] + level[6:1],
+              $sformatf("modulator sum %0d for fraction %0d/1024 at %0d", word_sum, level[9:0], value));
       end
     end
     hold = 1'b0;

@@ -32,8 +32,9 @@ module tb_rentrack_logic;
   wire  [3:0]  band;
   wire  [30:0] therm;
   wire  [4:0]  bin;
+  wire  [2:0]  fine;
   wire  [2:0]  swallow;
-  wire         bias_enable, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start;
+  wire         bias_enable, fast_start, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start;
 
   rentrack_logic dut (
     .\ref (ref_clk),
@@ -48,8 +49,10 @@ module tb_rentrack_logic;
     .band(band),
     .therm(therm),
     .bin(bin),
+    .fine(fine),
     .swallow(swallow),
     .bias_enable(bias_enable),
+    .fast_start(fast_start),
     .ring_enable(ring_enable),
     .divider_reset(divider_reset),
     .loop_enable(loop_enable),

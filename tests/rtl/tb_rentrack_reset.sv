@@ -14,10 +14,12 @@ module tb_rentrack_reset;
   wire  [3:0]  band;
   wire  [30:0] therm;
   wire  [4:0]  bin;
+  wire  [2:0]  fine;
   wire  [19:0] level;
   wire  [9:0]  code;
   wire  [30:0] integral_therm;
   wire  [4:0]  integral_bin;
+  wire  [2:0]  integral_fine;
 
   logic       write = 1'bx;
   logic [3:0] address = 4'bx;
@@ -28,8 +30,9 @@ module tb_rentrack_reset;
   wire  [3:0]  logic_band;
   wire  [30:0] logic_therm;
   wire  [4:0]  logic_bin;
+  wire  [2:0]  logic_fine;
   wire  [2:0]  swallow;
-  wire  [5:0]  enables;
+  wire  [6:0]  enables;
 
   int unknowns = 0;
   int checks = 0;
@@ -40,7 +43,8 @@ module tb_rentrack_reset;
     .early(early),
     .band(band),
     .therm(therm),
-    .bin(bin)
+    .bin(bin),
+    .fine(fine)
   );
 
   rentrack_integral integral (
@@ -54,7 +58,8 @@ module tb_rentrack_reset;
     .level(level),
     .code(code),
     .therm(integral_therm),
-    .bin(integral_bin)
+    .bin(integral_bin),
+    .fine(integral_fine)
   );
 
   rentrack_logic whole (
@@ -70,8 +75,10 @@ module tb_rentrack_reset;
     .band(logic_band),
     .therm(logic_therm),
     .bin(logic_bin),
+    .fine(logic_fine),
     .swallow(swallow),
     .bias_enable(enables[0]),
+    .fast_start(enables[6]),
     .ring_enable(enables[1]),
     .divider_reset(enables[2]),
     .loop_enable(enables[3]),
@@ -89,11 +96,11 @@ module tb_rentrack_reset;
 
   task automatic sample(input string when);
     int count;
-    count = unknown_bits(band, 4) + unknown_bits(therm, 31) + unknown_bits(bin, 5)
+    count = unknown_bits(band, 4) + unknown_bits(therm, 31) + unknown_bits(bin, 5) + unknown_bits(fine, 3)
           + unknown_bits(level, 20) + unknown_bits(code, 10)
-          + unknown_bits(integral_therm, 31) + unknown_bits(integral_bin, 5)
+          + unknown_bits(integral_therm, 31) + unknown_bits(integral_bin, 5) + unknown_bits(integral_fine, 3)
           + unknown_bits(logic_band, 4) + unknown_bits(logic_therm, 31) + unknown_bits(logic_bin, 5)
-          + unknown_bits(swallow, 3) + unknown_bits(enables, 6);
+          + unknown_bits(logic_fine, 3) + unknown_bits(swallow, 3) + unknown_bits(enables, 7);
     // read_data follows the address, so it is counted once the bus inputs are known.
     if (address !== 4'bx)
       count += unknown_bits(read_data, 8);

@@ -13,6 +13,7 @@ module tb_rentrack_sequencer;
   logic search_finished = 1'b0;
   logic search_cal_fail = 1'b0;
   wire  bias_enable;
+  wire  fast_start;
   wire  ring_enable;
   wire  divider_reset;
   wire  loop_enable;
@@ -29,6 +30,7 @@ module tb_rentrack_sequencer;
     .search_finished(search_finished),
     .search_cal_fail(search_cal_fail),
     .bias_enable(bias_enable),
+    .fast_start(fast_start),
     .ring_enable(ring_enable),
     .divider_reset(divider_reset),
     .loop_enable(loop_enable),
@@ -38,8 +40,8 @@ module tb_rentrack_sequencer;
   );
 
   function automatic string failure_state;
-    return $sformatf(" at %0t ns: bias %b ring %b divider_reset %b loop %b codes_valid %b",
-                     $time, bias_enable, ring_enable, divider_reset, loop_enable, codes_valid);
+    return $sformatf(" at %0t ns: bias %b fast_start %b ring %b divider_reset %b loop %b codes_valid %b",
+                     $time, bias_enable, fast_start, ring_enable, divider_reset, loop_enable, codes_valid);
   endfunction
 
   // SEARCH STAND-IN
@@ -76,6 +78,25 @@ module tb_rentrack_sequencer;
   always @(posedge search_run) run_at = $time;
   always @(posedge loop_enable) loop_at = $time;
 
+  // FAST START
+  // High only inside the bias wait, where the bias is on and the ring still off.
+  time fast_at, fast_end;
+  int fast_rises = 0;
+  int stray_fast = 0;
+
+  always @(posedge fast_start) begin
+    fast_rises++;
+    fast_at = $time;
+  end
+  always @(negedge fast_start) fast_end = $time;
+  always @(negedge ref_clk)
+    if (fast_start !== 1'b0 && rst_n === 1'b1 && (fast_start !== 1'b1 || bias_enable !== 1'b1 || ring_enable !== 1'b0))
+      stray_fast++;
+
+  function automatic logic cold_fast_start(input int rises);
+    return fast_rises == rises && fast_at == bias_at && fast_end - fast_at == 24 * 25 && ring_at - fast_end == 16 * 25;
+  endfunction
+
   task automatic wait_cycles(input int count);
     repeat (count) @(negedge ref_clk);
   endtask
@@ -94,7 +115,7 @@ module tb_rentrack_sequencer;
   initial begin
     #1 rst_n = 1'b0;
     #10 rst_n = 1'b1;
-    check(all_off() && !codes_valid, "reset state");
+    check(all_off() && !codes_valid && fast_start === 1'b0, "reset state");
 
     // power-up runs a search, then closes the loop
     enable = 1'b1;
@@ -106,6 +127,7 @@ module tb_rentrack_sequencer;
     check(bias_at < ring_at && ring_at < release_at && release_at < run_at && run_at < loop_at,
           "bias, ring, divider, search, loop in order");
     check(ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25, "cold start: bias 40, ring 16 cycles");
+    check(cold_fast_start(1), "cold start: fast_start with the bias for 24 cycles, 16 before the ring");
 
     // standby keeps the codes and wakes without a search
     standby = 1'b1;
@@ -117,6 +139,7 @@ module tb_rentrack_sequencer;
     check(runs == 1 && loop_enable, "wake with valid codes closes the loop without a search");
     check(ring_at == bias_at && release_at - ring_at == 12 * 25 && loop_at - release_at == 2 * 25,
           "short wake: ring with the bias, release 12 cycles later, loop 2 after that");
+    check(fast_rises == 1, "short wake keeps fast_start low");
 
     // a write to N while locked starts a new search
     write_divide();
@@ -133,6 +156,7 @@ module tb_rentrack_sequencer;
     check(runs == 4 && !codes_valid, "write to N during a search restarts it");
     wait_cycles(SEARCH_CYCLES + 5);
     check(loop_enable && codes_valid, "closed after the restarted search");
+    check(fast_rises == 1, "a search restart keeps fast_start low");
 
     // standby during a search leaves the codes invalid, and wake searches
     write_divide();
@@ -154,6 +178,7 @@ module tb_rentrack_sequencer;
     standby = 1'b0;
     wait_cycles(40 + 16 + 2 + 5);
     check(runs == 7, "wake after an unfinished search searches");
+    check(cold_fast_start(3), "wake after an unfinished search: fast_start for 24 cycles");
     wait_cycles(SEARCH_CYCLES + 5);
     check(loop_enable && codes_valid, "closed after the wake search");
 
@@ -167,6 +192,7 @@ module tb_rentrack_sequencer;
     check(runs == 8, "wake after a write to N searches");
     check(ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25,
           "wake after a write to N: bias 40, ring 16 cycles");
+    check(cold_fast_start(4), "wake after a write to N: fast_start for 24 cycles");
     wait_cycles(SEARCH_CYCLES + 5);
 
     // a failed search keeps the loop open
@@ -189,6 +215,7 @@ module tb_rentrack_sequencer;
     wait_cycles(12 + 2 + 3);
     check(loop_enable && runs == 10 && ring_at == bias_at && release_at - ring_at == 12 * 25,
           "enable with valid codes: short wake");
+    check(fast_rises == 4, "failed search, retry and short wake keep fast_start low");
 
     // a write to N on the wake's own edge takes the full path
     standby = 1'b1;
@@ -201,6 +228,8 @@ module tb_rentrack_sequencer;
     wait_cycles(40 + 16 + 2 + 5);
     check(runs == 11 && ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25,
           "write to N on the wake edge: full path and a search");
+    check(cold_fast_start(5), "write to N on the wake edge: fast_start for 24 cycles");
+    check(stray_fast == 0, $sformatf("fast_start outside the bias wait in %0d cycles", stray_fast));
 
     report_and_finish();
   end
