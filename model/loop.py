@@ -4,10 +4,9 @@ import math
 import numba
 import numpy as np
 
-from .params import FRACTION_BITS, LEVEL_MAX, Params
+from .params import DAC_CODES, FRACTION_BITS, LEVEL_MAX, MODULATOR_BITS, Params, fine_bits_checked
 
-MODULATOR_SHIFT = FRACTION_BITS - 6
-MODULATOR_MASK = 63
+MODULATOR_MASK = (1 << MODULATOR_BITS) - 1
 
 # Gauss-Legendre nodes and weights on [0, 1]
 _NODES = np.array([0.5 - 0.4305681557970263, 0.5 - 0.1699905217924281,
@@ -21,7 +20,7 @@ class State:
     """Loop state half a reference period before the first rising edge."""
 
     level: int          # accumulator, 10.10 fixed point
-    residue: int = 0    # modulator remainder
+    residue: int = 0    # modulator remainder, 6 bits
     vp: float = 0.0     # V from vmid
     error_ui: float = 0.0
 
@@ -34,7 +33,8 @@ class Run:
     error_ui: np.ndarray  # positive when the reference leads
     error_s: np.ndarray
     vp: np.ndarray        # V from vmid
-    code: np.ndarray      # DAC code in force
+    code: np.ndarray      # integer part of the DAC word in force
+    word: np.ndarray      # DAC word in force, 2^fine_bits a code
     frequency: np.ndarray # ring, Hz
     slips: int
     params: Params
@@ -55,39 +55,41 @@ def _uniform(x, start, step, table):
     return table[i] + fraction * (table[i + 1] - table[i])
 
 
+# ring is (i_base, DAC current of each word, vp grid start and step, fine current,
+# log current grid start and step, log frequency)
 @numba.njit(cache=False)
-def _frequency(code, vp, ring):
+def _frequency(word, vp, ring):
     i_base, dac, vp_start, vp_step, fine, log_start, log_step, log_f = ring
-    current = i_base + dac[code] + _uniform(vp, vp_start, vp_step, fine)
+    current = i_base + dac[word] + _uniform(vp, vp_start, vp_step, fine)
     return math.exp(_uniform(math.log(current), log_start, log_step, log_f))
 
 
 @numba.njit(cache=False)
-def _current(code, vp, ring):
+def _current(word, vp, ring):
     i_base, dac, vp_start, vp_step, fine, log_start, log_step, log_f = ring
-    return i_base + dac[code] + _uniform(vp, vp_start, vp_step, fine)
+    return i_base + dac[word] + _uniform(vp, vp_start, vp_step, fine)
 
 
 @numba.njit(cache=False)
-def _advance(h, code, v0, v_inf, tau, scale, ring, nodes, weights):
+def _advance(h, word, v0, v_inf, tau, scale, ring, nodes, weights):
     """Ring cycles over h while vp relaxes from v0 towards v_inf."""
     total = 0.0
     for j in range(4):
         v = v_inf + (v0 - v_inf) * math.exp(-h * nodes[j] / tau)
-        total += weights[j] * _frequency(code, v, ring)
+        total += weights[j] * _frequency(word, v, ring)
     return scale * h * total
 
 
 @numba.njit(cache=False)
-def _crossing(target, limit, code, v0, v_inf, tau, scale, ring, nodes, weights):
+def _crossing(target, limit, word, v0, v_inf, tau, scale, ring, nodes, weights):
     """Time within (0, limit] at which the ring has run target cycles."""
     low = 0.0
     high = limit
-    h = target / (scale * _frequency(code, v0, ring))
+    h = target / (scale * _frequency(word, v0, ring))
     if h >= high:
         h = 0.5 * high
     for _ in range(60):
-        miss = _advance(h, code, v0, v_inf, tau, scale, ring, nodes, weights) - target
+        miss = _advance(h, word, v0, v_inf, tau, scale, ring, nodes, weights) - target
         if abs(miss) < 1e-12:
             break
         if miss > 0.0:
@@ -95,7 +97,7 @@ def _crossing(target, limit, code, v0, v_inf, tau, scale, ring, nodes, weights):
         else:
             low = h
         v = v_inf + (v0 - v_inf) * math.exp(-h / tau)
-        step = h - miss / (scale * _frequency(code, v, ring))
+        step = h - miss / (scale * _frequency(word, v, ring))
         h = step if low < step < high else 0.5 * (low + high)
     return h
 
@@ -113,14 +115,43 @@ def _drift(t, times, scales, cursor):
     return scales[cursor] + fraction * (scales[cursor + 1] - scales[cursor]), cursor
 
 
+# MODULATOR
+# The word is the accumulator's top 10 + fine_bits bits. The residue takes the six bits
+# below them, and its carry raises the word, which saturates at its top.
+
+@numba.njit(cache=False, inline="always")
+def _modulate(level, residue, fine_bits):
+    shift = FRACTION_BITS - fine_bits
+    total = residue + ((level >> (shift - MODULATOR_BITS)) & MODULATOR_MASK)
+    word = min((level >> shift) + (total >> MODULATOR_BITS), (DAC_CODES << fine_bits) - 1)
+    return word, total & MODULATOR_MASK
+
+
+@numba.njit(cache=False)
+def _modulator_words(level, residue, fine_bits, out):
+    for k in range(out.shape[0]):
+        out[k], residue = _modulate(level, residue, fine_bits)
+    return residue
+
+
+def modulator_words(level, cycles, residue=0, fine_bits=3):
+    """DAC words after each of cycles falling edges with the accumulator held at level."""
+    level, residue = _checked_level(level, residue)
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive count, got {cycles!r}")
+    out = np.zeros(int(cycles), dtype=np.int64)
+    _modulator_words(level, residue, fine_bits_checked(fine_bits), out)
+    return out
+
+
 # EVENT LOOP
 
 @numba.njit(cache=False)
 def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mismatch,
-         pfd_reset, bb_offset, step_pull, step_track, pull_in, integral,
+         pfd_reset, bb_offset, step_pull, step_track, pull_in, integral, fine_bits,
          level, residue, vp, phase, ring, drift_times, drift_scales,
          ring_jitter, ref_jitter, seed, nodes, weights,
-         out_time, out_error, out_vp, out_code, out_frequency):
+         out_time, out_error, out_vp, out_word, out_frequency):
     period = 1.0 / f_ref
     unit = period / n_div
     tau = r_p * c_r
@@ -128,7 +159,7 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
     if ring_jitter > 0.0 or ref_jitter > 0.0:
         np.random.seed(seed)
 
-    code = min(level >> FRACTION_BITS, 1023)
+    word = level >> (FRACTION_BITS - fine_bits)
     t = -0.5 * period
     threshold = n_div * (math.floor(phase / n_div) + 1.0)
     up = False
@@ -157,10 +188,10 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         else:
             next_at = min(rise_at, fall_at, reset_at)
             h = next_at - t
-            gained = _advance(h, code, vp, v_inf, tau, scale, ring, nodes, weights)
+            gained = _advance(h, word, vp, v_inf, tau, scale, ring, nodes, weights)
             divider = phase + gained >= threshold
             if divider:
-                h = _crossing(threshold - phase, h, code, vp, v_inf, tau, scale, ring, nodes, weights)
+                h = _crossing(threshold - phase, h, word, vp, v_inf, tau, scale, ring, nodes, weights)
                 phase = threshold
             else:
                 phase += gained
@@ -175,7 +206,7 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
                     slips += 1
             else:
                 down = True
-                icp = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(code, vp, ring)
+                icp = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(word, vp, ring)
                 i_down = icp * (1.0 + dn_mismatch)
                 if up:
                     reset_at = t + pfd_reset
@@ -190,9 +221,7 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
 
         # REFERENCE FALLING EDGE: modulator and DAC
         if t == fall_at:
-            total = residue + ((level >> MODULATOR_SHIFT) & MODULATOR_MASK)
-            residue = total & MODULATOR_MASK
-            code = min((level >> FRACTION_BITS) + (total >> 6), 1023)
+            word, residue = _modulate(level, residue, fine_bits)
             fall_at = infinity
             continue
 
@@ -201,8 +230,8 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         out_time[k] = t
         out_error[k] = error
         out_vp[k] = vp
-        out_code[k] = code
-        out_frequency[k] = scale * _frequency(code, vp, ring)
+        out_word[k] = word
+        out_frequency[k] = scale * _frequency(word, vp, ring)
 
         # accumulator takes the bit retimed on the last falling edge
         if integral and early >= 0:
@@ -219,7 +248,7 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
                 slips += 1
         else:
             up = True
-            i_up = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(code, vp, ring)
+            i_up = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(word, vp, ring)
             if down:
                 reset_at = t + pfd_reset
 
@@ -236,7 +265,7 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
             if rise_at <= t:
                 rise_at = t + 1e-15
 
-    return slips, level, residue, code, vp
+    return slips, level, residue, word, vp
 
 
 # PYTHON SIDE
@@ -269,12 +298,7 @@ def simulate(params, cycles, ref_shift=None, state=None, drift=None):
         raise ValueError("ref_shift moves an edge by more than half a period in one cycle")
 
     state = lock_state(params) if state is None else state
-    level = int(state.level)
-    if not 0 <= level <= LEVEL_MAX:
-        raise ValueError(f"level must lie in 0..{LEVEL_MAX}, got {level}")
-    residue = int(state.residue)
-    if not 0 <= residue <= 63:
-        raise ValueError(f"residue must lie in 0..63, got {residue}")
+    level, residue = _checked_level(state.level, state.residue)
     vp = float(state.vp)
     error = float(state.error_ui)
     if not (math.isfinite(vp) and math.isfinite(error)):
@@ -291,23 +315,38 @@ def simulate(params, cycles, ref_shift=None, state=None, drift=None):
             raise ValueError("drift needs increasing times and positive factors of equal length")
 
     ring = params.ring
-    tables = (ring.i_base, ring.dac_current, ring.vp_start, ring.vp_step, ring.fine_grid,
-              ring.log_current_start, ring.log_current_step, ring.log_frequency_grid)
-    code = min(level >> FRACTION_BITS, 1023)
-    phase = -float(ring.frequency(code, vp)) * drift_scales[0] * 0.5 * period - error
+    fine_bits = params.fine_bits
+    tables = ring_tables(ring, fine_bits)
+    word = level >> (FRACTION_BITS - fine_bits)
+    phase = -float(ring.frequency(word / (1 << fine_bits), vp)) * drift_scales[0] * 0.5 * period - error
 
-    out = [np.zeros(cycles) for _ in range(5)]
+    out = [np.zeros(cycles) for _ in range(3)] + [np.zeros(cycles, dtype=np.int64), np.zeros(cycles)]
     step_pull = int(round(params.ki_pull * (1 << FRACTION_BITS)))
     step_track = int(round(params.ki_track * (1 << FRACTION_BITS)))
     slips, *_ = _run(cycles, params.f_ref, params.n_div, ref_shift, params.r_p, params.c_r,
                      params.icp_ratio, params.icp_fixed, params.dn_mismatch, params.pfd_reset,
                      params.bb_offset, step_pull, step_track, params.pull_in_cycles,
-                     params.integral, level, residue, vp, phase, tables,
+                     params.integral, fine_bits, level, residue, vp, phase, tables,
                      drift_times, drift_scales, params.ring_jitter, params.ref_jitter,
                      params.seed, _NODES, _WEIGHTS, *out)
-    time, error_ui, vp_out, code_out, frequency = out
+    time, error_ui, vp_out, word_out, frequency = out
     return Run(time=time, error_ui=error_ui, error_s=error_ui / params.f_out, vp=vp_out,
-               code=code_out, frequency=frequency, slips=int(slips), params=params)
+               code=(word_out >> fine_bits).astype(float), word=word_out, frequency=frequency,
+               slips=int(slips), params=params)
+
+
+def ring_tables(ring, fine_bits=3):
+    """The ring's tables as the jitted loop reads them, with the DAC current of each word."""
+    return (ring.i_base, ring.word_current(fine_bits), ring.vp_start, ring.vp_step, ring.fine_grid,
+            ring.log_current_start, ring.log_current_step, ring.log_frequency_grid)
+
+
+def _checked_level(level, residue):
+    if isinstance(level, bool) or int(level) != level or not 0 <= level <= LEVEL_MAX:
+        raise ValueError(f"level must be an integer in 0..{LEVEL_MAX}, got {level!r}")
+    if isinstance(residue, bool) or int(residue) != residue or not 0 <= residue <= MODULATOR_MASK:
+        raise ValueError(f"residue must be an integer in 0..{MODULATOR_MASK}, got {residue!r}")
+    return int(level), int(residue)
 
 
 def phase_step(params, step_ui, cycles, lead=16):
@@ -328,5 +367,5 @@ def phase_step(params, step_ui, cycles, lead=16):
     run = simulate(params, total, ref_shift=shift)
     start = run.time[lead]
     return Run(time=run.time[lead:] - start, error_ui=run.error_ui[lead:], error_s=run.error_s[lead:],
-               vp=run.vp[lead:], code=run.code[lead:], frequency=run.frequency[lead:],
+               vp=run.vp[lead:], code=run.code[lead:], word=run.word[lead:], frequency=run.frequency[lead:],
                slips=run.slips, params=params)

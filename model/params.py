@@ -5,7 +5,9 @@ import numpy as np
 
 DAC_CODES = 1024
 FRACTION_BITS = 10
-LEVEL_MAX = (DAC_CODES - 1) << FRACTION_BITS
+LEVEL_MAX = (1 << (FRACTION_BITS + 10)) - 1
+FINE_BITS = 3          # the DAC word's fine bits, of 1/2, 1/4 and 1/8 LSB
+MODULATOR_BITS = 6
 
 
 def _finite(name, value):
@@ -88,6 +90,18 @@ class Ring:
     def dac(self, code):
         code = np.asarray(code, dtype=float)
         return np.interp(code, np.arange(DAC_CODES), self.dac_current)
+
+    def word_current(self, fine_bits=FINE_BITS):
+        """DAC current of every word of 10 + fine_bits bits.
+
+        The fine bits weigh 1/2, 1/4, ... of the local LSB, the step to the next code
+        (the step below at the top), since the fine segment's own weights are not measured.
+        """
+        fine_bits = fine_bits_checked(fine_bits)
+        lsb = np.diff(self.dac_current)
+        lsb = np.append(lsb, lsb[-1])
+        steps = np.arange(1 << fine_bits) / (1 << fine_bits)
+        return (self.dac_current[:, None] + lsb[:, None] * steps[None, :]).ravel()
 
     def fine(self, vp):
         return np.interp(vp, self.vp_grid, self.fine_grid)
@@ -176,6 +190,7 @@ class Params:
     ring_jitter: float = 0.0    # s rms, ring period jitter (white FM)
     ref_jitter: float = 0.0     # s rms, reference edge jitter
     seed: int = 1
+    fine_bits: int = FINE_BITS  # 0 for the 10-bit DAC word of the first cut
 
     def __post_init__(self):
         if not isinstance(self.ring, Ring):
@@ -206,6 +221,7 @@ class Params:
         if int(self.seed) != self.seed:
             raise ValueError(f"seed must be an integer, got {self.seed!r}")
         self.seed = int(self.seed)
+        self.fine_bits = fine_bits_checked(self.fine_bits)
 
     @property
     def f_out(self):
@@ -218,6 +234,13 @@ class Params:
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
+
+
+def fine_bits_checked(value):
+    """Fine bits of the DAC word: 3 as built, or 0 for the first cut's 10-bit word."""
+    if isinstance(value, bool) or value not in (0, FINE_BITS):
+        raise ValueError(f"fine_bits must be 0 or {FINE_BITS}, got {value!r}")
+    return int(value)
 
 
 def ki_checked(name, value):

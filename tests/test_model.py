@@ -97,7 +97,7 @@ def test_phase_step_corrects_with_right_sign(step):
     # a leading reference pumps vp up and speeds the ring up
     assert np.sign(run.vp[1]) == np.sign(step)
     assert np.sign(run.frequency[1] - params.f_out) == np.sign(step)
-    assert np.sign(np.mean(run.code[1:12]) - 512) in (0, np.sign(step))
+    assert np.sign(np.mean(run.word[1:12]) / 8 - 512) in (0, np.sign(step))
     settle = measure.settling_time(run.time, run.error_ui)
     assert 150e-9 < settle < 400e-9
     assert run.slips == 0
