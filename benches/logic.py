@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import common  # noqa: E402
 from model import params as model_params  # noqa: E402
-from model.loop import _NODES, _WEIGHTS, _advance, _crossing, _current  # noqa: E402
+from model.loop import _NODES, _WEIGHTS, _advance, _crossing, _current, ring_tables  # noqa: E402
 
 ROOT = common.ROOT
 RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv"]
@@ -36,6 +36,8 @@ ALPHA = 0.9
 DEAD_BAND = 0.015            # FVC sign is only guaranteed outside +-1.5%
 MID_CODE = 512
 FULL_CODE = 1023
+FINE_STEPS = 8               # DAC words a code, from the fine bits
+FULL_WORD = FINE_STEPS * (FULL_CODE + 1) - 1
 
 # FVC conversion: each input divided by 2, 8 periods of each, then the comparator
 FVC_OVERHEAD_CYCLES = 4
@@ -55,6 +57,7 @@ LOCK_ERROR_UI = 0.05
 
 # Sequencer waits in reference cycles; a wake is timed from the edge that takes the write
 BIAS_CYCLES = 40
+FAST_START_CYCLES = 24       # from the start of a cold start's bias wait
 RING_CYCLES = 16
 WAKE_RING_CYCLES = 12
 RELEASE_CYCLES = 2
@@ -66,7 +69,7 @@ LOCKED, CAL_FAIL, TIMED_OUT, DRIFT_BIT, CODES_VALID, REFUSED, BUSY = range(7)
 ENABLE = 0x01
 STANDBY = 0x02
 
-OUTPUT_FIELDS = ("band", "code", "thermometer_ok", "swallow", "bias_enable", "ring_enable",
+OUTPUT_FIELDS = ("band", "code", "fine", "thermometer_ok", "swallow", "bias_enable", "fast_start", "ring_enable",
                  "divider_reset", "loop_enable", "fvc_enable", "fvc_start", "read_data", "ki_shift")
 OUTPUT_LINE = re.compile(r"^@ (.*)$")
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)\s*$", re.M)
@@ -79,9 +82,11 @@ CHECKS_LINE = re.compile(r"^reset_checks = (\d+)\s*$", re.M)
 class Outputs:
     band: int
     code: int
+    fine: int
     thermometer_ok: int
     swallow: int
     bias_enable: int
+    fast_start: int
     ring_enable: int
     divider_reset: int
     loop_enable: int
@@ -199,7 +204,7 @@ I_UP, I_DOWN, I_SLIPS, I_EDGES, I_STARTED = range(5)
 
 
 @numba.njit(cache=False)
-def _run_to(t_end, fs, flags, code, scale, n_div, ring_on, divider_on, loop_on,
+def _run_to(t_end, fs, flags, word, scale, n_div, ring_on, divider_on, loop_on,
             r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights):
     tau = r_p * c_r
     while True:
@@ -217,11 +222,11 @@ def _run_to(t_end, fs, flags, code, scale, n_div, ring_on, divider_on, loop_on,
         if h < 0.0:
             h = 0.0
         if ring_on and h > 0.0:
-            gained = _advance(h, code, vp, v_inf, tau, scale, ring, nodes, weights)
+            gained = _advance(h, word, vp, v_inf, tau, scale, ring, nodes, weights)
             if divider_on and fs[S_PHASE] + gained >= fs[S_THRESHOLD]:
                 # DIVIDER RISING EDGE
                 target = fs[S_THRESHOLD] - fs[S_PHASE]
-                h = _crossing(target, h, code, vp, v_inf, tau, scale, ring, nodes, weights)
+                h = _crossing(target, h, word, vp, v_inf, tau, scale, ring, nodes, weights)
                 fs[S_TOTAL] += target
                 fs[S_PHASE] = fs[S_THRESHOLD]
                 fs[S_LAST] = fs[S_THRESHOLD]
@@ -236,7 +241,7 @@ def _run_to(t_end, fs, flags, code, scale, n_div, ring_on, divider_on, loop_on,
                             flags[I_SLIPS] += 1
                     else:
                         flags[I_DOWN] = 1
-                        fs[S_IDOWN] = icp_ratio * _current(code, fs[S_VP], ring)
+                        fs[S_IDOWN] = icp_ratio * _current(word, fs[S_VP], ring)
                         if up:
                             fs[S_RESET] = fs[S_TIME] + pfd_reset
                 continue
@@ -254,7 +259,7 @@ def _run_to(t_end, fs, flags, code, scale, n_div, ring_on, divider_on, loop_on,
 
 
 @numba.njit(cache=False)
-def _cycle(fs, flags, t_fall, t_next, code_old, code_new, scale, n_old, n_new,
+def _cycle(fs, flags, t_fall, t_next, word_old, word_new, scale, n_old, n_new,
            running_old, loop_old, ring_new, divider_new, loop_new,
            r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights):
     """Reference rising edge, then the cycle up to the next one; returns (early, error UI)."""
@@ -274,7 +279,7 @@ def _cycle(fs, flags, t_fall, t_next, code_old, code_new, scale, n_old, n_new,
                 flags[I_SLIPS] += 1
         else:
             flags[I_UP] = 1
-            fs[S_IUP] = icp_ratio * _current(code_old, fs[S_VP], ring)
+            fs[S_IUP] = icp_ratio * _current(word_old, fs[S_VP], ring)
             if flags[I_DOWN] == 1:
                 fs[S_RESET] = fs[S_TIME] + pfd_reset
 
@@ -294,11 +299,11 @@ def _cycle(fs, flags, t_fall, t_next, code_old, code_new, scale, n_old, n_new,
         if fs[S_THRESHOLD] <= fs[S_PHASE]:
             fs[S_THRESHOLD] = fs[S_PHASE] + n_new
 
-    # DAC code moves on the falling edge
+    # DAC word moves on the falling edge
     running = ring_new and divider_new
-    _run_to(t_fall, fs, flags, code_old, scale, n_new, ring_new, running, loop_new,
+    _run_to(t_fall, fs, flags, word_old, scale, n_new, ring_new, running, loop_new,
             r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights)
-    _run_to(t_next, fs, flags, code_new, scale, n_new, ring_new, running, loop_new,
+    _run_to(t_next, fs, flags, word_new, scale, n_new, ring_new, running, loop_new,
             r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights)
     return early, error
 
@@ -310,9 +315,7 @@ class LoopModel:
         nominal = model_params.nominal(alpha=ALPHA, k=K_GAIN, n_div=16, f_ref=F_REF)
         self.params = nominal
         self.table = nominal.ring
-        ring = self.table
-        self.tables = (ring.i_base, ring.dac_current, ring.vp_start, ring.vp_step, ring.fine_grid,
-                       ring.log_current_start, ring.log_current_step, ring.log_frequency_grid)
+        self.tables = ring_tables(self.table, nominal.fine_bits)
         self.reset()
 
     def reset(self, f_ref=F_REF, plan=None, temp=ROOM_C):
@@ -324,7 +327,7 @@ class LoopModel:
         self.fs = np.array([0.0, 0.0, 16.0, 0.0, 0.0, 0.0, math.inf, 0.0, 0.0])
         self.flags = np.zeros(5, dtype=np.int64)
         self.time = 0.0
-        self.code = MID_CODE
+        self.word = FINE_STEPS * MID_CODE
         self.n_div = 16
         self.running = False
         self.loop = False
@@ -349,15 +352,15 @@ class LoopModel:
         ring_on = out.ring_enable == 1
         divider_on = out.divider_reset == 0 and not self.divider_held
         loop_on = out.loop_enable == 1
-        code = min(max(out.code, 0), FULL_CODE)
+        word = min(max(FINE_STEPS * out.code + out.fine, 0), FULL_WORD)
         early, error = _cycle(
             self.fs, self.flags, self.time + 0.5 * period, self.time + period,
-            self.code, code, self.scale(out.band), self.n_div, n_div,
+            self.word, word, self.scale(out.band), self.n_div, n_div,
             self.running, self.loop, ring_on, divider_on, loop_on,
             self.params.r_p, self.params.c_r, self.params.icp_ratio, self.params.pfd_reset,
             self.tables, _NODES, _WEIGHTS)
         self.time += period
-        self.code = code
+        self.word = word
         self.n_div = n_div
         self.running = ring_on and divider_on
         self.loop = loop_on
@@ -399,7 +402,7 @@ class Fvc:
             self.started_time = loop.time
             self.length = 0
             if loop.running:
-                divided = loop.frequency(out.band, out.code) / loop.n_div
+                divided = loop.frequency(out.band, out.code + out.fine / FINE_STEPS) / loop.n_div
                 self.length = fvc_cycles(divided, loop.f_ref)
                 self.ends = cycle + self.length
         if self.ends is not None and not loop.running:
@@ -434,8 +437,9 @@ module logic_harness;
   wire  [3:0]  band;
   wire  [30:0] therm;
   wire  [4:0]  bin;
+  wire  [2:0]  fine;
   wire  [2:0]  swallow;
-  wire         bias_enable, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start;
+  wire         bias_enable, fast_start, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start;
 
   rentrack_logic dut (
     .\ref (ref_clk),
@@ -450,8 +454,10 @@ module logic_harness;
     .band(band),
     .therm(therm),
     .bin(bin),
+    .fine(fine),
     .swallow(swallow),
     .bias_enable(bias_enable),
+    .fast_start(fast_start),
     .ring_enable(ring_enable),
     .divider_reset(divider_reset),
     .loop_enable(loop_enable),
@@ -472,8 +478,8 @@ module logic_harness;
       #1;
       ones = $countones(therm);
       thermometer_ok = (^therm !== 1'bx) && (therm == (31'h7fff_ffff >> (31 - ones)));
-      $display("@ %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-               band, 32 * ones + bin, thermometer_ok, swallow, bias_enable, ring_enable,
+      $display("@ %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+               band, 32 * ones + bin, fine, thermometer_ok, swallow, bias_enable, fast_start, ring_enable,
                divider_reset, loop_enable, fvc_enable, fvc_start, read_data, dut.integral.ki_shift);
       $fflush();
       fields = $fscanf(STDIN, "%d %d %d %d %d %d %d %d", command, next_rst_n, next_write,
@@ -565,6 +571,8 @@ class Bench:
         self.released = 0
         self.unknown_cycles = 0
         self.bad_thermometer = 0
+        self.fast_start_cycles = 0
+        self.stray_fast_start = 0
         self.temperature_ramp = None
 
     # CYCLE
@@ -589,6 +597,10 @@ class Bench:
         if self.rst_n and self.cycle_count > self.released + 2:
             self.unknown_cycles += not self.out.known
             self.bad_thermometer += self.out.known and self.out.thermometer_ok != 1
+        # fast_start belongs to the bias wait alone, where the bias is on and the ring still off
+        if self.out.fast_start == 1:
+            self.fast_start_cycles += 1
+            self.stray_fast_start += not (self.out.bias_enable == 1 and self.out.ring_enable == 0)
         if self.address == STATUS and not write and self.out.read_data >= 0:
             self.status = self.out.read_data
         if self.keep_history:
@@ -651,6 +663,8 @@ class Bench:
         self.failures = []
         self.unknown_cycles = 0
         self.bad_thermometer = 0
+        self.fast_start_cycles = 0
+        self.stray_fast_start = 0
         start = self.total_cycles
         began = time.time()
         try:
@@ -662,6 +676,7 @@ class Bench:
             note = ""
         self.check(self.unknown_cycles == 0, f"unknown outputs in {self.unknown_cycles} cycles")
         self.check(self.bad_thermometer == 0, f"thermometer code broken in {self.bad_thermometer} cycles")
+        self.check(self.stray_fast_start == 0, f"fast_start outside the bias wait in {self.stray_fast_start} cycles")
         cycles = self.total_cycles - start
         verdict = "pass" if not self.failures else "FAIL"
         detail = f" ({'; '.join(self.failures)})" if self.failures else ""
@@ -705,12 +720,16 @@ class Bench:
         Stops when the loop closes, or after limit cycles.
         """
         self.pending_write = (CONTROL, control)
-        events = {}
+        events = {"fast_start_cycles": 0}
         for count in range(limit):
             out = self.cycle()
-            for name in ("bias_enable", "ring_enable", "loop_enable", "fvc_start"):
+            for name in ("bias_enable", "fast_start", "ring_enable", "loop_enable", "fvc_start"):
                 if getattr(out, name) == 1 and name not in events:
                     events[name] = count
+            if out.fast_start == 1:
+                events["fast_start_cycles"] += 1
+            elif "fast_start" in events and "fast_start_end" not in events:
+                events["fast_start_end"] = count
             if out.divider_reset == 0 and "release" not in events:
                 events["release"] = count
             if self.bit(CODES_VALID) and "valid" not in events:
@@ -731,10 +750,26 @@ class Bench:
                        f"bias to ring {order[1] - order[0]} cycles, not {BIAS_CYCLES}")
             self.check(order[2] - order[1] == RING_CYCLES,
                        f"ring to divider release {order[2] - order[1]} cycles, not {RING_CYCLES}")
+        self.fast_start_checks(events, what)
+
+    def fast_start_checks(self, events, what):
+        """fast_start rises with the bias, holds FAST_START_CYCLES and ends before the ring starts."""
+        bias = events.get("bias_enable", math.inf)
+        self.check(events.get("fast_start") == bias, f"{what}: fast_start at {events.get('fast_start')}, "
+                   f"bias at {bias}")
+        self.check(events["fast_start_cycles"] == FAST_START_CYCLES,
+                   f"{what}: fast_start high {events['fast_start_cycles']} cycles, not {FAST_START_CYCLES}")
+        gap = events.get("ring_enable", math.inf) - events.get("fast_start_end", math.inf)
+        self.check(gap == BIAS_CYCLES - FAST_START_CYCLES,
+                   f"{what}: fast_start ends {gap} cycles before the ring, not {BIAS_CYCLES - FAST_START_CYCLES}")
 
     @staticmethod
     def describe(events):
-        return (f"bias {events.get('bias_enable')}, ring {events.get('ring_enable')}, "
+        if "fast_start" in events:
+            fast = f"fast_start {events['fast_start']} to {events.get('fast_start_end')}, "
+        else:
+            fast = "fast_start low, "
+        return (f"bias {events.get('bias_enable')}, {fast}ring {events.get('ring_enable')}, "
                 f"release {events.get('release')}, loop {events.get('loop_enable')} cycles after the write")
 
     def lock_checks(self, target_hz, what):
@@ -913,6 +948,7 @@ class Bench:
         self.check(release - ENABLE_DELAY == WAKE_RING_CYCLES,
                    f"ring to divider release {release - ENABLE_DELAY} cycles, not {WAKE_RING_CYCLES}")
         self.check("fvc_start" not in events and self.fvc.conversions == conversions, "wake ran a search")
+        self.check("fast_start" not in events, f"fast_start high {events['fast_start_cycles']} cycles on the short wake")
         relock, error_pct, worst = self.lock_checks(target, "after the short wake")
         self.check(self.out.band == band, "wake changed the band")
         return f"{self.describe(events)}, relock after {relock} more"
@@ -928,6 +964,46 @@ class Bench:
         band, needed = self.searched(15 * F_REF)
         relock, error_pct, worst = self.lock_checks(15 * F_REF, "at N = 15 after the wake")
         return f"{self.describe(events)}, band {band}, lock after {relock} more"
+
+    def fast_start(self):
+        """fast_start on the cold starts only: low through a search restart, standby and a short wake."""
+        notes = []
+        self.restart()
+        self.check(self.out.fast_start == 0, "fast_start high out of reset")
+        self.write(DIVIDE, 16)
+        events = self.enable_events(ENABLE, 3000)
+        self.cold_path_checks(events, "start-up")
+        self.check(self.wait_for(LOCKED, 1, LOCK_CYCLES) is not None, "no lock at N = 16")
+        notes.append(f"start-up: {events['fast_start_cycles']} cycles")
+
+        # a write to N while running searches again with no bias wait
+        self.fast_start_cycles = 0
+        self.write(DIVIDE, 14)
+        self.check(self.wait_for(CODES_VALID, 1, 2000) is not None, "no new search at N = 14")
+        self.check(self.fast_start_cycles == 0, f"fast_start high {self.fast_start_cycles} cycles in a search restart")
+
+        # standby during a search leaves the codes invalid, so the wake is a cold start
+        self.write(DIVIDE, 15)
+        self.run(10)
+        self.check(self.bit(BUSY) == 1, "no search running before standby")
+        self.fast_start_cycles = 0
+        self.write(CONTROL, ENABLE | STANDBY)
+        self.run(200)
+        self.check(self.bit(CODES_VALID) == 0, "codes valid after a search cut by standby")
+        self.check(self.fast_start_cycles == 0, f"fast_start high {self.fast_start_cycles} cycles in standby")
+        events = self.enable_events(ENABLE, 3000)
+        self.cold_path_checks(events, "wake after an unfinished search")
+        notes.append(f"wake after an unfinished search: {self.describe(events)}")
+
+        # a wake with valid codes keeps it low
+        self.check(self.wait_for(LOCKED, 1, LOCK_CYCLES) is not None, "no lock at N = 15")
+        self.write(CONTROL, ENABLE | STANDBY)
+        self.run(100)
+        events = self.enable_events(ENABLE, 200)
+        self.check(events.get("loop_enable") == ENABLE_DELAY + WAKE_RING_CYCLES + RELEASE_CYCLES,
+                   "wake with valid codes did not take the short path")
+        self.check("fast_start" not in events, f"fast_start high {events['fast_start_cycles']} cycles on the short wake")
+        return "; ".join(notes)
 
     def registers(self):
         self.restart()
@@ -1073,6 +1149,7 @@ def case_table(bench):
         "standby_wake": bench.standby_wake,
         "short_wake": bench.short_wake,
         "cold_wake": bench.cold_wake,
+        "fast_start": bench.fast_start,
         "registers": bench.registers,
         "write_n_locked": bench.write_n_locked,
         "write_n_standby": bench.write_n_standby,
@@ -1087,15 +1164,15 @@ def case_table(bench):
 
 
 CASES = ("start_up", "search_520", "search_720", "reference_out_of_range", "lock", "loss_of_lock",
-         "drift_flag", "standby_wake", "short_wake", "cold_wake", "registers", "write_n_locked", "write_n_standby",
-         "divider_held", "ramp_520_cold_to_hot", "ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold",
+         "drift_flag", "standby_wake", "short_wake", "cold_wake", "fast_start", "registers", "write_n_locked",
+         "write_n_standby", "divider_held", "ramp_520_cold_to_hot", "ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold",
          "ramp_660_726", "ramp_660_726_true_sign")
 
 # Two workers, each with its own vvp, split so that the long ramps balance
 WORKER_CASES = (
     ("start_up", "search_520", "search_720", "reference_out_of_range", "lock", "loss_of_lock", "standby_wake",
-     "short_wake", "cold_wake", "registers", "write_n_locked", "write_n_standby", "divider_held", "drift_flag",
-     "ramp_520_cold_to_hot", "ramp_660_726"),
+     "short_wake", "cold_wake", "fast_start", "registers", "write_n_locked", "write_n_standby", "divider_held",
+     "drift_flag", "ramp_520_cold_to_hot", "ramp_660_726"),
     ("ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold", "ramp_660_726_true_sign"),
 )
 

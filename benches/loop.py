@@ -246,8 +246,8 @@ def ref_pwl(edges, vdd, stop, rise=80e-12):
 def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extra="", probes=(), xtrtol=None):
     vdd = corner.vdd
     s = N_DIV - 12
-    logic_d = [f"{name}_d" for name in _bus("band", 4) + _bus("therm", 31) + _bus("bin", 5)]
-    top_ports = _bus("b", 4) + _bus("t", 31) + _bus("d", 5)
+    logic_d = [f"{name}_d" for name in _bus("band", 4) + _bus("therm", 31) + _bus("bin", 5) + _bus("fine", 3)]
+    top_ports = _bus("b", 4) + _bus("t", 31) + _bus("d", 5) + _bus("f", 3)
     lines = [
         f"rentrack loop at {corner.name}, band {band}, code {code}",
         corner.includes().rstrip(),
@@ -275,9 +275,6 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         "Rpden pden_src pd_en 1k",
         "Rrst pden_src rst_n 1k",
         "Vfast fast_start 0 0",
-        "Vf0 f0 0 0",
-        "Vf1 f1 0 0",
-        "Vf2 f2 0 0",
         "Vfvc fvc_src 0 0",
         "Rfvcen fvc_src fvc_en 1k",
         "Rfvcst fvc_src fvc_start 1k",
@@ -361,11 +358,11 @@ def track_shift(path=RTL[2]):
 
 
 def logic_trace(text):
-    """Rows of (time, DAC code, early, rst_n, accumulator level, lock flag) printed by the bench wrapper."""
+    """Rows of (time, DAC code, early, rst_n, accumulator level, lock flag, fine bits) printed by the bench wrapper."""
     rows = []
     for line in text.splitlines():
         parts = line.split()
-        if len(parts) == 7 and parts[0] == "dac_code":
+        if len(parts) == 8 and parts[0] == "dac_code":
             rows.append([float(parts[1]) * 1e-9] + [float(p) for p in parts[2:]])
     if not rows:
         raise BenchError("the logic printed no DAC code")

@@ -440,6 +440,10 @@ RELEASE_OFFSET_UI = 1.0
 # Dither for the phase-modulation sweeps: the model's own estimate, not a jitter figure
 DITHER_RING = 0.85e-12
 DITHER_REF = 1e-12
+# Modulator tones: locked at 640 MHz with no jitter, at lock levels spread over one code
+TONE_FRACTIONS = tuple(k / 64 + 1 / 512 for k in range(64))
+TONE_SETTLE_CYCLES = 2000   # after the pull-in, at the tracking Ki
+TONE_CYCLES = 8192
 
 
 def wake_cycles():
@@ -504,6 +508,44 @@ def relock(fit, pump, temp, restart_error, offset_ui=0.0):
     settle = measure.settling_time(run.time, run.error_ui, LOCK_LIMIT_UI)
     return dict(band=band, code=code, start_ui=error, settle=settle,
                 total=wake_cycles() / F_REF + settle, cycles=RELOCK_CYCLES)
+
+
+def modulator_tone(fit, pump, temp, fraction, fine_bits):
+    """Largest phase tone in lock with the lock level at fraction of an LSB above the lock code's floor.
+
+    A constant factor on the ring puts the lock at that level, and the record starts after
+    the pull-in and TONE_SETTLE_CYCLES at the tracking Ki.
+    """
+    from model import loop, spectrum
+
+    target = RELOCK_N * F_REF
+    band = searched_band(fit, target, temp)
+    params = loop_params(fit, pump, band, temp, RELOCK_N, pull_in_cycles=PULL_IN_CYCLES, fine_bits=fine_bits)
+    lock = math.floor(params.ring.lock_code(target)) + fraction
+    factor = target / float(params.ring.frequency(lock))
+    drift = (np.array([0.0, 1.0]), np.full(2, factor))
+    cycles = PULL_IN_CYCLES + TONE_SETTLE_CYCLES + TONE_CYCLES
+    run = loop.simulate(params, cycles, state=loop.State(level=int(round(lock * 1024))), drift=drift)
+    record = run.error_ui[-TONE_CYCLES:]
+    if run.slips or np.max(np.abs(record)) > LOCK_LIMIT_UI:
+        raise BenchError(f"tone run at lock level {lock:.4f}, {10 + fine_bits}-bit word: not in lock "
+                         f"({run.slips} slips, {np.max(np.abs(record)):.4f} UI)")
+    tone = spectrum.largest_tone(record, F_REF)
+    return dict(band=band, lock=lock, tone=tone, swing_ui=float(np.ptp(record)), cycles=cycles,
+                words=int(np.ptp(run.word[-TONE_CYCLES:])))
+
+
+def modulator_tones(fit, pump, temp, fine_bits):
+    """Tone runs over TONE_FRACTIONS; the worst and every run."""
+    runs = [modulator_tone(fit, pump, temp, fraction, fine_bits) for fraction in TONE_FRACTIONS]
+    return worst_tone(runs), runs
+
+
+def worst_tone(runs):
+    """The run with the highest tone."""
+    if not runs:
+        raise BenchError("no tone run to compare")
+    return max(runs, key=lambda r: r["tone"].dbc)
 
 
 def bandwidth(fit, pump, temp):
@@ -608,8 +650,20 @@ def main(argv=None):
     offset = relock(fit, pump, corner_temp, ASSUMED_RESTART, RELEASE_OFFSET_UI)
     print(f"relock with the divider's first edge {RELEASE_OFFSET_UI:g} UI late (not measured, for comparison "
           f"only): settles {offset['settle'] * 1e6:.3f} us after the loop's enable")
+    tones = {}
+    for fine_bits, name in ((3, "13-bit word"), (0, "10-bit word of the first cut")):
+        worst, runs = modulator_tones(fit, pump, corner_temp, fine_bits)
+        tones[fine_bits] = (worst, runs)
+        levels = [r["tone"].dbc for r in runs]
+        print(f"modulator tones, {name}: locked at 640 MHz, {corner_temp:g} C, band {worst['band']}, lock levels "
+              f"code {math.floor(worst['lock'])} + k/64 + 1/512 for k = 0..63, {TONE_CYCLES} cycles each after "
+              f"{PULL_IN_CYCLES + TONE_SETTLE_CYCLES} of pull-in and tracking, Hann window, no jitter: "
+              f"largest {worst['tone'].dbc:.1f} dBc at {worst['tone'].frequency / 1e6:.3f} MHz "
+              f"(lock level {worst['lock']:.4f}), median {np.median(levels):.1f} dBc, phase swing up to "
+              f"{max(r['swing_ui'] for r in runs):.4f} UI p-p, word span up to {max(r['words'] for r in runs)}")
     model_time = time.time() - started
-    cycles = width["cycles"] + sum(r["cycles"] for r in ramps) + 2 * restart["cycles"]
+    cycles = (width["cycles"] + sum(r["cycles"] for r in ramps) + 2 * restart["cycles"]
+              + sum(r["cycles"] for _, runs in tones.values() for r in runs))
     print(f"model: {cycles / 1e6:.2f} million reference cycles ({cycles / F_REF * 1e3:.1f} ms simulated), "
           f"{model_time:.0f} s wall")
 
@@ -626,6 +680,11 @@ def main(argv=None):
     common.emit("model.relock_us", restart["total"] * 1e6)
     common.emit("model.bandwidth_mhz", width["result"].bandwidth / 1e6)
     common.emit("model.peaking_db", width["result"].peaking)
+    for fine_bits, figure in ((3, "model.modulator_tone_dbc"), (0, "model.modulator_tone_10bit_dbc")):
+        worst = tones[fine_bits][0]
+        common.emit(figure, worst["tone"].dbc,
+                    f"{10 + fine_bits}-bit DAC word, tone at {worst['tone'].frequency / 1e6:.3f} MHz, lock level "
+                    f"{worst['lock']:.4f}; model fitted to schematic blocks, fine bits weighted from the DAC table")
     print(f"model bench at {corner.name}: wall time {time.time() - begin:.0f} s")
     if failures:
         raise BenchError("; ".join(failures))

@@ -24,32 +24,33 @@ SAMPLE_TIMES = [(13 + 25 * k) * 1e-9 for k in range(CYCLES)]
 
 
 def expected_codes(early, preset=PRESET_CODE, ki_shift=KI_SHIFT):
-    """DAC codes after each falling edge; early[k] is early at rising edge k (None in reset)."""
+    """DAC words (eight a code) after each falling edge; early[k] is early at rising edge k (None in reset)."""
     step = 1 << (10 - ki_shift)
     level = preset << 10
     residue = 0
-    codes = []
+    words = []
     for k, value in enumerate(early):
         if k == 0:
-            codes.append(preset)
+            words.append(preset << 3)
         else:
-            total = residue + ((level >> 4) & 63)
-            codes.append((level >> 10) + (total >> 6))
+            total = residue + ((level >> 1) & 63)
+            words.append(min((level >> 7) + (total >> 6), 8191))
             residue = total & 63
         if value is not None:
-            level = max(0, level - step) if value else min(1023 << 10, level + step)
-    return codes
+            level = max(0, level - step) if value else min((1 << 20) - 1, level + step)
+    return words
 
 
 def read_codes(path, times, vdd=VDD):
-    """Band and DAC code from the buffered outputs at each time; raises on a missing or mid-rail bit."""
+    """Band and DAC word from the buffered outputs at each time; raises on a missing or mid-rail bit."""
     with open(path) as handle:
         names = handle.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) or data.shape[0] < 2:
         raise ValueError(f"{path} does not hold a table")
     column = {name.lower(): index for index, name in enumerate(names)}
-    bits = [f"band{i}" for i in range(4)] + [f"therm{i}" for i in range(31)] + [f"bin{i}" for i in range(5)]
+    bits = ([f"band{i}" for i in range(4)] + [f"therm{i}" for i in range(31)] + [f"bin{i}" for i in range(5)]
+            + [f"fine{i}" for i in range(3)])
     missing = [bit for bit in bits if bit not in column]
     if missing:
         raise ValueError(f"missing outputs: {', '.join(missing)}")
@@ -68,24 +69,25 @@ def read_codes(path, times, vdd=VDD):
         band = sum(levels[f"band{i}"] << i for i in range(4))
         ones = sum(levels[f"therm{i}"] for i in range(31))
         binary = sum(levels[f"bin{i}"] << i for i in range(5))
-        results.append((band, 32 * ones + binary))
+        fine = sum(levels[f"fine{i}"] << i for i in range(3))
+        results.append((band, 8 * (32 * ones + binary) + fine))
     return results
 
 
 # MODEL AND PARSER
 
 def test_model_steps_one_lsb_in_sixteen_cycles():
-    codes = expected_codes([None] + [False] * 16 + [False] * 3)
-    assert codes[17] == 513
-    codes = expected_codes([None] + [True] * 16 + [True] * 3)
-    assert codes[17] == 511
+    words = expected_codes([None] + [False] * 16 + [False] * 3)
+    assert words[17] == 513 * 8
+    words = expected_codes([None] + [True] * 16 + [True] * 3)
+    assert words[17] == 511 * 8
 
 
 def test_model_direction_depends_on_early():
     raised = expected_codes([None] + [False] * 19)
     lowered = expected_codes([None] + [True] * 19)
-    assert max(raised) == 513 and min(raised) == 512
-    assert min(lowered) == 511 and max(lowered) == 512
+    assert max(raised) == 513 * 8 + 1 and min(raised) == 512 * 8
+    assert min(lowered) == 511 * 8 - 1 and max(lowered) == 512 * 8
     assert expected_codes(EARLY) != expected_codes([None] + [not e for e in EARLY[1:]])
 
 
@@ -98,27 +100,28 @@ def write_table(path, rows, names):
 
 def bit_names():
     return ([f"band{i}" for i in range(3, -1, -1)] + [f"therm{i}" for i in range(30, -1, -1)]
-            + [f"bin{i}" for i in range(4, -1, -1)])
+            + [f"bin{i}" for i in range(4, -1, -1)] + [f"fine{i}" for i in range(2, -1, -1)])
 
 
 def test_read_codes_known_answer(tmp_path):
     names = ["time"] + bit_names()
-    code, band = 613, 5
+    code, fine, band = 613, 6, 5
     levels = [(band >> i) & 1 for i in range(3, -1, -1)]
     levels += [int(i < code // 32) for i in range(30, -1, -1)]
     levels += [(code >> i) & 1 for i in range(4, -1, -1)]
+    levels += [(fine >> i) & 1 for i in range(2, -1, -1)]
     rows = [[0.0] + [VDD * b for b in levels], [1e-9] + [VDD * b for b in levels]]
     write_table(tmp_path / "ok.txt", rows, names)
-    assert read_codes(tmp_path / "ok.txt", [0.5e-9]) == [(5, 613)]
+    assert read_codes(tmp_path / "ok.txt", [0.5e-9]) == [(5, 8 * 613 + 6)]
 
 
 def test_read_codes_rejects_mid_rail_and_missing(tmp_path):
     names = ["time"] + bit_names()
-    rows = [[0.0] + [0.0] * 40, [1e-9] + [0.9] * 40]
+    rows = [[0.0] + [0.0] * 43, [1e-9] + [0.9] * 43]
     write_table(tmp_path / "mid.txt", rows, names)
     with pytest.raises(ValueError):
         read_codes(tmp_path / "mid.txt", [0.9e-9])
-    write_table(tmp_path / "short.txt", [[0.0] + [0.0] * 39, [1e-9] + [0.0] * 39], names[:-1])
+    write_table(tmp_path / "short.txt", [[0.0] + [0.0] * 42, [1e-9] + [0.0] * 42], names[:-1])
     with pytest.raises(ValueError):
         read_codes(tmp_path / "short.txt", [0.5e-9])
     with pytest.raises(ValueError):
@@ -142,6 +145,6 @@ def test_cosim_smoke(tmp_path):
     assert bands == [PRESET_BAND] * CYCLES
     assert codes == expected_codes(EARLY)
 
-    # early low raises the code, early high lowers it
-    assert min(codes[:10]) == PRESET_CODE and max(codes[:10]) > PRESET_CODE
-    assert min(codes[10:]) < PRESET_CODE
+    # early low raises the word, early high lowers it
+    assert min(codes[:10]) == 8 * PRESET_CODE and max(codes[:10]) > 8 * PRESET_CODE
+    assert min(codes[10:]) < 8 * PRESET_CODE

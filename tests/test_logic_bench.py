@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -19,10 +20,12 @@ CASES = ROOT / "tests" / "cases"
 def test_harness_lines():
     lines = (CASES / "logic_harness_lines.txt").read_text().splitlines()
     out = logic.parse_outputs(lines[0])
-    assert (out.band, out.code, out.swallow, out.divider_reset, out.read_data, out.known) == (8, 512, 4, 1, 32, True)
+    assert (out.band, out.code, out.fine, out.swallow, out.divider_reset, out.read_data, out.known) == (
+        8, 512, 3, 4, 1, 32, True)
+    assert (out.fast_start, out.ki_shift) == (0, 4)
     unknown = logic.parse_outputs(lines[1])
-    assert unknown.band == -1 and unknown.read_data == -1 and not unknown.known
-    for line in lines[2:] + ["8 512 1 4 0 0 1 0 0 0 32 4", ""]:
+    assert unknown.band == -1 and unknown.fast_start == -1 and unknown.read_data == -1 and not unknown.known
+    for line in lines[2:] + ["8 512 3 1 4 0 0 0 1 0 0 0 32 4", ""]:
         with pytest.raises(common.BenchError):
             logic.parse_outputs(line)
 
@@ -90,10 +93,10 @@ def test_band_plan():
     assert plan.scale(7, 125.0) / plan.scale(7, -40.0) == pytest.approx((1 - 0.06 * 98 / 165) / (1 + 0.06 * 67 / 165))
 
 
-def running(band=8, code=512, loop=0):
-    return logic.Outputs(band=band, code=code, thermometer_ok=1, swallow=4, bias_enable=1, ring_enable=1,
-                         divider_reset=0, loop_enable=loop, fvc_enable=0, fvc_start=0, read_data=0, ki_shift=4,
-                         known=True)
+def running(band=8, code=512, loop=0, fine=0):
+    return logic.Outputs(band=band, code=code, fine=fine, thermometer_ok=1, swallow=4, bias_enable=1, fast_start=0,
+                         ring_enable=1, divider_reset=0, loop_enable=loop, fvc_enable=0, fvc_start=0, read_data=0,
+                         ki_shift=4, known=True)
 
 
 def test_open_loop_frequency_and_edges():
@@ -166,8 +169,8 @@ def test_wake_cases_pass(tmp_path):
     results = logic.run_worker(tmp_path, ["short_wake", "cold_wake"])
     for name, passed, lines, cycles in results:
         assert passed, lines
-    assert "loop 16 cycles after the write" in results[0][2][1]
-    assert "bias 2, ring 42, release 58" in results[1][2][1]
+    assert "fast_start low, ring 2, release 14, loop 16 cycles after the write" in results[0][2][1]
+    assert "bias 2, fast_start 2 to 26, ring 42, release 58" in results[1][2][1]
 
 
 @needs_icarus
@@ -181,3 +184,53 @@ def test_wake_cases_catch_the_wrong_path(tmp_path, monkeypatch, case, new, messa
     name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", [case])[0]
     assert not passed
     assert message in lines[0]
+
+
+def test_fine_bits_move_the_ring_by_eighths_of_a_code():
+    model = logic.LoopModel()
+    measured = []
+    for fine in (0, 4, 0):
+        model.reset()
+        for _ in range(4):
+            model.step(running(code=600, fine=fine), 16)
+        first_total, first_time = model.total_cycles, model.time
+        for _ in range(100):
+            model.step(running(code=600, fine=fine), 16)
+        measured.append((model.total_cycles - first_total) / (model.time - first_time))
+    half = float(model.table.frequency(600.5)) - float(model.table.frequency(600))
+    assert measured[1] - measured[0] == pytest.approx(half, rel=1e-3)
+    assert measured[2] == pytest.approx(measured[0], rel=1e-12)
+
+
+@needs_icarus
+@pytest.mark.slow
+def test_fast_start_case_passes(tmp_path):
+    name, passed, lines, cycles = logic.run_worker(tmp_path, ["fast_start"])[0]
+    assert passed, lines
+    assert "fast_start 2 to 26, ring 42" in lines[1]
+
+
+@needs_icarus
+@pytest.mark.slow
+@pytest.mark.parametrize("old, new, message", [
+    ("count < 7'(FAST_START_CYCLES)", "count <= 7'(FAST_START_CYCLES)",
+     "start-up: fast_start high 25 cycles, not 24"),
+    ("fast_start <= state == BIAS && count < 7'(FAST_START_CYCLES);",
+     "fast_start <= (state == BIAS || state == RING) && count < 7'(FAST_START_CYCLES);",
+     "fast_start high 12 cycles on the short wake"),
+])
+def test_fast_start_case_catches_a_fault(tmp_path, monkeypatch, old, new, message):
+    broken_rtl(tmp_path, monkeypatch, old, new)
+    name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", ["fast_start"])[0]
+    assert not passed
+    assert message in lines[0]
+
+
+def test_sequencer_waits_follow_the_rtl():
+    text = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    header = text[text.index("module rentrack_sequencer #("):]
+    header = header[:header.index(") (")]
+    values = {name: int(value) for name, value in re.findall(r"parameter int (\w+) = (\d+)", header)}
+    assert values["BIAS_CYCLES"] == logic.BIAS_CYCLES
+    assert values["FAST_START_CYCLES"] == logic.FAST_START_CYCLES
+    assert values["RING_CYCLES"] == logic.RING_CYCLES

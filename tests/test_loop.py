@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -87,16 +88,17 @@ def test_transistor_analysis_counts_a_dropped_ring_edge():
 
 
 def test_logic_trace_parses_and_refuses_garbage():
-    text = "noise\ndac_code 12.500 550 0 1 563200 0\ndac_code 37.500 551 1 1 564224 1\n"
+    text = "noise\ndac_code 12.500 550 0 1 563200 0 0\ndac_code 37.500 551 1 1 564224 1 5\n"
     rows = loop.logic_trace(text)
-    assert rows.shape == (2, 6)
+    assert rows.shape == (2, 7)
     assert rows[1, 0] == pytest.approx(37.5e-9)
     assert rows[1, 4] == 564224
     assert rows[:, 5].tolist() == [0, 1]
+    assert rows[:, 6].tolist() == [0, 5]
     with pytest.raises(BenchError):
         loop.logic_trace("dac_code 12.5 550\n")
     with pytest.raises(BenchError):
-        loop.logic_trace("dac_code 12.500 550 0 1 563200\n")
+        loop.logic_trace("dac_code 12.500 550 0 1 563200 0\n")
 
 
 def test_reference_wave_rises_where_asked():
@@ -209,6 +211,21 @@ def test_settling_deck_turns_bypass_off_and_transistor_deck_keeps_it(tmp_path):
     assert not any("bypass=1" in line for line in _options(settling))
     assert "option bypass=1" in _options(whole)
     assert not any("bypass=0" in line for line in _options(whole))
+
+
+def test_deck_drives_the_fine_bits_from_the_logic(tmp_path):
+    vvp = tmp_path / "loop_probe.vvp"
+    edges = [1e-9 + k * loop.T_REF for k in range(3)]
+    text = loop.deck(_StubCorner, "rentrack", 9, 524, edges, 2e-9, 80e-9, 3.1e-11, vvp, xtrtol=7)
+    lines = text.splitlines()
+    assert not any(re.match(r"^Vf[0-2] ", line) for line in lines)
+    logic_out = next(index for index, line in enumerate(lines) if line.startswith("Alogic "))
+    bridge = next(index for index, line in enumerate(lines) if line.startswith("Aout "))
+    digital = lines[logic_out + 1].split("]")[0].lstrip("+ [").split()
+    analog = lines[bridge + 1].split("]")[0].lstrip("+ [").split()
+    assert digital[-3:] == ["fine2_d", "fine1_d", "fine0_d"] and analog[-3:] == ["f2", "f1", "f0"]
+    assert lines[bridge].split("[")[1].split("]")[0].split() == digital
+    assert len(digital) == len(analog) == 4 + 31 + 5 + 3
 
 
 def _ring_table(step=1.084, span=0.3):

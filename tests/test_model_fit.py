@@ -277,3 +277,33 @@ def test_ki_follows_the_rtl_reset():
     assert pull is not None and track is not None
     assert bench.KI_PULL == 2.0 ** -int(pull.group(1))
     assert bench.KI_TRACK == 2.0 ** -int(track.group(1))
+
+
+# MODULATOR TONES
+
+def test_tone_fractions_spread_over_one_code():
+    fractions = np.array(bench.TONE_FRACTIONS)
+    assert fractions.size == 64 and np.all((fractions > 0) & (fractions < 1))
+    assert np.all(np.diff(fractions) == pytest.approx(1 / 64))
+
+
+def _tone_run(dbc):
+    from model.spectrum import Tone
+    return dict(tone=Tone(frequency=1e6, amplitude_ui=1e-3, dbc=dbc))
+
+
+@pytest.mark.parametrize("levels", [(-50.0, -43.0), (-43.0, -50.0)])
+def test_worst_tone_either_order(levels):
+    assert bench.worst_tone([_tone_run(level) for level in levels])["tone"].dbc == -43.0
+    with pytest.raises(bench.BenchError):
+        bench.worst_tone([])
+
+
+def test_modulator_tone_locks_at_the_asked_level(fit):
+    pump = dict(r_p=11.2e3, c_r=2.04e-12, icp_ratio=0.0962, mismatch=0.0032, bb_offset=10e-12)
+    for fine_bits in (3, 0):
+        run = bench.modulator_tone(fit, pump, 27.0, 0.25 + 1 / 512, fine_bits)
+        assert run["lock"] % 1 == pytest.approx(0.25 + 1 / 512)
+        assert -90.0 < run["tone"].dbc < -30.0
+        assert 0.0 < run["tone"].frequency < bench.F_REF / 2
+        assert run["swing_ui"] < bench.LOCK_LIMIT_UI

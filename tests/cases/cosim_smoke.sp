@@ -28,15 +28,18 @@ Ain [ref rst_n early] [ref_d rst_n_d early_d] logic_in
 Alogic [ref_d rst_n_d early_d]
 + [band3_d band2_d band1_d band0_d
 + therm30_d therm29_d therm28_d therm27_d therm26_d therm25_d therm24_d therm23_d therm22_d therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d
-+ bin4_d bin3_d bin2_d bin1_d bin0_d] loop_logic
++ bin4_d bin3_d bin2_d bin1_d bin0_d
++ fine2_d fine1_d fine0_d] loop_logic
 .model loop_logic d_cosim simulation="ivlng" sim_args=["rentrack_loop_logic.vvp"] delay=10p
 
 Aout [band3_d band2_d band1_d band0_d
 + therm30_d therm29_d therm28_d therm27_d therm26_d therm25_d therm24_d therm23_d therm22_d therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d
-+ bin4_d bin3_d bin2_d bin1_d bin0_d]
++ bin4_d bin3_d bin2_d bin1_d bin0_d
++ fine2_d fine1_d fine0_d]
 + [band3_a band2_a band1_a band0_a
 + therm30_a therm29_a therm28_a therm27_a therm26_a therm25_a therm24_a therm23_a therm22_a therm21_a therm20_a therm19_a therm18_a therm17_a therm16_a therm15_a therm14_a therm13_a therm12_a therm11_a therm10_a therm9_a therm8_a therm7_a therm6_a therm5_a therm4_a therm3_a therm2_a therm1_a therm0_a
-+ bin4_a bin3_a bin2_a bin1_a bin0_a] logic_out
++ bin4_a bin3_a bin2_a bin1_a bin0_a
++ fine2_a fine1_a fine0_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * OUTPUT BUFFERS
@@ -80,6 +83,9 @@ Xbin3 bin3_a vss vss vdd vdd bin3 sky130_fd_sc_hd__buf_2
 Xbin2 bin2_a vss vss vdd vdd bin2 sky130_fd_sc_hd__buf_2
 Xbin1 bin1_a vss vss vdd vdd bin1 sky130_fd_sc_hd__buf_2
 Xbin0 bin0_a vss vss vdd vdd bin0 sky130_fd_sc_hd__buf_2
+Xfine2 fine2_a vss vss vdd vdd fine2 sky130_fd_sc_hd__buf_2
+Xfine1 fine1_a vss vss vdd vdd fine1 sky130_fd_sc_hd__buf_2
+Xfine0 fine0_a vss vss vdd vdd fine0 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
@@ -87,7 +93,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=6
 tran 100p 500n
-wrdata cosim_smoke.txt v(ref) v(rst_n) v(early) band3 band2 band1 band0 therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin4 bin3 bin2 bin1 bin0
+wrdata cosim_smoke.txt v(ref) v(rst_n) v(early) band3 band2 band1 band0 therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin4 bin3 bin2 bin1 bin0 fine2 fine1 fine0
 .endc
 
 .end
