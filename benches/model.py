@@ -680,11 +680,13 @@ def main(argv=None):
     common.emit("model.relock_us", restart["total"] * 1e6)
     common.emit("model.bandwidth_mhz", width["result"].bandwidth / 1e6)
     common.emit("model.peaking_db", width["result"].peaking)
-    for fine_bits, figure in ((3, "model.modulator_tone_dbc"), (0, "model.modulator_tone_10bit_dbc")):
+    for fine_bits, figure, word in ((3, "model.modulator_tone_dbc", "13-bit DAC word, fine bits weighted from "
+                                     "the DAC table"),
+                                    (0, "model.modulator_tone_10bit_dbc", "10-bit DAC word of the first cut")):
         worst = tones[fine_bits][0]
         common.emit(figure, worst["tone"].dbc,
-                    f"{10 + fine_bits}-bit DAC word, tone at {worst['tone'].frequency / 1e6:.3f} MHz, lock level "
-                    f"{worst['lock']:.4f}; model fitted to schematic blocks, fine bits weighted from the DAC table")
+                    f"{word}: tone at {worst['tone'].frequency / 1e6:.3f} MHz, lock level {worst['lock']:.4f}; "
+                    f"model fitted to schematic blocks")
     print(f"model bench at {corner.name}: wall time {time.time() - begin:.0f} s")
     if failures:
         raise BenchError("; ".join(failures))

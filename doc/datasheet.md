@@ -89,23 +89,43 @@ The project's own design rows, from the same run:
 At start-up the logic holds the pump parked and the divider in reset, searches the band with
 the FVC, then releases the divider and closes the loop. In lock the PFD and pump set the
 proportional path through Rp and the fine transconductor, and the bang-bang detector steps a
-20-bit accumulator (Ki 1/16 LSB while pulling in, 1/64 once lock is flagged) whose integer part, dithered by a
-first-order sigma-delta on six fractional bits, drives the DAC on the reference's falling
-edge. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios of
-like parts apart from alpha.
+20-bit accumulator (10.10 fixed point, Ki 1/16 LSB while pulling in, 1/64 once lock is flagged).
+The DAC word is the accumulator's top 13 bits: the 10 integer bits (t0..t30 and d0..d4) and
+three fine bits f2..f0 of 1/2, 1/4 and 1/8 LSB. A first-order sigma-delta on the six bits below
+the word adds its carry, so the DAC dithers by 1/8 LSB, and the word moves on
+the reference's falling edge. The accumulator saturates at 1023 + 1023/1024 and the word at
+1023 + 7/8. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios
+of like parts apart from alpha.
+
+In the model bench at tt (`signoff sim signoff/rentrack.toml model --corner tt`, model fitted
+to schematic blocks, no jitter), the largest phase tone in lock at 640 MHz over 64 lock levels
+spread across one code is -53.0 dBc at 2.19 MHz with the fine bits. The same runs with the
+first cut's 10-bit word give -46.7 dBc at 5.00 MHz. The fine segment's weights are taken from
+the measured DAC table, not from the transistor segment.
 
 Standby keeps the band and the integral code. The bias core, its reference divider and the
 vmid buffer stay on, and en switches only their outputs. A wake with valid codes therefore
 skips the bias wait and the band search, enables the bias outputs and the ring together and
 gives the ring 12 reference cycles (300 ns) before the divider's release. A cold start waits
-40 cycles for the bias and 16 for the ring, and searches. It follows reset, a write to N, or
-a search that did not finish. The sequencer's steps, in reference cycles after the edge that
-registers the write to the control register (logic bench, cases `start_up`, `cold_wake` and
-`short_wake`):
+40 cycles for the bias and 16 for the ring, and searches. It is the first enable after reset,
+a wake after a write to N in standby, or a wake after a search that did not finish. A write to
+N while the loop runs searches again without a bias wait.
+
+The bias, DAC and fine transconductor are to low-pass their mirrors' gate lines with RC time
+constants of tens of microseconds. During a cold start fast_start shorts those filter
+resistors for the first 24 of the 40 bias cycles (FAST_START_CYCLES), so that the filters
+settle within the bias wait. It falls 16 cycles before the ring is enabled, to let the
+switches' charge steps settle. fast_start is low out of reset, because reset leaves the
+sequencer off and the cold start begins only with the enable. It stays low on a wake with
+valid codes, in standby and in every other state. The sequencer's steps, in reference cycles
+after the edge that registers the write to the control register (`signoff sim
+signoff/rentrack.toml logic --corner tt`, RTL around the model, cases `start_up`,
+`cold_wake`, `fast_start` and `short_wake`):
 
 | Step | Cold start | Wake with valid codes |
 |---|---|---|
 | Bias enable | 2 | 2 |
+| fast_start high | 2 to 26 (24 cycles) | never |
 | Ring enable | 42 | 2 |
 | Divider release | 58 | 14 |
 | Loop enable (PFD, pump, accumulator) | after the band search | 16 (0.40 us) |
@@ -121,6 +141,9 @@ registers the write to the control register (logic bench, cases `start_up`, `col
   120 uA when the DAC's reference gates were pulled to the supply.
 - The model's relock figure assumes the ring's restart error instead of taking it from the
   bias bench's wake.
+- The DAC's fine segment and the gate-line filters that fast_start shorts are not in the cells
+  of this cut. f0..f2 and fast_start reach the blocks' ports and stop there, so the transistor
+  loop runs the fine bits without effect, and the model weighs them from the DAC table.
 - Nothing is drawn; the extracted ring and its rows are to come.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
 - The lock figure is taken in a 2 us settling run at the pull-in Ki, with the ring and divider

@@ -5,8 +5,9 @@ The loop model in `model/` has two parts. `model/linear.py` is the small-signal 
 edge. `model/measure.py` takes bandwidth, peaking, static phase error, settling time and slips
 from the event model, and `model/choose_k.py` sizes Rp and prints the bandwidth table below.
 Every figure in this note comes from the model with the parametric ring described under
-"Ring", not from the schematic or a layout. The ring, DAC and fine transconductor tables will
-be replaced by fits to the block testbenches.
+"Ring", not from the schematic or a layout, except those under "Modulator tones", which come
+from the model bench's fit to the schematic blocks. The ring, DAC and fine transconductor
+tables will be replaced by fits to the block testbenches.
 
 ## Proportional gain
 
@@ -51,14 +52,22 @@ proportional loop at K = 0.21 closes at 1.68 MHz. The bang-bang path raises that
 
 ## Integral path
 
-The model follows `rtl/rentrack_integral.sv`. The bang-bang detector samples the divider at the
-reference's rising edge, and early is true when the divider edge came first by more than the
-bang-bang offset. The retimed bit is added to the 20-bit accumulator (10.10 fixed point) on the
-next rising edge, lowering it by Ki when early and raising it otherwise, saturating at 0 and
-1023.0. On the falling edge after that, a first-order sigma-delta modulator on the top six
-fractional bits adds its carry to the integer part, and the result is the DAC code. The code
-therefore moves 1.5 reference cycles after the sample. Ki is ki_pull for the first
+The model follows `rtl/rentrack_integral.sv` bit for bit. The bang-bang detector samples the
+divider at the reference's rising edge, and early is true when the divider edge came first by
+more than the bang-bang offset. The retimed bit is added to the 20-bit accumulator (10.10 fixed
+point) on the next rising edge, lowering it by Ki when early and raising it otherwise,
+saturating at 0 and 1023 + 1023/1024. The DAC word is the accumulator's top 13 bits, the
+integer code and three fine bits of 1/2, 1/4 and 1/8 LSB. On the falling edge after the step,
+a first-order sigma-delta modulator with a 6-bit residue, fed from the six bits below the word,
+adds its carry to the word, which saturates at 1023 + 7/8. The word therefore moves 1.5
+reference cycles after the sample, and it dithers by 1/8 LSB. Ki is ki_pull for the first
 pull_in_cycles cycles and ki_track after that.
+
+`fine_bits = 0` in the parameters gives the first cut's 10-bit word, whose residue took the top
+six fractional bits and whose dither was a whole LSB. `model.loop.modulator_words` runs the
+modulator alone with the accumulator held, and `tests/test_modulator.py` checks that it and the
+event loop give the RTL's word sequence, run in Icarus, over 4096 cycles at six levels (two
+fractions, 1/1024 below the carries into codes 32 and 512, and two levels at the top).
 
 Linearised with the describing-function gain K_bb of the sign detector (4 / (pi A) for a sine of
 amplitude A in radians), the path is a zero at
@@ -105,6 +114,10 @@ clipped to 0 to 100 uA, and R_g = 3.2 kohm. I0 is I_ring at the lock code with v
 the ring runs at N * f_ref. The model reads the ring as three tables (DAC current against code,
 fine current against vp, frequency against tuning current), interpolated linearly with the last
 one in log-log, so measured points drop in without changing the loop.
+
+The loop indexes the DAC table by the 13-bit word. A word's current is its code's current plus
+the fine bits' share of the local LSB, the step to the next code (the step below at code 1023).
+The fine segment's own weights are not measured by any bench, so this is an assumption.
 
 ## Bandwidth and peaking
 
@@ -173,6 +186,28 @@ Cr for a 7 MHz ripple pole). K = 0.21 is listed for comparison.
 Rp is fixed in the layout while alpha moves with corner and band. The K +-15% rows are the
 allowance for that spread together with the resistor ratio.
 
+## Modulator tones
+
+The model bench (`signoff sim signoff/rentrack.toml model --corner tt`, model fitted to
+schematic blocks at tt, 27 C) runs the loop locked at 640 MHz on band 9 at 64 lock levels,
+code 522 + k/64 + 1/512 of an LSB for k = 0 to 63. A constant factor on the ring puts the lock
+at each level. Each run has 6000 cycles of pull-in and 2000 at the tracking Ki, then 8192
+cycles whose divider phase error is taken through a Hann window. The largest tone that is not
+DC is summed over its main lobe and read as 20 log10(phi / 2) dBc for a peak of phi radians at
+the output. Jitter is off, so every tone stands clear of a noise floor.
+
+| DAC word | Largest tone (dBc) | at (MHz) | Lock level | Median over levels (dBc) | Largest p-p phase error (UI) |
+|---|---|---|---|---|---|
+| 13 bits, 1/8 LSB dither | -53.0 | 2.188 | 522.0645 | -55.1 | 0.0020 |
+| 10 bits (first cut) | -46.7 | 5.000 | 522.5020 | -51.8 | 0.0081 |
+
+The finer dither takes the worst tone down by 6.3 dB and the largest phase swing by four
+times. Note that with the 13-bit word a tracking step (Ki = 1/64 LSB) is an eighth of the
+dither step, where it was a sixty-fourth before. The same run
+moved the other model rows: ramp phase error 0.0063 and 0.0087 UI at 520 and 720 MHz (0.0094
+and 0.0130 UI before the change, in the same bench at tt), bandwidth 2.227 MHz and peaking
+1.64 dB (2.221 MHz and 1.69 dB before).
+
 ## Run time
 
 Numba compiles the event loop on first use in about 7 s. After that, on this machine:
@@ -200,3 +235,5 @@ of 0.0056 UI, with the code moving from 512 to 721.
   no delay or jitter of its own.
 - Random jitter is white (no flicker) and is an estimate.
 - Ki switches from pull-in to tracking after a fixed count of cycles, not from a lock detector.
+- The DAC's fine bits weigh exact fractions of the local LSB, and no switch puts charge into
+  the tuning node when the word changes.
