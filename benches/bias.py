@@ -62,6 +62,23 @@ def settle_time(t, y, final, tolerance, start):
     return 0.0 if entry == t[0] else float(entry - start)
 
 
+def last_entry_after(t, y, final, tolerance, after):
+    """Time of the last entry of y into final +- tolerance if y leaves the band after `after`, else None."""
+    t, y = ring._trace(t, y)
+    if not np.isfinite(final) or tolerance <= 0:
+        raise BenchError("last entry needs a finite final value and a positive tolerance")
+    keep = t >= after
+    if np.count_nonzero(keep) < 2:
+        raise BenchError(f"nothing simulated after {after:.3g} s")
+    t, y = t[keep], y[keep]
+    outside = np.nonzero(np.abs(y - final) > tolerance)[0]
+    if outside.size == 0:
+        return None
+    if outside[-1] == t.size - 1:
+        raise BenchError(f"still {abs(y[-1] - final) / abs(final) * 100:.3f}% from {final:.4g} at the end of the run")
+    return float(t[outside[-1] + 1])
+
+
 def cycle_frequencies(t, v, level, start=0.0):
     """Frequency of every whole cycle from rising crossings, with the time each cycle ends."""
     rises = ring.crossing_times(t, v, level, "rise", start)
@@ -194,14 +211,14 @@ def slow_deck(corner, out_dir, mode):
     therm, binary = ring.code_bits(CODE)
     fast_cycles = common.rtl_parameter("FAST_START_CYCLES")
     if mode == "wake":
-        supply, en, fast = f"{vdd}", f"PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + 100e-12:.4g} {vdd})", "0"
+        supply, en, fast = f"{vdd}", f"PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})", "0"
     elif mode == "held":
         supply, en, fast = f"{vdd}", f"{vdd}", "0"
     elif mode == "cold":
         fall = COLD_AT + fast_cycles / F_REF
-        supply = f"PWL(0 0 {SUPPLY_RISE:.4g} {vdd})"
-        en = f"PWL(0 0 {COLD_AT:.4g} 0 {COLD_AT + 100e-12:.4g} {vdd})"
-        fast = f"PWL(0 0 {COLD_AT:.4g} 0 {COLD_AT + 100e-12:.4g} {vdd} {fall:.4g} {vdd} {fall + 100e-12:.4g} 0)"
+        supply = f"PWL(0 0 {SUPPLY_RISE:.6e} {vdd})"
+        en = f"PWL(0 0 {COLD_AT:.6e} 0 {COLD_AT + 100e-12:.6e} {vdd})"
+        fast = f"PWL(0 0 {COLD_AT:.6e} 0 {COLD_AT + 100e-12:.6e} {vdd} {fall:.6e} {vdd} {fall + 100e-12:.6e} 0)"
     else:
         raise BenchError(f"unknown slow run {mode!r}")
     lines = [f"rentrack bias {mode}, {corner.name}\n", corner.includes(),
@@ -224,7 +241,9 @@ def slow_deck(corner, out_dir, mode):
         "Vsense itune itune_r 0\n",
         ring_input_lines(),
     ]
-    lines.append(".control\n" + common.CONTROL_PREAMBLE + "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
+    # Gear, because trap's step-to-step ringing of the branch currents after the wake edge barely
+    # decays at 50 ns steps and read as a slow drift of 1.6% (bias note)
+    lines.append(".control\nset num_threads=1\noption method=gear\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
     if mode == "held":
         lines.append("op\nprint i(vsense)\n")
     else:
@@ -274,10 +293,13 @@ def main(argv=None):
     begin = time.time()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        held_job = pool.submit(run_wake, corner, False)
         wake_job = pool.submit(run_wake, corner, True)
+        slow_job = pool.submit(run_slow, corner, "wake")
+        held_job = pool.submit(run_wake, corner, False)
+        cold_job = pool.submit(run_slow, corner, "cold")
         dc = run_dc(corner)
-        held, woken = held_job.result(), wake_job.result()
+        enabled = run_slow(corner, "held")
+        held, woken, slow, cold = held_job.result(), wake_job.result(), slow_job.result(), cold_job.result()
 
     # CURRENTS AND VMID AGAINST TEMPERATURE
     base = [x * 1e6 for x in dc["i(vbase)"]]
@@ -322,6 +344,24 @@ def main(argv=None):
           + f"; vmid within {VMID_TOLERANCE * 1e3:g} mV of {vmid_final:.4f} V after {vmid_ns * 1e9:.0f} ns")
     print(f"standby draw of bias, ring, idac at code {CODE}, fine transconductor and parked pump: {blocks_ua:.1f} uA")
 
+    # SLOW WAKE AND COLD START
+    tolerance = RING_TOLERANCE * enabled
+    slow_entry = last_entry_after(slow["time"], slow["i(vsense)"], enabled, tolerance, WAKE_STOP)
+    slow_final = slow["i(vsense)"][-1] / enabled - 1
+    if slow_entry is not None:
+        ring_ns = max(ring_ns, (slow_entry - EN_RISE))
+        settled = True
+    cold_ns = settle_time(cold["time"], cold["i(vsense)"], enabled, tolerance, COLD_AT) * 1e9
+    wait_ns = (common.rtl_parameter("BIAS_CYCLES") + common.rtl_parameter("RING_CYCLES")) / F_REF * 1e9
+    print(f"slow wake over {SLOW_STOP * 1e6:.0f} us, tuning current into a copy of the ring's input devices: "
+          + (f"within {RING_TOLERANCE * 100:g}% of the enabled operating point's {enabled * 1e6:.2f} uA from "
+             f"{WAKE_STOP * 1e9:.0f} ns on" if slow_entry is None else
+             f"last entered {RING_TOLERANCE * 100:g}% of {enabled * 1e6:.2f} uA at {(slow_entry - EN_RISE) * 1e9:.0f} ns")
+          + f", {slow_final * 100:+.4f}% at the end")
+    print(f"cold start: supply ramp of {SUPPLY_RISE * 1e6:g} us, enable and fast_start at {COLD_AT * 1e6:g} us, "
+          f"fast_start for {common.rtl_parameter('FAST_START_CYCLES')} cycles: tuning current within "
+          f"{RING_TOLERANCE * 100:g}% after {cold_ns:.0f} ns, against the logic's bias and ring waits of {wait_ns:.0f} ns")
+
     common.emit("bias.ibase_ua", base[at27])
     common.emit("bias.ibase_cold_ratio", ratios[0])
     common.emit("bias.ibase_hot_ratio", ratios[-1])
@@ -331,7 +371,9 @@ def main(argv=None):
     common.emit("bias.vmid_wake_ns", vmid_ns * 1e9)
     common.emit("bias.ring_wake_ns", ring_ns * 1e9, None if settled else "not settled in the run, a lower bound")
     common.emit("bias.restart_error_pct", abs(first_error) * 100)
-    print(f"simulated {len(TEMPS) + 1} operating points, {(WAKE_STOP + HOLD_STOP) * 1e9:.0f} ns of transient, "
+    common.emit("bias.cold_start_ns", cold_ns, "from enable to the tuning current within 0.05%, fast_start included")
+    print(f"simulated {len(TEMPS) + 2} operating points, {(WAKE_STOP + HOLD_STOP) * 1e9:.0f} ns of transient with the ring "
+          f"and {2 * SLOW_STOP * 1e6:.0f} us with its input devices, "
           f"wall time {time.time() - begin:.0f} s")
     return 0
 

@@ -425,6 +425,8 @@ def aligned(found, targets):
 
 # MODEL RUNS
 
+NOISE_SWEEP = (10, 1e3, 1e8)  # .noise points a decade, first and last frequency
+
 RAMP_TIME = 10e-3
 RAMP_STEPS = 166
 DWELL_CYCLES = 10000        # pull-in at the starting temperature before the ramp
@@ -628,6 +630,12 @@ def main(argv=None):
           f"{rp_for_k(0.23, alpha, r_g, pump['icp_ratio']) / 1e3:.3f} kohm")
     for sweep in width["result"].sweeps:
         print(f"phase modulation {sweep.amplitude_ui} UI: {sweep.bandwidth / 1e6:.3f} MHz, {sweep.peaking:.2f} dB")
+    noise_share = tuning_noise(corner, width)
+    print(f"tuning current noise behind the loop, an estimate from .noise at band {noise_share['band']}, "
+          f"code {noise_share['code']} ({noise_share['current'] * 1e6:.1f} uA), alpha {alpha:.3f}, the loop of "
+          f"K {gain:.3f} with its integral corner at an eighth of the crossover: bias, idac and fine_gm "
+          f"{noise_share['tuning_ps']:.2f} ps rms from 10 kHz to 20 MHz at 640 MHz "
+          f"({noise_share['ppb_1mhz']:.1f} ppb/rtHz at 1 MHz); pump and Rp {noise_share['pump_ps']:.2f} ps")
 
     ramps, failures = [], []
     for n, start, stop in RAMP_CASES:
@@ -681,6 +689,8 @@ def main(argv=None):
     common.emit("model.relock_us", restart["total"] * 1e6)
     common.emit("model.bandwidth_mhz", width["result"].bandwidth / 1e6)
     common.emit("model.peaking_db", width["result"].peaking)
+    common.emit("model.tuning_jitter_ps", noise_share["tuning_ps"],
+                "estimate: .noise of bias, idac and fine_gm into the ring's diode, through alpha and the loop model")
     for fine_bits, figure, word in ((3, "model.modulator_tone_dbc", "13-bit DAC word, fine bits weighted from "
                                      "the DAC table"),
                                     (0, "model.modulator_tone_10bit_dbc", "10-bit DAC word of the first cut")):
@@ -692,6 +702,23 @@ def main(argv=None):
     if failures:
         raise BenchError("; ".join(failures))
     return 0
+
+
+def tuning_noise(corner, width):
+    """Jitter that the tuning current's noise and the pump's Rp leave behind the loop at lock."""
+    from model import noise
+    import tuning  # after the model package, since the bench's folder holds a model.py too
+
+    params = width["params"]
+    code = int(round(params.ring.lock_code(params.f_out)))
+    freq, power, current = tuning.run_noise(corner, code, band=width["band"], tag="noise", sweep=NOISE_SWEEP)
+    transfer = noise.vco_transfer(params, freq)
+    shares = {}
+    for name, blocks in (("tuning_ps", tuning.TUNING_BLOCKS), ("pump_ps", ("cp",))):
+        psd = tuning.relative(power, current, blocks) ** 2
+        shares[name] = noise.tuning_jitter(freq, psd, width["alpha"], params.f_out, transfer) * 1e12
+    shares["ppb_1mhz"] = tuning.at(freq, tuning.relative(power, current), 1e6) * 1e9
+    return dict(shares, band=width["band"], code=code, current=current)
 
 
 def worst_ramp(cases):

@@ -31,9 +31,13 @@ FINE_AMPS = 50e-6
 
 BOW_BANDS = (0, 5, 10, 15)
 
-# Proportional gain K = alpha * (Rp / R_g) * (I_cp / I_ring); Rp is fourteen units and R_g four
+# Proportional gain K = alpha * (Rp / R_g) * (I_cp / I_ring): Rp is twenty-one 1.6 kohm segments, and
+# 1 / R_g, the fine transconductor's conductance, is 1 / 9.95 kohm at tt and 27 C (its DC transfer)
 K_DESIGN = 0.23
-RP_OVER_RG = 14 / 4
+RP_SEGMENTS = 21
+SEGMENT_OHMS = 1.6e3
+FINE_OHMS = 9.95e3
+RP_OVER_RG = RP_SEGMENTS * SEGMENT_OHMS / FINE_OHMS
 LOCK_RANGE_MHZ = (520.0, 720.0)
 
 # Enable restart: the ring is held stopped for RESTART_AT, and measured from RESTART_SETTLE after
@@ -756,7 +760,7 @@ def main(argv=None):
     print(f"restart: band {MID_BAND}, code {MID_CODE} at {tc:g} C, fed by the trimmed mirror, ran {at[again]['f_mhz']:.2f} "
           f"MHz from the held operating point and {restarted['f_mhz']:.2f} MHz after an enable restart "
           f"({restart_diff:+.3f}%)")
-    print(f"K estimate = alpha * {RP_OVER_RG:g} (Rp/R_g by unit count) * I_cp/I_ring {icp:.4f} (into the bench's pump "
+    print(f"K estimate = alpha * {RP_OVER_RG:.3f} (Rp/R_g at tt) * I_cp/I_ring {icp:.4f} (into the bench's pump "
           f"diode), over {len(gains)} band spans meeting {LOCK_RANGE_MHZ[0]:g} to {LOCK_RANGE_MHZ[1]:g} MHz at -40 and "
           f"125 C: {min(gains.values()):.3f} to {max(gains.values()):.3f}, worst {k_spread:+.1f}% from {K_DESIGN:g}; "
           f"the model bench's K uses the measured pump and resistors")

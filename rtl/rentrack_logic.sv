@@ -428,8 +428,8 @@ module rentrack_lock_detect #(
 endmodule
 
 module rentrack_sequencer #(
-  parameter int BIAS_CYCLES = 40,       // bias core and filter settling
-  parameter int FAST_START_CYCLES = 24, // filter resistors shorted, from the start of the bias wait
+  parameter int BIAS_CYCLES = 360,       // bias core and gate-line filters, 9 us
+  parameter int FAST_START_CYCLES = 320, // filter resistors shorted, from the start of the bias wait
   parameter int RING_CYCLES = 16,       // ring start
   parameter int WAKE_RING_CYCLES = 12,  // ring restart from standby, 300 ns
   parameter int RELEASE_CYCLES = 2      // divider release to its first edge
@@ -454,16 +454,16 @@ module rentrack_sequencer #(
   typedef enum logic [2:0] {OFF, BIAS, RING, RELEASE, SEARCH, CLOSED, FAILED} state_t;
 
   state_t state;
-  logic [6:0] count;
+  logic [8:0] count;
   logic short_wake;  // wake with valid codes, bias wait skipped
   logic asleep;
   logic wait_over;
 
   assign asleep = !enable || standby;
-  assign wait_over = (state == BIAS && count == 7'(BIAS_CYCLES - 1))
-                  || (state == RING && !short_wake && count == 7'(RING_CYCLES - 1))
-                  || (state == RING && short_wake && count == 7'(WAKE_RING_CYCLES - 1))
-                  || (state == RELEASE && count == 7'(RELEASE_CYCLES - 1));
+  assign wait_over = (state == BIAS && count == 9'(BIAS_CYCLES - 1))
+                  || (state == RING && !short_wake && count == 9'(RING_CYCLES - 1))
+                  || (state == RING && short_wake && count == 9'(WAKE_RING_CYCLES - 1))
+                  || (state == RELEASE && count == 9'(RELEASE_CYCLES - 1));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -514,7 +514,7 @@ module rentrack_sequencer #(
                 end
               endcase
             end else
-              count <= count + 7'd1;
+              count <= count + 9'd1;
           end
 
           SEARCH: begin
@@ -553,7 +553,7 @@ module rentrack_sequencer #(
       search_abort <= 1'b0;
     end else begin
       bias_enable <= state != OFF;
-      fast_start <= state == BIAS && count < 7'(FAST_START_CYCLES);
+      fast_start <= state == BIAS && count < 9'(FAST_START_CYCLES);
       ring_enable <= state != OFF && state != BIAS;
       divider_reset <= state == OFF || state == BIAS || state == RING;
       loop_enable <= state == CLOSED;
@@ -566,8 +566,8 @@ endmodule
 // ref is a SystemVerilog keyword, so that port is an escaped identifier.
 module rentrack_logic #(
   parameter int HALF_STEP = 124,     // half a band step in DAC codes
-  parameter int BIAS_CYCLES = 40,
-  parameter int FAST_START_CYCLES = 24,
+  parameter int BIAS_CYCLES = 360,
+  parameter int FAST_START_CYCLES = 320,
   parameter int RING_CYCLES = 16,
   parameter int WAKE_RING_CYCLES = 12,
   parameter int RELEASE_CYCLES = 2

@@ -253,11 +253,11 @@ def test_control_bench_passes(tmp_path, bench):
     ("tb_rentrack_sequencer.sv", "if (divide_written || search_run)", "if (search_run)"),
     ("tb_rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", "if (1'b0) begin"),
     ("tb_rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", "if (codes_valid) begin"),
-    ("tb_rentrack_sequencer.sv", "count == 7'(WAKE_RING_CYCLES - 1)", "count == 7'(WAKE_RING_CYCLES)"),
-    ("tb_rentrack_sequencer.sv", "fast_start <= state == BIAS && count < 7'(FAST_START_CYCLES);",
+    ("tb_rentrack_sequencer.sv", "count == 9'(WAKE_RING_CYCLES - 1)", "count == 9'(WAKE_RING_CYCLES)"),
+    ("tb_rentrack_sequencer.sv", "fast_start <= state == BIAS && count < 9'(FAST_START_CYCLES);",
      "fast_start <= state == BIAS;"),
-    ("tb_rentrack_sequencer.sv", "fast_start <= state == BIAS && count < 7'(FAST_START_CYCLES);",
-     "fast_start <= state != OFF && count < 7'(FAST_START_CYCLES);"),
+    ("tb_rentrack_sequencer.sv", "fast_start <= state == BIAS && count < 9'(FAST_START_CYCLES);",
+     "fast_start <= state != OFF && count < 9'(FAST_START_CYCLES);"),
 ])
 @needs_iverilog
 def test_control_bench_catches_a_fault(tmp_path, bench, old, new):

@@ -6,6 +6,8 @@ module tb_rentrack_sequencer;
   `include "checks.svh"
 
   localparam int SEARCH_CYCLES = 100;
+  localparam int BIAS = 360;  // the sequencer's defaults
+  localparam int FAST = 320;
 
   logic enable = 1'b0;
   logic standby = 1'b0;
@@ -94,7 +96,7 @@ module tb_rentrack_sequencer;
       stray_fast++;
 
   function automatic logic cold_fast_start(input int rises);
-    return fast_rises == rises && fast_at == bias_at && fast_end - fast_at == 24 * 25 && ring_at - fast_end == 16 * 25;
+    return fast_rises == rises && fast_at == bias_at && fast_end - fast_at == FAST * 25 && ring_at - fast_end == (BIAS - FAST) * 25;
   endfunction
 
   task automatic wait_cycles(input int count);
@@ -119,15 +121,15 @@ module tb_rentrack_sequencer;
 
     // power-up runs a search, then closes the loop
     enable = 1'b1;
-    wait_cycles(40 + 16 + 2 + 5);
+    wait_cycles(BIAS + 16 + 2 + 5);
     check(runs == 1, "search requested at power-up");
     check(!loop_enable, "loop open during the search");
     wait_cycles(SEARCH_CYCLES + 5);
     check(loop_enable && codes_valid, "loop closed with valid codes");
     check(bias_at < ring_at && ring_at < release_at && release_at < run_at && run_at < loop_at,
           "bias, ring, divider, search, loop in order");
-    check(ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25, "cold start: bias 40, ring 16 cycles");
-    check(cold_fast_start(1), "cold start: fast_start with the bias for 24 cycles, 16 before the ring");
+    check(ring_at - bias_at == BIAS * 25 && release_at - ring_at == 16 * 25, "cold start: bias wait, ring 16 cycles");
+    check(cold_fast_start(1), "cold start: fast_start with the bias, ending 40 cycles before the ring");
 
     // standby keeps the codes and wakes without a search
     standby = 1'b1;
@@ -169,16 +171,16 @@ module tb_rentrack_sequencer;
 
     // a search that ends while asleep does not validate the codes either
     standby = 1'b0;
-    wait_cycles(40 + 16 + 2 + 5);
+    wait_cycles(BIAS + 16 + 2 + 5);
     ignore_abort = 1'b1;
     standby = 1'b1;
     wait_cycles(SEARCH_CYCLES + 5);
     check(!codes_valid, "search ending in standby ignored");
     ignore_abort = 1'b0;
     standby = 1'b0;
-    wait_cycles(40 + 16 + 2 + 5);
+    wait_cycles(BIAS + 16 + 2 + 5);
     check(runs == 7, "wake after an unfinished search searches");
-    check(cold_fast_start(3), "wake after an unfinished search: fast_start for 24 cycles");
+    check(cold_fast_start(3), "wake after an unfinished search: fast_start as on a cold start");
     wait_cycles(SEARCH_CYCLES + 5);
     check(loop_enable && codes_valid, "closed after the wake search");
 
@@ -188,11 +190,11 @@ module tb_rentrack_sequencer;
     write_divide();
     check(!codes_valid, "write to N in standby clears codes valid");
     standby = 1'b0;
-    wait_cycles(40 + 16 + 2 + 5);
+    wait_cycles(BIAS + 16 + 2 + 5);
     check(runs == 8, "wake after a write to N searches");
-    check(ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25,
-          "wake after a write to N: bias 40, ring 16 cycles");
-    check(cold_fast_start(4), "wake after a write to N: fast_start for 24 cycles");
+    check(ring_at - bias_at == BIAS * 25 && release_at - ring_at == 16 * 25,
+          "wake after a write to N: bias wait, ring 16 cycles");
+    check(cold_fast_start(4), "wake after a write to N: fast_start as on a cold start");
     wait_cycles(SEARCH_CYCLES + 5);
 
     // a failed search keeps the loop open
@@ -225,10 +227,10 @@ module tb_rentrack_sequencer;
     divide_written = 1'b1;
     @(negedge ref_clk);
     divide_written = 1'b0;
-    wait_cycles(40 + 16 + 2 + 5);
-    check(runs == 11 && ring_at - bias_at == 40 * 25 && release_at - ring_at == 16 * 25,
+    wait_cycles(BIAS + 16 + 2 + 5);
+    check(runs == 11 && ring_at - bias_at == BIAS * 25 && release_at - ring_at == 16 * 25,
           "write to N on the wake edge: full path and a search");
-    check(cold_fast_start(5), "write to N on the wake edge: fast_start for 24 cycles");
+    check(cold_fast_start(5), "write to N on the wake edge: fast_start as on a cold start");
     check(stray_fast == 0, $sformatf("fast_start outside the bias wait in %0d cycles", stray_fast));
 
     report_and_finish();
