@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before design started, and a second
 review added two cases (S1, S2). The first transistor loop was then reviewed from its
-netlists and its sign-off run (R13 to R26). Each row gives the failing case, its severity, the fix
+netlists and its sign-off run (R13 to R26), and the redesigned ring and bias from theirs and a
+``.noise`` run of the tuning current (R27 to R32). Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -258,3 +259,55 @@ yet; the same item is listed in ``signoff/pending``.
        time, listed as ``transistor_run_bypass``.
      - ``tests/test_loop.py`` (the decks' bypass options); the loop bench's settling run at tt,
        ss and ff; the bypass failure note.
+   * - R27
+     - The tuning current carried the bias chain's noise: 381 ppb/rtHz of the current at
+       1 MHz and 1703 ppb/rtHz at 10 kHz at tt, about 55 ps rms behind the loop, against
+       the 30 ppb/rtHz of the 4 ps share. The bias's 10 uA output diodes and mirrors,
+       multiplied to the outputs with no filter, made most of it, and the fine
+       transconductor's own chain came next.
+     - blocks jitter
+     - The base current copies a degenerated LVT reference through a 2 kHz gate-line
+       filter; the DAC's reference is filtered the same way; the fine transconductor is a
+       resistor-set degenerated pair with no standing output current and no reference, at a
+       third of its conductance, with Rp tripled to keep K.
+     - The tuning bench's ``tuning.noise_1mhz_ppb``, a design row at tt
+       (``tuning_noise``) and printed at ss and ff; the model bench prints
+       ``model.tuning_jitter_ps``; ``tests/test_noise.py`` and ``tests/test_tuning.py``;
+       the tuning-current failure note.
+   * - R28
+     - Bandwidth and peaking are read at one K and on an assumed dither, while the ring
+       bench prints K from 0.22 to 0.27 over the lock range's bands.
+     - risks bandwidth, peaking
+     - Dither from the jitter estimate and the rows at each corner's extreme K.
+     - To come, with the jitter estimate; listed in ``signoff/pending``.
+   * - R29
+     - Relock starts from zero phase, so the printed 0.40 us is the sequencer's wait.
+     - hides relock faults
+     - Start the relock from the divider's first edge of a transistor wake.
+     - To come; listed in ``signoff/pending`` (``model_parameters``,
+       ``release_on_divider_edge``).
+   * - R30
+     - The first-order modulator dithered a whole DAC LSB, 0.2 MHz at 640 MHz, with tones
+       from 625 kHz inside the loop bandwidth: -46.7 dBc in the model at tt.
+     - risks jitter, spur
+     - Three fine bits of 1/2, 1/4 and 1/8 LSB under the modulator in the RTL, the model
+       and the DAC, with charge-balanced switches.
+     - The model bench's ``model.modulator_tone_dbc`` over 64 lock levels of 8192 locked
+       cycles, beside the 10-bit word's; ``tests/test_modulator.py`` (the model's word
+       sequence equals the RTL's); the DAC bench's fine steps and switch charge.
+   * - R31
+     - A gate-line filter of a 2 kHz corner keeps any charge the wake couples into it for
+       tens of microseconds, where the wake row looked only 600 ns after enable, and a cold
+       start must wait several time constants.
+     - risks relock, start-up
+     - The filtered sources run through standby into a dummy at itune's level, and
+       ``fast_start`` shorts the filter resistors for the first 320 cycles of a 360-cycle
+       cold-start bias wait.
+     - The bias bench's slow wake over 400 us judges the wake as the last entry within
+       0.05%, and prints ``bias.cold_start_ns``; the logic bench's ``fast_start`` case.
+   * - R32
+     - Delaying only the PFD's reference to match the divider's release would part the
+       PFD's zero from the bang-bang detector's by about 1 ns.
+     - risks spur, lock
+     - Release the divider on the reference edge that starts its count.
+     - To come with the relock from the measured wake; listed in ``signoff/pending``.
