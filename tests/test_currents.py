@@ -96,10 +96,11 @@ def test_dac_figures_refuse_missing_and_garbled_input():
 
 
 def test_parse_currents_reads_runs_and_refuses_gaps():
-    text = "i_t0_0 = 1e-11\ni_t0_1 = 6.8e-08\ni_t1_0 = 2e-11\nnoise = 3\n"
-    found = idac.parse_currents(text, ["t0", "t1"])
+    text = "i_t0_0 = 1e-11\ni_t0_1 = 6.8e-08\ni_t1_0 = 2e-11\nnoise = 3\nf_t0_0_1 = 8e-09\nf_t1_0_1 = 9e-09\n"
+    found, fine = idac.parse_currents(text, ["t0", "t1"])
     assert found["t0"] == {0: 1e-11, 1: 6.8e-08}
     assert found["t1"] == {0: 2e-11}
+    assert fine["t1"] == {(0, 1): 9e-09}
     with pytest.raises(common.BenchError):
         idac.parse_currents(text, ["t0", "t2"])
     with pytest.raises(common.BenchError):
