@@ -160,4 +160,6 @@ def emit(name, value, note=""):
     sys.stdout.flush()
 
 
-CONTROL_PREAMBLE = "set num_threads=1\noption method=trap\n"
+# KLU takes half the time a step that the default solver does. It spoils .noise, so a
+# noise deck writes its own control lines.
+CONTROL_PREAMBLE = "set num_threads=1\noption method=trap\noption klu\n"

@@ -157,7 +157,7 @@ def testbench(corner, parked):
 def pump_control(group, vdd):
     half = vdd / 2
     stop = len(PATTERNS) * 2 * PERIOD
-    body = ["set num_threads=1", "option method=trap", "option reltol=1e-4 abstol=1e-13"]
+    body = ["set num_threads=1", "option method=trap", "option klu", "option reltol=1e-4 abstol=1e-13"]
     for tag, temp in group:
         body.append(f"option temp={temp}")
         for index, offset in enumerate(OFFSETS_MV):
@@ -176,7 +176,7 @@ def pump_control(group, vdd):
 
 
 def park_control(temps):
-    body = ["set num_threads=1"]
+    body = ["set num_threads=1", "option klu"]
     for tag, temp in temps:
         body += [f"option temp={temp}", "op", "let vp_now = v(vp)", "let vmid_now = v(vmid)",
                  f"echo vp_{tag} = $&vp_now", f"echo vmid_{tag} = $&vmid_now"]

@@ -127,7 +127,7 @@ def control(codes, temps, vdd):
     names = [f"t{k}" for k in range(UNITS)] + [f"d{k}" for k in range(5)]
     # The 16-high stack of d0 needs tight tolerances: at ngspice's defaults its
     # current came out 5% of an LSB off.
-    body = ["set num_threads=1", "option method=trap", "option reltol=1e-5 abstol=1e-14 vntol=1e-8"]
+    body = ["set num_threads=1", "option method=trap", "option klu", "option reltol=1e-5 abstol=1e-14 vntol=1e-8"]
     for tag, temp in temps:
         body.append(f"option temp={temp}")
         previous = [0] * len(names)
