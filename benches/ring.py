@@ -47,6 +47,8 @@ MAX_WINDOW = 20e-9
 STEPS_PER_CYCLE = 50
 MIN_CYCLES = 2
 
+DIRECT_COST = 4.0  # time of a point with the tuning blocks in the transient over one on the mirror, at tt
+
 SAVED = ("v(ck_div)", "v(itune)", "i(vring)", "i(vitune)", "i(virep)", "v(xring.p2)", "v(xring.n2)")
 
 
@@ -573,43 +575,83 @@ def tuning_currents(corner, pairs, workers=2):
     return currents
 
 
+def point_cost(corner, point, direct=False, restart=False):
+    """Largest steps in a point's run, weighted for the tuning blocks in the transient."""
+    band, code, _ = point
+    stop = stop_time(band, code) + (RESTART_AT + RESTART_SETTLE - SETTLE if restart else 0.0)
+    return stop / time_step(corner, band, code) * (DIRECT_COST if direct else 1.0)
+
+
+def balance(costs, workers):
+    """Indices of the items for each worker, the costliest first, each to the least loaded worker."""
+    workers = max(1, min(int(workers), 2, len(costs)))
+    loads, chunks = [0.0] * workers, [[] for _ in range(workers)]
+    for index in sorted(range(len(costs)), key=lambda i: -costs[i]):
+        worker = loads.index(min(loads))
+        chunks[worker].append(index)
+        loads[worker] += costs[index]
+    return [sorted(chunk) for chunk in chunks]
+
+
 def simulate(corner, points, workers=2, direct=False, currents=None, restart=False):
     """Measure every (band, code, temperature) point; one ngspice session per worker.
 
     Fed by the kit mirror, f is moved to the wanted current with the slope
     CORRECTION_ALPHA; the mirror's own error is well under 1%, so the move is small.
     """
+    return simulate_sets(corner, [(points, direct, restart)], workers, currents)[0]
+
+
+def simulate_sets(corner, sets, workers=2, currents=None):
+    """simulate for several (points, direct, restart) sets at once, results in the same order.
+
+    The points of every set are shared out by their cost, so that the workers finish together;
+    a worker runs one ngspice session for each set it has points of.
+    """
     corner = _as_corner(corner)
-    points = [(int(b), int(c), float(t)) for b, c, t in points]
-    if not points:
+    sets = [([(int(b), int(c), float(t)) for b, c, t in points], direct, restart)
+            for points, direct, restart in sets]
+    if not all(points for points, _, _ in sets):
         raise BenchError("no points to simulate")
     _, cells = real_tuning(corner)
-    chunks = _split(points, workers)
-    tag = "restart" if restart else ("direct" if direct else "worker")
-    start = RESTART_AT + RESTART_SETTLE if restart else SETTLE
+    items = [(number, index) for number, (points, _, _) in enumerate(sets) for index in range(len(points))]
+    costs = [point_cost(corner, sets[n][0][i], sets[n][1], sets[n][2]) for n, i in items]
+    chunks = [[items[k] for k in chunk] for chunk in balance(costs, workers)]
+
+    def session(worker, number, indices):
+        points, direct, restart = sets[number]
+        tag = "restart" if restart else ("direct" if direct else "worker")
+        start = RESTART_AT + RESTART_SETTLE if restart else SETTLE
+        folder = corner.workdir(f"{tag}{worker}")
+        for old in folder.glob("point*.txt"):
+            old.unlink()
+        chosen = [points[i] for i in indices]
+        deck = deck_text(corner, chosen, folder, direct, cells, currents, restart)
+        common.run_ngspice(deck, folder, "ring")
+        return [measure_point(read_wrdata(folder / f"point{k}.txt"), corner.vdd, start)
+                for k in range(len(chosen))]
 
     def job(worker):
         def run():
-            folder = corner.workdir(f"{tag}{worker}")
-            for old in folder.glob("point*.txt"):
-                old.unlink()
-            chosen = [points[i] for i in chunks[worker]]
-            deck = deck_text(corner, chosen, folder, direct, cells, currents, restart)
-            common.run_ngspice(deck, folder, "ring")
-            return [measure_point(read_wrdata(folder / f"point{k}.txt"), corner.vdd, start)
-                    for k in range(len(chosen))]
+            found = {}
+            for number in range(len(sets)):
+                indices = [i for n, i in chunks[worker] if n == number]
+                if indices:
+                    found.update(zip(((number, i) for i in indices), session(worker, number, indices)))
+            return found
         return run
 
-    parts = _in_parallel([job(w) for w in range(len(chunks))])
-    results = [None] * len(points)
-    for worker, chunk in enumerate(chunks):
-        for k, index in enumerate(chunk):
-            results[index] = parts[worker][k]
-    if not direct:
-        for (band, code, temp), result in zip(points, results):
-            target = currents[(code, temp)] if currents else nominal_current(code)
-            result["f_mhz"] *= (target / result["i_itune"]) ** CORRECTION_ALPHA
-            result["mirror_error"] = result["i_itune"] / target - 1
+    found = {}
+    for part in _in_parallel([job(w) for w in range(len(chunks))]):
+        found.update(part)
+    results = []
+    for number, (points, direct, _) in enumerate(sets):
+        results.append([found[(number, index)] for index in range(len(points))])
+        if not direct:
+            for (band, code, temp), result in zip(points, results[-1]):
+                target = currents[(code, temp)] if currents else nominal_current(code)
+                result["f_mhz"] *= (target / result["i_itune"]) ** CORRECTION_ALPHA
+                result["mirror_error"] = result["i_itune"] / target - 1
     return results
 
 
@@ -653,14 +695,14 @@ def main(argv=None):
     middle = [(MID_BAND, c, tc) for c in MIDDLE_CODES]
     real, _ = real_tuning(corner)
     currents = tuning_currents(corner, [(c, t) for _, c, t in points], args.workers) if real else None
-    results = simulate(corner, points, args.workers, currents=currents)
-    at = dict(zip(points, results))
-    grid = complete_mid_code({p: r["f_mhz"] for p, r in at.items()})
-    direct = dict(zip(middle, simulate(corner, middle, args.workers, direct=real)))
     # The restart runs on the trimmed mirror, as the grid does, so that it compares the ring's own
     # start states; the tuning blocks' recovery from a stop is the bias bench's wake
     again = (MID_BAND, MID_CODE, tc)
-    restarted = simulate(corner, [again], 1, currents=currents, restart=True)[0]
+    results, middle_results, (restarted,) = simulate_sets(
+        corner, [(points, False, False), (middle, real, False), ([again], False, True)], args.workers, currents)
+    at = dict(zip(points, results))
+    grid = complete_mid_code({p: r["f_mhz"] for p, r in at.items()})
+    direct = dict(zip(middle, middle_results))
     simulated = sum(stop_time(b, c) for b, c, _ in points + middle + [again]) + RESTART_AT + RESTART_SETTLE - SETTLE
 
     print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, "

@@ -296,3 +296,30 @@ def test_gain_constants_follow_the_cells():
     count = lambda path, prefix: sum(1 for line in (root / "cells" / path).read_text().splitlines()
                                      if line.startswith(prefix) and "res_high_po_0p35 l=0.64" in line)
     assert count("cp.spice", "Xrp") / count("fine_gm.spice", "Xrg") == pytest.approx(ring.RP_OVER_RG)
+
+
+# WORKER SPLIT
+
+def test_balance_known_answer():
+    assert ring.balance([5, 4, 3, 3, 3], 2) == [[0, 3], [1, 2, 4]]
+    assert ring.balance([3, 3, 3, 4, 5], 2) == [[1, 4], [0, 2, 3]]
+
+
+def test_balance_takes_every_item_once():
+    costs = [float(c) for c in np.random.default_rng(1).uniform(1, 10, 87)]
+    chunks = ring.balance(costs, 2)
+    assert sorted(chunks[0] + chunks[1]) == list(range(87))
+    loads = [sum(costs[i] for i in chunk) for chunk in chunks]
+    assert abs(loads[0] - loads[1]) <= max(costs)
+    assert ring.balance(costs, 1) == [list(range(87))]
+    assert ring.balance([2.0], 2) == [[0]]
+
+
+def test_point_cost_weights_the_blocks_and_the_restart():
+    class Corner:
+        process = "tt"
+    point = (8, 512, 27.0)
+    plain = ring.point_cost(Corner, point)
+    assert plain == pytest.approx(ring.stop_time(8, 512) / ring.time_step(Corner, 8, 512))
+    assert ring.point_cost(Corner, point, direct=True) == pytest.approx(ring.DIRECT_COST * plain)
+    assert ring.point_cost(Corner, point, restart=True) > plain
