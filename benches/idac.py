@@ -313,7 +313,7 @@ def dc_deck(corner, tag, temp):
     start = dict(zip(INPUTS, [0] * len(INPUTS)))
     # The 16-high stack of d0 needs tight tolerances: at ngspice's defaults its
     # current came out 5% of an LSB off.
-    body = ["set num_threads=1", "option method=trap", "option reltol=1e-5 abstol=1e-14 vntol=1e-8",
+    body = ["set num_threads=1", "option method=trap", "option klu", "option reltol=1e-5 abstol=1e-14 vntol=1e-8",
             f"option temp={temp:g}"]
     previous = [0] * len(INPUTS)
     points = [(f"i_{tag}_{code}", input_levels(code)) for code in sweep_codes()]
