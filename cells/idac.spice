@@ -32,299 +32,263 @@ Xshortip fast_startb fast_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 Xshortin fast_startb fast_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * UNARY UNITS
-* The output switch and the dump share the buffered code bit. A local inverter drives two
-* complementary dummies: qi on isum takes back the switch's own share of its channel and
-* overlap charge, and qd on du takes back what the switch and the dump leave on du when the
-* bit turns on, which reaches isum through the switch. Their widths are trimmed at tt and
-* 27 C on the carries, with each bit's step taking its share of isum's settling, so that
-* a carry puts a few hundredths of a fC into itune.
+* Every bit steers its current with an LVT NMOS pair: Xon into isum on the buffered code
+* bit, Xoff into dsum on its complement from a local inverter. dsum follows isum within
+* about 15 mV, so du hardly moves when the bit changes, and the pair's charges on du
+* cancel. The dummy qi on the complement takes back Xon's charge on isum. Xoff turns off
+* after Xon is on, so its charge on du then reaches isum, and it is made narrower than Xon
+* to match. Widths are trimmed at tt, 27 C on the carries that the modulator makes.
 Xu0 su0 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 2.18 uA at gm/ID 6.8, 31 um2 for 0.7% sigma
 Xu0c du0 vc su0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cascode, Vsg 0.55 V
-Xu0on du0 t0 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; LVT and 2 um wide: conducts with itune at 0.9 V, ss, 1.71 V, -40 C
-Xu0dump du0 t0 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; LVT 0.84/0.5 holds du at 0.74 V, isum at 0.75 V
-Xu0ip t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; local inverter for the dummies
+Xu0on du0 t0 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  ; LVT, over 2 um: conducts with itune at 0.9 V, ss, 1.71 V, -40 C
+Xu0off du0 t0b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dump switch
+Xu0ip t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; local inverter
 Xu0in t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu0qi isum t0b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6  ; isum dummy, about half of Xu0on
-Xu0qd du0 t0b du0 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48  ; du dummy
+Xu0qi isum t0b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2  ; isum dummy
 Xu1 su1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu1c du1 vc su1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu1on du1 t1 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu1dump du1 t1 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu1on du1 t1 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu1off du1 t1b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu1ip t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu1in t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu1qi isum t1b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu1qd du1 t1b du1 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu1qi isum t1b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu2 su2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu2c du2 vc su2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu2on du2 t2 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu2dump du2 t2 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu2on du2 t2 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu2off du2 t2b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu2ip t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu2in t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu2qi isum t2b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu2qd du2 t2b du2 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu2qi isum t2b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu3 su3 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu3c du3 vc su3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu3on du3 t3 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu3dump du3 t3 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu3on du3 t3 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu3off du3 t3b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu3ip t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu3in t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu3qi isum t3b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu3qd du3 t3b du3 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu3qi isum t3b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu4 su4 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu4c du4 vc su4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu4on du4 t4 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu4dump du4 t4 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu4on du4 t4 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu4off du4 t4b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu4ip t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu4in t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu4qi isum t4b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu4qd du4 t4b du4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu4qi isum t4b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu5 su5 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu5c du5 vc su5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu5on du5 t5 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu5dump du5 t5 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu5on du5 t5 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu5off du5 t5b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu5ip t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu5in t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu5qi isum t5b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu5qd du5 t5b du5 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu5qi isum t5b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu6 su6 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu6c du6 vc su6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu6on du6 t6 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu6dump du6 t6 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu6on du6 t6 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu6off du6 t6b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu6ip t6b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu6in t6b t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu6qi isum t6b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu6qd du6 t6b du6 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu6qi isum t6b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu7 su7 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu7c du7 vc su7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu7on du7 t7 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu7dump du7 t7 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu7on du7 t7 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu7off du7 t7b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu7ip t7b t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu7in t7b t7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu7qi isum t7b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu7qd du7 t7b du7 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu7qi isum t7b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu8 su8 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu8c du8 vc su8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu8on du8 t8 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu8dump du8 t8 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu8on du8 t8 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu8off du8 t8b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu8ip t8b t8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu8in t8b t8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu8qi isum t8b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu8qd du8 t8b du8 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu8qi isum t8b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu9 su9 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu9c du9 vc su9 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu9on du9 t9 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu9dump du9 t9 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu9on du9 t9 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu9off du9 t9b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu9ip t9b t9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu9in t9b t9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu9qi isum t9b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu9qd du9 t9b du9 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu9qi isum t9b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu10 su10 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu10c du10 vc su10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu10on du10 t10 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu10dump du10 t10 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu10on du10 t10 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu10off du10 t10b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu10ip t10b t10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu10in t10b t10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu10qi isum t10b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu10qd du10 t10b du10 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu10qi isum t10b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu11 su11 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu11c du11 vc su11 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu11on du11 t11 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu11dump du11 t11 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu11on du11 t11 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu11off du11 t11b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu11ip t11b t11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu11in t11b t11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu11qi isum t11b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu11qd du11 t11b du11 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu11qi isum t11b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu12 su12 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu12c du12 vc su12 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu12on du12 t12 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu12dump du12 t12 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu12on du12 t12 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu12off du12 t12b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu12ip t12b t12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu12in t12b t12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu12qi isum t12b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu12qd du12 t12b du12 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu12qi isum t12b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu13 su13 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu13c du13 vc su13 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu13on du13 t13 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu13dump du13 t13 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu13on du13 t13 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu13off du13 t13b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu13ip t13b t13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu13in t13b t13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu13qi isum t13b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu13qd du13 t13b du13 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu13qi isum t13b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu14 su14 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu14c du14 vc su14 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu14on du14 t14 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu14dump du14 t14 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu14on du14 t14 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu14off du14 t14b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu14ip t14b t14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu14in t14b t14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu14qi isum t14b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu14qd du14 t14b du14 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu14qi isum t14b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu15 su15 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu15c du15 vc su15 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu15on du15 t15 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu15dump du15 t15 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu15on du15 t15 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu15off du15 t15b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu15ip t15b t15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu15in t15b t15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu15qi isum t15b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu15qd du15 t15b du15 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu15qi isum t15b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu16 su16 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu16c du16 vc su16 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu16on du16 t16 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu16dump du16 t16 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu16on du16 t16 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu16off du16 t16b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu16ip t16b t16 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu16in t16b t16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu16qi isum t16b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu16qd du16 t16b du16 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu16qi isum t16b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu17 su17 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu17c du17 vc su17 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu17on du17 t17 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu17dump du17 t17 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu17on du17 t17 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu17off du17 t17b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu17ip t17b t17 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu17in t17b t17 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu17qi isum t17b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu17qd du17 t17b du17 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu17qi isum t17b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu18 su18 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu18c du18 vc su18 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu18on du18 t18 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu18dump du18 t18 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu18on du18 t18 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu18off du18 t18b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu18ip t18b t18 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu18in t18b t18 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu18qi isum t18b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu18qd du18 t18b du18 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu18qi isum t18b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu19 su19 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu19c du19 vc su19 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu19on du19 t19 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu19dump du19 t19 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu19on du19 t19 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu19off du19 t19b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu19ip t19b t19 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu19in t19b t19 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu19qi isum t19b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu19qd du19 t19b du19 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu19qi isum t19b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu20 su20 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu20c du20 vc su20 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu20on du20 t20 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu20dump du20 t20 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu20on du20 t20 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu20off du20 t20b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu20ip t20b t20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu20in t20b t20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu20qi isum t20b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu20qd du20 t20b du20 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu20qi isum t20b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu21 su21 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu21c du21 vc su21 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu21on du21 t21 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu21dump du21 t21 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu21on du21 t21 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu21off du21 t21b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu21ip t21b t21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu21in t21b t21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu21qi isum t21b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu21qd du21 t21b du21 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu21qi isum t21b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu22 su22 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu22c du22 vc su22 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu22on du22 t22 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu22dump du22 t22 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu22on du22 t22 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu22off du22 t22b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu22ip t22b t22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu22in t22b t22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu22qi isum t22b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu22qd du22 t22b du22 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu22qi isum t22b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu23 su23 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu23c du23 vc su23 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu23on du23 t23 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu23dump du23 t23 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu23on du23 t23 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu23off du23 t23b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu23ip t23b t23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu23in t23b t23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu23qi isum t23b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu23qd du23 t23b du23 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu23qi isum t23b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu24 su24 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu24c du24 vc su24 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu24on du24 t24 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu24dump du24 t24 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu24on du24 t24 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu24off du24 t24b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu24ip t24b t24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu24in t24b t24 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu24qi isum t24b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu24qd du24 t24b du24 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu24qi isum t24b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu25 su25 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu25c du25 vc su25 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu25on du25 t25 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu25dump du25 t25 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu25on du25 t25 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu25off du25 t25b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu25ip t25b t25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu25in t25b t25 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu25qi isum t25b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu25qd du25 t25b du25 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu25qi isum t25b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu26 su26 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu26c du26 vc su26 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu26on du26 t26 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu26dump du26 t26 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu26on du26 t26 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu26off du26 t26b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu26ip t26b t26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu26in t26b t26 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu26qi isum t26b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu26qd du26 t26b du26 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu26qi isum t26b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu27 su27 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu27c du27 vc su27 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu27on du27 t27 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu27dump du27 t27 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu27on du27 t27 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu27off du27 t27b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu27ip t27b t27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu27in t27b t27 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu27qi isum t27b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu27qd du27 t27b du27 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu27qi isum t27b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu28 su28 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu28c du28 vc su28 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu28on du28 t28 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu28dump du28 t28 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu28on du28 t28 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu28off du28 t28b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu28ip t28b t28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu28in t28b t28 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu28qi isum t28b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu28qd du28 t28b du28 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu28qi isum t28b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu29 su29 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu29c du29 vc su29 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu29on du29 t29 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu29dump du29 t29 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu29on du29 t29 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu29off du29 t29b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu29ip t29b t29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu29in t29b t29 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu29qi isum t29b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu29qd du29 t29b du29 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu29qi isum t29b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 Xu30 su30 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xu30c du30 vc su30 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu30on du30 t30 isum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xu30dump du30 t30 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu30on du30 t30 isum vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+Xu30off du30 t30b dsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu30ip t30b t30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xu30in t30b t30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xu30qi isum t30b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-Xu30qd du30 t30b du30 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+Xu30qi isum t30b isum vss sky130_fd_pr__nfet_01v8_lvt w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 
 * BINARY BITS
 * d4 and d3 are two and four unit sources in series, d2 to d0 are stacks of a
 * half-width source. Stack widths are trimmed at 27 C because stacking loses 3 to 5%
-* to body effect and narrow sources run hotter per um in the kit model. Their switches
-* are 0.84 um (d4 1 um, at the unit's current density), so that a half-width dummy fits
-* the kit's minimum width, and their dumps are short regular-threshold PMOS whose Vsg
-* at the bit's current keeps du within about 0.1 V of isum.
+* to body effect and narrow sources run hotter per um in the kit model. From d3 down the
+* switch pairs are the smallest whose Xoff meets the kit's 0.42 um minimum.
 Xb4s0 mb4_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5.21 l=6.25 ad=1.511 as=1.511 pd=11 ps=11  ; 16 LSB, two units in series
 Xb4s1 sb4 vg mb4_1 vdd sky130_fd_pr__pfet_01v8 w=5.21 l=6.25 ad=1.511 as=1.511 pd=11 ps=11
 Xb4c db4 vc sb4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; cascode
-Xb4on db4 d4 isum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xb4dump db4 d4 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; du at 0.82 V, isum at 0.75 V
+Xb4on db4 d4 isum vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+Xb4off db4 d4b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xb4ip d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb4in d4b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb4qi isum d4b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-Xb4qd db4 d4b db4 vss sky130_fd_pr__nfet_01v8_lvt w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+Xb4qi isum d4b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.645 l=0.15 ad=0.187 as=0.187 pd=1.87 ps=1.87
 Xb3s0 mb3_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=5.345 l=6.25 ad=1.55 as=1.55 pd=11.27 ps=11.27  ; 8 LSB, four units in series
 Xb3s1 mb3_2 vg mb3_1 vdd sky130_fd_pr__pfet_01v8 w=5.345 l=6.25 ad=1.55 as=1.55 pd=11.27 ps=11.27
 Xb3s2 mb3_3 vg mb3_2 vdd sky130_fd_pr__pfet_01v8 w=5.345 l=6.25 ad=1.55 as=1.55 pd=11.27 ps=11.27
 Xb3s3 sb3 vg mb3_3 vdd sky130_fd_pr__pfet_01v8 w=5.345 l=6.25 ad=1.55 as=1.55 pd=11.27 ps=11.27
 Xb3c db3 vc sb3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xb3on db3 d3 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb3dump db3 d3 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 0.78 V
+Xb3on db3 d3 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+Xb3off db3 d3b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb3ip d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb3in d3b d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb3qi isum d3b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-Xb3qd db3 d3b db3 vss sky130_fd_pr__nfet_01v8_lvt w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+Xb3qi isum d3b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 Xb2s0 mb2_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=6.25 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; 4 LSB, four half-width sources in series
 Xb2s1 mb2_2 vg mb2_1 vdd sky130_fd_pr__pfet_01v8 w=2.3 l=6.25 ad=0.667 as=0.667 pd=5.18 ps=5.18
 Xb2s2 mb2_3 vg mb2_2 vdd sky130_fd_pr__pfet_01v8 w=2.3 l=6.25 ad=0.667 as=0.667 pd=5.18 ps=5.18
 Xb2s3 sb2 vg mb2_3 vdd sky130_fd_pr__pfet_01v8 w=2.3 l=6.25 ad=0.667 as=0.667 pd=5.18 ps=5.18
 Xb2c db2 vc sb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb2on db2 d2 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb2dump db2 d2 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 0.74 V
+Xb2on db2 d2 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+Xb2off db2 d2b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb2ip d2b d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb2in d2b d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb2qi isum d2b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-Xb2qd db2 d2b db2 vss sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+Xb2qi isum d2b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 Xb1s0 mb1_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=2.335 l=6.25 ad=0.6771 as=0.6771 pd=5.25 ps=5.25  ; 2 LSB, eight half-width sources in series
 Xb1s1 mb1_2 vg mb1_1 vdd sky130_fd_pr__pfet_01v8 w=2.335 l=6.25 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
 Xb1s2 mb1_3 vg mb1_2 vdd sky130_fd_pr__pfet_01v8 w=2.335 l=6.25 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
@@ -334,12 +298,11 @@ Xb1s5 mb1_6 vg mb1_5 vdd sky130_fd_pr__pfet_01v8 w=2.335 l=6.25 ad=0.6771 as=0.6
 Xb1s6 mb1_7 vg mb1_6 vdd sky130_fd_pr__pfet_01v8 w=2.335 l=6.25 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
 Xb1s7 sb1 vg mb1_7 vdd sky130_fd_pr__pfet_01v8 w=2.335 l=6.25 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
 Xb1c db1 vc sb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb1on db1 d1 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb1dump db1 d1 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 0.81 V
+Xb1on db1 d1 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+Xb1off db1 d1b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb1ip d1b d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb1in d1b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb1qi isum d1b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-Xb1qd db1 d1b db1 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+Xb1qi isum d1b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 Xb0s0 mb0_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=6.25 ad=0.6786 as=0.6786 pd=5.26 ps=5.26  ; 1 LSB, sixteen half-width sources in series
 Xb0s1 mb0_2 vg mb0_1 vdd sky130_fd_pr__pfet_01v8 w=2.34 l=6.25 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
 Xb0s2 mb0_3 vg mb0_2 vdd sky130_fd_pr__pfet_01v8 w=2.34 l=6.25 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
@@ -357,12 +320,11 @@ Xb0s13 mb0_14 vg mb0_13 vdd sky130_fd_pr__pfet_01v8 w=2.34 l=6.25 ad=0.6786 as=0
 Xb0s14 mb0_15 vg mb0_14 vdd sky130_fd_pr__pfet_01v8 w=2.34 l=6.25 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
 Xb0s15 sb0 vg mb0_15 vdd sky130_fd_pr__pfet_01v8 w=2.34 l=6.25 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
 Xb0c db0 vc sb0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb0on db0 d0 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb0dump db0 d0 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 0.77 V
+Xb0on db0 d0 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+Xb0off db0 d0b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb0ip d0b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb0in d0b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xb0qi isum d0b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-Xb0qd db0 d0b db0 vss sky130_fd_pr__nfet_01v8_lvt w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xb0qi isum d0b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 
 * FINE SEGMENT
 * A source built like d0, sixteen half-width devices in series, ends in eight equal legs
@@ -397,26 +359,30 @@ Xfl7 sft vg mf vdd sky130_fd_pr__pfet_01v8 w=2.34 l=6.25 ad=0.6786 as=0.6786 pd=
 Xf2c df2 vc sf2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; cascodes at 20 nA/um
 Xf1c df1 vc sf1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xf0c df0 vc sf0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xftc dft vc sft vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xf2on df2 f2 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xf2dump df2 f2 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; du at 0.79 V
+Xftc dsum vc sft vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; the last leg, always dumped
+Xf2on df2 f2 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+Xf2off df2 f2b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf2ip f2b f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf2in f2b f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xf2qi isum f2b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-Xf2qd df2 f2b df2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xf1on df1 f1 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xf1dump df1 f1 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 0.75 V
+Xf2qi isum f2b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+Xf1on df1 f1 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+Xf1off df1 f1b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf1ip f1b f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf1in f1b f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xf1qi isum f1b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-Xf1qd df1 f1b df1 vss sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-Xf0on df0 f0 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xf0dump df0 f0 vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.21 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 0.73 V
+Xf1qi isum f1b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+Xf0on df0 f0 isum vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+Xf0off df0 f0b dsum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf0ip f0b f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xf0in f0b f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xf0qi isum f0b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf0qd df0 f0b df0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xftdump dft vss vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.21 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; the last leg, as f0 turned off
+Xf0qi isum f0b isum vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+
+* DUMP
+* The bits that are off, and the fine segment's last leg, run into dsum. Xdcut and two of
+* the ring's diode units give it the path that isum has to itune, at about the same current
+* density at mid code, so dsum tracks isum over corner and temperature.
+Xdcut dsum vdd dtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; as Xcut, always on
+Xdd0 dtune dtune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 4.4 uA/um at mid code, the ring's 4.3
+Xdd1 dtune dtune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT SWITCH
 * In standby Xcut opens and Xpark takes the whole sum, so every unit keeps its
@@ -431,6 +397,8 @@ Cw_ibias ibias vss 5f ; 50 um route to the filter
 Cw_vrc vrc vss 0.5f ; 5 um route
 Cw_sref sref vss 0.5f ; 5 um route
 Cw_isum isum vss 30f ; 300 um route along the array
+Cw_dsum dsum vss 30f ; 300 um route along the array
+Cw_dtune dtune vss 1f ; 10 um route
 Cw_idac idac vss 1f ; 10 um route
 Cw_vf1 vf1 vss 1.5f ; 15 um route
 Cw_vf2 vf2 vss 1.5f ; 15 um route
@@ -600,7 +568,6 @@ Cw_df1 df1 vss 0.5f ; 5 um route
 Cw_sf0 sf0 vss 0.3f ; 3 um route
 Cw_df0 df0 vss 0.5f ; 5 um route
 Cw_sft sft vss 0.3f ; 3 um route
-Cw_dft dft vss 0.5f ; 5 um route
 Cw_f2b f2b vss 0.3f ; 3 um route
 Cw_f1b f1b vss 0.3f ; 3 um route
 Cw_f0b f0b vss 0.3f ; 3 um route
