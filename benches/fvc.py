@@ -12,7 +12,10 @@ import common  # noqa: E402
 F_REF = 40e6
 ERRORS = (0.015, -0.015, 0.05, -0.05)
 SIGN_BAND = 0.02                     # points counted by sign_errors and margin_mv
-MAXSTEP = {0.015: 0.1e-9, 0.05: 0.25e-9}
+# The step follows the truncation error at a tolerance of 1 instead of 7. With 7 and a 0.1 ns
+# ceiling the held difference at +-1.5% was 1 to 2 mV off a 0.02 ns reference run; at 1
+# it is within 0.3 mV with fewer steps (FVC time step failure note).
+MAXSTEP = 1e-9
 WORKERS = 2
 RESULT_LINE = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
 RESULT_NAMES = ("tstart", "tclk", "tdone", "vx", "vy", "vfast", "iavg")
@@ -99,7 +102,6 @@ def power_uw(points, vdd):
 def point_deck(includes, vdd, error):
     period = 1.0 / F_REF
     div_period = period / (1.0 + error)
-    maxstep = MAXSTEP[round(abs(error), 3)]
     stop = 5e-9 + 18 * period + 20 * div_period + 60e-9
     half = vdd / 2
     ns = lambda seconds: f"{seconds * 1e9:.4f}n"  # noqa: E731
@@ -134,7 +136,8 @@ Xfast_load faster 0 0 vdd vdd faster_l sky130_fd_sc_hd__buf_2
 Xdone_load done 0 0 vdd vdd done_l sky130_fd_sc_hd__buf_2
 
 .control
-{common.CONTROL_PREAMBLE}tran 0.05n {ns(stop)} 0 {ns(maxstep)}
+{common.CONTROL_PREAMBLE}option trtol=1
+tran 0.05n {ns(stop)} 0 {ns(MAXSTEP)}
 meas tran tstart when v(start)={half} rise=1
 let tarm = tstart + 40n
 meas tran tclk when v(xfvc.cmpclk)={half} rise=1 td=$&tarm
