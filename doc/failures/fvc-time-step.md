@@ -25,3 +25,7 @@ The bench now sets trtol 1 and a 1 ns largest step for every point. The sign was
 every run, so the row's figure did not change. The printed margin moved from 10.41 to
 11.50 mV (reference 11.48 mV) and the mean power over the conversions from 67.24 to
 66.72 uW (reference 66.65 uW), and each point takes 6,500 steps instead of 11,300.
+
+The +-5% points, which no row counts, had run at 0.25 ns and trtol 7 and read +45.58 and
+-37.19 mV. They now read +38.34 and -41.97 mV, against +38.70 and -41.58 mV in a 0.02 ns
+reference run at trtol 1.
