@@ -37,7 +37,7 @@ CARRIES = (("f1", (512, 1), (512, 2)), ("f2", (512, 3), (512, 4)), ("d0", (512, 
 EVENTS = (("fine LSB up", 512, 1), ("fine LSB down", 512, 0)) + tuple(
     step for name, low, high in CARRIES
     for step in (("", *low), (f"{name} carry up", *high), (f"{name} carry down", *low)))
-# The row's figure: the modulator's fine LSB and the major carry into a unit
+# The figure printed as switch_charge_fc: the modulator's fine LSB and the major carry into a unit
 REPORTED = ("fine LSB up", "fine LSB down", "unit carry up", "unit carry down")
 FIRST_EDGE = 5e-9
 EVENT_GAP = 12e-9
@@ -358,6 +358,7 @@ def fast_decks(corner, out_dir):
     """Cold start from the supply with fast_start high, and fast_start's release from a settled line."""
     vdd = corner.vdd
     drives = {name: f"{level * vdd:g}" for name, level in zip(INPUTS, input_levels(FAST_CODE))}
+    # the reference and its gate line held at the supply stand for a power-up
     cold = (testbench(corner, drives, vdd)
             + f".ic v(xdac.vg)={vdd:g} v(ibias_dac)={vdd:g}\n"
             + ".control\n" + "\n".join([
@@ -367,6 +368,7 @@ def fast_decks(corner, out_dir):
                 "save " + " ".join(FAST_SAVED),
                 f"tran {FAST_STEP:.3g} {FAST_STOP:.6g} 0 {FAST_STEP:.3g}",
                 f"wrdata {out_dir}/cold.txt " + " ".join(FAST_SAVED)]) + "\n.endc\n.end\n")
+    # The release moves a 0.5 V line by a few uV, so this deck runs at reltol 1e-7
     fall = f"PWL(0 {vdd:g} {RELEASE_EDGE:.6g} {vdd:g} {RELEASE_EDGE + EDGE_RISE:.6g} 0)"
     release = (testbench(corner, drives, fall)
                + ".control\n" + "\n".join([
@@ -476,6 +478,11 @@ def main(argv=None):
                                 for bit, (w, e) in enumerate(zip(b["weights"], b["weight_errors"])))
             print(f"           fine at {base}: {weights} LSB; carry {base}.875 to {base + 1} "
                   f"{b['carry']:.4f} LSB ({b['carry_error']:+.4f}); smallest step {min(b['steps']):.4f} LSB")
+    carry_met = abs(fine_here["worst_carry_error"]) <= FINE_CARRY_LIMIT
+    weight_met = abs(worst_weight) <= FINE_WEIGHT_LIMIT
+    print(f"  fine carry within 1/16 LSB of 1/8 at {corner.temp:g} C: {'yes' if carry_met else 'no'}; "
+          f"fine weights within {FINE_WEIGHT_LIMIT * 100:g}% at every temperature: {'yes' if weight_met else 'no'}; "
+          f"fine steps all positive: {'yes' if smallest_step > 0 else 'no'}")
     print(f"  simulated: {len(codes)} codes and {len(fine_points())} fine points as DC points at each of "
           f"{', '.join(f'{t:g}' for t in temps)} C into an NMOS diode (W=20 L=0.3) that also takes I_base")
 
@@ -547,8 +554,16 @@ def fast_start_figures(t, current, final, lsb, wait=FAST_WAIT, tolerance=FAST_TO
 
 
 def _mismatch_on(corner):
-    text = corner.header.read_text()
-    return bool(re.search(r"MC_MM_SWITCH\s*=\s*1\b", text) or re.search(r"^\.lib\s+\S+\s+\w+_mm\s*$", text, re.M))
+    return mismatch_switch(corner.header.read_text())
+
+
+def mismatch_switch(text):
+    """Whether a corner header turns the kit's mismatch on: its last MC_MM_SWITCH is not zero,
+    or it loads a mismatch library. ngspice takes the last .param of a name, in any case."""
+    values = re.findall(r"^\.param\s+mc_mm_switch\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)
+    if values and float(values[-1]) != 0:
+        return True
+    return bool(re.search(r"^\.lib\s+\S+\s+\w+_mm\s*$", text, re.M | re.I))
 
 
 if __name__ == "__main__":

@@ -284,3 +284,15 @@ def test_read_columns_of_a_written_waveform():
 def test_read_columns_refuses_bad_files(name):
     with pytest.raises(BenchError):
         idac.read_columns(CASES / name, ("i(vmeas)", "v(xdac.vg)"))
+
+
+# MISMATCH SWITCH
+
+@pytest.mark.parametrize("name, on", [("idac_header_nominal.spice", False), ("idac_header_mismatch.spice", True)])
+def test_mismatch_switch_reads_the_last_definition(name, on):
+    assert idac.mismatch_switch((CASES / name).read_text()) is on
+
+
+def test_mismatch_switch_reads_a_mismatch_library():
+    assert idac.mismatch_switch(".lib /pdk/sky130.lib.spice tt_mm\n")
+    assert not idac.mismatch_switch(".lib /pdk/sky130.lib.spice tt\n")

@@ -196,7 +196,8 @@ bench). Over each reference cycle after 0.6 us:
   cycle, and the PMOS gate line it shares with the vmid buffer and the other outputs by
   0.6 mV; at the ring's 2.3 MHz/uA that is enough to move the phase by 0.01 UI a cycle;
 - the DAC's mean current differed by 0.17 uA between cycles at codes 524 and 525, against a
-  63 nA LSB, because each code change adds about 3 fC (``idac_switch_charge``);
+  63 nA LSB, because each code change added about 3 fC with the DAC's switches of then
+  (the idac switch charge failure note);
 - the fine transconductor's current followed vp - vmid as designed.
 
 A 5 pF capacitor on that gate line (an ideal part, for the experiment only) cut the base
