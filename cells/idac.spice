@@ -11,7 +11,7 @@ Xrc2 vrc ibias vss sky130_fd_pr__res_high_po_0p35 l=15.1 ; Rc half
 
 * GATE-LINE FILTER
 * Every source takes its gate from vg, ibias low-passed by 6 Mohm and about 15 pF (Xcf and
-* the sources' own gates) near 1.8 kHz, so the noise of the reference and of the bias
+* the sources' own gates) near 1.9 kHz, so the noise of the reference and of the bias
 * output feeding it stays out of itune. vc is left unfiltered, since the cascodes pass its
 * noise on only through their sources' output conductance. The body of the kit's xhigh_po
 * resistor is noiseless in .noise, so the tuning bench leaves out its thermal noise.

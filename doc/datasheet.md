@@ -38,7 +38,7 @@ unless a corner is named.
 |---|---|---|---|
 | Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; core and vmid stay on in standby | I_base 74.8 uA, at 1.072 of it at -40 C and 0.894 at 125 C; standby 129 uA, 230 uA with the ring, DAC, fine transconductor and parked pump (bias bench, signoff sim at tt); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
 | Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads | alpha 0.719, DAC span 27.2% of f, 3.45 mW, drift at fixed code 4.00%, restart 0.024% (ring bench in the sign-off run) |
-| DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.8 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into a park switch | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner) |
+| DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into a park switch | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
 | Fine transconductor | `rentrack_fine_gm` | degenerated pair, R_g 3.2 kohm of poly | 296 uS, pole above 180 MHz |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 11.2 kohm (fourteen units), Cr 2.0 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
 | PFD | `rentrack_pfd` | kit flops, delayed reset | reset pulse 579 ps |

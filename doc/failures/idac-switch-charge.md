@@ -56,6 +56,12 @@ temperature):
 
 | Charge into itune (fC) | tt, 27 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| fine LSB up, down | -0.014, -0.007 | | |
-| unit carry up, down | -0.068, -0.048 | | |
-| largest over every carry | 0.068 (unit up) | | |
+| fine LSB up, down | -0.014, -0.007 | +0.014, +0.010 | -0.002, -0.044 |
+| unit carry up, down | -0.068, -0.048 | +0.054, +0.215 | -0.283, -0.068 |
+| largest over every carry | 0.068 (unit up) | 0.215 (unit down) | 0.283 (unit up) |
+
+Against the 3 fC of the old switches the worst code change is ten times smaller at ff and
+forty times at tt. What is left grows with the number of bits in a carry, about +0.02 fC for
+each bit turning on at ss and -0.04 fC for each bit turning off at ff, so the carries into d4
+and into a unit are the largest at every corner. With the kit's mismatch on (tt, seed 1) the
+fine LSB and the unit carry read at most 0.035 fC.
