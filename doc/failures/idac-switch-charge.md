@@ -44,12 +44,13 @@ a nanosecond.
 Every bit now steers its current with an LVT NMOS pair, Xon into isum on the buffered bit and
 Xoff into a shared dump line dsum on the complement from the local inverter, and qi stays on
 isum. dsum runs through a copy of Xcut into two of the ring's diode units, at about the
-ring's current density at mid code, so it follows isum: 10 mV below it at tt, 8 mV at ss,
-13 mV at ff (operating points at code 512). du then hardly moves when a bit changes, and the
-two switches' charges on du cancel, at every corner alike: untrimmed, the unit carry read
--1.39 and -1.93 fC at tt and -1.31 and -1.91 fC at ss (the bench's transient run by hand). Xoff turns off after Xon is on, so its
-charge on du then reaches isum. Halving Xoff's width and trimming qi on the carries at tt,
-27 C brought the carries within 0.07 fC there. The PMOS dumps and qd are gone.
+ring's current density at mid code, so it follows isum: 10 mV below it at tt, 8 mV at ss, 13
+mV at ff (operating points at code 512, run by hand). du then hardly moves when a bit
+changes, and the two switches' charges on du cancel, at every corner alike: untrimmed, the
+unit carry read -1.39 and -1.93 fC at tt and -1.31 and -1.91 fC at ss (the bench's transient
+run by hand). Xoff turns off after Xon is on, so its charge on du then reaches isum. Halving
+Xoff's width and trimming qi on the carries at tt, 27 C brought the carries within 0.07 fC
+there. The PMOS dumps and qd are gone.
 
 The idac bench through `signoff sim` (schematic, 10 ps steps, each corner at its own
 temperature):
@@ -60,8 +61,9 @@ temperature):
 | unit carry up, down | -0.068, -0.048 | +0.054, +0.215 | -0.283, -0.068 |
 | largest over every carry | 0.068 (unit up) | 0.215 (unit down) | 0.283 (unit up) |
 
-Against the 3 fC of the old switches the worst code change is ten times smaller at ff and
-forty times at tt. What is left grows with the number of bits in a carry, about +0.02 fC for
-each bit turning on at ss and -0.04 fC for each bit turning off at ff, so the carries into d4
-and into a unit are the largest at every corner. With the kit's mismatch on (tt, seed 1) the
-fine LSB and the unit carry read at most 0.035 fC.
+The worst code change at ff is a tenth of the 3 fC that the old switches gave in the ff
+settling run, and at tt the unit carry reads 0.068 fC where the old cell read 9.5 fC. What is
+left grows with the number of bits in a carry, about +0.02 fC for each bit turning on at ss
+and -0.04 fC for each bit turning off at ff, so the carries into d4 and into a unit are the
+largest at every corner. With the kit's mismatch on (tt, seed 1) the fine LSB and the unit
+carry read at most 0.035 fC.
