@@ -19,7 +19,7 @@ FINE = 3
 EIGHTHS = 1 << FINE
 FULL_SCALE = UNITS * UNIT_LSB + UNIT_LSB - 1  # 1023
 END_TEMPS = (-40.0, 125.0)
-LOAD = "sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.6 ps=40.6"
+LOAD = "sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=11.6 as=11.6 pd=86.6 ps=86.6"  # the ring's ten itune diode units
 INPUTS = [f"t{k}" for k in range(UNITS)] + [f"d{k}" for k in range(BINARY)] + [f"f{k}" for k in range(FINE)]
 
 # Fine segment: bases whose eighths the sweep visits. Each is even, so base + 1 only adds d0.
@@ -50,8 +50,8 @@ CHARGE_SAVED = ("i(vmeas)", "v(xdac.vg)", "v(xdac.vc)", "v(xdac.isum)")
 
 # Fast start: the reference and its gate line start at the supply, as after power-up
 FAST_CODE = 512
-FAST_WAIT = 1e-6                  # the logic's bias wait
-FAST_STOP = 5e-6
+FAST_WAIT = common.rtl_parameter("FAST_START_CYCLES") / 40e6   # the logic's fast start
+FAST_STOP = FAST_WAIT + 4e-6
 FAST_STEP = 2e-9
 FAST_TOLERANCE = 1.0              # LSB of the DAC current at FAST_CODE
 RELEASE_EDGE = 5e-9
