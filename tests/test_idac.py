@@ -243,9 +243,9 @@ def test_fast_start_figures_of_an_exponential():
 
 def test_fast_start_figures_from_above_and_unsettled():
     t = np.linspace(0.0, 5e-6, 5001)
-    waited, settle = idac.fast_start_figures(t, 32e-6 + 20e-6 * np.exp(-t / 0.5e-6), 32e-6, LSB)
+    waited, settle = idac.fast_start_figures(t, 32e-6 + 20e-6 * np.exp(-t / 0.5e-6), 32e-6, LSB, wait=1e-6)
     assert waited > 0 and settle is not None
-    waited, settle = idac.fast_start_figures(t, 32e-6 + 20e-6 * np.exp(-t / 5e-6), 32e-6, LSB)
+    waited, settle = idac.fast_start_figures(t, 32e-6 + 20e-6 * np.exp(-t / 5e-6), 32e-6, LSB, wait=1e-6)
     assert settle is None
 
 
