@@ -152,31 +152,36 @@ def dc_deck(corner):
     return "".join(lines)
 
 
+def tuning_blocks(vdd, irep):
+    """Bias, idac at CODE, fine_gm, the parked pump on irep and the FVC's load, onto itune."""
+    therm, binary = ring.code_bits(CODE)
+    lines = [f"Vt{i} t{i} 0 {vdd if bit else 0}\n" for i, bit in enumerate(therm)]
+    lines += [f"Vd{i} d{i} 0 {vdd if bit else 0}\n" for i, bit in enumerate(binary)]
+    ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)] + [f"f{i}" for i in range(3)])
+    lines += [
+        "Vf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
+        "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
+        f"Xidac en fast_start {ports} ibias_dac itune vdd 0 rentrack_idac\n",
+        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
+        # PUMP PARKED
+        f"Vpd pd 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n",
+        f"Xcp up upb dn dnb pd {irep} vp vmid vdd 0 rentrack_cp\n",
+        ring._device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1),
+    ]
+    return lines
+
+
 def wake_deck(corner, out_dir, wake):
     """bias, ring, idac, fine_gm and the parked pump; wake: from standby, otherwise held on."""
     vdd = corner.vdd
-    therm, binary = ring.code_bits(CODE)
     en = (f"PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + 100e-12:.4g} {vdd})" if wake else f"{vdd}")
     lines = [f"rentrack bias wake, {corner.name}\n", corner.includes(),
              f"Vdd vdd 0 {vdd}\nVen en_src 0 {en}\n", ring._buffer("ben", "en_src", "en")]
     for k in range(4):
         lines.append(f"Vb{k} b{k} 0 {vdd if (BAND >> k) & 1 else 0}\n")
-    for i, bit in enumerate(therm):
-        lines.append(f"Vt{i} t{i} 0 {vdd if bit else 0}\n")
-    for i, bit in enumerate(binary):
-        lines.append(f"Vd{i} d{i} 0 {vdd if bit else 0}\n")
-    ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)] + [f"f{i}" for i in range(3)])
-    lines += [
-        "Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
-        "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
+    lines += ["Vfast fast_start 0 0\n"] + tuning_blocks(vdd, "irep") + [
         "Xring en b0 b1 b2 b3 itune irep ck_div ck_out vdd 0 rentrack_ring\n",
-        f"Xidac en fast_start {ports} ibias_dac itune vdd 0 rentrack_idac\n",
-        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
-        # PUMP PARKED
-        f"Vpd pd 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n",
-        "Xcp up upb dn dnb pd irep vp vmid vdd 0 rentrack_cp\n",
         # LOADS
-        ring._device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1),
         "Xpre ck_div 0 0 vdd vdd pre_in sky130_fd_sc_hd__inv_2\n",
         "Xob ck_out 0 0 vdd vdd ob_in sky130_fd_sc_hd__inv_4\n",
     ]
@@ -208,7 +213,6 @@ def slow_deck(corner, out_dir, mode):
     """The tuning blocks into the ring's input devices. mode: wake (from standby), held (enabled
     operating point only) or cold (supply ramp, then the logic's cold start with fast_start)."""
     vdd = corner.vdd
-    therm, binary = ring.code_bits(CODE)
     fast_cycles = common.rtl_parameter("FAST_START_CYCLES")
     if mode == "wake":
         supply, en, fast = f"{vdd}", f"PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})", "0"
@@ -224,19 +228,7 @@ def slow_deck(corner, out_dir, mode):
     lines = [f"rentrack bias {mode}, {corner.name}\n", corner.includes(),
              f"Vdd vdd 0 {supply}\nVen en_src 0 {en}\nVfast fast_src 0 {fast}\n",
              ring._buffer("ben", "en_src", "en"), ring._buffer("bfast", "fast_src", "fast_start")]
-    for i, bit in enumerate(therm):
-        lines.append(f"Vt{i} t{i} 0 {vdd if bit else 0}\n")
-    for i, bit in enumerate(binary):
-        lines.append(f"Vd{i} d{i} 0 {vdd if bit else 0}\n")
-    ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)] + [f"f{i}" for i in range(3)])
-    lines += [
-        "Vf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
-        "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
-        f"Xidac en fast_start {ports} ibias_dac itune vdd 0 rentrack_idac\n",
-        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
-        f"Vpd pd 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n",
-        "Xcp up upb dn dnb pd irep_r vp vmid vdd 0 rentrack_cp\n",
-        ring._device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1),
+    lines += tuning_blocks(vdd, "irep_r") + [
         # RING INPUT
         "Vsense itune itune_r 0\n",
         ring_input_lines(),

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -146,6 +147,17 @@ def rtl_parameter(name, module="rentrack_logic", path=ROOT / "rtl" / "rentrack_l
     if len(found) != 1:
         raise BenchError(f"module {module} declares parameter {name} {len(found)} times, not once")
     return int(found[0])
+
+
+def finite(value, what):
+    """value as a finite float, or a BenchError that names what it was."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as exc:
+        raise BenchError(f"{what} is not a number") from exc
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is not finite")
+    return value
 
 
 def values(text, names=None):

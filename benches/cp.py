@@ -23,14 +23,7 @@ PATTERNS = (("both", NARROW, NARROW), ("up", WIDE, NARROW), ("down", NARROW, WID
 
 # MEASUREMENT
 
-def _number(value, what):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise common.BenchError(f"{what} is not a number") from exc
-    if not math.isfinite(value):
-        raise common.BenchError(f"{what} is not finite")
-    return value
+_number = common.finite
 
 
 def pump_currents(charge, up_width, down_width):

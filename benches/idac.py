@@ -241,14 +241,7 @@ def _mean(t, y, start, stop):
     return _integral(t, y, start, stop) / (stop - start)
 
 
-def _finite(value, what):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise common.BenchError(f"{what} is not a number") from exc
-    if not math.isfinite(value):
-        raise common.BenchError(f"{what} is not finite")
-    return value
+_finite = common.finite
 
 
 def _number(text, what):

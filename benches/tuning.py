@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import ring  # noqa: E402
 from common import BenchError  # noqa: E402
 
 # Codes at the ends and middle of the band search's window (32 to 68% of the span), vp at vmid
@@ -89,19 +90,12 @@ def worst_code(figures):
 # DECK
 
 def _buffered(net, level):
-    return f"V{net}_src {net}_src 0 {level:g}\nXb{net} {net}_src 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2\n"
-
-
-def code_bits(code):
-    if isinstance(code, bool) or int(code) != code or not 0 <= code <= 1023:
-        raise BenchError(f"DAC code {code!r} out of range")
-    code = int(code)
-    return [1 if i < code // 32 else 0 for i in range(31)], [(code >> i) & 1 for i in range(5)]
+    return f"V{net}_src {net}_src 0 {level:g}\n" + ring._buffer(f"b{net}", f"{net}_src", net)
 
 
 def circuit(vdd, band, code):
     """Bias, DAC, fine transconductor and the idle pump into the ring, as locked."""
-    therm, binary = code_bits(code)
+    therm, binary = ring.code_bits(code)
     lines = [f"Vdd vdd 0 dc {vdd} ac 1\n", _buffered("en", vdd), _buffered("pd_en", vdd)]
     lines += [_buffered(f"b{k}", vdd if (band >> k) & 1 else 0) for k in range(4)]
     lines += [_buffered(f"t{i}", vdd if bit else 0) for i, bit in enumerate(therm)]
