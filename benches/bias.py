@@ -139,7 +139,7 @@ def dc_deck(corner):
     vdd = corner.vdd
     lines = [f"rentrack bias bench, {corner.name}\n", corner.includes(),
              f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n",
-             "Vfast fast_start 0 0\nXbias en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
+             common.fast_start_source(vdd) + "Xbias en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
              f"Vbase ibase 0 {ITUNE_VOLTS}\n",
              f"Vdac vdd ibias_dac {DIODE_DROP}\nVfvc vdd ibias_fvc {DIODE_DROP}\n",
              ".control\n" + common.CONTROL_PREAMBLE]
@@ -179,7 +179,7 @@ def wake_deck(corner, out_dir, wake):
              f"Vdd vdd 0 {vdd}\nVen en_src 0 {en}\n", ring._buffer("ben", "en_src", "en")]
     for k in range(4):
         lines.append(f"Vb{k} b{k} 0 {vdd if (BAND >> k) & 1 else 0}\n")
-    lines += ["Vfast fast_start 0 0\n"] + tuning_blocks(vdd, "irep") + [
+    lines += [common.fast_start_source(vdd)] + tuning_blocks(vdd, "irep") + [
         "Xring en b0 b1 b2 b3 itune irep ck_div ck_out vdd 0 rentrack_ring\n",
         # LOADS
         "Xpre ck_div 0 0 vdd vdd pre_in sky130_fd_sc_hd__inv_2\n",
@@ -214,10 +214,12 @@ def slow_deck(corner, out_dir, mode):
     operating point only) or cold (supply ramp, then the logic's cold start with fast_start)."""
     vdd = corner.vdd
     fast_cycles = common.rtl_parameter("FAST_START_CYCLES")
+    # fast_start is high through the operating point only (common.fast_start_source)
+    opened = f"PWL(0 {vdd} 1n {vdd} 1.1n 0)"
     if mode == "wake":
-        supply, en, fast = f"{vdd}", f"PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})", "0"
+        supply, en, fast = f"{vdd}", f"PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})", opened
     elif mode == "held":
-        supply, en, fast = f"{vdd}", f"{vdd}", "0"
+        supply, en, fast = f"{vdd}", f"{vdd}", opened
     elif mode == "cold":
         fall = COLD_AT + fast_cycles / F_REF
         supply = f"PWL(0 0 {SUPPLY_RISE:.6e} {vdd})"

@@ -149,6 +149,16 @@ def rtl_parameter(name, module="rentrack_logic", path=ROOT / "rtl" / "rentrack_l
     return int(found[0])
 
 
+def fast_start_source(vdd, name="Vfast", node="fast_start"):
+    """fast_start high through the operating point and low from 1 ns on.
+
+    Closed, the switch across each 8 Mohm gate-line filter leaves the same DC solution, since
+    no current flows in the filter, and spares the solver: with the filter open, gmin stepping
+    pulls the filtered lines down and at ff one point ended on a false state of 2.3 uA.
+    """
+    return f"{name} {node} 0 PWL(0 {vdd:g} 1n {vdd:g} 1.1n 0)\n"
+
+
 def finite(value, what):
     """value as a finite float, or a BenchError that names what it was."""
     try:

@@ -124,7 +124,7 @@ def testbench(corner, parked):
         "Xdn2 dnb 0 0 drv drv dn sky130_fd_sc_hd__inv_2",
         "Cw_up up 0 5f", "Cw_upb upb 0 5f", "Cw_dn dn 0 5f", "Cw_dnb dnb 0 5f",
         "",
-        "Vfast fast_start 0 0",
+        common.fast_start_source(vdd).strip(),
         "Xbias bias_en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias",
         "Xcp up upb dn dnb cp_en iref vp vmid vdd 0 rentrack_cp",
         "Xgm vp vmid ifine vdd 0 rentrack_fine_gm",

@@ -816,7 +816,7 @@ class Bench:
         for f_ref, n_div, end in ((20e6, 13, "low"), (70e6, 18, "high")):
             self.restart(f_ref=f_ref)
             self.power_up(n_div)
-            self.wait_for(BUSY, 1, 200)
+            self.wait_for(BUSY, 1, BIAS_CYCLES + 200)
             waited = self.wait_for(BUSY, 0, 2000)
             self.run(4)
             self.check(waited is not None, f"search hung at the {end} end")
@@ -1076,7 +1076,7 @@ class Bench:
         self.restart()
         self.loop.divider_held = True
         self.power_up(16)
-        self.wait_for(BUSY, 1, 200)
+        self.wait_for(BUSY, 1, BIAS_CYCLES + 200)
         waited = self.wait_for(BUSY, 0, 1000)
         self.run(4)
         self.check(waited is not None, "search hung with the divider held")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, Corner, bench_parser, emit, run_ngspice  # noqa: E402
+from common import ROOT, BenchError, Corner, bench_parser, emit, fast_start_source, run_ngspice  # noqa: E402
 import waveform as wf  # noqa: E402
 
 F_REF = 40e6
@@ -274,7 +274,7 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         f"Vpden pden_src 0 PWL(0 0 {release:.9e} 0 {release + 200e-12:.9e} {vdd})",
         "Rpden pden_src pd_en 1k",
         "Rrst pden_src rst_n 1k",
-        "Vfast fast_start 0 0",
+        fast_start_source(vdd).strip(),
         "Vfvc fvc_src 0 0",
         "Rfvcen fvc_src fvc_en 1k",
         "Rfvcst fvc_src fvc_start 1k",

@@ -187,7 +187,7 @@ def _tuning_circuit(vdd):
         lines.append(_driven(f"d{i}", 0))
 
     # TUNING CURRENT
-    lines.append("Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n")
+    lines.append(common.fast_start_source(vdd) + "Vf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n")
     lines.append("Xbias bias_en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n")
     lines.append(_device("Xfvc_ref", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1))
     ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
@@ -250,8 +250,9 @@ def tuning_points(values, points):
             entry = {name: values[f"{name}_{index}"] for name in ("total", "dac", "fine", "irep")}
         except KeyError as exc:
             raise BenchError(f"tuning point {point} has no value {exc}") from None
-        # the fine transconductor's output is the difference of its two sides, of either sign
-        if not entry["total"] > 0 or entry["dac"] < -1e-9 or not entry["irep"] > 0:
+        # the fine transconductor's output is the difference of its two sides, of either sign, and the
+        # DAC at code 0 leaks a few nA out of itune through its switches (2.3 nA at 125 C, tt)
+        if not entry["total"] > 0 or entry["dac"] < -DAC_LEAK or not entry["irep"] > 0:
             raise BenchError(f"tuning point {point}: currents with the wrong sign {entry}")
         found.append(entry)
     return found
@@ -426,6 +427,7 @@ def aligned(found, targets):
 # MODEL RUNS
 
 NOISE_SWEEP = (10, 1e3, 1e8)  # .noise points a decade, first and last frequency
+DAC_LEAK = 20e-9              # A, a third of an LSB: more current out of itune at code 0 is a wrong sign
 
 RAMP_TIME = 10e-3
 RAMP_STEPS = 166
@@ -711,14 +713,16 @@ def tuning_noise(corner, width):
 
     params = width["params"]
     code = int(round(params.ring.lock_code(params.f_out)))
-    freq, power, current = tuning.run_noise(corner, code, band=width["band"], tag="noise", sweep=NOISE_SWEEP)
+    # The band only switches the ring's capacitors, so the tuning bench's band serves: on the lock
+    # band at ff ngspice gave the conducting band switches' thermal noise as nan
+    freq, power, current = tuning.run_noise(corner, code, band=tuning.BAND, tag="noise", sweep=NOISE_SWEEP)
     transfer = noise.vco_transfer(params, freq)
     shares = {}
     for name, blocks in (("tuning_ps", tuning.TUNING_BLOCKS), ("pump_ps", ("cp",))):
         psd = tuning.relative(power, current, blocks) ** 2
         shares[name] = noise.tuning_jitter(freq, psd, width["alpha"], params.f_out, transfer) * 1e12
     shares["ppb_1mhz"] = tuning.at(freq, tuning.relative(power, current), 1e6) * 1e9
-    return dict(shares, band=width["band"], code=code, current=current)
+    return dict(shares, band=tuning.BAND, code=code, current=current)
 
 
 def worst_ramp(cases):

@@ -444,7 +444,7 @@ def _header_lines(corner, codes_driven, restart=False):
     if codes_driven:
         lines.append(f"Venb enb_src 0 {vdd}\n")
         lines.append(_buffer("benb", "enb_src", "en_blocks"))
-        lines.append("Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n")
+        lines.append(common.fast_start_source(vdd) + "Vf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n")
         lines.append("Xbias en_blocks fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n")
         lines.append("Vibase ibase itune 0\n")
         ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])

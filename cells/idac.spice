@@ -4,7 +4,7 @@
 * The 10 uA from the bias flows through the cascode and Rc, so the cascode gate vc
 * sits 0.3 V above ibias and every unit source keeps about 0.4 V of Vsd. The reference
 * and every unit stay on in standby, so that neither gate line moves at a wake.
-Xref sref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=23.75 l=6.25 nf=4 ad=6.887 as=6.887 pd=48.08 ps=48.08  ; 4.75 units for a 68 nA LSB from 10 uA
+Xref sref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=6.25 nf=4 ad=6.496 as=6.496 pd=45.6 ps=45.6  ; 4.48 units, so the span is 28.5% of f with the base current of this bias
 Xrefc vc vc sref vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.5 ad=2.755 as=2.755 pd=19.58 ps=19.58  ; 4.75x the unit cascode
 Xrc1 vc vrc vss sky130_fd_pr__res_high_po_0p35 l=15.1 ; Rc half, 0.3 V at 10 uA
 Xrc2 vrc ibias vss sky130_fd_pr__res_high_po_0p35 l=15.1 ; Rc half

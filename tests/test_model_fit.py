@@ -196,6 +196,18 @@ def test_tuning_points_missing_value_raises():
         bench.tuning_points(values, [(512, 27.0, 0.0)])
 
 
+def test_tuning_points_take_a_dac_leak_and_either_fine_sign():
+    values = {"total_0": 1.2e-4, "dac_0": -2.3e-9, "fine_0": -4e-6, "irep_0": 1.2e-5}
+    assert bench.tuning_points(values, [(0, 125.0, 0.0)])[0]["dac"] == pytest.approx(-2.3e-9)
+
+
+@pytest.mark.parametrize("name, value", [("dac_0", -1e-6), ("total_0", -1e-4), ("irep_0", 0.0)])
+def test_tuning_points_wrong_sign_raises(name, value):
+    values = {"total_0": 1.2e-4, "dac_0": 3e-5, "fine_0": 1e-6, "irep_0": 1.2e-5, name: value}
+    with pytest.raises(bench.BenchError):
+        bench.tuning_points(values, [(512, 27.0, 0.0)])
+
+
 def test_code_bits_known_answer():
     therm, binary = bench.code_bits(1023)
     assert sum(therm) == 31 and binary == [1, 1, 1, 1, 1]

@@ -105,18 +105,22 @@ spread across one code is -53.0 dBc at 2.19 MHz with the fine bits. The same run
 first cut's 10-bit word give -46.7 dBc at 5.00 MHz. The fine segment's weights are taken from
 the measured DAC table, not from the transistor segment.
 
-Standby keeps the band and the integral code. The bias core, its reference divider and the
-vmid buffer stay on, and en switches only their outputs. A wake with valid codes therefore
-skips the bias wait and the band search, enables the bias outputs and the ring together and
-gives the ring 12 reference cycles (300 ns) before the divider's release. A cold start waits
-40 cycles for the bias and 16 for the ring, and searches. It is the first enable after reset,
-a wake after a write to N in standby, or a wake after a search that did not finish. A write to
-N while the loop runs searches again without a bias wait.
+Standby keeps the band and the integral code. The bias core, its reference divider, the vmid
+buffer and the base current stay on, and en steers or switches only the outputs: the base
+current runs into a dummy diode at itune's level, and the DAC's units run into a park switch.
+A wake with valid codes therefore skips the bias wait and the band search, enables the bias
+outputs and the ring together and gives the ring 12 reference cycles (300 ns) before the
+divider's release. A cold start waits 360 cycles for the bias and 16 for the ring, and
+searches. It is the first enable after reset, a wake after a write to N in standby, or a wake
+after a search that did not finish. A write to N while the loop runs searches again without
+a bias wait.
 
-The bias, DAC and fine transconductor are to low-pass their mirrors' gate lines with RC time
-constants of tens of microseconds. During a cold start fast_start shorts those filter
-resistors for the first 24 of the 40 bias cycles (FAST_START_CYCLES), so that the filters
-settle within the bias wait. It falls 16 cycles before the ring is enabled, to let the
+The base current and the DAC copy their references through gate lines low-passed near 2 kHz,
+whose time constants are near 80 us. During a cold start fast_start shorts those filter
+resistors for the first 320 of the 360 bias cycles (FAST_START_CYCLES), so that the lines
+settle within the bias wait: the bias bench's cold start from the supply read the tuning
+current within 0.05% 6.6 us after the enable, and the DAC bench's within one LSB after
+5.2 us (schematic, tt). fast_start falls 40 cycles before the ring is enabled, to let the
 switches' charge steps settle. fast_start is low out of reset, because reset leaves the
 sequencer off and the cold start begins only with the enable. It stays low on a wake with
 valid codes, in standby and in every other state. The sequencer's steps, in reference cycles
@@ -127,9 +131,9 @@ signoff/rentrack.toml logic --corner tt`, RTL around the model, cases `start_up`
 | Step | Cold start | Wake with valid codes |
 |---|---|---|
 | Bias enable | 2 | 2 |
-| fast_start high | 2 to 26 (24 cycles) | never |
-| Ring enable | 42 | 2 |
-| Divider release | 58 | 14 |
+| fast_start high | 2 to 322 (320 cycles) | never |
+| Ring enable | 362 | 2 |
+| Divider release | 378 | 14 |
 | Loop enable (PFD, pump, accumulator) | after the band search | 16 (0.40 us) |
 
 ## Limitations of this cut
