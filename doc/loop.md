@@ -223,3 +223,108 @@ settling deck now turns bypass off (the bypass failure note). What remains is th
 modulator and the integral path's slow wander: with the relative tolerance at 1e-4 as well the
 phase error's rms was 0.0065 UI, the per-cycle phase step followed the summed tuning currents
 with a correlation of 0.998, and the DAC carried 98% of their variance.
+
+## Sign-off run time
+
+A fresh-clone `.ci/run` on 8 cores with nothing else running took 86.5 minutes, 85 of them in
+`signoff run -j 8`. signoff starts the (bench, corner, sample) runs in the order of the rows,
+the locked rows first, and counts a command bench as one core, but each of our benches starts
+two ngspice workers, so about 16 simulations shared the 8 cores for most of the run. The ring
+bench took 34 to 42 minutes a corner there, each FVC run about 11 minutes, and the loop bench
+started 38 minutes in. Its ff run ended last, 48 minutes later.
+
+### Bench times at tt
+
+This machine's speed drifted by up to a factor of two while we worked: the same unchanged FVC
+deck took 253 s in one `signoff sim` and 107 s two hours later. We therefore ran each bench
+before and after the changes below side by side, one worker each, so that both saw the same
+machine (`signoff sim` at tt, schematic, each bench's two workers made one for these runs,
+with 3 to 18 simulations of other work running).
+
+| Bench | Before | After | Change |
+|---|---|---|---|
+| ring | 630 s | 553 s | KLU, points shared between the workers by their steps |
+| ring at ss | 626 s | 545 s | as at tt |
+| ring at ff | 790 s | 704 s | as at tt |
+| model | 496 s | 496 s | KLU |
+| bias | 419 s | 330 s | KLU |
+| fvc (+-1.5%) | 257 s | 168 s | KLU, trtol 1 with a 1 ns largest step |
+| divider | 256 s | 217 s | KLU |
+
+The small benches that no row uses were run one after the other with their two workers: cp
+82 s before and 72 s after, idac 70 and 56 s before and 76 and 55 s after in two pairs, pd 93
+and 105 s before and 97 and 92 s after, and outbuf 2 s either way. On these small circuits KLU
+makes no difference that the runs can show. The tuning, logic and flow benches are unchanged
+(23, 39 and 291 s with two workers).
+
+### Changes and agreement
+
+Every transient and operating-point deck of these benches now sets `option klu`. The tuning
+bench's `.noise` deck keeps the default solver, which KLU would spoil. KLU gains less here than
+on the whole loop: in the ring bench's grid at tt the devices' evaluation took 75% of the time
+and the matrix factor and solve 12%, which KLU cut to 10% (`rusage` in the bench's decks).
+
+The ring bench printed every figure as before at tt, ss and ff, except the restart difference
+at ff, 0.0023183 against 0.00232166%. The model bench printed every figure as before, the
+pump's AC point included, and so did outbuf, pd and idac. The bias bench kept its wake times
+and currents, and its retained frequency moved from 587.41 to 587.39 MHz, which moved the first
+cycle's error from 15.525 to 15.522%. The divider kept every count, and its fastest ring moved
+from 1690.61 to 1690.58 MHz and the swept inputs with it. The charge pump's printed currents
+moved by 0.01 uA in three entries of its table and nowhere else. These moves are within each
+figure's numerical scatter. The runs took the same time points (the divider's 8 fewer of
+90,330), and only the linear solves differ in their last digits.
+
+The FVC kept its signs at tt, ss and ff and in the eight mismatch samples. Its held voltages
+had depended on the time step by more than a millivolt, so it now steps at trtol 1 with a 1 ns
+ceiling, which brings them within 0.3 mV of a 0.02 ns reference in 58% of the steps (the FVC
+time step failure note). The margin reads 11.50 mV against 10.41 mV before at tt, 9.97 against
+9.57 mV at ss and 13.63 against 13.32 mV at ff, and 10.36 to 12.54 mV over the samples against
+9.58 to 12.74 mV. The ring bench now shares its grid, its middle band on the tuning blocks and
+its restart between the two workers by their steps, so that neither waits at the end of a set.
+
+Three more changes were tried and not kept, each in one ring or FVC run at tt. Without the
+ring's 20 ps step ceiling (50 steps a cycle at 1.375 times the frequency guess, and no ceiling)
+the low bands moved by up to 0.17%. 1000 Newton iterations before gmin stepping made the
+ring's operating points slower, not faster. Device bypass in the FVC deck saved 7% and moved
+the +1.5% difference by 0.16 mV.
+
+### Whole sign-off
+
+We summed the side-by-side times over the sign-off's 29 runs, with the FVC's ss and ff runs
+from single runs (229 and 344 s) and the logic, flow and tuning benches unchanged. The loop
+bench was not run whole. A 50 ns slice of its whole transistor deck at tt (`make slice`) took
+45 ms a step beside an FVC run, 52 ms in the units of the table. With that we take the closed
+transistor run as the sign-off run's 17,505 steps at ff and 10,000 to 11,000 at tt and ss, the
+open-loop run as 1,560 steps, the two operating points of the whole deck as 60 s each, and the
+settling run as 0.84 of the ff closed run, their ratio in the sign-off run. The preset and fit
+are about 19 ring points and 17 operating points, 180 s of CPU time on two workers, and speed
+up as the ring bench's decks do.
+
+| Bench | Runs | Before (CPU min) | After (CPU min) |
+|---|---|---|---|
+| loop | 3 corners | 90 | 89 |
+| fvc | 3 corners and 8 samples | 48 | 31 |
+| ring | 3 corners | 34 | 30 |
+| model | 3 corners | 25 | 25 |
+| bias | 3 corners | 21 | 16 |
+| divider | 3 corners | 13 | 11 |
+| flow, logic, tuning | 1 each | 7 | 7 |
+| total | 29 | 237 | 208 |
+
+We packed these runs in the order signoff starts them, at most 8 at once, with the processes
+running sharing a fixed throughput. A throughput of 2.9 of these side-by-side workers
+reproduces the 85 minutes, a ring corner of 29 minutes, an FVC run of 12 and the loop's start
+at 35 minutes, so the 16 simulations on 8 cores ran far below 8 workers' worth. At that
+throughput the changed benches take about 76 minutes (73 to 78 for a throughput of 3.0 to 2.8).
+The loop's ff run is the long pole before and after. It starts at 35 and then 25 minutes and
+takes about 50 minutes beside the other runs. Starting the loop's runs first would save about
+2 minutes, so the order in `signoff/rentrack.toml` matters little and was left as it is.
+
+The 60 minutes are not met by solver settings alone. The ring and model benches spend three
+quarters of their time evaluating devices, at 4.4 Newton iterations a time point, and their
+steps and windows are what the band tables' 0.1 MHz needs. The loop bench's own runs are now
+43% of the CPU time and set the end of the run. The sign-off run's ring and FVC took 5 to 8
+times as long as with two workers here, while its closed transistor run took 84 ms a step
+against the slice's 45 ms. Two simulations on each core do not explain the first, so a run
+with fewer simulations at once (`-j 4`) may gain more than any bench change, and should be
+timed.
