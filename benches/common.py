@@ -160,6 +160,6 @@ def emit(name, value, note=""):
     sys.stdout.flush()
 
 
-# KLU takes half the time a step that the default solver does. It spoils .noise, so a
-# noise deck writes its own control lines.
+# KLU factors and solves the matrix in less time than the default solver, most on the larger
+# decks. It spoils .noise, so a noise deck writes its own control lines.
 CONTROL_PREAMBLE = "set num_threads=1\noption method=trap\noption klu\n"
