@@ -43,7 +43,7 @@ unless a corner is named.
 | Bang-bang detector | `rentrack_bbpd` | StrongARM sampler, NAND latch, falling-edge retime | zero 3.9 ps from the PFD's (10.9 ps at ss, -40 C) |
 | Prescaler | `rentrack_prescaler` | TSPC 2/3 | counts to 2164 MHz and beyond |
 | Swallow counter | `rentrack_swallow` | P = 6 Johnson counter of kit flops | div duty 47.1 to 53.9% |
-| FVC | `rentrack_fvc` | offset-free charge redistribution, I_c 20 uA, C1 = C2 = 590 fF | +-1.5% gives +10.3 / -12.5 mV |
+| FVC | `rentrack_fvc` | offset-free charge redistribution, I_c 20 uA, C1 = C2 = 590 fF | +-1.5% gives +12.1 / -11.5 mV |
 | Comparator | `rentrack_cmp` | StrongARM with NAND latch | offset sigma 1.46 mV (40 mismatch instances) |
 | Output buffer | `rentrack_outbuf` | three tapered inverters into 270 fF | duty 50.4%, 0.77 mW |
 
