@@ -37,7 +37,10 @@ WAKE_SAVED = ("v(vmid)", "v(ck_div)", "v(vp)", "v(itune)", "i(vdd)")
 # does not oscillate, over about five time constants of the 2 kHz gate-line filters. The ring
 # moves by alpha (below one) times the current's change, so the current's tolerance bounds it.
 SLOW_STOP = 400e-6
+SLOW_WAKE_AT = SLOW_STOP     # standby first, so the open filter settles on its own leakage
 SLOW_STEP = 50e-9
+STEADY_SHARE = 0.05          # the last 5% of a slow run is its steady value
+STEADY_FLAT = 1e-4           # and the last 10% moves by less than 0.01% of it
 SUPPLY_RISE = 1e-6
 COLD_AT = 2e-6
 F_REF = 40e6
@@ -45,6 +48,22 @@ SLOW_SAVED = ("i(vsense)", "v(vmid)")
 
 
 # MEASUREMENTS
+
+def steady_value(t, y, share=STEADY_SHARE, flat=STEADY_FLAT):
+    """Mean of the last `share` of the run, refused unless the last twice that moves by less than
+    `flat` of it."""
+    t, y = ring._trace(t, y)
+    span = t[-1] - t[0]
+    tail = y[t >= t[-1] - share * span]
+    check = y[t >= t[-1] - 2 * share * span]
+    if tail.size < 2:
+        raise BenchError("steady value: too few samples at the end of the run")
+    value = float(np.mean(tail))
+    if not value > 0 or (check.max() - check.min()) > flat * value:
+        raise BenchError(f"not settled at the end of the run: {(check.max() - check.min()) / abs(value) * 100:.4f}% "
+                         f"over its last {2 * share * 100:g}%")
+    return value
+
 
 def settle_time(t, y, final, tolerance, start):
     """Time after start from which y stays within tolerance of final; 0 if it never leaves."""
@@ -217,7 +236,7 @@ def slow_deck(corner, out_dir, mode):
     # fast_start is high through the operating point only (common.fast_start_source)
     opened = f"PWL(0 {vdd} 1n {vdd} 1.1n 0)"
     if mode == "wake":
-        supply, en, fast = f"{vdd}", f"PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})", opened
+        supply, en, fast = f"{vdd}", f"PWL(0 0 {SLOW_WAKE_AT:.6e} 0 {SLOW_WAKE_AT + 100e-12:.6e} {vdd})", opened
     elif mode == "held":
         supply, en, fast = f"{vdd}", f"{vdd}", opened
     elif mode == "cold":
@@ -242,7 +261,8 @@ def slow_deck(corner, out_dir, mode):
         lines.append("op\nprint i(vsense)\n")
     else:
         lines.append("save " + " ".join(SLOW_SAVED) + "\n")
-        lines.append(f"tran 1n {SLOW_STOP:.4e} 0 {SLOW_STEP:.3e}\n")
+        stop = SLOW_WAKE_AT + SLOW_STOP if mode == "wake" else SLOW_STOP
+        lines.append(f"tran 1n {stop:.4e} 0 {SLOW_STEP:.3e}\n")
         lines.append(f"wrdata {out_dir}/slow.txt " + " ".join(SLOW_SAVED) + "\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
@@ -339,22 +359,28 @@ def main(argv=None):
     print(f"standby draw of bias, ring, idac at code {CODE}, fine transconductor and parked pump: {blocks_ua:.1f} uA")
 
     # SLOW WAKE AND COLD START
-    tolerance = RING_TOLERANCE * enabled
-    slow_entry = last_entry_after(slow["time"], slow["i(vsense)"], enabled, tolerance, WAKE_STOP)
-    slow_final = slow["i(vsense)"][-1] / enabled - 1
+    # Judged against each run's own steady end: the operating point is found with the filters
+    # shorted, and with them open the switches' leakage through 8 Mohm moves the lines a little
+    steady = steady_value(slow["time"], slow["i(vsense)"])
+    slow_entry = last_entry_after(slow["time"], slow["i(vsense)"], steady, RING_TOLERANCE * steady,
+                                  SLOW_WAKE_AT + WAKE_STOP)
     if slow_entry is not None:
-        ring_ns = max(ring_ns, (slow_entry - EN_RISE))
+        ring_ns = max(ring_ns, slow_entry - SLOW_WAKE_AT)
         settled = True
-    cold_ns = settle_time(cold["time"], cold["i(vsense)"], enabled, tolerance, COLD_AT) * 1e9
+    cold_final = steady_value(cold["time"], cold["i(vsense)"])
+    cold_ns = settle_time(cold["time"], cold["i(vsense)"], cold_final, RING_TOLERANCE * cold_final, COLD_AT) * 1e9
     wait_ns = (common.rtl_parameter("BIAS_CYCLES") + common.rtl_parameter("RING_CYCLES")) / F_REF * 1e9
-    print(f"slow wake over {SLOW_STOP * 1e6:.0f} us, tuning current into a copy of the ring's input devices: "
-          + (f"within {RING_TOLERANCE * 100:g}% of the enabled operating point's {enabled * 1e6:.2f} uA from "
-             f"{WAKE_STOP * 1e9:.0f} ns on" if slow_entry is None else
-             f"last entered {RING_TOLERANCE * 100:g}% of {enabled * 1e6:.2f} uA at {(slow_entry - EN_RISE) * 1e9:.0f} ns")
-          + f", {slow_final * 100:+.4f}% at the end")
+    print(f"slow wake after {SLOW_WAKE_AT * 1e6:.0f} us of standby, over {SLOW_STOP * 1e6:.0f} us, tuning current into a "
+          f"copy of the ring's input devices: "
+          + (f"within {RING_TOLERANCE * 100:g}% of its steady {steady * 1e6:.3f} uA from {WAKE_STOP * 1e9:.0f} ns on"
+             if slow_entry is None else
+             f"last entered {RING_TOLERANCE * 100:g}% of its steady {steady * 1e6:.3f} uA at "
+             f"{(slow_entry - SLOW_WAKE_AT) * 1e9:.0f} ns")
+          + f"; the operating point with the filters shorted reads {(enabled / steady - 1) * 100:+.4f}% from it")
     print(f"cold start: supply ramp of {SUPPLY_RISE * 1e6:g} us, enable and fast_start at {COLD_AT * 1e6:g} us, "
           f"fast_start for {common.rtl_parameter('FAST_START_CYCLES')} cycles: tuning current within "
-          f"{RING_TOLERANCE * 100:g}% after {cold_ns:.0f} ns, against the logic's bias and ring waits of {wait_ns:.0f} ns")
+          f"{RING_TOLERANCE * 100:g}% of its steady {cold_final * 1e6:.3f} uA after {cold_ns:.0f} ns, against the logic's "
+          f"bias and ring waits of {wait_ns:.0f} ns")
 
     common.emit("bias.ibase_ua", base[at27])
     common.emit("bias.ibase_cold_ratio", ratios[0])
@@ -367,7 +393,7 @@ def main(argv=None):
     common.emit("bias.restart_error_pct", abs(first_error) * 100)
     common.emit("bias.cold_start_ns", cold_ns, "from enable to the tuning current within 0.05%, fast_start included")
     print(f"simulated {len(TEMPS) + 2} operating points, {(WAKE_STOP + HOLD_STOP) * 1e9:.0f} ns of transient with the ring "
-          f"and {2 * SLOW_STOP * 1e6:.0f} us with its input devices, "
+          f"and {SLOW_WAKE_AT * 1e6 + 2 * SLOW_STOP * 1e6:.0f} us with its input devices, "
           f"wall time {time.time() - begin:.0f} s")
     return 0
 

@@ -138,3 +138,25 @@ def test_window_frequencies_bad_input_raises():
         bias.window_frequencies([1e-9, 2e-9], [1e9, 1e9], 3)
     with pytest.raises(bias.BenchError):
         bias.window_frequencies([1e-9, 2e-9], [1e9, 0.0], 2)
+
+
+# STEADY END OF A SLOW RUN
+
+def test_steady_value_known_answer():
+    t = np.linspace(0.0, 400e-6, 4001)
+    y = 140e-6 * (1 + 5e-4 * np.exp(-t / 40e-6))
+    assert bias.steady_value(t, y) == pytest.approx(140e-6, rel=2e-6)
+
+
+def test_steady_value_refuses_a_run_still_moving():
+    t = np.linspace(0.0, 400e-6, 4001)
+    with pytest.raises(BenchError):
+        bias.steady_value(t, 140e-6 * (1 + 5e-3 * np.exp(-t / 200e-6)))
+
+
+def test_steady_value_refuses_garbled_input():
+    t = np.linspace(0.0, 400e-6, 11)
+    with pytest.raises(BenchError):
+        bias.steady_value(t, np.full(t.size, np.nan))
+    with pytest.raises(BenchError):
+        bias.steady_value(t[:2], np.full(2, 1e-4))
