@@ -360,7 +360,7 @@ def main(argv=None):
 
     # SLOW WAKE AND COLD START
     # Judged against each run's own steady end: the operating point is found with the filters
-    # shorted, and with them open the switches' leakage through 8 Mohm moves the lines a little
+    # shorted, and any leakage into the open filters' lines would move them a little
     steady = steady_value(slow["time"], slow["i(vsense)"])
     slow_entry = last_entry_after(slow["time"], slow["i(vsense)"], steady, RING_TOLERANCE * steady,
                                   SLOW_WAKE_AT + WAKE_STOP)

@@ -56,8 +56,8 @@ DRIFT_RAMP_CODE = 850
 LOCK_ERROR_UI = 0.05
 
 # Sequencer waits in reference cycles; a wake is timed from the edge that takes the write
-BIAS_CYCLES = 360
-FAST_START_CYCLES = 320      # from the start of a cold start's bias wait
+BIAS_CYCLES = 480
+FAST_START_CYCLES = 440      # from the start of a cold start's bias wait
 RING_CYCLES = 16
 WAKE_RING_CYCLES = 12
 RELEASE_CYCLES = 2

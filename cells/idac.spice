@@ -25,9 +25,12 @@ Xrf7 vf6 vf7 vss sky130_fd_pr__res_xhigh_po_0p35 l=101.6
 Xrf8 vf7 vg vss sky130_fd_pr__res_xhigh_po_0p35 l=101.6
 Xcf vdd vg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; MOS capacitor, 4.9 pF to the supply
 * fast_start shorts the resistor during a cold start. On its release the half-size dummy
-* takes back the short's channel charge, so vg moves by a few uV.
-Xshort ibias fast_start vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2 um, a small drop while the line slews
-Xshortq vg fast_startb vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dummy
+* takes back the short's channel charge, so vg moves by a few uV. Both sit in their own
+* p-well over deep n-well, tied to ibias: with the p-well at vss their drain junctions at
+* vg leaked about 60 pA at 125 C through the 6 Mohm, 0.36 mV and 0.045% of the tuning
+* current, which then settled in the filter's time constant after every cold start.
+Xshort ibias fast_start vg ibias sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2 um, a small drop while the line slews; body at ibias, no bias across its junction at vg
+Xshortq vg fast_startb vg ibias sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dummy, same p-well
 Xshortip fast_startb fast_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xshortin fast_startb fast_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

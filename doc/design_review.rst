@@ -301,8 +301,9 @@ yet; the same item is listed in ``signoff/pending``.
        start must wait several time constants.
      - risks relock, start-up
      - The filtered sources run through standby into a dummy at itune's level, and
-       ``fast_start`` shorts the filter resistors for the first 320 cycles of a 360-cycle
-       cold-start bias wait.
+       ``fast_start`` shorts the filter resistors for the first 440 cycles of a 480-cycle
+       cold-start bias wait; the shorting switches sit in a p-well tied to the unfiltered
+       side, so their junctions leak nothing into the open line at 125 C.
      - The bias bench's slow wake over 400 us judges the wake as the last entry within
        0.05%, and prints ``bias.cold_start_ns``; the logic bench's ``fast_start`` case.
    * - R32

@@ -428,8 +428,8 @@ module rentrack_lock_detect #(
 endmodule
 
 module rentrack_sequencer #(
-  parameter int BIAS_CYCLES = 360,       // bias core and gate-line filters, 9 us
-  parameter int FAST_START_CYCLES = 320, // filter resistors shorted, from the start of the bias wait
+  parameter int BIAS_CYCLES = 480,       // bias core and gate-line filters, 12 us
+  parameter int FAST_START_CYCLES = 440, // filter resistors shorted, from the start of the bias wait, 11 us
   parameter int RING_CYCLES = 16,       // ring start
   parameter int WAKE_RING_CYCLES = 12,  // ring restart from standby, 300 ns
   parameter int RELEASE_CYCLES = 2      // divider release to its first edge
@@ -566,8 +566,8 @@ endmodule
 // ref is a SystemVerilog keyword, so that port is an escaped identifier.
 module rentrack_logic #(
   parameter int HALF_STEP = 124,     // half a band step in DAC codes
-  parameter int BIAS_CYCLES = 360,
-  parameter int FAST_START_CYCLES = 320,
+  parameter int BIAS_CYCLES = 480,
+  parameter int FAST_START_CYCLES = 440,
   parameter int RING_CYCLES = 16,
   parameter int WAKE_RING_CYCLES = 12,
   parameter int RELEASE_CYCLES = 2

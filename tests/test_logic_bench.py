@@ -170,14 +170,14 @@ def test_wake_cases_pass(tmp_path):
     for name, passed, lines, cycles in results:
         assert passed, lines
     assert "fast_start low, ring 2, release 14, loop 16 cycles after the write" in results[0][2][1]
-    assert "bias 2, fast_start 2 to 322, ring 362, release 378" in results[1][2][1]
+    assert "bias 2, fast_start 2 to 442, ring 482, release 498" in results[1][2][1]
 
 
 @needs_icarus
 @pytest.mark.slow
 @pytest.mark.parametrize("case, new, message", [
     ("short_wake", "if (1'b0) begin", "bias and ring not enabled together on the short path"),
-    ("cold_wake", "if (1'b1) begin", "bias to ring 0 cycles, not 360"),
+    ("cold_wake", "if (1'b1) begin", "bias to ring 0 cycles, not 480"),
 ])
 def test_wake_cases_catch_the_wrong_path(tmp_path, monkeypatch, case, new, message):
     broken_rtl(tmp_path, monkeypatch, "if (codes_valid && !divide_written) begin", new)
@@ -207,14 +207,14 @@ def test_fine_bits_move_the_ring_by_eighths_of_a_code():
 def test_fast_start_case_passes(tmp_path):
     name, passed, lines, cycles = logic.run_worker(tmp_path, ["fast_start"])[0]
     assert passed, lines
-    assert "fast_start 2 to 322, ring 362" in lines[1]
+    assert "fast_start 2 to 442, ring 482" in lines[1]
 
 
 @needs_icarus
 @pytest.mark.slow
 @pytest.mark.parametrize("old, new, message", [
     ("count < 9'(FAST_START_CYCLES)", "count <= 9'(FAST_START_CYCLES)",
-     "start-up: fast_start high 321 cycles, not 320"),
+     "start-up: fast_start high 441 cycles, not 440"),
     ("fast_start <= state == BIAS && count < 9'(FAST_START_CYCLES);",
      "fast_start <= (state == BIAS || state == RING) && count < 9'(FAST_START_CYCLES);",
      "fast_start high 12 cycles on the short wake"),

@@ -110,30 +110,32 @@ buffer and the base current stay on, and en steers or switches only the outputs:
 current runs into a dummy diode at itune's level, and the DAC's units run into a park switch.
 A wake with valid codes therefore skips the bias wait and the band search, enables the bias
 outputs and the ring together and gives the ring 12 reference cycles (300 ns) before the
-divider's release. A cold start waits 360 cycles for the bias and 16 for the ring, and
+divider's release. A cold start waits 480 cycles for the bias and 16 for the ring, and
 searches. It is the first enable after reset, a wake after a write to N in standby, or a wake
 after a search that did not finish. A write to N while the loop runs searches again without
 a bias wait.
 
 The base current and the DAC copy their references through gate lines low-passed near 2 kHz,
 whose time constants are near 80 us. During a cold start fast_start shorts those filter
-resistors for the first 320 of the 360 bias cycles (FAST_START_CYCLES), so that the lines
+resistors for the first 440 of the 480 bias cycles (FAST_START_CYCLES), so that the lines
 settle within the bias wait: the bias bench's cold start from the supply read the tuning
-current within 0.05% 6.6 us after the enable, and the DAC bench's within one LSB after
-5.2 us (schematic, tt). fast_start falls 40 cycles before the ring is enabled, to let the
-switches' charge steps settle. fast_start is low out of reset, because reset leaves the
-sequencer off and the cold start begins only with the enable. It stays low on a wake with
-valid codes, in standby and in every other state. The sequencer's steps, in reference cycles
-after the edge that registers the write to the control register (`signoff sim
-signoff/rentrack.toml logic --corner tt`, RTL around the model, cases `start_up`,
-`cold_wake`, `fast_start` and `short_wake`):
+current within 0.05% 11.0 us after the enable at ss and 125 C, against
+the 12.4 us of the bias and ring waits (schematic, a run of the bench's cold-start deck with
+the present cells and wait; the sign-off run prints `bias.cold_start_ns` at each corner).
+fast_start falls 40 cycles before the ring is enabled, to let the switches' charge steps
+settle. fast_start is low out of reset, because reset leaves the sequencer off and the cold
+start begins only with the enable. It stays low on a wake with valid codes, in standby and
+in every other state. The sequencer's steps, in reference cycles after the edge that
+registers the write to the control register (`signoff sim signoff/rentrack.toml logic
+--corner tt`, RTL around the model, cases `start_up`, `cold_wake`, `fast_start` and
+`short_wake`):
 
 | Step | Cold start | Wake with valid codes |
 |---|---|---|
 | Bias enable | 2 | 2 |
-| fast_start high | 2 to 322 (320 cycles) | never |
-| Ring enable | 362 | 2 |
-| Divider release | 378 | 14 |
+| fast_start high | 2 to 442 (440 cycles) | never |
+| Ring enable | 482 | 2 |
+| Divider release | 498 | 14 |
 | Loop enable (PFD, pump, accumulator) | after the band search | 16 (0.40 us) |
 
 ## Limitations of this cut

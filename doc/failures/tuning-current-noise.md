@@ -66,5 +66,27 @@ sample read as a drift of 1.6% over 400 us. Gear integration showed the current 
 The filtered line's capacitor goes to vdd, so the line follows the supply. At power-up it
 starts at vdd and the 10 uA reference slews it down at 1 V/us through the shorted resistor,
 then settles with about 0.6 us of time constant. The bias bench's cold start read 6.6 us from
-the enable to the tuning current within 0.05%, so `fast_start` lasts 320 reference cycles (8 us)
-of a 360-cycle bias wait.
+the enable to the tuning current within 0.05% at tt, so `fast_start` first lasted 320
+reference cycles (8 us) of a 360-cycle bias wait.
+
+At ss, 1.71 V and 125 C the same cold start read 62.4 us, with the current 0.07% low when
+`fast_start` fell and drifting back in the filters' time constant (sign-off run of the bias
+bench at ss). Two causes added up, each found with the bench's own cold-start and
+operating-point decks at that corner, changed by hand:
+
+- **Leakage into the open lines.** The shorting switches' drain junctions at the filtered
+  side sat in the substrate at vss (and the bias's PMOS half in an n-well at vdd). At 125 C
+  they leaked about 60 pA out of the DAC's line and 12 pA net out of the base current's,
+  through 6 and 8 Mohm: 0.36 and 0.10 mV, so the open filters settled 0.045% and 0.016% away
+  from the shorted ones. With both switches taken out of the deck the open and shorted
+  operating points agreed within 0.005%. The switches (and the half-size dummies that take back
+  their charge) now sit in their own p-well over deep n-well, tied to the unfiltered side, so
+  no junction at the filtered side sees a bias.
+- **A wait too short at the slow corner.** The line starts at vdd, is slewed down for about
+  2.5 us and then settles with about 0.8 us of time constant at ss and 125 C, so 8 us of
+  `fast_start` left vbr 0.47 mV from its end, and the open line kept that error. `fast_start`
+  now lasts 440 cycles (11 us) of a 480-cycle bias wait.
+
+With both changes the cold-start deck at ss read the tuning current within 0.05% 11.0 us after
+the enable, against 12.4 us of bias and ring waits, and the step when `fast_start` falls is
+near 0.001% of the current.
