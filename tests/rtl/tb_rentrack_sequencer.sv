@@ -6,8 +6,8 @@ module tb_rentrack_sequencer;
   `include "checks.svh"
 
   localparam int SEARCH_CYCLES = 100;
-  localparam int BIAS = 360;  // the sequencer's defaults
-  localparam int FAST = 320;
+  localparam int BIAS = 480;  // the sequencer's defaults
+  localparam int FAST = 440;
 
   logic enable = 1'b0;
   logic standby = 1'b0;
