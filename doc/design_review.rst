@@ -273,7 +273,9 @@ yet; the same item is listed in ``signoff/pending``.
      - The tuning bench's ``tuning.noise_1mhz_ppb``, a design row at tt
        (``tuning_noise``) and printed at ss and ff; the model bench prints
        ``model.tuning_jitter_ps``; ``tests/test_noise.py`` and ``tests/test_tuning.py``;
-       the tuning-current failure note.
+       the tuning-current failure note. The sign-off run of 22 December 2026 read 23.2,
+       30.07 and 18.3 ppb/rtHz at tt, ss and ff (ss on the pending list as a stretch miss)
+       and 3.01 ps rms behind the loop at tt (an estimate).
    * - R28
      - Bandwidth and peaking are read at one K and on an assumed dither, while the ring
        bench prints K from 0.22 to 0.27 over the lock range's bands.
@@ -294,7 +296,9 @@ yet; the same item is listed in ``signoff/pending``.
        and the DAC, with charge-balanced switches.
      - The model bench's ``model.modulator_tone_dbc`` over 64 lock levels of 8192 locked
        cycles, beside the 10-bit word's; ``tests/test_modulator.py`` (the model's word
-       sequence equals the RTL's); the DAC bench's fine steps and switch charge.
+       sequence equals the RTL's); the DAC bench's fine steps and switch charge. The
+       sign-off run of 22 December 2026 read -53.4, -52.5 and -53.3 dBc at tt, ss and ff,
+       against -45.7, -44.4 and -45.6 dBc with the 10-bit word.
    * - R31
      - A gate-line filter of a 2 kHz corner keeps any charge the wake couples into it for
        tens of microseconds, where the wake row looked only 600 ns after enable, and a cold
@@ -305,7 +309,9 @@ yet; the same item is listed in ``signoff/pending``.
        cold-start bias wait; the shorting switches sit in a p-well tied to the unfiltered
        side, so their junctions leak nothing into the open line at 125 C.
      - The bias bench's slow wake over 400 us judges the wake as the last entry within
-       0.05%, and prints ``bias.cold_start_ns``; the logic bench's ``fast_start`` case.
+       0.05%, and prints ``bias.cold_start_ns``; the logic bench's ``fast_start`` case. The
+       sign-off run of 22 December 2026 read the ring's wake in 32, 41 and 25 ns and the
+       cold start in 11.0 us at tt, ss and ff, against 12.4 us of bias and ring waits.
    * - R32
      - Delaying only the PFD's reference to match the divider's release would part the
        PFD's zero from the bang-bang detector's by about 1 ns.

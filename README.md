@@ -5,7 +5,8 @@ multiplies a 40 MHz reference by N = 13 to 18 with a banded five-stage different
 it is built to hold lock while the die warms from -40 to 125 C and to return quickly from
 standby. The loop is hybrid: a tri-state PFD and current-steering pump drive a resistor into
 the ring's fine current input (proportional path), and a bang-bang detector steps a digital
-accumulator that sets a 10-bit current DAC (integral path). The band is found by comparing
+accumulator whose 13-bit word sets a current DAC of ten bits and, through a first-order
+modulator, three fine bits of an eighth of its LSB (integral path). The band is found by comparing
 frequencies with an offset-free charge-redistribution frequency-to-voltage converter.
 
 ```
@@ -22,59 +23,73 @@ ref ─►[refbuf]─┬──────────────────�
 
 ## Results
 
-The figures below come from one `signoff run` of every bench at tt, ss and ff, in a fresh
-clone (the sign-off run), except where a row names another run. "Schematic" means
-hand-written SPICE with junction areas and estimated wire loads; nothing is extracted yet.
-`signoff/pending` lists every unmet row with its reason.
+The figures below come from one `signoff run` of every bench at tt, ss and ff in a fresh clone
+(`.ci/run`, 22 December 2026: the sign-off run), except where a row names another run.
+"Schematic" means hand-written SPICE with junction areas and estimated wire loads; nothing is
+extracted yet. `signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 308.5 | 232.9 | 426.4 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 1364.4 | 1058.4 | 1644.6 | ring bench, schematic |
-| Band overlap (>= 20%) | 42.3 | 24.4 | 56.8 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | 24.9 | 0.7 | 33.6 | ring bench, schematic |
+| Lowest band reaches down (<= 520 MHz) | 308.0 | 231.0 | 426.3 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 1371.3 | 1060.3 | 1663.1 | ring bench, schematic |
+| Band overlap (>= 20%) | 45.0 | 28.5 | 58.5 | ring bench, schematic |
+| Drift headroom (>= 20% spare) | 26.5 | 2.3 | 34.6 | ring bench, schematic |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.009, 0.013 | 0.040, 3.407 | 0.009, 0.013 | model bench |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.006, 0.009 | 0.006, 3.175 | 0.006, 0.009 | model bench |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.80 | 2.23 | model bench |
-| Peaking (<= 2 dB) | 1.69 | 1.67 | 1.66 | model bench |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.025 | 0.010 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 9.8 | 12.6 | 11.3 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.25 | 1.76 | 2.28 | model bench |
+| Peaking (<= 2 dB) | 1.65 | 1.77 | 1.64 | model bench |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.013 | 0.010 | 0.017 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 9.4 | 7.5 | 13.9 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -52.4 | -52.4 | -47.3 | loop bench, transistor run |
-| Power at 640 MHz (<= 25 mW, tt) | 5.24 |  |  | loop bench, transistor run |
-| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 20, 0 |  |  | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 0.97, 0.64, 6.20, 0.16 |  |  | stock flow on sky130hd, routed |
+| Reference spur (<= -30 dBc) | -58.5 | -71.6 | -59.6 | loop bench, transistor run |
+| Power at 640 MHz (<= 25 mW, tt) | 5.01 |  |  | loop bench, transistor run |
+| Integrated jitter (<= 12 ps rms, tt) | not built |  |  | see `signoff/pending` |
+| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.86, 0.13, 6.56, 0.16 |  |  | stock flow on sky130hd, routed |
 
 The project's own design rows, from the same run:
 
 | Design row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 4.00 | 11.66 | 6.39 | ring bench, schematic |
-| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1058.4 |  | ring bench, schematic |
-| Restart against held start (<= 0.2%) | 0.024 | 0.022 | 0.002 | ring bench, schematic |
-| vmid back within 5 mV after enable (<= 300 ns) | 41 | 58 | 29 | bias bench, schematic |
-| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 131 | 168 | 102 | bias bench, schematic; a lower bound where it did not settle |
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 4.23 | 12.02 | 6.08 | ring bench, schematic |
+| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1060.3 |  | ring bench, schematic |
+| Restart against held start (<= 0.2%) | 0.010 | 0.030 | 0.004 | ring bench, schematic |
+| vmid back within 5 mV after enable (<= 300 ns) | 17 | 28 | 12 | bias bench, schematic |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 32 | 41 | 25 | bias bench, schematic, and its slow wake over 400 us |
+| Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 23.2 | 30.07 | 18.3 | tuning bench, schematic `.noise` |
 
-CI (`.ci/run` in a fresh clone with an empty HOME, 8 cores, nothing else on the machine)
-took 81 minutes for this run and ended SIGNOFF OPEN: every failing row is on the pending
-list. The settling run's lock figure had sampled a phase swing of about 0.05 UI that the
-solver's device bypass made in the bias's slow nodes (the bypass failure note); with bypass
-off in that deck the lock row reads 0.010 to 0.025 UI.
+Printed beside the rows, from the same run:
 
-The ring and bias were redesigned so that the ring holds its band as the die warms: the
-beta multiplier biases a threshold stage whose current falls when hot, and the ring carries
-more current with larger band capacitors. Range and overlap are met at every corner and
-the drift rows at tt and ff. At ss the lock range falls on the top bands, whose binary
-capacitor steps are large, and the ring's own slope at fixed current is twice that at tt,
-so drift headroom and the ramp phase rows stay open there (see the ring's temperature
-failure note). A wake with valid codes closes the loop 0.40 us after the wake: the bias core
-stays on in standby, the DAC runs into a park switch, and the off band plates are held by
-a follower, so the ring is back within 0.05% in 100 to 170 ns. The lock row is met at every
-corner with more than half of its limit to spare (loop note).
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 3.01 | 3.68 | 2.39 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through alpha and the loop model |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -53.4 | -52.5 | -53.3 | model bench, 8192 locked cycles a lock level, Hann window; -45.7 dBc at tt with the first cut's 10-bit word |
+| Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
+| Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 440 | 368 | 532 | bias bench, schematic |
+
+The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
+stage whose current falls when hot, and the ring carries more current with larger band
+capacitors. Range and overlap are met at every corner and the drift rows at tt and ff. At ss
+the lock range falls on the top bands, whose binary capacitor steps are large, and the ring's
+own slope at fixed current is twice that at tt, so drift headroom and the ramp phase rows stay
+open there (see the ring's temperature failure note). A wake with valid codes closes the loop
+0.40 us after the wake: the bias core stays on in standby, the DAC runs into a park switch,
+and the off band plates are held by a follower, so the ring is back within 0.05% in 25 to
+41 ns.
+
+The current that tunes the ring is quiet enough for the jitter budget's 4 ps share. Every
+source into the ring's tuning input copies a degenerated reference through a gate line
+low-passed near 2 kHz (8 Mohm of xhigh poly into MIM capacitors for the base current, 6 Mohm
+into a MOS capacitor for the DAC); the fine transconductor is a degenerated pair whose
+currents poly resistors set, with no standing output current. The filtered sources run
+through standby into a dummy at the tuning input's level, and a cold start shorts the filter
+resistors for 440 reference cycles. The DAC takes a 13-bit word whose three fine bits weigh an
+eighth of its LSB, so the first-order modulator's largest tone falls from -45.7 to -53.4 dBc
+at tt (tuning-current noise failure note).
 
 ## Getting started
 

@@ -1,10 +1,11 @@
 # rentrack datasheet
 
-rentrack multiplies a 40 MHz reference by N = 13 to 18 to clock a SAR ADC at 520 to
-720 MHz on a SKY130 1.8 V die. This sheet describes the second cut, whose ring and bias hold
-the band as the die warms. Every block is a hand-written schematic with junction areas and
-estimated wire loads, and nothing is drawn yet. Each figure names the run that made it and
-says whether it comes from the schematic or the model.
+rentrack multiplies a 40 MHz reference by N = 13 to 18 to clock a SAR ADC at 520 to 720 MHz
+on a SKY130 1.8 V die. This sheet describes the second cut, whose ring and bias hold the
+band as the die warms and whose tuning current is filtered for the jitter budget. Every
+block is a hand-written schematic with junction areas and estimated wire loads, and nothing
+is drawn yet. Each figure names the run that made it and says whether it comes from the
+schematic or the model.
 
 ## Top level
 
@@ -36,11 +37,11 @@ unless a corner is named.
 
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
-| Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; core and vmid stay on in standby | I_base 74.8 uA, at 1.072 of it at -40 C and 0.894 at 125 C; standby 129 uA, 230 uA with the ring, DAC, fine transconductor and parked pump (bias bench, signoff sim at tt); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
-| Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads | alpha 0.719, DAC span 27.2% of f, 3.45 mW, drift at fixed code 4.00%, restart 0.024% (ring bench in the sign-off run) |
+| Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; the base current copies a degenerated LVT reference through a gate line low-passed near 2 kHz (8 Mohm, 10.4 pF), shorted by fast_start; core, vmid and the base current stay on in standby, the base current steered into a dummy at itune's level | I_base 137.9 uA, at 1.070 of it at -40 C and 0.898 at 125 C; standby 276 uA, 440 uA with the ring, DAC, fine transconductor and parked pump; cold start within 0.05% 11.0 us after the enable at tt, ss and ff (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
+| Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads | alpha 0.716, DAC span 28.4% of f, 3.46 mW, drift at fixed code 4.23%, restart 0.010%, K 0.233 to 0.258 over the lock range's bands (ring bench in the sign-off run) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into a park switch | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
-| Fine transconductor | `rentrack_fine_gm` | degenerated pair, R_g 3.2 kohm of poly | 296 uS, pole above 180 MHz |
-| Pump | `rentrack_cp` | current steering from the ring's replica, Rp 11.2 kohm (fourteen units), Cr 2.0 pF | I_cp 19.5 uA, up and down within 0.82% (2.39% at ss) |
+| Fine transconductor | `rentrack_fine_gm` | degenerated LVT pair on followers' sources, tail resistors R_t and R_g of 1.6 kohm poly segments; side a copied into itune by a degenerated LVT mirror, side b drawn from it, no standing output current | conductance 1/9.96 kohm at 27 C (model bench in the sign-off run, tt); 14.5 ppb of the tuning current per rtHz at 1 MHz at code 512 (tuning bench, tt) |
+| Pump | `rentrack_cp` | current steering from the ring's replica, Rp 33.6 kohm (twenty-one 1.6 kohm segments), Cr 0.67 pF | I_cp/I_ref 0.9975 with I_rep/I_ring 0.0964, down and up within 0.32% (0.50% over vmid +-100 mV, 1.16% at 125 C); K 0.231 and ripple pole 6.90 MHz at 640 MHz (model bench in the sign-off run, tt) |
 | PFD | `rentrack_pfd` | kit flops, delayed reset | reset pulse 579 ps |
 | Bang-bang detector | `rentrack_bbpd` | StrongARM sampler, NAND latch, falling-edge retime | zero 3.9 ps from the PFD's (10.9 ps at ss, -40 C) |
 | Prescaler | `rentrack_prescaler` | TSPC 2/3 | counts to 2164 MHz and beyond |
@@ -51,40 +52,51 @@ unless a corner is named.
 
 ## Results against the specification
 
-Figures from the sign-off run in a fresh clone, at the corner named. `signoff/pending`
-lists every unmet row with its reason.
+Figures from the sign-off run in a fresh clone (`.ci/run`, 22 December 2026), at the corner
+named. `signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 308.5 | 232.9 | 426.4 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 1364.4 | 1058.4 | 1644.6 | ring bench, schematic |
-| Band overlap (>= 20%) | 42.3 | 24.4 | 56.8 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | 24.9 | 0.7 | 33.6 | ring bench, schematic |
+| Lowest band reaches down (<= 520 MHz) | 308.0 | 231.0 | 426.3 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 1371.3 | 1060.3 | 1663.1 | ring bench, schematic |
+| Band overlap (>= 20%) | 45.0 | 28.5 | 58.5 | ring bench, schematic |
+| Drift headroom (>= 20% spare) | 26.5 | 2.3 | 34.6 | ring bench, schematic |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.009, 0.013 | 0.040, 3.407 | 0.009, 0.013 | model bench |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.006, 0.009 | 0.006, 3.175 | 0.006, 0.009 | model bench |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.22 | 1.80 | 2.23 | model bench |
-| Peaking (<= 2 dB) | 1.69 | 1.67 | 1.66 | model bench |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.019 | 0.025 | 0.010 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 9.8 | 12.6 | 11.3 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.25 | 1.76 | 2.28 | model bench |
+| Peaking (<= 2 dB) | 1.65 | 1.77 | 1.64 | model bench |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.013 | 0.010 | 0.017 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 9.4 | 7.5 | 13.9 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -52.4 | -52.4 | -47.3 | loop bench, transistor run |
-| Power at 640 MHz (<= 25 mW, tt) | 5.24 |  |  | loop bench, transistor run |
-| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 20, 0 |  |  | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 0.97, 0.64, 6.20, 0.16 |  |  | stock flow on sky130hd, routed |
+| Reference spur (<= -30 dBc) | -58.5 | -71.6 | -59.6 | loop bench, transistor run |
+| Power at 640 MHz (<= 25 mW, tt) | 5.01 |  |  | loop bench, transistor run |
+| Integrated jitter (<= 12 ps rms, tt) | not built |  |  | see `signoff/pending` |
+| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.86, 0.13, 6.56, 0.16 |  |  | stock flow on sky130hd, routed |
 
 The project's own design rows, from the same run:
 
 | Design row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 4.00 | 11.66 | 6.39 | ring bench, schematic |
-| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1058.4 |  | ring bench, schematic |
-| Restart against held start (<= 0.2%) | 0.024 | 0.022 | 0.002 | ring bench, schematic |
-| vmid back within 5 mV after enable (<= 300 ns) | 41 | 58 | 29 | bias bench, schematic |
-| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 131 | 168 | 102 | bias bench, schematic; a lower bound where it did not settle |
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 4.23 | 12.02 | 6.08 | ring bench, schematic |
+| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1060.3 |  | ring bench, schematic |
+| Restart against held start (<= 0.2%) | 0.010 | 0.030 | 0.004 | ring bench, schematic |
+| vmid back within 5 mV after enable (<= 300 ns) | 17 | 28 | 12 | bias bench, schematic |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 32 | 41 | 25 | bias bench, schematic, and its slow wake over 400 us |
+| Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 23.2 | 30.07 | 18.3 | tuning bench, schematic `.noise` |
+
+Printed beside the rows, from the same run:
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 3.01 | 3.68 | 2.39 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through alpha and the loop model |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -53.4 | -52.5 | -53.3 | model bench, 8192 locked cycles a lock level, Hann window; -45.7 dBc at tt with the first cut's 10-bit word |
+| Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
+| Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 440 | 368 | 532 | bias bench, schematic |
 
 ## Operation
 
@@ -144,17 +156,17 @@ registers the write to the control register (`signoff sim signoff/rentrack.toml 
   17% of f, and the ring gains about twice as much at fixed current as at tt. Drift headroom,
   the fixed-code drift and the ramp phase rows are unmet there. A band ladder in equal
   frequency ratios and a bias whose slope follows the corner remain.
-- From the supply with fast_start high, the DAC's filtered gate line falls on the bias's 10 uA, and
-  the DAC current is still 233 LSB low at the end of the 1 us bias wait (138 at ff, 330 at ss;
-  idac bench). A larger reference current during fast_start, from the bias, is open.
-- The DAC runs through standby with its output parked, so that the ring is back within
-  0.05% in 100 to 170 ns. The blocks then draw about 230 uA in standby at tt, against about
-  120 uA when the DAC's reference gates were pulled to the supply.
+- The base current and the DAC run through standby with their outputs steered into a dummy and
+  a park switch, so that their filtered gate lines see no step at the wake and the ring is back
+  within 0.05% in 25 to 41 ns. The blocks then draw 440 uA in standby at tt (368 uA at ss, 532 uA
+  at ff; bias bench in the sign-off run), against about 120 uA when the DAC's reference gates
+  were pulled to the supply.
 - The model's relock figure assumes the ring's restart error instead of taking it from the
   bias bench's wake.
-- The DAC's fine segment and the gate-line filters that fast_start shorts are not in the cells
-  of this cut. f0..f2 and fast_start reach the blocks' ports and stop there, so the transistor
-  loop runs the fine bits without effect, and the model weighs them from the DAC table.
+- The tuning-current noise at 1 MHz is 30.07 ppb/rtHz at ss against the 30 of its stretch row
+  (23.2 at tt, where the design row holds). `.noise` gives the body of the kit's xhigh poly
+  resistor no thermal noise, so the gate-line filters' own noise is left out of the tuning
+  bench and the model's tuning jitter: by estimate 1.3 and 1.6 ppb/rtHz at 1 MHz at tt.
 - Nothing is drawn; the extracted ring and its rows are to come.
 - The jitter estimate (impulse sensitivity and .noise) is not built.
 - The lock figure is taken in a 2 us settling run at the pull-in Ki, with the ring and divider
