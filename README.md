@@ -71,6 +71,14 @@ Printed beside the rows, from the same run:
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 440 | 368 | 532 | bias bench, schematic |
 
+CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) took 43.7 minutes in the CI
+record of the sign-off before the quiet tuning current's last changes. Two fresh-clone runs on
+this machine on 22 December 2026 took 72.9 and 92.9 minutes and printed the same figures; here
+eight processes at once ran at 2.9 times the throughput of one, and each bench's wall time is
+in the loop note (Sign-off run time). The second ended SIGNOFF FAIL on one item, a pending row
+that named a stretch row, which signoff does not allow; that entry now stands under a key of its
+own, and every other failing row is on the pending list.
+
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band
 capacitors. Range and overlap are met at every corner and the drift rows at tt and ff. At ss

@@ -329,3 +329,40 @@ times as long as with two workers here, while its closed transistor run took 84 
 against the slice's 45 ms. Two simulations on each core do not explain the first, so a run
 with fewer simulations at once (`-j 4`) may gain more than any bench change, and should be
 timed.
+
+### Fresh-clone runs with the quiet tuning current
+
+The project's CI record of the sign-off with the changes above took 43.7 minutes for the whole
+`.ci/run` (2619 s, 8 processors). Two fresh-clone runs of `.ci/run` on this machine on
+22 December 2026, with the quiet tuning current and its longer bias wait, took 72.9 and
+92.9 minutes (4371 and 5571 s) with nothing else running, and printed the same figures in every
+row. Each bench's wall time in them, from the start of its run to its last line (the FVC's
+from its folder's times):
+
+| Bench | tt | ss | ff | Other runs |
+|---|---|---|---|---|
+| ring | 1635, 2310 s | 1433, 2068 s | 1827, 2530 s | |
+| divider | 623, 1032 s | 617, 1009 s | 665, 1155 s | |
+| fvc | 313, 511 s | 303, 476 s | 356, 560 s | 8 samples at tt, 326 to 374 s and 473 to 503 s each |
+| model | 1334, 1677 s | 1187, 1578 s | 1514, 1904 s | |
+| loop | 2226, 2546 s | 1947, 2300 s | 2874, 3385 s | |
+| bias | 1368, 1584 s | 1094, 1137 s | 1282, 1402 s | |
+| tuning | 59, 70 s | 56, 63 s | 76, 83 s | |
+| logic | 81, 106 s | | | |
+| flow | 1050, 1231 s | | | |
+
+The loop bench's runs began 23 and 33 minutes in, once the ring, divider, FVC and model runs
+had been started in the locked rows' order, and its ff run ended last both times: in the second
+run its closed transistor run took 1789 s for 17,331 steps (93 ms a step), against the 60 ms a
+step of the slice alone.
+
+These runs are not limited by the order alone. Eight copies of one deck at once (the bias
+bench's cold-start deck at ss, cut to 100 us) took 38 to 43 s each, four copies 21 to 25 s and
+one alone 15.2 s, so the eight processors here gave 2.9 times the throughput of one, while
+`/proc/stat` over two minutes of the second run showed all eight busy and almost no time
+stolen. At that throughput 60 minutes give about 175 minutes of one processor, against the 208
+that the benches' work sums to (Whole sign-off, above), so the run is unlikely to end within
+60 minutes here however it is packed; the machine's own speed also moved by a quarter between the two
+runs. The 60 minutes are met on the
+machine of the CI record, not on this one; a cut in the work itself (the ring and model benches'
+shared ring points, the loop bench's preset) remains to be tried.
