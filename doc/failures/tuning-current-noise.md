@@ -90,3 +90,25 @@ operating-point decks at that corner, changed by hand:
 With both changes the cold-start deck at ss read the tuning current within 0.05% 11.0 us after
 the enable, against 12.4 us of bias and ring waits, and the step when `fast_start` falls is
 near 0.001% of the current.
+
+## The ring's rows after the change
+
+The degenerated base reference changes the bias's temperature slope, so the ring bench's rows
+moved. Before are the figures of the sign-off run that the README gave before this change,
+after those of the fresh-clone runs of 22 December 2026 (ring bench, schematic, tt / ss / ff):
+
+| Row | Before | After |
+|---|---|---|
+| Lowest band (MHz) | 308.5 / 232.9 / 426.4 | 308.0 / 231.0 / 426.3 |
+| Highest band (MHz) | 1364.4 / 1058.4 / 1644.6 | 1371.3 / 1060.3 / 1663.1 |
+| Overlap (%) | 42.3 / 24.4 / 56.8 | 45.0 / 28.5 / 58.5 |
+| Drift headroom (% spare) | 24.9 / 0.7 / 33.6 | 26.5 / 2.3 / 34.6 |
+| Drift at fixed band and code (%) | 4.00 / 11.66 / 6.39 | 4.23 / 12.02 / 6.08 |
+| Restart against held start (%) | 0.024 / 0.022 / 0.002 | 0.010 / 0.030 / 0.004 |
+
+Range, overlap and drift headroom improved at every corner. The fixed-code drift grew by 0.23
+points at tt and 0.36 at ss and fell at ff, and the restart difference grew at ss and ff while
+staying below a sixth of its 0.2% row. The fixed-code drift is met at tt and stays on the
+pending list at ss and ff; the base current's slope against temperature (1.070 at -40 C and
+0.898 at 125 C of its 27 C value at tt, against 1.072 and 0.894 before) is the lever, and it was
+not retrimmed.
