@@ -33,6 +33,7 @@ SLICE_TIME = 50e-9
 XTRTOL = 7                  # whole transistor decks only; the settling run keeps trtol at 1 (loop note)
 OP_ITERATIONS = 2000        # whole transistor decks: Newton iterations for the operating point
 OPEN_LOOP_TOLERANCE = 0.02  # the transistor ring at the preset against the frequency the preset was chosen for
+PLACE_EDGE = 2              # the reference is placed on the divider's third edge after its reset (index 2)
 
 RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
        ROOT / "benches" / "loop_probe.sv"]
@@ -243,7 +244,8 @@ def ref_pwl(edges, vdd, stop, rise=80e-12):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extra="", probes=(), xtrtol=None):
+def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extra="", probes=(), xtrtol=None,
+         before_tran=(), after_tran=()):
     vdd = corner.vdd
     s = N_DIV - 12
     logic_d = [f"{name}_d" for name in _bus("band", 4) + _bus("therm", 31) + _bus("bin", 5) + _bus("fine", 3)]
@@ -326,7 +328,9 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+        *before_tran,
         f"tran 10p {stop:.6e} 0 {step:.3e}",
+        *after_tran,
         "rusage trantime tranpoints",
     ]
     if probes:
@@ -387,9 +391,11 @@ def simulate(corner, name, text, probes, stop):
     out = run_ngspice(text, workdir, "loop")
     wall = time.time() - started
     points, seconds = step_count(out)
-    print(f"  {name} run: {stop * 1e9:.0f} ns in {wall:.0f} s, {points} steps "
-          f"({points / (stop * 1e9):.0f} a ns, {1e3 * seconds / points:.0f} ms a step)")
     data = read_data(workdir / "wave.txt", probes) if probes else None
+    # a run that its own control lines stop ends before the bound it was given
+    end = float(data["t"][-1]) if data is not None else stop
+    print(f"  {name} run: {end * 1e9:.0f} ns in {wall:.0f} s, {points} steps "
+          f"({points / (end * 1e9):.0f} a ns, {1e3 * seconds / points:.0f} ms a step)")
     return data, out
 
 
@@ -442,46 +448,132 @@ def check_open_loop(f_ring, expected=F_OUT):
                          f"look at the deck's operating point")
 
 
+def open_loop_edges(data, vdd, last=None):
+    """The divider's third edge after its reset is released, and the ring's frequency over the 16
+    ring periods that end on its last rising edge at or before `last` (default: that divider
+    edge). The first divider edge follows the release at once; by the third the ring has run
+    free for 61 ns, where it starts 19% slow and is still 0.3% slow 20 ns after its start. The
+    ring's own edges set the frequency, since one count between two divider edges also carries
+    the difference of their delays through the divider."""
+    div = wf.crossings(data["t"], data["div"], vdd / 2)
+    div = div[div > DIV_RELEASE]
+    if div.size < PLACE_EDGE + 1:
+        raise BenchError(f"open loop: {div.size} divider edges after the reset's release, "
+                         f"{PLACE_EDGE + 1} needed")
+    first_div = float(div[PLACE_EDGE])
+    ring = wf.crossings(data["t"], data["ck_div"], vdd / 2)
+    before = ring[ring <= (first_div if last is None else last) + 1e-12]
+    if before.size < N_DIV + 1:
+        raise BenchError(f"open loop: {before.size} ring edges before the divider's edge")
+    # over the whole count, so that the crossings' interpolation errors weigh once, not N times
+    return first_div, float(N_DIV / (before[-1] - before[-(N_DIV + 1)]))
+
+
+def reference_shifts(ks):
+    """Reference offsets in periods: the divider lags by OFFSET, then leads, then the reference returns."""
+    return np.where((ks >= 1) & (ks <= OFFSET_CYCLES), -OFFSET,
+                    np.where((ks > OFFSET_CYCLES) & (ks <= 2 * OFFSET_CYCLES), OFFSET, 0.0))
+
+
+def placement_control(vdd, rise=80e-12):
+    """Control lines that stop the run at the divider's third edge after its reset, measure it
+    and the count before it, place the reference and the release on them, and resume.
+
+    Until then the detectors, pump and logic are held off, so the run so far is the whole
+    deck's own open loop, and the reference starts from it as if it had been measured apart.
+    """
+    half = vdd / 2
+    ks = np.arange(1, TRANSISTOR_CYCLES + 2)
+    shifts = reference_shifts(ks)
+    # between the second edge's fall and the third edge the divider is low, at any ring within
+    # OPEN_LOOP_TOLERANCE (its output is high for half a count)
+    before = [f"stop when time > {DIV_RELEASE + (PLACE_EDGE - 0.25) * T_REF:.6e}"]
+    lines = ["delete all",
+             f"stop when v(xdut.div) > {half:g}",
+             "resume",
+             "delete all",
+             f"meas tran place_div when v(xdut.div)={half:g} rise={PLACE_EDGE + 1} td={DIV_RELEASE:.6e}",
+             # the ring's last 16 periods: its last rising edge, and the 17th rise after a start
+             # half a period earlier than 16 periods before it
+             f"meas tran place_last when v(xdut.ck_div)={half:g} rise=last",
+             f"let place_from = place_last - {(N_DIV + 0.5) / F_OUT:.6e}",
+             f"meas tran place_a when v(xdut.ck_div)={half:g} rise=1 td=$&place_from",
+             f"meas tran place_b when v(xdut.ck_div)={half:g} rise={N_DIV + 1} td=$&place_from",
+             "let place_period = place_b - place_a",
+             "let place_gap = abs(place_b - place_last)",
+             "print place_div place_period place_last place_gap"]
+    corners = []
+    for k, shift in zip(ks, shifts):
+        edge = f"place_div + {k} * place_period + {shift * T_REF:.6e}"
+        for number, (offset, level) in enumerate(((-rise / 2, 0.0), (rise / 2, vdd),
+                                                  (T_REF / 2 - rise / 2, vdd), (T_REF / 2 + rise / 2, 0.0))):
+            name = f"ref_{k}_{number}"
+            lines.append(f"let {name} = {edge} + {offset:.6e}")
+            corners.append((name, level))
+    lines.append("let place_release = place_div + 2e-9")
+    lines.append("let place_release_end = place_release + 200e-12")
+    lines.append(f"let place_stop = place_div + {TRANSISTOR_CYCLES + 0.6} * place_period")
+    pulse = f"0 0 0.3e-9 0 {0.3e-9 + rise:.6e} {vdd:g} 2.3e-9 {vdd:g} {2.3e-9 + rise:.6e} 0"
+    lines.append(f"alter @vref[pwl] = [ {pulse} " + " ".join(f"$&{name} {level:g}" for name, level in corners) + " ]")
+    lines.append(f"alter @vpden[pwl] = [ 0 0 $&place_release 0 $&place_release_end {vdd:g} ]")
+    lines += ["stop when time > $&place_stop", "resume", "delete all"]
+    return before, lines
+
+
+PLACE_LINE = re.compile(r"^place_(div|period|last|gap)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def placed_values(text):
+    """The placement the run made, from its printed values: (divider edge, ring frequency, the
+    ring's last edge before the placement)."""
+    found = {name: float(value) for name, value in PLACE_LINE.findall(text)}
+    missing = [n for n in ("div", "period", "last", "gap") if n not in found]
+    if missing:
+        raise BenchError(f"the closed run printed no placement value for {', '.join(missing)}")
+    if not found["period"] > 0:
+        raise BenchError(f"the closed run placed a period of {found['period']:g} s")
+    if found["gap"] > 1e-12:
+        raise BenchError(f"the ring's 16 periods before the placement do not end on its last edge "
+                         f"({found['gap'] * 1e12:.2f} ps apart)")
+    return found["div"], N_DIV / found["period"], found["last"]
+
+
 def transistor_runs(corner, band, code, slice_only=False):
-    workdir = corner.workdir("slice" if slice_only else "transistor_open")
-    vvp = compile_logic(workdir, band, code)
     if slice_only:
+        workdir = corner.workdir("slice")
+        vvp = compile_logic(workdir, band, code)
         text = deck(corner, "rentrack", band, code, 5e-9 + np.arange(3) * T_REF, 1e-3, SLICE_TIME,
                     STEP_RING, vvp, xtrtol=XTRTOL)
         started = time.time()
         simulate(corner, "slice", text, (), SLICE_TIME)
         return time.time() - started
 
-    # open loop: where the divider's edges land after its reset is released. The first edge
-    # follows the release at once, so the second, a whole count later, anchors the reference.
-    stop = DIV_RELEASE + 1.12 * T_REF
-    text = deck(corner, "rentrack", band, code, 5e-9 + np.arange(3) * T_REF, 1e-3, stop, STEP_RING, vvp,
-                probes=RING_PROBES, xtrtol=XTRTOL)
-    data, _ = simulate(corner, "transistor_open", text, RING_PROBES, stop)
-    div = wf.crossings(data["t"], data["div"], corner.vdd / 2)
-    ring = wf.crossings(data["t"], data["ck_div"], corner.vdd / 2)
-    div = div[div > DIV_RELEASE]
-    if div.size < 2 or ring.size < N_DIV + 1:
-        raise BenchError(f"open loop: {div.size} divider and {ring.size} ring edges")
-    f_ring = 1 / np.median(np.diff(ring[-N_DIV:]))
-    first_div = div[1]
-    print(f"  open loop on transistors: ring {f_ring / 1e6:.2f} MHz, second divider edge "
-          f"{first_div * 1e9:.2f} ns")
-    check_open_loop(f_ring)
-
-    # closed: the divider lags by OFFSET, then leads by OFFSET, then the reference returns
-    ks = np.arange(-2, TRANSISTOR_CYCLES + 2)
-    shift = np.where((ks >= 1) & (ks <= OFFSET_CYCLES), -OFFSET,
-                     np.where((ks > OFFSET_CYCLES) & (ks <= 2 * OFFSET_CYCLES), OFFSET, 0.0))
-    period = N_DIV / f_ring
-    ref_edges = first_div + ks * period + shift * T_REF
-    release = first_div + 2e-9
-    stop = first_div + (TRANSISTOR_CYCLES + 0.6) * period
+    # One run: open until the divider's third edge after its reset, then the reference and the
+    # release placed on it, ten reference cycles closed. The stop time given to tran only bounds
+    # the run; the placement stops it 10.6 periods after that edge.
     workdir = corner.workdir("transistor")
     vvp = compile_logic(workdir, band, code)
-    text = deck(corner, "rentrack", band, code, ref_edges, release, stop, STEP_RING, vvp,
-                probes=RING_PROBES, xtrtol=XTRTOL)
-    data, out = simulate(corner, "transistor", text, RING_PROBES, stop)
+    bound = DIV_RELEASE + (TRANSISTOR_CYCLES + PLACE_EDGE + 2) * T_REF * (1 + OPEN_LOOP_TOLERANCE)
+    before, after = placement_control(corner.vdd)
+    text = deck(corner, "rentrack", band, code, [], 1.0, bound, STEP_RING, vvp,
+                probes=RING_PROBES, xtrtol=XTRTOL, before_tran=before, after_tran=after)
+    data, out = simulate(corner, "transistor", text, RING_PROBES, bound)
+    first_div, f_ring, last_ring = placed_values(out)
+    print(f"  open loop on transistors, the closed run before its release: ring {f_ring / 1e6:.3f} MHz, "
+          f"divider edge {first_div * 1e9:.3f} ns")
+    check_open_loop(f_ring)
+    found = open_loop_edges({k: v[data["t"] < first_div + 1e-9] for k, v in data.items()}, corner.vdd, last_ring)
+    if abs(found[0] - first_div) > 1e-12 or abs(found[1] / f_ring - 1) > 1e-5:
+        raise BenchError(f"the run's placement ({first_div * 1e9:.4f} ns, {f_ring / 1e6:.4f} MHz) differs from "
+                         f"its own record ({found[0] * 1e9:.4f} ns, {found[1] / 1e6:.4f} MHz)")
+    ks = np.arange(-2, TRANSISTOR_CYCLES + 2)
+    period = N_DIV / f_ring
+    ref_edges = first_div + ks * period + reference_shifts(ks) * T_REF
+    release = first_div + 2e-9
+    stop = first_div + (TRANSISTOR_CYCLES + 0.6) * period
+    if data["t"][-1] > stop + 2 * STEP_RING or data["t"][-1] < stop:
+        raise BenchError(f"the closed run ended at {data['t'][-1] * 1e9:.3f} ns, not at its placed "
+                         f"{stop * 1e9:.3f} ns")
     return analyse_transistor(data, logic_trace(out), ref_edges, ks, release, corner.vdd)
 
 

@@ -553,10 +553,24 @@ def _in_parallel(jobs):
         return list(pool.map(lambda job: job(), jobs))
 
 
+# Tuning currents already found in this process, by corner, netlist, code and temperature: the
+# loop bench's preset search and ring fit ask for the same operating points several times.
+_FOUND_CURRENTS = {}
+
+
 def tuning_currents(corner, pairs, workers=2):
     """I_itune from rentrack_bias, rentrack_idac and rentrack_fine_gm for each (code, temp)."""
     corner = _as_corner(corner)
     pairs = sorted(set((int(c), float(t)) for c, t in pairs), key=lambda p: (p[1], p[0]))
+    key = (corner.name, str(corner.netlist))
+    known = _FOUND_CURRENTS.setdefault(key, {})
+    missing = [p for p in pairs if p not in known]
+    if missing:
+        known.update(_run_tuning_currents(corner, missing, workers))
+    return {p: known[p] for p in pairs}
+
+
+def _run_tuning_currents(corner, pairs, workers):
     _, cells = real_tuning(corner)
     chunks = _split(pairs, workers)
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before design started, and a second
 review added two cases (S1, S2). The first transistor loop was then reviewed from its
 netlists and its sign-off run (R13 to R26), and the redesigned ring and bias from theirs and a
-``.noise`` run of the tuning current (R27 to R32). Each row gives the failing case, its severity, the fix
+``.noise`` run of the tuning current (R27 to R32). P1 was found in the project's own
+sign-off waveforms. Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -318,3 +319,18 @@ yet; the same item is listed in ``signoff/pending``.
      - risks spur, lock
      - Release the divider on the reference edge that starts its count.
      - To come with the relock from the measured wake; listed in ``signoff/pending``.
+   * - P1
+     - The ring and model benches read each ring point's frequency from 3 ns after its start,
+       while the ring settles from its stopped operating point for about 8 ns: in a 30 ns run
+       of band 14 at 125 C, tt (the ring bench's deck, kit mirror at 124.6 uA), the head bias
+       rose from 0.937 to 0.956 V and the periods ran 906, 957, 998, 1018, 1032 and 1036 ps
+       before holding 1041 to 1044 ps from 8 ns on. Over the ring bench's points of the sign-off
+       run of 22 December 2026 the printed frequency reads above the mean of each point's last
+       two periods by a median of 0.04% (tt and ff) and 0.10% (ss) and by up to 0.54%, 0.46%
+       and 0.64%, the most on the upper bands at 125 C; 0 of 92 points at tt, 0 of 90 at ss and 1 of 90
+       at ff kept every period within 0.05% of the settled one from 3 ns on.
+     - biases the range, overlap, drift, top-band and gain rows by up to 0.6%
+     - To come: open each point's window after the ring has settled, judged on its own
+       periods, and print the settled frequency; listed in ``signoff/pending``
+       (``ring_point_settling``).
+     - The waveforms of the ring bench's points in the sign-off run; the 30 ns run above.

@@ -281,3 +281,62 @@ def test_preset_search_refuses_a_target_no_band_reaches():
 def test_preset_search_refuses_a_short_answer():
     with pytest.raises(BenchError, match="2 points"):
         loop.search_preset(lambda pairs: [600.0], 640.0)
+
+
+# PLACEMENT OF THE REFERENCE IN THE CLOSED RUN
+
+def test_open_loop_edges_known_answer():
+    # divider rising edges at 11, 36.01 and 61.03 ns; ring at 640.5 MHz from 0.4 ns
+    t = np.arange(0.0, 70e-9, 5e-12)
+    ring_period = 1 / 640.5e6
+    ck = np.where(((t - 0.4e-9) % ring_period) < ring_period / 2, VDD, 0.0)
+    div = np.zeros_like(t)
+    for rise in (11e-9, 36.01e-9, 61.03e-9):
+        div[(t > rise) & (t < rise + 12.5e-9)] = VDD
+    data = {"t": t, "ck_div": ck, "div": div}
+    first_div, f_ring = loop.open_loop_edges(data, VDD)
+    assert first_div == pytest.approx(61.03e-9, abs=5e-12)
+    assert f_ring == pytest.approx(640.5e6, rel=2e-4)
+    # ending the ring's count earlier still reads the ring, not the divider's count
+    assert loop.open_loop_edges(data, VDD, last=50e-9)[1] == pytest.approx(640.5e6, rel=2e-4)
+    # a divider that stops after two edges fails
+    with pytest.raises(BenchError):
+        loop.open_loop_edges({"t": t, "ck_div": ck, "div": np.where(t < 50e-9, div, 0.0)}, VDD)
+
+
+def test_reference_shifts_lag_then_lead_then_return():
+    ks = np.arange(-2, loop.TRANSISTOR_CYCLES + 2)
+    shifts = loop.reference_shifts(ks)
+    assert shifts[ks == 1][0] == -loop.OFFSET and shifts[ks == loop.OFFSET_CYCLES][0] == -loop.OFFSET
+    assert shifts[ks == loop.OFFSET_CYCLES + 1][0] == loop.OFFSET
+    assert np.all(shifts[(ks < 1) | (ks > 2 * loop.OFFSET_CYCLES)] == 0.0)
+
+
+def test_placement_control_places_every_edge_and_the_release():
+    before, after = loop.placement_control(VDD)
+    assert before == [f"stop when time > {loop.DIV_RELEASE + 1.75 * loop.T_REF:.6e}"]
+    text = "\n".join(after)
+    assert after.count("resume") == 2 and after[-1] == "delete all"
+    assert "rise=3 td=1.000000e-08" in text and "rise=17 td=$&place_from" in text
+    ref = next(line for line in after if line.startswith("alter @vref[pwl]"))
+    # the reset pulse, then four corners for each of the cycles after the placement
+    assert ref.count("$&ref_") == 4 * (loop.TRANSISTOR_CYCLES + 1)
+    assert "let ref_1_0 = place_div + 1 * place_period + -5.000000e-10 + -4.000000e-11" in text
+    assert "let ref_3_1 = place_div + 3 * place_period + 5.000000e-10 + 4.000000e-11" in text
+    assert "let place_release = place_div + 2e-9" in text
+    assert "alter @vpden[pwl] = [ 0 0 $&place_release 0 $&place_release_end 1.8 ]" in text
+
+
+def test_placed_values_parse_and_refuse():
+    text = ("place_div = 6.114385e-08\nplace_period = 2.501e-08\nplace_last = 6.11e-08\n"
+            "place_gap = 0.000000e+00\n")
+    first_div, f_ring, last = loop.placed_values(text)
+    assert first_div == pytest.approx(61.14385e-9)
+    assert f_ring == pytest.approx(loop.N_DIV / 25.01e-9)
+    assert last == pytest.approx(61.1e-9)
+    with pytest.raises(BenchError, match="period"):
+        loop.placed_values(text.replace("place_period = 2.501e-08\n", ""))
+    with pytest.raises(BenchError, match="placed a period"):
+        loop.placed_values(text.replace("2.501e-08", "-2.501e-08"))
+    with pytest.raises(BenchError, match="last edge"):
+        loop.placed_values(text.replace("place_gap = 0.000000e+00", "place_gap = 1.5e-12"))

@@ -324,3 +324,30 @@ def test_point_cost_weights_the_blocks_and_the_restart():
     assert plain == pytest.approx(ring.stop_time(8, 512) / ring.time_step(Corner, 8, 512))
     assert ring.point_cost(Corner, point, direct=True) == pytest.approx(ring.DIRECT_COST * plain)
     assert ring.point_cost(Corner, point, restart=True) > plain
+
+
+def test_tuning_currents_run_each_operating_point_once(monkeypatch):
+    class FakeCorner:
+        name = "tt"
+        netlist = Path("/nonexistent/cells.spice")
+
+    runs = []
+
+    def fake_run(corner, pairs, workers):
+        runs.append(list(pairs))
+        return {p: 100e-6 + 1e-9 * p[0] + 1e-12 * p[1] for p in pairs}
+
+    monkeypatch.setattr(ring, "_FOUND_CURRENTS", {})
+    monkeypatch.setattr(ring, "_run_tuning_currents", fake_run)
+    monkeypatch.setattr(ring, "_as_corner", lambda corner: corner)
+    first = ring.tuning_currents(FakeCorner(), [(512, 27.0)])
+    second = ring.tuning_currents(FakeCorner(), [(0, 27.0), (512, 27.0), (1023, 27.0)])
+    assert runs == [[(512, 27.0)], [(0, 27.0), (1023, 27.0)]]
+    assert second[(512, 27.0)] == first[(512, 27.0)]
+    assert second[(0, 27.0)] != second[(1023, 27.0)]
+
+    class OtherCorner(FakeCorner):
+        name = "ss"
+
+    ring.tuning_currents(OtherCorner(), [(512, 27.0)])
+    assert runs[-1] == [(512, 27.0)]

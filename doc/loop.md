@@ -46,14 +46,50 @@ specification allows a corner. The bench therefore makes the specification's two
   cycles), and it prints the lock flag and when the phase error last entered 0.05 UI.
   `make settling CORNER=ff` runs it alone. This deck keeps trtol at 1 and turns device bypass
   off; see "Settling run and solver" below.
-- **Transistor run.** Every block is the schematic, and the deck uses xtrtol. A short
-  open-loop run finds where the divider's edges land after its reset, then the closed run
-  starts in lock: the reference is placed 0.02 of a period early for two cycles (the divider
-  lags), 0.02 late for two cycles (the divider leads), then on time. The bench checks that
+- **Transistor run.** Every block is the schematic, and the deck uses xtrtol. The run starts
+  open, with the detectors, pump and logic held off while the divider leaves its reset. At the
+  divider's third edge after the reset ngspice stops the run (`stop when`), measures that edge
+  and the count before it (`meas`), places the reference and the release on them (`alter` of
+  the two sources) and resumes, so the closed part starts in lock on the deck's own open loop
+  (see "Placing the reference inside the run" below): the reference is placed 0.02 of a period
+  early for two cycles (the divider lags), 0.02 late for two cycles (the divider leads), then
+  on time. The bench checks that
   the pump's mean `vp - vmid` and the accumulator move the right way in each window
   (`correction_sign_errors`), that every divider period holds exactly 16 ring periods
   (`count_errors`), and takes the reference spur of `clk_out` and the supply power over the
   five cycles after the offsets. The closed run is about 300 ns, 10,000 to 17,000 steps.
+
+## Placing the reference inside the run
+
+Until 22 December 2026 a separate 38 ns run of the whole deck found where the divider's second
+edge landed after its reset, and the closed run placed its reference from it. That run paid the
+whole deck's operating point a second time, and in the fresh-clone sign-off runs it took 267 to
+813 s of a loop corner's wall time before the closed run could start. The closed run's own first
+nanoseconds are the same open loop, since the detectors, pump and logic are held off until the
+release, so the closed run now places its reference itself: ngspice stops at the divider's edge,
+measures it, alters the reference's and the release's piecewise-linear sources and resumes. The
+bench reads the placed values back from the run's output and checks them against the run's own
+record (within 1 ps and 1e-5).
+
+The old run measured the ring as the median of its last 16 periods before 38 ns. In the whole
+deck the ring starts 19% slow from its stopped operating point and is still 0.3% slow 20 ns
+after its start: at tt its periods ran 1852, 1679, 1603, 1583 and 1580 ps and reached about
+1560 ps only after 25 ns. The divider's count from its first to its second edge after the
+reset spans that settling (25.018 ns at tt, against 24.96 ns later), so the reference is now
+placed on the third edge, 61 ns after the start, with the ring's frequency taken over its last
+16 periods before that edge. The open part grows from 36 to 61 ns, and the separate run and
+its second operating point are gone.
+
+Two runs at tt checked the placement before the sign-off (the bench's `transistor_runs` under
+the kit's start-up settings, band 9, code 513). With the reference on the third edge and the
+count between the second and third divider edges, the run kept every count and sign, read
+5.006 mW against 5.01 mW in the sign-off run with the old placement, and read the spur at
+-46.1 dBc against -58.5 dBc. After the kicks the ring ran 0.03% slower than it had run open
+(1560.6 against 1560.1 ps), so over the five steady cycles the divider lagged by 116 to 155 ps
+and the accumulator was still climbing (513.0 to 513.25 LSB); the spur is read over those
+cycles, where it follows the trajectory (`spur_locked_stretch`). A run cut after one closed
+cycle checked the ring's 16 periods as the run measures them: 641.001 MHz and the third edge
+at 61.112 ns, equal to the bench's own reading of the record.
 
 ## Settling run and solver
 
