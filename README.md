@@ -45,7 +45,7 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | Static phase error (stretch, <= 60 ps) | 9.4 | 7.5 | 13.9 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -58.5 | -71.6 | -59.6 | loop bench, transistor run |
+| Reference spur (<= -30 dBc) | -48.5 | -55.8 | -46.4 | loop bench, transistor run, read over the five cycles after its phase kicks |
 | Power at 640 MHz (<= 25 mW, tt) | 5.01 |  |  | loop bench, transistor run |
 | Integrated jitter (<= 12 ps rms, tt) | not built |  |  | see `signoff/pending` |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
@@ -71,13 +71,14 @@ Printed beside the rows, from the same run:
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 440 | 368 | 532 | bias bench, schematic |
 
-CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) took 43.7 minutes in the CI
-record of the sign-off before the quiet tuning current's last changes. Two fresh-clone runs on
-this machine on 22 December 2026 took 72.9 and 92.9 minutes and printed the same figures; here
-eight processes at once ran at 2.9 times the throughput of one, and each bench's wall time is
-in the loop note (Sign-off run time). The second ended SIGNOFF FAIL on one item, a pending row
-that named a stretch row, which signoff does not allow; that entry now stands under a key of its
-own, and every other failing row is on the pending list.
+CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) does not yet end within 60
+minutes: the CI record of the previous commit took 95.1 minutes (5704 s), and the fresh-clone
+run on this machine that made the figures above took 98.2 minutes (5893 s), SIGNOFF OPEN with
+every failing row on the pending list and 508 tests passed. Two earlier fresh-clone runs here,
+with more work, took 72.9 and 92.9 minutes; the machine's speed moves from run to run, and
+eight processes at once run at 2.9 times the throughput of one. The loop bench's run at ff, started about 46 minutes in, ends every run
+alone; the loop note (Less work in the sign-off) gives each bench's share and what was cut, and
+`signoff/pending` lists the run time (`ci_wall_time`).
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band

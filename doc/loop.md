@@ -91,6 +91,19 @@ cycles, where it follows the trajectory (`spur_locked_stretch`). A run cut after
 cycle checked the ring's 16 periods as the run measures them: 641.001 MHz and the third edge
 at 61.112 ns, equal to the bench's own reading of the record.
 
+In the fresh-clone sign-off run of 22 December 2026 with the placement in the run (98.2
+minutes, below), every count and sign held at tt, ss and ff, the settling run's figures were
+unchanged, and the transistor run read:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ring before the release, MHz | 641.001 | 640.402 | 641.073 |
+| divider's third edge, ns | 61.112 | 61.749 | 60.582 |
+| mean vp - vmid, divider lagging / leading, mV | +10.76 / -9.50 | +10.29 / -8.37 | +7.29 / -11.61 |
+| reference spur, dBc (before: separate open-loop run) | -48.5 (-58.5) | -55.8 (-71.6) | -46.4 (-59.6) |
+| power, mW (tt row) | 5.010 (5.007) | 4.306 | 5.902 |
+| run, simulated ns / steps / wall s | 325 / 12,715 / 2206 | 327 / 11,105 / 1947 | 325 / 18,653 / 3043 |
+
 ## Settling run and solver
 
 The lock figure is the largest error over the last 20 cycles of the settling run. At the
@@ -399,6 +412,48 @@ one alone 15.2 s, so the eight processors here gave 2.9 times the throughput of 
 stolen. At that throughput 60 minutes give about 175 minutes of one processor, against the 208
 that the benches' work sums to (Whole sign-off, above), so the run is unlikely to end within
 60 minutes here however it is packed; the machine's own speed also moved by a quarter between the two
-runs. The 60 minutes are met on the
-machine of the CI record, not on this one; a cut in the work itself (the ring and model benches'
-shared ring points, the loop bench's preset) remains to be tried.
+runs. The CI record of that commit then took 95.1 minutes (5704 s), so the 60 minutes were not
+met there either.
+
+### Less work in the sign-off
+
+Where the work went, from the second run above: each run folder's time from its deck to its
+last output, summed over a bench's folders and corners, in thousands of process-seconds while
+seven to fifteen other processes ran: ring 13.5, loop 12.7, model 9.7, bias 6.4, divider 6.2,
+FVC 5.4 and tuning 0.4, with the flow's 1.2 from its own log. A ring point alone took 12.5 s, 11.3 s of it in the transient, and three quarters of
+that in evaluating the devices at 4.4 Newton iterations a time point.
+
+Kept:
+
+- The transistor run places its reference itself (above), which removes the open-loop run:
+  267, 580 and 813 s of the loop's wall time at ss, tt and ff before its closed run could
+  start, and a second operating point of the whole deck.
+- The ring bench's module finds each tuning operating point once a process. The loop bench's
+  preset search and ring fit had asked for the same points up to five times, each a new deck
+  with the bias, DAC and fine transconductor (70 to 110 s a time in the sign-off run).
+- The bias bench's wake run ends 420 ns after the start, 100 ns past the wake rows' 300 ns after
+  the enable; the slow wake run over 400 us judges the tuning current from there on, as it did
+  from 600 ns before. Run at ss alone, every figure printed as in the sign-off run, in 512 s.
+
+The fresh-clone run of `.ci/run` with these changes took 98.2 minutes (5893 s) against 92.9
+for the last before them, and printed every figure as before except the transistor run's spur
+and power (above). It was a slower run of the machine: the ring and model benches, whose work
+did not change, summed 13.9 and 10.6 thousand process-seconds against 13.5 and 9.7. The loop
+bench's runs began 41 to 46 minutes in, after the ring, divider, FVC and model runs had been
+started in the locked rows' order, and its transistor run at ff, 3043 s beside up to fourteen
+other processes, ran alone for the last 18 minutes. At 2.9 times one process's throughput and
+no idle tail the same work would by estimate take about 85 minutes on this run's machine, so the 60 minutes
+need both an earlier start for the loop (more benches at once than processors, with their
+time-outs raised to match) and about a quarter less work in the benches.
+
+Tried and not kept:
+
+- A settling run of 1.2 us instead of 2 us: the loop's figures come from its last 20 cycles,
+  and a 1.4 us run once caught the pull-in's return at ff (the lock wander failure note).
+- Ring points of the model bench on the bands the search reaches (4 to 12 and the bow bands,
+  78 points instead of 108): at tt every figure printed as before in 529 s, but the band search
+  of the sign-off run's tables visits bands 13 and 14 at ss and bands 1 and 2 at ff, so the set
+  would have to follow the corner, from a first batch at the mid code.
+- The ring decks' kit buffers on the band bits and enables in place of a source and 1 kohm:
+  11.3 against 11.5 s for one point, no gain.
+
