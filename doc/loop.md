@@ -231,7 +231,7 @@ mean voltage had the wrong sign in both windows and the spur read -19.8 dBc (a r
 loop bench at ff under `signoff sim`). The same deck with bypass off, or with 2000 Newton
 iterations, found the right operating point. The whole transistor decks now allow 2000
 iterations, and the bench stops with an error when the open-loop ring is more than 2% from
-the preset's frequency.
+the preset's frequency (read now from the transistor run's own open part, after the run).
 
 ## Tracing the phase swing
 
