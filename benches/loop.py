@@ -477,10 +477,13 @@ def reference_shifts(ks):
 
 def placement_control(vdd, rise=80e-12):
     """Control lines that stop the run at the divider's third edge after its reset, measure it
-    and the count before it, place the reference and the release on them, and resume.
+    and the ring's last 16 periods before it, place the reference and the release on them, and
+    resume.
 
     Until then the detectors, pump and logic are held off, so the run so far is the whole
     deck's own open loop, and the reference starts from it as if it had been measured apart.
+    After its reset pulse the reference first rises one count after that edge, since the edge
+    itself has passed when the run stops; the detectors are released 2 ns after it.
     """
     half = vdd / 2
     ks = np.arange(1, TRANSISTOR_CYCLES + 2)
