@@ -34,6 +34,8 @@ XTRTOL = 7                  # whole transistor decks only; the settling run keep
 OP_ITERATIONS = 2000        # whole transistor decks: Newton iterations for the operating point
 OPEN_LOOP_TOLERANCE = 0.02  # the transistor ring at the preset against the frequency the preset was chosen for
 PLACE_EDGE = 2              # the reference is placed on the divider's third edge after its reset (index 2)
+RELEASE_AFTER = 2e-9        # the pump and logic are released this long after the divider edge that anchors the run
+CLOSED_CYCLES = TRANSISTOR_CYCLES + 0.6  # the transistor run's closed part, in reference periods
 
 RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
        ROOT / "benches" / "loop_probe.sv"]
@@ -229,6 +231,11 @@ def _bus(prefix, width):
     return [f"{prefix}{i}" for i in reversed(range(width))]
 
 
+def edge_corners(vdd, rise):
+    """(offset from a rising edge, level) of the reference's four corners in one period."""
+    return ((-rise / 2, 0.0), (rise / 2, vdd), (T_REF / 2 - rise / 2, vdd), (T_REF / 2 + rise / 2, 0.0))
+
+
 def ref_pwl(edges, vdd, stop, rise=80e-12):
     """Reference square wave with a rising edge at each given time (50% duty).
 
@@ -239,8 +246,7 @@ def ref_pwl(edges, vdd, stop, rise=80e-12):
     for edge in edges:
         if edge - rise < points[-1][0] + 1e-12 or edge > stop:
             continue
-        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd),
-                   (edge + T_REF / 2 - rise / 2, vdd), (edge + T_REF / 2 + rise / 2, 0.0)]
+        points += [(edge + offset, level) for offset, level in edge_corners(vdd, rise)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
@@ -412,7 +418,7 @@ def settling_run(corner, band, code, center, coefficients):
     first_div = SETTLE_FIRST_DIV
     start_phase = -2 * np.pi * first_div / T_REF
     ref_edges = first_div - sign * START_ERROR * T_REF + np.arange(-1, round(SETTLE_TIME / T_REF) + 10) * T_REF
-    release = first_div + 2e-9
+    release = first_div + RELEASE_AFTER
     stop = release + SETTLE_TIME
     workdir = corner.workdir("settling")
     vvp = compile_logic(workdir, band, code)
@@ -508,16 +514,15 @@ def placement_control(vdd, rise=80e-12):
     corners = []
     for k, shift in zip(ks, shifts):
         edge = f"place_div + {k} * place_period + {shift * T_REF:.6e}"
-        for number, (offset, level) in enumerate(((-rise / 2, 0.0), (rise / 2, vdd),
-                                                  (T_REF / 2 - rise / 2, vdd), (T_REF / 2 + rise / 2, 0.0))):
+        for number, (offset, level) in enumerate(edge_corners(vdd, rise)):
             name = f"ref_{k}_{number}"
             lines.append(f"let {name} = {edge} + {offset:.6e}")
             corners.append((name, level))
-    lines.append("let place_release = place_div + 2e-9")
+    lines.append(f"let place_release = place_div + {RELEASE_AFTER * 1e9:g}e-9")
     lines.append("let place_release_end = place_release + 200e-12")
-    lines.append(f"let place_stop = place_div + {TRANSISTOR_CYCLES + 0.6} * place_period")
-    pulse = f"0 0 0.3e-9 0 {0.3e-9 + rise:.6e} {vdd:g} 2.3e-9 {vdd:g} {2.3e-9 + rise:.6e} 0"
-    lines.append(f"alter @vref[pwl] = [ {pulse} " + " ".join(f"$&{name} {level:g}" for name, level in corners) + " ]")
+    lines.append(f"let place_stop = place_div + {CLOSED_CYCLES} * place_period")
+    # the reset pulse that the run began with, then the placed edges
+    lines.append(f"alter @vref[pwl] = [ {ref_pwl([], vdd, 0.0, rise)} " + " ".join(f"$&{name} {level:g}" for name, level in corners) + " ]")
     lines.append(f"alter @vpden[pwl] = [ 0 0 $&place_release 0 $&place_release_end {vdd:g} ]")
     lines += ["stop when time > $&place_stop", "resume", "delete all"]
     return before, lines
@@ -572,8 +577,8 @@ def transistor_runs(corner, band, code, slice_only=False):
     ks = np.arange(-2, TRANSISTOR_CYCLES + 2)
     period = N_DIV / f_ring
     ref_edges = first_div + ks * period + reference_shifts(ks) * T_REF
-    release = first_div + 2e-9
-    stop = first_div + (TRANSISTOR_CYCLES + 0.6) * period
+    release = first_div + RELEASE_AFTER
+    stop = first_div + CLOSED_CYCLES * period
     if data["t"][-1] > stop + 2 * STEP_RING or data["t"][-1] < stop:
         raise BenchError(f"the closed run ended at {data['t'][-1] * 1e9:.3f} ns, not at its placed "
                          f"{stop * 1e9:.3f} ns")
