@@ -45,7 +45,7 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | Static phase error (stretch, <= 60 ps) | 9.4 | 7.5 | 13.9 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -48.5 | -55.8 | -46.4 | loop bench, transistor run, read over the five cycles after its phase kicks |
+| Reference spur (<= -30 dBc) | -48.5 | -55.8 | -46.4 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
 | Power at 640 MHz (<= 25 mW, tt) | 5.01 |  |  | loop bench, transistor run |
 | Integrated jitter (<= 12 ps rms, tt) | not built |  |  | see `signoff/pending` |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
