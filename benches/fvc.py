@@ -19,6 +19,12 @@ MAXSTEP = 1e-9
 WORKERS = 2
 RESULT_LINE = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
 RESULT_NAMES = ("tstart", "tclk", "tdone", "vx", "vy", "vfast", "iavg")
+# The vectors the measurements read; keeping every node cost about 7% of a run's time
+SAVED = ("v(start)", "v(xfvc.cmpclk)", "v(done)", "v(xfvc.c2x)", "v(xfvc.c2y)", "v(faster)", "i(vdda)")
+# The run stops AFTER_DONE past done's rise instead of at its bound, about 80 ns later: it pauses at
+# ARM, when done is low and its first rise ends the conversion, and then waits for that rise.
+ARM = 50e-9
+AFTER_DONE = 3e-9
 
 
 # MEASUREMENT
@@ -137,7 +143,16 @@ Xdone_load done 0 0 vdd vdd done_l sky130_fd_sc_hd__buf_2
 
 .control
 {common.CONTROL_PREAMBLE}option trtol=1
+save {" ".join(SAVED)}
+stop when time > {ns(ARM)}
 tran 0.05n {ns(stop)} 0 {ns(MAXSTEP)}
+delete all
+stop when v(done) > {half}
+resume
+delete all
+let tnext = time[length(time) - 1] + {ns(AFTER_DONE)}
+stop when time > $&tnext
+resume
 meas tran tstart when v(start)={half} rise=1
 let tarm = tstart + 40n
 meas tran tclk when v(xfvc.cmpclk)={half} rise=1 td=$&tarm

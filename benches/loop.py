@@ -334,6 +334,12 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+    ]
+    if probes:
+        # only what the run reads is kept: every node of the whole deck at every step cost about
+        # a fifth of the run's time (a 40 ns slice of the settling deck at tt, 27.8 against 21.7 s)
+        lines.append("save " + " ".join(probe for probe, _ in probes))
+    lines += [
         *before_tran,
         f"tran 10p {stop:.6e} 0 {step:.3e}",
         *after_tran,
@@ -563,7 +569,8 @@ def transistor_runs(corner, band, code, slice_only=False):
     vvp = compile_logic(workdir, band, code)
     bound = DIV_RELEASE + (TRANSISTOR_CYCLES + PLACE_EDGE + 2) * T_REF * (1 + OPEN_LOOP_TOLERANCE)
     before, after = placement_control(corner.vdd)
-    text = deck(corner, "rentrack", band, code, [], 1.0, bound, STEP_RING, vvp,
+    # the release given to the deck lies past the run's bound; the placement replaces it
+    text = deck(corner, "rentrack", band, code, [], 2 * bound, bound, STEP_RING, vvp,
                 probes=RING_PROBES, xtrtol=XTRTOL, before_tran=before, after_tran=after)
     data, out = simulate(corner, "transistor", text, RING_PROBES, bound)
     first_div, f_ring, last_ring = placed_values(out)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -134,3 +135,27 @@ def test_deck_names_the_point():
     deck = fvc.point_deck(".include h\n", VDD, -0.015)
     assert "rentrack_fvc" in deck and "-1.5%" in deck
     assert "pulse(1.8 0 12n 0.1n 0.1n 12.5904n 25.3807n)" in deck
+
+
+def _vectors(line):
+    return set(re.findall(r"[vi]\([\w.]+\)", line))
+
+
+def test_deck_saves_every_vector_its_measurements_read():
+    deck = fvc.point_deck(".include h\n", VDD, 0.015)
+    lines = deck.splitlines()
+    saved = _vectors(next(line for line in lines if line.startswith("save ")))
+    read = set().union(*(_vectors(line) for line in lines if line.startswith(("meas ", "stop when"))))
+    assert read and read <= saved
+    assert "i(vdda)" in saved and "v(xfvc.c2x)" in saved
+
+
+def test_deck_stops_after_done_within_its_bound():
+    deck = fvc.point_deck(".include h\n", VDD, -0.015)
+    control = deck.split(".control")[1].splitlines()
+    tran = next(i for i, line in enumerate(control) if line.startswith("tran "))
+    assert control[tran - 1] == "stop when time > 50.0000n"
+    assert control[tran + 1:tran + 3] == ["delete all", "stop when v(done) > 0.9"]
+    assert "let tnext = time[length(time) - 1] + 3.0000n" in control
+    assert control.index("let tnext = time[length(time) - 1] + 3.0000n") < control.index(
+        next(line for line in control if line.startswith("meas tran tdone")))

@@ -340,3 +340,29 @@ def test_placed_values_parse_and_refuse():
         loop.placed_values(text.replace("2.501e-08", "-2.501e-08"))
     with pytest.raises(BenchError, match="last edge"):
         loop.placed_values(text.replace("place_gap = 0.000000e+00", "place_gap = 1.5e-12"))
+
+
+def test_deck_saves_only_its_probes_and_every_vector_the_placement_reads(tmp_path):
+    vvp = tmp_path / "loop_probe.vvp"
+    before, after = loop.placement_control(VDD)
+    text = loop.deck(_StubCorner, "rentrack", 9, 524, [], 2e-6, 1e-6, 3.1e-11, vvp, probes=loop.RING_PROBES,
+                     xtrtol=7, before_tran=before, after_tran=after)
+    lines = text.splitlines()
+    saves = [line for line in lines if line.startswith("save ")]
+    assert saves == ["save " + " ".join(probe for probe, _ in loop.RING_PROBES)]
+    saved = set(saves[0].split()[1:])
+    read = set()
+    for line in lines:
+        if line.startswith(("meas ", "stop when", "wrdata ")):
+            read |= set(re.findall(r"[vi]\([\w.]+\)", line))
+    assert read and read <= saved
+    assert lines.index(saves[0]) < next(i for i, line in enumerate(lines) if line.startswith("tran "))
+
+
+def test_release_past_the_bound_keeps_the_pwl_times_increasing(tmp_path):
+    vvp = tmp_path / "loop_probe.vvp"
+    text = loop.deck(_StubCorner, "rentrack", 9, 524, [], 2 * 4e-7, 4e-7, 3.1e-11, vvp)
+    pwl = next(line for line in text.splitlines() if line.startswith("Vpden "))
+    times = [float(x) for x in pwl.split("PWL(")[1].rstrip(")").split()[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert times[1] > 4e-7
