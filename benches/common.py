@@ -110,6 +110,12 @@ def check_startup():
         raise BenchError(f"{path} lacks the kit's start-up settings {'; '.join(missing)} (from {KIT_SPINIT}); {hint}")
 
 
+# The loop bench's simulations are the sign-off's longest chain. With more runs than processors
+# (.ci/run) the other benches start theirs at this lower priority, so that the chain is not
+# stretched by them; the loop bench sets 0. With nothing else running it changes nothing.
+NICENESS = 10
+
+
 def run_ngspice(deck, workdir, name="run"):
     """Run one deck in batch mode with one thread, under the kit's start-up settings; return its output or raise."""
     check_startup()
@@ -120,7 +126,10 @@ def run_ngspice(deck, workdir, name="run"):
     log_path = workdir / f"{name}.log"
     # no wall-clock limit: a deck's work is bounded by its stop time and step, and signoff's own
     # per-bench limit stops a run that hangs
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True, text=True)
+    command = ["ngspice", "-b", deck_path.name]
+    if NICENESS:
+        command = ["nice", "-n", str(int(NICENESS)), *command]
+    proc = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     log_path.write_text(out)
     if proc.returncode != 0:

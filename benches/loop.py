@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
 from common import ROOT, BenchError, Corner, bench_parser, emit, fast_start_source, run_ngspice  # noqa: E402
 import waveform as wf  # noqa: E402
 
@@ -647,6 +648,8 @@ def main():
                         help="the settling run alone, for its lock figures")
     parser.add_argument("--plot", default=os.environ.get("LOOP_PLOT"))
     args = parser.parse_args()
+    # this bench's runs are the sign-off's longest chain, so they keep the normal priority (common)
+    common.NICENESS = 0
     corner = Corner("loop")
     started = time.time()
     print(f"loop bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, N = {N_DIV}")

@@ -102,3 +102,20 @@ def test_removed_options_name_signoff(capsys):
     with pytest.raises(SystemExit):
         parser.parse_args(["--temp", "125"])
     assert "--at temp=125" in capsys.readouterr().err
+
+
+class _Ran:
+    returncode = 0
+    stdout = "done\n"
+    stderr = ""
+
+
+@pytest.mark.parametrize("niceness, expected", [(10, ["nice", "-n", "10", "ngspice", "-b", "run.sp"]),
+                                                (0, ["ngspice", "-b", "run.sp"])])
+def test_run_ngspice_starts_at_the_bench_priority(monkeypatch, tmp_path, niceness, expected):
+    seen = []
+    monkeypatch.setattr(common, "check_startup", lambda: None)
+    monkeypatch.setattr(common, "NICENESS", niceness)
+    monkeypatch.setattr(subprocess, "run", lambda command, **kwargs: seen.append(command) or _Ran())
+    assert common.run_ngspice("* deck\n.end\n", tmp_path / "run") == "done\n"
+    assert seen == [expected]
