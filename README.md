@@ -72,13 +72,15 @@ Printed beside the rows, from the same run:
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 440 | 368 | 532 | bias bench, schematic |
 
 CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) does not yet end within 60
-minutes: the CI record of the previous commit took 95.1 minutes (5704 s), and the fresh-clone
-run on this machine that made the figures above took 98.2 minutes (5893 s), SIGNOFF OPEN with
-every failing row on the pending list and 508 tests passed. Two earlier fresh-clone runs here,
-with more work, took 72.9 and 92.9 minutes; the machine's speed moves from run to run, and
-eight processes at once run at 2.9 times the throughput of one. The loop bench's run at ff, started about 46 minutes in, ends every run
-alone; the loop note (Less work in the sign-off) gives each bench's share and what was cut, and
-`signoff/pending` lists the run time (`ci_wall_time`).
+minutes on this machine: the fresh-clone run of 23 December 2026 took 72.6 minutes (4357 s),
+SIGNOFF OPEN with every failing row on the pending list and 514 tests passed, against 98.2
+minutes (5893 s) for the run that made the figures above, which it printed again except the
+FVC's held margins and power (moved by 0.01 to 0.2 mV and at most 0.006%). The loop and FVC decks keep only the vectors they read,
+the FVC stops after its conversion, CI starts two runs a processor, and the benches other than
+the loop run ngspice at a lower priority, so the loop's transistor runs no longer end the run
+alone; every large bench now ends within the last five minutes, so what is left is the
+benches' work. The loop note (Fewer vectors, an earlier start and a priority for the loop)
+gives each bench's time, and `signoff/pending` lists the run time (`ci_wall_time`).
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band

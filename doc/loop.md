@@ -457,3 +457,86 @@ Tried and not kept:
 - The ring decks' kit buffers on the band bits and enables in place of a source and 1 kohm:
   11.3 against 11.5 s for one point, no gain.
 
+
+### Fewer vectors, an earlier start and a priority for the loop
+
+Two measurements on this machine (23 December 2026, ngspice under the kit's start-up
+settings) showed where the throughput goes. Eight copies of one ring point at once took 10.7 to
+12.4 s each against 10.8 s for one alone, so the small ring decks share the eight processors
+fully. Eight copies of a 60 ns slice of the FVC deck took 21.3 to 23.5 s against 13.7 s alone,
+and a three-point ring deck took 231 to 235 s beside the loop bench's two whole decks (1.1 and
+1.4 GB each once parsed) and two FVC decks, against 75 to 90 s alone. The large decks slow
+every run beside them, so the large decks' own work and the order in which the runs start
+both count.
+
+Kept:
+
+- The loop's settling and transistor decks keep only the vectors the bench reads (`save`);
+  they had kept every node of the whole deck at every step. A 40 ns slice of the settling deck
+  at tt took 27.8 s in its transient with every node and 21.7 s with its four vectors, over the
+  same 450 time points and to the same waveform file, byte for byte. `signoff sim` of the loop
+  bench at tt then printed every figure as in the sign-off run, with the same 18,835 and 12,715
+  steps.
+- The FVC deck keeps its seven vectors and ends 3 ns after `done` rises instead of at its
+  bound about 80 ns later: it pauses at 50 ns, when `done` is low, and again at its rise. The
+  pause changes the steps after it slightly. In the sign-off run below the held margins moved
+  by 0.01 to 0.20 mV (11.49 against 11.50 mV at tt, 9.79 against 9.97 at ss, 13.43 against
+  13.63 at ff, 10.34 to 12.45 against 10.36 to 12.54 over the eight samples), within the 0.3 mV
+  that the FVC time step failure note gives its step; the power moved by at most 0.006%, and
+  every sign and conversion time printed as before.
+- The transistor run's placeholder release lies past the run's bound instead of at 1 s, where
+  its two nine-digit PWL times read equal and ngspice warned of non-increasing time points.
+- `.ci/run` starts twice as many runs as processors (`signoff run -j 16`), and the benches'
+  time-outs in `signoff/rentrack.toml` allow for each taking about twice as long.
+
+The fresh-clone run of `.ci/run` with these changes on 23 December 2026 took 92.0 minutes
+(5518 s), SIGNOFF OPEN with every failing row on the pending list and 512 tests passed. Every
+figure printed as in the run before except the FVC's margins and power (above). The loop
+bench's runs began 16 minutes in instead of 35 to 46, but beside about 30 other simulations its
+preset and fit then took 11 to 18 minutes (4 minutes at ff in the run before), and its closed
+transistor run at ff 3346 s for 18,653 steps (160 ms a step), the last 17 minutes of it alone.
+Every other bench had ended 64 minutes in (the bias bench at ff). Each bench's wall time, from
+the start of its run to its last line:
+
+| Bench | tt | ss | ff | Started |
+|---|---|---|---|---|
+| ring | 3502 s | 3177 s | 3641 s | at once |
+| divider | 1856 s | 1843 s | 1975 s | at once |
+| fvc | 944 s | 892 s | 1060 s | at once; 8 samples at tt, 937 to 968 s each, the eighth from 892 s |
+| model | 2537 s | 2389 s | 2661 s | 937 to 944 s in |
+| loop | 3293 s | 3197 s | 4430 s | 948 to 957 s in |
+| bias | 2171 s | 1874 s | 2084 s | 1060 to 1748 s in |
+| tuning | 126 s | 104 s | 142 s | 1844 to 1960 s in |
+| logic | 301 s | | | 958 s in |
+| flow | 1950 s | | | 968 s in |
+
+So the loop bench's chain, not the sum of the work, set the end: ngspice ran more than eight
+simulations until about 60 minutes in, and at most five after 65 minutes. The benches now start
+ngspice at a lower priority (`nice -n 10`), all but the loop bench, whose runs keep the normal
+one; with nothing else running the priority changes nothing.
+
+The fresh-clone run of `.ci/run` with the priority, later on 23 December 2026, took 72.6
+minutes (4357 s): the sign-off 71.2 minutes (4270 s), 514 tests passed, SIGNOFF OPEN with every
+failing row on the pending list, and every figure printed exactly as in the run before. The
+loop bench's preset and fit took 4 to 8 minutes (261, 305 and 472 s at ss, tt and ff), its
+settling runs 1601 to 1628 s (81 to 87 ms a step) and its closed transistor runs 1351 to 2541 s
+(114 to 126 ms a step), and it ended 66.6 minutes in. The other benches' wall times:
+
+| Bench | tt | ss | ff | Started |
+|---|---|---|---|---|
+| ring | 4202 s | 4096 s | 4257 s | at once |
+| divider | 3196 s | 3130 s | 3277 s | at once |
+| fvc | 967 s | 891 s | 1232 s | at once; 8 samples at tt, 944 to 987 s each, the eighth 2107 s from 891 s |
+| model | 3238 s | 3172 s | 3289 s | 944 to 967 s in |
+| loop | 1973 s | 1885 s | 3013 s | 976 to 981 s in |
+| bias | 3042 s | 2775 s | 2380 s | 1061 to 1889 s in |
+| tuning | 193 s | 140 s | 173 s | 2864 to 2998 s in |
+| logic | 78 s | | | 982 s in |
+| flow | 902 s | | | 987 s in |
+
+More than eight simulations ran until 68 minutes in and the ring, model, loop and bias benches
+all ended between 66.6 and 71.0 minutes, so this run is bound by the benches' work, not by their order. The most memory
+in use was 17.6 GB of 23. The 60 minutes on this machine now need about a sixth less work:
+the ring and model benches' ring points (about a third of the simulations' process time in the run of 22 December), whose
+windows the settling finding P1 would rather lengthen, and the FVC's eleven conversions of
+0.94 us are the largest parts left.
