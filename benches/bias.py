@@ -303,6 +303,7 @@ def run_wake(corner, wake):
 def main(argv=None):
     parser = common.bench_parser("bias")
     parser.parse_args(argv)
+    common.report_cpu_time("bias")
     corner = common.Corner("bias")
     begin = time.time()
 

@@ -1,7 +1,9 @@
 import argparse
+import atexit
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +30,27 @@ def how_to_run(bench):
     make = MAKE_TARGETS.get(bench, f"make sim BENCH={bench} CORNER=tt")
     return (f"{make}, or signoff sim signoff/rentrack.toml {bench} --corner tt "
             f"(add --at temp=125 --at vdd=1.62 for other conditions, --samples 8 for mismatch)")
+
+
+# CPU TIME
+def cpu_seconds():
+    """(user, system) seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + children.ru_utime, own.ru_stime + children.ru_stime
+
+
+def cpu_line(bench, seconds=None):
+    """The line a bench ends on: its own and its simulations' user and system time."""
+    user, system = cpu_seconds() if seconds is None else seconds
+    if not (math.isfinite(user) and math.isfinite(system)) or user < 0 or system < 0:
+        raise BenchError(f"cpu time of bench {bench} is not a time: {user!r}, {system!r}")
+    return f"{bench} bench cpu time: {user + system:.1f} s (user {user:.1f} s, system {system:.1f} s, simulations included)"
+
+
+def report_cpu_time(bench):
+    """Print cpu_line when the bench exits, after a failure too, since the sign-off's work is judged by it."""
+    atexit.register(lambda: print(cpu_line(bench), flush=True))
 
 
 def bench_parser(bench, description=None):

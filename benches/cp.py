@@ -178,6 +178,7 @@ def park_control(temps):
 
 def main(argv=None):
     common.bench_parser("cp", "Charge pump: current, up/down match, parking").parse_args(argv)
+    common.report_cpu_time("cp")
     started = time.time()
     corner = common.Corner("cp")
 

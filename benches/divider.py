@@ -334,6 +334,7 @@ def analyse_run(path, windows, counted, vdd, mhz):
 
 def main(argv=None):
     common.bench_parser("divider", "Divide ratio of prescaler and swallow counter").parse_args(argv)
+    common.report_cpu_time("divider")
     started = time.time()
     corner = common.Corner("divider")
     ring = (common.ROOT / "cells" / "ring.spice").is_file()

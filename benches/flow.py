@@ -128,6 +128,7 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--reuse", action="store_true", help="read an earlier run's results without rerunning")
     args = parser.parse_args(argv)
+    common.report_cpu_time("flow")
 
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (flow_home / "Makefile").is_file():

@@ -189,6 +189,7 @@ def main(argv=None):
     parser = common.bench_parser("fvc", "Sign of the FVC and comparator around a 40 MHz reference")
     parser.add_argument("--sign-only", action="store_true", help="run the +-1.5%% points only")
     args = parser.parse_args(argv)
+    common.report_cpu_time("fvc")
     started = time.time()
     try:
         corner = common.Corner("fvc")

@@ -427,6 +427,7 @@ def run_fast(corner):
 
 def main(argv=None):
     common.bench_parser("idac", "Current DAC: span, LSB, carries, fine segment, switch charge, fast start").parse_args(argv)
+    common.report_cpu_time("idac")
     started = time.time()
     corner = common.Corner("idac")
 

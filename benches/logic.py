@@ -1194,6 +1194,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", choices=CASES, help="run only these cases")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
     args = parser.parse_args(argv)
+    common.report_cpu_time("logic")
 
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic_bench"
     folder.mkdir(parents=True, exist_ok=True)

@@ -648,6 +648,7 @@ def main():
                         help="the settling run alone, for its lock figures")
     parser.add_argument("--plot", default=os.environ.get("LOOP_PLOT"))
     args = parser.parse_args()
+    common.report_cpu_time("loop")
     # this bench's runs are the sign-off's longest chain, so they keep the normal priority (common)
     common.NICENESS = 0
     corner = Corner("loop")

@@ -570,6 +570,7 @@ def main(argv=None):
     parser = common.bench_parser("model")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
+    common.report_cpu_time("model")
     corner = common.Corner("model")
     begin = time.time()
     from model import fit as fitting

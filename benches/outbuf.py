@@ -67,6 +67,7 @@ def analyse(path, vdd):
 
 def main(argv=None):
     common.bench_parser("outbuf", "Duty cycle and power of the output buffer").parse_args(argv)
+    common.report_cpu_time("outbuf")
     started = time.time()
     corner = common.Corner("outbuf")
     folder = corner.workdir("run")

@@ -370,6 +370,7 @@ def main():
     parser = common.bench_parser("pd")
     parser.add_argument("--load", choices=("auto", "replica", "cp"), default="auto")
     args = parser.parse_args()
+    common.report_cpu_time("pd")
     started = time.time()
     corner = common.Corner("pd")
     use_cp = bool(cp_available()) if args.load == "auto" else args.load == "cp"

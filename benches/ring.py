@@ -705,6 +705,7 @@ def main(argv=None):
     parser = common.bench_parser("ring")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
+    common.report_cpu_time("ring")
     corner = common.Corner("ring")
     begin = time.time()
 

@@ -186,6 +186,7 @@ def at(frequencies, values, frequency):
 def main(argv=None):
     parser = common.bench_parser("tuning")
     parser.parse_args(argv)
+    common.report_cpu_time("tuning")
     corner = common.Corner("tuning")
     begin = time.time()
 

@@ -306,6 +306,7 @@ def jobs(corner, out):
 
 def main(argv=None):
     common.bench_parser("sizing", "Build the gm/ID and delay tables of one corner from ngspice runs.").parse_args(argv)
+    common.report_cpu_time("sizing")
     corner = common.Corner("sizing")
     out = corner.workdir("tables")
     started = time.time()
