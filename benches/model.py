@@ -640,6 +640,15 @@ def main(argv=None):
           f"{noise_share['tuning_ps']:.2f} ps rms from 10 kHz to 20 MHz at 640 MHz "
           f"({noise_share['ppb_1mhz']:.1f} ppb/rtHz at 1 MHz); pump and Rp {noise_share['pump_ps']:.2f} ps")
 
+    bias_lines = line_noise(corner, width)
+    print("ring bias lines, .noise read as a fraction of f through each line's d ln f / dV measured on the "
+          "transistor ring at this corner:")
+    for line in bias_lines["text"]:
+        print("  " + line)
+    print(f"ring bias lines behind the loop of K {gain:.3f}, integral corner at an eighth of the crossover: "
+          f"{bias_lines['line_ps']:.2f} ps rms from 10 kHz to 20 MHz at 640 MHz, an estimate; by group "
+          + ", ".join(f"{group} {ps:.2f} ps" for group, ps in sorted(bias_lines["group_ps"].items(), key=lambda i: -i[1])))
+
     ramps, failures = [], []
     for n, start, stop in RAMP_CASES:
         try:
@@ -694,6 +703,10 @@ def main(argv=None):
     common.emit("model.peaking_db", width["result"].peaking)
     common.emit("model.tuning_jitter_ps", noise_share["tuning_ps"],
                 "estimate: .noise of bias, idac and fine_gm into the ring's diode, through alpha and the loop model")
+    common.emit("model.line_jitter_ps", bias_lines["line_ps"],
+                "estimate: .noise of the ring's own bias devices through each line's measured d ln f / dV and the "
+                "loop model")
+    common.emit("model.line_noise_1mhz_ppb", bias_lines["spot_ppb"][1e6], "the same, as a fraction of f at 1 MHz")
     for fine_bits, figure, word in ((3, "model.modulator_tone_dbc", "13-bit DAC word, fine bits weighted from "
                                      "the DAC table"),
                                     (0, "model.modulator_tone_10bit_dbc", "10-bit DAC word of the first cut")):
@@ -724,6 +737,24 @@ def tuning_noise(corner, width):
         shares[name] = noise.tuning_jitter(freq, psd, width["alpha"], params.f_out, transfer) * 1e12
     shares["ppb_1mhz"] = tuning.at(freq, tuning.relative(power, current), 1e6) * 1e9
     return dict(shares, band=tuning.BAND, code=code, current=current)
+
+
+def line_noise(corner, width):
+    """Jitter that the ring's own bias lines leave behind the loop at lock, with each group's share."""
+    from model import noise
+    import lines
+    import tuning
+
+    params = width["params"]
+    code = int(round(params.ring.lock_code(params.f_out)))
+    result = lines.run(corner, band=lines.BAND, code=code, tag="lines", sweep=NOISE_SWEEP)
+    freq = result["freq"]
+    transfer = noise.vco_transfer(params, freq)
+    groups = {group: noise.frequency_jitter(freq, power, params.f_out, transfer) * 1e12
+              for group, power in result["power"].items()}
+    share = noise.frequency_jitter(freq, result["line"], params.f_out, transfer) * 1e12
+    spot = {f: math.sqrt(tuning.at(freq, result["line"], f)) * 1e9 for f in lines.SPOT}
+    return dict(result, line_ps=share, group_ps=groups, spot_ppb=spot, text=lines.describe(result))
 
 
 def worst_ramp(cases):

@@ -1,4 +1,4 @@
-"""Phase noise of the ring from noise on its tuning current, behind the loop.
+"""Phase noise of the ring from noise on its tuning current and bias lines, behind the loop.
 
 A relative current fluctuation dI/I moves the ring by df = alpha * f_out * dI/I, so a one-sided
 spectrum S_i(f) of dI/I (1/Hz) gives the free-running phase spectrum
@@ -6,7 +6,8 @@ spectrum S_i(f) of dI/I (1/Hz) gives the free-running phase spectrum
     S_phi(f) = (alpha * f_out)^2 * S_i(f) / f^2        rad^2/Hz, one-sided,
 
 and the loop passes it to the output through E(f) = 1 / (1 + L(f)). The rms jitter over
-[f_low, f_high] is sqrt(integral of S_phi |E|^2 df) / (2 pi f_out).
+[f_low, f_high] is sqrt(integral of S_phi |E|^2 df) / (2 pi f_out). A spectrum already given
+as a fraction of f (the bias lines' noise through each line's d ln f / dV) takes alpha = 1.
 """
 
 import math
@@ -79,3 +80,9 @@ def tuning_jitter(freq, relative_psd, alpha, f_out, transfer, f_low=F_LOW, f_hig
     if transfer.shape != phase.shape or not np.all(np.isfinite(transfer)) or np.any(transfer < 0):
         raise ValueError("transfer must be finite, not negative and match the spectrum")
     return integrated_jitter(freq, phase * transfer ** 2, f_out, f_low, f_high)
+
+
+def frequency_jitter(freq, fractional_psd, f_out, transfer, f_low=F_LOW, f_high=F_HIGH):
+    """rms jitter in s that a spectrum of df/f (1/Hz) leaves behind the loop's transfer |E|."""
+    return tuning_jitter(freq, fractional_psd, 1.0, f_out, transfer, f_low, f_high)
+

@@ -70,3 +70,21 @@ def test_transfer_of_wrong_length_fails():
     freq = band_grid(5)
     with pytest.raises(ValueError):
         noise.tuning_jitter(freq, np.full(freq.size, WHITE), ALPHA, F_OUT, np.ones(freq.size - 1))
+
+
+# FRACTION OF F TO JITTER
+
+def test_fractional_spectrum_is_the_current_spectrum_at_alpha_one():
+    freq = band_grid()
+    flat = np.ones(freq.size)
+    jitter = noise.frequency_jitter(freq, np.full(freq.size, WHITE), F_OUT, flat)
+    variance = F_OUT ** 2 * WHITE * (1 / 1e4 - 1 / 2e7)
+    assert jitter == pytest.approx(math.sqrt(variance) / (2 * math.pi * F_OUT), rel=1e-3)
+    assert noise.frequency_jitter(freq, np.full(freq.size, WHITE), F_OUT, flat) == pytest.approx(
+        noise.tuning_jitter(freq, np.full(freq.size, WHITE), ALPHA, F_OUT, flat) / ALPHA)
+
+
+def test_fractional_spectrum_refuses_a_short_band():
+    freq = np.geomspace(1e5, 1e8, 20)
+    with pytest.raises(ValueError, match="covers"):
+        noise.frequency_jitter(freq, np.full(freq.size, WHITE), F_OUT, np.ones(freq.size))

@@ -22,3 +22,8 @@ minutes = 2
 name = "cosim"
 command = "python3 tests/cases/cosim.py"
 minutes = 10
+
+[[bench]]
+name = "noise_known"
+command = "python3 tests/cases/noise_known.py"
+minutes = 2

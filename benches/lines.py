@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+import tuning  # noqa: E402
+from common import BenchError  # noqa: E402
+
+BAND = tuning.BAND
+CODE = 512
+SPOT = (1e4, 1e6)
+SWEEP = (10, 1e3, 1e8)  # .noise points a decade, first and last frequency
+
+# Stage ports that carry a bias line, and the name each line gets in the probe
+STAGE = "rentrack_ring_stage"
+RING = "rentrack_ring"
+LINE_PORTS = {"nbias": "n", "pbias": "p", "fbias": "f"}
+
+# Sensitivity runs: both signs of a small offset on one line at a time
+OFFSET = 2e-3
+SETTLE = 15e-9
+WINDOW = 15e-9
+MAX_STEP = 20e-12
+SETTLED = 5e-4  # largest move of f between the window's halves, above a common wander of about 0.02%
+
+# Groups of the ring's own bias devices, by instance inside the ring
+GROUPS = (
+    ("itune diodes", r"xd\d+"),
+    ("fine input", r"xdf\d*|xfd\d*"),
+    ("pump replica", r"xrep\w*"),
+    ("PMOS mirror and diode", r"xpf\w*|xpd\w*"),
+    ("line filters", r"xrf\w*|xcf\w*|xsh\w*|hsilent\w*|rsilent\w*"),
+)
+SAVED = ("v(ck_div)",)
+
+
+# NETLIST
+
+def netlist_text(path):
+    """The corner's netlist with the files it includes, one level deep."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise BenchError(f"netlist {path} can't be read: {exc.strerror}") from None
+    parts = [text]
+    for match in re.finditer(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.M | re.I):
+        included = Path(match.group(1))
+        if not included.is_absolute():
+            included = path.parent / included
+        if included.is_file() and "sky130_fd_sc" not in included.name and included.suffix == ".spice":
+            parts.append(included.read_text())
+    return "\n".join(parts)
+
+
+def subcircuit(text, name):
+    """(ports, body lines) of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends\b.*?$", joined, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    ports = match.group(1).split()
+    body = [line for line in match.group(2).splitlines() if line.strip()]
+    return ports, body
+
+
+def probe_ring(text):
+    """A copy of the ring whose stages take their bias lines through ports of their own.
+
+    Returns (subcircuit text, {line: ring node}). The copy's ports are the ring's, then for
+    each line a tap of the ring's node and the node that now feeds the stages.
+    """
+    stage_ports, _ = subcircuit(text, STAGE)
+    ring_ports, body = subcircuit(text, RING)
+    positions = {LINE_PORTS[p]: k for k, p in enumerate(stage_ports) if p in LINE_PORTS}
+    if "n" not in positions or "p" not in positions:
+        raise BenchError(f"{STAGE} has no nbias and pbias ports")
+    nodes, lines, stages = {}, [], 0
+    for line in body:
+        fields = line.split()
+        if fields[0][:1].lower() == "x" and fields[-1].lower() == STAGE:
+            stages += 1
+            terminals = fields[1:-1]
+            if len(terminals) != len(stage_ports):
+                raise BenchError(f"stage instance {fields[0]} has {len(terminals)} terminals, not {len(stage_ports)}")
+            for key, index in positions.items():
+                node = terminals[index]
+                if nodes.setdefault(key, node) != node:
+                    raise BenchError(f"stages take line {key} from {nodes[key]} and from {node}")
+                terminals[index] = f"{node}_probe"
+            line = " ".join([fields[0], *terminals, fields[-1]])
+        lines.append(line)
+    if stages != 5:
+        raise BenchError(f"{RING} holds {stages} stages, not 5")
+    # A line may already be a port (itune), so each line leaves through a tap of its own
+    extra = " ".join(f"{nodes[k]}_tap {nodes[k]}_probe" for k in sorted(nodes))
+    taps = [f"Vtap_{k} {nodes[k]}_tap {nodes[k]} 0" for k in sorted(nodes)]
+    head = f".subckt {RING}_probe {' '.join(ring_ports)} {extra}"
+    return "\n".join([head, *lines, *taps, f".ends {RING}_probe", ""]), nodes
+
+
+def silent_resistors(body):
+    """Kit xhigh_po resistors of the ring's own body, whose thermal noise .noise leaves out."""
+    found = []
+    for line in body:
+        fields = line.split()
+        if fields[0][:1].lower() == "x" and re.match(r"sky130_fd_pr__res_xhigh_po", fields[4] if len(fields) > 4 else "",
+                                                     re.I):
+            found.append(fields[0])
+    return found
+
+
+# SENSITIVITY
+
+def settled_frequency(t, v, level, start, settled=SETTLED):
+    """Mean frequency in Hz over whole cycles after start, refused unless both halves agree."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3 or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise BenchError("waveform: time and value must be finite 1-D arrays of equal length")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("waveform time does not increase")
+    x = v - level
+    hits = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    times = t[hits] - x[hits] * (t[hits + 1] - t[hits]) / (x[hits + 1] - x[hits])
+    times = times[times >= start]
+    if times.size < 5:
+        raise BenchError(f"only {times.size} rising edges after {start * 1e9:.1f} ns")
+    middle = times.size // 2
+    first = middle / (times[middle] - times[0])
+    second = (times.size - 1 - middle) / (times[-1] - times[middle])
+    if abs(second / first - 1) > settled:
+        raise BenchError(f"ring still moving: {first / 1e6:.3f} then {second / 1e6:.3f} MHz")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def sensitivities(frequencies, offset=OFFSET):
+    """d ln f / dV of each line from f at zero offset and at +-offset: {line: (f0, f+, f-)}."""
+    if not offset > 0:
+        raise BenchError("the offset must be positive")
+    found = {}
+    for line, values in frequencies.items():
+        if len(values) != 3 or not all(math.isfinite(f) and f > 0 for f in values):
+            raise BenchError(f"line {line}: frequencies {values} are not three positive values")
+        centre, up, down = values
+        found[line] = (up - down) / (2 * offset) / centre
+    return found
+
+
+def _device(name, d, g, s, b, kind, w, length):
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w:g} l={length:g} "
+            f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}\n")
+
+
+def _buffered(net, level):
+    return f"V{net}_src {net}_src 0 {level:g}\nXb{net} {net}_src 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2\n"
+
+
+def _probe_instance(nodes, ring_nodes="ring_en b0 b1 b2 b3 itune irep ck_div ck_out"):
+    ports = " ".join(f"line_{k} gate_{k}" for k in sorted(nodes))
+    lines = [f"Xring {ring_nodes} vdd 0 {ports} {RING}_probe\n"]
+    lines += [f"Vline_{k} gate_{k} line_{k} 0\n" for k in sorted(nodes)]
+    return "".join(lines)
+
+
+def sensitivity_deck(corner, probe, nodes, current, out_dir, band=BAND):
+    """The ring on a kit mirror at the tuning current, each line offset by +-OFFSET in turn."""
+    vdd = corner.vdd
+    lines = [f"rentrack bias-line sensitivity, {corner.name}\n", corner.includes(), probe,
+             f"Vdd vdd 0 {vdd}\n", _buffered("ring_en", vdd)]
+    lines += [_buffered(f"b{k}", vdd if (band >> k) & 1 else 0) for k in range(4)]
+    for i in range(1, 6):
+        low = i % 2 == 1
+        lines.append(f".ic v(xring.p{i})={0 if low else vdd} v(xring.n{i})={vdd if low else 0}\n")
+    lines.append(f"Iref sref 0 {current:.6e}\n")
+    lines.append(_device("Xsd", "sref", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
+    lines.append(_device("Xsm", "itune", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
+    lines.append(_probe_instance(nodes))
+    lines.append(_device("Xpump", "irep", "irep", "vdd", "vdd", "pfet_01v8", 14, 2))
+    lines.append("Xpre ck_div 0 0 vdd vdd pre_in sky130_fd_sc_hd__inv_2\n")
+    lines.append("Xob ck_out 0 0 vdd vdd ob_in sky130_fd_sc_hd__inv_4\n")
+    lines.append(".control\n" + common.CONTROL_PREAMBLE)
+    lines.append(f"set wr_singlescale\nset wr_vecnames\noption numdgt=9\noption temp={corner.temp:g}\n")
+    lines.append("save " + " ".join(SAVED) + "\n")
+    for index, (line, offset) in enumerate(sensitivity_runs(nodes)):
+        for k in sorted(nodes):
+            lines.append(f"alter vline_{k} dc={offset if k == line else 0:g}\n")
+        lines.append(f"tran {MAX_STEP:.3e} {SETTLE + WINDOW:.4e} 0 {MAX_STEP:.3e}\n")
+        lines.append(f"wrdata {out_dir}/run{index}.txt " + " ".join(SAVED) + "\n")
+        lines.append("destroy all\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def sensitivity_runs(nodes):
+    """(line, offset) of each run: none, then each line at +OFFSET and -OFFSET."""
+    runs = [(None, 0.0)]
+    for line in sorted(nodes):
+        runs += [(line, OFFSET), (line, -OFFSET)]
+    return runs
+
+
+def read_wave(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing waveform {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 4 or [h.lower() for h in rows[0]] != ["time", *SAVED]:
+        raise BenchError(f"{path}: not a waveform of {SAVED}")
+    try:
+        data = np.array([[float(x) for x in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: unreadable number") from None
+    if data.ndim != 2 or data.shape[1] != 1 + len(SAVED):
+        raise BenchError(f"{path}: ragged rows")
+    return data[:, 0], data[:, 1]
+
+
+# NOISE
+
+def noise_circuit(corner, probe, nodes, slopes, resistances, band, code):
+    """The tuning bench's circuit with the probe ring, its output v(fn) = sum of slope * line."""
+    circuit = tuning.circuit(corner.vdd, band, code)
+    plain = f"Xring en b0 b1 b2 b3 itune_r irep ck_div ck_out vdd 0 {RING}\n"
+    if plain not in circuit:
+        raise BenchError("the tuning circuit's ring instance has changed")
+    probe_lines = _probe_instance(nodes, "en b0 b1 b2 b3 itune_r irep ck_div ck_out")
+    probe_lines += slope_chain({line: f"gate_{line}" for line in nodes}, slopes)
+    return corner_probe(probe, resistances) + circuit.replace(plain, probe_lines)
+
+
+def slope_chain(gates, slopes, out="fn"):
+    """VCVS in series whose sum at out is sum of slope * v(gate), in fraction of f."""
+    if sorted(gates) != sorted(slopes):
+        raise BenchError(f"lines {sorted(gates)} and slopes {sorted(slopes)} differ")
+    lines, previous = [], "0"
+    for k, line in enumerate(sorted(gates)):
+        slope = common.finite(slopes[line], f"slope of line {line}")
+        lines.append(f"Eslope_{line} slope_{k} {previous} {gates[line]} 0 {slope:.6e}\n")
+        previous = f"slope_{k}"
+    lines.append(f"V{out} {out} {previous} 0\n")
+    return "".join(lines)
+
+
+def corner_probe(probe, resistances):
+    """The probe ring with a thermal noise source in series with each silent resistor.
+
+    A kit resistor of R's value shorted by a 0 V source carries sqrt(4kT/R); a CCVS of R ohm
+    on that current is sqrt(4kTR) in series, and controlled sources add no noise of their own.
+    """
+    lines = []
+    for line in probe.splitlines():
+        fields = line.split()
+        name = fields[0].lower() if fields else ""
+        if name in resistances:
+            value = resistances[name]
+            lines.append(" ".join([fields[0], fields[1], f"{name}_silent", *fields[3:]]))
+            lines.append(f"Hsilent_{name} {name}_silent {fields[2]} Vsilent_{name} {value:.6e}")
+            lines.append(f"Vsilent_{name} {name}_sense 0 0")
+            lines.append(f"Rsilent_{name} {name}_sense 0 {value:.6e}")
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def resistance_deck(corner, body, names):
+    """Operating point of each silent resistor alone, 0.1 V across it, at the corner."""
+    lines = [f"rentrack silent resistors, {corner.name}\n", corner.includes()]
+    wanted = {n.lower() for n in names}
+    for line in body:
+        fields = line.split()
+        if fields and fields[0].lower() in wanted:
+            name = fields[0].lower()
+            lines.append(f"Vr_{name} r_{name} 0 0.1\n")
+            lines.append(" ".join([f"{fields[0]}_alone", f"r_{name}", "0", "0", *fields[4:]]) + "\n")
+    lines.append(".control\nset num_threads=1\noption numdgt=9\n")
+    lines.append(f"option temp={corner.temp:g}\nop\n")
+    for name in sorted(wanted):
+        lines.append(f"let ohms_{name} = -0.1 / i(vr_{name})\nprint ohms_{name}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def group_of(name):
+    """The group of a noise vector: a group of the ring's bias devices, or the stages, the tuning
+    current or the bench's own parts, which the bias lines' share leaves out."""
+    name = name.lower()
+    ring = re.match(r"onoise(?:_r|\.[a-z]+)?\.xring\.([a-z0-9_]+)(?:\.|$)", name)
+    if ring:
+        device = ring.group(1)
+        if device.startswith("rsilent_"):
+            return "line filters" if re.fullmatch(GROUPS[4][1], device[len("rsilent_"):]) else "silent resistors"
+        if re.fullmatch(r"x[1-5]|xt\w*|xd[np]\d|xk\w*", device):
+            return "ring stages and taps"
+        for group, pattern in GROUPS:
+            if re.fullmatch(pattern, device):
+                return group
+        return "other ring"
+    block = re.match(r"onoise(?:_r|\.[a-z]+)?\.x(bias|idac|gm|cp)\.", name)
+    if block:
+        return "tuning current"
+    return "bench"
+
+
+def group_powers(spectra, frequencies, total):
+    """Noise power of each group at each frequency, (fraction of f)^2/Hz; the sum must meet the total."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    total = np.asarray(total, dtype=float)
+    if total.shape != frequencies.shape or frequencies.size < 2 or not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise BenchError("noise: the total spectrum is missing or not positive")
+    power = {}
+    for name in tuning.sources(spectra):
+        values = np.asarray(spectra[name], dtype=float)
+        if values.shape != frequencies.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise BenchError(f"noise: vector {name} does not match the frequencies")
+        group = group_of(name)
+        power[group] = power.get(group, 0.0) + values ** 2
+    summed = sum(power.values())
+    if np.any(np.abs(summed / total ** 2 - 1) > 0.02):
+        raise BenchError(f"noise: device powers add to {np.sqrt(summed)} against a total of {total}")
+    return power
+
+
+RING_GROUPS = tuple(g for g, _ in GROUPS) + ("other ring", "silent resistors")
+
+
+def line_share(power, groups=RING_GROUPS):
+    """Power of the ring's own bias devices, (fraction of f)^2/Hz."""
+    shares = [power[g] for g in groups if g in power]
+    if not shares:
+        raise BenchError("noise: no device of the ring's bias lines in the spectrum")
+    return sum(shares)
+
+
+# RUNS
+
+def tuning_current(corner, band, code, folder):
+    deck = "".join([f"rentrack bias-line current, {corner.name}\n", corner.includes(),
+                    tuning.circuit(corner.vdd, band, code),
+                    ".control\n" + common.CONTROL_PREAMBLE, f"option temp={corner.temp:g}\nop\nprint i(vsense)\n",
+                    ".endc\n.end\n"])
+    out = common.run_ngspice(deck, folder, "current")
+    found = re.findall(r"^i\(vsense\)\s*=\s*(\S+)", out, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{folder}: no tuning current printed")
+    current = common.finite(found[0], "tuning current")
+    if not 20e-6 < current < 1e-3:
+        raise BenchError(f"{folder}: tuning current {current:.3g} A out of range")
+    return current
+
+
+def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
+    """Sensitivities, the noise of each group and what it took, at one band and code."""
+    folder = corner.workdir(tag)
+    text = netlist_text(corner.netlist)
+    probe, nodes = probe_ring(text)
+    _, body = subcircuit(text, RING)
+    silent = silent_resistors(body)
+    current = tuning_current(corner, band, code, folder / "current")
+
+    deck = sensitivity_deck(corner, probe, nodes, current, folder / "slope", band)
+    common.run_ngspice(deck, folder / "slope", "slope")
+    runs = sensitivity_runs(nodes)
+    measured = [settled_frequency(*read_wave(folder / "slope" / f"run{i}.txt"), corner.vdd / 2, SETTLE)
+                for i in range(len(runs))]
+    slopes = sensitivities({line: (measured[0], measured[2 * k + 1], measured[2 * k + 2])
+                            for k, line in enumerate(sorted(nodes))})
+
+    resistances = {}
+    if silent:
+        out = common.run_ngspice(resistance_deck(corner, body, silent), folder / "silent", "silent")
+        found = re.findall(r"^ohms_(\S+)\s*=\s*(\S+)", out, re.M | re.I)
+        resistances = {name.lower(): common.finite(value, f"resistance of {name}") for name, value in found}
+        if sorted(resistances) != sorted(n.lower() for n in silent) or any(r <= 0 for r in resistances.values()):
+            raise BenchError(f"{folder}: silent resistors {silent} read as {resistances}")
+
+    per_decade, start, stop = sweep
+    deck = "".join([f"rentrack bias-line noise, {corner.name}, band {band}, code {code}\n", corner.includes(),
+                    noise_circuit(corner, probe, nodes, slopes, resistances, band, code),
+                    # KLU gives wrong .noise results, so this deck keeps the default solver
+                    ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n",
+                    f"option temp={corner.temp:g}\nop\n",
+                    f"noise v(fn) vdd dec {int(per_decade)} {start:g} {stop:g} 1\n",
+                    f"setplot noise1\nwrdata {folder}/noise.txt all\n.endc\n.end\n"])
+    common.run_ngspice(deck, folder, "noise")
+    columns = tuning.read_spectra(folder / "noise.txt")
+    frequencies = columns.pop("frequency")
+    total = columns.pop("onoise_spectrum")
+    columns.pop("inoise_spectrum", None)
+    spectra = {name: values for name, values in columns.items() if re.match(r"onoise[._]", name)}
+    if not spectra:
+        raise BenchError(f"{folder}: the noise plot holds no device spectra")
+    power = group_powers(spectra, frequencies, total)
+    return dict(band=band, code=code, current=current, frequency=measured[0], slopes=slopes, nodes=nodes,
+                resistances=resistances, freq=frequencies, power=power, line=line_share(power),
+                runs=len(runs), simulated=len(runs) * (SETTLE + WINDOW))
+
+
+def describe(result):
+    """Lines that say what was simulated and what each group gives at the spot frequencies."""
+    nodes, slopes = result["nodes"], result["slopes"]
+    text = [f"band {result['band']}, code {result['code']}: tuning current {result['current'] * 1e6:.1f} uA, "
+            f"ring {result['frequency'] / 1e6:.2f} MHz on a kit mirror; d ln f / dV "
+            + ", ".join(f"{slopes[k]:+.3f} /V on {nodes[k]}" for k in sorted(nodes))
+            + f" ({result['runs']} transients of {(SETTLE + WINDOW) * 1e9:.0f} ns, +-{OFFSET * 1e3:g} mV, "
+            f"read after {SETTLE * 1e9:.0f} ns)"]
+    if result["resistances"]:
+        text.append("silent xhigh_po resistors given 4kTR: " + ", ".join(
+            f"{name} {value / 1e3:.1f} kohm" for name, value in sorted(result["resistances"].items())))
+    freq, power = result["freq"], result["power"]
+    for f in SPOT:
+        total = sum(tuning.at(freq, p, f) for p in power.values())
+        line = tuning.at(freq, result["line"], f)
+        parts = ", ".join(f"{group} {math.sqrt(tuning.at(freq, p, f)) * 1e9:.1f} ppb ({tuning.at(freq, p, f) / total * 100:.0f}%)"
+                          for group, p in sorted(power.items(), key=lambda item: -tuning.at(freq, item[1], f)))
+        text.append(f"at {f / 1e3:g} kHz: ring bias lines {math.sqrt(line) * 1e9:.1f} ppb of f per rtHz; {parts}")
+    return text
+
+
+def main(argv=None):
+    parser = common.bench_parser("lines")
+    parser.parse_args(argv)
+    common.report_cpu_time("lines")
+    corner = common.Corner("lines")
+    begin = time.time()
+    result = run(corner)
+    print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, {corner.temp:g} C; .noise of the "
+          f"ring's bias lines read as a fraction of f through each line's measured d ln f / dV")
+    for line in describe(result):
+        print(line)
+    for f, name in zip(SPOT, ("lines.noise_10khz_ppb", "lines.noise_1mhz_ppb")):
+        common.emit(name, math.sqrt(tuning.at(result["freq"], result["line"], f)) * 1e9)
+    print(f"wall time {time.time() - begin:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as exc:
+        print(f"lines bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
