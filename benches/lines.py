@@ -31,11 +31,11 @@ SETTLED = 5e-4  # largest move of f between the window's halves, above a common 
 
 # Groups of the ring's own bias devices, by instance inside the ring
 GROUPS = (
-    ("itune diodes", r"xd\d+"),
-    ("fine input", r"xdf\d*|xfd\d*"),
-    ("pump replica", r"xrep\w*"),
-    ("PMOS mirror and diode", r"xpf\w*|xpd\w*"),
-    ("line filters", r"xrf\w*|xcf\w*|xsh\w*|hsilent\w*|rsilent\w*"),
+    ("itune diodes", r"xd\d+|xdsw"),
+    ("fine input", r"xrf\d+|xshf"),
+    ("pump replica", r"xrep|xrsw"),
+    ("PMOS mirror and diode", r"xpf|xpd|xfsw|xpsw"),
+    ("line filters", r"xrf[np]\d+|xcf[np]\d+|xsh[np]q?"),
 )
 SAVED = ("v(ck_div)",)
 
@@ -295,7 +295,11 @@ def group_of(name):
     if ring:
         device = ring.group(1)
         if device.startswith("rsilent_"):
-            return "line filters" if re.fullmatch(GROUPS[4][1], device[len("rsilent_"):]) else "silent resistors"
+            device = re.sub(r"_(thermal|1overf)$", "", device[len("rsilent_"):])
+            for group, pattern in GROUPS:
+                if re.fullmatch(pattern, device):
+                    return group
+            return "silent resistors"
         if re.fullmatch(r"x[1-5]|xt\w*|xd[np]\d|xk\w*", device):
             return "ring stages and taps"
         for group, pattern in GROUPS:

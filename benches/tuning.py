@@ -33,13 +33,14 @@ def block_of(name):
 
 def sources(names):
     """The noise generators among ngspice's vectors: a device's total is left out where its parts are listed."""
+    # A sorted neighbour is not enough: rsilent_x1 sorts before rsilent_x10, not before its own
+    # rsilent_x1_thermal, so every name is tested against every longer one that shares its start.
     names = sorted(set(names))
-    leaves = []
-    for k, name in enumerate(names):
-        after = names[k + 1] if k + 1 < len(names) else ""
-        if not (after.startswith(name + ".") or after.startswith(name + "_")):
-            leaves.append(name)
-    return leaves
+    parents = set()
+    for name in names:
+        for cut in (m.start() for m in re.finditer(r"[._]", name)):
+            parents.add(name[:cut])
+    return [name for name in names if name not in parents]
 
 
 def shares(spectra, frequencies, total):

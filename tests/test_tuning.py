@@ -21,6 +21,13 @@ def test_sources_leave_out_a_device_total_where_its_parts_are_listed():
                                             "onoise_r.xcp.xrp1"])
 
 
+def test_sources_keep_parts_of_names_that_sort_apart():
+    # x1 sorts before x10, away from its own parts x1_thermal and x1_1overf
+    names = ["onoise_r.xring.rsilent_x1", "onoise_r.xring.rsilent_x10", "onoise_r.xring.rsilent_x10_thermal",
+             "onoise_r.xring.rsilent_x1_thermal", "onoise_r.xring.rsilent_x1_1overf", "onoise_r.xring.rsilent_x10_1overf"]
+    assert tuning.sources(names) == sorted(names[2:])
+
+
 def test_block_of_names_the_top_level_instance():
     assert tuning.block_of("onoise.m.xbias.xn3.msky130_fd_pr__nfet_01v8.id") == "bias"
     assert tuning.block_of("onoise_r.xgm.xrg1_thermal") == "gm"
