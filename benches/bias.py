@@ -25,7 +25,8 @@ DIODE_DROP = 0.6
 BAND = 8
 CODE = 512
 EN_RISE = 20e-9
-WAKE_STOP = 420e-9          # 100 ns past the wake rows' 300 ns after the enable; the slow wake run judges from here on
+WAKE_SPAN = 320e-9          # the wake rows' 300 ns after the enable and an 8-cycle window, after which the slow wake run judges
+WAKE_STOP = EN_RISE + WAKE_SPAN
 HOLD_STOP = 60e-9
 STEP = 25e-12
 VMID_TOLERANCE = 5e-3
@@ -38,7 +39,7 @@ WAKE_SAVED = ("v(vmid)", "v(ck_div)", "v(vp)", "v(itune)", "i(vdd)")
 # moves by alpha (below one) times the current's change, so the current's tolerance bounds it.
 SLOW_STOP = 400e-6
 SLOW_WAKE_AT = SLOW_STOP     # standby first, so the open filter settles on its own leakage
-SLOW_STEP = 50e-9
+SLOW_STEP = 1e-6            # 50 ns gave the same figures in 16 times the steps
 STEADY_SHARE = 0.05          # the last 5% of a slow run is its steady value
 STEADY_FLAT = 1e-4           # and the last 10% moves by less than 0.01% of it
 SUPPLY_RISE = 1e-6
@@ -307,14 +308,16 @@ def main(argv=None):
     corner = common.Corner("bias")
     begin = time.time()
 
+    # longest first, and never more than two simulations at once
     with ThreadPoolExecutor(max_workers=2) as pool:
         wake_job = pool.submit(run_wake, corner, True)
-        slow_job = pool.submit(run_slow, corner, "wake")
         held_job = pool.submit(run_wake, corner, False)
+        slow_job = pool.submit(run_slow, corner, "wake")
         cold_job = pool.submit(run_slow, corner, "cold")
-        dc = run_dc(corner)
-        enabled = run_slow(corner, "held")
+        dc_job = pool.submit(run_dc, corner)
+        enabled_job = pool.submit(run_slow, corner, "held")
         held, woken, slow, cold = held_job.result(), wake_job.result(), slow_job.result(), cold_job.result()
+        dc, enabled = dc_job.result(), enabled_job.result()
 
     # CURRENTS AND VMID AGAINST TEMPERATURE
     base = [x * 1e6 for x in dc["i(vbase)"]]
@@ -364,7 +367,7 @@ def main(argv=None):
     # shorted, and any leakage into the open filters' lines would move them a little
     steady = steady_value(slow["time"], slow["i(vsense)"])
     slow_entry = last_entry_after(slow["time"], slow["i(vsense)"], steady, RING_TOLERANCE * steady,
-                                  SLOW_WAKE_AT + WAKE_STOP)
+                                  SLOW_WAKE_AT + WAKE_SPAN)
     if slow_entry is not None:
         ring_ns = max(ring_ns, slow_entry - SLOW_WAKE_AT)
         settled = True
@@ -373,7 +376,7 @@ def main(argv=None):
     wait_ns = (common.rtl_parameter("BIAS_CYCLES") + common.rtl_parameter("RING_CYCLES")) / F_REF * 1e9
     print(f"slow wake after {SLOW_WAKE_AT * 1e6:.0f} us of standby, over {SLOW_STOP * 1e6:.0f} us, tuning current into a "
           f"copy of the ring's input devices: "
-          + (f"within {RING_TOLERANCE * 100:g}% of its steady {steady * 1e6:.3f} uA from {WAKE_STOP * 1e9:.0f} ns on"
+          + (f"within {RING_TOLERANCE * 100:g}% of its steady {steady * 1e6:.3f} uA from {WAKE_SPAN * 1e9:.0f} ns on"
              if slow_entry is None else
              f"last entered {RING_TOLERANCE * 100:g}% of its steady {steady * 1e6:.3f} uA at "
              f"{(slow_entry - SLOW_WAKE_AT) * 1e9:.0f} ns")

@@ -20,10 +20,11 @@ ASSUMED_RING_MHZ = 1200.0
 TOP_MARGIN = 1.1
 SWEEP_SCALES = (1.25, 1.6)  # above the top point, for the highest working input
 STEPS_PER_PERIOD = 40
+EDGE_NS = 0.06  # rise and fall of the clock source
 RESET_PERIODS = 4  # input periods of reset at the start of a run
 RING_CURRENT = 280e-6
 RING_TEMPS = (-40.0, 125.0)
-RING_STOP_NS = 40
+RING_STOP_NS = 30  # the 28th rise comes at 23 ns at ss and -40 C
 RING_FIRST_EDGE = 8
 RING_PERIODS = 20
 
@@ -167,14 +168,35 @@ def _pfet(name, drain, gate, source, width, length, fingers=1):
             f"nf={fingers} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
-def divider_circuit(corner):
+def trapezoid_source(vdd, name="Bck", node="src", period_node="nper"):
+    """The clock pulse's trapezoid from a behavioural source, with the period in ns on period_node.
+
+    A pulse source sets a breakpoint at each of its four corners, which costs about three
+    steps a corner. At the top worker's inputs 40 steps a period already put about four
+    steps on each edge, so that worker's clock has no breakpoints. At 520 to 792 MHz the
+    edges need them, and without them the power read 1% low at 640 MHz.
+    """
+    vdd = common.finite(vdd, "clock amplitude")
+    if vdd <= 0:
+        raise common.BenchError(f"clock amplitude {vdd:g} V is not positive")
+    phase = f"(time*1e9 - v({period_node})*floor(time*1e9/v({period_node})))"
+    rise = f"{phase}/{EDGE_NS:g}"
+    fall = f"(v({period_node})/2 + {EDGE_NS:g} - {phase})/{EDGE_NS:g}"
+    return f"{name} {node} 0 V = {vdd}*max(0, min(1, min({rise}, {fall})))"
+
+
+def divider_circuit(corner, trapezoid=False):
     """One divider whose code steps through the ratios during a run."""
     vdd = corner.vdd
+    if trapezoid:
+        clock = ["vper nper 0 2", trapezoid_source(vdd)]
+    else:
+        clock = [f"vck src 0 pulse(0 0 0 {EDGE_NS:g}n {EDGE_NS:g}n 1n 2n)"]
     lines = [
         f"* rentrack divider, {corner.name}", corner.includes(),
         f"vdrv drv 0 {vdd}",
         f"vdiv vddiv 0 {vdd}",
-        "vck src 0 pulse(0 0 0 60p 60p 1n 2n)",
+        *clock,
         f"vrst rstin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
         "vs0 sin0 0 0", "vs1 sin1 0 0", "vs2 sin2 0 0",
 
@@ -227,17 +249,21 @@ def ring_circuit(corner):
     return "\n".join(lines) + "\n"
 
 
-def _run_block(tag, mhz_expression, windows, vdd, temp):
+def _run_block(tag, mhz_expression, windows, vdd, temp, trapezoid=False):
     """Control lines for one run, the frequency given as a vector expression in MHz."""
     lines = [
         f"option temp={temp}",
         f"let f_{tag} = {mhz_expression}",
         f"let per_{tag} = 1e-6/f_{tag}",
-        f"let pw_{tag} = per_{tag}/2 - 60p",
         f"let stop_{tag} = {windows[-1][1] + 0.3}*per_{tag}",
         f"let step_{tag} = per_{tag}/{STEPS_PER_PERIOD}",
-        f"alter @vck[pulse] = [ 0 {vdd} 0 60p 60p $&pw_{tag} $&per_{tag} ]",
     ]
+    if trapezoid:
+        lines += [f"let perns_{tag} = per_{tag}*1e9", f"alter vper dc = $&perns_{tag}"]
+    else:
+        edge = f"{EDGE_NS:g}n"
+        lines += [f"let pw_{tag} = per_{tag}/2 - {edge}",
+                  f"alter @vck[pulse] = [ 0 {vdd} 0 {edge} {edge} $&pw_{tag} $&per_{tag} ]"]
 
     # code bits change half a period before each window opens
     points = {k: ["0", str(vdd * _code_bits(windows[0][2])[k])] for k in range(3)}
@@ -291,10 +317,10 @@ def plan(corner, ring):
         top.append("print fastest\nset fastest_mhz = $&fastest\nsource divider.cir\n" + saved)
     else:
         top.append(f"let fastest = {ASSUMED_RING_MHZ}\nprint fastest\nset fastest_mhz = $&fastest\n" + saved)
-    top.append(_run_block("top", f"{TOP_MARGIN}*$fastest_mhz", full, vdd, temp))
+    top.append(_run_block("top", f"{TOP_MARGIN}*$fastest_mhz", full, vdd, temp, trapezoid=True))
     top_runs["top"] = (full, COUNTED_PERIODS)
     for k, scale in enumerate(SWEEP_SCALES):
-        top.append(_run_block(f"sweep{k}", f"{TOP_MARGIN * scale:.4g}*$fastest_mhz", sweep, vdd, temp))
+        top.append(_run_block(f"sweep{k}", f"{TOP_MARGIN * scale:.4g}*$fastest_mhz", sweep, vdd, temp, trapezoid=True))
         top_runs[f"sweep{k}"] = (sweep, COUNTED_PERIODS)
 
     fixed, fixed_runs = [preamble, saved], {}
@@ -339,14 +365,14 @@ def main(argv=None):
     corner = common.Corner("divider")
     ring = (common.ROOT / "cells" / "ring.spice").is_file()
     work_plan = plan(corner, ring)
-    divider = divider_circuit(corner)
+    dividers = {"top": divider_circuit(corner, trapezoid=True), "fixed": divider_circuit(corner)}
 
     outputs, failures = {}, []
 
     def work(name):
         folder = corner.workdir(name)
-        (folder / "divider.cir").write_text(divider + ".end\n")
-        circuit = ring_circuit(corner) if name == "top" and ring else divider
+        (folder / "divider.cir").write_text(dividers[name] + ".end\n")
+        circuit = ring_circuit(corner) if name == "top" and ring else dividers[name]
         try:
             text = circuit + ".control\n" + work_plan[name][0] + ".endc\n.end\n"
             outputs[name] = (folder, common.run_ngspice(text, folder, name="divider"))
@@ -403,7 +429,8 @@ def main(argv=None):
     total = sum(windows[-1][1] for windows, _ in
                 list(work_plan["top"][1].values()) + list(work_plan["fixed"][1].values()))
     print(f"  simulated: {len(runs)} runs, {total} input periods in all at {STEPS_PER_PERIOD} steps a period, "
-          f"{corner.temp:g} C; wall time {time.time() - started:.0f} s")
+          f"the runs from {TOP_MARGIN:g} times the ring with a clock free of breakpoints, {corner.temp:g} C; "
+          f"wall time {time.time() - started:.0f} s")
 
     common.emit("divider.ratio_errors", errors)
     common.emit("divider.max_input_mhz", working, "highest tested input with it and every point below it right")

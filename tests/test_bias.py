@@ -1,5 +1,8 @@
+import re
 import sys
+import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -160,3 +163,27 @@ def test_steady_value_refuses_garbled_input():
         bias.steady_value(t, np.full(t.size, np.nan))
     with pytest.raises(BenchError):
         bias.steady_value(t[:2], np.full(2, 1e-4))
+
+
+# RUN LENGTHS
+
+def wake_row_limits_ns():
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "rentrack.toml").read_text())
+    limits = {spec["figure"]: spec.get("max") for spec in config["spec"]}
+    return limits["bias.vmid_wake_ns"], limits["bias.ring_wake_ns"]
+
+
+def test_wake_run_covers_the_wake_rows():
+    assert bias.WAKE_STOP - bias.EN_RISE == pytest.approx(bias.WAKE_SPAN)
+    assert bias.WAKE_SPAN * 1e9 > max(wake_row_limits_ns())
+
+
+def test_held_and_woken_rings_step_alike(tmp_path):
+    # the retained and the woken frequency must carry the same step error
+    corner = SimpleNamespace(name="tt", vdd=1.8, includes=lambda: "")
+    tran = {wake: re.search(r"^tran (\S+) (\S+) 0 (\S+)$", bias.wake_deck(corner, tmp_path, wake), re.M).groups()
+            for wake in (True, False)}
+    assert tran[True][0::2] == tran[False][0::2]
+    assert float(tran[True][2]) == pytest.approx(bias.STEP)
+    assert float(tran[True][1]) == pytest.approx(bias.WAKE_STOP)
+    assert float(tran[False][1]) == pytest.approx(bias.HOLD_STOP)

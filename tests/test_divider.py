@@ -1,5 +1,7 @@
+import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -206,3 +208,47 @@ def test_sequence_errors_refuse_bad_windows():
         divider.sequence_errors(np.arange(50.0), np.arange(0.0, 50.0, 13.0), [])
     with pytest.raises(common.BenchError):
         divider.sequence_errors(np.arange(50.0), np.arange(0.0, 50.0, 13.0), [(40, 10, 13)])
+
+
+# CLOCK SOURCE
+
+def trapezoid_volts(line, time_s, period_ns):
+    expression = line.split("V = ", 1)[1].replace("v(nper)", repr(period_ns))
+    return eval(expression, {"__builtins__": {}, "time": time_s, "floor": math.floor, "min": min, "max": max})
+
+
+@pytest.mark.parametrize("period_ns", [1.0, 1.923])
+def test_trapezoid_matches_the_pulse(period_ns):
+    line = divider.trapezoid_source(1.8)
+    assert line.startswith("Bck src 0 V = ")
+    half = period_ns / 2
+    for start in (0.0, 3 * period_ns):
+        known = [(0.0, 0.0), (0.03, 0.9), (0.06, 1.8), (half - 0.01, 1.8), (half + 0.03, 0.9),
+                 (half + 0.06, 0.0), (period_ns - 0.01, 0.0)]
+        for at_ns, volts in known:
+            assert trapezoid_volts(line, (start + at_ns) * 1e-9, period_ns) == pytest.approx(volts, abs=1e-6)
+
+
+def test_trapezoid_edges_cross_at_half_period():
+    line = divider.trapezoid_source(1.8)
+    time_s = np.arange(0.0, 20e-9, 1e-13)
+    value = np.array([trapezoid_volts(line, t, 2.0) for t in time_s])
+    assert np.allclose(divider.duty_cycles(time_s, value, 0.9), 50.0, atol=0.01)
+    assert divider.edges(time_s, value, 0.9)[0] == pytest.approx(30e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8, float("nan"), None])
+def test_trapezoid_refuses_a_bad_amplitude(vdd):
+    with pytest.raises(common.BenchError):
+        divider.trapezoid_source(vdd)
+
+
+def test_each_worker_alters_its_own_clock():
+    corner = SimpleNamespace(vdd=1.8, temp=27.0)
+    work_plan = divider.plan(corner, ring=True)
+    top, fixed = work_plan["top"][0], work_plan["fixed"][0]
+    assert top.count("alter vper dc") == 1 + len(divider.SWEEP_SCALES)
+    assert "@vck" not in top
+    assert fixed.count("alter @vck[pulse]") == len(divider.FIXED_MHZ) + 1
+    assert "vper" not in fixed
+    assert f"tran 15p {divider.RING_STOP_NS}n" in top
