@@ -20,6 +20,9 @@ import common  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.loop import _NODES, _WEIGHTS, _advance, _crossing, _current, ring_tables  # noqa: E402
 
+# The ring's line filters as the model's kernel takes them: shorted, as outside lock
+SHORTED = (0.0, 0.0, 0.0, 0.0)
+
 ROOT = common.ROOT
 RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv"]
 RESET_SOURCES = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
@@ -222,11 +225,11 @@ def _run_to(t_end, fs, flags, word, scale, n_div, ring_on, divider_on, loop_on,
         if h < 0.0:
             h = 0.0
         if ring_on and h > 0.0:
-            gained = _advance(h, word, vp, v_inf, tau, scale, ring, nodes, weights)
+            gained = _advance(h, word, vp, v_inf, tau, scale, ring, SHORTED, nodes, weights)
             if divider_on and fs[S_PHASE] + gained >= fs[S_THRESHOLD]:
                 # DIVIDER RISING EDGE
                 target = fs[S_THRESHOLD] - fs[S_PHASE]
-                h = _crossing(target, h, word, vp, v_inf, tau, scale, ring, nodes, weights)
+                h = _crossing(target, h, word, vp, v_inf, tau, scale, ring, SHORTED, nodes, weights)
                 fs[S_TOTAL] += target
                 fs[S_PHASE] = fs[S_THRESHOLD]
                 fs[S_LAST] = fs[S_THRESHOLD]
@@ -241,7 +244,7 @@ def _run_to(t_end, fs, flags, word, scale, n_div, ring_on, divider_on, loop_on,
                             flags[I_SLIPS] += 1
                     else:
                         flags[I_DOWN] = 1
-                        fs[S_IDOWN] = icp_ratio * _current(word, fs[S_VP], ring)
+                        fs[S_IDOWN] = icp_ratio * _current(word, fs[S_VP], ring, SHORTED)
                         if up:
                             fs[S_RESET] = fs[S_TIME] + pfd_reset
                 continue
@@ -279,7 +282,7 @@ def _cycle(fs, flags, t_fall, t_next, word_old, word_new, scale, n_old, n_new,
                 flags[I_SLIPS] += 1
         else:
             flags[I_UP] = 1
-            fs[S_IUP] = icp_ratio * _current(word_old, fs[S_VP], ring)
+            fs[S_IUP] = icp_ratio * _current(word_old, fs[S_VP], ring, SHORTED)
             if flags[I_DOWN] == 1:
                 fs[S_RESET] = fs[S_TIME] + pfd_reset
 

@@ -100,8 +100,31 @@ def integral_corner(params, bb_gain, code=None, ki=None):
 
 # LOOP GAIN
 
-def loop_gain(freq, w_c, ripple_pole, f_ref, w_i=0.0, form="sampled", integral_delay=1.5):
-    """Open-loop gain at freq (Hz) for crossover w_c (rad/s) and ripple pole (Hz)."""
+def line_weights(freq, line_pole=0.0, line_fast=0.0, fine_fast=0.0):
+    """(proportional, integral) factors of the ring's open line filters at freq.
+
+    A tuning-current change reaches the ring in part at once (line_fast) and in part through
+    the filters' pole; the fine current adds fine_fast of its gain past them. line_pole 0 is a
+    ring without filters, or with them shorted.
+    """
+    freq = np.asarray(freq, dtype=float)
+    if line_pole == 0.0:
+        return np.ones_like(freq), np.ones_like(freq)
+    for name, value in (("line_pole", line_pole), ("line_fast", line_fast), ("fine_fast", fine_fast)):
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{name} must not be negative, got {value!r}")
+    if line_fast > 1.0:
+        raise ValueError(f"line_fast is a share, got {line_fast!r}")
+    behind = (1.0 - line_fast) / (1.0 + 1j * freq / line_pole)
+    return line_fast + fine_fast + behind, line_fast + behind
+
+
+def loop_gain(freq, w_c, ripple_pole, f_ref, w_i=0.0, form="sampled", integral_delay=1.5,
+              line=(0.0, 0.0, 0.0)):
+    """Open-loop gain at freq (Hz) for crossover w_c (rad/s) and ripple pole (Hz).
+
+    line is (line_pole, line_fast, fine_fast) of the ring's open filters, whose pole lies far
+    below the reference, so its factors multiply either form."""
     freq = np.asarray(freq, dtype=float)
     for name, value in (("w_c", w_c), ("ripple_pole", ripple_pole), ("f_ref", f_ref)):
         if not math.isfinite(value) or value <= 0:
@@ -122,10 +145,11 @@ def loop_gain(freq, w_c, ripple_pole, f_ref, w_i=0.0, form="sampled", integral_d
     half = s * period / 2
     delay = np.exp(-s * integral_delay * period)
 
+    weight_p, weight_i = line_weights(freq, *line)
     if form == "continuous":
         proportional = w_c / (s * (1 + s / w_p)) * np.exp(-half)
         integral = w_c * w_i / s**2 * delay * np.exp(-half)
-        return proportional + integral
+        return proportional * weight_p + integral * weight_i
 
     proportional = w_c * period / 2 * (_coth(half) - _coth((s + w_p) * period / 2))
     if twice % 2:
@@ -133,12 +157,12 @@ def loop_gain(freq, w_c, ripple_pole, f_ref, w_i=0.0, form="sampled", integral_d
     else:
         alias = period**2 / 4 / np.sinh(half) ** 2
     integral = w_c * w_i * delay * alias
-    return proportional + integral
+    return proportional * weight_p + integral * weight_i
 
 
-def closed_loop(freq, w_c, ripple_pole, f_ref, w_i=0.0, form="sampled", integral_delay=1.5):
+def closed_loop(freq, w_c, ripple_pole, f_ref, w_i=0.0, form="sampled", integral_delay=1.5, line=(0.0, 0.0, 0.0)):
     """Phase transfer from reference to divider, L / (1 + L)."""
-    gain_open = loop_gain(freq, w_c, ripple_pole, f_ref, w_i, form, integral_delay)
+    gain_open = loop_gain(freq, w_c, ripple_pole, f_ref, w_i, form, integral_delay, line)
     return gain_open / (1 + gain_open)
 
 
@@ -150,7 +174,12 @@ def response(params, freq=None, code=None, bb_gain=0.0, form="sampled"):
         freq = default_grid(params.f_ref)
     w_c = crossover(params, code)
     w_i = integral_corner(params, bb_gain, code) if bb_gain > 0 else 0.0
-    return freq, closed_loop(freq, w_c, params.ripple_pole, params.f_ref, w_i, form)
+    return freq, closed_loop(freq, w_c, params.ripple_pole, params.f_ref, w_i, form, line=line_of(params))
+
+
+def line_of(params):
+    """(line_pole, line_fast, fine_fast) of params, for the loop's gain in lock."""
+    return params.line_pole, params.line_fast, params.fine_fast
 
 
 def default_grid(f_ref, points=4000):

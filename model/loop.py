@@ -57,39 +57,55 @@ def _uniform(x, start, step, table):
 
 # ring is (i_base, DAC current of each word, vp grid start and step, fine current,
 # log current grid start and step, log frequency)
+# line is (filters open, tuning current held behind them, share past them, fine path past them).
+# With the filters shorted the ring sees the tuning current as it is.
 @numba.njit(cache=False)
-def _frequency(word, vp, ring):
+def _current(word, vp, ring, line):
     i_base, dac, vp_start, vp_step, fine, log_start, log_step, log_f = ring
-    current = i_base + dac[word] + _uniform(vp, vp_start, vp_step, fine)
-    return math.exp(_uniform(math.log(current), log_start, log_step, log_f))
+    open_, held, fast, fine_fast = line
+    fine_now = _uniform(vp, vp_start, vp_step, fine)
+    now = dac[word] + fine_now
+    if open_ > 0.0:
+        # the fast fine path carries only the fine current's move from vmid
+        moved = fine_now - _uniform(0.0, vp_start, vp_step, fine)
+        return i_base + (1.0 - fast) * held + fast * now + fine_fast * moved
+    return i_base + now
 
 
 @numba.njit(cache=False)
-def _current(word, vp, ring):
-    i_base, dac, vp_start, vp_step, fine, log_start, log_step, log_f = ring
-    return i_base + dac[word] + _uniform(vp, vp_start, vp_step, fine)
+def _frequency(word, vp, ring, line):
+    ring_log = ring[5], ring[6], ring[7]
+    current = _current(word, vp, ring, line)
+    return math.exp(_uniform(math.log(current), ring_log[0], ring_log[1], ring_log[2]))
 
 
 @numba.njit(cache=False)
-def _advance(h, word, v0, v_inf, tau, scale, ring, nodes, weights):
+def _tuning(word, vp, ring):
+    """Tuning current into the ring's diode (DAC and fine), which the filters follow."""
+    dac, vp_start, vp_step, fine = ring[1], ring[2], ring[3], ring[4]
+    return dac[word] + _uniform(vp, vp_start, vp_step, fine)
+
+
+@numba.njit(cache=False)
+def _advance(h, word, v0, v_inf, tau, scale, ring, line, nodes, weights):
     """Ring cycles over h while vp relaxes from v0 towards v_inf."""
     total = 0.0
     for j in range(4):
         v = v_inf + (v0 - v_inf) * math.exp(-h * nodes[j] / tau)
-        total += weights[j] * _frequency(word, v, ring)
+        total += weights[j] * _frequency(word, v, ring, line)
     return scale * h * total
 
 
 @numba.njit(cache=False)
-def _crossing(target, limit, word, v0, v_inf, tau, scale, ring, nodes, weights):
+def _crossing(target, limit, word, v0, v_inf, tau, scale, ring, line, nodes, weights):
     """Time within (0, limit] at which the ring has run target cycles."""
     low = 0.0
     high = limit
-    h = target / (scale * _frequency(word, v0, ring))
+    h = target / (scale * _frequency(word, v0, ring, line))
     if h >= high:
         h = 0.5 * high
     for _ in range(60):
-        miss = _advance(h, word, v0, v_inf, tau, scale, ring, nodes, weights) - target
+        miss = _advance(h, word, v0, v_inf, tau, scale, ring, line, nodes, weights) - target
         if abs(miss) < 1e-12:
             break
         if miss > 0.0:
@@ -97,7 +113,7 @@ def _crossing(target, limit, word, v0, v_inf, tau, scale, ring, nodes, weights):
         else:
             low = h
         v = v_inf + (v0 - v_inf) * math.exp(-h / tau)
-        step = h - miss / (scale * _frequency(word, v, ring))
+        step = h - miss / (scale * _frequency(word, v, ring, line))
         h = step if low < step < high else 0.5 * (low + high)
     return h
 
@@ -149,7 +165,7 @@ def modulator_words(level, cycles, residue=0, fine_bits=3):
 @numba.njit(cache=False)
 def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mismatch,
          pfd_reset, bb_offset, step_pull, step_track, pull_in, integral, fine_bits,
-         level, residue, vp, phase, ring, drift_times, drift_scales,
+         level, residue, vp, phase, ring, line_pole, line_fast, fine_fast, drift_times, drift_scales,
          ring_jitter, ref_jitter, seed, nodes, weights,
          out_time, out_error, out_vp, out_word, out_frequency):
     period = 1.0 / f_ref
@@ -160,6 +176,9 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         np.random.seed(seed)
 
     word = level >> (FRACTION_BITS - fine_bits)
+    held = _tuning(word, vp, ring)
+    hold = math.exp(-2.0 * math.pi * line_pole * period) if line_pole > 0.0 else 0.0
+    line = (0.0, held, line_fast, fine_fast)
     t = -0.5 * period
     threshold = n_div * (math.floor(phase / n_div) + 1.0)
     up = False
@@ -188,10 +207,10 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         else:
             next_at = min(rise_at, fall_at, reset_at)
             h = next_at - t
-            gained = _advance(h, word, vp, v_inf, tau, scale, ring, nodes, weights)
+            gained = _advance(h, word, vp, v_inf, tau, scale, ring, line, nodes, weights)
             divider = phase + gained >= threshold
             if divider:
-                h = _crossing(threshold - phase, h, word, vp, v_inf, tau, scale, ring, nodes, weights)
+                h = _crossing(threshold - phase, h, word, vp, v_inf, tau, scale, ring, line, nodes, weights)
                 phase = threshold
             else:
                 phase += gained
@@ -206,7 +225,7 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
                     slips += 1
             else:
                 down = True
-                icp = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(word, vp, ring)
+                icp = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(word, vp, ring, line)
                 i_down = icp * (1.0 + dn_mismatch)
                 if up:
                     reset_at = t + pfd_reset
@@ -231,7 +250,15 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         out_error[k] = error
         out_vp[k] = vp
         out_word[k] = word
-        out_frequency[k] = scale * _frequency(word, vp, ring)
+        out_frequency[k] = scale * _frequency(word, vp, ring, line)
+
+        # line filters: open with the tracking Ki, their held current moved once a cycle
+        if line_pole > 0.0 and k > pull_in:
+            held = _tuning(word, vp, ring) + (held - _tuning(word, vp, ring)) * hold
+            line = (1.0, held, line_fast, fine_fast)
+        else:
+            held = _tuning(word, vp, ring)
+            line = (0.0, held, line_fast, fine_fast)
 
         # accumulator takes the bit retimed on the last falling edge
         if integral and early >= 0:
@@ -248,7 +275,7 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
                 slips += 1
         else:
             up = True
-            i_up = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(word, vp, ring)
+            i_up = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(word, vp, ring, line)
             if down:
                 reset_at = t + pfd_reset
 
@@ -327,7 +354,7 @@ def simulate(params, cycles, ref_shift=None, state=None, drift=None):
                      params.icp_ratio, params.icp_fixed, params.dn_mismatch, params.pfd_reset,
                      params.bb_offset, step_pull, step_track, params.pull_in_cycles,
                      params.integral, fine_bits, level, residue, vp, phase, tables,
-                     drift_times, drift_scales, params.ring_jitter, params.ref_jitter,
+                     params.line_pole, params.line_fast, params.fine_fast, drift_times, drift_scales, params.ring_jitter, params.ref_jitter,
                      params.seed, _NODES, _WEIGHTS, *out)
     time, error_ui, vp_out, word_out, frequency = out
     return Run(time=time, error_ui=error_ui, error_s=error_ui / params.f_out, vp=vp_out,

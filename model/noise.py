@@ -69,7 +69,7 @@ def vco_transfer(params, freq, integral_ratio=1 / 8, code=None):
     freq = np.asarray(freq, dtype=float)
     w_c = linear.crossover(params, code)
     gain = linear.loop_gain(np.minimum(freq, 0.499 * params.f_ref), w_c, params.ripple_pole,
-                            params.f_ref, w_i=integral_ratio * w_c)
+                            params.f_ref, w_i=integral_ratio * w_c, line=linear.line_of(params))
     return np.abs(1.0 / (1.0 + gain))
 
 

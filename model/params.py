@@ -191,6 +191,9 @@ class Params:
     ref_jitter: float = 0.0     # s rms, reference edge jitter
     seed: int = 1
     fine_bits: int = FINE_BITS  # 0 for the 10-bit DAC word of the first cut
+    line_pole: float = 0.0      # Hz, the ring's line filters, open once ki_track is in force; 0 for none
+    line_fast: float = 0.0      # share of a tuning-current change that reaches the ring past the filters
+    fine_fast: float = 0.0      # fine current's fast path past the filters, as a share of its full gain
 
     def __post_init__(self):
         if not isinstance(self.ring, Ring):
@@ -222,6 +225,16 @@ class Params:
             raise ValueError(f"seed must be an integer, got {self.seed!r}")
         self.seed = int(self.seed)
         self.fine_bits = fine_bits_checked(self.fine_bits)
+        self.line_pole = _nonnegative("line_pole", self.line_pole)
+        if self.line_pole >= 0.05 * self.f_ref:
+            raise ValueError("line_pole must lie well below the reference")
+        for name in ("line_fast", "fine_fast"):
+            value = _nonnegative(name, getattr(self, name))
+            if value > 1.5:
+                raise ValueError(f"{name} must lie within 0..1.5, got {value}")
+            setattr(self, name, value)
+        if self.line_fast > 1.0:
+            raise ValueError(f"line_fast is a share, got {self.line_fast}")
 
     @property
     def f_out(self):

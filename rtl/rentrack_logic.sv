@@ -596,7 +596,8 @@ module rentrack_logic #(
   output logic        divider_reset,
   output logic        loop_enable,   // PFD and pump
   output logic        fvc_enable,
-  output logic        fvc_start
+  output logic        fvc_start,
+  output logic        line_short     // ring's line filters shorted, high outside lock
 );
 
   // REGISTERS
@@ -738,6 +739,10 @@ module rentrack_logic #(
     .locked(locked),
     .lock_lost(lock_lost)
   );
+
+  // The ring's filtered lines would hold a code step or a wake for their 200 us, so they are
+  // shorted everywhere but in lock, where the tracking Ki moves the code slowly.
+  assign line_short = !locked;
 
   rentrack_drift drift_flag (
     .ref_clk(\ref ),

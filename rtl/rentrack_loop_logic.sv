@@ -14,7 +14,8 @@ module rentrack_loop_logic #(
   output logic [3:0]  band,
   output logic [30:0] therm,
   output logic [4:0]  bin,
-  output logic [2:0]  fine
+  output logic [2:0]  fine,
+  output logic        line_short  // ring's line filters, shorted outside lock
 );
 
   localparam logic [3:0] BAND_BITS = PRESET_BAND[3:0];
@@ -58,5 +59,7 @@ module rentrack_loop_logic #(
     .locked(locked),
     .lock_lost(lock_lost)
   );
+
+  assign line_short = !locked;
 
 endmodule

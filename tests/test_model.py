@@ -239,3 +239,42 @@ def test_parametric_ring_follows_power_law():
     assert ring.conductance() == pytest.approx(1 / 3.2e3, rel=1e-6)
     assert ring.lock_code(640e6) == pytest.approx(512, abs=1e-6)
     assert rp_for_k(0.21, 1.0) == pytest.approx(6720.0)
+
+
+# LINE FILTERS
+
+def test_line_weights_known_answers():
+    from model import linear
+    freq = np.array([1.0, 800.0, 1e6])
+    proportional, integral = linear.line_weights(freq, 800.0, 0.04, 0.96)
+    assert abs(proportional[0]) == pytest.approx(1.96, rel=1e-4)
+    assert abs(integral[0]) == pytest.approx(1.0, rel=1e-4)
+    assert abs(integral[1] - 0.04) == pytest.approx(0.96 / math.sqrt(2), rel=1e-6)
+    assert abs(proportional[2]) == pytest.approx(1.0, rel=1e-3)
+    assert abs(integral[2]) == pytest.approx(0.04, rel=2e-2)
+    flat = linear.line_weights(freq)
+    assert np.all(flat[0] == 1.0) and np.all(flat[1] == 1.0)
+    with pytest.raises(ValueError):
+        linear.line_weights(freq, 800.0, 1.2, 0.0)
+    with pytest.raises(ValueError):
+        linear.line_weights(freq, 800.0, 0.04, -0.1)
+
+
+def test_open_filters_leave_the_crossover_and_slow_the_integral_path():
+    from model import linear
+    freq = np.array([1e3, 1e6])
+    plain = linear.loop_gain(freq, 8.4e6, 7e6, 40e6, w_i=1.05e6)
+    line = (800.0, 0.04, 0.96)
+    filtered = linear.loop_gain(freq, 8.4e6, 7e6, 40e6, w_i=1.05e6, line=line)
+    assert abs(filtered[1]) == pytest.approx(abs(plain[1]), rel=0.03)
+    integral_plain = linear.loop_gain(freq, 8.4e6, 7e6, 40e6, w_i=1.05e6) - linear.loop_gain(freq, 8.4e6, 7e6, 40e6)
+    integral_line = filtered - linear.loop_gain(freq, 8.4e6, 7e6, 40e6, line=line)
+    assert abs(integral_line[1]) < 0.06 * abs(integral_plain[1])
+
+
+def test_model_with_open_filters_still_locks_and_holds_its_code():
+    params = nominal(pull_in_cycles=2000, line_pole=800.0, line_fast=0.04, fine_fast=0.96)
+    state = loop.State(level=int(round((params.ring.lock_code(params.f_out) + 40) * 1024)))
+    run = loop.simulate(params, 12000, state=state)
+    assert run.slips == 0
+    assert np.max(np.abs(run.error_ui[-2000:])) < 0.05

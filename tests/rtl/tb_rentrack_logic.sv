@@ -34,7 +34,7 @@ module tb_rentrack_logic;
   wire  [4:0]  bin;
   wire  [2:0]  fine;
   wire  [2:0]  swallow;
-  wire         bias_enable, fast_start, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start;
+  wire         bias_enable, fast_start, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start, line_short;
 
   rentrack_logic dut (
     .\ref (ref_clk),
@@ -57,7 +57,8 @@ module tb_rentrack_logic;
     .divider_reset(divider_reset),
     .loop_enable(loop_enable),
     .fvc_enable(fvc_enable),
-    .fvc_start(fvc_start)
+    .fvc_start(fvc_start),
+    .line_short(line_short)
   );
 
   function automatic string failure_state;
@@ -156,6 +157,7 @@ module tb_rentrack_logic;
     #10 rst_n = 1'b1;
     check(!bias_enable && !ring_enable && divider_reset && !loop_enable, "reset: all off");
     check(dac_code() == 512 && band == 4'd0, "reset codes");
+    check(line_short === 1'b1, "reset: line filters shorted");
 
     // power-up at N = 16
     bus_write(DIVIDE, 8'd16);
@@ -167,6 +169,7 @@ module tb_rentrack_logic;
     check(conversions == 5 || conversions == 6, "five or six conversions");
     @(negedge ref_clk);
     check(loop_enable === 1'b1, "loop closed after the search");
+    check(line_short === 1'b1, "line filters shorted through pull-in");
     needed = needed_code(band);
     check(needed > 512.0 - 126 && needed < 512.0 + 126, $sformatf("band %0d needs code %.1f", band, needed));
 
@@ -175,6 +178,7 @@ module tb_rentrack_logic;
     check(cycles < 20000, $sformatf("lock after %0d cycles", cycles));
     $display("pull-in to lock: %0d reference cycles", cycles);
     check(dut.integral.ki_shift === 4'd6, "tracking Ki once locked");
+    check(line_short === 1'b0, "line filters open once locked");
     average_code(average);
     check(average > needed - 2.0 && average < needed + 2.0,
           $sformatf("locked code %.2f for %.2f", average, needed));
@@ -194,6 +198,7 @@ module tb_rentrack_logic;
     kept_band = band;
     kept_level = dut.level;
     check(!bias_enable && !ring_enable && divider_reset && !loop_enable, "standby: all off");
+    check(line_short === 1'b1, "standby: line filters shorted");
     repeat (500) begin
       @(negedge ref_clk);
       if (band !== kept_band || dut.level !== kept_level || dac_code() < kept_level[19:10]

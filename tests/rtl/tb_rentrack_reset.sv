@@ -32,7 +32,7 @@ module tb_rentrack_reset;
   wire  [4:0]  logic_bin;
   wire  [2:0]  logic_fine;
   wire  [2:0]  swallow;
-  wire  [6:0]  enables;
+  wire  [7:0]  enables;
 
   int unknowns = 0;
   int checks = 0;
@@ -83,7 +83,8 @@ module tb_rentrack_reset;
     .divider_reset(enables[2]),
     .loop_enable(enables[3]),
     .fvc_enable(enables[4]),
-    .fvc_start(enables[5])
+    .fvc_start(enables[5]),
+    .line_short(enables[7])
   );
 
   function automatic int unknown_bits(input logic [127:0] value, input int width);
@@ -100,7 +101,7 @@ module tb_rentrack_reset;
           + unknown_bits(level, 20) + unknown_bits(code, 10)
           + unknown_bits(integral_therm, 31) + unknown_bits(integral_bin, 5) + unknown_bits(integral_fine, 3)
           + unknown_bits(logic_band, 4) + unknown_bits(logic_therm, 31) + unknown_bits(logic_bin, 5)
-          + unknown_bits(logic_fine, 3) + unknown_bits(swallow, 3) + unknown_bits(enables, 7);
+          + unknown_bits(logic_fine, 3) + unknown_bits(swallow, 3) + unknown_bits(enables, 8);
     // read_data follows the address, so it is counted once the bus inputs are known.
     if (address !== 4'bx)
       count += unknown_bits(read_data, 8);
