@@ -33,3 +33,17 @@ def test_bench_prints_its_time_when_it_fails(tmp_path):
     run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stdout.strip().startswith("demo bench cpu time:")
+
+
+def test_ci_time_lines_run_under_set_e(tmp_path):
+    """The closing lines of .ci/run, from `times` on, run as CI runs them (set -euo pipefail) and
+    print both times; a read that fails at an unterminated line would end the run with exit 1."""
+    script = ROOT / ".ci" / "run"
+    lines = script.read_text().splitlines()
+    tail = lines[next(i for i, line in enumerate(lines) if line.startswith("times ")):]
+    body = "set -euo pipefail\nstart=$(date +%s)\nverdict=0\nmkdir -p build\nsleep 0.05\n" + "\n".join(tail) + "\n"
+    done = subprocess.run(["bash", "-c", body], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "ci wall time:" in done.stdout and "ci cpu time:" in done.stdout
+    broken = body.replace('\\n", $1', '", $1')
+    assert subprocess.run(["bash", "-c", broken], cwd=tmp_path, capture_output=True).returncode != 0
