@@ -172,8 +172,8 @@ def dc_deck(corner):
     return "".join(lines)
 
 
-def tuning_blocks(vdd, irep):
-    """Bias, idac at CODE, fine_gm, the parked pump on irep and the FVC's load, onto itune."""
+def tuning_blocks(vdd, irep, fine="itune"):
+    """Bias, idac at CODE, fine_gm onto fine, the parked pump on irep and the FVC's load, onto itune."""
     therm, binary = ring.code_bits(CODE)
     lines = [f"Vt{i} t{i} 0 {vdd if bit else 0}\n" for i, bit in enumerate(therm)]
     lines += [f"Vd{i} d{i} 0 {vdd if bit else 0}\n" for i, bit in enumerate(binary)]
@@ -181,8 +181,8 @@ def tuning_blocks(vdd, irep):
     lines += [
         "Vf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
         "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
-        f"Xidac en fast_start {ports} ibias_dac itune vdd 0 rentrack_idac\n",
-        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
+        f"Xidac fast_start {ports} ibias_dac itune vdd 0 rentrack_idac\n",
+        f"Xgm vp vmid {fine} vdd 0 rentrack_fine_gm\n",
         # PUMP PARKED
         f"Vpd pd 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n",
         f"Xcp up upb dn dnb pd {irep} vp vmid vdd 0 rentrack_cp\n",
@@ -199,8 +199,10 @@ def wake_deck(corner, out_dir, wake):
              f"Vdd vdd 0 {vdd}\nVen en_src 0 {en}\n", ring._buffer("ben", "en_src", "en")]
     for k in range(4):
         lines.append(f"Vb{k} b{k} 0 {vdd if (BAND >> k) & 1 else 0}\n")
-    lines += [common.fast_start_source(vdd)] + tuning_blocks(vdd, "irep") + [
-        "Xring en b0 b1 b2 b3 itune irep ck_div ck_out vdd 0 rentrack_ring\n",
+    # the logic keeps the ring's line filters shorted through standby and wake
+    lines += [common.fast_start_source(vdd), f"Vshort short_src 0 {vdd}\n", ring._buffer("bshort", "short_src", "short")]
+    lines += tuning_blocks(vdd, "irep", "ifine") + [
+        "Xring en b0 b1 b2 b3 itune ifine irep short ck_div ck_out vdd 0 rentrack_ring\n",
         # LOADS
         "Xpre ck_div 0 0 vdd vdd pre_in sky130_fd_sc_hd__inv_2\n",
         "Xob ck_out 0 0 vdd vdd ob_in sky130_fd_sc_hd__inv_4\n",
@@ -215,17 +217,12 @@ def wake_deck(corner, out_dir, wake):
 
 
 def ring_input_lines():
-    """The ring's itune diodes, pump replica and stop device, renamed onto this bench's nets."""
-    text = (common.ROOT / "cells" / "ring.spice").read_text()
-    body = text[text.index(".subckt rentrack_ring "):]
-    body = body[:body.index(".ends")]
-    stops = [line.split("$")[0].strip() for line in body.splitlines()
-             if re.match(r"^X\S+ itune enb vss vss sky130_fd_pr__", line)
-             or re.match(r"^X\S+ enb en (vdd|vss) (vdd|vss) sky130_fd_pr__", line)]
-    if len(stops) != 3:
-        raise BenchError("rentrack_ring's stop device and enable inverter were not found")
-    lines = loop.ring_input_devices().splitlines() + stops
-    renamed = [re.sub(r"\b(itune|irep|enb)\b", r"\1_r", re.sub(r"\bvss\b", "0", line)) for line in lines]
+    """The ring's itune diodes and pump replica with their source switches, renamed onto this bench's nets.
+
+    They stay biased in standby, so the wake moves none of them.
+    """
+    lines = loop.ring_input_devices().splitlines()
+    renamed = [re.sub(r"\b(itune|irep|dsrc|rsrc)\b", r"\1_r", re.sub(r"\bvss\b", "0", line)) for line in lines]
     return "\n".join(f"{line.split()[0]}_r {' '.join(line.split()[1:])}" for line in renamed) + "\n"
 
 

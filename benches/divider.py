@@ -238,7 +238,9 @@ def ring_circuit(corner):
         _pfet("mout", "tmeas", "pref", "vring", 40, 1, 4),
         "vitune tmeas itune 0",
         _pfet("irep", "irep", "irep", "vring", 4, 0.5),
-        "Xring ren rb0 rb1 rb2 rb3 itune irep ck_div ck_out vring 0 rentrack_ring",
+        # line filters shorted, as the logic holds them outside lock
+        "Xshort vring 0 0 vring vring rshort sky130_fd_sc_hd__buf_2",
+        "Xring ren rb0 rb1 rb2 rb3 itune ifine irep rshort ck_div ck_out vring 0 rentrack_ring",
         "Xload_div ck_div mc_lo pout vring 0 rentrack_prescaler",
         "Xload_mc 0 0 0 vring vring mc_lo sky130_fd_sc_hd__buf_2",
         "Cw_pout pout 0 4f",
@@ -246,6 +248,9 @@ def ring_circuit(corner):
         "Xsampler clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2",
         "Cw_clk_out clk_out 0 20f",
     ]
+    # The operating point holds the stages in a start state, as the ring bench does: found from a
+    # stopped ring, gmin stepping drove the line filters' 80 Mohm chain out of its model's range.
+    lines += [f".ic v(xring.p{i})={0 if i % 2 else vdd} v(xring.n{i})={vdd if i % 2 else 0}" for i in range(1, 6)]
     return "\n".join(lines) + "\n"
 
 

@@ -289,7 +289,7 @@ def testbench(corner, drives, fast):
     lines += [
         "",
         "Xbias en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias",
-        f"Xdac en fast_start {' '.join(INPUTS)} ibias_dac idac vdd 0 rentrack_idac",
+        f"Xdac fast_start {' '.join(INPUTS)} ibias_dac idac vdd 0 rentrack_idac",
         "Xfvc_ref ibias_fvc ibias_fvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         "Vmeas idac itune 0",
         "Vbase ibase itune 0",

@@ -15,6 +15,8 @@ from common import BenchError  # noqa: E402
 BAND = tuning.BAND
 CODE = 512
 SPOT = (1e4, 1e6)
+AC_SWEEP = (10, 1.0, 1e6)  # points a decade, first and last frequency of the filters' transfer
+FAST_AT = 2e5              # Hz, far past the filters' corners and far below the fine line's pole
 SWEEP = (10, 1e3, 1e8)  # .noise points a decade, first and last frequency
 
 # Stage ports that carry a bias line, and the name each line gets in the probe
@@ -24,20 +26,27 @@ LINE_PORTS = {"nbias": "n", "pbias": "p", "fbias": "f"}
 
 # Sensitivity runs: both signs of a small offset on one line at a time
 OFFSET = 2e-3
-SETTLE = 15e-9
-WINDOW = 15e-9
+FIRST_SETTLE = 60e-9  # the start, with the lines' shorts recovering the stages' gate charge
+STEP_SETTLE = 15e-9   # after each offset step
+WINDOW = 12e-9
 MAX_STEP = 20e-12
 SETTLED = 5e-4  # largest move of f between the window's halves, above a common wander of about 0.02%
 
 # Groups of the ring's own bias devices, by instance inside the ring
 GROUPS = (
     ("itune diodes", r"xd\d+|xdsw"),
-    ("fine input", r"xrf\d+|xshf"),
+    ("fine input", r"xrf\d+|xshf|xf[rgs]"),
     ("pump replica", r"xrep|xrsw"),
     ("PMOS mirror and diode", r"xpf|xpd|xfsw|xpsw"),
     ("line filters", r"xrf[np]\d+|xcf[np]\d+|xsh[np]q?"),
 )
-SAVED = ("v(ck_div)",)
+# the ring's own node pair: the buffered tap's delay alternates with the prescaler's state
+SAVED = ("v(xring.p2)", "v(xring.n2)")
+# The ring's nodes in the tuning bench's circuit, where the idle short line leaves the filters open
+NOISE_RING_NODES = "en b0 b1 b2 b3 itune_r ifine_r irep short ck_div ck_out"
+# and in the sensitivity deck, where they are shorted so the start settles at once; the probe's
+# series sources still move the stages' own gates
+SLOPE_RING_NODES = "ring_en b0 b1 b2 b3 itune ifine irep short ck_div ck_out"
 
 
 # NETLIST
@@ -162,7 +171,7 @@ def _buffered(net, level):
     return f"V{net}_src {net}_src 0 {level:g}\nXb{net} {net}_src 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2\n"
 
 
-def _probe_instance(nodes, ring_nodes="ring_en b0 b1 b2 b3 itune irep ck_div ck_out"):
+def _probe_instance(nodes, ring_nodes=SLOPE_RING_NODES):
     ports = " ".join(f"line_{k} gate_{k}" for k in sorted(nodes))
     lines = [f"Xring {ring_nodes} vdd 0 {ports} {RING}_probe\n"]
     lines += [f"Vline_{k} gate_{k} line_{k} 0\n" for k in sorted(nodes)]
@@ -170,10 +179,16 @@ def _probe_instance(nodes, ring_nodes="ring_en b0 b1 b2 b3 itune irep ck_div ck_
 
 
 def sensitivity_deck(corner, probe, nodes, current, out_dir, band=BAND):
-    """The ring on a kit mirror at the tuning current, each line offset by +-OFFSET in turn."""
+    """The ring on a kit mirror at the tuning current, each line offset by +-OFFSET in turn.
+
+    One transient steps through the runs, so each settles from the one before it instead of
+    from a stopped ring.
+    """
     vdd = corner.vdd
+    runs = sensitivity_runs(nodes)
+    windows = sensitivity_windows(len(runs))
     lines = [f"rentrack bias-line sensitivity, {corner.name}\n", corner.includes(), probe,
-             f"Vdd vdd 0 {vdd}\n", _buffered("ring_en", vdd)]
+             f"Vdd vdd 0 {vdd}\n", _buffered("ring_en", vdd), _buffered("short", vdd)]
     lines += [_buffered(f"b{k}", vdd if (band >> k) & 1 else 0) for k in range(4)]
     for i in range(1, 6):
         low = i % 2 == 1
@@ -181,21 +196,22 @@ def sensitivity_deck(corner, probe, nodes, current, out_dir, band=BAND):
     lines.append(f"Iref sref 0 {current:.6e}\n")
     lines.append(_device("Xsd", "sref", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
     lines.append(_device("Xsm", "itune", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
-    lines.append(_probe_instance(nodes))
+    lines.append(_probe_instance(nodes).replace(" 0\n", " 0 PWL(0 0)\n"))
+    for k in sorted(nodes):
+        lines.append(f"alter_line_{k}\n")
     lines.append(_device("Xpump", "irep", "irep", "vdd", "vdd", "pfet_01v8", 14, 2))
     lines.append("Xpre ck_div 0 0 vdd vdd pre_in sky130_fd_sc_hd__inv_2\n")
     lines.append("Xob ck_out 0 0 vdd vdd ob_in sky130_fd_sc_hd__inv_4\n")
-    lines.append(".control\n" + common.CONTROL_PREAMBLE)
-    lines.append(f"set wr_singlescale\nset wr_vecnames\noption numdgt=9\noption temp={corner.temp:g}\n")
-    lines.append("save " + " ".join(SAVED) + "\n")
-    for index, (line, offset) in enumerate(sensitivity_runs(nodes)):
-        for k in sorted(nodes):
-            lines.append(f"alter vline_{k} dc={offset if k == line else 0:g}\n")
-        lines.append(f"tran {MAX_STEP:.3e} {SETTLE + WINDOW:.4e} 0 {MAX_STEP:.3e}\n")
-        lines.append(f"wrdata {out_dir}/run{index}.txt " + " ".join(SAVED) + "\n")
-        lines.append("destroy all\n")
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
+    text = "".join(lines)
+    for k in sorted(nodes):
+        text = text.replace(f"Vline_{k} gate_{k} line_{k} 0 PWL(0 0)\n", f"Vline_{k} gate_{k} line_{k} PWL({line_pwl(runs, windows, k)})\n")
+        text = text.replace(f"alter_line_{k}\n", "")
+    control = [".control\n" + common.CONTROL_PREAMBLE,
+               f"set wr_singlescale\nset wr_vecnames\noption numdgt=9\noption temp={corner.temp:g}\n",
+               "save " + " ".join(SAVED) + "\n",
+               f"tran {MAX_STEP:.3e} {windows[-1][1]:.4e} 0 {MAX_STEP:.3e}\n",
+               f"wrdata {out_dir}/slope.txt " + " ".join(SAVED) + "\n", ".endc\n.end\n"]
+    return text + "".join(control)
 
 
 def sensitivity_runs(nodes):
@@ -204,6 +220,33 @@ def sensitivity_runs(nodes):
     for line in sorted(nodes):
         runs += [(line, OFFSET), (line, -OFFSET)]
     return runs
+
+
+def sensitivity_windows(count, first=FIRST_SETTLE, settle=STEP_SETTLE, window=WINDOW):
+    """(start, end) of each run's reading; the first waits for the start, the others for their step."""
+    if count < 1:
+        raise BenchError("no sensitivity run")
+    windows = [(first, first + window)]
+    for _ in range(count - 1):
+        start = windows[-1][1] + settle
+        windows.append((start, start + window))
+    return windows
+
+
+def line_pwl(runs, windows, line, edge=200e-12):
+    """PWL points of one line's offset: each run's offset from the end of the window before it.
+
+    A line that returns to zero does so at the window's end and the next one moves half a
+    nanosecond later, because two sources stepping at once stalled the solver.
+    """
+    points = [(0.0, 0.0)]
+    for index, (which, offset) in enumerate(runs):
+        level = offset if which == line else 0.0
+        if index == 0 or level == points[-1][1]:
+            continue
+        at = windows[index - 1][1] + (0.0 if level == 0.0 else 0.5e-9)
+        points += [(at, points[-1][1]), (at + edge, level)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
 def read_wave(path):
@@ -219,7 +262,59 @@ def read_wave(path):
         raise BenchError(f"{path}: unreadable number") from None
     if data.ndim != 2 or data.shape[1] != 1 + len(SAVED):
         raise BenchError(f"{path}: ragged rows")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], data[:, 1] - data[:, 2]
+
+
+# FILTERS
+
+def read_transfer(path):
+    """(frequencies, complex v(fn)) of an ac wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing transfer {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        data = np.array([[float(x) for x in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: unreadable number") from None
+    if len(rows) < 4 or data.ndim != 2 or data.shape[1] != 3:
+        raise BenchError(f"{path}: not a frequency, real and imaginary table")
+    if np.any(np.diff(data[:, 0]) <= 0) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: frequencies must rise and every value be finite")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def line_filter_fit(freq, coarse, fine, fast_at=FAST_AT):
+    """(pole in Hz, share of the coarse input past the filters, fine input's extra fast share).
+
+    coarse and fine are the ring's frequency response to a current into each input. The coarse
+    response is fitted as full * (fast + (1 - fast) / (1 + j f / pole)), its DC value being the
+    full gain; the fine input's response at fast_at, over the full gain, is fast + fine_fast.
+    """
+    freq = np.asarray(freq, dtype=float)
+    coarse = np.asarray(coarse, dtype=complex)
+    fine = np.asarray(fine, dtype=complex)
+    if freq.ndim != 1 or coarse.shape != freq.shape or fine.shape != freq.shape or freq.size < 8:
+        raise BenchError("filters: transfers must match their frequencies, eight points or more")
+    if freq[0] > 0.01 * fast_at or freq[-1] < fast_at:
+        raise BenchError(f"filters: the sweep {freq[0]:g} to {freq[-1]:g} Hz does not reach from DC to {fast_at:g} Hz")
+    full = coarse[0]
+    if not abs(full) > 0:
+        raise BenchError("filters: the coarse input does not move the ring")
+    relative = coarse / full
+    fast = float(np.interp(np.log(fast_at), np.log(freq), relative.real))
+    if not 0 <= fast < 0.5:
+        raise BenchError(f"filters: {fast:.3f} of the coarse input passes them, not a filtered line")
+    # 1 + j f / pole = (1 - fast) / (relative - fast), read where the filters act
+    behind = (1 - fast) / (relative - fast)
+    used = (relative.real - fast > 0.2 * (1 - fast)) & (relative.real - fast < 0.8 * (1 - fast))
+    if np.count_nonzero(used) < 2:
+        raise BenchError("filters: no point of the sweep lies on the filters' slope")
+    pole = float(np.median(freq[used] / behind.imag[used]))
+    if not pole > 0:
+        raise BenchError(f"filters: pole {pole:g} Hz is not positive")
+    fine_fast = float(abs(np.interp(np.log(fast_at), np.log(freq), (fine / full).real))) - fast
+    return pole, fast, fine_fast
 
 
 # NOISE
@@ -227,11 +322,13 @@ def read_wave(path):
 def noise_circuit(corner, probe, nodes, slopes, resistances, band, code):
     """The tuning bench's circuit with the probe ring, its output v(fn) = sum of slope * line."""
     circuit = tuning.circuit(corner.vdd, band, code)
-    plain = f"Xring en b0 b1 b2 b3 itune_r irep ck_div ck_out vdd 0 {RING}\n"
+    plain = f"Xring {NOISE_RING_NODES} vdd 0 {RING}\n"
     if plain not in circuit:
         raise BenchError("the tuning circuit's ring instance has changed")
-    probe_lines = _probe_instance(nodes, "en b0 b1 b2 b3 itune_r irep ck_div ck_out")
+    probe_lines = _probe_instance(nodes, NOISE_RING_NODES)
     probe_lines += slope_chain({line: f"gate_{line}" for line in nodes}, slopes)
+    # test currents into either input, silent but for the filters' transfer
+    probe_lines += "Iac_coarse 0 itune_r dc 0 ac 0\nIac_fine 0 ifine_r dc 0 ac 0\n"
     return corner_probe(probe, resistances) + circuit.replace(plain, probe_lines)
 
 
@@ -308,7 +405,7 @@ def group_of(name):
         return "other ring"
     block = re.match(r"onoise(?:_r|\.[a-z]+)?\.x(bias|idac|gm|cp)\.", name)
     if block:
-        return "tuning current"
+        return "pump and Rp" if block.group(1) == "cp" else "tuning current"
     return "bench"
 
 
@@ -347,10 +444,11 @@ def line_share(power, groups=RING_GROUPS):
 def tuning_current(corner, band, code, folder):
     deck = "".join([f"rentrack bias-line current, {corner.name}\n", corner.includes(),
                     tuning.circuit(corner.vdd, band, code),
-                    ".control\n" + common.CONTROL_PREAMBLE, f"option temp={corner.temp:g}\nop\nprint i(vsense)\n",
+                    ".control\n" + common.CONTROL_PREAMBLE,
+                    f"option temp={corner.temp:g}\nop\nlet tuning_current = i(vsense) + i(vsense_fine)\nprint tuning_current\n",
                     ".endc\n.end\n"])
     out = common.run_ngspice(deck, folder, "current")
-    found = re.findall(r"^i\(vsense\)\s*=\s*(\S+)", out, re.M)
+    found = re.findall(r"^tuning_current\s*=\s*(\S+)", out, re.M)
     if len(found) != 1:
         raise BenchError(f"{folder}: no tuning current printed")
     current = common.finite(found[0], "tuning current")
@@ -371,8 +469,10 @@ def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
     deck = sensitivity_deck(corner, probe, nodes, current, folder / "slope", band)
     common.run_ngspice(deck, folder / "slope", "slope")
     runs = sensitivity_runs(nodes)
-    measured = [settled_frequency(*read_wave(folder / "slope" / f"run{i}.txt"), corner.vdd / 2, SETTLE)
-                for i in range(len(runs))]
+    windows = sensitivity_windows(len(runs))
+    t, v = read_wave(folder / "slope" / "slope.txt")
+    measured = [settled_frequency(t[(t >= start) & (t <= end)], v[(t >= start) & (t <= end)], 0.0, start)
+                for start, end in windows]
     slopes = sensitivities({line: (measured[0], measured[2 * k + 1], measured[2 * k + 2])
                             for k, line in enumerate(sorted(nodes))})
 
@@ -391,8 +491,16 @@ def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
                     ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n",
                     f"option temp={corner.temp:g}\nop\n",
                     f"noise v(fn) vdd dec {int(per_decade)} {start:g} {stop:g} 1\n",
-                    f"setplot noise1\nwrdata {folder}/noise.txt all\n.endc\n.end\n"])
+                    f"setplot noise1\nwrdata {folder}/noise.txt all\n",
+                    # the filters' transfer, a tuning-current step into each input read at fn
+                    "alter @vdd[acmag]=0\nalter @iac_coarse[acmag]=1\n",
+                    f"ac dec {AC_SWEEP[0]} {AC_SWEEP[1]:g} {AC_SWEEP[2]:g}\nwrdata {folder}/coarse.txt v(fn)\n",
+                    "alter @iac_coarse[acmag]=0\nalter @iac_fine[acmag]=1\n",
+                    f"ac dec {AC_SWEEP[0]} {AC_SWEEP[1]:g} {AC_SWEEP[2]:g}\nwrdata {folder}/fine.txt v(fn)\n",
+                    ".endc\n.end\n"])
     common.run_ngspice(deck, folder, "noise")
+    transfer = {name: read_transfer(folder / f"{name}.txt") for name in ("coarse", "fine")}
+    filters = line_filter_fit(transfer["coarse"][0], transfer["coarse"][1], transfer["fine"][1])
     columns = tuning.read_spectra(folder / "noise.txt")
     frequencies = columns.pop("frequency")
     total = columns.pop("onoise_spectrum")
@@ -403,7 +511,7 @@ def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
     power = group_powers(spectra, frequencies, total)
     return dict(band=band, code=code, current=current, frequency=measured[0], slopes=slopes, nodes=nodes,
                 resistances=resistances, freq=frequencies, power=power, line=line_share(power),
-                runs=len(runs), simulated=len(runs) * (SETTLE + WINDOW))
+                runs=len(runs), simulated=windows[-1][1], filters=filters)
 
 
 def describe(result):
@@ -412,11 +520,16 @@ def describe(result):
     text = [f"band {result['band']}, code {result['code']}: tuning current {result['current'] * 1e6:.1f} uA, "
             f"ring {result['frequency'] / 1e6:.2f} MHz on a kit mirror; d ln f / dV "
             + ", ".join(f"{slopes[k]:+.3f} /V on {nodes[k]}" for k in sorted(nodes))
-            + f" ({result['runs']} transients of {(SETTLE + WINDOW) * 1e9:.0f} ns, +-{OFFSET * 1e3:g} mV, "
-            f"read after {SETTLE * 1e9:.0f} ns)"]
+            + f" ({result['runs']} offsets of +-{OFFSET * 1e3:g} mV in one {result['simulated'] * 1e9:.0f} ns "
+            f"transient, each read over {WINDOW * 1e9:.0f} ns after {STEP_SETTLE * 1e9:.0f} ns)"]
+    pole, fast, fine_fast = result["filters"]
+    text.append(f"line filters open: pole {pole:.0f} Hz, {fast * 100:.1f}% of a tuning-current change passes them, "
+                f"the fine input's fast path {fine_fast * 100:.1f}% of its full gain beside it (ac into each input)")
     if result["resistances"]:
-        text.append("silent xhigh_po resistors given 4kTR: " + ", ".join(
-            f"{name} {value / 1e3:.1f} kohm" for name, value in sorted(result["resistances"].items())))
+        values = sorted(result["resistances"].values())
+        counts = {round(v, -1): values.count(v) for v in values}
+        text.append(f"silent xhigh_po resistors given 4kTR: {len(values)}, " + ", ".join(
+            f"{count} of {value / 1e3:.1f} kohm" for value, count in sorted(counts.items())))
     freq, power = result["freq"], result["power"]
     for f in SPOT:
         total = sum(tuning.at(freq, p, f) for p in power.values())

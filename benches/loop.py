@@ -136,14 +136,18 @@ def fit_ring(corner, band, code, target_mhz=F_OUT / 1e6):
 
 
 def ring_input_devices():
-    """The ring's diode and replica devices (drain itune or irep, gate itune)."""
+    """The ring's diode and replica devices with their source switches, as outside lock.
+
+    The logic shorts the line filters outside lock, so the replica's gate is itune here.
+    """
     text = (ROOT / "cells" / "ring.spice").read_text()
     body = text[text.index(".subckt rentrack_ring "):]
     body = body[:body.index(".ends")]
     found = [line.split("$")[0].strip() for line in body.splitlines()
-             if re.match(r"^X\S+ (itune|irep) itune vss vss sky130_fd_pr__", line)]
-    if not any(line.split()[1] == "irep" for line in found) or len(found) < 2:
-        raise BenchError("rentrack_ring has no itune diode and irep replica to copy")
+             if re.match(r"^X\S+ (itune itune dsrc|irep nf rsrc|dsrc vdd vss|rsrc vdd vss) vss sky130_fd_pr__", line)]
+    found = [re.sub(r"^(X\S+ irep) nf ", r"\1 itune ", line) for line in found]
+    if [line.split()[1] for line in found].count("irep") != 1 or len(found) < 4:
+        raise BenchError("rentrack_ring has no itune diode, irep replica and source switches to copy")
     return "\n".join(found)
 
 
@@ -159,9 +163,12 @@ def ring_sense_device(devices):
     diodes = [line.split() for line in devices.splitlines() if line.split()[1:3] == ["itune", "itune"]]
     if not diodes or any(d[3:] != diodes[0][3:] for d in diodes):
         raise BenchError("rentrack_ring's itune diodes are missing or not all alike")
-    fields = ["Xsense", "dsense"] + diodes[0][2:]
+    # a source on a switch node is followed without drawing from it
+    source = diodes[0][3]
+    fields = ["Xsense", "dsense", diodes[0][2], "vss" if source == "vss" else "ssense"] + diodes[0][4:]
     fields = [re.sub(r"^(ad|pd)=\S+$", r"\1=0", f) for f in fields]
-    return " ".join(fields), len(diodes)
+    follower = "" if source == "vss" else f"\nEssense ssense vss {source} vss 1"
+    return " ".join(fields) + follower, len(diodes)
 
 
 def ring_model_spice(center, coefficients, start_phase, start_time, vdd):
@@ -172,9 +179,11 @@ def ring_model_spice(center, coefficients, start_phase, start_time, vdd):
     x = f"({count}*i(vsense)*1e6-{center:.6f})"
     freq_mhz = f"({c0:.9g}+{c1:.9g}*{x}+{c2:.9g}*{x}*{x})"
     return f"""
-.subckt ring_divider_model en b0 b1 b2 b3 itune irep div ck_out vdd vss
-* input of the transistor ring: its diode and the pump replica, copied from rentrack_ring
+.subckt ring_divider_model en b0 b1 b2 b3 itune ifine irep short div ck_out vdd vss
+* input of the transistor ring outside lock, with its filters and R_f shorted: its diode and the
+* pump replica, copied from rentrack_ring
 {devices}
+Vfine ifine itune 0
 * ring current read from one diode's copy, drain held at the diode's voltage
 {sense}
 Esense dsense_e vss itune vss 1
@@ -206,8 +215,8 @@ def settling_top():
     text = TOP.read_text()
     text = text.replace(".subckt rentrack ", ".subckt rentrack_settling ", 1)
     text = text.replace(".ends rentrack", ".ends rentrack_settling")
-    text, ring_count = re.subn(r"^Xring (\S+) (\S+ \S+ \S+ \S+) (\S+) (\S+) \S+ (\S+) (\S+ \S+) rentrack_ring\s*$",
-                               r"Xring \1 \2 \3 \4 div \5 \6 ring_divider_model", text, flags=re.M)
+    text, ring_count = re.subn(r"^Xring (\S+) (\S+ \S+ \S+ \S+) (\S+ \S+ \S+ \S+) \S+ (\S+) (\S+ \S+) rentrack_ring\s*$",
+                               r"Xring \1 \2 \3 div \4 \5 ring_divider_model", text, flags=re.M)
     text, divider_count = re.subn(r"^X(pre|swal) .*$", "", text, flags=re.M)
     text = re.sub(r"^Cw_(mc|pout|ck_div) .*$", "", text, flags=re.M)
     if ring_count != 1 or divider_count != 2:
@@ -255,8 +264,9 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
          before_tran=(), after_tran=()):
     vdd = corner.vdd
     s = N_DIV - 12
-    logic_d = [f"{name}_d" for name in _bus("band", 4) + _bus("therm", 31) + _bus("bin", 5) + _bus("fine", 3)]
-    top_ports = _bus("b", 4) + _bus("t", 31) + _bus("d", 5) + _bus("f", 3)
+    logic_d = [f"{name}_d" for name in _bus("band", 4) + _bus("therm", 31) + _bus("bin", 5) + _bus("fine", 3)
+               + ["line_short"]]
+    top_ports = _bus("b", 4) + _bus("t", 31) + _bus("d", 5) + _bus("f", 3) + ["line_short"]
     lines = [
         f"rentrack loop at {corner.name}, band {band}, code {code}",
         corner.includes().rstrip(),
@@ -266,7 +276,7 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         f"Vdd_ip vdd 0 {vdd}",
         "",
         "* DEVICE UNDER TEST",
-        "Xdut ref_in ref_logic en fast_start pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2",
+        "Xdut ref_in ref_logic en fast_start line_short pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2",
         "+ " + " ".join(f"t{i}" for i in range(31)),
         "+ " + " ".join(f"d{i}" for i in range(5)) + f" f0 f1 f2 early faster done clk_out vdd 0 {top_name}",
         "",

@@ -12,7 +12,8 @@ module loop_probe #(
   output logic [3:0]  band,
   output logic [30:0] therm,
   output logic [4:0]  bin,
-  output logic [2:0]  fine
+  output logic [2:0]  fine,
+  output logic        line_short
 );
 
   rentrack_loop_logic #(
@@ -26,7 +27,8 @@ module loop_probe #(
     .band(band),
     .therm(therm),
     .bin(bin),
-    .fine(fine)
+    .fine(fine),
+    .line_short(line_short)
   );
 
   // printed after the falling edge has registered the new word, from the first edge at which

@@ -23,11 +23,9 @@ VP_OFFSETS = (-0.15, -0.1, 0.1, 0.15)  # V from vmid, at the middle band and the
 WORKERS = 2
 
 # Ring points
-SETTLE = 3e-9
-TSTOP = 11e-9
-MAX_STEP = 20e-12  # 50 a cycle up to 1 GHz
-MIN_CYCLES = 2
 FALLBACK_ALPHA = 0.8
+SEARCH_MARGIN = 0.005  # a band search decision this close to its target is followed both ways
+FIRST_BANDS = (4, 8, 12)  # the bands of a search's first two decisions
 
 # An operating point that has not converged in this time is taken as failed
 
@@ -42,75 +40,8 @@ RELEASE_CYCLES = 2
 REGISTER_CYCLES = 2  # the state leaving OFF, and the registered enables
 F_REF = 40e6
 
-RING_SAVED = ("v(ck_div)", "i(vitune)")
-
 
 # MEASUREMENTS
-
-def rising_crossings(t, v, level, start=0.0):
-    """Interpolated times where v rises through level, after start."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise BenchError("waveform: time and value must be equal 1-D arrays of 3 or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise BenchError("waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise BenchError("waveform time does not increase")
-    x = v - level
-    hits = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
-    times = t[hits] - x[hits] * (t[hits + 1] - t[hits]) / (x[hits + 1] - x[hits])
-    return times[times >= start]
-
-
-def ring_frequency(t, v, level, start, min_cycles=MIN_CYCLES):
-    """Mean frequency in Hz over whole cycles after start."""
-    times = rising_crossings(t, v, level, start)
-    if times.size < min_cycles + 1:
-        raise BenchError(f"only {times.size} rising edges after {start * 1e9:.2f} ns (ring stopped or too slow)")
-    return (times.size - 1) / (times[-1] - times[0]), times[0], times[-1]
-
-
-def mean_between(t, y, t0, t1):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    keep = (t >= t0) & (t <= t1)
-    if t1 <= t0 or np.count_nonzero(keep) < 2:
-        raise BenchError("empty averaging window")
-    tw, yw = t[keep], y[keep]
-    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
-
-
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"missing waveform {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 4:
-        raise BenchError(f"{path}: too short")
-    header = [h.lower() for h in lines[0].split()]
-    wanted = ["time", *[n.lower() for n in names]]
-    if header != wanted:
-        raise BenchError(f"{path}: columns {header}, expected {wanted}")
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as exc:
-        raise BenchError(f"{path}: unreadable number") from exc
-    if data.ndim != 2 or data.shape[1] != len(wanted):
-        raise BenchError(f"{path}: ragged rows")
-    return {name: data[:, i] for i, name in enumerate(["time", *names])}
-
-
-def ring_point(wave, vdd, start=SETTLE):
-    """Frequency in Hz and mean tuning current of one ring point."""
-    t = wave["time"]
-    f, t0, t1 = ring_frequency(t, wave["v(ck_div)"], vdd / 2, start)
-    current = mean_between(t, wave["i(vitune)"], t0, t1)
-    if not current > 0:
-        raise BenchError(f"tuning current {current:.3g} A has the wrong sign")
-    return f, current
-
 
 def pump_figures(values, temps):
     """Pump gain, down/up mismatch, Rp and Cr at each temperature from the DC and AC points.
@@ -191,16 +122,18 @@ def _tuning_circuit(vdd):
     lines.append("Xbias bias_en fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n")
     lines.append(_device("Xfvc_ref", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1))
     ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
-    lines.append(f"Xidac bias_en fast_start {ports} f0 f1 f2 ibias_dac idac_out vdd 0 rentrack_idac\n")
+    lines.append(f"Xidac fast_start {ports} f0 f1 f2 ibias_dac idac_out vdd 0 rentrack_idac\n")
     lines.append("Vidac idac_out itune 0\n")
     lines.append("Vvp vp_src vmid 0\nXrvp vp vp_src 0 sky130_fd_pr__res_high_po_0p35 l=3.5\n")
     lines.append("Xgm vp vmid fine_out vdd 0 rentrack_fine_gm\n")
-    lines.append("Vifine fine_out itune 0\n")
+    lines.append("Vifine fine_out ifine 0\n")
     lines.append("Vibase ibase itune 0\n")
 
     # RING
+    # the fine current reaches the ring's diode through R_f, so the ring's current is the sum
     lines.append("Vitune itune itune_r 0\n")
-    lines.append("Xring ring_en b0 b1 b2 b3 itune_r irep ck_div ck_out vdd 0 rentrack_ring\n")
+    lines.append(_buffered("short", f"{vdd}"))
+    lines.append("Xring ring_en b0 b1 b2 b3 itune_r ifine irep short ck_div ck_out vdd 0 rentrack_ring\n")
 
     # LOADS
     lines.append("Virep cp_iref irep 0\n")
@@ -235,7 +168,7 @@ def tuning_deck(corner, points):
     for index, (code, temp, vp_offset) in enumerate(points):
         lines.append(_setting_lines(vdd, MID_BAND, code, vp_offset))
         lines.append(f"option temp={temp:g}\nop\n")
-        for name, vector in (("total", "i(vitune)"), ("dac", "i(vidac)"), ("fine", "i(vifine)"),
+        for name, vector in (("total", "i(vitune)+i(vifine)"), ("dac", "i(vidac)"), ("fine", "i(vifine)"),
                              ("irep", "i(virep)")):
             lines.append(f"let {name}_{index} = {vector}\nprint {name}_{index}\n")
     lines.append(".endc\n.end\n")
@@ -256,53 +189,6 @@ def tuning_points(values, points):
             raise BenchError(f"tuning point {point}: currents with the wrong sign {entry}")
         found.append(entry)
     return found
-
-
-def ring_deck(corner, points, out_dir):
-    """Ring on a kit mirror at each (band, temperature, current) point.
-
-    The ring starts from the state its stop sets, held through the operating point,
-    and its current is read back during the run, so the mirror needs no trim.
-    """
-    vdd = corner.vdd
-    lines = [f"rentrack model bench, ring points at {corner.name}\n", corner.includes(),
-             f"Vdd vdd 0 {vdd}\n", _buffered("ring_en", f"{vdd}")]
-    for k in range(4):
-        lines.append(_buffered(f"b{k}", "0"))
-    for i in range(1, 6):
-        low = i % 2 == 1
-        lines.append(f".ic v(xring.p{i})={0 if low else vdd} v(xring.n{i})={vdd if low else 0}\n")
-
-    # TUNING CURRENT
-    lines.append("Iref sref 0 200u\n")
-    lines.append(_device("Xsd", "sref", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
-    lines.append(_device("Xsm", "itune", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
-
-    # RING AND LOADS
-    lines.append("Vitune itune itune_r 0\n")
-    lines.append("Xring ring_en b0 b1 b2 b3 itune_r irep ck_div ck_out vdd 0 rentrack_ring\n")
-    lines.append(_device("Xpump", "irep", "irep", "vdd", "vdd", "pfet_01v8", 14, 2))
-    lines.append(_driven("mc", 0))
-    lines.append("Xpre ck_div mc pout vdd 0 rentrack_prescaler\n")
-    lines.append("Xpre_load pout 0 0 vdd vdd pout_b sky130_fd_sc_hd__inv_1\n")
-    lines.append("Xob ck_out clk_out vdd 0 rentrack_outbuf\n")
-    lines.append("Xsampler clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2\n")
-
-    lines.append(".control\n" + common.CONTROL_PREAMBLE)
-    lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
-    lines.append("save " + " ".join(RING_SAVED) + "\n")
-    for index, (band, temp, current) in enumerate(points):
-        if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
-            raise BenchError(f"band {band!r} out of range")
-        if not 10e-6 < current < 1e-3:
-            raise BenchError(f"ring current {current!r} A out of range")
-        lines += [f"alter vb{k}_src dc={vdd if (int(band) >> k) & 1 else 0}\n" for k in range(4)]
-        lines.append(f"alter iref dc={current:.6e}\noption temp={temp:g}\n")
-        lines.append(f"tran {MAX_STEP:.3e} {TSTOP:.4e} {SETTLE - 1e-9:.4e} {MAX_STEP:.3e}\n")
-        lines.append(f"wrdata {out_dir}/point{index}.txt " + " ".join(RING_SAVED) + "\n")
-        lines.append("destroy all\n")
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
 
 
 def pump_deck(corner, temps, reference=20e-6):
@@ -340,13 +226,93 @@ def pump_deck(corner, temps, reference=20e-6):
 # TRANSISTOR RUNS
 
 def grid_points(temps):
-    points = [(b, c, t) for t in END_TEMPS for b in range(BANDS) for c in CODES]
-    points += [(b, MID_CODE, t) for t in temps if t not in END_TEMPS for b in MIDDLE_BANDS]
+    """The first pass: the mid code on MIDDLE_BANDS at every temperature and on the bands of the
+    searches' first two decisions at the end temperatures."""
+    points = [(b, MID_CODE, t) for t in temps for b in MIDDLE_BANDS]
+    points += [(b, MID_CODE, t) for t in END_TEMPS for b in FIRST_BANDS]
     return list(dict.fromkeys(points))
 
 
+def searches(corner_temp):
+    """(target in Hz, temperature) of every band search of the model runs."""
+    found = [(n * F_REF, start) for n, start, _ in RAMP_CASES] + [(RELOCK_N * F_REF, float(corner_temp))]
+    return list(dict.fromkeys(found))
+
+
+def mid_frequency(frequency, band, temp, ends=END_TEMPS):
+    """f at the mid code as the fit takes it: simulated, or the band's line between the end
+    temperatures times the bow that the bands simulated at temp show, interpolated over bands.
+    None where a point it needs has not been simulated."""
+    key = (band, MID_CODE, temp)
+    if key in frequency:
+        return frequency[key]
+    cold, hot = ends
+    if temp in ends or (band, MID_CODE, cold) not in frequency or (band, MID_CODE, hot) not in frequency:
+        return None
+    weight = (temp - cold) / (hot - cold)
+
+    def line(b):
+        return frequency[(b, MID_CODE, cold)] ** (1 - weight) * frequency[(b, MID_CODE, hot)] ** weight
+
+    known = sorted(b for (b, c, t), f in frequency.items() if c == MID_CODE and t == temp and not math.isnan(f))
+    if not known:
+        raise BenchError(f"no band has the mid code at {temp:g} C")
+    bows = [frequency[(b, MID_CODE, temp)] / line(b) for b in known]
+    return float(np.interp(band, known, bows)) * line(band)
+
+
+def search_bands(frequency, target, temp, margin=SEARCH_MARGIN):
+    """Bands whose codes the fit's band search for target (Hz) at temp reads, from f at the mid
+    code alone, and the bands whose mid code it needs next. A decision within margin of target
+    is followed both ways, and a band whose mid code is missing ends its branch."""
+    reached, unknown = set(), set()
+
+    def outcomes(band):
+        f = mid_frequency(frequency, band, temp)
+        if f is None:
+            unknown.add(band)
+            return ()
+        if f > target * (1 + margin):
+            return (True,)
+        if f < target * (1 - margin):
+            return (False,)
+        return (True, False)
+
+    def walk(result, bits, trial, fast):
+        if bits:
+            trial = result | bits[0]
+            reached.add(trial)
+            for faster in outcomes(trial):
+                walk(result if faster else trial, bits[1:], trial, faster)
+            return
+        if not fast and trial == BANDS - 1:
+            return
+        if fast and trial == 1:
+            reached.add(0)
+            decided = outcomes(0)
+            if decided in ((True,), ()):
+                return
+        reached.add(result + 1)
+
+    walk(0, (8, 4, 2, 1), None, None)
+    return reached, unknown
+
+
+def ring_points(corner, points, targets, workers):
+    """(Hz, A read back) at each point on the kit mirror, (nan, nan) where it could not be read."""
+    import ring
+
+    (found,) = ring.measure_sets(corner, [(points, False, False)], workers, targets, tolerate=True)
+    values = {p: (r["f_mhz"] * 1e6, r["i_itune"]) if r else (math.nan, math.nan) for p, r in zip(points, found)}
+    return values, list(zip(points, found))
+
+
 def characterise(corner, temps, workers=WORKERS):
-    """Tuning currents, pump and ring points at the corner, on transistors."""
+    """Tuning currents, pump and ring points at the corner, on transistors. The ring points are
+    those of lean_grid; a code it leaves out stays nan, which the fit refuses wherever it would
+    use it."""
+    import ring
+
     corner_temp = float(corner.temp)
     tuning = [(c, t, 0.0) for t in temps for c in CODES]
     tuning += [(MID_CODE, corner_temp, v) for v in VP_OFFSETS]
@@ -369,55 +335,64 @@ def characterise(corner, temps, workers=WORKERS):
         measured.update(zip(half, found))
     pump = parts[1][1]
 
-    points = grid_points(temps)
     targets = {(c, t): measured[(c, t, 0.0)]["total"] for c, t, v in tuning if v == 0.0}
-    chunks = [points[0::2], points[1::2]]
-
-    def ring_job(index):
-        folder = corner.workdir(f"ring{index}")
-        for old in folder.glob("point*.txt"):
-            old.unlink()
-        deck = ring_deck(corner, [(b, t, targets[(c, t)]) for b, c, t in chunks[index]], folder)
-        common.run_ngspice(deck, folder, "ring")
-        results = []
-        for k, point in enumerate(chunks[index]):
-            wave = read_table(folder / f"point{k}.txt", RING_SAVED)
-            try:
-                results.append(ring_point(wave, corner.vdd))
-            except BenchError as exc:
-                # A band far below the range may not finish two cycles in the window; the
-                # fit refuses any use of it, so a point needed by the loop still fails.
-                print(f"ring point band {point[0]}, code {point[1]}, {point[2]:g} C: {exc}")
-                results.append((math.nan, math.nan))
-        return results
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        parts = list(pool.map(ring_job, range(2)))
-    found = {}
-    for chunk, part in zip(chunks, parts):
-        found.update(zip(chunk, part))
+    found, results, bands, passes = lean_grid(lambda points: ring_points(corner, points, targets, workers),
+                                              temps, corner_temp, targets)
     frequency = aligned(found, targets)
-    return measured, pump, frequency, len(points)
+    for key in ((b, c, t) for t in END_TEMPS for b in range(BANDS) for c in CODES):
+        frequency.setdefault(key, math.nan)
+    grid = dict(points=len(results), passes=passes, bands=bands,
+                simulated=sum(r["span"] for _, r in results if r), settling=ring.settling_summary(results))
+    return measured, pump, frequency, grid
+
+
+def lean_grid(simulate, temps, corner_temp, targets):
+    """Ring points in passes that follow the band searches: each pass adds every code at both end
+    temperatures on the bands that the searches reach, their mid code included when still missing.
+
+    simulate takes a list of points and returns ({point: (Hz, A)}, [(point, result)]). Returns
+    every point's (Hz, A), every result, the bands given every code, and the number of passes.
+    """
+    found, results, tabled, passes = {}, [], set(), 0
+    pending = grid_points(temps)
+    while pending:
+        more, read = simulate(pending)
+        found.update(more)
+        results += read
+        passes += 1
+        mid = aligned(found, targets)
+        reached = set()
+        for target, temp in searches(corner_temp):
+            reached |= search_bands(mid, target, temp)[0]
+        pending = [(b, c, t) for b in sorted(reached - tabled) for t in END_TEMPS for c in CODES
+                   if (b, c, t) not in found]
+        tabled |= reached
+    return found, results, sorted(tabled), passes
 
 
 def aligned(found, targets):
     """Ring frequencies moved from the mirror's current to the tuning current of their code.
 
-    found maps (band, code, temp) to (Hz, A read back); the band's own alpha across
-    the codes at the nearer end temperature makes the small correction, or a typical
-    alpha where an end code did not run. A point that did not run stays nan.
+    found maps (band, code, temp) to (Hz, A read back). The band's own alpha across the codes
+    at the nearer end temperature makes the small correction; a band without both end codes
+    there takes the alpha of the nearest band that has them, and a typical alpha stands where
+    none has. A point that did not run stays nan.
     """
+    def alpha_at(band, end):
+        low, high = found.get((band, CODES[0], end)), found.get((band, CODES[-1], end))
+        if low is None or high is None or math.isnan(low[0]) or math.isnan(high[0]):
+            return None
+        return math.log(high[0] / low[0]) / math.log(high[1] / low[1])
+
     result = {}
     for (band, code, temp), (f, current) in found.items():
-        end = min(END_TEMPS, key=lambda e: abs(e - temp))
-        low, high = found[(band, CODES[0], end)], found[(band, CODES[-1], end)]
         if math.isnan(f):
             result[(band, code, temp)] = math.nan
             continue
-        if math.isnan(low[0]) or math.isnan(high[0]):
-            alpha = FALLBACK_ALPHA
-        else:
-            alpha = math.log(high[0] / low[0]) / math.log(high[1] / low[1])
+        end = min(END_TEMPS, key=lambda e: abs(e - temp))
+        alphas = [(abs(b - band), b, alpha_at(b, end)) for b in range(BANDS)]
+        alphas = sorted((d, b, a) for d, b, a in alphas if a is not None)
+        alpha = alphas[0][2] if alphas else FALLBACK_ALPHA
         if not 0.1 < alpha < 2.0:
             raise BenchError(f"band {band} at {end:g} C: alpha {alpha:.3f} out of range")
         result[(band, code, temp)] = f * (targets[(code, temp)] / current) ** alpha
@@ -459,9 +434,11 @@ def wake_cycles():
 def loop_params(fit, pump, band, temp, n_div, **options):
     from model.params import Params
 
+    pole, fast, fine_fast = pump["line"]
     return Params(ring=fit.ring(band, temp), r_p=pump["r_p"], c_r=pump["c_r"], f_ref=F_REF, n_div=n_div,
                   icp_ratio=pump["icp_ratio"], dn_mismatch=pump["mismatch"], bb_offset=pump["bb_offset"],
-                  ki_pull=KI_PULL, ki_track=KI_TRACK, **options)
+                  ki_pull=KI_PULL, ki_track=KI_TRACK, line_pole=pole, line_fast=fast, fine_fast=fine_fast,
+                  **options)
 
 
 def searched_band(fit, target, temp):
@@ -582,8 +559,7 @@ def main(argv=None):
           f"corner temperature {corner_temp:g} C")
 
     # CHARACTERISATION
-    measured, pumps, frequency, ring_count = characterise(corner, temps, args.workers)
-    ring_stop = TSTOP
+    measured, pumps, frequency, grid = characterise(corner, temps, args.workers)
     transistor_time = time.time() - begin
     mid = measured[(MID_CODE, corner_temp, 0.0)]
     fine_vp = [v for v in sorted((0.0,) + VP_OFFSETS)]
@@ -600,8 +576,11 @@ def main(argv=None):
     print(f"simulated on transistors: {len(measured)} tuning operating points "
           f"(codes {', '.join(map(str, CODES))} at {', '.join(f'{t:g}' for t in temps)} C, "
           f"vp at vmid {', '.join(f'{v * 1e3:+.0f}' for v in VP_OFFSETS)} mV at {corner_temp:g} C), "
-          f"{len(pumps)} pump temperatures, {ring_count} ring points of {ring_stop * 1e9:.1f} ns; "
+          f"{len(pumps)} pump temperatures, {grid['points']} ring points in {grid['simulated'] * 1e9:.0f} ns "
+          f"over {grid['passes']} passes (every code at {END_TEMPS[0]:g} and {END_TEMPS[1]:g} C on bands "
+          f"{', '.join(map(str, grid['bands']))}, which the band searches reach, and the mid code elsewhere); "
           f"{transistor_time:.0f} s wall")
+    print(grid["settling"])
     print(f"tuning at code {MID_CODE}, {corner_temp:g} C: I_ring {mid['total'] * 1e6:.1f} uA "
           f"(DAC {mid['dac'] * 1e6:.1f}, fine {mid['fine'] * 1e6:.1f}), R_g {r_g:.0f} ohm, "
           f"I_rep/I_ring {irep_ratio:.4f}")
@@ -621,6 +600,15 @@ def main(argv=None):
             alpha = "" if any(math.isnan(f) for f in row) else f"  alpha {fit.alpha(band, MID_CODE, temp):.3f}"
             print(f"  band {band:2d}: " + " ".join(f"{f:7.1f}" for f in row) + alpha)
 
+    # RING LINES AT LOCK
+    # the filters' pole and shares come from this run, so the loop runs below need it first
+    import lines
+
+    lock_band = searched_band(fit, RELOCK_N * F_REF, corner_temp)
+    lock_code = int(round(fit.lock_code(lock_band, corner_temp, RELOCK_N * F_REF)))
+    line_run = lines.run(corner, band=lines.BAND, code=lock_code, tag="lines", sweep=NOISE_SWEEP)
+    pump["line"] = line_run["filters"]
+
     # MODEL
     started = time.time()
     width = bandwidth(fit, pump, corner_temp)
@@ -633,21 +621,19 @@ def main(argv=None):
           f"{rp_for_k(0.23, alpha, r_g, pump['icp_ratio']) / 1e3:.3f} kohm")
     for sweep in width["result"].sweeps:
         print(f"phase modulation {sweep.amplitude_ui} UI: {sweep.bandwidth / 1e6:.3f} MHz, {sweep.peaking:.2f} dB")
-    noise_share = tuning_noise(corner, width)
-    print(f"tuning current noise behind the loop, an estimate from .noise at band {noise_share['band']}, "
-          f"code {noise_share['code']} ({noise_share['current'] * 1e6:.1f} uA), alpha {alpha:.3f}, the loop of "
-          f"K {gain:.3f} with its integral corner at an eighth of the crossover: bias, idac and fine_gm "
-          f"{noise_share['tuning_ps']:.2f} ps rms from 10 kHz to 20 MHz at 640 MHz "
-          f"({noise_share['ppb_1mhz']:.1f} ppb/rtHz at 1 MHz); pump and Rp {noise_share['pump_ps']:.2f} ps")
-
-    bias_lines = line_noise(corner, width)
+    bias_lines = line_noise(line_run, width)
     print("ring bias lines, .noise read as a fraction of f through each line's d ln f / dV measured on the "
-          "transistor ring at this corner:")
+          "transistor ring at this corner, with its line filters open as in lock:")
     for line in bias_lines["text"]:
         print("  " + line)
-    print(f"ring bias lines behind the loop of K {gain:.3f}, integral corner at an eighth of the crossover: "
-          f"{bias_lines['line_ps']:.2f} ps rms from 10 kHz to 20 MHz at 640 MHz, an estimate; by group "
-          + ", ".join(f"{group} {ps:.2f} ps" for group, ps in sorted(bias_lines["group_ps"].items(), key=lambda i: -i[1])))
+    print(f"behind the loop of K {gain:.3f} in lock, integral corner at an eighth of the crossover and the "
+          f"filters' pole: ring bias lines {bias_lines['line_ps']:.2f} ps rms from 10 kHz to 20 MHz at 640 MHz, "
+          f"an estimate; by group " + ", ".join(
+              f"{group} {ps:.2f} ps" for group, ps in sorted(bias_lines["group_ps"].items(), key=lambda i: -i[1])))
+    tuning_ps = bias_lines["group_ps"].get("tuning current")
+    pump_ps = bias_lines["group_ps"].get("pump and Rp")
+    if tuning_ps is None or pump_ps is None:
+        raise BenchError("the lines' noise holds no tuning-current or pump group")
 
     ramps, failures = [], []
     for n, start, stop in RAMP_CASES:
@@ -701,8 +687,9 @@ def main(argv=None):
     common.emit("model.relock_us", restart["total"] * 1e6)
     common.emit("model.bandwidth_mhz", width["result"].bandwidth / 1e6)
     common.emit("model.peaking_db", width["result"].peaking)
-    common.emit("model.tuning_jitter_ps", noise_share["tuning_ps"],
-                "estimate: .noise of bias, idac and fine_gm into the ring's diode, through alpha and the loop model")
+    common.emit("model.tuning_jitter_ps", tuning_ps,
+                "estimate: .noise of bias, idac and fine_gm through the ring's open filters and the loop model")
+    common.emit("model.pump_jitter_ps", pump_ps, "estimate: the pump and Rp, the same way")
     common.emit("model.line_jitter_ps", bias_lines["line_ps"],
                 "estimate: .noise of the ring's own bias devices through each line's measured d ln f / dV and the "
                 "loop model")
@@ -720,34 +707,13 @@ def main(argv=None):
     return 0
 
 
-def tuning_noise(corner, width):
-    """Jitter that the tuning current's noise and the pump's Rp leave behind the loop at lock."""
-    from model import noise
-    import tuning  # after the model package, since the bench's folder holds a model.py too
-
-    params = width["params"]
-    code = int(round(params.ring.lock_code(params.f_out)))
-    # The band only switches the ring's capacitors, so the tuning bench's band serves: on the lock
-    # band at ff ngspice gave the conducting band switches' thermal noise as nan
-    freq, power, current = tuning.run_noise(corner, code, band=tuning.BAND, tag="noise", sweep=NOISE_SWEEP)
-    transfer = noise.vco_transfer(params, freq)
-    shares = {}
-    for name, blocks in (("tuning_ps", tuning.TUNING_BLOCKS), ("pump_ps", ("cp",))):
-        psd = tuning.relative(power, current, blocks) ** 2
-        shares[name] = noise.tuning_jitter(freq, psd, width["alpha"], params.f_out, transfer) * 1e12
-    shares["ppb_1mhz"] = tuning.at(freq, tuning.relative(power, current), 1e6) * 1e9
-    return dict(shares, band=tuning.BAND, code=code, current=current)
-
-
-def line_noise(corner, width):
-    """Jitter that the ring's own bias lines leave behind the loop at lock, with each group's share."""
+def line_noise(result, width):
+    """Jitter that each group of the lines' noise leaves behind the loop at lock, the ring's own bias share first."""
     from model import noise
     import lines
     import tuning
 
     params = width["params"]
-    code = int(round(params.ring.lock_code(params.f_out)))
-    result = lines.run(corner, band=lines.BAND, code=code, tag="lines", sweep=NOISE_SWEEP)
     freq = result["freq"]
     transfer = noise.vco_transfer(params, freq)
     groups = {group: noise.frequency_jitter(freq, power, params.f_out, transfer) * 1e12

@@ -3,6 +3,7 @@ import math
 import re
 import sys
 import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -40,18 +41,30 @@ FINE_OHMS = 9.95e3
 RP_OVER_RG = RP_SEGMENTS * SEGMENT_OHMS / FINE_OHMS
 LOCK_RANGE_MHZ = (520.0, 720.0)
 
-# Enable restart: the ring is held stopped for RESTART_AT, and measured from RESTART_SETTLE after
-# en rises, once the PMOS bias line (about 3 pF of head gates) has been pulled back down
+# Enable restart: the ring is held stopped for RESTART_AT and read from RESTART_SETTLE after en
+# rises. At tt the ring starts about 13 ns after en, once the PMOS bias line (about 3 pF of head
+# gates) has been pulled back down, and its period is within 0.01% of the held start's from 35 ns.
 RESTART_AT = 2e-9
-RESTART_SETTLE = 25e-9
+RESTART_SETTLE = 35e-9
 
-SETTLE = 3e-9
-WINDOW = 9e-9
-MAX_WINDOW = 20e-9
+# Ring points. A transient steps through a chain of points. Each point is read over two windows of
+# equal whole cycles that open no sooner than SETTLE_START after the start or SETTLE_STEP after a
+# band step; the run moves on once the two windows agree within AGREE_PCT, and a point whose
+# windows differ by more than SETTLED_PCT fails.
+SETTLE_START = 3e-9
+SETTLE_STEP = 1e-9
+SETTLE_LIMIT = 40e-9  # after the read time: a point still unsettled then is read as it is, and fails
+WINDOW = 1.5e-9       # shortest window
+FAST_MHZ = 800.0
+FAST_CYCLES = 3
+AGREE_PCT = 0.02
+SETTLED_PCT = 0.05
+CHUNK_STEPS = 10      # time steps between two looks at the crossings, at most
+PROCESS_SPEED = {"ss": 0.825, "ff": 1.2}  # at equal band, current and temperature; ff not fitted
 STEPS_PER_CYCLE = 50
 MIN_CYCLES = 2
 
-DIRECT_COST = 4.0  # time of a point with the tuning blocks in the transient over one on the mirror, at tt
+DIRECT_COST = 3.5  # time a step with the tuning blocks in the transient over one on the mirror, at tt
 
 SAVED = ("v(ck_div)", "v(itune)", "i(vring)", "i(vitune)", "i(virep)", "v(xring.p2)", "v(xring.n2)")
 
@@ -343,28 +356,238 @@ def read_wrdata(path, names=SAVED):
     return {name: data[:, i] for i, name in enumerate(wanted)}
 
 
-def measure_point(wave, vdd, start=SETTLE):
-    """Figures of one operating point from its waveform columns."""
+def ring_crossings(wave, start=0.0):
+    """Rising zero crossings of p2 against n2, the ring's own node: the buffered tap's delay
+    alternates with the prescaler's state, by up to 0.15% from one cycle to the next."""
+    return crossing_times(wave["time"], wave["v(xring.p2)"] - wave["v(xring.n2)"], 0.0, "rise", start)
+
+
+def settled_window(crossings, read, stop, cycles):
+    """First and last crossing of the last two windows of `cycles` whole cycles each between
+    read and stop, and the change of frequency from the first window to the second."""
+    crossings = np.asarray(crossings, dtype=float)
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise BenchError(f"a window needs one or more whole cycles, not {cycles!r}")
+    if not (np.isfinite(read) and np.isfinite(stop)) or stop <= read:
+        raise BenchError(f"empty reading span {read!r} to {stop!r} s")
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise BenchError("crossing times must be finite and increasing")
+    cycles = int(cycles)
+    inside = crossings[(crossings >= read) & (crossings <= stop)]
+    if inside.size < 2 * cycles + 1:
+        raise BenchError(f"{max(inside.size - 1, 0)} whole cycles from {read * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+                         f"{2 * cycles} needed (ring stopped or slower than expected)")
+    edges = inside[-(2 * cycles + 1):]
+    first, second = edges[cycles] - edges[0], edges[-1] - edges[cycles]
+    return float(edges[0]), float(edges[-1]), float(first / second - 1)
+
+
+def check_settled(change, limit_pct=SETTLED_PCT):
+    if not np.isfinite(change) or abs(change) * 100 > limit_pct:
+        raise BenchError(f"f moved {change * 100:+.3f}% from the first window to the second, "
+                         f"more than the {limit_pct:g}% of a settled point")
+
+
+def measure_point(wave, vdd, segment):
+    """Figures of one point over its two windows, which must agree within SETTLED_PCT."""
     t = wave["time"]
-    level = vdd / 2
-    rises = crossing_times(t, wave["v(ck_div)"], level, "rise", start)
-    if rises.size < MIN_CYCLES + 1:
-        raise BenchError(f"ring too slow or stopped ({rises.size} rising crossings after {start:.3g} s)")
-    t0, t1 = rises[0], rises[-1]
-    phase = phase_degrees(t, wave["v(xring.p2)"], wave["v(xring.n2)"], level, start)
+    t0, t1, change = settled_window(ring_crossings(wave, segment.read), segment.read, segment.stop,
+                                    segment.cycles)
+    check_settled(change)
+    # duty, edges and phase over every cycle after the read time, since two cycles may hold one p2 edge
+    keep = (t >= segment.read) & (t <= segment.stop)
+    part = {name: values[keep] for name, values in wave.items()}
+    tw, level = part["time"], vdd / 2
+    phase = phase_degrees(tw, part["v(xring.p2)"], part["v(xring.n2)"], level)
     if not 140.0 <= phase <= 220.0:
         raise BenchError(f"ring sides are not complementary (p to n phase {phase:.0f} degrees)")
     return dict(
-        f_mhz=(rises.size - 1) / (t1 - t0) / 1e6,
+        f_mhz=2 * segment.cycles / (t1 - t0) / 1e6,
+        change=change,
+        settle=t0 - segment.start,
+        span=segment.stop - segment.start,
+        window=t1 - t0,
         i_itune=window_mean(t, wave["i(vitune)"], t0, t1),
         i_irep=window_mean(t, wave["i(virep)"], t0, t1),
         i_ring=-window_mean(t, wave["i(vring)"], t0, t1),
         v_itune=window_mean(t, wave["v(itune)"], t0, t1),
-        duty=duty_cycle(t, wave["v(ck_div)"], level, start),
-        rise_ps=edge_time(t, wave["v(ck_div)"], 0.2 * vdd, 0.8 * vdd, "rise", start) * 1e12,
-        fall_ps=edge_time(t, wave["v(ck_div)"], 0.2 * vdd, 0.8 * vdd, "fall", start) * 1e12,
+        duty=duty_cycle(tw, part["v(ck_div)"], level),
+        rise_ps=edge_time(tw, part["v(ck_div)"], 0.2 * vdd, 0.8 * vdd, "rise") * 1e12,
+        fall_ps=edge_time(tw, part["v(ck_div)"], 0.2 * vdd, 0.8 * vdd, "fall") * 1e12,
         phase_pn=phase,
     )
+
+
+def point_name(point):
+    band, code, temp = point
+    return f"band {band}, code {code} at {temp:g} C"
+
+
+# SCHEDULE
+
+Segment = namedtuple("Segment", "point start read stop cycles")
+
+
+def expected_mhz(process, band, current, temp):
+    """A guess of the ring's frequency from band, tuning current and temperature, fitted within
+    -5 and +11% to the settled points at tt and ss; it sets the cycles of a window and how often
+    the run looks at the crossings."""
+    if not current > 0:
+        raise BenchError(f"tuning current {current!r} A is not positive")
+    x, heat = band - MID_BAND, temp / 100.0
+    return (562.5 * PROCESS_SPEED.get(process, 1.0) * (current / 172e-6) ** 0.709
+            * math.exp(0.0854 * x + 0.00335 * x * x + 0.107 * heat + 0.0021 * x * heat))
+
+
+def window_cycles(frequency_mhz):
+    """Whole cycles in a window: WINDOW or more, and FAST_CYCLES above FAST_MHZ, where single cycles
+    at 50 to 70 time steps a cycle scatter by 0.02%."""
+    cycles = max(1, math.ceil(WINDOW * frequency_mhz * 1e6))
+    return max(cycles, FAST_CYCLES) if frequency_mhz > FAST_MHZ else cycles
+
+
+def chunk_steps(frequency_mhz, step):
+    """Time steps between looks, so that no two rising crossings fall between them at twice the guess."""
+    return max(2, min(CHUNK_STEPS, int(1 / (2 * frequency_mhz * 1e6 * step))))
+
+
+def band_chains(bands):
+    """The bands split into the fewest chains, each step of which only clears band bits.
+
+    A cleared bit connects a capacitor, whose plates the switch pulls to ground at once; a set
+    bit leaves its plates to charge to vh through 38 to 300 kohm and the vh follower, which
+    took 10 to 30 ns to settle within 0.05%.
+    """
+    bands = sorted({int(b) for b in bands}, reverse=True)
+    if any(not 0 <= b < BANDS for b in bands):
+        raise BenchError(f"band out of range in {bands}")
+    below = {b: sorted((c for c in bands if c != b and c & b == c),
+                       key=lambda c: (bin(b).count("1") - bin(c).count("1"), -c)) for b in bands}
+    before = {}
+
+    def attach(band, seen):
+        for lower in below[band]:
+            if lower in seen:
+                continue
+            seen.add(lower)
+            if lower not in before or attach(before[lower], seen):
+                before[lower] = band
+                return True
+        return False
+
+    for band in bands:
+        attach(band, set())
+    after = {upper: lower for lower, upper in before.items()}
+    chains = []
+    for band in bands:
+        if band in before:
+            continue
+        chain = [band]
+        while chain[-1] in after:
+            chain.append(after[chain[-1]])
+        chains.append(chain)
+    return chains
+
+
+def chained(corner, points, currents):
+    """Points split into transients: a chain holds points of one temperature, current and time
+    step whose bands step only by clearing bits, so that each settles from the one before."""
+    groups = {}
+    for point in points:
+        band, code, temp = point
+        key = (temp, currents[point], time_step(corner, band, code))
+        groups.setdefault(key, {})[band] = point
+    runs = []
+    for key in sorted(groups, key=lambda k: (k[0], k[1], -k[2])):
+        runs += [[groups[key][b] for b in chain] for chain in band_chains(groups[key])]
+    return runs
+
+
+def code_chains(corner, points):
+    """Points on the tuning blocks split into transients of one band, temperature and time step,
+    in rising code: the DAC steps its current at once, and after a 50-code step at tt the two
+    windows agreed 4 ns on, within 0.011% of the point read 20 ns later."""
+    groups = {}
+    for band, code, temp in points:
+        groups.setdefault((temp, band, time_step(corner, band, code)), []).append((band, code, temp))
+    return [sorted(groups[key], key=lambda p: p[1]) for key in sorted(groups)]
+
+
+def control_levels(vdd, band, code=None, current=None):
+    """The level of every control source at one point: the band bits, and the code bits of the
+    tuning blocks or the kit mirror's reference."""
+    if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
+        raise BenchError(f"band {band!r} out of range")
+    levels = {f"vb{k}": vdd if (int(band) >> k) & 1 else 0.0 for k in range(4)}
+    if code is not None:
+        therm, binary = code_bits(code)
+        levels.update({f"vt{i}": vdd if bit else 0.0 for i, bit in enumerate(therm)})
+        levels.update({f"vd{i}": vdd if bit else 0.0 for i, bit in enumerate(binary)})
+    if current is not None:
+        if not 10e-6 < current < 1e-3:
+            raise BenchError(f"ring current {current!r} A out of range")
+        levels["iref"] = current
+    return levels
+
+
+def control_lines(levels, before=None):
+    """alter lines for the controls whose level differs from before."""
+    return [f"alter {name} dc={value:.6g}\n" for name, value in levels.items()
+            if before is None or before.get(name) != value]
+
+
+def wait_lines(name, settle, cycles, chunk, windows=2):
+    """Control lines that run the transient on from the present time until the last `windows`
+    windows of `cycles` whole cycles, opening at least `settle` later, agree in turn within
+    AGREE_PCT, or until SETTLE_LIMIT; they print the point's start_NAME and read_NAME times."""
+    history = [f"h{k}" for k in range(windows * cycles + 1)]
+    agree = [f"abs(({history[k * cycles + cycles]} - {history[k * cycles]}) / "
+             f"({history[k * cycles + 2 * cycles]} - {history[k * cycles + cycles]}) - 1) < {AGREE_PCT / 100:g}"
+             for k in range(windows - 1)]
+    lines = ["let tnow = time[length(time) - 1]", f"let start_{name} = tnow", f"print start_{name}",
+             f"let tread = tnow + {settle:.4e}", f"let tlast = tread + {SETTLE_LIMIT:.4e}",
+             f"let read_{name} = tread", f"print read_{name}",
+             "let seen = 0", "let done = 0", "let latest = 0", *[f"let {h} = 0" for h in history],
+             "while done = 0",
+             f"  step {chunk}",
+             "  let tnow = time[length(time) - 1]",
+             "  if tnow > tread",
+             # the latest rising crossing; one has always happened by tread
+             "    meas tran cross when v(xring.p2)=v(xring.n2) rise=last",
+             "    if cross > latest",
+             "      if cross > tread",
+             "        let seen = seen + 1",
+             *[f"        let {a} = {b}" for a, b in zip(history, history[1:])],
+             f"        let {history[-1]} = cross",
+             f"        if seen > {windows * cycles}",
+             f"          if {' and '.join(agree)}",
+             "            let done = 1",
+             "          end",
+             "        end",
+             "      end",
+             "      let latest = cross",
+             "    end",
+             "  end",
+             "  if tnow > tlast",
+             "    let done = 1",
+             "  end",
+             "end"]
+    return [line + "\n" for line in lines]
+
+
+def run_segments(values, run, points, cycles):
+    """Segments of transient `run` from the times that its control lines printed."""
+    segments = []
+    try:
+        stops = [values[f"start_{run}_{k}"] for k in range(1, len(points))] + [values[f"end_{run}"]]
+        for k, (point, stop, count) in enumerate(zip(points, stops, cycles)):
+            start, read = values[f"start_{run}_{k}"], values[f"read_{run}_{k}"]
+            if not start < read < stop:
+                raise BenchError(f"transient {run}: point {k} has times {start!r}, {read!r}, {stop!r}")
+            segments.append(Segment(point, start, read, stop, count))
+    except KeyError as exc:
+        raise BenchError(f"transient {run} printed no time {exc}") from None
+    return segments
 
 
 # DECK
@@ -414,45 +637,50 @@ def time_step(corner, band, code):
     return min(20e-12, 1 / (STEPS_PER_CYCLE * guess))
 
 
-def stop_time(band, code):
-    """Room for three cycles at 0.45 of the guess, which covers a cold, slow bias."""
-    window = min(MAX_WINDOW, max(WINDOW, (MIN_CYCLES + 1) / (0.45 * frequency_guess(band, code))))
-    return SETTLE + window
-
-
 def _header_lines(corner, codes_driven, restart=False):
     vdd = corner.vdd
     lines = [f"rentrack ring bench, {corner.name}\n", corner.includes()]
     lines.append(f"Vdd vdd 0 {vdd}\nVring vddr 0 {vdd}\n")
 
     # ENABLES AND CODES
+    # Sources drive the controls directly: kit buffers on the band bits, enables and code bits took
+    # 5% of a point's time on the mirror and 29% on the tuning blocks, and moved f by 1e-7. The
+    # enable that the restart steps keeps its buffer.
     if restart:
         lines.append(f"Venr enr_src 0 PWL(0 0 {RESTART_AT:.4g} 0 {RESTART_AT + 50e-12:.4g} {vdd})\n")
+        lines.append(_buffer("benr", "enr_src", "en_ring"))
     else:
-        lines.append(f"Venr enr_src 0 {vdd}\n")
-    lines.append(_buffer("benr", "enr_src", "en_ring"))
+        lines.append(f"Venr en_ring 0 {vdd}\n")
 
     # Start state held through the operating point, the one the cell sets while stopped,
     # so the ring starts at once without disturbing the bias lines
     for i in range(1, 6) if not restart else ():
         low = i % 2 == 1
         lines.append(f".ic v(xring.p{i})={0 if low else vdd} v(xring.n{i})={vdd if low else 0}\n")
+
+    # CONTROLS
+    # control_levels names every source that a run sets: the band bits here, the code bits or the
+    # mirror's reference below
     for k in range(4):
-        lines.append(f"Vb{k} b{k}_src 0 0\n" + _buffer(f"bb{k}", f"b{k}_src", f"b{k}"))
+        lines.append(f"Vb{k} b{k} 0 0\n")
+    # The grid holds the ring's line filters shorted, as the logic does outside lock, so that
+    # every point settles from the one before it within nanoseconds.
+    lines.append(f"Vshort short 0 {vdd}\n")
 
     # TUNING CURRENT
     if codes_driven:
-        lines.append(f"Venb enb_src 0 {vdd}\n")
-        lines.append(_buffer("benb", "enb_src", "en_blocks"))
+        lines.append(f"Venb en_blocks 0 {vdd}\n")
         lines.append(common.fast_start_source(vdd) + "Vf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n")
         lines.append("Xbias en_blocks fast_start ibase ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n")
         lines.append("Vibase ibase itune 0\n")
         ports = " ".join([f"t{i}" for i in range(31)] + [f"d{i}" for i in range(5)])
-        lines.append(f"Xidac en_blocks fast_start {ports} f0 f1 f2 ibias_dac itune vdd 0 rentrack_idac\n")
+        lines.append(f"Xidac fast_start {ports} f0 f1 f2 ibias_dac itune vdd 0 rentrack_idac\n")
         for i in range(31):
-            lines.append(f"Vt{i} t{i}_src 0 0\n" + _buffer(f"bt{i}", f"t{i}_src", f"t{i}"))
+            lines.append(f"Vt{i} t{i} 0 0\n")
         for i in range(5):
-            lines.append(f"Vd{i} d{i}_src 0 0\n" + _buffer(f"bd{i}", f"d{i}_src", f"d{i}"))
+            lines.append(f"Vd{i} d{i} 0 0\n")
+        # with R_f shorted the fine current meets the diode as if it entered itune, where the
+        # sense source counts it with the rest
         lines.append("Xgm vp vmid itune vdd 0 rentrack_fine_gm\n")
         lines.append("Xrp vp vmid 0 sky130_fd_pr__res_high_po_0p35 l=3.5\n")
         lines.append(_device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1))
@@ -466,11 +694,11 @@ def _header_lines(corner, codes_driven, restart=False):
 
 def _load_lines(cells):
     lines = ["Vitune itune itune_r 0\n",
-             "Xring en_ring b0 b1 b2 b3 itune_r irep_r ck_div ck_out vddr 0 rentrack_ring\n",
+             "Xring en_ring b0 b1 b2 b3 itune_r ifine irep_r short ck_div ck_out vddr 0 rentrack_ring\n",
              "Virep irep irep_r 0\n",
              _device("Xpump", "irep", "irep", "vdd", "vdd", "pfet_01v8", 8, 0.3)]
     if "rentrack_prescaler" in cells:
-        lines.append("Vmc mc_src 0 0\n" + _buffer("bmc", "mc_src", "mc"))
+        lines.append("Vmc mc 0 0\n")
         lines.append("Xpre ck_div mc pout vdd 0 rentrack_prescaler\n")
         lines.append("Xpl pout 0 0 vdd vdd pout_b sky130_fd_sc_hd__inv_1\n")
     else:
@@ -483,42 +711,48 @@ def _load_lines(cells):
     return lines
 
 
-def _code_lines(vdd, code):
-    therm, binary = code_bits(code)
-    lines = [f"alter vt{i} dc={vdd if bit else 0}\n" for i, bit in enumerate(therm)]
-    lines += [f"alter vd{i} dc={vdd if bit else 0}\n" for i, bit in enumerate(binary)]
-    return lines
-
-
 def nominal_current(code):
     return BASE_AMPS + FINE_AMPS + LSB_AMPS * code
 
 
-def deck_text(corner, points, out_dir, direct, cells, currents=None, restart=False):
-    """Transient deck. direct: the real tuning blocks drive itune. Otherwise the kit
-    mirror does, trimmed at the operating point to currents[(code, temp)]. restart: the
-    ring starts from its stopped state through en instead of from a held operating point."""
+def deck_text(corner, runs, out_dir, direct, cells, restart=False):
+    """Transient deck, one transient for each run of (point, current) pairs. direct: the real
+    tuning blocks drive itune at each point's code. Otherwise the kit mirror does, its reference
+    at each point's current. restart: the ring starts from its stopped state through en instead
+    of from a held operating point."""
     vdd = corner.vdd
     lines = _header_lines(corner, direct, restart) + _load_lines(cells)
     lines.append(".control\n" + common.CONTROL_PREAMBLE)
     lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
-    for index, (band, code, temp) in enumerate(points):
-        if not 0 <= band < BANDS or int(band) != band:
-            raise BenchError(f"band {band} out of range")
-        for k in range(4):
-            lines.append(f"alter vb{k} dc={vdd if (int(band) >> k) & 1 else 0}\n")
-        lines.append(f"option temp={temp:g}\n")
-        if direct:
-            lines += _code_lines(vdd, code)
-        else:
-            code_bits(code)
-            target = currents[(code, temp)] if currents else nominal_current(code)
-            lines.append(f"alter iref dc={target:.6e}\n")
+    if not (direct or restart):
+        # The held start's operating point always came through gmin stepping; noopiter goes there
+        # at once and reached the same solution in 0.15 s against 0.23 s
+        lines.append("option noopiter\n")
+    for index, run in enumerate(runs):
+        (band, code, temp), _ = run[0]
         step = time_step(corner, band, code)
-        stop = stop_time(band, code) + (RESTART_AT + RESTART_SETTLE - SETTLE if restart else 0.0)
-        lines.append("save " + " ".join(SAVED) + "\n")
-        lines.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}\n")
-        lines.append(f"wrdata {out_dir}/point{index}.txt " + " ".join(SAVED) + "\n")
+        if any(point[2] != temp or time_step(corner, point[0], point[1]) != step for point, _ in run):
+            raise BenchError("a transient holds one temperature and one time step")
+        before = None
+        for k, (point, current) in enumerate(run):
+            guess = expected_mhz(corner.process, point[0], current, temp)
+            levels = control_levels(vdd, point[0], point[1] if direct else None, None if direct else current)
+            lines += control_lines(levels, before)
+            if k == 0:
+                # a pause after the first steps, from which the run goes on in chunks
+                settle = RESTART_AT + RESTART_SETTLE if restart else SETTLE_START
+                bound = settle + len(run) * (SETTLE_STEP + SETTLE_LIMIT) + 1e-9
+                lines += [f"option temp={temp:g}\n", "stop after 5\n", "save " + " ".join(SAVED) + "\n",
+                          f"tran {step:.3e} {bound:.4e} 0 {step:.3e}\n", "delete all\n"]
+            else:
+                settle = SETTLE_STEP
+            # A start on a fast band can overshoot through its off plates: at ss and 27 C band 15
+            # rose 0.1% above its end over 9 ns, where two windows once agreed 0.08% early
+            windows = 3 if k == 0 and guess > FAST_MHZ else 2
+            lines += wait_lines(f"{index}_{k}", settle, window_cycles(guess), chunk_steps(guess, step), windows)
+            before = levels
+        lines.append(f"let end_{index} = time[length(time) - 1]\nprint end_{index}\n")
+        lines.append(f"wrdata {out_dir}/run{index}.txt " + " ".join(SAVED) + "\n")
         lines.append("destroy all\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
@@ -531,7 +765,7 @@ def current_deck(corner, pairs, cells):
     lines.append(".control\n" + common.CONTROL_PREAMBLE)
     for code, temp in pairs:
         lines.append(f"option temp={temp:g}\n")
-        lines += _code_lines(vdd, code)
+        lines += control_lines(control_levels(vdd, 0, code))
         lines.append("op\nprint i(vitune)\ndestroy all\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
@@ -593,11 +827,23 @@ def _run_tuning_currents(corner, pairs, workers):
     return currents
 
 
-def point_cost(corner, point, direct=False, restart=False):
-    """Largest steps in a point's run, weighted for the tuning blocks in the transient."""
-    band, code, _ = point
-    stop = stop_time(band, code) + (RESTART_AT + RESTART_SETTLE - SETTLE if restart else 0.0)
-    return stop / time_step(corner, band, code) * (DIRECT_COST if direct else 1.0)
+# Typical settling of a start and of a band step at tt, to share the runs out between the workers
+TYPICAL_SETTLE = (8e-9, 4e-9)
+
+
+def run_cost(corner, run, direct=False, restart=False):
+    """A guess of a transient's steps, weighted for the tuning blocks in it."""
+    (band, code, _), _ = run[0]
+    span = 0.0
+    for k, (point, current) in enumerate(run):
+        guess = expected_mhz(corner.process, point[0], current, point[2]) * 1e6
+        settle = RESTART_AT + RESTART_SETTLE if restart else TYPICAL_SETTLE[min(k, 1)]
+        span += settle + (2 * window_cycles(guess / 1e6) + 1) / guess
+    return span / time_step(corner, band, code) * (DIRECT_COST if direct else 1.0)
+
+
+def window_counts(corner, run):
+    return [window_cycles(expected_mhz(corner.process, point[0], current, point[2])) for point, current in run]
 
 
 def balance(costs, workers):
@@ -621,10 +867,40 @@ def simulate(corner, points, workers=2, direct=False, currents=None, restart=Fal
 
 
 def simulate_sets(corner, sets, workers=2, currents=None):
-    """simulate for several (points, direct, restart) sets at once, results in the same order.
+    """simulate for several (points, direct, restart) sets at once, results in the same order."""
+    results = measure_sets(corner, sets, workers, currents)
+    for (points, direct, _), found in zip(sets, results):
+        if direct:
+            continue
+        for (band, code, temp), result in zip(points, found):
+            target = _target(currents, int(code), float(temp))
+            result["f_mhz"] *= (target / result["i_itune"]) ** CORRECTION_ALPHA
+            result["mirror_error"] = result["i_itune"] / target - 1
+    return results
 
-    The points of every set are shared out by their cost, so that the workers finish together;
-    a worker runs one ngspice session for each set it has points of.
+
+def _target(currents, code, temp):
+    return currents[(code, temp)] if currents else nominal_current(code)
+
+
+def _current_guess(currents, code, temp):
+    """The tuning current at a code that the mirror points do not hold, for scheduling only."""
+    known = sorted((c, i) for (c, t), i in (currents or {}).items() if t == temp)
+    if (code, temp) in (currents or {}):
+        return currents[(code, temp)]
+    if len(known) < 2:
+        return nominal_current(code)
+    return float(np.interp(code, [c for c, _ in known], [i for _, i in known]))
+
+
+def measure_sets(corner, sets, workers=2, currents=None, tolerate=False):
+    """Figures as read, before any correction, of several (points, direct, restart) sets.
+
+    Points on the kit mirror run in chains (chained); points on the tuning blocks and restarts
+    run alone, one transient each. The transients are shared out by their cost so that the
+    workers end together, with one ngspice session for each set that a worker has transients of.
+    tolerate: a point that can't be read or has not settled gives None, and a printed line,
+    instead of an error.
     """
     corner = _as_corner(corner)
     sets = [([(int(b), int(c), float(t)) for b, c, t in points], direct, restart)
@@ -632,45 +908,74 @@ def simulate_sets(corner, sets, workers=2, currents=None):
     if not all(points for points, _, _ in sets):
         raise BenchError("no points to simulate")
     _, cells = real_tuning(corner)
-    items = [(number, index) for number, (points, _, _) in enumerate(sets) for index in range(len(points))]
-    costs = [point_cost(corner, sets[n][0][i], sets[n][1], sets[n][2]) for n, i in items]
-    chunks = [[items[k] for k in chunk] for chunk in balance(costs, workers)]
+    plans = []
+    for points, direct, restart in sets:
+        amps = {p: (_current_guess(currents, p[1], p[2]) if direct else _target(currents, p[1], p[2]))
+                for p in points}
+        if restart:
+            runs = [[p] for p in points]
+        elif direct:
+            runs = code_chains(corner, points)
+        else:
+            runs = chained(corner, points, amps)
+        plans.append([[(p, amps[p]) for p in run] for run in runs])
+    # the runs on the tuning blocks, and restarts, go to one worker, since each session parses the deck
+    items = []
+    for number, (plan, (_, direct, restart)) in enumerate(zip(plans, sets)):
+        groups = [range(len(plan))] if direct or restart else [[k] for k in range(len(plan))]
+        items += [[(number, k) for k in group] for group in groups]
+    costs = [sum(run_cost(corner, plans[n][k], sets[n][1], sets[n][2]) for n, k in item) for item in items]
+    chunks = [[pair for k in chunk for pair in items[k]] for chunk in balance(costs, workers)]
 
-    def session(worker, number, indices):
-        points, direct, restart = sets[number]
+    def session(worker, number, ks):
+        _, direct, restart = sets[number]
         tag = "restart" if restart else ("direct" if direct else "worker")
-        start = RESTART_AT + RESTART_SETTLE if restart else SETTLE
         folder = corner.workdir(f"{tag}{worker}")
-        for old in folder.glob("point*.txt"):
+        for old in folder.glob("run*.txt"):
             old.unlink()
-        chosen = [points[i] for i in indices]
-        deck = deck_text(corner, chosen, folder, direct, cells, currents, restart)
-        common.run_ngspice(deck, folder, "ring")
-        return [measure_point(read_wrdata(folder / f"point{k}.txt"), corner.vdd, start)
-                for k in range(len(chosen))]
+        runs = [plans[number][k] for k in ks]
+        out = common.run_ngspice(deck_text(corner, runs, folder, direct, cells, restart), folder, "ring")
+        printed = common.values(out)
+        found = {}
+        for index, run in enumerate(runs):
+            wave = read_wrdata(folder / f"run{index}.txt")
+            for segment in run_segments(printed, index, [p for p, _ in run], window_counts(corner, run)):
+                try:
+                    found[segment.point] = measure_point(wave, corner.vdd, segment)
+                except BenchError as exc:
+                    if not tolerate:
+                        raise BenchError(f"{point_name(segment.point)}: {exc}") from None
+                    print(f"ring point {point_name(segment.point)}: {exc}")
+                    found[segment.point] = None
+        return found
 
     def job(worker):
         def run():
             found = {}
             for number in range(len(sets)):
-                indices = [i for n, i in chunks[worker] if n == number]
-                if indices:
-                    found.update(zip(((number, i) for i in indices), session(worker, number, indices)))
+                ks = [k for n, k in chunks[worker] if n == number]
+                if ks:
+                    found.update({(number, p): r for p, r in session(worker, number, ks).items()})
             return found
         return run
 
     found = {}
     for part in _in_parallel([job(w) for w in range(len(chunks))]):
         found.update(part)
-    results = []
-    for number, (points, direct, _) in enumerate(sets):
-        results.append([found[(number, index)] for index in range(len(points))])
-        if not direct:
-            for (band, code, temp), result in zip(points, results[-1]):
-                target = currents[(code, temp)] if currents else nominal_current(code)
-                result["f_mhz"] *= (target / result["i_itune"]) ** CORRECTION_ALPHA
-                result["mirror_error"] = result["i_itune"] / target - 1
-    return results
+    return [[found[(number, p)] for p in points] for number, (points, _, _) in enumerate(sets)]
+
+
+def settling_summary(results):
+    """One line on how far the points moved between their two windows, and the worst of them."""
+    moved = [(abs(r["change"]), p) for p, r in results if r is not None]
+    if not moved:
+        raise BenchError("no settled point to summarise")
+    worst, point = max(moved)
+    return (f"settling: {len(moved)} points read over two windows of equal whole cycles after "
+            f"{min(r['settle'] for _, r in results if r) * 1e9:.1f} to "
+            f"{max(r['settle'] for _, r in results if r) * 1e9:.1f} ns; change of f from the first window "
+            f"to the second: median {np.median([m for m, _ in moved]) * 100:.4f}%, at most "
+            f"{worst * 100:.4f}% ({point_name(point)}), against {SETTLED_PCT:g}%")
 
 
 def frequencies(corner, points, workers=2):
@@ -722,7 +1027,8 @@ def main(argv=None):
     at = dict(zip(points, results))
     grid = complete_mid_code({p: r["f_mhz"] for p, r in at.items()})
     direct = dict(zip(middle, middle_results))
-    simulated = sum(stop_time(b, c) for b, c, _ in points + middle + [again]) + RESTART_AT + RESTART_SETTLE - SETTLE
+    everything = list(zip(points, results)) + list(zip(middle, middle_results)) + [(again, restarted)]
+    simulated = sum(r["span"] for _, r in everything)
 
     print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, "
           f"temperatures {', '.join(f'{t:g}' for t in TEMPS)} C, corner temperature {tc:g} C")
@@ -821,7 +1127,8 @@ def main(argv=None):
           f"diode), over {len(gains)} band spans meeting {LOCK_RANGE_MHZ[0]:g} to {LOCK_RANGE_MHZ[1]:g} MHz at -40 and "
           f"125 C: {min(gains.values()):.3f} to {max(gains.values()):.3f}, worst {k_spread:+.1f}% from {K_DESIGN:g}; "
           f"the model bench's K uses the measured pump and resistors")
-    print(f"simulated {len(points) + len(middle)} points, {simulated * 1e9:.0f} ns in all, "
+    print(settling_summary(everything))
+    print(f"simulated {len(everything)} points, {simulated * 1e9:.0f} ns in all, "
           f"{args.workers} workers, wall time {time.time() - begin:.0f} s")
     return 0
 

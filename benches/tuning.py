@@ -105,14 +105,17 @@ def circuit(vdd, band, code):
     lines += [
         "Vfast fast_start 0 0\nVf0 f0 0 0\nVf1 f1 0 0\nVf2 f2 0 0\n",
         "Xbias en fast_start itune ibias_dac ibias_fvc vmid vdd 0 rentrack_bias\n",
-        f"Xidac en fast_start {ports} f0 f1 f2 ibias_dac itune vdd 0 rentrack_idac\n",
-        "Xgm vp vmid itune vdd 0 rentrack_fine_gm\n",
+        f"Xidac fast_start {ports} f0 f1 f2 ibias_dac itune vdd 0 rentrack_idac\n",
+        "Xgm vp vmid ifine vdd 0 rentrack_fine_gm\n",
         # Idle pump: up and down off, so Rp holds vp at vmid
         _buffered("up", 0), _buffered("upb", vdd), _buffered("dn", 0), _buffered("dnb", vdd),
         "Xcp up upb dn dnb pd_en irep vp vmid vdd 0 rentrack_cp\n",
-        # Sense of the current into the ring's itune diode, read as a voltage across 1 ohm
-        "Vsense itune itune_r 0\nHsense sense 0 Vsense 1\n",
-        "Xring en b0 b1 b2 b3 itune_r irep ck_div ck_out vdd 0 rentrack_ring\n",
+        # Sense of the current into the ring's two tuning inputs, read as a voltage across 1 ohm;
+        # the fine current reaches the same diode through R_f
+        "Vsense itune itune_r 0\nVsense_fine ifine ifine_r 0\n",
+        "Hsense sense_coarse 0 Vsense 1\nHsense_fine sense sense_coarse Vsense_fine 1\n",
+        _buffered("short", 0),
+        "Xring en b0 b1 b2 b3 itune_r ifine_r irep short ck_div ck_out vdd 0 rentrack_ring\n",
         "Xfvc_ref ibias_fvc ibias_fvc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
         "Xpre ck_div 0 0 vdd vdd pre_in sky130_fd_sc_hd__inv_2\n",
         "Xob ck_out 0 0 vdd vdd ob_in sky130_fd_sc_hd__inv_4\n",
@@ -125,7 +128,7 @@ def noise_deck(corner, band, code, out_dir, sweep=(1, SPOT[0], SPOT[-1])):
              circuit(corner.vdd, band, code)]
     # KLU gives wrong .noise results, so this deck keeps the default solver
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
-    lines.append(f"option temp={corner.temp:g}\nop\nprint i(vsense)\n")
+    lines.append(f"option temp={corner.temp:g}\nop\nlet tuning_current = i(vsense) + i(vsense_fine)\nprint tuning_current\n")
     per_decade, start, stop = sweep
     lines.append(f"noise v(sense) vdd dec {int(per_decade)} {start:g} {stop:g} 1\n")
     lines.append(f"setplot noise1\nwrdata {out_dir}/noise.txt all\n")
@@ -163,7 +166,7 @@ def run_noise(corner, code, band=BAND, tag=None, sweep=(1, SPOT[0], SPOT[-1])):
     corner's temperature with vp held at vmid by the idle pump."""
     folder = corner.workdir(tag or f"noise{code}")
     out = common.run_ngspice(noise_deck(corner, band, code, folder, sweep), folder, "noise")
-    found = re.findall(r"^i\(vsense\)\s*=\s*(\S+)", out, re.M)
+    found = re.findall(r"^tuning_current\s*=\s*(\S+)", out, re.M)
     if len(found) != 1:
         raise BenchError(f"{folder}: no tuning current printed")
     current = float(found[0])
@@ -195,7 +198,7 @@ def main(argv=None):
         runs = dict(zip(CODES, pool.map(lambda code: run_noise(corner, code), CODES)))
 
     print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, {corner.temp:g} C; band {BAND}, "
-          f"vp held at vmid by the idle pump's Rp; .noise of the current into the ring's itune diode")
+          f"vp held at vmid by the idle pump's Rp; .noise of the current into the ring's tuning inputs")
     spot = {f: {} for f in SPOT}
     for code, (frequencies, power, current) in runs.items():
         rel = relative(power, current)

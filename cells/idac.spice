@@ -1,4 +1,4 @@
-.subckt rentrack_idac en fast_start t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 d0 d1 d2 d3 d4 f0 f1 f2 ibias idac vdd vss
+.subckt rentrack_idac fast_start t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 d0 d1 d2 d3 d4 f0 f1 f2 ibias idac vdd vss
 
 * REFERENCE
 * The 10 uA from the bias flows through the cascode and Rc, so the cascode gate vc
@@ -387,11 +387,10 @@ Xdcut dsum vdd dtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 Xdd0 dtune dtune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 4.4 uA/um at mid code, the ring's 4.3
 Xdd1 dtune dtune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* OUTPUT SWITCH
-* In standby Xcut opens and Xpark takes the whole sum, so every unit keeps its
-* operating point and its gate charge, and wakes like a code change.
-Xcut isum en idac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 70 uA full scale with itune at 0.9 V, ss, 1.71 V, -40 C
-Xpark isum en vss vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; holds isum near itune at full scale
+* OUTPUT
+* The sum runs into itune in standby too, so the ring's filtered lines stay charged and a wake is
+* no code change for them.
+Xcut isum vdd idac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; always on, as Xdcut; 70 uA full scale with itune at 0.9 V, ss, 1.71 V, -40 C
 
 * WIRING
 Cw_vc vc vss 30f ; 300 um route along the array

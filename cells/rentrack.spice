@@ -1,4 +1,4 @@
-.subckt rentrack ref_in ref_logic en fast_start pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2 t0 t1 t2 t3
+.subckt rentrack ref_in ref_logic en fast_start line_short pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2 t0 t1 t2 t3
 + t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26
 + t27 t28 t29 t30 d0 d1 d2 d3 d4 f0 f1 f2 early faster done clk_out vdd vss
 
@@ -10,6 +10,7 @@ Xref3 ref_n vss vss vdd vdd ref_logic sky130_fd_sc_hd__clkinv_4 $ clock of the l
 * CONTROL INPUTS FROM THE LOGIC
 Xk_en en vss vss vdd vdd en_k sky130_fd_sc_hd__buf_2
 Xk_fast_start fast_start vss vss vdd vdd fast_start_k sky130_fd_sc_hd__buf_2
+Xk_line_short line_short vss vss vdd vdd line_short_k sky130_fd_sc_hd__buf_2
 Xk_pd_en pd_en vss vss vdd vdd pd_en_k sky130_fd_sc_hd__buf_2
 Xk_div_rst div_rst vss vss vdd vdd div_rst_k sky130_fd_sc_hd__buf_2
 Xk_fvc_en fvc_en vss vss vdd vdd fvc_en_k sky130_fd_sc_hd__buf_2
@@ -63,11 +64,11 @@ Xk_f2 f2 vss vss vdd vdd f2_k sky130_fd_sc_hd__buf_2
 
 * BIAS AND OSCILLATOR
 Xbias en_k fast_start_k itune ibias_dac ibias_fvc vmid vdd vss rentrack_bias
-Xring en_k b0_k b1_k b2_k b3_k itune irep ck_div ck_out vdd vss rentrack_ring
-Xidac en_k fast_start_k t0_k t1_k t2_k t3_k t4_k t5_k t6_k t7_k t8_k t9_k t10_k t11_k t12_k t13_k t14_k
+Xring en_k b0_k b1_k b2_k b3_k itune ifine irep line_short_k ck_div ck_out vdd vss rentrack_ring
+Xidac fast_start_k t0_k t1_k t2_k t3_k t4_k t5_k t6_k t7_k t8_k t9_k t10_k t11_k t12_k t13_k t14_k
 + t15_k t16_k t17_k t18_k t19_k t20_k t21_k t22_k t23_k t24_k t25_k t26_k t27_k t28_k
 + t29_k t30_k d0_k d1_k d2_k d3_k d4_k f0_k f1_k f2_k ibias_dac itune vdd vss rentrack_idac
-Xgm vp vmid itune vdd vss rentrack_fine_gm
+Xgm vp vmid ifine vdd vss rentrack_fine_gm
 
 * PROPORTIONAL PATH
 Xpfd ref div pd_en_k up upb dn dnb vdd vss rentrack_pfd
@@ -99,6 +100,8 @@ Cw_dnb dnb vss 3.0f $ 30 um
 Cw_vp vp vss 6.0f $ 60 um
 Cw_vmid vmid vss 15.0f $ 150 um
 Cw_itune itune vss 8.0f $ 80 um
+Cw_ifine ifine vss 6.0f $ 60 um
+Cw_line_short line_short_k vss 4.0f $ 40 um
 Cw_irep irep vss 6.0f $ 60 um
 Cw_ck_div ck_div vss 4.0f $ 40 um
 Cw_ck_out ck_out vss 6.0f $ 60 um

@@ -1,7 +1,8 @@
-.subckt rentrack_ring_stage inp inn outp outn nbias pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss
+.subckt rentrack_ring_stage inp inn outp outn nbias pbias fbias vsn vdp s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss
 * STARVING SOURCES
-Xtail ns nbias vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.3 nf=51 ad=14.79 as=14.79 pd=106 ps=106 $ 2.55 diode units, 440 uA at mid code, so the top band reaches 950 MHz at ss, 2x Lmin for flicker
-Xhead ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=204 l=0.3 nf=51 ad=29.58 as=29.58 pd=212 ps=212 $ 2.55x the PMOS diode, 2x Lmin for flicker
+Xtail ns nbias vsn vss sky130_fd_pr__nfet_01v8 w=98 l=0.3 nf=49 ad=14.21 as=14.21 pd=102 ps=102 $ with Xtailf 2.55 diode units, 440 uA at mid code, so the top band reaches 950 MHz at ss, 2x Lmin for flicker
+Xtailf ns fbias vsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=8.58 ps=8.58 $ fine tail, the same 2 um fingers: a 25th of the tail current, which the fine current moves in lock
+Xhead ps pbias vdp vdd sky130_fd_pr__pfet_01v8 w=204 l=0.3 nf=51 ad=29.58 as=29.58 pd=212 ps=212 $ 2.55x the PMOS diode, 2x Lmin for flicker
 Cw_ns ns vss 3f $ 30 um route
 Cw_ps ps vss 3f $ 30 um route
 
@@ -80,32 +81,111 @@ Xn2 out y vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 Cw_y y vss 0.5f $ 5 um route
 .ends rentrack_ring_tap
 
-.subckt rentrack_ring en b0 b1 b2 b3 itune irep ck_div ck_out vdd vss
+.subckt rentrack_ring en b0 b1 b2 b3 itune ifine irep short ck_div ck_out vdd vss
 * ITUNE DIODE AND REPLICA
-Xd0 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, 20 uA at mid code, 5 uA/um: gm/ID 14.7, Vgs 0.75 V (nfet_01v8_tt_vds0p3 table)
-Xd1 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd2 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd3 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd4 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd5 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd6 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd7 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd8 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xd9 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-Xrep irep itune vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.3 ad=1.175 as=1.175 pd=8.68 ps=8.68 $ I_ring/10 into the pump diode, which sits higher than itune: 0.094 measured with 3.8, 0.110 with 4.3
+* The base and DAC currents keep flowing into the diode in standby, so the filtered lines below
+* stay charged and a wake disturbs them only by the stages' own gate charge.
+Xd0 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, 20 uA at mid code, 5 uA/um: gm/ID 14.7, Vgs 0.75 V (nfet_01v8_tt_vds0p3 table)
+Xd1 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd2 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd3 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd4 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd5 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd6 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd7 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd8 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xd9 itune itune dsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+Xrep irep nf rsrc vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.3 ad=1.175 as=1.175 pd=8.68 ps=8.68 $ I_ring/10 into the pump diode, which sits higher than itune: 0.094 measured with 3.8, 0.110 with 4.3
+
+* LINE FILTERS
+* The diodes' flicker and thermal noise reached every stage at once: 147 ppb of f per rtHz at
+* 1 MHz, 38 ppb of it thermal, which no area removes. 80 Mohm into 14 pF puts the corner near
+* 140 Hz. The resistor's own 4kTR is then the largest part left, and it falls as 1/sqrt(R) above
+* the corner, where the loop's filtered integral path no longer suppresses it. The small capacitor
+* keeps the shorted line quick: it settles with the diodes' gm, in about 6 ns.
+* Outside lock the logic shorts both filters and R_f, so band search, pull-in and wake see the
+* lines as if unfiltered.
+Xrfn1 itune rfn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088 $ 8 Mohm, ten in series
+Xrfn2 rfn1 rfn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn4 rfn3 rfn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn5 rfn4 rfn5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn6 rfn5 rfn6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn7 rfn6 rfn7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn8 rfn7 rfn8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn9 rfn8 rfn9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfn10 rfn9 nf vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xcfn1 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42 $ 2 pF each, inverted at the line's 0.7 V
+Xcfn2 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xcfn3 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xcfn4 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xcfn5 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xcfn6 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xcfn7 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xshn itune short nf itune sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ about 150 ohm; own p-well at itune, so no junction leaks into nf
+Xshnq nf shortb nf itune sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half-size dummy takes back the short's channel charge
+
+* FINE INPUT
+* The fine current crosses R_f into the diode. Its DC part reaches every stage through the
+* filtered lines, and in lock its fast part moves only the fine tails, a 25th of the tail
+* current, by i_fine * R_f on their gates. The fast gain is then gm_d R_f over the full gain,
+* gm_d being the diodes'. A poly R_f made it 128% at -40 C and 77% at 125 C (tt), as the
+* diodes' gm/ID falls with temperature, which took the bandwidth out of its window. R_f is
+* therefore a channel: Xfr sits at Vds = 0 with the gate-source voltage of Xfg, which runs at
+* the diodes' current density on a copy of the head current, so its conductance is n gm of Xfg
+* and follows gm_d by sizes alone. Its noise is that of a resistor of the same value; the gate
+* line's own noise only modulates a conductance that carries the small fine current.
+Xfs vg pf vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ the heads' density, 3.4 uA, 2% of the diodes' current, so it follows the code
+Xfg vg vg itune itune sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ the diodes' density; LVT and its own p-well at itune, so vg stays below vdd at ss and -40 C
+Xfr ifine vg itune itune sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ Xfg's twin: R_f = 1 / (n gm of Xfg), near 16 kohm at tt, so gm_d R_f near 24 and the fast gain matches the full gain
+Cw_vg vg vss 1f $ 10 um route
+Xshf ifine short itune vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outside lock the fine current meets the diode directly
+Cw_ifine ifine vss 2f $ 20 um route
 
 * PMOS BIAS
-Xpf pbias itune vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=5.8 as=5.8 pd=42 ps=42 $ copies I_ring into the PMOS diode
-Xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=10 ad=11.6 as=11.6 pd=82 ps=82 $ PMOS diode, 2.5 uA/um: gm/ID 10.9 (pfet_01v8_tt_vds0p3 table), 2x Lmin for flicker
+Xpf pd nf fsrc vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=5.8 as=5.8 pd=42 ps=42 $ copies I_ring into the PMOS diode
+Xpd pd pd psrc vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=10 ad=11.6 as=11.6 pd=82 ps=82 $ PMOS diode, 2.5 uA/um: gm/ID 10.9 (pfet_01v8_tt_vds0p3 table), 2x Lmin for flicker
+Xrfp1 pd rfp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088 $ 8 Mohm, ten in series
+Xrfp2 rfp1 rfp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp3 rfp2 rfp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp4 rfp3 rfp4 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp5 rfp4 rfp5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp6 rfp5 rfp6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp7 rfp6 rfp7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp8 rfp7 rfp8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp9 rfp8 rfp9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xrfp10 rfp9 pf vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
+Xcfp1 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42 $ 2 pF each, 6 pF; the heads' line moves f a quarter as much as the tails'
+Xcfp2 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xcfp3 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xshp pd short pf pd sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ NMOS, since the line sits near 0.75 V, where a PMOS short barely conducts; own p-well at pd
+Xshpq pf shortb pf pd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half-size dummy
+Ccomp pf enb 150f $ cancels most of the heads' gate charge at the wake, when vdp returns from about 1.2 V
+Ccompn nf enb 20f $ and most of the tails' gate charge, as they leave triode
 Cw_itune itune vss 5f $ 50 um route
-Cw_pbias pbias vss 5f $ 50 um route
+Cw_nf nf vss 5f $ 50 um route
+Cw_pd pd vss 3f $ 30 um route
+Cw_pf pf vss 5f $ 50 um route
+
+* STAGE SUPPLY SWITCHES
+* Standby opens the stages' common source rails and leaves every bias line as it is. Each copy
+* of the lines carries a switch of the same size for its current, so its degeneration matches.
+Xcsn vsn en vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.2 mA of tails at about 2 ohm
+Xcsp vdp enb vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the heads' rail
+Xdsw dsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=3 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, Xcsn over 12.75
+Xfsw fsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=3 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, as Xdsw
+Xrsw rsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ always on, a tenth of Xdsw
+Xpsw psrc vss vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=0.15 nf=6 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, Xcsp over 12.75
+Cw_vsn vsn vss 20f $ 200 um route along the stages
+Cw_vdp vdp vss 20f $ 200 um route along the stages
 
 * ENABLE
-Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable inverter
-Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ enable inverter
-Xoffn itune enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stopped: tails off
-Xoffp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stopped: heads off
-Cw_enb enb vss 1f $ 10 um route
+Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the 400 um rail switch
+Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable inverter
+Xsip shortb short vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short inverter, for the dummies
+Xsin shortb short vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short inverter
+Cw_enb enb vss 2f $ 20 um route
+Cw_shortb shortb vss 1f $ 10 um route
 
 * BAND SWITCH DRIVERS
 Xs0p s0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high band bit removes its capacitor
@@ -151,11 +231,11 @@ Cw_pb2 pb2 vss 10f $ 100 um route
 Cw_pb3 pb3 vss 10f $ 100 um route
 
 * FIVE STAGES, LAST ONE CLOSES THE LOOP
-X1 p5 n5 p1 n1 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
-X2 p1 n1 p2 n2 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
-X3 p2 n2 p3 n3 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
-X4 p3 n3 p4 n4 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
-X5 p4 n4 p5 n5 itune pbias s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X1 p5 n5 p1 n1 nf pf ifine vsn vdp s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X2 p1 n1 p2 n2 nf pf ifine vsn vdp s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X3 p2 n2 p3 n3 nf pf ifine vsn vdp s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X4 p3 n3 p4 n4 nf pf ifine vsn vdp s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
+X5 p4 n4 p5 n5 nf pf ifine vsn vdp s0 s1 s2 s3 pb0 pb1 pb2 pb3 vdd vss rentrack_ring_stage
 
 * START STATE WHILE STOPPED
 * While en is low, p1 n2 p3 n4 p5 are pulled low, so en rising starts the ring from a defined differential state

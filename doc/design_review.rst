@@ -4,8 +4,10 @@ Design review
 The plan was reviewed against the specification before design started, and a second
 review added two cases (S1, S2). The first transistor loop was then reviewed from its
 netlists and its sign-off run (R13 to R26), and the redesigned ring and bias from theirs and a
-``.noise`` run of the tuning current (R27 to R32). P1 was found in the project's own
-sign-off waveforms. Each row gives the failing case, its severity, the fix
+``.noise`` run of the tuning current (R27 to R32), and the ring's own bias lines and the
+sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
+R37). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
+runs and P3 in the model with the logic's lock detector. Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -330,7 +332,79 @@ yet; the same item is listed in ``signoff/pending``.
        and 0.64%, the most on the upper bands at 125 C; 0 of 92 points at tt, 0 of 90 at ss and 1 of 90
        at ff kept every period within 0.05% of the settled one from 3 ns on.
      - biases the range, overlap, drift, top-band and gain rows by up to 0.6%
-     - To come: open each point's window after the ring has settled, judged on its own
-       periods, and print the settled frequency; listed in ``signoff/pending``
-       (``ring_point_settling``).
-     - The waveforms of the ring bench's points in the sign-off run; the 30 ns run above.
+     - Each transient steps through a chain of points of one temperature and current whose
+       bands step by clearing bits, with the line filters shorted, and a point is read once
+       two windows of equal whole cycles after it agree within 0.02%; the model bench reads
+       its points the same way (``ring.measure_sets``).
+     - The ring bench prints the settling of every point: at tt (``signoff sim`` of the ring
+       bench, schematic, 23 December 2026) 93 points read after 1.2 to 38.4 ns, the two
+       windows differing by a median of 0.0146% and at most 0.0295%; the model bench at ss
+       62 points, median 0.0157%, at most 0.0208%. ``tests/test_ring.py`` covers the
+       windows, the chains and a point that never settles.
+   * - R33
+     - The ring's own bias lines carried more noise than the tuning current that feeds them:
+       the ten itune diode units and the PMOS copy gave 147 ppb of f per rtHz at 1 MHz at tt,
+       26.1 ps behind the loop against a 3 ps share.
+     - blocks jitter
+     - The tails' and heads' lines are low-passed by 80 Mohm into 14 pF and 6 pF (about
+       130 Hz), shorted by ``line_short`` outside lock; the fine current crosses R_f into the
+       diode, and its voltage drives a fine tail in each stage (the ring's bias-line failure
+       note).
+     - The lines bench (``.noise`` through each line's d ln f / dV measured on the
+       transistor ring, silent xhigh poly given 4kTR; its known answers in
+       ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 2.19 ps
+       at tt (``signoff sim`` of the model bench, schematic, 23 December 2026), 2.76 ps at
+       ss.
+   * - R34
+     - The sign-off's work outgrows a machine of two cores.
+     - blocks landings on a small machine
+     - Each bench prints its user and system time and ``.ci/run`` its own; the FVC's
+       conversions share one start, the bias and divider benches run shorter decks. The
+       settled grid (P1) and the lines run in the model bench cost more than these save.
+     - The loop note's table of CPU-time ratios, each bench beside its earlier version in
+       one job at tt; the work budget stands in ``signoff/pending`` with its ratio
+       (``ci_work_budget``).
+   * - R35
+     - A fine input of its own needs a standing current that the replica does not copy and
+       whose flicker reaches every stage.
+     - risks bandwidth, jitter, drift
+     - No standing current: the fine current meets the diode through R_f, so the replica,
+       which copies the filtered tails' line, carries it with the coarse current, and the DAC
+       span is unchanged. A diode of its own with 20 uA was tried and gave 2.85 ps.
+     - The lines bench lists the fine input as its own group (0.9 ps at ss); the model bench
+       prints K, I_rep/I_ring and the bandwidth from the replica as built (K 0.216 and
+       2.07 MHz at ss, 2.28 MHz at tt).
+   * - R36
+     - A filtered line keeps its time constant through standby, band search and the grid.
+     - blocks wake, band search
+     - The base and DAC currents keep flowing into the diodes through standby and the stages
+       stop by switches in their source rails; ``line_short`` shorts both filters and R_f
+       outside lock; the grid holds them shorted.
+     - The bias bench's wake rows, the line_short checks of ``tests/rtl/tb_rentrack_logic.sv``
+       and the grid's settling line (P1).
+   * - R37
+     - Degeneration is bounded by the DAC's and the stages' headroom at ss, 1.71 V, -40 C.
+     - blocks range at ss
+     - No degeneration: the filters take the diodes' noise, and only the fine input's gate
+       line (vg, 0.18 V below the supply at ss and -40 C) is added above itune.
+     - Ring rows at every corner in the sign-off run; the corner crossings are to be rerun
+       (``crossings_redesign``).
+   * - P2
+     - R_f of poly made the fine input's fast gain gm_d R_f follow the diodes' gm/ID: 128%
+       of the full gain at -40 C and 77% at 125 C (tt), which took the bandwidth at ss to
+       1.35 MHz.
+     - blocks bandwidth
+     - R_f is a channel at Vds = 0 biased by its twin at the diodes' density, so gm_d R_f is
+       a ratio of sizes.
+     - The lines bench at tt (-40, 27, 125 C), ss and ff: 98.7 to 103.7% of the full gain;
+       the model bench's bandwidth row.
+   * - P3
+     - The model opens the line filters once the tracking Ki is in force, by a count of
+       cycles, while the logic opens them on its lock flag. A model run with the logic's lock
+       detector (balance 8, spread 4, windows of 64 cycles) on the model tests' synthetic
+       ring with a 740 Hz filter pole toggled lock about every six windows and left a
+       104 kHz tone of -28 dBc: with the filters open the integral path reaches the ring only
+       through their pole, and the bang-bang count leaves the balance window.
+     - risks lock, spur
+     - To come; listed in ``signoff/pending`` (``line_lock_detector``).
+     - The same run, from the model's kernel with the lock detector added.

@@ -114,13 +114,13 @@ def test_slope_chain_sums_the_lines():
 
 def test_wave_must_have_its_columns(tmp_path):
     path = tmp_path / "run0.txt"
-    path.write_text(" time v(ck_div)\n0 0\n1e-12 0.1\n2e-12 0.2\n3e-12 0.3\n")
+    path.write_text(" time v(xring.p2) v(xring.n2)\n0 0 1.8\n1e-12 0.1 1.7\n2e-12 0.2 1.6\n3e-12 1.5 0.3\n")
     t, v = lines.read_wave(path)
-    assert t.size == 4 and v[-1] == pytest.approx(0.3)
-    path.write_text(" time v(other)\n0 0\n1e-12 0.1\n2e-12 0.2\n3e-12 0.3\n")
+    assert t.size == 4 and v[-1] == pytest.approx(1.2) and v[0] == pytest.approx(-1.8)
+    path.write_text(" time v(other) v(xring.n2)\n0 0 0\n1e-12 0.1 0\n2e-12 0.2 0\n3e-12 0.3 0\n")
     with pytest.raises(common.BenchError, match="not a waveform"):
         lines.read_wave(path)
-    path.write_text(" time v(ck_div)\n0 0\n1e-12 x\n2e-12 0.2\n3e-12 0.3\n")
+    path.write_text(" time v(xring.p2) v(xring.n2)\n0 0 0\n1e-12 x 0\n2e-12 0.2 0\n3e-12 0.3 0\n")
     with pytest.raises(common.BenchError, match="unreadable"):
         lines.read_wave(path)
     with pytest.raises(common.BenchError, match="missing"):
@@ -144,6 +144,7 @@ def test_wave_must_have_its_columns(tmp_path):
     ("onoise.m.xring.xeip.msky130_fd_pr__pfet_01v8.id", "other ring"),
     ("onoise.m.xbias.xbase.msky130_fd_pr__pfet_01v8_lvt.1overf", "tuning current"),
     ("onoise_r.xgm.xrg1.x0.rbody_thermal", "tuning current"),
+    ("onoise.m.xcp.xups.msky130_fd_pr__pfet_01v8.1overf", "pump and Rp"),
     ("onoise.m.xbb0.x0.msky130_fd_pr__nfet_01v8.id", "bench"),
 ])
 def test_group_of_each_spelling(name, group):
@@ -189,3 +190,66 @@ def test_silent_kit_resistor_is_given_4ktr(known):
 
 def test_slopes_weight_the_lines(known):
     assert known["chain_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+# FILTERS
+def filtered(freq, pole=750.0, fast=0.03, fine_fast=0.95, full=2e-3 + 1e-4j):
+    coarse = full * (fast + (1 - fast) / (1 + 1j * freq / pole))
+    fine = full * (fast + fine_fast + (1 - fast) / (1 + 1j * freq / pole))
+    return coarse, fine
+
+
+def test_filter_fit_known_answers():
+    freq = np.geomspace(1.0, 1e6, 61)
+    coarse, fine = filtered(freq)
+    pole, fast, fine_fast = lines.line_filter_fit(freq, coarse, fine)
+    assert pole == pytest.approx(750.0, rel=0.01)
+    assert fast == pytest.approx(0.03, abs=0.005)
+    assert fine_fast == pytest.approx(0.95, abs=0.01)
+    pole, fast, fine_fast = lines.line_filter_fit(freq, *filtered(freq, pole=1500.0, fast=0.01, fine_fast=0.5))
+    assert pole == pytest.approx(1500.0, rel=0.01) and fine_fast == pytest.approx(0.5, abs=0.01)
+
+
+def test_filter_fit_refuses_an_unfiltered_line_and_a_short_sweep():
+    freq = np.geomspace(1.0, 1e6, 61)
+    flat = np.full(freq.size, 2e-3 + 0j)
+    with pytest.raises(common.BenchError, match="not a filtered line"):
+        lines.line_filter_fit(freq, flat, flat)
+    with pytest.raises(common.BenchError, match="does not reach"):
+        lines.line_filter_fit(freq[:30], *[c[:30] for c in filtered(freq)])
+    with pytest.raises(common.BenchError, match="match"):
+        lines.line_filter_fit(freq, filtered(freq)[0][:-1], filtered(freq)[1])
+
+
+def test_transfer_table_must_be_complex_and_rising(tmp_path):
+    path = tmp_path / "coarse.txt"
+    path.write_text(" frequency v(fn)\n1 1e-3 0\n10 9e-4 -1e-4\n100 5e-4 -4e-4\n1000 1e-4 -1e-4\n")
+    freq, value = lines.read_transfer(path)
+    assert freq[-1] == 1000 and value[1] == pytest.approx(9e-4 - 1e-4j)
+    path.write_text(" frequency v(fn)\n1 1e-3\n10 9e-4\n100 5e-4\n1000 1e-4\n")
+    with pytest.raises(common.BenchError, match="real and imaginary"):
+        lines.read_transfer(path)
+    path.write_text(" frequency v(fn)\n10 1e-3 0\n1 9e-4 0\n100 5e-4 0\n1000 1e-4 0\n")
+    with pytest.raises(common.BenchError, match="rise"):
+        lines.read_transfer(path)
+
+
+# ONE TRANSIENT FOR EVERY OFFSET
+def test_windows_follow_each_other():
+    windows = lines.sensitivity_windows(3, first=40e-9, settle=12e-9, window=10e-9)
+    assert windows == [(40e-9, 50e-9), (62e-9, 72e-9), (84e-9, 94e-9)]
+    with pytest.raises(common.BenchError):
+        lines.sensitivity_windows(0)
+
+
+def test_each_line_steps_only_for_its_own_runs():
+    runs = lines.sensitivity_runs({"n": "nf", "p": "pf"})
+    assert runs == [(None, 0.0), ("n", lines.OFFSET), ("n", -lines.OFFSET), ("p", lines.OFFSET), ("p", -lines.OFFSET)]
+    windows = lines.sensitivity_windows(len(runs), first=40e-9, settle=12e-9, window=10e-9)
+    points = np.array(lines.line_pwl(runs, windows, "n").split(), dtype=float).reshape(-1, 2)
+    level = lambda t: float(np.interp(t, points[:, 0], points[:, 1]))  # noqa: E731
+    assert [level(0.5 * (a + b)) for a, b in windows] == pytest.approx([0, 2e-3, -2e-3, 0, 0])
+    other = np.array(lines.line_pwl(runs, windows, "p").split(), dtype=float).reshape(-1, 2)
+    assert [float(np.interp(0.5 * (a + b), other[:, 0], other[:, 1])) for a, b in windows] == pytest.approx(
+        [0, 0, 0, 2e-3, -2e-3])
+    assert np.all(np.diff(points[:, 0]) > 0) and np.all(np.diff(other[:, 0]) > 0)

@@ -115,6 +115,7 @@ def test_settling_top_swaps_ring_and_divider():
     assert "ring_divider_model" in text
     assert "rentrack_prescaler" not in text and "rentrack_swallow" not in text
     assert ".subckt rentrack_settling" in text
+    assert "Xring en_k b0_k b1_k b2_k b3_k itune ifine irep line_short_k div ck_out vdd vss ring_divider_model" in text
 
 
 def test_step_count_reads_rusage_and_refuses_a_missing_line():
@@ -139,8 +140,10 @@ def test_track_shift_reads_the_loop_logic(tmp_path):
 def test_ring_sense_device_copies_one_diode_without_drain_junction():
     devices = loop.ring_input_devices()
     sense, count = loop.ring_sense_device(devices)
-    fields = sense.split()
-    assert fields[:5] == ["Xsense", "dsense", "itune", "vss", "vss"]
+    fields = sense.splitlines()[0].split()
+    assert fields[:5] == ["Xsense", "dsense", "itune", "ssense", "vss"]
+    assert sense.splitlines()[1] == "Essense ssense vss dsrc vss 1"
+    assert "Xrep irep itune rsrc vss" in devices and "Xdsw dsrc vdd vss vss" in devices
     assert "ad=0" in fields and "pd=0" in fields
     diodes = [line for line in devices.splitlines() if line.split()[1:3] == ["itune", "itune"]]
     assert count == len(diodes) > 1
@@ -150,6 +153,7 @@ def test_ring_sense_device_copies_one_diode_without_drain_junction():
 def test_ring_sense_device_refuses_unlike_or_missing_diodes():
     like = "Xa itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1 pd=1\n"
     assert loop.ring_sense_device(like * 3)[1] == 3
+    assert loop.ring_sense_device(like * 3)[0].split()[:4] == ["Xsense", "dsense", "itune", "vss"]
     with pytest.raises(BenchError):
         loop.ring_sense_device(like + "Xb itune itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=1 pd=1\n")
     with pytest.raises(BenchError):
@@ -223,9 +227,10 @@ def test_deck_drives_the_fine_bits_from_the_logic(tmp_path):
     bridge = next(index for index, line in enumerate(lines) if line.startswith("Aout "))
     digital = lines[logic_out + 1].split("]")[0].lstrip("+ [").split()
     analog = lines[bridge + 1].split("]")[0].lstrip("+ [").split()
-    assert digital[-3:] == ["fine2_d", "fine1_d", "fine0_d"] and analog[-3:] == ["f2", "f1", "f0"]
+    assert digital[-4:] == ["fine2_d", "fine1_d", "fine0_d", "line_short_d"]
+    assert analog[-4:] == ["f2", "f1", "f0", "line_short"]
     assert lines[bridge].split("[")[1].split("]")[0].split() == digital
-    assert len(digital) == len(analog) == 4 + 31 + 5 + 3
+    assert len(digital) == len(analog) == 4 + 31 + 5 + 3 + 1
 
 
 def _ring_table(step=1.084, span=0.3):

@@ -236,18 +236,6 @@ def test_wake_follows_the_rtl():
     assert rtl["RELEASE_CYCLES"] == bench.RELEASE_CYCLES
 
 
-def test_ring_point_known_frequency():
-    t = np.arange(0, 11e-9, 5e-12)
-    wave = {"time": t, "v(ck_div)": 0.9 + 0.9 * np.sin(2 * math.pi * 600e6 * t),
-            "i(vitune)": np.full(t.size, 2e-4)}
-    frequency, current = bench.ring_point(wave, 1.8)
-    assert frequency == pytest.approx(600e6, rel=1e-4)
-    assert current == pytest.approx(2e-4)
-    wave["v(ck_div)"] = np.full(t.size, 1.8)
-    with pytest.raises(bench.BenchError):
-        bench.ring_point(wave, 1.8)
-
-
 def test_aligned_moves_frequency_to_the_target_current():
     targets = {(0, t): 150e-6 for t in bench.END_TEMPS}
     targets.update({(1023, t): 220e-6 for t in bench.END_TEMPS})
@@ -282,6 +270,140 @@ def test_aligned_keeps_a_point_that_did_not_run():
     assert result[(3, 1023, 125.0)] == pytest.approx(1e9 * targets[(1023, 125.0)] ** 0.8)
 
 
+def test_aligned_takes_the_alpha_of_the_nearest_band_either_way():
+    for near, far in ((0.8, 0.6), (0.6, 0.8)):
+        targets, found = {}, {}
+        for code, base in ((0, 150e-6), (512, 185e-6), (1023, 220e-6)):
+            targets[(code, -40.0)] = base
+        for band, alpha in ((3, near), (9, far)):
+            for code in (0, 1023):
+                found[(band, code, -40.0)] = (1e9 * targets[(code, -40.0)] ** alpha, targets[(code, -40.0)])
+        found[(5, 512, -40.0)] = (600e6, 0.98 * targets[(512, -40.0)])
+        result = bench.aligned(found, targets)
+        assert result[(5, 512, -40.0)] == pytest.approx(600e6 / 0.98 ** near, rel=1e-9)
+
+
+# LEAN GRID
+
+def test_grid_points_hold_the_middle_bands_and_the_first_decisions():
+    points = bench.grid_points((-40.0, 0.0, 27.0, 85.0, 125.0))
+    assert len(points) == len(set(points)) == 5 * 4 + 2 * 3
+    assert all(code == bench.MID_CODE for _, code, _ in points)
+    assert {b for b, _, t in points if t == 27.0} == set(bench.MIDDLE_BANDS)
+    assert {b for b, _, t in points if t == 125.0} == set(bench.MIDDLE_BANDS) | {4, 8, 12}
+
+
+def test_searches_cover_the_ramps_and_the_corner():
+    assert bench.searches(27.0) == [(520e6, -40.0), (520e6, 125.0), (720e6, -40.0), (720e6, 125.0), (640e6, 27.0)]
+    assert len(bench.searches(125.0)) == 5
+
+
+def mid_points(fit_points):
+    return {k: v for k, v in fit_points.items() if k[1] == bench.MID_CODE}
+
+
+def test_mid_frequency_follows_the_fit(fit):
+    frequency = mid_points(synthetic_points()[0])
+    for band in (2, 7, 12):
+        assert bench.mid_frequency(frequency, band, 27.0) == pytest.approx(fit._mid_frequency(band, 27.0), rel=1e-12)
+    assert bench.mid_frequency(frequency, 5, 27.0) == frequency[(5, 512, 27.0)]
+    del frequency[(7, 512, 125.0)]
+    assert bench.mid_frequency(frequency, 7, 27.0) is None
+    assert bench.mid_frequency(frequency, 7, 125.0) is None
+    with pytest.raises(bench.BenchError):
+        bench.mid_frequency({k: v for k, v in frequency.items() if k[2] != 27.0}, 6, 27.0)
+
+
+def ladder(ratio=1.1):
+    return {(b, bench.MID_CODE, -40.0): 500e6 * ratio ** b for b in range(16)}
+
+
+def test_search_bands_known_answer():
+    # 500 MHz * 1.1 ** b: 640 MHz falls between band 2 (605) and band 3 (666)
+    assert bench.search_bands(ladder(), 640e6, -40.0) == ({8, 4, 2, 3}, set())
+    assert bench.search_bands(ladder(), 5e9, -40.0) == ({8, 12, 14, 15}, set())
+    assert bench.search_bands(ladder(), 400e6, -40.0) == ({8, 4, 2, 1, 0}, set())
+
+
+def test_search_bands_follow_a_close_decision_both_ways():
+    near = 500e6 * 1.1 ** 2 * 1.003
+    assert bench.search_bands(ladder(), near, -40.0)[0] == {8, 4, 2, 1, 3}
+    assert bench.search_bands(ladder(), near, -40.0, margin=0.001)[0] == {8, 4, 2, 3}
+    frequency = ladder()
+    frequency[(4, bench.MID_CODE, -40.0)] = math.nan
+    assert bench.search_bands(frequency, 640e6, -40.0)[0] >= {8, 4, 2, 3, 6}
+
+
+def test_search_bands_stop_at_a_band_not_simulated():
+    frequency = {k: v for k, v in ladder().items() if k[0] in (4, 8, 12)}
+    assert bench.search_bands(frequency, 640e6, -40.0) == ({8, 4, 2}, {2})
+    assert bench.search_bands(frequency, 1.3e9, -40.0) == ({8, 12, 10}, {10})
+
+
+def test_search_bands_hold_every_band_the_fit_search_reads(fit):
+    frequency = mid_points(synthetic_points()[0])
+    for temp in (-40.0, 27.0, 125.0):
+        for target in np.geomspace(float(fit.frequency(0, 0, temp)) * 0.97, float(fit.frequency(15, 1023, temp)) * 1.03, 60):
+            read = set()
+            original = fit.frequency
+
+            def recording(band, code, t, vp=0.0):
+                read.add(int(band))
+                return original(band, code, t, vp)
+
+            fit.frequency = recording
+            try:
+                band, _ = fit.search(target, temp)
+            finally:
+                del fit.frequency
+            reached, unknown = bench.search_bands(frequency, target, temp)
+            assert not unknown
+            assert band in reached
+            assert read <= reached
+
+
+def test_lean_grid_gives_the_fit_every_band_its_searches_read():
+    temps = (-40.0, 0.0, 27.0, 85.0, 125.0)
+    targets = {(c, t): BASE + LSB * c + FINE0 for c in CODES for t in temps}
+    asked = []
+
+    def simulate(points):
+        asked.append(list(points))
+        values = {(b, c, t): (synthetic_frequency(b, targets[(c, t)], t), targets[(c, t)]) for b, c, t in points}
+        return values, [(p, dict(span=1e-8)) for p in points]
+
+    found, results, bands, passes = bench.lean_grid(simulate, temps, 27.0, targets)
+    assert passes == len(asked) >= 2
+    assert len(results) == sum(map(len, asked)) == len(found) < 16 * 3 * 2 + 3 * 4
+    assert all(len(set(batch)) == len(batch) for batch in asked)
+    frequency = bench.aligned(found, targets)
+    for key in ((b, c, t) for t in bench.END_TEMPS for b in range(16) for c in CODES):
+        frequency.setdefault(key, math.nan)
+    currents = {(c, t): dict(total=i, dac=LSB * c, fine=FINE0) for (c, t), i in targets.items()}
+    fit = RingFit(frequency, currents, ([-0.1, 0.0, 0.1], [FINE0 - 0.1 / R_G, FINE0, FINE0 + 0.1 / R_G]))
+    # the synthetic band 0 starts above 520 MHz, so that search ends on band 0 and flags it
+    outcomes = [fit.search(target, temp) for target, temp in bench.searches(27.0)]
+    assert [failed for _, failed in outcomes] == [True, True, False, False, False]
+    for (band, _), (_, temp) in zip(outcomes, bench.searches(27.0)):
+        assert band in bands
+        assert fit.frequency(band, 700, temp) > 0
+    assert set(bands) < set(range(16))
+
+
+def test_ring_points_keep_an_unread_point_as_nan(monkeypatch):
+    import ring
+
+    def measure_sets(corner, sets, workers, currents, tolerate):
+        assert tolerate
+        return [[dict(f_mhz=500.0, i_itune=1.5e-4, span=1e-8), None]]
+
+    monkeypatch.setattr(ring, "measure_sets", measure_sets)
+    values, read = bench.ring_points(object(), [(3, 0, -40.0), (0, 0, -40.0)], {}, 2)
+    assert values[(3, 0, -40.0)] == (500e6, 1.5e-4)
+    assert all(math.isnan(v) for v in values[(0, 0, -40.0)])
+    assert read[1] == ((0, 0, -40.0), None)
+
+
 def test_ki_follows_the_rtl_reset():
     text = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
     pull = re.search(r"pull_in_shift <= 4'd(\d+);", text)
@@ -312,7 +434,8 @@ def test_worst_tone_either_order(levels):
 
 
 def test_modulator_tone_locks_at_the_asked_level(fit):
-    pump = dict(r_p=11.2e3, c_r=2.04e-12, icp_ratio=0.0962, mismatch=0.0032, bb_offset=10e-12)
+    pump = dict(r_p=11.2e3, c_r=2.04e-12, icp_ratio=0.0962, mismatch=0.0032, bb_offset=10e-12,
+                line=(740.0, 0.026, 0.98))
     for fine_bits in (3, 0):
         run = bench.modulator_tone(fit, pump, 27.0, 0.25 + 1 / 512, fine_bits)
         assert run["lock"] % 1 == pytest.approx(0.25 + 1 / 512)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import common  # noqa: E402
 import ring  # noqa: E402
 from common import BenchError  # noqa: E402
 
@@ -316,14 +317,18 @@ def test_balance_takes_every_item_once():
     assert ring.balance([2.0], 2) == [[0]]
 
 
-def test_point_cost_weights_the_blocks_and_the_restart():
+def test_run_cost_weights_the_blocks_and_the_restart():
     class Corner:
         process = "tt"
-    point = (8, 512, 27.0)
-    plain = ring.point_cost(Corner, point)
-    assert plain == pytest.approx(ring.stop_time(8, 512) / ring.time_step(Corner, 8, 512))
-    assert ring.point_cost(Corner, point, direct=True) == pytest.approx(ring.DIRECT_COST * plain)
-    assert ring.point_cost(Corner, point, restart=True) > plain
+    run = [((8, 512, 27.0), 172e-6)]
+    plain = ring.run_cost(Corner, run)
+    guess = ring.expected_mhz("tt", 8, 172e-6, 27.0) * 1e6
+    assert plain == pytest.approx((ring.TYPICAL_SETTLE[0] + (2 * ring.window_cycles(guess / 1e6) + 1) / guess) / 20e-12)
+    assert ring.run_cost(Corner, run, direct=True) == pytest.approx(ring.DIRECT_COST * plain)
+    assert ring.run_cost(Corner, run, restart=True) > 3 * plain
+    chain = [((8, 512, 27.0), 172e-6), ((0, 512, 27.0), 172e-6)]
+    alone = ring.run_cost(Corner, chain[:1]) + ring.run_cost(Corner, chain[1:])
+    assert plain < ring.run_cost(Corner, chain) < alone
 
 
 def test_tuning_currents_run_each_operating_point_once(monkeypatch):
@@ -351,3 +356,240 @@ def test_tuning_currents_run_each_operating_point_once(monkeypatch):
 
     ring.tuning_currents(OtherCorner(), [(512, 27.0)])
     assert runs[-1] == [(512, 27.0)]
+
+
+# RING POINTS
+
+def ring_wave(freqs, step=5e-12, vdd=1.8, current=2e-4):
+    """Sides p2 and n2 and tap ck_div of a ring whose frequency follows freqs(t), with its currents."""
+    t = np.arange(0.0, 40e-9, step)
+    phase = 2 * np.pi * np.cumsum(freqs(t)) * step
+    p = 0.5 * vdd * (1 + np.sin(phase))
+    return {"time": t, "v(xring.p2)": p, "v(xring.n2)": vdd - p, "v(ck_div)": p,
+            "i(vitune)": np.full(t.size, current), "i(virep)": np.full(t.size, current / 10),
+            "i(vring)": np.full(t.size, -1.7e-3), "v(itune)": np.full(t.size, 0.73)}
+
+
+def test_ring_crossings_of_the_differential_sides():
+    wave = ring_wave(lambda t: np.full(t.size, 500e6))
+    crossings = ring.ring_crossings(wave, 1e-9)
+    assert np.diff(crossings) == pytest.approx(np.full(crossings.size - 1, 2e-9), rel=1e-4)
+    assert crossings[0] >= 1e-9
+
+
+def test_settled_window_known_answer():
+    # periods of 2.0 ns and then 2.2 ns: the last two windows of two cycles hold 2.0 + 2.0 and 2.2 + 2.2
+    edges = np.cumsum([0.0, 2e-9, 2e-9, 2e-9, 2e-9, 2.2e-9, 2.2e-9])
+    t0, t1, change = ring.settled_window(edges, 1e-9, 20e-9, 2)
+    assert (t0, t1) == pytest.approx((4e-9, edges[-1]))
+    assert change == pytest.approx(4.0 / 4.4 - 1)
+    edges = np.cumsum([0.0, 2.2e-9, 2.2e-9, 2.2e-9, 2.2e-9, 2e-9, 2e-9])
+    assert ring.settled_window(edges, 1e-9, 20e-9, 2)[2] == pytest.approx(4.4 / 4.0 - 1)
+
+
+def test_settled_window_uses_the_last_cycles_after_the_read_time():
+    edges = np.arange(0.0, 20.5e-9, 1e-9)
+    t0, t1, change = ring.settled_window(edges, 3.5e-9, 12.5e-9, 2)
+    assert (t0, t1) == pytest.approx((8e-9, 12e-9))
+    assert change == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges, read, stop, cycles", [
+    (np.arange(0.0, 5e-9, 1e-9), 2.5e-9, 10e-9, 1),
+    (np.arange(0.0, 20e-9, 1e-9), 2e-9, 1e-9, 1),
+    (np.array([0.0, 1e-9, 1e-9, 2e-9, 3e-9]), 0.0, 5e-9, 1),
+    (np.array([0.0, 1e-9, np.nan, 3e-9, 4e-9]), 0.0, 5e-9, 1),
+    (np.arange(0.0, 20e-9, 1e-9), 0.0, 20e-9, 0),
+    (np.arange(0.0, 20e-9, 1e-9), 0.0, 20e-9, 1.5),
+])
+def test_settled_window_garbled_or_short_raises(edges, read, stop, cycles):
+    with pytest.raises(BenchError):
+        ring.settled_window(edges, read, stop, cycles)
+
+
+@pytest.mark.parametrize("change", [4.9e-4, -4.9e-4, 0.0])
+def test_check_settled_passes_within_the_bound(change):
+    ring.check_settled(change)
+
+
+@pytest.mark.parametrize("change", [5.1e-4, -5.1e-4, 2e-3, np.nan])
+def test_check_settled_fails_beyond_the_bound(change):
+    with pytest.raises(BenchError):
+        ring.check_settled(change)
+
+
+def segment(read, stop, cycles=2, point=(3, 1023, -40.0), start=0.0):
+    return ring.Segment(point, start, read, stop, cycles)
+
+
+def test_measure_point_reads_a_settled_ring():
+    wave = ring_wave(lambda t: 500e6 * (1 - 0.1 * np.exp(-t / 1.2e-9)), current=2.1e-4)
+    found = ring.measure_point(wave, 1.8, segment(3e-9, 36e-9))
+    assert found["f_mhz"] == pytest.approx(500.0, rel=1e-4)
+    assert abs(found["change"]) < 1e-4
+    assert found["i_itune"] == pytest.approx(2.1e-4)
+    assert found["i_ring"] == pytest.approx(1.7e-3)
+    assert found["phase_pn"] == pytest.approx(180.0, abs=1.0)
+    assert found["settle"] > 25e-9
+    assert found["span"] == pytest.approx(36e-9)
+
+
+def test_measure_point_fails_a_ring_still_moving():
+    wave = ring_wave(lambda t: 500e6 * (1 - 0.1 * np.exp(-t / 1.2e-9)))
+    with pytest.raises(BenchError, match="moved"):
+        ring.measure_point(wave, 1.8, segment(1e-9, 9e-9, cycles=1))
+
+
+def test_measure_point_fails_a_stopped_ring():
+    wave = ring_wave(lambda t: np.full(t.size, 500e6))
+    wave["v(xring.p2)"] = np.full(wave["time"].size, 1.8)
+    with pytest.raises(BenchError):
+        ring.measure_point(wave, 1.8, segment(3e-9, 36e-9))
+
+
+def test_run_segments_known_answer():
+    values = {"start_2_0": 1e-12, "read_2_0": 3e-9, "start_2_1": 10e-9, "read_2_1": 11e-9, "end_2": 16e-9}
+    segments = ring.run_segments(values, 2, ["a", "b"], [1, 3])
+    assert segments == [ring.Segment("a", 1e-12, 3e-9, 10e-9, 1), ring.Segment("b", 10e-9, 11e-9, 16e-9, 3)]
+
+
+@pytest.mark.parametrize("drop, change", [("end_0", None), ("read_0_1", None), (None, ("read_0_1", 20e-9)),
+                                          (None, ("start_0_1", 2e-9))])
+def test_run_segments_missing_or_garbled_raises(drop, change):
+    values = {"start_0_0": 1e-12, "read_0_0": 3e-9, "start_0_1": 10e-9, "read_0_1": 11e-9, "end_0": 16e-9}
+    if drop:
+        del values[drop]
+    if change:
+        values[change[0]] = change[1]
+    with pytest.raises(BenchError):
+        ring.run_segments(values, 0, ["a", "b"], [1, 1])
+
+
+def test_settling_summary_names_the_worst_either_order():
+    results = [((1, 0, 27.0), dict(change=1e-4, settle=5e-9)), ((2, 0, 27.0), dict(change=-3e-4, settle=7e-9))]
+    for order in (results, results[::-1]):
+        line = ring.settling_summary(order + [((3, 0, 27.0), None)])
+        assert "at most 0.0300% (band 2, code 0 at 27 C)" in line
+        assert "median 0.0200%" in line
+        assert "after 5.0 to 7.0 ns" in line
+    with pytest.raises(BenchError):
+        ring.settling_summary([((3, 0, 27.0), None)])
+
+
+# SCHEDULE
+
+def test_band_chains_cover_every_band_once_and_only_clear_bits():
+    chains = ring.band_chains(range(16))
+    assert len(chains) == 6
+    assert sorted(b for chain in chains for b in chain) == list(range(16))
+    for chain in chains:
+        for upper, lower in zip(chain, chain[1:]):
+            assert lower != upper and lower & upper == lower
+    assert len(ring.band_chains(range(10))) == 4
+    assert ring.band_chains([0, 5, 10, 15]) == [[15, 10, 0], [5]]
+    assert ring.band_chains([7]) == [[7]]
+    with pytest.raises(BenchError):
+        ring.band_chains([3, 16])
+
+
+def test_chained_keeps_temperature_current_and_step():
+    class Corner:
+        process = "tt"
+    points = [(b, c, t) for t in (-40.0, 125.0) for c in (0, 1023) for b in range(16)]
+    currents = {p: 1.5e-4 + 7e-8 * p[1] - 1e-7 * p[2] for p in points}
+    runs = ring.chained(Corner, points, currents)
+    assert sorted(p for run in runs for p in run) == sorted(points)
+    for run in runs:
+        assert len({(p[1], p[2], ring.time_step(Corner, p[0], p[1])) for p in run}) == 1
+    assert len(runs) < len(points) / 1.5
+
+
+def test_expected_frequency_rises_with_band_current_temperature_and_process():
+    assert ring.expected_mhz("tt", 8, 172e-6, 0.0) == pytest.approx(562.5)
+    # band 15 at code 1023 and -40 C read 1372 MHz at tt, on 221 uA
+    assert ring.expected_mhz("tt", 15, 221.1e-6, -40.0) == pytest.approx(1372.0, rel=0.12)
+    assert ring.expected_mhz("tt", 9, 172e-6, 27.0) > ring.expected_mhz("tt", 8, 172e-6, 27.0)
+    assert ring.expected_mhz("tt", 8, 200e-6, 27.0) > ring.expected_mhz("tt", 8, 172e-6, 27.0)
+    assert ring.expected_mhz("tt", 8, 172e-6, 125.0) > ring.expected_mhz("tt", 8, 172e-6, -40.0)
+    assert (ring.expected_mhz("ss", 8, 172e-6, 27.0) < ring.expected_mhz("tt", 8, 172e-6, 27.0)
+            < ring.expected_mhz("ff", 8, 172e-6, 27.0))
+    with pytest.raises(BenchError):
+        ring.expected_mhz("tt", 8, 0.0, 27.0)
+
+
+def test_window_cycles_and_chunks():
+    assert ring.window_cycles(300.0) == 1
+    assert ring.window_cycles(700.0) == 2
+    assert ring.window_cycles(900.0) == 3
+    assert ring.window_cycles(2100.0) == 4
+    assert ring.chunk_steps(1400.0, 13e-12) == ring.CHUNK_STEPS
+    assert ring.chunk_steps(5000.0, 20e-12) == 5
+    assert ring.chunk_steps(1e5, 20e-12) == 2
+
+
+def test_control_levels_and_lines():
+    levels = ring.control_levels(1.8, 5, current=1.5e-4)
+    assert [levels[f"vb{k}"] for k in range(4)] == [1.8, 0.0, 1.8, 0.0]
+    assert levels["iref"] == 1.5e-4
+    coded = ring.control_levels(1.8, 0, code=70)
+    assert sum(coded[f"vt{i}"] for i in range(31)) == pytest.approx(2 * 1.8)
+    assert [coded[f"vd{i}"] for i in range(5)] == [0.0, 1.8, 1.8, 0.0, 0.0]
+    assert "iref" not in coded
+    after = ring.control_levels(1.8, 4, current=1.5e-4)
+    assert ring.control_lines(after, levels) == ["alter vb0 dc=0\n"]
+    assert len(ring.control_lines(after)) == 5
+    for band, current in ((16, 1.5e-4), (-1, 1.5e-4), (True, 1.5e-4), (3, 5e-6), (3, 2e-3)):
+        with pytest.raises(BenchError):
+            ring.control_levels(1.8, band, current=current)
+
+
+def test_wait_lines_hold_two_windows_and_print_the_times():
+    text = "".join(ring.wait_lines("4_1", 1e-9, 2, 25))
+    assert "print start_4_1" in text and "print read_4_1" in text
+    assert "let h4 = cross" in text and "h5" not in text
+    assert "if seen > 4" in text
+    assert f"if abs((h2 - h0) / (h4 - h2) - 1) < {ring.AGREE_PCT / 100:g}\n" in text
+    assert "step 25" in text
+    three = "".join(ring.wait_lines("0_0", 3e-9, 1, 10, windows=3))
+    assert "let h3 = cross" in three and "h4" not in three and "if seen > 3" in three
+    limit = f"{ring.AGREE_PCT / 100:g}"
+    assert f"if abs((h1 - h0) / (h2 - h1) - 1) < {limit} and abs((h2 - h1) / (h3 - h2) - 1) < {limit}" in three
+
+
+def test_deck_holds_one_code_a_transient_and_alters_only_what_changes():
+    class Corner:
+        name = "tt"
+        process = "tt"
+        vdd = 1.8
+
+        def includes(self):
+            return ".include header\n"
+
+    run = [((13, 0, -40.0), 1.5e-4), ((12, 0, -40.0), 1.5e-4)]
+    deck = ring.deck_text(Corner(), [run], "/tmp/out", False, set())
+    control = deck[deck.index(".control"):]
+    assert control.count("\ntran ") == 1 and control.count("wrdata /tmp/out/run0.txt") == 1
+    between = control[control.index("print read_0_0"):control.index("print start_0_1")]
+    assert "alter vb0 dc=0" in between and "alter vb2" not in between and "alter iref" not in between
+    for mixed in ([((13, 0, -40.0), 1.5e-4), ((12, 0, 125.0), 1.5e-4)],
+                  [((8, 0, -40.0), 1.5e-4), ((15, 1023, -40.0), 1.5e-4)]):
+        with pytest.raises(BenchError):
+            ring.deck_text(Corner(), [mixed], "/tmp/out", False, set())
+
+
+def test_code_chains_step_the_code_up_within_a_band_and_step():
+    class Corner:
+        process = "tt"
+    points = [(8, c, 27.0) for c in (921, 102, 512, 462, 562)] + [(8, 512, -40.0), (15, 1023, 27.0)]
+    runs = ring.code_chains(Corner, points)
+    assert [(8, c, 27.0) for c in (102, 462, 512, 562, 921)] in runs
+    assert [(8, 512, -40.0)] in runs and [(15, 1023, 27.0)] in runs
+    assert len(runs) == 3
+
+
+def test_current_guess_interpolates_the_codes_of_a_temperature():
+    currents = {(0, 27.0): 140e-6, (512, 27.0): 172e-6, (1023, 27.0): 204e-6, (0, 125.0): 120e-6}
+    assert ring._current_guess(currents, 256, 27.0) == pytest.approx(156e-6)
+    assert ring._current_guess(currents, 512, 27.0) == 172e-6
+    assert ring._current_guess(currents, 512, 125.0) == ring.nominal_current(512)
+    assert ring._current_guess(None, 100, 27.0) == ring.nominal_current(100)

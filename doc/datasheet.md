@@ -25,6 +25,7 @@ inputs through kit buffers (`sky130_fd_sc_hd__buf_2`) inside the top.
 | t0..t30, d0..d4 | in | DAC code: 31 thermometer MSBs of 32 LSB, 5 binary LSBs |
 | f0..f2 | in | DAC fine bits of 1/8, 1/4 and 1/2 LSB below d0, driven by the modulator |
 | fast_start | in | high during a cold start; shorts the DAC's gate-line filter so that it follows the reference |
+| line_short | in | high outside lock (the logic's inverse of its lock flag); shorts the ring's two bias-line filters and R_f |
 | early | out | bang-bang detector, high when the divider led the reference |
 | faster, done | out | FVC decision and its valid flag |
 | clk_out | out | sampling clock into the ADC sampler |
@@ -37,9 +38,9 @@ unless a corner is named.
 
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
-| Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; the base current copies a degenerated LVT reference through a gate line low-passed near 2 kHz (8 Mohm, 10.4 pF), shorted by fast_start; core, vmid and the base current stay on in standby, the base current steered into a dummy at itune's level | I_base 137.9 uA, at 1.070 of it at -40 C and 0.898 at 125 C; standby 276 uA, 440 uA with the ring, DAC, fine transconductor and parked pump; cold start within 0.05% 11.0 us after the enable at tt, ss and ff (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
-| Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads | alpha 0.716, DAC span 28.4% of f, 3.46 mW, drift at fixed code 4.23%, restart 0.010%, K 0.233 to 0.258 over the lock range's bands (ring bench in the sign-off run) |
-| DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into a park switch | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
+| Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; the base current copies a degenerated LVT reference through a gate line low-passed near 2 kHz (8 Mohm, 10.4 pF), shorted by fast_start; core, vmid and the base current stay on in standby, the base current still flowing into the ring's diodes | I_base 137.9 uA, at 1.070 of it at -40 C and 0.898 at 125 C; standby 276 uA, 622 uA with the ring, DAC, fine transconductor and parked pump (bias bench, `signoff sim` at tt, 23 December 2026); cold start within 0.05% 11.0 us after the enable at tt, ss and ff (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
+| Ring | `rentrack_ring` | five starved differential stages at 2.55 times the tuning current, 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads; the tails' and heads' bias lines low-passed by 80 Mohm into 14 pF and 6 pF (about 130 Hz), shorted by line_short; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode and drives a fine tail in each stage; standby opens the stages' common source rails and leaves the lines charged | alpha 0.747, DAC span 29.4% of f, 3.65 mW, drift at fixed code 2.99%, restart 0.136%, K 0.247 to 0.275 over the lock range's bands (ring bench, `signoff sim` at tt, 23 December 2026); the fine input's fast path 98.7 to 103.7% of the full gain at tt (-40, 27, 125 C), ss and ff; the ring's own bias lines 8.3 ppb of f per rtHz at 1 MHz and 2.19 ps behind the loop at tt, an estimate (lines and model benches) |
+| DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into the ring's diodes | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
 | Fine transconductor | `rentrack_fine_gm` | degenerated LVT pair on followers' sources, tail resistors R_t and R_g of 1.6 kohm poly segments; side a copied into itune by a degenerated LVT mirror, side b drawn from it, no standing output current | conductance 1/9.96 kohm at 27 C (model bench in the sign-off run, tt); 14.5 ppb of the tuning current per rtHz at 1 MHz at code 512 (tuning bench, tt) |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 33.6 kohm (twenty-one 1.6 kohm segments), Cr 0.67 pF | I_cp/I_ref 0.9975 with I_rep/I_ring 0.0964, down and up within 0.32% (0.50% over vmid +-100 mV, 1.16% at 125 C); K 0.231 and ripple pole 6.90 MHz at 640 MHz (model bench in the sign-off run, tt) |
 | PFD | `rentrack_pfd` | kit flops, delayed reset | reset pulse 579 ps |
@@ -118,8 +119,10 @@ first cut's 10-bit word give -46.7 dBc at 5.00 MHz. The fine segment's weights a
 the measured DAC table, not from the transistor segment.
 
 Standby keeps the band and the integral code. The bias core, its reference divider, the vmid
-buffer and the base current stay on, and en steers or switches only the outputs: the base
-current runs into a dummy diode at itune's level, and the DAC's units run into a park switch.
+buffer, the base current and the DAC stay on, and their currents keep flowing into the ring's
+diodes, so the ring's filtered bias lines stay charged; en opens only the stages' common source
+rails. Outside lock the logic holds line_short high, so the band search, the pull-in and a wake
+see the ring's lines unfiltered; once lock is flagged it opens the filters.
 A wake with valid codes therefore skips the bias wait and the band search, enables the bias
 outputs and the ring together and gives the ring 12 reference cycles (300 ns) before the
 divider's release. A cold start waits 480 cycles for the bias and 16 for the ring, and
@@ -156,11 +159,14 @@ registers the write to the control register (`signoff sim signoff/rentrack.toml 
   17% of f, and the ring gains about twice as much at fixed current as at tt. Drift headroom,
   the fixed-code drift and the ramp phase rows are unmet there. A band ladder in equal
   frequency ratios and a bias whose slope follows the corner remain.
-- The base current and the DAC run through standby with their outputs steered into a dummy and
-  a park switch, so that their filtered gate lines see no step at the wake and the ring is back
-  within 0.05% in 25 to 41 ns. The blocks then draw 440 uA in standby at tt (368 uA at ss, 532 uA
-  at ff; bias bench in the sign-off run), against about 120 uA when the DAC's reference gates
+- The base current and the DAC run through standby into the ring's diodes, so that their
+  filtered gate lines and the ring's own see no step at the wake; the ring is back within 0.05%
+  25 ns after the enable at tt. The blocks then draw 622 uA in standby at tt (bias bench,
+  `signoff sim` at tt, 23 December 2026), against about 120 uA when the DAC's reference gates
   were pulled to the supply.
+- The model opens the ring's line filters after a count of pull-in cycles, where the logic
+  opens them on its lock flag; with the logic's lock detector the model toggled lock (design
+  review P3), and at ss the heating ramp at N = 18 does not lock before the count opens them.
 - The model's relock figure assumes the ring's restart error instead of taking it from the
   bias bench's wake.
 - The tuning-current noise at 1 MHz is 30.07 ppb/rtHz at ss against the 30 of its stretch row

@@ -540,3 +540,33 @@ in use was 17.6 GB of 23. The 60 minutes on this machine now need about a sixth 
 the ring and model benches' ring points (about a third of the simulations' process time in the run of 22 December), whose
 windows the settling finding P1 would rather lengthen, and the FVC's eleven conversions of
 0.94 us are the largest parts left.
+
+### CPU time of each bench, before and after the settled grid and the line filters
+
+A machine's speed moves by up to two times between sessions and with its load, so the work is
+measured as user and system time (each bench now prints its own, with its simulations', and
+`.ci/run` prints the whole run's), and each changed bench beside its earlier version in one job:
+`signoff sim` of both at tt on 23 December 2026, the earlier version being the main line before
+the CPU-time lines (the ring and model pair together, then the bias, divider and tuning pairs
+together, eight to twelve ngspice at once on eight processors).
+
+| Bench | Before | After | Ratio | Change |
+|---|---|---|---|---|
+| ring | 742 s | 1330 s | 1.79 | 93 points read after they settle (design review P1), in chains of one current; the ring with its line filters |
+| model | 522 s | 982 s | 1.88 | ring points read after they settle, on the bands the band search reaches (62 at ss); the lines bench's run in place of the tuning current's `.noise` |
+| bias | 446 s | 381 s | 0.86 | slow runs at a 1 us step ceiling, the wake run ending 320 ns after the enable |
+| divider | 278 s | 223 s | 0.80 | ring runs of 30 ns and a trapezoid clock at the top frequencies; the new run repeated after a fix with less beside it |
+| fvc, tt with its 8 samples | 1662 s | 1095 s | 0.66 | the conversions share one start and fork before the last integration |
+| tuning | 44.5 s | 50.3 s | 1.13 | the ring with its line filters and both sense sources |
+
+Counting the ring, model, bias, divider and tuning benches at three corners and the FVC's eleven
+runs, these benches did 8130 s before and 10240 s after, 1.26 times the work, against the four
+fifths that the sign-off's budget asks for. The loop, logic and flow benches were not timed
+this way; the loop's decks hold the ring with its line filters. The ring's points now cost about
+twice as much, since each is read only once two windows agree within 0.02% instead of from 3 ns
+after a stopped start, and signoff takes the ring rows only from the ring bench and the model's
+figures only from the model bench, so the grid is still simulated in both (pending,
+`ring_grid_once`). Figures moved within the runs' own scatter where only the bench changed
+(FVC margins within 0.11 mV, power within 0.02%; bias and divider figures unchanged); the ring's
+and the model's moved with the ring's redesign (datasheet). The budget stands in the pending list
+with this ratio (`ci_work_budget`).
