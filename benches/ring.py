@@ -53,7 +53,9 @@ RESTART_SETTLE = 35e-9
 # windows differ by more than SETTLED_PCT fails.
 SETTLE_START = 3e-9
 SETTLE_STEP = 1e-9
-SETTLE_LIMIT = 40e-9  # after the read time: a point still unsettled then is read as it is, and fails
+# After the read time a point still unsettled is read as it is, and fails. A DAC step moves the
+# shorted 14 pF tails' line, which at ss and 125 C was still 0.06% off 40 ns on.
+SETTLE_LIMIT = 100e-9
 WINDOW = 1.5e-9       # shortest window
 FAST_MHZ = 800.0
 FAST_CYCLES = 3
