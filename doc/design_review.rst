@@ -353,8 +353,8 @@ yet; the same item is listed in ``signoff/pending``.
      - The lines bench (``.noise`` through each line's d ln f / dV measured on the
        transistor ring, silent xhigh poly given 4kTR; its known answers in
        ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 2.19 ps
-       at tt (``signoff sim`` of the model bench, schematic, 23 December 2026), 2.76 ps at
-       ss.
+       at tt (``signoff sim`` of the model bench, schematic, 23 December 2026, and the sign-off
+       run of the same day), 2.76 ps at ss and 2.05 ps at ff.
    * - R34
      - The sign-off's work outgrows a machine of two cores.
      - blocks landings on a small machine
@@ -372,8 +372,8 @@ yet; the same item is listed in ``signoff/pending``.
        which copies the filtered tails' line, carries it with the coarse current, and the DAC
        span is unchanged. A diode of its own with 20 uA was tried and gave 2.85 ps.
      - The lines bench lists the fine input as its own group (0.9 ps at ss); the model bench
-       prints K, I_rep/I_ring and the bandwidth from the replica as built (K 0.216 and
-       2.07 MHz at ss, 2.28 MHz at tt).
+       prints K, I_rep/I_ring and the bandwidth from the replica as built (2.28, 2.06
+       and 2.15 MHz at tt, ss and ff in the sign-off run of 23 December 2026).
    * - R36
      - A filtered line keeps its time constant through standby, band search and the grid.
      - blocks wake, band search

@@ -53,51 +53,53 @@ unless a corner is named.
 
 ## Results against the specification
 
-Figures from the sign-off run in a fresh clone (`.ci/run`, 22 December 2026), at the corner
+Figures from the sign-off run in a fresh clone (`.ci/run`, 23 December 2026), at the corner
 named. `signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 308.0 | 231.0 | 426.3 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 1371.3 | 1060.3 | 1663.1 | ring bench, schematic |
-| Band overlap (>= 20%) | 45.0 | 28.5 | 58.5 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | 26.5 | 2.3 | 34.6 | ring bench, schematic |
+| Lowest band reaches down (<= 520 MHz) | 330.6 | 249.8 | 464.3 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 1445.7 | 1130.2 | 1733.8 | ring bench, schematic |
+| Band overlap (>= 20%) | 48.3 | 32.7 | 59.8 | ring bench, schematic |
+| Drift headroom (>= 20% spare) | 31.6 | 17.8 | 31.6 | ring bench, schematic |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.006, 0.009 | 0.006, 3.175 | 0.006, 0.009 | model bench |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.009 | 0.011, 2936 | 0.006, 0.010 | model bench; at ss the N = 18 heating ramp never locks (pending) |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.25 | 1.76 | 2.28 | model bench |
-| Peaking (<= 2 dB) | 1.65 | 1.77 | 1.64 | model bench |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.013 | 0.010 | 0.017 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 9.4 | 7.5 | 13.9 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.28 | 2.06 | 2.15 | model bench |
+| Peaking (<= 2 dB) | 0.32 | 0.35 | 0.31 | model bench |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.015 | 0.018 | 0.014 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 9.7 | 10.0 | 13.1 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -48.5 | -55.8 | -46.4 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
-| Power at 640 MHz (<= 25 mW, tt) | 5.01 |  |  | loop bench, transistor run |
+| Reference spur (<= -30 dBc) | -47.0 | -46.8 | -54.4 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
+| Power at 640 MHz (<= 25 mW, tt) | 5.11 |  |  | loop bench, transistor run |
 | Integrated jitter (<= 12 ps rms, tt) | not built |  |  | see `signoff/pending` |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.86, 0.13, 6.56, 0.16 |  |  | stock flow on sky130hd, routed |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.34, 0.12, 6.64, 0.16 |  |  | stock flow on sky130hd, routed |
 
 The project's own design rows, from the same run:
 
 | Design row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 4.23 | 12.02 | 6.08 | ring bench, schematic |
-| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1060.3 |  | ring bench, schematic |
-| Restart against held start (<= 0.2%) | 0.010 | 0.030 | 0.004 | ring bench, schematic |
-| vmid back within 5 mV after enable (<= 300 ns) | 17 | 28 | 12 | bias bench, schematic |
-| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 32 | 41 | 25 | bias bench, schematic, and its slow wake over 400 us |
-| Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 23.2 | 30.07 | 18.3 | tuning bench, schematic `.noise` |
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 2.99 | 9.31 | 6.89 | ring bench, schematic |
+| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1130.2 |  | ring bench, schematic |
+| Restart against held start (<= 0.2%) | 0.136 | 0.087 | 0.045 | ring bench, schematic (0.010, 0.030 and 0.004 before the line filters) |
+| vmid back within 5 mV after enable (<= 300 ns) | 11 | 15 | 8 | bias bench, schematic |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 44 | 29 | bias bench, schematic, and its slow wake over 400 us |
+| Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
+| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 2.19 | 2.76 | 2.05 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
 
 Printed beside the rows, from the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 3.01 | 3.68 | 2.39 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through alpha and the loop model |
-| Largest DAC-modulator tone, 13-bit word (dBc) | -53.4 | -52.5 | -53.3 | model bench, 8192 locked cycles a lock level, Hann window; -45.7 dBc at tt with the first cut's 10-bit word |
+| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.92 | 2.78 | 1.39 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
+| Jitter of the pump and Rp behind the loop (ps rms) | 1.63 | 2.26 | 1.22 | model bench, the same estimate |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -91.9 | -90.6 | -92.5 | model bench, 8192 locked cycles a lock level, Hann window; -74.2 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
-| Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 440 | 368 | 532 | bias bench, schematic |
+| Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
 ## Operation
 
@@ -112,11 +114,11 @@ the reference's falling edge. The accumulator saturates at 1023 + 1023/1024 and 
 1023 + 7/8. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios
 of like parts apart from alpha.
 
-In the model bench at tt (`signoff sim signoff/rentrack.toml model --corner tt`, model fitted
-to schematic blocks, no jitter), the largest phase tone in lock at 640 MHz over 64 lock levels
-spread across one code is -53.0 dBc at 2.19 MHz with the fine bits. The same runs with the
-first cut's 10-bit word give -46.7 dBc at 5.00 MHz. The fine segment's weights are taken from
-the measured DAC table, not from the transistor segment.
+In the model bench of the sign-off run (model fitted to schematic blocks, no jitter), the
+largest phase tone in lock at 640 MHz over 64 lock levels spread across one code is -91.9 dBc
+at tt with the fine bits and the ring's line filters open, and -74.2 dBc with the first cut's
+10-bit word. The fine segment's weights are taken from the measured DAC table, not from the
+transistor segment.
 
 Standby keeps the band and the integral code. The bias core, its reference divider, the vmid
 buffer, the base current and the DAC stay on, and their currents keep flowing into the ring's
@@ -169,8 +171,8 @@ registers the write to the control register (`signoff sim signoff/rentrack.toml 
   review P3), and at ss the heating ramp at N = 18 does not lock before the count opens them.
 - The model's relock figure assumes the ring's restart error instead of taking it from the
   bias bench's wake.
-- The tuning-current noise at 1 MHz is 30.07 ppb/rtHz at ss against the 30 of its stretch row
-  (23.2 at tt, where the design row holds). `.noise` gives the body of the kit's xhigh poly
+- The tuning-current noise at 1 MHz is 29.39 ppb/rtHz at ss, within 2% of the 30 of its
+  stretch row (22.8 at tt, where the design row holds). `.noise` gives the body of the kit's xhigh poly
   resistor no thermal noise, so the gate-line filters' own noise is left out of the tuning
   bench and the model's tuning jitter: by estimate 1.3 and 1.6 ppb/rtHz at 1 MHz at tt.
 - Nothing is drawn; the extracted ring and its rows are to come.
