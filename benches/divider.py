@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import ring  # noqa: E402
 
 RATIOS = tuple(range(13, 19))
 SWEEP_RATIOS = (13, 18)
@@ -250,7 +251,7 @@ def ring_circuit(corner):
     ]
     # The operating point holds the stages in a start state, as the ring bench does: found from a
     # stopped ring, gmin stepping drove the line filters' 80 Mohm chain out of its model's range.
-    lines += [f".ic v(xring.p{i})={0 if i % 2 else vdd} v(xring.n{i})={vdd if i % 2 else 0}" for i in range(1, 6)]
+    lines += [line.rstrip("\n") for line in ring.start_state(vdd)]
     return "\n".join(lines) + "\n"
 
 

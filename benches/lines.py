@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import ring  # noqa: E402
 import tuning  # noqa: E402
 from common import BenchError  # noqa: E402
 
@@ -190,9 +191,7 @@ def sensitivity_deck(corner, probe, nodes, current, out_dir, band=BAND):
     lines = [f"rentrack bias-line sensitivity, {corner.name}\n", corner.includes(), probe,
              f"Vdd vdd 0 {vdd}\n", _buffered("ring_en", vdd), _buffered("short", vdd)]
     lines += [_buffered(f"b{k}", vdd if (band >> k) & 1 else 0) for k in range(4)]
-    for i in range(1, 6):
-        low = i % 2 == 1
-        lines.append(f".ic v(xring.p{i})={0 if low else vdd} v(xring.n{i})={vdd if low else 0}\n")
+    lines += ring.start_state(vdd)
     lines.append(f"Iref sref 0 {current:.6e}\n")
     lines.append(_device("Xsd", "sref", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
     lines.append(_device("Xsm", "itune", "sref", "vdd", "vdd", "pfet_01v8", 160, 4))
@@ -250,19 +249,9 @@ def line_pwl(runs, windows, line, edge=200e-12):
 
 
 def read_wave(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"missing waveform {path}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 4 or [h.lower() for h in rows[0]] != ["time", *SAVED]:
-        raise BenchError(f"{path}: not a waveform of {SAVED}")
-    try:
-        data = np.array([[float(x) for x in row] for row in rows[1:]])
-    except ValueError:
-        raise BenchError(f"{path}: unreadable number") from None
-    if data.ndim != 2 or data.shape[1] != 1 + len(SAVED):
-        raise BenchError(f"{path}: ragged rows")
-    return data[:, 0], data[:, 1] - data[:, 2]
+    """Time and the ring's own node pair's difference, from the sensitivity run's wrdata file."""
+    wave = ring.read_wrdata(path, SAVED)
+    return wave["time"], wave[SAVED[0]] - wave[SAVED[1]]
 
 
 # FILTERS

@@ -348,7 +348,7 @@ def read_wrdata(path, names=SAVED):
     header = lines[0].split()
     wanted = ["time", *names]
     if [h.lower() for h in header] != [w.lower() for w in wanted]:
-        raise BenchError(f"{path}: columns {header}, expected {wanted}")
+        raise BenchError(f"{path}: not a waveform of {names}: columns {header}, expected {wanted}")
     try:
         data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as exc:
@@ -639,6 +639,12 @@ def time_step(corner, band, code):
     return min(20e-12, 1 / (STEPS_PER_CYCLE * guess))
 
 
+def start_state(vdd, ring="xring"):
+    """.ic lines that hold the five stages of the ring instance in a start state through the
+    operating point, odd stages' p side low, so the ring starts at once."""
+    return [f".ic v({ring}.p{i})={0 if i % 2 else vdd} v({ring}.n{i})={vdd if i % 2 else 0}\n" for i in range(1, 6)]
+
+
 def _header_lines(corner, codes_driven, restart=False):
     vdd = corner.vdd
     lines = [f"rentrack ring bench, {corner.name}\n", corner.includes()]
@@ -656,9 +662,8 @@ def _header_lines(corner, codes_driven, restart=False):
 
     # Start state held through the operating point, the one the cell sets while stopped,
     # so the ring starts at once without disturbing the bias lines
-    for i in range(1, 6) if not restart else ():
-        low = i % 2 == 1
-        lines.append(f".ic v(xring.p{i})={0 if low else vdd} v(xring.n{i})={vdd if low else 0}\n")
+    if not restart:
+        lines += start_state(vdd)
 
     # CONTROLS
     # control_levels names every source that a run sets: the band bits here, the code bits or the
