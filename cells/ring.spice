@@ -101,8 +101,8 @@ Xrep irep nf rsrc vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.3 ad=1.175 as=1.175 pd=
 * The diodes' flicker and thermal noise reached every stage at once: 147 ppb of f per rtHz at
 * 1 MHz, 38 ppb of it thermal, which no area removes. 80 Mohm into 14 pF puts the corner near
 * 140 Hz. The resistor's own 4kTR is then the largest part left, and it falls as 1/sqrt(R) above
-* the corner, where the loop's filtered integral path no longer suppresses it. The small capacitor
-* keeps the shorted line quick: it settles with the diodes' gm, in about 6 ns.
+* the corner, where the loop's filtered integral path no longer suppresses it. Shorted, the
+* 14 pF settles with the diodes' gm: a DAC step at ss and 125 C was still 0.06% off 40 ns on.
 * Outside lock the logic shorts both filters and R_f, so band search, pull-in and wake see the
 * lines as if unfiltered.
 Xrfn1 itune rfn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088 $ 8 Mohm, ten in series
@@ -135,9 +135,9 @@ Xshnq nf shortb nf itune sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.4
 * the diodes' current density on a copy of the head current, so its conductance is n gm of Xfg
 * and follows gm_d by sizes alone. Its noise is that of a resistor of the same value; the gate
 * line's own noise only modulates a conductance that carries the small fine current.
-Xfs vg pf vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ the heads' density, 3.4 uA, 2% of the diodes' current, so it follows the code
+Xfs vg pf vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ the heads' density, about 2% of the diodes' current, so it follows the code
 Xfg vg vg itune itune sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ the diodes' density; LVT and its own p-well at itune, so vg stays below vdd at ss and -40 C
-Xfr ifine vg itune itune sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ Xfg's twin: R_f = 1 / (n gm of Xfg), near 16 kohm at tt, so gm_d R_f near 24 and the fast gain matches the full gain
+Xfr ifine vg itune itune sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ Xfg's twin: R_f = 1 / (n gm of Xfg); at this width the fast gain is 98.7 to 103.7% of the full gain (lines bench)
 Cw_vg vg vss 1f $ 10 um route
 Xshf ifine short itune vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outside lock the fine current meets the diode directly
 Cw_ifine ifine vss 2f $ 20 um route
