@@ -555,12 +555,12 @@ together, eight to twelve ngspice at once on eight processors).
 | ring | 742 s | 1330 s | 1.79 | 93 points read after they settle (design review P1), in chains of one current; the ring with its line filters |
 | model | 522 s | 982 s | 1.88 | ring points read after they settle, on the bands the band search reaches (62 at ss); the lines bench's run in place of the tuning current's `.noise` |
 | bias | 446 s | 381 s | 0.86 | slow runs at a 1 us step ceiling, the wake run ending 320 ns after the enable |
-| divider | 278 s | 223 s | 0.80 | ring runs of 30 ns and a trapezoid clock at the top frequencies; the new run repeated after a fix with less beside it |
+| divider | 253 s | 224 s | 0.88 | ring runs of 30 ns and a trapezoid clock at the top frequencies; the pair run again together after the deck's start-state fix |
 | fvc, tt with its 8 samples | 1662 s | 1095 s | 0.66 | the conversions share one start and fork before the last integration |
 | tuning | 44.5 s | 50.3 s | 1.13 | the ring with its line filters and both sense sources |
 
 Counting the ring, model, bias, divider and tuning benches at three corners and the FVC's eleven
-runs, these benches did 8130 s before and 10240 s after, 1.26 times the work, against the four
+runs, these benches did 8060 s before and 10240 s after, 1.27 times the work, against the four
 fifths that the sign-off's budget asks for. The loop, logic and flow benches were not timed
 this way; the loop's decks hold the ring with its line filters. The ring's points now cost about
 twice as much, since each is read only once two windows agree within 0.02% instead of from 3 ns
