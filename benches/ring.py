@@ -42,10 +42,14 @@ RP_OVER_RG = RP_SEGMENTS * SEGMENT_OHMS / FINE_OHMS
 LOCK_RANGE_MHZ = (520.0, 720.0)
 
 # Enable restart: the ring is held stopped for RESTART_AT and read from RESTART_SETTLE after en
-# rises. At tt the ring starts about 13 ns after en, once the PMOS bias line (about 3 pF of head
-# gates) has been pulled back down, and its period is within 0.01% of the held start's from 35 ns.
+# rises. Its reference is a held start of the same point in a transient of its own, read from the
+# same time, since a grid point is read as soon as its windows agree, up to about 0.08% before its
+# lines have settled. At tt, band 8, code 512, the restart ran 0.045% fast 20 ns after en, 0.013%
+# at 40 ns and 0.005% at 50 ns against the settled held start.
 RESTART_AT = 2e-9
-RESTART_SETTLE = 35e-9
+RESTART_SETTLE = 48e-9
+ENABLE_RESTART = True
+HELD_REFERENCE = "held reference"  # a held start read from the enable restart's time
 
 # Ring points. A transient steps through a chain of points. Each point is read over two windows of
 # equal whole cycles that open no sooner than SETTLE_START after the start or SETTLE_STEP after a
@@ -639,10 +643,26 @@ def time_step(corner, band, code):
     return min(20e-12, 1 / (STEPS_PER_CYCLE * guess))
 
 
+# Start state: every stage's outputs near the running ring's mean level, the first stage's split
+# by START_SPLIT. A stopped state (outputs at the rails) leaves the tails in triode and carrying
+# nothing, and their and the heads' gate charge kicked the filtered lines when the ring started:
+# band 8, code 512 at tt began 1.7% fast and was still 0.1% off 20 ns on (the lines settle with
+# about 8 ns). From this state band 8, code 512 at tt began within 0.03% of its settled f, and
+# band 15, code 1023 0.25% fast (0.09% at ss); the first edge comes within 0.35 ns.
+START_LEVEL = 0.47  # of vdd; at tt, band 8: 0.39 began 0.7% fast, 0.5 0.18% slow, 0.61 0.76% slow
+START_SPLIT = 0.2   # V
+
+
 def start_state(vdd, ring="xring"):
     """.ic lines that hold the five stages of the ring instance in a start state through the
-    operating point, odd stages' p side low, so the ring starts at once."""
-    return [f".ic v({ring}.p{i})={0 if i % 2 else vdd} v({ring}.n{i})={vdd if i % 2 else 0}\n" for i in range(1, 6)]
+    operating point, near the running ring's mean level with the first stage split, so the ring
+    starts at once."""
+    level = START_LEVEL * vdd
+    lines = []
+    for i in range(1, 6):
+        split = START_SPLIT if i == 1 else 0.0
+        lines.append(f".ic v({ring}.p{i})={level + split:.4g} v({ring}.n{i})={level - split:.4g}\n")
+    return lines
 
 
 def _header_lines(corner, codes_driven, restart=False):
@@ -654,7 +674,7 @@ def _header_lines(corner, codes_driven, restart=False):
     # Sources drive the controls directly: kit buffers on the band bits, enables and code bits took
     # 5% of a point's time on the mirror and 29% on the tuning blocks, and moved f by 1e-7. The
     # enable that the restart steps keeps its buffer.
-    if restart:
+    if restart is ENABLE_RESTART:
         lines.append(f"Venr enr_src 0 PWL(0 0 {RESTART_AT:.4g} 0 {RESTART_AT + 50e-12:.4g} {vdd})\n")
         lines.append(_buffer("benr", "enr_src", "en_ring"))
     else:
@@ -662,7 +682,7 @@ def _header_lines(corner, codes_driven, restart=False):
 
     # Start state held through the operating point, the one the cell sets while stopped,
     # so the ring starts at once without disturbing the bias lines
-    if not restart:
+    if restart is not ENABLE_RESTART:
         lines += start_state(vdd)
 
     # CONTROLS
@@ -725,13 +745,14 @@ def nominal_current(code):
 def deck_text(corner, runs, out_dir, direct, cells, restart=False):
     """Transient deck, one transient for each run of (point, current) pairs. direct: the real
     tuning blocks drive itune at each point's code. Otherwise the kit mirror does, its reference
-    at each point's current. restart: the ring starts from its stopped state through en instead
-    of from a held operating point."""
+    at each point's current. restart: ENABLE_RESTART, the ring starts from its stopped state
+    through en instead of from a held operating point; HELD_REFERENCE, it starts held and is read
+    from the enable restart's time."""
     vdd = corner.vdd
     lines = _header_lines(corner, direct, restart) + _load_lines(cells)
     lines.append(".control\n" + common.CONTROL_PREAMBLE)
     lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n")
-    if not (direct or restart):
+    if not (direct or restart is ENABLE_RESTART):
         # The held start's operating point always came through gmin stepping; noopiter goes there
         # at once and reached the same solution in 0.15 s against 0.23 s
         lines.append("option noopiter\n")
@@ -936,7 +957,7 @@ def measure_sets(corner, sets, workers=2, currents=None, tolerate=False):
 
     def session(worker, number, ks):
         _, direct, restart = sets[number]
-        tag = "restart" if restart else ("direct" if direct else "worker")
+        tag = {ENABLE_RESTART: "restart", HELD_REFERENCE: "reference"}.get(restart) or ("direct" if direct else "worker")
         folder = corner.workdir(f"{tag}{worker}")
         for old in folder.glob("run*.txt"):
             old.unlink()
@@ -1029,12 +1050,13 @@ def main(argv=None):
     # The restart runs on the trimmed mirror, as the grid does, so that it compares the ring's own
     # start states; the tuning blocks' recovery from a stop is the bias bench's wake
     again = (MID_BAND, MID_CODE, tc)
-    results, middle_results, (restarted,) = simulate_sets(
-        corner, [(points, False, False), (middle, real, False), ([again], False, True)], args.workers, currents)
+    results, middle_results, (restarted,), (held,) = simulate_sets(
+        corner, [(points, False, False), (middle, real, False), ([again], False, ENABLE_RESTART),
+                 ([again], False, HELD_REFERENCE)], args.workers, currents)
     at = dict(zip(points, results))
     grid = complete_mid_code({p: r["f_mhz"] for p, r in at.items()})
     direct = dict(zip(middle, middle_results))
-    everything = list(zip(points, results)) + list(zip(middle, middle_results)) + [(again, restarted)]
+    everything = list(zip(points, results)) + list(zip(middle, middle_results)) + [(again, restarted), (again, held)]
     simulated = sum(r["span"] for _, r in everything)
 
     print(f"corner {corner.name}: process {corner.process}, vdd {corner.vdd} V, "
@@ -1088,7 +1110,7 @@ def main(argv=None):
     ratio_hi = mid[921]["i_irep"] / mid[921]["i_itune"]
     centre = mid[MID_CODE]
     power = (centre["i_ring"] + centre["i_itune"]) * corner.vdd * 1e3
-    restart_diff = (restarted["f_mhz"] / at[again]["f_mhz"] - 1) * 100
+    restart_diff = (restarted["f_mhz"] / held["f_mhz"] - 1) * 100
 
     # LOOP GAIN OVER THE BANDS THAT SERVE THE LOCK RANGE
     icp = centre["i_irep"] / centre["i_itune"]
@@ -1127,9 +1149,10 @@ def main(argv=None):
     print(f"largest drift at mid code, -40 to 125 C: {drift:.2f}% of f at 27 C; bow against the "
           f"end-to-end line at " + ", ".join(f"{t:g} C {bows[t]:+.2f}%" for t in middle_temps)
           + f" (worst of bands {', '.join(map(str, BOW_BANDS))})")
-    print(f"restart: band {MID_BAND}, code {MID_CODE} at {tc:g} C, fed by the trimmed mirror, ran {at[again]['f_mhz']:.2f} "
-          f"MHz from the held operating point and {restarted['f_mhz']:.2f} MHz after an enable restart "
-          f"({restart_diff:+.3f}%)")
+    print(f"restart: band {MID_BAND}, code {MID_CODE} at {tc:g} C, fed by the trimmed mirror, ran {held['f_mhz']:.2f} "
+          f"MHz from the held operating point and {restarted['f_mhz']:.2f} MHz after an enable restart, "
+          f"both read from {(RESTART_AT + RESTART_SETTLE) * 1e9:.0f} ns ({restart_diff:+.3f}%; the grid's "
+          f"point, read once its windows agreed, {at[again]['f_mhz']:.2f} MHz)")
     print(f"K estimate = alpha * {RP_OVER_RG:.3f} (Rp/R_g at tt) * I_cp/I_ring {icp:.4f} (into the bench's pump "
           f"diode), over {len(gains)} band spans meeting {LOCK_RANGE_MHZ[0]:g} to {LOCK_RANGE_MHZ[1]:g} MHz at -40 and "
           f"125 C: {min(gains.values()):.3f} to {max(gains.values()):.3f}, worst {k_spread:+.1f}% from {K_DESIGN:g}; "

@@ -169,13 +169,17 @@ Cw_pf pf vss 5f $ 50 um route
 
 * STAGE SUPPLY SWITCHES
 * Standby opens the stages' common source rails and leaves every bias line as it is. Each copy
-* of the lines carries a switch of the same size for its current, so its degeneration matches.
+* of the lines carries an always-on switch, the rail's width scaled by its current. These drop
+* 1.8 times as much as the rails (tt, band 8, code 512, 27 C: 8.6 mV under the diodes against
+* 4.9 mV on vsn, 18.8 mV under the PMOS diode against 10.7 mV on vdp), so the stages run 5 to 9%
+* above the copies' ratio. Kept: with the drops matched the lowest band came back 5.5% lower,
+* but drift spare at ss fell from 17.8% to 8.3% (the rail-switch failure note).
 Xcsn vsn en vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.2 mA of tails at about 2 ohm
 Xcsp vdp enb vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the heads' rail
-Xdsw dsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=3 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, Xcsn over 12.75
+Xdsw dsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=3 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, Xcsn over 12.75: 8.6 mV against vsn's 4.9 mV
 Xfsw fsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=3 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, as Xdsw
 Xrsw rsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ always on, a tenth of Xdsw
-Xpsw psrc vss vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=0.15 nf=6 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, Xcsp over 12.75
+Xpsw psrc vss vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=0.15 nf=6 ad=1.52 as=1.52 pd=11.1 ps=11.1 $ always on, Xcsp over 12.75: 18.8 mV against vdp's 10.7 mV
 Cw_vsn vsn vss 20f $ 200 um route along the stages
 Cw_vdp vdp vss 20f $ 200 um route along the stages
 

@@ -7,7 +7,8 @@ netlists and its sign-off run (R13 to R26), and the redesigned ring and bias fro
 ``.noise`` run of the tuning current (R27 to R32), and the ring's own bias lines and the
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
 R37). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
-runs and P3 in the model with the logic's lock detector. Each row gives the failing case, its severity, the fix
+runs, P3 in the model with the logic's lock detector, and P4 and P5 in probes of the ring
+bench's deck after the line filters. Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -408,3 +409,28 @@ yet; the same item is listed in ``signoff/pending``.
      - risks lock, spur
      - To come; listed in ``signoff/pending`` (``line_lock_detector``).
      - The same run, from the model's kernel with the lock detector added.
+   * - P4
+     - The grid's held start, the stages' outputs at the rails, left the tails in triode;
+       their gate charge kicked the shorted lines when the ring started, and the ring ran
+       1.7% fast 2.5 ns on and 0.10% at 20 ns (tt, band 8, code 512). A chain's first point
+       cost 33 ns on average, and the restart row, read against such a point, gave 0.136%.
+     - biases the restart row; costs sign-off work
+     - The start state holds every output at 0.47 of the supply with the first stage split
+       by 0.2 V; the restart is compared with a held start of its own, both read from 50 ns
+       (the ring's held-start failure note).
+     - ``signoff sim`` of the ring bench at tt, schematic, 23 December 2026: restart 0.003%,
+       1804 ns simulated in place of 2461 ns; ``tests/test_ring.py`` covers the start state
+       and the restart's reference.
+   * - P5
+     - The always-on switches under the ring's line copies, sized from the ratio of currents,
+       dropped 1.8 times as much as the stages' rails, so the tails and heads ran 3.7 mV and
+       8 mV of gate drive above their copies and the ring 5 to 10% fast at the same current.
+     - moves range, gain, power and drift rows
+     - Kept as drawn, with the measured drops beside the switches: matched drops brought the
+       lowest band back to its earlier figures but cut drift spare at ss from 17.8% to 8.3%,
+       and matched drops with 7.7% wider stages read 13.3% with the DAC span under 28% (the
+       ring's rail-switch failure note). A bias whose slope follows the corner would let them
+       be matched (``drift_headroom``).
+     - The same probe of the running ring's rail and source voltages; ``signoff sim`` of the
+       ring bench at tt, ss and ff for each variant, 23 December 2026; the ring bench's rows at
+       every corner in the sign-off run.

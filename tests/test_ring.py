@@ -577,6 +577,39 @@ def test_deck_holds_one_code_a_transient_and_alters_only_what_changes():
             ring.deck_text(Corner(), [mixed], "/tmp/out", False, set())
 
 
+def test_start_state_holds_the_mean_level_with_the_first_stage_split():
+    lines = ring.start_state(1.8)
+    assert len(lines) == 5
+    level = ring.START_LEVEL * 1.8
+    values = [[float(v.split("=")[1]) for v in line.split()[1:]] for line in lines]
+    assert values[0] == [pytest.approx(level + ring.START_SPLIT, abs=1e-3),
+                         pytest.approx(level - ring.START_SPLIT, abs=1e-3)]
+    for p, n in values[1:]:
+        assert p == n == pytest.approx(level, abs=1e-3)
+    assert lines[0].startswith(".ic v(xring.p1)=") and "v(xring.n1)=" in lines[0]
+    assert ring.start_state(1.8, "xosc")[4].startswith(".ic v(xosc.p5)=")
+
+
+def test_restart_and_its_held_reference_start_apart_and_read_together():
+    class Corner:
+        name = "tt"
+        process = "tt"
+        vdd = 1.8
+
+        def includes(self):
+            return ".include header\n"
+
+    run = [((8, 512, 27.0), 1.72e-4)]
+    enable = ring.deck_text(Corner(), [run], "/tmp/out", False, set(), ring.ENABLE_RESTART)
+    held = ring.deck_text(Corner(), [run], "/tmp/out", False, set(), ring.HELD_REFERENCE)
+    grid = ring.deck_text(Corner(), [run], "/tmp/out", False, set())
+    assert "PWL(" in enable and ".ic v(xring" not in enable
+    assert "PWL(" not in held and ".ic v(xring.p1)" in held and ".ic v(xring.p1)" in grid
+    late = f"let tread = tnow + {ring.RESTART_AT + ring.RESTART_SETTLE:.4e}"
+    assert late in enable and late in held and late not in grid
+    assert f"let tread = tnow + {ring.SETTLE_START:.4e}" in grid
+
+
 def test_code_chains_step_the_code_up_within_a_band_and_step():
     class Corner:
         process = "tt"

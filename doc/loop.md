@@ -544,29 +544,34 @@ windows the settling finding P1 would rather lengthen, and the FVC's eleven conv
 ### CPU time of each bench, before and after the settled grid and the line filters
 
 A machine's speed moves by up to two times between sessions and with its load, so the work is
-measured as user and system time (each bench now prints its own, with its simulations', and
+measured as user and system time (each bench prints its own, with its simulations', and
 `.ci/run` prints the whole run's), and each changed bench beside its earlier version in one job:
-`signoff sim` of both at tt on 23 December 2026, the earlier version being the main line before
-the CPU-time lines (the ring and model pair together, then the bias, divider and tuning pairs
-together, eight to twelve ngspice at once on eight processors).
+`signoff sim` of both at tt, the earlier version being the main line before the CPU-time lines.
+The ring, model and divider pairs below were run on 23 December 2026 after the ring's start
+state was moved to the running level (the ring's held-start failure note): the ring and model
+pairs together, eight ngspice at once on eight processors, then the divider pair beside other
+benches; the bias, FVC and tuning pairs come from an earlier job of the same day.
 
 | Bench | Before | After | Ratio | Change |
 |---|---|---|---|---|
-| ring | 742 s | 1330 s | 1.79 | 93 points read after they settle (design review P1), in chains of one current; the ring with its line filters |
-| model | 522 s | 982 s | 1.88 | ring points read after they settle, on the bands the band search reaches (62 at ss); the lines bench's run in place of the tuning current's `.noise` |
+| ring | 641 s | 888 s | 1.39 | 94 points read after they settle (design review P1, P4): 1804 ns simulated against 1545 ns, each step about 20% dearer with the line filters |
+| model | 478 s | 663 s | 1.39 | ring points read after they settle, on the bands the band search reaches (58 at tt); the lines bench's run in place of the tuning current's `.noise` |
+| divider | 286 s | 275 s | 0.96 | ring runs of 30 ns and a trapezoid clock at the top frequencies; the ring's start state |
 | bias | 446 s | 381 s | 0.86 | slow runs at a 1 us step ceiling, the wake run ending 320 ns after the enable |
-| divider | 253 s | 224 s | 0.88 | ring runs of 30 ns and a trapezoid clock at the top frequencies; the pair run again together after the deck's start-state fix |
 | fvc, tt with its 8 samples | 1662 s | 1095 s | 0.66 | the conversions share one start and fork before the last integration |
 | tuning | 44.5 s | 50.3 s | 1.13 | the ring with its line filters and both sense sources |
+| lines | none | 107 s | new | the ring's bias-line noise (design review R33), run beside the divider and ring benches |
 
-Counting the ring, model, bias, divider and tuning benches at three corners and the FVC's eleven
-runs, these benches did 8060 s before and 10240 s after, 1.27 times the work, against the four
-fifths that the sign-off's budget asks for. The loop, logic and flow benches were not timed
-this way; the loop's decks hold the ring with its line filters. The ring's points now cost about
-twice as much, since each is read only once two windows agree within 0.02% instead of from 3 ns
-after a stopped start, and signoff takes the ring rows only from the ring bench and the model's
-figures only from the model bench, so the grid is still simulated in both (pending,
-`ring_grid_once`). Figures moved within the runs' own scatter where only the bench changed
-(FVC margins within 0.11 mV, power within 0.02%; bias and divider figures unchanged); the ring's
-and the model's moved with the ring's redesign (datasheet). The budget stands in the pending list
-with this ratio (`ci_work_budget`).
+Taking the first job's times before (ring 742 s, model 522 s, divider 253 s, bias 446 s, tuning
+44.5 s at each of three corners, the FVC's eleven runs 2038 s: 8060 s in all) and applying each
+ratio, and the lines bench at 107 s scaled by the day's machine speed (the earlier ring ran in
+641 s against 742 s), these benches do about 9000 s after, 1.12 times the work (1.07 without the
+new lines bench), against the four fifths that the sign-off's budget asks for. The loop, logic
+and flow benches were not timed this way; the loop's decks hold the ring with its line filters.
+Points are read only once two windows agree within 0.02%, and signoff takes the ring rows only
+from the ring bench and the model's figures only from the model bench, so the grid is still
+simulated in both (pending, `ring_grid_once`). Figures moved within the runs' own scatter where
+only the bench changed (FVC margins within 0.11 mV, power within 0.02%; bias and divider figures
+unchanged); the ring's and the model's moved with the start state by up to 0.04% in f and 0.6% in alpha at tt, and the
+restart row from 0.136% to 0.003% at tt. The budget stands in the pending list with this ratio
+(`ci_work_budget`).

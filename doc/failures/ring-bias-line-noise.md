@@ -40,8 +40,9 @@ do not have at ss, 1.71 V and -40 C, where their drains average 0.11 V.
   wake see the ring as before; the shorts are NMOS in p-wells at the unfiltered side, with
   half-size dummies.
 - Standby keeps the lines charged: the base and DAC currents keep flowing into the diodes, and
-  the stages stop by switches in their common source rails, with matching switches under the
-  diodes and their copies. Small capacitors from the two filtered lines to the inverted enable
+  the stages stop by switches in their common source rails, with always-on switches under the
+  diodes and their copies, scaled by current (they drop 1.8 times as much as the rails: the
+  ring's rail-switch failure note). Small capacitors from the two filtered lines to the inverted enable
   cancel most of the stages' gate charge that moves at the wake.
 
 ## R_f of poly, and its fix
