@@ -791,6 +791,10 @@ def current_deck(corner, pairs, cells):
     vdd = corner.vdd
     lines = _header_lines(corner, True) + _load_lines(cells)
     lines.append(".control\n" + common.CONTROL_PREAMBLE)
+    # Straight to gmin stepping: in the loop bench's deck at ff and -40 C (codes 576 and 736) a
+    # first Newton attempt overflowed in the line filter's xhigh poly (a power of 9e189), an
+    # ngspice error, before gmin stepping reached the currents that this option gives at once
+    lines.append("option noopiter\n")
     for code, temp in pairs:
         lines.append(f"option temp={temp:g}\n")
         lines += control_lines(control_levels(vdd, 0, code))

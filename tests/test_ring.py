@@ -610,6 +610,21 @@ def test_restart_and_its_held_reference_start_apart_and_read_together():
     assert f"let tread = tnow + {ring.SETTLE_START:.4e}" in grid
 
 
+def test_current_deck_goes_straight_to_gmin_stepping():
+    class Corner:
+        name = "ff"
+        process = "ff"
+        vdd = 1.89
+
+        def includes(self):
+            return ".include header\n"
+
+    deck = ring.current_deck(Corner(), [(576, -40.0), (736, -40.0)], set())
+    control = deck[deck.index(".control"):]
+    assert "option noopiter" in control and control.index("option noopiter") < control.index("\nop\n")
+    assert control.count("\nop\n") == 2 and control.count("print i(vitune)") == 2
+
+
 def test_code_chains_step_the_code_up_within_a_band_and_step():
     class Corner:
         process = "tt"
