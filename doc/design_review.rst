@@ -337,10 +337,11 @@ yet; the same item is listed in ``signoff/pending``.
        bands step by clearing bits, with the line filters shorted, and a point is read once
        two windows of equal whole cycles after it agree within 0.02%; the model bench reads
        its points the same way (``ring.measure_sets``).
-     - The ring bench prints the settling of every point: at tt (``signoff sim`` of the ring
-       bench, schematic, 23 December 2026) 93 points read after 1.2 to 38.4 ns, the two
-       windows differing by a median of 0.0146% and at most 0.0295%; the model bench at ss
-       62 points, median 0.0157%, at most 0.0208%. ``tests/test_ring.py`` covers the
+     - The ring bench prints the settling of every point: at tt (the later sign-off run of
+       23 December 2026, schematic, with the start state of P4) 94 points read after 1.1 to
+       51.0 ns, the two windows differing by a median of 0.0150% and at most 0.0205%; the
+       model bench at ss 62 points, median 0.0158%, at most 0.0201%. A point read once its
+       windows agree can still be about 0.1% from its settled frequency (P4). ``tests/test_ring.py`` covers the
        windows, the chains and a point that never settles.
    * - R33
      - The ring's own bias lines carried more noise than the tuning current that feeds them:
@@ -355,7 +356,7 @@ yet; the same item is listed in ``signoff/pending``.
        transistor ring, silent xhigh poly given 4kTR; its known answers in
        ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 2.19 ps
        at tt (``signoff sim`` of the model bench, schematic, 23 December 2026, and the sign-off
-       run of the same day), 2.76 ps at ss and 2.05 ps at ff.
+       runs of the same day), 2.76 ps at ss and 2.00 ps at ff in the later sign-off run.
    * - R34
      - The sign-off's work outgrows a machine of two cores.
      - blocks landings on a small machine
@@ -373,8 +374,8 @@ yet; the same item is listed in ``signoff/pending``.
        which copies the filtered tails' line, carries it with the coarse current, and the DAC
        span is unchanged. A diode of its own with 20 uA was tried and gave 2.85 ps.
      - The lines bench lists the fine input as its own group (0.9 ps at ss); the model bench
-       prints K, I_rep/I_ring and the bandwidth from the replica as built (2.28, 2.06
-       and 2.15 MHz at tt, ss and ff in the sign-off run of 23 December 2026).
+       prints K, I_rep/I_ring and the bandwidth from the replica as built (2.28, 2.08
+       and 2.22 MHz at tt, ss and ff in the later sign-off run of 23 December 2026).
    * - R36
      - A filtered line keeps its time constant through standby, band search and the grid.
      - blocks wake, band search
