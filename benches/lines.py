@@ -335,23 +335,24 @@ def slope_chain(gates, slopes, out="fn"):
 
 
 def corner_probe(probe, resistances):
-    """The probe ring with a thermal noise source in series with each silent resistor.
+    """The probe ring with a thermal noise current across each silent resistor.
 
-    A kit resistor of R's value shorted by a 0 V source carries sqrt(4kT/R); a CCVS of R ohm
-    on that current is sqrt(4kTR) in series, and controlled sources add no noise of their own.
+    A resistor of R's value shorted by a 0 V source carries sqrt(4kT/R), and a CCCS of gain 1
+    on that current puts it across the kit resistor's terminals, where the kit's model holds
+    half of the body capacitance at each end; controlled sources add no noise of their own. A
+    source in series at one terminal sat outside that capacitance, which coupled part of its
+    voltage past the filter (the ring's bias-line failure note).
     """
     lines = []
     for line in probe.splitlines():
         fields = line.split()
         name = fields[0].lower() if fields else ""
+        lines.append(line)
         if name in resistances:
             value = resistances[name]
-            lines.append(" ".join([fields[0], fields[1], f"{name}_silent", *fields[3:]]))
-            lines.append(f"Hsilent_{name} {name}_silent {fields[2]} Vsilent_{name} {value:.6e}")
+            lines.append(f"Fsilent_{name} {fields[1]} {fields[2]} Vsilent_{name} 1")
             lines.append(f"Vsilent_{name} {name}_sense 0 0")
             lines.append(f"Rsilent_{name} {name}_sense 0 {value:.6e}")
-        else:
-            lines.append(line)
     return "\n".join(lines) + "\n"
 
 

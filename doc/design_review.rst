@@ -353,7 +353,7 @@ yet; the same item is listed in ``signoff/pending``.
        diode, and its voltage drives a fine tail in each stage (the ring's bias-line failure
        note).
      - The lines bench (``.noise`` through each line's d ln f / dV measured on the
-       transistor ring, silent xhigh poly given 4kTR; its known answers in
+       transistor ring, silent xhigh poly given 4kTR as a noise current across each; its known answers in
        ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 2.19 ps
        at tt (``signoff sim`` of the model bench, schematic, 23 December 2026, and the sign-off
        runs of the same day), 2.76 ps at ss and 2.00 ps at ff in the later sign-off run.

@@ -53,11 +53,12 @@ def test_silent_resistors_are_the_xhigh_po_of_the_ring():
     assert lines.silent_resistors(body) == ["Xrf"]
 
 
-def test_silent_resistor_gets_a_series_source_of_its_value():
+def test_silent_resistor_gets_a_noise_current_across_it():
     text = lines.corner_probe("Xrf itune nf vss sky130_fd_pr__res_xhigh_po_0p35 l=50\nXd0 a a 0 0 nfet", {"xrf": 2.5e6})
-    assert "Xrf itune xrf_silent vss sky130_fd_pr__res_xhigh_po_0p35 l=50" in text
-    assert "Hsilent_xrf xrf_silent nf Vsilent_xrf 2.500000e+06" in text
+    assert "Xrf itune nf vss sky130_fd_pr__res_xhigh_po_0p35 l=50" in text
+    assert "Fsilent_xrf itune nf Vsilent_xrf 1" in text and "Hsilent" not in text
     assert "Rsilent_xrf xrf_sense 0 2.500000e+06" in text and "Vsilent_xrf xrf_sense 0 0" in text
+    assert "Xd0 a a 0 0 nfet" in text and "Fsilent_xd0" not in text
     assert "Xd0 a a 0 0 nfet" in text
 
 

@@ -74,3 +74,21 @@ current.
 
 The ring wakes a little slower, and the standby draw rises by the PMOS mirror's copy, which now
 runs through standby. The sign-off figures are in the datasheet and the README.
+
+## The silent resistors' noise source
+
+The bias-line bench gave each silent xhigh poly resistor its 4kTR as a source in series with
+the resistor at one terminal. The kit's xhigh poly model puts half of the resistor's body
+capacitance on each terminal, so the source sat outside that capacitance, and part of its
+voltage reached the filtered line through it instead of through the filter. A probe of the
+same bench at tt (`signoff sim`, schematic, 23 December 2026) with each line filter drawn as one
+80 Mohm device in place of ten 8 Mohm segments read the bias lines at 115.2 ppb of f per rtHz
+at 1 MHz in place of 8.3 ppb, 98% of it from the two silent sources.
+
+The bench now puts the noise as a current across each silent resistor's terminals (a 0 V sense
+on a resistor of the same value, copied by a current-controlled current source). The same bench
+then read 141.2 and 6.56 ppb at 10 kHz and 1 MHz with ten segments (142.9 and 8.34 ppb with the
+series source), and 137.0 and 5.55 ppb with one device for each filter. Drawn as one device
+each, the filters cost a fifth less of each ring time step for ring frequencies within 2 ppm,
+but the loop bench's settling run at ff then started 0.247 of a period off and stopped, so the
+filters stay segmented for now.
