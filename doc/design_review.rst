@@ -354,9 +354,10 @@ yet; the same item is listed in ``signoff/pending``.
        note).
      - The lines bench (``.noise`` through each line's d ln f / dV measured on the
        transistor ring, silent xhigh poly given 4kTR as a noise current across each; its known answers in
-       ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 2.19 ps
-       at tt (``signoff sim`` of the model bench, schematic, 23 December 2026, and the sign-off
-       runs of the same day), 2.76 ps at ss and 2.00 ps at ff in the later sign-off run.
+       ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 1.94 ps
+       at tt, 2.36 ps at ss and 1.84 ps at ff in the last sign-off run of 23 December 2026,
+       with the silent resistors' noise as a current (2.19, 2.76 and 2.00 ps with a series
+       source).
    * - R34
      - The sign-off's work outgrows a machine of two cores.
      - blocks landings on a small machine

@@ -61,7 +61,7 @@ The project's own design rows, from the same run:
 | vmid back within 5 mV after enable (<= 300 ns) | 11 | 15 | 8 | bias bench, schematic |
 | Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 44 | 29 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
-| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 2.19 | 2.76 | 2.00 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
+| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.94 | 2.36 | 1.84 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
 
 Printed beside the rows, from the same run:
 
@@ -73,8 +73,8 @@ Printed beside the rows, from the same run:
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
-CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) took 32.6 minutes (1955 s
-wall) and 14695 s of user and system time on 23 December 2026: SIGNOFF OPEN with every failing
+CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) took 30.9 minutes (1855 s
+wall) and 13908 s of user and system time on 23 December 2026: SIGNOFF OPEN with every failing
 row on the pending list, and 646 tests passed. CPU time compares across machines only as a
 ratio of runs in one job (the sign-off run of an earlier commit took 23032 s that day, on another machine); the loop note (CPU time of each bench) gives each changed bench's
 time beside its earlier version, and `signoff/pending` lists the sign-off's work budget
@@ -103,7 +103,7 @@ The ring's own bias lines, whose diodes' noise reached every stage at once (26.1
 loop), are low-passed by 80 Mohm into 14 pF and 6 pF in lock and shorted outside it; the fine
 current crosses a channel R_f, biased by its twin at the diodes' density, into the diode and
 drives a fine tail in each stage, so the proportional path keeps its gain at every corner
-(the ring's bias-line failure note). The model bench reads their share at 2.19 ps at tt, an
+(the ring's bias-line failure note). The model bench reads their share at 1.94 ps at tt, an
 estimate. The model opens those filters after a count of pull-in cycles, where the logic opens
 them on its lock flag, and with the logic's lock detector the model toggled lock; that is
 still open (`line_lock_detector`).

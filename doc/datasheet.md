@@ -39,7 +39,7 @@ unless a corner is named.
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
 | Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; the base current copies a degenerated LVT reference through a gate line low-passed near 2 kHz (8 Mohm, 10.4 pF), shorted by fast_start; core, vmid and the base current stay on in standby, the base current still flowing into the ring's diodes | I_base 137.9 uA, at 1.070 of it at -40 C and 0.898 at 125 C; standby 276 uA, 622 uA with the ring, DAC, fine transconductor and parked pump (bias bench, `signoff sim` at tt, schematic, 23 December 2026); cold start within 0.05% 11.0 us after the enable at tt, ss and ff (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
-| Ring | `rentrack_ring` | five starved differential stages drawn at 2.55 times the tuning current (they run 5 to 9% above it, since the copies' switches drop more than the stages' rails), 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads; the tails' and heads' bias lines low-passed by 80 Mohm into 14 pF and 6 pF (about 130 Hz), shorted by line_short; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode and drives a fine tail in each stage; standby opens the stages' common source rails and leaves the lines charged | alpha 0.742, DAC span 29.3% of f, 3.65 mW, drift at fixed code 2.96%, restart 0.003%, K 0.247 to 0.275 over the lock range's bands (ring bench at tt in the sign-off run, schematic, 23 December 2026); the fine input's fast path 98.7 to 103.7% of the full gain at tt (-40, 27, 125 C), ss and ff; the ring's own bias lines 8.3 ppb of f per rtHz at 1 MHz and 2.19 ps behind the loop at tt, an estimate (lines and model benches) |
+| Ring | `rentrack_ring` | five starved differential stages drawn at 2.55 times the tuning current (they run 5 to 9% above it, since the copies' switches drop more than the stages' rails), 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads; the tails' and heads' bias lines low-passed by 80 Mohm into 14 pF and 6 pF (about 130 Hz), shorted by line_short; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode and drives a fine tail in each stage; standby opens the stages' common source rails and leaves the lines charged | alpha 0.742, DAC span 29.3% of f, 3.65 mW, drift at fixed code 2.96%, restart 0.003%, K 0.247 to 0.275 over the lock range's bands (ring bench at tt in the sign-off run, schematic, 23 December 2026); the fine input's fast path 98.7 to 103.7% of the full gain at tt (-40, 27, 125 C), ss and ff; the ring's own bias lines 6.5 ppb of f per rtHz at 1 MHz and 1.94 ps behind the loop at tt, an estimate (lines and model benches) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into the ring's diodes | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
 | Fine transconductor | `rentrack_fine_gm` | degenerated LVT pair on followers' sources, tail resistors R_t and R_g of 1.6 kohm poly segments; side a copied into itune by a degenerated LVT mirror, side b drawn from it, no standing output current | conductance 1/9.96 kohm at 27 C (model bench in the sign-off run, tt); 14.5 ppb of the tuning current per rtHz at 1 MHz at code 512 (tuning bench, tt) |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 33.6 kohm (twenty-one 1.6 kohm segments), Cr 0.67 pF | I_cp/I_ref 0.9975 with I_rep/I_ring 0.0964, down and up within 0.32% (0.50% over vmid +-100 mV, 1.16% at 125 C); K 0.231 and ripple pole 6.90 MHz at 640 MHz (model bench in the sign-off run, tt) |
@@ -89,7 +89,7 @@ The project's own design rows, from the same run:
 | vmid back within 5 mV after enable (<= 300 ns) | 11 | 15 | 8 | bias bench, schematic |
 | Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 44 | 29 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
-| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 2.19 | 2.76 | 2.00 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
+| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.94 | 2.36 | 1.84 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
 
 Printed beside the rows, from the same run:
 
