@@ -680,8 +680,8 @@ def _header_lines(corner, codes_driven, restart=False):
     else:
         lines.append(f"Venr en_ring 0 {vdd}\n")
 
-    # Start state held through the operating point, the one the cell sets while stopped,
-    # so the ring starts at once without disturbing the bias lines
+    # Start state held through the operating point, near the running ring's mean level (see
+    # start_state), so the ring starts at once with little kick to the bias lines
     if restart is not ENABLE_RESTART:
         lines += start_state(vdd)
 

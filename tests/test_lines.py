@@ -59,7 +59,6 @@ def test_silent_resistor_gets_a_noise_current_across_it():
     assert "Fsilent_xrf itune nf Vsilent_xrf 1" in text and "Hsilent" not in text
     assert "Rsilent_xrf xrf_sense 0 2.500000e+06" in text and "Vsilent_xrf xrf_sense 0 0" in text
     assert "Xd0 a a 0 0 nfet" in text and "Fsilent_xd0" not in text
-    assert "Xd0 a a 0 0 nfet" in text
 
 
 # SENSITIVITY

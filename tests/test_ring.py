@@ -556,17 +556,20 @@ def test_wait_lines_hold_two_windows_and_print_the_times():
     assert f"if abs((h1 - h0) / (h2 - h1) - 1) < {limit} and abs((h2 - h1) / (h3 - h2) - 1) < {limit}" in three
 
 
+class DeckCorner:
+    """A corner that deck_text and current_deck can write a deck for, with no kit behind it."""
+
+    def __init__(self, name="tt", vdd=1.8):
+        self.name = self.process = name
+        self.vdd = vdd
+
+    def includes(self):
+        return ".include header\n"
+
+
 def test_deck_holds_one_code_a_transient_and_alters_only_what_changes():
-    class Corner:
-        name = "tt"
-        process = "tt"
-        vdd = 1.8
-
-        def includes(self):
-            return ".include header\n"
-
     run = [((13, 0, -40.0), 1.5e-4), ((12, 0, -40.0), 1.5e-4)]
-    deck = ring.deck_text(Corner(), [run], "/tmp/out", False, set())
+    deck = ring.deck_text(DeckCorner(), [run], "/tmp/out", False, set())
     control = deck[deck.index(".control"):]
     assert control.count("\ntran ") == 1 and control.count("wrdata /tmp/out/run0.txt") == 1
     between = control[control.index("print read_0_0"):control.index("print start_0_1")]
@@ -574,7 +577,7 @@ def test_deck_holds_one_code_a_transient_and_alters_only_what_changes():
     for mixed in ([((13, 0, -40.0), 1.5e-4), ((12, 0, 125.0), 1.5e-4)],
                   [((8, 0, -40.0), 1.5e-4), ((15, 1023, -40.0), 1.5e-4)]):
         with pytest.raises(BenchError):
-            ring.deck_text(Corner(), [mixed], "/tmp/out", False, set())
+            ring.deck_text(DeckCorner(), [mixed], "/tmp/out", False, set())
 
 
 def test_start_state_holds_the_mean_level_with_the_first_stage_split():
@@ -591,18 +594,10 @@ def test_start_state_holds_the_mean_level_with_the_first_stage_split():
 
 
 def test_restart_and_its_held_reference_start_apart_and_read_together():
-    class Corner:
-        name = "tt"
-        process = "tt"
-        vdd = 1.8
-
-        def includes(self):
-            return ".include header\n"
-
     run = [((8, 512, 27.0), 1.72e-4)]
-    enable = ring.deck_text(Corner(), [run], "/tmp/out", False, set(), ring.ENABLE_RESTART)
-    held = ring.deck_text(Corner(), [run], "/tmp/out", False, set(), ring.HELD_REFERENCE)
-    grid = ring.deck_text(Corner(), [run], "/tmp/out", False, set())
+    enable = ring.deck_text(DeckCorner(), [run], "/tmp/out", False, set(), ring.ENABLE_RESTART)
+    held = ring.deck_text(DeckCorner(), [run], "/tmp/out", False, set(), ring.HELD_REFERENCE)
+    grid = ring.deck_text(DeckCorner(), [run], "/tmp/out", False, set())
     assert "PWL(" in enable and ".ic v(xring" not in enable
     assert "PWL(" not in held and ".ic v(xring.p1)" in held and ".ic v(xring.p1)" in grid
     late = f"let tread = tnow + {ring.RESTART_AT + ring.RESTART_SETTLE:.4e}"
@@ -611,15 +606,7 @@ def test_restart_and_its_held_reference_start_apart_and_read_together():
 
 
 def test_current_deck_goes_straight_to_gmin_stepping():
-    class Corner:
-        name = "ff"
-        process = "ff"
-        vdd = 1.89
-
-        def includes(self):
-            return ".include header\n"
-
-    deck = ring.current_deck(Corner(), [(576, -40.0), (736, -40.0)], set())
+    deck = ring.current_deck(DeckCorner("ff", 1.89), [(576, -40.0), (736, -40.0)], set())
     control = deck[deck.index(".control"):]
     assert "option noopiter" in control and control.index("option noopiter") < control.index("\nop\n")
     assert control.count("\nop\n") == 2 and control.count("print i(vitune)") == 2
