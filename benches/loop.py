@@ -331,16 +331,14 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         lines.append(f"set xtrtol={xtrtol}")
     lines.append("option klu")
     if xtrtol:
-        # With bypass on and the default 100 iterations, the whole deck's operating point at ff
-        # came out of true gmin stepping with every kit cell near half supply (loop note).
+        # With the default 100 iterations the whole deck's operating point at ff came out of true
+        # gmin stepping with every kit cell near half supply (loop note).
         lines.append(f"option itl1={OP_ITERATIONS}")
-        # Bypass off cost 1.4 times the wall time a step here; at tt the closed run with it off kept
-        # the counts, signs and power and moved the spur by 2.5 dB (listed as transistor_run_bypass).
-        lines.append("option bypass=1")
-    else:
-        # Bypass left the bias's slow nodes unevaluated for many steps, and vmid and the base
-        # current moved in sub-millivolt stairs that the loop answered as a phase swing (loop note).
-        lines.append("option bypass=0")
+    # Bypass left slow nodes unevaluated for many steps. In the settling deck vmid and the base
+    # current moved in sub-millivolt stairs that the loop answered as a phase swing, and in the
+    # whole deck the ring's filtered lines drifted unevaluated and ran the ring 0.8% fast at ff
+    # (the bypass failure note).
+    lines.append("option bypass=0")
     lines += [
         "set wr_singlescale",
         "set wr_vecnames",

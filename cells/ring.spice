@@ -105,23 +105,8 @@ Xrep irep nf rsrc vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.3 ad=1.175 as=1.175 pd=
 * 14 pF settles with the diodes' gm: a DAC step at ss and 125 C was still 0.06% off 40 ns on.
 * Outside lock the logic shorts both filters and R_f, so band search, pull-in and wake see the
 * lines as if unfiltered.
-Xrfn1 itune rfn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088 $ 8 Mohm, ten in series
-Xrfn2 rfn1 rfn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn4 rfn3 rfn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn5 rfn4 rfn5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn6 rfn5 rfn6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn7 rfn6 rfn7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn8 rfn7 rfn8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn9 rfn8 rfn9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfn10 rfn9 nf vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xcfn1 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42 $ 2 pF each, inverted at the line's 0.7 V
-Xcfn2 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
-Xcfn3 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
-Xcfn4 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
-Xcfn5 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
-Xcfn6 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
-Xcfn7 vss nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xrfn1 itune nf vss sky130_fd_pr__res_xhigh_po_0p35 l=10880 $ 80 Mohm in one device: as ten 8 Mohm segments, with seven MOS capacitors, it cost a fifth of each ring time step, for f within 2 ppm
+Xcfn1 vss nf vss vss sky130_fd_pr__nfet_01v8 w=140 l=12 nf=7 ad=5.8 as=5.8 pd=42 ps=42 $ 14 pF in seven 20/12 fingers, inverted at the line's 0.7 V
 Xshn itune short nf itune sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ about 150 ohm; own p-well at itune, so no junction leaks into nf
 Xshnq nf shortb nf itune sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half-size dummy takes back the short's channel charge
 
@@ -145,19 +130,8 @@ Cw_ifine ifine vss 2f $ 20 um route
 * PMOS BIAS
 Xpf pd nf fsrc vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=5.8 as=5.8 pd=42 ps=42 $ copies I_ring into the PMOS diode
 Xpd pd pd psrc vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=10 ad=11.6 as=11.6 pd=82 ps=82 $ PMOS diode, 2.5 uA/um: gm/ID 10.9 (pfet_01v8_tt_vds0p3 table), 2x Lmin for flicker
-Xrfp1 pd rfp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088 $ 8 Mohm, ten in series
-Xrfp2 rfp1 rfp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp3 rfp2 rfp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp4 rfp3 rfp4 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp5 rfp4 rfp5 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp6 rfp5 rfp6 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp7 rfp6 rfp7 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp8 rfp7 rfp8 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp9 rfp8 rfp9 vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xrfp10 rfp9 pf vss sky130_fd_pr__res_xhigh_po_0p35 l=1088
-Xcfp1 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42 $ 2 pF each, 6 pF; the heads' line moves f a quarter as much as the tails'
-Xcfp2 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
-Xcfp3 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=42 ps=42
+Xrfp1 pd pf vss sky130_fd_pr__res_xhigh_po_0p35 l=10880 $ 80 Mohm in one device, as Xrfn1
+Xcfp1 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=12 nf=3 ad=5.8 as=5.8 pd=42 ps=42 $ 6 pF in three 20/12 fingers; the heads' line moves f a quarter as much as the tails'
 Xshp pd short pf pd sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ NMOS, since the line sits near 0.75 V, where a PMOS short barely conducts; own p-well at pd
 Xshpq pf shortb pf pd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half-size dummy
 Ccomp pf enb 150f $ cancels most of the heads' gate charge at the wake, when vdp returns from about 1.2 V

@@ -7,8 +7,8 @@ netlists and its sign-off run (R13 to R26), and the redesigned ring and bias fro
 ``.noise`` run of the tuning current (R27 to R32), and the ring's own bias lines and the
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
 R37). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
-runs, P3 in the model with the logic's lock detector, and P4 and P5 in probes of the ring
-bench's deck after the line filters. Each row gives the failing case, its severity, the fix
+runs, P3 in the model with the logic's lock detector, P4 and P5 in probes of the ring
+bench's deck after the line filters, and P6 in a probe of the bias bench's wake. Each row gives the failing case, its severity, the fix
 taken and the test or run that covers it. "To come" marks a test that does not exist
 yet; the same item is listed in ``signoff/pending``.
 
@@ -259,10 +259,11 @@ yet; the same item is listed in ``signoff/pending``.
        0.33 uA from cycle to cycle, and the loop answered with a phase swing of about
        0.05 UI that the lock row sampled.
      - false lock figures
-     - The settling deck turns bypass off. The whole transistor decks keep it for their run
-       time, listed as ``transistor_run_bypass``.
-     - ``tests/test_loop.py`` (the decks' bypass options); the loop bench's settling run at tt,
-       ss and ff; the bypass failure note.
+     - The settling deck turns bypass off, and so do the whole transistor decks since the
+       ring's filtered lines drifted unevaluated under it and ran the open ring 0.8% fast at
+       ff (3.3% with the filters drawn as one device each).
+     - ``tests/test_loop.py`` (the decks' bypass options); the loop bench's settling and
+       transistor runs at tt, ss and ff; the bypass failure note.
    * - R27
      - The tuning current carried the bias chain's noise: 381 ppb/rtHz of the current at
        1 MHz and 1703 ppb/rtHz at 10 kHz at tt, about 55 ps rms behind the loop, against
@@ -362,8 +363,10 @@ yet; the same item is listed in ``signoff/pending``.
      - The sign-off's work outgrows a machine of two cores.
      - blocks landings on a small machine
      - Each bench prints its user and system time and ``.ci/run`` its own; the FVC's
-       conversions share one start, the bias and divider benches run shorter decks. The
-       settled grid (P1) and the lines run in the model bench cost more than these save.
+       conversions share one start, the bias and divider benches run shorter decks, and the
+       ring's line filters are drawn as one resistor and one capacitor each. The settled
+       grid (P1) and the lines run in the model bench cost about what these save, about
+       0.99 times the earlier work.
      - The loop note's table of CPU-time ratios, each bench beside its earlier version in
        one job at tt; the work budget stands in ``signoff/pending`` with its ratio
        (``ci_work_budget``).
@@ -431,8 +434,21 @@ yet; the same item is listed in ``signoff/pending``.
      - Kept as drawn, with the measured drops beside the switches: matched drops brought the
        lowest band back to its earlier figures but cut drift spare at ss from 17.8% to 8.3%,
        and matched drops with 7.7% wider stages read 13.3% with the DAC span under 28% (the
-       ring's rail-switch failure note). A bias whose slope follows the corner would let them
-       be matched (``drift_headroom``).
+       ring's rail-switch failure note). Matching the tails' copies alone read 7.5% and the
+       heads' copy alone 15.4%, each with the lowest band 2.7% lower. A bias whose slope
+       follows the corner would let them be matched (``drift_headroom``,
+       ``ring_rows_before_filters``).
      - The same probe of the running ring's rail and source voltages; ``signoff sim`` of the
-       ring bench at tt, ss and ff for each variant, 23 December 2026; the ring bench's rows at
-       every corner in the sign-off run.
+       ring bench at tt, ss and ff for each variant, 23 and 24 December 2026; the ring bench's
+       rows at every corner in the sign-off run.
+   * - P6
+     - With the line filters shorted through the wake, the rails' return kicks 14 pF and 6 pF
+       that only the diodes recharge: the tails' line is still 0.29 mV high 20 ns after enable
+       at ss, and the ring's wake reads 44 and 29 ns at ss and ff against 41 and 25 before the
+       filters.
+     - thins no row (300 ns allowed)
+     - Kept: compensation capacitors of 250 fF on the heads' line, with 20 or 40 fF on the
+       tails', and 350 fF, cut the first cycle's error but beat the drawn pair at no corner
+       (the ring's shorted-lines wake failure note).
+     - A probe of the bias bench's wake deck at tt, ss and ff, ``signoff sim``, schematic,
+       24 December 2026; the bias bench's ``ring_wake`` row in the sign-off run.

@@ -206,15 +206,15 @@ def _options(text):
     return [line for line in text.splitlines() if line.startswith("option ")]
 
 
-def test_settling_deck_turns_bypass_off_and_transistor_deck_keeps_it(tmp_path):
+def test_settling_and_transistor_decks_turn_bypass_off(tmp_path):
     vvp = tmp_path / "loop_probe.vvp"
     edges = [1e-9 + k * loop.T_REF for k in range(3)]
     settling = loop.deck(_StubCorner, "rentrack_settling", 9, 524, edges, 2e-9, 80e-9, 4e-10, vvp)
     whole = loop.deck(_StubCorner, "rentrack", 9, 524, edges, 2e-9, 80e-9, 3.1e-11, vvp, xtrtol=7)
-    assert "option bypass=0" in _options(settling)
-    assert not any("bypass=1" in line for line in _options(settling))
-    assert "option bypass=1" in _options(whole)
-    assert not any("bypass=0" in line for line in _options(whole))
+    for text in (settling, whole):
+        assert "option bypass=0" in _options(text)
+        assert not any("bypass=1" in line for line in _options(text))
+    assert f"option itl1={loop.OP_ITERATIONS}" in _options(whole)
 
 
 def test_deck_drives_the_fine_bits_from_the_logic(tmp_path):

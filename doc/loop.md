@@ -21,8 +21,8 @@ outputs switch every 78 ps at 640 MHz, so the step stays short.
 
 The first row comes from the first cut's runs without the kit's start-up settings; the
 others were run under them, with KLU and `option bypass=1` unless the row says otherwise, one
-other simulation sharing the machine. The whole decks keep bypass on for their run time (the
-bypass failure note). A deck with any XSPICE `A` device (the bridges and `d_cosim`) has its trtol
+other simulation sharing the machine. Every deck now runs with bypass off, which left the
+ring's filtered lines drifting unevaluated (the bypass failure note). A deck with any XSPICE `A` device (the bridges and `d_cosim`) has its trtol
 forced to 1, and `set xtrtol=7` restores the usual error control. The 31 ps largest step
 stays, because without it the ring's period drifts by about 1%.
 
@@ -575,3 +575,26 @@ only the bench changed (FVC margins within 0.11 mV, power within 0.02%; bias and
 unchanged); the ring's and the model's moved with the start state by up to 0.04% in f and 0.6% in alpha at tt, and the
 restart row from 0.136% to 0.003% at tt. The budget stands in the pending list with this ratio
 (`ci_work_budget`).
+
+On 24 December 2026 the line filters were drawn as one resistor and one multi-finger MOS
+capacitor each, in place of ten resistor segments and seven or three capacitors, and the
+changed benches were timed again at tt in one job, six to eight ngspice at once on eight
+processors:
+
+| Bench | Before | After | Ratio | Change |
+|---|---|---|---|---|
+| ring | 461 s | 521 s | 1.13 | the settled grid as above, and the filters as one device each |
+| model | 363 s | 406 s | 1.12 | the same |
+| lines, segmented filters against one device each | 89.2 s | 78.1 s | 0.88 | the filters as one device each |
+| tuning, the same | 24.0 s | 21.5 s | 0.90 | the same |
+
+The ring bench's band tables moved by at most 0.044% in f and alpha by 0.15% at tt. The lines
+bench read 137.0 ppb at 10 kHz and 5.55 ppb at 1 MHz against 141.2 and 6.56 with the segments.
+Applying these ratios to the first job's times as above gives about 7950 s, 0.99 times the
+work (0.95 without the lines bench), against the four fifths of the budget.
+
+The whole transistor decks now run with bypass off as well (the bypass failure note). In a
+62 ns open run of the transistor deck at ff (`signoff sim` probe, schematic, 24 December 2026)
+that cost 1.30 times the CPU time with the segmented filters and 1.27 times with one device
+each, so the transistor run with one-device filters and bypass off costs about 1.22 times that
+of the segmented filters with bypass on.

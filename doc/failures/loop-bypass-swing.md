@@ -40,3 +40,22 @@ bypass off: the divider counts stayed right, the pump's and accumulator's signs 
 (mean vp - vmid +3.86 and -3.44 mV against +3.25 and -4.53 mV), power read 5.25 mW against
 5.24 mW, and the spur -49.9 dBc against -52.4 dBc. This is listed as `transistor_run_bypass`. The three solver variants of the loop note's table that had
 bypass on read 0.019 to 0.050 UI, which this explains.
+
+## The ring's lines under bypass
+
+With the line filters drawn as one device each, the loop bench's transistor run at ff stopped
+at its placement: the ring's 16 periods before the divider's third edge did not end on its last
+edge, since the ring ran 661 MHz open loop against the 640 MHz that the preset was fitted for.
+A 62 ns open run of the same deck (`signoff sim` probe, schematic, ff, 24 December 2026) read
+the ring from 45 to 61 ns as follows.
+
+| Filters | Bypass on | Bypass off |
+|---|---|---|
+| ten segments, seven and three capacitors | 644.96 MHz | 640.27 MHz |
+| one device each | 661.26 MHz | 640.29 MHz |
+
+With bypass on the lines' voltages at 40 ns differed by up to 3.8 mV between the two forms of
+filter, and with it off by 0.25 mV. The lines and itune settle slowly after the start, within
+the relative tolerance that bypass uses, so the tails and heads kept currents from earlier steps.
+The segmented filters only hid it: the sign-off run's 645.1 MHz at ff was 0.8% fast for the same
+reason. Every whole transistor deck now runs with bypass off, as the settling deck does.

@@ -29,8 +29,8 @@ do not have at ss, 1.71 V and -40 C, where their drains average 0.11 V.
 
 ## Fix
 
-- The tails' line and the heads' line are low-passed by 80 Mohm of xhigh poly (ten 8 Mohm
-  segments each) into 14 pF (tails) and 6 pF (heads) of MOS capacitance, a corner near 130 Hz.
+- The tails' line and the heads' line are low-passed by 80 Mohm of xhigh poly into 14 pF
+  (tails) and 6 pF (heads) of MOS capacitance, a corner near 130 Hz.
   The resistors' own 4kTR, which `.noise` leaves out of the kit's xhigh poly, is added by the
   bench and is now the largest part of what is left of these lines below 100 kHz.
 - The proportional path cannot pass such a filter, so the fine current crosses R_f into the
@@ -88,7 +88,8 @@ at 1 MHz in place of 8.3 ppb, 98% of it from the two silent sources.
 The bench now puts the noise as a current across each silent resistor's terminals (a 0 V sense
 on a resistor of the same value, copied by a current-controlled current source). The same bench
 then read 141.2 and 6.56 ppb at 10 kHz and 1 MHz with ten segments (142.9 and 8.34 ppb with the
-series source), and 137.0 and 5.55 ppb with one device for each filter. Drawn as one device
-each, the filters cost a fifth less of each ring time step for ring frequencies within 2 ppm,
-but the loop bench's settling run at ff then started 0.247 of a period off and stopped, so the
-filters stay segmented for now.
+series source), and 137.0 and 5.55 ppb with one device for each filter. The filters are now one
+resistor and one multi-finger MOS capacitor each, which cut a fifth of each ring time step's
+work for ring frequencies within 2 ppm of the segmented filters'. The loop bench's transistor
+run at ff first failed with them, because device bypass left the lines unevaluated (the bypass
+failure note).

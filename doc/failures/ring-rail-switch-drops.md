@@ -42,12 +42,20 @@ held-start failure note:
 | the same | ff | 437.6 | 1644.8 | 58.8% | 31.9% | 7.13% | 0.241 to 0.264 | 29.1% |
 | the same, tails, heads and rails 7.7% wider | tt | 336.7 | 1477.5 | 44.2% | 30.4% | 2.94% | 0.240 to 0.265 | 27.8% |
 | the same | ss | 254.8 | 1149.7 | 28.2% | 13.3% | 9.59% | 0.222 to 0.260 | 27.1% |
+| tails' copies only (Xdsw, Xfsw 27.6 um, Xrsw 2.8 um, Xpsw as drawn) | ss | 243.2 | 1089.3 | 31.5% | 7.5% | 10.17% | 0.217 to 0.263 | 28.0% |
+| heads' copy only (Xpsw 55.2 um, the others as drawn) | ss | 243.1 | 1118.7 | 32.6% | 15.4% | 8.92% | 0.223 to 0.269 | 28.9% |
 
 With matched drops the range rows return to their figures before the line filters, but drift
 spare at ss, an unmet row, falls from 17.8% (the sign-off run of 23 December 2026, drops as
 drawn) to 8.3%. A ring made faster again with matched drops reads 13.3% there and puts the DAC
 span below its 28% budget. The drops' difference grows with the switches' resistance, so it adds
 a slope with corner and temperature that speed alone does not give.
+
+The two halves were then matched one at a time (ring bench at ss, `signoff sim`, schematic,
+24 December 2026). Each took the lowest band down by 2.7%. Matching the tails' copies alone cut
+drift spare to 7.5% and raised the fixed-code drift, so most of the useful slope comes from the
+tails' side. Matching the heads' copy alone cost less drift spare (15.4%) and lowered the
+fixed-code drift to 8.92%, but every variant that lowered the band also lowered the spare.
 
 ## Decision
 
