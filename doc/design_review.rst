@@ -8,9 +8,9 @@ netlists and its sign-off run (R13 to R26), and the redesigned ring and bias fro
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
 R37). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
 runs, P3 in the model with the logic's lock detector, P4 and P5 in probes of the ring
-bench's deck after the line filters, and P6 in a probe of the bias bench's wake. Each row gives the failing case, its severity, the fix
-taken and the test or run that covers it. "To come" marks a test that does not exist
-yet; the same item is listed in ``signoff/pending``.
+bench's deck after the line filters, and P6 in a probe of the bias bench's wake. Each row
+gives the failing case, its severity, the fix taken and the test or run that covers it. "To
+come" marks a test that does not exist yet; the same item is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -355,10 +355,10 @@ yet; the same item is listed in ``signoff/pending``.
        note).
      - The lines bench (``.noise`` through each line's d ln f / dV measured on the
        transistor ring, silent xhigh poly given 4kTR as a noise current across each; its known answers in
-       ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 1.94 ps
-       at tt, 2.36 ps at ss and 1.84 ps at ff in the last sign-off run of 23 December 2026,
-       with the silent resistors' noise as a current (2.19, 2.76 and 2.00 ps with a series
-       source).
+       ``tests/test_lines.py``); the model bench's ``ring_line_jitter`` row: 1.63 ps
+       at tt, 1.89 ps at ss and 1.62 ps at ff in the sign-off run of 24 December 2026, with
+       each filter as one device (1.94, 2.36 and 1.84 ps segmented, 2.19, 2.76 and 2.00 ps
+       with the silent resistors' noise as a series source).
    * - R34
      - The sign-off's work outgrows a machine of two cores.
      - blocks landings on a small machine
@@ -444,8 +444,8 @@ yet; the same item is listed in ``signoff/pending``.
    * - P6
      - With the line filters shorted through the wake, the rails' return kicks 14 pF and 6 pF
        that only the diodes recharge: the tails' line is still 0.29 mV high 20 ns after enable
-       at ss, and the ring's wake reads 44 and 29 ns at ss and ff against 41 and 25 before the
-       filters.
+       at ss, and the ring's wake read 44 and 29 ns at ss and ff against 41 and 25 before the
+       filters (26, 32 and 27 ns at tt, ss and ff with the filters as one device each).
      - thins no row (300 ns allowed)
      - Kept: compensation capacitors of 250 fF on the heads' line, with 20 or 40 fF on the
        tails', and 350 fF, cut the first cycle's error but beat the drawn pair at no corner

@@ -24,15 +24,15 @@ ref ─►[refbuf]─┬──────────────────�
 ## Results
 
 The figures below come from one `signoff run` of every bench at tt, ss and ff in a fresh
-clone (`.ci/run`, 23 December 2026: the sign-off run), except where a row names another run.
+clone (`.ci/run`, 24 December 2026: the sign-off run), except where a row names another run.
 "Schematic" means hand-written SPICE with junction areas and estimated wire loads; nothing is
 extracted yet. `signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Lowest band reaches down (<= 520 MHz) | 330.5 | 249.8 | 464.3 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 1446.2 | 1131.5 | 1732.3 | ring bench, schematic |
-| Band overlap (>= 20%) | 48.3 | 32.6 | 59.8 | ring bench, schematic |
+| Highest band reaches up (>= 720 MHz) | 1446.3 | 1131.5 | 1732.3 | ring bench, schematic |
+| Band overlap (>= 20%) | 48.3 | 32.8 | 59.8 | ring bench, schematic |
 | Drift headroom (>= 20% spare) | 31.8 | 18.2 | 31.6 | ring bench, schematic |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
@@ -40,13 +40,13 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.009 | 0.011, 2882 | 0.006, 0.009 | model bench; at ss the N = 18 heating ramp never locks (pending) |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
 | Bandwidth (1.5 to 2.5 MHz) | 2.28 | 2.08 | 2.22 | model bench |
-| Peaking (<= 2 dB) | 0.32 | 0.35 | 0.30 | model bench |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.010 | 0.013 | 0.019 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 9.1 | 6.2 | 13.8 | loop bench, settling run |
+| Peaking (<= 2 dB) | 0.32 | 0.35 | 0.31 | model bench |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.011 | 0.010 | 0.019 | loop bench, settling run: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 9.7 | 6.9 | 13.5 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -45.7 | -52.7 | -42.5 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
-| Power at 640 MHz (<= 25 mW, tt) | 5.12 |  |  | loop bench, transistor run |
+| Reference spur (<= -30 dBc) | -45.5 | -53.3 | -48.6 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
+| Power at 640 MHz (<= 25 mW, tt) | 5.09 |  |  | loop bench, transistor run |
 | Integrated jitter (<= 12 ps rms, tt) | not built |  |  | see `signoff/pending` |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.34, 0.12, 6.64, 0.16 |  |  | stock flow on sky130hd, routed |
@@ -55,13 +55,13 @@ The project's own design rows, from the same run:
 
 | Design row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 2.96 | 9.15 | 6.81 | ring bench, schematic |
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 2.96 | 9.15 | 6.82 | ring bench, schematic |
 | Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1131.5 |  | ring bench, schematic |
-| Restart against held start (<= 0.2%) | 0.003 | 0.009 | 0.006 | ring bench, schematic, against a held start of its own read from 50 ns (0.136% at tt against the grid's point, read before the lines settled; 0.010, 0.030 and 0.004 before the line filters) |
+| Restart against held start (<= 0.2%) | 0.001 | 0.011 | 0.001 | ring bench, schematic, against a held start of its own read from 50 ns (0.136% at tt against the grid's point, read before the lines settled; 0.010, 0.030 and 0.004 before the line filters) |
 | vmid back within 5 mV after enable (<= 300 ns) | 11 | 15 | 8 | bias bench, schematic |
-| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 44 | 29 | bias bench, schematic, and its slow wake over 400 us |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 26 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
-| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.94 | 2.36 | 1.84 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
+| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.63 | 1.89 | 1.62 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
 
 Printed beside the rows, from the same run:
 
@@ -69,12 +69,12 @@ Printed beside the rows, from the same run:
 |---|---|---|---|---|
 | Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.92 | 2.82 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
 | Jitter of the pump and Rp behind the loop (ps rms) | 1.62 | 2.29 | 1.24 | model bench, the same estimate |
-| Largest DAC-modulator tone, 13-bit word (dBc) | -92.1 | -91.2 | -92.4 | model bench, 8192 locked cycles a lock level, Hann window; -73.9 dBc at tt with the first cut's 10-bit word |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -92.4 | -91.4 | -92.1 | model bench, 8192 locked cycles a lock level, Hann window; -73.6 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
-CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) took 30.9 minutes (1855 s
-wall) and 13908 s of user and system time on 23 December 2026: SIGNOFF OPEN with every failing
+CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) took 34.9 minutes (2096 s
+wall) and 13609 s of user and system time on 24 December 2026: SIGNOFF OPEN with every failing
 row on the pending list, and 646 tests passed. CPU time compares across machines only as a
 ratio of runs in one job (the sign-off run of an earlier commit took 23032 s that day, on another machine); the loop note (CPU time of each bench) gives each changed bench's
 time beside its earlier version, and `signoff/pending` lists the sign-off's work budget
@@ -88,7 +88,7 @@ own slope at fixed current is twice that at tt, so drift headroom and the ramp p
 open there (see the ring's temperature failure note). A wake with valid codes closes the loop
 0.40 us after the wake: the bias core stays on in standby, the base and DAC currents keep
 flowing into the ring's diodes, so the ring's filtered bias lines stay charged, and the off
-band plates are held by a follower, so the ring is back within 0.05% in 25 to 44 ns.
+band plates are held by a follower, so the ring is back within 0.05% in 26 to 32 ns.
 
 The current that tunes the ring is quiet enough for the jitter budget's 4 ps share. Every
 source into the ring's tuning input copies a degenerated reference through a gate line
@@ -103,7 +103,7 @@ The ring's own bias lines, whose diodes' noise reached every stage at once (26.1
 loop), are low-passed by 80 Mohm into 14 pF and 6 pF in lock and shorted outside it; the fine
 current crosses a channel R_f, biased by its twin at the diodes' density, into the diode and
 drives a fine tail in each stage, so the proportional path keeps its gain at every corner
-(the ring's bias-line failure note). The model bench reads their share at 1.94 ps at tt, an
+(the ring's bias-line failure note). The model bench reads their share at 1.63 ps at tt, an
 estimate. The model opens those filters after a count of pull-in cycles, where the logic opens
 them on its lock flag, and with the logic's lock detector the model toggled lock; that is
 still open (`line_lock_detector`).
