@@ -406,7 +406,7 @@ def group_powers(spectra, frequencies, total):
     if total.shape != frequencies.shape or frequencies.size < 2 or not np.all(np.isfinite(total)) or np.any(total <= 0):
         raise BenchError("noise: the total spectrum is missing or not positive")
     power = {}
-    for name in tuning.sources(spectra):
+    for name in tuning.usable_sources(spectra)[0]:
         values = np.asarray(spectra[name], dtype=float)
         if values.shape != frequencies.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
             raise BenchError(f"noise: vector {name} does not match the frequencies")
@@ -501,7 +501,8 @@ def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
     power = group_powers(spectra, frequencies, total)
     return dict(band=band, code=code, current=current, frequency=measured[0], slopes=slopes, nodes=nodes,
                 resistances=resistances, freq=frequencies, power=power, line=line_share(power),
-                runs=len(runs), simulated=windows[-1][1], filters=filters)
+                runs=len(runs), simulated=windows[-1][1], filters=filters,
+                whole=tuning.usable_sources(spectra)[1])
 
 
 def describe(result):
@@ -520,6 +521,9 @@ def describe(result):
         counts = {round(v, -1): values.count(v) for v in values}
         text.append(f"silent xhigh_po resistors given 4kTR: {len(values)}, " + ", ".join(
             f"{count} of {value / 1e3:.1f} kohm" for value, count in sorted(counts.items())))
+    if result.get("whole"):
+        devices = sorted({re.sub(r"^onoise(?:_r|\.[a-z]+)?\.", "", n).rsplit(".", 1)[0] for n in result["whole"]})
+        text.append(f"channel noise read as NaN at zero Vds, each device taken by its own total: {', '.join(devices)}")
     freq, power = result["freq"], result["power"]
     for f in SPOT:
         total = sum(tuning.at(freq, p, f) for p in power.values())

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import common  # noqa: E402
+import ring  # noqa: E402
 from common import BenchError  # noqa: E402
 
 BANDS = 16
@@ -20,6 +21,7 @@ END_TEMPS = (-40.0, 125.0)
 MIDDLE_TEMPS = (0.0, 27.0, 85.0)
 MIDDLE_BANDS = (0, 5, 10, 15)
 VP_OFFSETS = (-0.15, -0.1, 0.1, 0.15)  # V from vmid, at the middle band and the corner temperature
+END_VP_OFFSETS = (-0.1, 0.1)            # and at the pump's other temperatures, for R_g there
 WORKERS = 2
 
 # Ring points
@@ -300,8 +302,6 @@ def search_bands(frequency, target, temp, margin=SEARCH_MARGIN):
 
 def ring_points(corner, points, targets, workers):
     """(Hz, A read back) at each point on the kit mirror, (nan, nan) where it could not be read."""
-    import ring
-
     (found,) = ring.measure_sets(corner, [(points, False, False)], workers, targets, tolerate=True)
     values = {p: (r["f_mhz"] * 1e6, r["i_itune"]) if r else (math.nan, math.nan) for p, r in zip(points, found)}
     return values, list(zip(points, found))
@@ -311,11 +311,10 @@ def characterise(corner, temps, workers=WORKERS):
     """Tuning currents, pump and ring points at the corner, on transistors. The ring points are
     those of lean_grid; a code it leaves out stays nan, which the fit refuses wherever it would
     use it."""
-    import ring
-
     corner_temp = float(corner.temp)
     tuning = [(c, t, 0.0) for t in temps for c in CODES]
     tuning += [(MID_CODE, corner_temp, v) for v in VP_OFFSETS]
+    tuning += [(MID_CODE, t, v) for t in PUMP_TEMPS if t != corner_temp for v in END_VP_OFFSETS]
     halves = [tuning[0::2], tuning[1::2]]
     pump_temps = tuple(dict.fromkeys((corner_temp, *PUMP_TEMPS)))
 
@@ -417,9 +416,11 @@ RELOCK_CYCLES = 4000
 ASSUMED_RESTART = 5e-4      # ring's restart error, relative
 ASSUMED_BB_OFFSET = 10e-12  # s
 RELEASE_OFFSET_UI = 1.0
-# Dither for the phase-modulation sweeps: the model's own estimate, not a jitter figure
-DITHER_RING = 0.85e-12
-DITHER_REF = 1e-12
+# Dither of the phase-modulation sweeps: the jitter estimate's white frequency noise at this
+# offset sets the ring's period jitter, and the detectors' edge noise the reference's
+DITHER_AT = 1e6
+JITTER_BAND = (1e4, 2e7)
+BB_CYCLES = 8192            # noiseless locked record for the bang-bang and modulator share
 # Modulator tones: locked at 640 MHz with no jitter, at lock levels spread over one code
 TONE_FRACTIONS = tuple(k / 64 + 1 / 512 for k in range(64))
 TONE_SETTLE_CYCLES = 2000   # after the pull-in, at the tracking Ki
@@ -530,15 +531,177 @@ def worst_tone(runs):
     return max(runs, key=lambda r: r["tone"].dbc)
 
 
-def bandwidth(fit, pump, temp):
-    from model import linear, measure
+def lock_point(fit, pump, temp, n_div=RELOCK_N, band=None, dither=(0.0, 0.0)):
+    """Loop parameters locked at n_div, on the band the search picks at temp unless given."""
+    from model import linear
 
-    band = searched_band(fit, RELOCK_N * F_REF, temp)
-    params = loop_params(fit, pump, band, temp, RELOCK_N, ring_jitter=DITHER_RING, ref_jitter=DITHER_REF)
-    result = measure.bandwidth(params)
+    if band is None:
+        band = searched_band(fit, n_div * F_REF, temp)
+    params = loop_params(fit, pump, band, temp, n_div, ring_jitter=dither[0], ref_jitter=dither[1])
+    code = params.ring.lock_code(params.f_out)
+    return dict(n_div=n_div, band=band, temp=temp, code=code, params=params, gain=linear.gain(params),
+                alpha=params.ring.alpha(code))
+
+
+def bandwidth(point):
+    """Phase-modulation sweeps of a lock point from lock_point."""
+    from model import measure
+
+    result = measure.bandwidth(point["params"])
     cycles = sum(s.freq.size for s in result.sweeps) * (measure.SETTLE_CYCLES + measure.LENGTH_CYCLES)
-    return dict(band=band, result=result, gain=linear.gain(params), alpha=params.ring.alpha(
-        params.ring.lock_code(params.f_out)), params=params, cycles=cycles)
+    return dict(point, result=result, cycles=cycles)
+
+
+def gain_points(fit, cases=RAMP_CASES):
+    """(N, band, temp) at both ends of every ramp, on the band that the search picks at its start:
+    the codes that the ramps reach, where K is smallest and largest."""
+    points = []
+    for n_div, start, stop in cases:
+        band = searched_band(fit, n_div * F_REF, start)
+        points += [(n_div, band, start), (n_div, band, stop)]
+    return list(dict.fromkeys(points))
+
+
+def pump_at(pumps, measured, temp, line):
+    """The pump measured at temp, with the replica's share of the tuning current at the mid code there."""
+    if temp not in pumps:
+        raise BenchError(f"no pump was simulated at {temp:g} C")
+    pump = dict(pumps[temp])
+    mid = measured[(MID_CODE, temp, 0.0)]
+    pump["icp_ratio"] = mid["irep"] / mid["total"] * pump["gain"]
+    pump["bb_offset"] = ASSUMED_BB_OFFSET
+    pump["line"] = line
+    return pump
+
+
+def worst_widths(cases):
+    """(case of the bandwidth nearest an edge of its window, case of the most peaking)."""
+    from model import measure
+
+    if not cases:
+        raise BenchError("no bandwidth case to compare")
+    width = cases[0]
+    for case in cases[1:]:
+        chosen = measure.worse_bandwidth(width["result"].bandwidth, case["result"].bandwidth)
+        if chosen != width["result"].bandwidth:
+            width = case
+    peak = max(cases, key=lambda c: c["result"].peaking)
+    return width, peak
+
+
+def gain_spread_pct(gains, design=ring.K_DESIGN):
+    """Largest departure of K from its design value, in percent."""
+    values = [common.finite(g, "loop gain K") for g in gains]
+    if not values or any(g <= 0 for g in values):
+        raise BenchError(f"loop gains must be positive, got {gains!r}")
+    if not (math.isfinite(design) and design > 0):
+        raise BenchError(f"the design K must be positive, got {design!r}")
+    return max(abs(g / design - 1) for g in values) * 100
+
+
+# JITTER ESTIMATE
+
+def bang_bang_record(fit, pump, temp):
+    """Phase error of a noiseless locked run at 640 MHz over BB_CYCLES, after the pull-in and tracking."""
+    from model import loop
+
+    point = lock_point(fit, pump, temp)
+    params = point["params"].replace(pull_in_cycles=PULL_IN_CYCLES)
+    cycles = PULL_IN_CYCLES + TONE_SETTLE_CYCLES + BB_CYCLES
+    run = loop.simulate(params, cycles, state=loop.State(level=int(round(point["code"] * 1024))))
+    record = run.error_ui[-BB_CYCLES:]
+    if run.slips or np.max(np.abs(record)) > LOCK_LIMIT_UI:
+        raise BenchError(f"bang-bang record at 640 MHz: not in lock ({run.slips} slips, "
+                         f"{np.max(np.abs(record)):.4f} UI)")
+    return record, cycles
+
+
+def jitter_shares(params, stages, bias_lines, edge_sigma, record):
+    """rms jitter in s of each source at the output behind the loop in params, and its output
+    phase spectrum (freq, rad^2/Hz one-sided) for the plot."""
+    from model import noise, spectrum
+
+    f_out, f_ref = params.f_out, params.f_ref
+    shares, curves = {}, {}
+
+    def ring_side(name, freq, fractional):
+        freq = np.asarray(freq, dtype=float)
+        transfer = noise.vco_transfer(params, freq)
+        shares[name] = noise.frequency_jitter(freq, fractional, f_out, transfer, *JITTER_BAND)
+        curves[name] = (freq, noise.free_running_phase(freq, fractional, 1.0, f_out) * transfer ** 2)
+
+    ring_side("ring stages", stages["freq"], stages["fractional"])
+    freq = bias_lines["freq"]
+    ring_side("ring bias lines", freq, bias_lines["line"])
+    for group in ("tuning current", "pump and Rp"):
+        if group not in bias_lines["power"]:
+            raise BenchError(f"the lines' noise holds no {group} group")
+        ring_side(group, freq, bias_lines["power"][group])
+
+    grid = np.geomspace(JITTER_BAND[0], JITTER_BAND[1], 301)
+    transfer = noise.reference_transfer(params, grid)
+    shares["reference buffer and PFD"] = noise.edge_jitter(grid, edge_sigma, f_ref, transfer, *JITTER_BAND)
+    curves["reference buffer and PFD"] = (grid, (2 * math.pi * f_out) ** 2
+                                          * noise.white_edge_spectrum(grid, edge_sigma, f_ref) * transfer ** 2)
+
+    shares["bang-bang and modulator"] = spectrum.band_rms(record, f_ref, *JITTER_BAND) / f_out
+    freq, density = spectrum.phase_psd(record, f_ref)
+    curves["bang-bang and modulator"] = (freq, (2 * math.pi) ** 2 * density)
+    total = math.sqrt(sum(v ** 2 for v in shares.values()))
+    return shares, total, curves
+
+
+def ring_dither(stages, bias_lines, f_out, at=DITHER_AT):
+    """Period jitter in s rms of white frequency noise at the level of the ring's whole estimate at `at`."""
+    from model import noise
+
+    level = spectrum_at(stages["freq"], stages["fractional"], at)
+    for group in ("tuning current", "pump and Rp"):
+        level += spectrum_at(bias_lines["freq"], bias_lines["power"][group], at)
+    level += spectrum_at(bias_lines["freq"], bias_lines["line"], at)
+    return noise.period_jitter(level, f_out)
+
+
+def spectrum_at(freq, values, at):
+    """A positive spectrum at `at`, straight between its points on log-log axes."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freq.ndim != 1 or freq.shape != values.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise BenchError("a spectrum needs matching, increasing frequencies")
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise BenchError("a spectrum must be positive and finite")
+    if not freq[0] <= at <= freq[-1]:
+        raise BenchError(f"the spectrum covers {freq[0]:g} to {freq[-1]:g} Hz, not {at:g} Hz")
+    return float(np.exp(np.interp(math.log(at), np.log(freq), np.log(values))))
+
+
+def phase_noise_plot(path, curves, total_ps, corner_name, band=JITTER_BAND):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(7, 4.2))
+    total = None
+    grid = np.geomspace(band[0], band[1], 400)
+    for name, (freq, phase) in curves.items():
+        freq = np.asarray(freq, dtype=float)
+        keep = (freq >= band[0] * 0.99) & (freq <= band[1] * 1.01) & (np.asarray(phase) > 0)
+        ax.semilogx(freq[keep], 10 * np.log10(np.asarray(phase)[keep] / 2), lw=1, label=name)
+        if name != "bang-bang and modulator":
+            level = np.exp(np.interp(np.log(grid), np.log(freq[keep]), np.log(np.asarray(phase)[keep])))
+            total = level if total is None else total + level
+    ax.semilogx(grid, 10 * np.log10(total / 2), "k", lw=1.6, label="random sources together")
+    ax.set_xlim(*band)
+    ax.set_ylim(-180, None)
+    ax.set_xlabel("offset from 640 MHz (Hz)")
+    ax.set_ylabel("L(f) at the output (dBc/Hz)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title(f"rentrack phase noise by source at {corner_name}, an estimate: {total_ps:.2f} ps rms, "
+                 "10 kHz to 20 MHz", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
 
 
 # MAIN
@@ -566,6 +729,14 @@ def main(argv=None):
     fine_curve = (fine_vp, [measured[(MID_CODE, corner_temp, v)]["fine"] for v in fine_vp])
     currents = {(c, t): measured[(c, t, 0.0)] for c in CODES for t in temps}
     fit = fitting.RingFit(frequency, currents, fine_curve)
+    # the fine transconductor's R_g tracks the pump's Rp over temperature, so each end of the
+    # ramps takes its own
+    fits = {corner_temp: fit}
+    for temp in PUMP_TEMPS:
+        if temp != corner_temp:
+            end_vp = sorted((0.0,) + END_VP_OFFSETS)
+            fits[temp] = fitting.RingFit(frequency, currents,
+                                         (end_vp, [measured[(MID_CODE, temp, v)]["fine"] for v in end_vp]))
 
     pump = dict(pumps[corner_temp])
     irep_ratio = mid["irep"] / mid["total"]
@@ -583,7 +754,8 @@ def main(argv=None):
     print(grid["settling"])
     print(f"tuning at code {MID_CODE}, {corner_temp:g} C: I_ring {mid['total'] * 1e6:.1f} uA "
           f"(DAC {mid['dac'] * 1e6:.1f}, fine {mid['fine'] * 1e6:.1f}), R_g {r_g:.0f} ohm, "
-          f"I_rep/I_ring {irep_ratio:.4f}")
+          f"I_rep/I_ring {irep_ratio:.4f}; R_g " + ", ".join(
+              f"{1.0 / f.conductance():.0f} ohm at {t:g} C" for t, f in sorted(fits.items())))
     print("tuning current at code 512 with vp at vmid: " + ", ".join(
         f"{measured[(MID_CODE, t, 0.0)]['total'] * 1e6:.1f} uA at {t:g} C" for t in temps))
     for temp, p in pumps.items():
@@ -606,22 +778,28 @@ def main(argv=None):
 
     lock_band = searched_band(fit, RELOCK_N * F_REF, corner_temp)
     lock_code = int(round(fit.lock_code(lock_band, corner_temp, RELOCK_N * F_REF)))
-    line_run = lines.run(corner, band=lines.BAND, code=lock_code, tag="lines", sweep=NOISE_SWEEP)
+    line_run = lines.run(corner, band=lock_band, code=lock_code, tag="lines", sweep=NOISE_SWEEP)
     pump["line"] = line_run["filters"]
+
+    # RING STAGES AND DETECTOR EDGES AT LOCK
+    import edges
+    import isf
+
+    stage_run = isf.run(corner, band=lock_band, code=lock_code, tag="isf")
+    edge_run = edges.run(corner, tag="edges")
+    edge_sigma = math.hypot(edge_run["reference_s"], edge_run["divider_s"])
 
     # MODEL
     started = time.time()
-    width = bandwidth(fit, pump, corner_temp)
-    alpha = width["alpha"]
-    gain = width["gain"]
-    print(f"loop at 640 MHz, {corner_temp:g} C: band {width['band']}, alpha {alpha:.3f}, "
+    lock = lock_point(fit, pump, corner_temp)
+    alpha = lock["alpha"]
+    gain = lock["gain"]
+    print(f"loop at 640 MHz, {corner_temp:g} C: band {lock['band']}, alpha {alpha:.3f}, "
           f"I_cp/I_ring {pump['icp_ratio']:.4f}, Rp/R_g {pump['r_p'] / r_g:.3f}, K {gain:.3f}, "
-          f"ripple pole {width['params'].ripple_pole / 1e6:.2f} MHz")
-    print(f"Rp for K = 0.23 at this alpha and pump: "
-          f"{rp_for_k(0.23, alpha, r_g, pump['icp_ratio']) / 1e3:.3f} kohm")
-    for sweep in width["result"].sweeps:
-        print(f"phase modulation {sweep.amplitude_ui} UI: {sweep.bandwidth / 1e6:.3f} MHz, {sweep.peaking:.2f} dB")
-    bias_lines = line_noise(line_run, width)
+          f"ripple pole {lock['params'].ripple_pole / 1e6:.2f} MHz")
+    print(f"Rp for K = {ring.K_DESIGN} at this alpha and pump: "
+          f"{rp_for_k(ring.K_DESIGN, alpha, r_g, pump['icp_ratio']) / 1e3:.3f} kohm")
+    bias_lines = line_noise(line_run, lock)
     print("ring bias lines, .noise read as a fraction of f through each line's d ln f / dV measured on the "
           "transistor ring at this corner, with its line filters open as in lock:")
     for line in bias_lines["text"]:
@@ -634,6 +812,49 @@ def main(argv=None):
     pump_ps = bias_lines["group_ps"].get("pump and Rp")
     if tuning_ps is None or pump_ps is None:
         raise BenchError("the lines' noise holds no tuning-current or pump group")
+
+    # JITTER
+    print("ring stages, an estimate from the impulse sensitivity function and .noise at the cycle's bias points:")
+    for line in stage_run["text"]:
+        print("  " + line)
+    print("reference buffer and PFD, an estimate from .noise at each stage's switching point:")
+    for line in edge_run["text"]:
+        print("  " + line)
+    record, bb_cycles = bang_bang_record(fit, pump, corner_temp)
+    shares, jitter_s, curves = jitter_shares(lock["params"], stage_run, bias_lines, edge_sigma, record)
+    print(f"jitter at 640 MHz, {corner_temp:g} C, 10 kHz to 20 MHz behind the loop of K {gain:.3f}, an estimate "
+          f"from simulated sensitivities and device noise: {jitter_s * 1e12:.2f} ps rms; by source " + ", ".join(
+              f"{name} {value * 1e12:.2f} ps ({(value / jitter_s) ** 2 * 100:.0f}%)"
+              for name, value in sorted(shares.items(), key=lambda item: -item[1])))
+    print(f"  the bang-bang and modulator share is the noiseless model's locked phase error over {BB_CYCLES} cycles; "
+          "the divider's own edge noise is not included")
+    plot_path = corner.workdir("plots") / f"phase_noise_{corner.name}.png"
+    phase_noise_plot(plot_path, curves, jitter_s * 1e12, corner.name)
+    print(f"  phase noise by source: {plot_path}")
+
+    # BANDWIDTH AT THE LOOP'S OWN GAINS
+    dither = (ring_dither(stage_run, bias_lines, lock["params"].f_out), edge_sigma)
+    print(f"dither of the phase-modulation sweeps from this estimate: ring period jitter {dither[0] * 1e15:.1f} fs rms "
+          f"(white frequency noise at the level of the ring's estimate at {DITHER_AT / 1e6:g} MHz), detector edges "
+          f"{dither[1] * 1e15:.1f} fs rms")
+    width = bandwidth(lock_point(fit, pump, corner_temp, dither=dither))
+    extremes = []
+    for n_div, band, temp in gain_points(fit):
+        point = lock_point(fits[temp], pump_at(pumps, measured, temp, pump["line"]), temp, n_div, band, dither)
+        extremes.append(bandwidth(point))
+    cases = [width] + extremes
+    for case in cases:
+        sweeps = ", ".join(f"{s.amplitude_ui} UI {s.bandwidth / 1e6:.3f} MHz {s.peaking:.2f} dB"
+                           for s in case["result"].sweeps)
+        print(f"bandwidth at N = {case['n_div']}, band {case['band']}, {case['temp']:g} C, code {case['code']:.1f}: "
+              f"alpha {case['alpha']:.3f}, K {case['gain']:.3f}; {sweeps}")
+    widest, peakiest = worst_widths(cases)
+    gains = [c["gain"] for c in cases]
+    spread = gain_spread_pct(gains)
+    print(f"K over these cases {min(gains):.3f} to {max(gains):.3f}, at most {spread:.1f}% from the design's "
+          f"{ring.K_DESIGN}; worst bandwidth {widest['result'].bandwidth / 1e6:.3f} MHz (N = {widest['n_div']}, "
+          f"{widest['temp']:g} C), most peaking {peakiest['result'].peaking:.2f} dB (N = {peakiest['n_div']}, "
+          f"{peakiest['temp']:g} C)")
 
     ramps, failures = [], []
     for n, start, stop in RAMP_CASES:
@@ -669,7 +890,7 @@ def main(argv=None):
               f"(lock level {worst['lock']:.4f}), median {np.median(levels):.1f} dBc, phase swing up to "
               f"{max(r['swing_ui'] for r in runs):.4f} UI p-p, word span up to {max(r['words'] for r in runs)}")
     model_time = time.time() - started
-    cycles = (width["cycles"] + sum(r["cycles"] for r in ramps) + 2 * restart["cycles"]
+    cycles = (sum(c["cycles"] for c in cases) + bb_cycles + sum(r["cycles"] for r in ramps) + 2 * restart["cycles"]
               + sum(r["cycles"] for _, runs in tones.values() for r in runs))
     print(f"model: {cycles / 1e6:.2f} million reference cycles ({cycles / F_REF * 1e3:.1f} ms simulated), "
           f"{model_time:.0f} s wall")
@@ -685,8 +906,13 @@ def main(argv=None):
         common.emit(f"model.ramp_slips_{frequency_mhz}", worst_ramp(cases)["slips"])
         common.emit(f"model.ramp_phase_error_{frequency_mhz}_ui", worst_ramp(cases)["error_ui"])
     common.emit("model.relock_us", restart["total"] * 1e6)
-    common.emit("model.bandwidth_mhz", width["result"].bandwidth / 1e6)
-    common.emit("model.peaking_db", width["result"].peaking)
+    common.emit("model.bandwidth_mhz", widest["result"].bandwidth / 1e6,
+                f"worst of {len(cases)} lock points at the ramps' ends and 640 MHz, on the estimated dither")
+    common.emit("model.peaking_db", peakiest["result"].peaking, "the same lock points")
+    common.emit("model.k_spread_pct", spread, f"K {min(gains):.3f} to {max(gains):.3f} against {ring.K_DESIGN}")
+    common.emit("model.jitter_ps", jitter_s * 1e12,
+                "estimate: the ring's impulse sensitivity function and .noise of every block through the loop model")
+    common.emit("model.stage_jitter_ps", shares["ring stages"] * 1e12, "estimate: the ring's five stages")
     common.emit("model.tuning_jitter_ps", tuning_ps,
                 "estimate: .noise of bias, idac and fine_gm through the ring's open filters and the loop model")
     common.emit("model.pump_jitter_ps", pump_ps, "estimate: the pump and Rp, the same way")
@@ -707,13 +933,13 @@ def main(argv=None):
     return 0
 
 
-def line_noise(result, width):
+def line_noise(result, point):
     """Jitter that each group of the lines' noise leaves behind the loop at lock, the ring's own bias share first."""
     from model import noise
     import lines
     import tuning
 
-    params = width["params"]
+    params = point["params"]
     freq = result["freq"]
     transfer = noise.vco_transfer(params, freq)
     groups = {group: noise.frequency_jitter(freq, power, params.f_out, transfer) * 1e12

@@ -33,8 +33,9 @@ FINE_AMPS = 50e-6
 BOW_BANDS = (0, 5, 10, 15)
 
 # Proportional gain K = alpha * (Rp / R_g) * (I_cp / I_ring): Rp is twenty-one 1.6 kohm segments, and
-# 1 / R_g, the fine transconductor's conductance, is 1 / 9.95 kohm at tt and 27 C (its DC transfer)
-K_DESIGN = 0.23
+# 1 / R_g, the fine transconductor's conductance, is 1 / 9.95 kohm at tt and 27 C (its DC transfer).
+# The design value sits midway between the model bench's lowest K (ss) and highest (ff).
+K_DESIGN = 0.24
 RP_SEGMENTS = 21
 SEGMENT_OHMS = 1.6e3
 FINE_OHMS = 9.95e3

@@ -43,6 +43,29 @@ def sources(names):
     return [name for name in names if name not in parents]
 
 
+def usable_sources(spectra):
+    """(sources, devices) where a device whose part reads NaN is taken by its own total.
+
+    The kit's model gives a fully-on switch at zero Vds a negative channel-noise power, which
+    ngspice writes as NaN in the part and sums into the device's total and onoise_spectrum, so
+    the total keeps the sum consistent. Any other value that is not finite stays for the caller
+    to refuse.
+    """
+    chosen = sources(spectra)
+    whole = []
+    for name in chosen:
+        if np.all(np.isfinite(np.asarray(spectra[name], dtype=float))):
+            continue
+        parent = name.rsplit(".", 1)[0]
+        if parent != name and parent in spectra and np.all(np.isfinite(np.asarray(spectra[parent], dtype=float))):
+            whole.append(parent)
+    if not whole:
+        return chosen, []
+    whole = sorted(set(whole))
+    kept = [n for n in chosen if not any(n.startswith(w + ".") for w in whole)]
+    return sorted(kept + whole), whole
+
+
 def shares(spectra, frequencies, total):
     """Noise power of each block at each frequency (A^2/Hz), from per-device spectra.
 
@@ -55,7 +78,7 @@ def shares(spectra, frequencies, total):
         raise BenchError("noise: the total spectrum is missing or not positive")
     power = {block: np.zeros_like(frequencies) for block in BLOCKS}
     other = np.zeros_like(frequencies)
-    for name in sources(spectra):
+    for name in usable_sources(spectra)[0]:
         values = np.asarray(spectra[name], dtype=float)
         if values.shape != frequencies.shape or not np.all(np.isfinite(values)):
             raise BenchError(f"noise: vector {name} does not match the frequencies")

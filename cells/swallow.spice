@@ -29,7 +29,7 @@ Xm1 r3 r4 r5 vss vss vdd vdd m1 sky130_fd_sc_hd__and3_1
 Xmc m0 m1 vss vss vdd vdd mc sky130_fd_sc_hd__nand2_1 $ prescaler gate only
 
 * OUTPUT
-Xout qa vss vss vdd vdd div sky130_fd_sc_hd__buf_4 $ pfd, bbpd and fvc inputs with 300 um of route
+Xout qa vss vss vdd vdd div sky130_fd_sc_hd__buf_4 $ pfd, bbpd and fvc inputs with 120 um of route
 
 * WIRING
 Cw_rstn rstn vss 2f $ 20 um route

@@ -8,9 +8,10 @@ netlists and its sign-off run (R13 to R26), and the redesigned ring and bias fro
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
 R37). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
 runs, P3 in the model with the logic's lock detector, P4 and P5 in probes of the ring
-bench's deck after the line filters, and P6 in a probe of the bias bench's wake. Each row
-gives the failing case, its severity, the fix taken and the test or run that covers it. "To
-come" marks a test that does not exist yet; the same item is listed in ``signoff/pending``.
+bench's deck after the line filters, P6 in a probe of the bias bench's wake, and P7 in the
+jitter estimate's first run. Each row gives the failing case, its severity, the fix taken and
+the test or run that covers it. "To come" marks a test that does not exist yet; the same item
+is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +286,16 @@ come" marks a test that does not exist yet; the same item is listed in ``signoff
      - Bandwidth and peaking are read at one K and on an assumed dither, while the ring
        bench prints K from 0.22 to 0.27 over the lock range's bands.
      - risks bandwidth, peaking
-     - Dither from the jitter estimate and the rows at each corner's extreme K.
-     - To come, with the jitter estimate; listed in ``signoff/pending``.
+     - The dither comes from the jitter estimate at the corner, and bandwidth and peaking
+       are swept at 640 MHz and at both ends of every ramp, with the pump, the replica's
+       share and R_g measured at each end's temperature; the worst is the row. The design
+       K moved from 0.23 to 0.24, midway between the lowest (ss) and highest (ff) points,
+       and the ``gain_spread`` design row holds every point within 15% of it. The margin
+       there is thin (13.8% at ss); an Rp trim by band and code from the logic would widen it.
+     - ``tests/test_model_fit.py`` (worst of either order, the spread, the lock points);
+       ``signoff sim`` of the model bench at tt, ss and ff, 24 December 2026: K 0.239 to
+       0.255, 0.207 to 0.230 and 0.253 to 0.272, worst bandwidth 2.344, 2.285 and 2.177 MHz,
+       peaking at most 0.44 dB; the sign-off run's rows.
    * - R29
      - Relock starts from zero phase, so the printed 0.40 us is the sequencer's wait.
      - hides relock faults
@@ -452,3 +461,21 @@ come" marks a test that does not exist yet; the same item is listed in ``signoff
        (the ring's shorted-lines wake failure note).
      - A probe of the bias bench's wake deck at tt, ss and ff, ``signoff sim``, schematic,
        24 December 2026; the bias bench's ``ring_wake`` row in the sign-off run.
+   * - P7
+     - The jitter row had no estimate behind it, and the budget's shares (ring stages 4 ps,
+       detectors 2 ps, bang-bang and modulator 2 ps) were assumed.
+     - blocks jitter
+     - The model bench sums six shares in power: the ring stages by impulse sensitivity
+       (72 kicks in one transient) and ``.noise`` of one stage held at 24 bias points over its
+       cycle, the ring's bias lines, the tuning current and the pump from the lines' ``.noise``,
+       the reference buffer and PFD from ``.noise`` of each switching stage over its
+       transition, and the noiseless model's locked phase error for the bang-bang path and the
+       modulator. The ring stages take 5.6 ps at tt against their 4 ps share, 97% of it the
+       tails' flicker at 10 kHz, and the total stays within the row and the stretch row.
+       Longer tails would cut it, at the cost of the range and drift rows the ring meets now.
+     - ``tests/test_isf.py`` (an LC tank's known impulse response, the combination's closed
+       forms), ``tests/test_edges.py`` (kT/C and an inverter against 4kT gamma gm),
+       ``tests/test_noise.py`` and ``tests/test_spectrum.py`` (closed-form integrals);
+       ``signoff sim`` of the model bench at tt, 24 December 2026: 6.39 ps (ring stages 5.64,
+       tuning current 1.92, bias lines 1.63, pump 1.62, detectors 0.11, bang-bang and
+       modulator 0.02 ps), an estimate; the sign-off run's ``jitter`` row.

@@ -63,14 +63,59 @@ def integrated_jitter(freq, phase_psd, f_out, f_low=F_LOW, f_high=F_HIGH):
     return math.sqrt(variance) / (2 * math.pi * f_out)
 
 
+def _open_loop(params, freq, integral_ratio, code):
+    freq = np.asarray(freq, dtype=float)
+    w_c = linear.crossover(params, code)
+    return linear.loop_gain(np.minimum(freq, 0.499 * params.f_ref), w_c, params.ripple_pole,
+                            params.f_ref, w_i=integral_ratio * w_c, line=linear.line_of(params))
+
+
 def vco_transfer(params, freq, integral_ratio=1 / 8, code=None):
     """|1 / (1 + L)| at freq for the loop in params, with the integral corner at a fixed share
     of the crossover (the plan's in-lock setting) instead of a bang-bang gain."""
+    return np.abs(1.0 / (1.0 + _open_loop(params, freq, integral_ratio, code)))
+
+
+def reference_transfer(params, freq, integral_ratio=1 / 8, code=None):
+    """|L / (1 + L)|, the same loop's transfer of a timing error on the detectors' edges."""
+    gain = _open_loop(params, freq, integral_ratio, code)
+    return np.abs(gain / (1.0 + gain))
+
+
+def white_edge_spectrum(freq, sigma_s, f_ref):
+    """One-sided spectrum in s^2/Hz of independent edge errors of sigma_s rms, one a reference cycle."""
     freq = np.asarray(freq, dtype=float)
-    w_c = linear.crossover(params, code)
-    gain = linear.loop_gain(np.minimum(freq, 0.499 * params.f_ref), w_c, params.ripple_pole,
-                            params.f_ref, w_i=integral_ratio * w_c, line=linear.line_of(params))
-    return np.abs(1.0 / (1.0 + gain))
+    for name, value in (("sigma_s", sigma_s), ("f_ref", f_ref)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must not be negative, got {value!r}")
+    if not f_ref > 0:
+        raise ValueError("f_ref must be positive")
+    if np.any(freq <= 0) or np.any(freq > f_ref / 2):
+        raise ValueError("an edge spectrum holds only up to half the reference")
+    return np.full(freq.shape, 2.0 * sigma_s ** 2 / f_ref)
+
+
+def edge_jitter(freq, sigma_s, f_ref, transfer, f_low=F_LOW, f_high=F_HIGH):
+    """rms output jitter in s that edge errors of sigma_s on the detectors leave through |H|."""
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer, dtype=float)
+    spectrum = white_edge_spectrum(freq, sigma_s, f_ref)
+    if transfer.shape != spectrum.shape or not np.all(np.isfinite(transfer)) or np.any(transfer < 0):
+        raise ValueError("transfer must be finite, not negative and match the spectrum")
+    # a time error keeps its size through the loop: read as phase at 1 / (2 pi) Hz, it is seconds
+    return integrated_jitter(freq, spectrum * transfer ** 2, 1.0 / (2 * math.pi), f_low, f_high)
+
+
+def period_jitter(fractional_psd, f_out):
+    """Period jitter in s rms of white frequency noise whose one-sided df/f spectrum is fractional_psd.
+
+    A white df/f of h0 per Hz walks the timing error by h0 / 2 in variance a second, so one
+    period of 1 / f_out gathers sqrt(h0 / (2 f_out)).
+    """
+    for name, value in (("fractional_psd", fractional_psd), ("f_out", f_out)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive, got {value!r}")
+    return math.sqrt(fractional_psd / (2.0 * f_out))
 
 
 def tuning_jitter(freq, relative_psd, alpha, f_out, transfer, f_low=F_LOW, f_high=F_HIGH):

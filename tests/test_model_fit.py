@@ -442,3 +442,98 @@ def test_modulator_tone_locks_at_the_asked_level(fit):
         assert -90.0 < run["tone"].dbc < -30.0
         assert 0.0 < run["tone"].frequency < bench.F_REF / 2
         assert run["swing_ui"] < bench.LOCK_LIMIT_UI
+
+
+# LOOP GAIN CASES
+
+PUMP = dict(r_p=11.2e3, c_r=2.04e-12, icp_ratio=0.0962, mismatch=0.0032, bb_offset=10e-12, line=(740.0, 0.026, 0.98))
+
+
+def _case(bandwidth, peaking, gain=0.23):
+    from model.measure import Bandwidth
+    return dict(result=Bandwidth([], bandwidth, peaking), gain=gain)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_widths_either_order(order):
+    cases = [_case(2.3e6, 0.3), _case(2.0e6, 1.1), _case(1.6e6, 0.5)][::order]
+    width, peak = bench.worst_widths(cases)
+    assert width["result"].bandwidth == 1.6e6
+    assert peak["result"].peaking == 1.1
+    with pytest.raises(bench.BenchError):
+        bench.worst_widths([])
+
+
+@pytest.mark.parametrize("gains", [(0.20, 0.25, 0.26), (0.26, 0.25, 0.20)])
+def test_gain_spread_known_answer(gains):
+    assert bench.gain_spread_pct(gains, 0.25) == pytest.approx(20.0)
+    assert bench.gain_spread_pct((0.23,), 0.23) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("gains", [(), (0.2, -0.1), (0.2, math.nan)])
+def test_gain_spread_refuses_bad_gains(gains):
+    with pytest.raises(bench.BenchError):
+        bench.gain_spread_pct(gains)
+
+
+def test_gain_points_take_both_ends_of_each_ramp(fit):
+    cases = ((16, -40.0, 125.0), (17, 125.0, -40.0))
+    points = bench.gain_points(fit, cases)
+    assert len(points) == 2 * len(cases)
+    for (n_div, start, stop), first, second in zip(cases, points[0::2], points[1::2]):
+        assert first[0] == second[0] == n_div and first[1] == second[1]
+        assert (first[2], second[2]) == (start, stop)
+        assert first[1] == bench.searched_band(fit, n_div * bench.F_REF, start)
+
+
+def test_lock_point_locks_at_the_target(fit):
+    point = bench.lock_point(fit, PUMP, 27.0, 18)
+    assert float(point["params"].ring.frequency(point["code"])) == pytest.approx(18 * bench.F_REF, rel=1e-6)
+    assert point["gain"] > 0 and 0.3 < point["alpha"] < 1.5
+
+
+def test_pump_at_takes_the_replica_at_its_temperature():
+    pumps = {125.0: dict(gain=0.99, r_p=1e4, c_r=2e-12, mismatch=0.0)}
+    measured = {(bench.MID_CODE, 125.0, 0.0): dict(irep=10e-6, total=100e-6)}
+    pump = bench.pump_at(pumps, measured, 125.0, (740.0, 0.02, 0.98))
+    assert pump["icp_ratio"] == pytest.approx(0.099)
+    assert pump["line"] == (740.0, 0.02, 0.98)
+    with pytest.raises(bench.BenchError):
+        bench.pump_at(pumps, measured, -40.0, None)
+
+
+# JITTER PIECES
+
+def test_spectrum_at_runs_straight_on_log_axes():
+    freq = np.array([1e4, 1e6])
+    assert bench.spectrum_at(freq, np.array([1e-12, 1e-16]), 1e5) == pytest.approx(1e-14)
+    with pytest.raises(bench.BenchError):
+        bench.spectrum_at(freq, np.array([1e-12, 1e-16]), 1e7)
+    with pytest.raises(bench.BenchError):
+        bench.spectrum_at(freq, np.array([1e-12, 0.0]), 1e5)
+
+
+def test_ring_dither_adds_every_ring_source():
+    freq = np.geomspace(1e3, 1e8, 51)
+    flat = np.full(freq.size, 1e-16)
+    stages = dict(freq=freq, fractional=flat)
+    lines = dict(freq=freq, line=flat, power={"tuning current": flat, "pump and Rp": flat})
+    assert bench.ring_dither(stages, lines, 640e6) == pytest.approx(math.sqrt(4e-16 / (2 * 640e6)), rel=1e-6)
+
+
+def test_jitter_shares_add_in_power():
+    from model.params import nominal
+    params = nominal()
+    freq = np.geomspace(1e3, 1e8, 51)
+    stages = dict(freq=freq, fractional=np.full(freq.size, 1e-16))
+    lines = dict(freq=freq, line=np.full(freq.size, 4e-16),
+                 power={"tuning current": np.full(freq.size, 1e-17), "pump and Rp": np.full(freq.size, 1e-17)})
+    k = np.arange(8192)
+    record = 0.002 * np.sin(2 * math.pi * 1000 * k / 8192)
+    shares, total, curves = bench.jitter_shares(params, stages, lines, 0.5e-12, record)
+    assert total == pytest.approx(math.sqrt(sum(v ** 2 for v in shares.values())))
+    assert shares["ring bias lines"] == pytest.approx(2 * shares["ring stages"], rel=1e-6)
+    assert shares["bang-bang and modulator"] == pytest.approx(0.002 / math.sqrt(2) / params.f_out, rel=1e-6)
+    assert set(curves) == set(shares)
+    with pytest.raises(bench.BenchError):
+        bench.jitter_shares(params, stages, dict(lines, power={"pump and Rp": lines["line"]}), 0.5e-12, record)

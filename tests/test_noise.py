@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import noise  # noqa: E402
+from model.params import nominal  # noqa: E402
 
 ALPHA = 0.72
 F_OUT = 640e6
@@ -88,3 +89,40 @@ def test_fractional_spectrum_refuses_a_short_band():
     freq = np.geomspace(1e5, 1e8, 20)
     with pytest.raises(ValueError, match="covers"):
         noise.frequency_jitter(freq, np.full(freq.size, WHITE), F_OUT, np.ones(freq.size))
+
+
+# DETECTOR EDGES
+
+def test_white_edges_through_a_flat_transfer_known_answer():
+    freq = np.geomspace(1e4, 2e7, 301)
+    jitter = noise.edge_jitter(freq, 1e-12, 40e6, np.ones(freq.size))
+    assert jitter == pytest.approx(1e-12 * math.sqrt(2 * (2e7 - 1e4) / 40e6), rel=1e-3)
+    assert noise.edge_jitter(freq, 2e-12, 40e6, 0.5 * np.ones(freq.size)) == pytest.approx(jitter, rel=1e-9)
+
+
+def test_edge_spectrum_refuses_past_half_the_reference():
+    with pytest.raises(ValueError):
+        noise.white_edge_spectrum(np.array([1e4, 2.5e7]), 1e-12, 40e6)
+    with pytest.raises(ValueError):
+        noise.white_edge_spectrum(np.array([1e4, 1e6]), -1e-12, 40e6)
+
+
+def test_reference_and_vco_transfers_split_the_loop():
+    params = nominal()
+    freq = np.array([1e4, 1e5, 1.9e7])
+    reference = noise.reference_transfer(params, freq)
+    vco = noise.vco_transfer(params, freq)
+    assert reference[0] == pytest.approx(1.0, abs=0.01)
+    assert vco[0] < 0.01
+    assert reference[-1] < 0.2 and vco[-1] == pytest.approx(1.0, abs=0.2)
+
+
+# PERIOD JITTER OF WHITE FREQUENCY NOISE
+
+def test_period_jitter_known_answer():
+    assert noise.period_jitter(2e-16, 640e6) == pytest.approx(math.sqrt(1e-16 / 640e6))
+    assert noise.period_jitter(8e-16, 640e6) == pytest.approx(2 * noise.period_jitter(2e-16, 640e6))
+    with pytest.raises(ValueError):
+        noise.period_jitter(0.0, 640e6)
+    with pytest.raises(ValueError):
+        noise.period_jitter(math.nan, 640e6)

@@ -58,3 +58,37 @@ def test_flat_record_fails():
         spectrum.largest_tone(np.full(4096, 0.1), F_REF)
     with pytest.raises(ValueError):
         spectrum.spur_dbc(0.0)
+
+
+# BAND RMS
+
+def test_band_rms_reads_each_tone_inside_the_band():
+    inside = spectrum.band_rms(tone(0.01, 0.5e6) + tone(0.003, 19e6), F_REF, 1e4, 2e7)
+    assert inside == pytest.approx(math.hypot(0.01, 0.003) / math.sqrt(2), rel=1e-3)
+    low_only = spectrum.band_rms(tone(0.01, 0.5e6) + tone(0.003, 19e6), F_REF, 1e4, 1e6)
+    assert low_only == pytest.approx(0.01 / math.sqrt(2), rel=1e-3)
+
+
+def test_band_rms_leaves_out_a_tone_below_the_band():
+    assert spectrum.band_rms(tone(0.01, 5e3, cycles=8000) + tone(1e-4, 1e6, cycles=8000), F_REF, 1e4, 2e7) == \
+        pytest.approx(1e-4 / math.sqrt(2), rel=0.05)
+
+
+@pytest.mark.parametrize("record, band", [
+    (tone(1e-3, 1e6, cycles=4095), (1e4, 2e7)),
+    (np.where(np.arange(8192) == 7, np.nan, tone(1e-3, 1e6)), (1e4, 2e7)),
+    (tone(1e-3, 1e6), (2e7, 1e4)),
+    (tone(1e-3, 1e6), (1e4, 3e7)),
+    (tone(1e-3, 1e6), (1.0, 2.0)),
+])
+def test_band_rms_refuses_a_bad_record_or_band(record, band):
+    with pytest.raises(ValueError):
+        spectrum.band_rms(record, F_REF, *band)
+
+
+def test_phase_psd_integrates_to_the_variance():
+    record = tone(0.01, 3e6)
+    freq, density = spectrum.phase_psd(record, F_REF)
+    assert np.sum(density) * (freq[1] - freq[0]) == pytest.approx(0.01 ** 2 / 2, rel=0.05)
+    with pytest.raises(ValueError):
+        spectrum.phase_psd(record[:100], F_REF)

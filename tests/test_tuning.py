@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import common  # noqa: E402
 import tuning  # noqa: E402
 
 # NOISE SHARES FROM NGSPICE'S VECTORS
@@ -89,3 +90,21 @@ def test_read_spectra_refuses_a_garbled_table(tmp_path):
         tuning.read_spectra(path)
     with pytest.raises(tuning.BenchError):
         tuning.read_spectra(tmp_path / "missing.txt")
+
+
+def test_a_part_that_reads_nan_is_taken_by_its_device_total():
+    switch = "onoise.m.xring.x1.xsn3.msky130_fd_pr__nfet_01v8"
+    spectra = {switch: np.array([3.0, 4.0]), switch + ".id": np.array([math.nan, math.nan]),
+               switch + ".rd": np.array([2.0, 2.0]), "onoise.m.xbias.xn3.msky130_fd_pr__nfet_01v8.id": np.array([1.0, 1.0])}
+    chosen, whole = tuning.usable_sources(spectra)
+    assert whole == [switch]
+    assert chosen == sorted([switch, "onoise.m.xbias.xn3.msky130_fd_pr__nfet_01v8.id"])
+
+
+def test_a_nan_without_a_finite_total_is_left_for_the_caller():
+    device = "onoise.m.xring.x1.xsn3.msky130_fd_pr__nfet_01v8"
+    spectra = {device: np.array([math.nan, 1.0]), device + ".id": np.array([math.nan, 1.0])}
+    chosen, whole = tuning.usable_sources(spectra)
+    assert whole == [] and chosen == [device + ".id"]
+    with pytest.raises(common.BenchError):
+        tuning.shares(spectra, np.array([1e4, 1e6]), np.array([1.0, 1.0]))

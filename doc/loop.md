@@ -184,12 +184,22 @@ sign-off run chose band 9, code 530 at tt, band 11, code 706 at ss and band 5, c
 ## Loop gain
 
 The first ring's alpha of 0.79 at tt set Rp at twelve 800 ohm units (9.6 kohm) for K near
-0.22, with Cr of 2.37 pF for a 7 MHz ripple pole. The redesigned ring is less starved: the
-model bench in the sign-off run measured alpha 0.712 at 640 MHz at tt and 0.627 at ss, where
-640 MHz falls on band 11. The pump replica was trimmed from 4.3 to 4.05 um, because with the
-new bias and stages it delivered 0.110 of I_ring into the ring bench's pump diode; the model
-bench measures I_cp/I_ring of 0.096 into the pump itself at tt. K is then 0.194 at tt and
-0.171 at ss, which takes the bandwidth at ss below 1.5 MHz (listed under gain_spread).
+0.22, with Cr of 2.37 pF for a 7 MHz ripple pole. The loop now runs with Rp of twenty-one
+1.6 kohm segments (33.6 kohm at tt and 27 C) over R_g of about 10 kohm, both poly, so their
+ratio holds over temperature. The model bench measures K = alpha (Rp/R_g)(I_cp/I_ring) at
+640 MHz and at both ends of every ramp, each with the pump, the replica's share and R_g taken
+at that temperature (`signoff sim` of the model bench, schematic, 24 December 2026):
+
+| Corner | K over the lock points | Worst bandwidth | Most peaking |
+|---|---|---|---|
+| tt | 0.239 to 0.255 | 2.344 MHz (N = 13, 125 C) | 0.43 dB |
+| ss | 0.207 to 0.230 | 2.285 MHz (N = 13, 125 C) | 0.44 dB |
+| ff | 0.253 to 0.272 | 2.177 MHz (N = 13, 125 C) | 0.40 dB |
+
+alpha and the replica's share move with the process, so K spreads from 0.207 at ss to 0.272
+at ff. The design value was moved from 0.23 to 0.24, midway between them, which leaves every
+corner within 13.8% of it. With R_g taken at the corner's temperature alone, as the bench did
+at first, K at 125 C read 3 to 5% high, since the pump's Rp there was measured and R_g was not.
 
 ## Results
 

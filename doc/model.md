@@ -98,9 +98,9 @@ N * f_ref. Reference edges can be shifted by any sequence (phase steps and modul
 piecewise-linear factor on the ring frequency stands in for a temperature ramp.
 
 Random jitter is optional and seeded: white frequency noise of the ring, given as period jitter,
-and white jitter on the reference edges. The values used below (0.85 ps ring period jitter,
-1 ps on the reference) are an estimate sized to give about 6 ps rms of phase error in lock,
-which is the order of the architecture's jitter budget. They are not measured.
+and white jitter on the reference edges. The tables below were made with 0.85 ps of ring period
+jitter and 1 ps on the reference, figures sized by hand to give about 6 ps rms of phase error
+in lock. The model bench now takes both from its jitter estimate at the corner (below).
 
 `model.loop.phase_step(params, step_ui, cycles)` starts in lock, moves every reference edge
 from the step on by step_ui early, and returns the run from the step edge, with the phase error
@@ -221,6 +221,31 @@ Numba compiles the event loop on first use in about 7 s. After that, on this mac
 The ramp (alpha 0.9, K = 0.21, Ki = 1/64, no jitter) ended with no slip and a peak phase error
 of 0.0056 UI, with the code moving from 512 to 721.
 
+## Jitter estimate
+
+The model bench estimates the integrated jitter at 640 MHz from 10 kHz to 20 MHz at its corner.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every share
+comes from simulated sensitivities and device noise and is an estimate.
+
+| Source | How its spectrum is made | Through |
+|---|---|---|
+| Ring stages | impulse sensitivity of stage 1's outp, ns and ps from 72 kicks of 1 to 2 fC in one transient at the lock band and code (200 steps a cycle), and `.noise` of one stage held at 24 bias points over the cycle; each device's white part enters as the cycle mean of h^2 S, its flicker as the square of the cycle mean of h sqrt(S), times five stages (`benches/isf.py`) | 1 / (1 + L) |
+| Ring bias lines | `.noise` of the ring's own bias devices through each line's measured d ln f / dV (the lines bench) | 1 / (1 + L) |
+| Tuning current, pump and Rp | the same `.noise` deck, whose circuit is the tuning bench's | 1 / (1 + L) |
+| Reference buffer and PFD | `.noise` of each switching stage from the reference source and the swallow counter's output cell to the pump's switch gates, integrated on its node over its transition, as white edge jitter (`benches/edges.py`) | L / (1 + L) |
+| Bang-bang detector and modulator | the noiseless model's locked phase error over 8192 cycles, its spectrum summed over the band | none, already at the output |
+
+L is the loop gain of the sampled form with the integral corner at an eighth of the crossover
+and the line filters' pole. The shares add in power. The same estimate sets the dither of the
+phase-modulation sweeps: the ring's period jitter is white frequency noise at the level of the
+ring's whole estimate at 1 MHz, and the reference's is the two detector paths' edge jitter.
+
+The bandwidth and peaking rows take the worst of 640 MHz at the corner's temperature and both
+ends of every ramp (N = 13 and 18, -40 and 125 C, on the band that the search picks at the
+ramp's start, at the code the ramp reaches there), each with the pump, the replica's share and
+R_g measured at that temperature. The `gain_spread` row holds K at those points within 15% of
+its design value.
+
 ## What the model leaves out
 
 - The ring, DAC and fine transconductor are the parametric tables above. Temperature is a
@@ -233,7 +258,7 @@ of 0.0056 UI, with the code moving from 512 to 721.
   has no pole.
 - The bang-bang detector has an offset but no metastability or dead zone, and the divider has
   no delay or jitter of its own.
-- Random jitter is white (no flicker) and is an estimate.
+- Random jitter in the loop runs is white (no flicker), at the level of the jitter estimate.
 - Ki switches from pull-in to tracking after a fixed count of cycles, not from a lock detector.
 - The DAC's fine bits weigh exact fractions of the local LSB, and no switch puts charge into
   the tuning node when the word changes.
