@@ -10,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import common  # noqa: E402
-import ring  # noqa: E402
 from common import BenchError  # noqa: E402
 
 BANDS = 16
@@ -302,6 +301,8 @@ def search_bands(frequency, target, temp, margin=SEARCH_MARGIN):
 
 def ring_points(corner, points, targets, workers):
     """(Hz, A read back) at each point on the kit mirror, (nan, nan) where it could not be read."""
+    import ring
+
     (found,) = ring.measure_sets(corner, [(points, False, False)], workers, targets, tolerate=True)
     values = {p: (r["f_mhz"] * 1e6, r["i_itune"]) if r else (math.nan, math.nan) for p, r in zip(points, found)}
     return values, list(zip(points, found))
@@ -311,6 +312,8 @@ def characterise(corner, temps, workers=WORKERS):
     """Tuning currents, pump and ring points at the corner, on transistors. The ring points are
     those of lean_grid; a code it leaves out stays nan, which the fit refuses wherever it would
     use it."""
+    import ring
+
     corner_temp = float(corner.temp)
     tuning = [(c, t, 0.0) for t in temps for c in CODES]
     tuning += [(MID_CODE, corner_temp, v) for v in VP_OFFSETS]
@@ -589,8 +592,15 @@ def worst_widths(cases):
     return width, peak
 
 
-def gain_spread_pct(gains, design=ring.K_DESIGN):
-    """Largest departure of K from its design value, in percent."""
+def design_gain():
+    import ring
+
+    return ring.K_DESIGN
+
+
+def gain_spread_pct(gains, design=None):
+    """Largest departure of K from its design value (the ring's by default), in percent."""
+    design = design_gain() if design is None else design
     values = [common.finite(g, "loop gain K") for g in gains]
     if not values or any(g <= 0 for g in values):
         raise BenchError(f"loop gains must be positive, got {gains!r}")
@@ -797,8 +807,8 @@ def main(argv=None):
     print(f"loop at 640 MHz, {corner_temp:g} C: band {lock['band']}, alpha {alpha:.3f}, "
           f"I_cp/I_ring {pump['icp_ratio']:.4f}, Rp/R_g {pump['r_p'] / r_g:.3f}, K {gain:.3f}, "
           f"ripple pole {lock['params'].ripple_pole / 1e6:.2f} MHz")
-    print(f"Rp for K = {ring.K_DESIGN} at this alpha and pump: "
-          f"{rp_for_k(ring.K_DESIGN, alpha, r_g, pump['icp_ratio']) / 1e3:.3f} kohm")
+    print(f"Rp for K = {design_gain()} at this alpha and pump: "
+          f"{rp_for_k(design_gain(), alpha, r_g, pump['icp_ratio']) / 1e3:.3f} kohm")
     bias_lines = line_noise(line_run, lock)
     print("ring bias lines, .noise read as a fraction of f through each line's d ln f / dV measured on the "
           "transistor ring at this corner, with its line filters open as in lock:")
@@ -852,7 +862,7 @@ def main(argv=None):
     gains = [c["gain"] for c in cases]
     spread = gain_spread_pct(gains)
     print(f"K over these cases {min(gains):.3f} to {max(gains):.3f}, at most {spread:.1f}% from the design's "
-          f"{ring.K_DESIGN}; worst bandwidth {widest['result'].bandwidth / 1e6:.3f} MHz (N = {widest['n_div']}, "
+          f"{design_gain()}; worst bandwidth {widest['result'].bandwidth / 1e6:.3f} MHz (N = {widest['n_div']}, "
           f"{widest['temp']:g} C), most peaking {peakiest['result'].peaking:.2f} dB (N = {peakiest['n_div']}, "
           f"{peakiest['temp']:g} C)")
 
@@ -909,7 +919,7 @@ def main(argv=None):
     common.emit("model.bandwidth_mhz", widest["result"].bandwidth / 1e6,
                 f"worst of {len(cases)} lock points at the ramps' ends and 640 MHz, on the estimated dither")
     common.emit("model.peaking_db", peakiest["result"].peaking, "the same lock points")
-    common.emit("model.k_spread_pct", spread, f"K {min(gains):.3f} to {max(gains):.3f} against {ring.K_DESIGN}")
+    common.emit("model.k_spread_pct", spread, f"K {min(gains):.3f} to {max(gains):.3f} against {design_gain()}")
     common.emit("model.jitter_ps", jitter_s * 1e12,
                 "estimate: the ring's impulse sensitivity function and .noise of every block through the loop model")
     common.emit("model.stage_jitter_ps", shares["ring stages"] * 1e12, "estimate: the ring's five stages")

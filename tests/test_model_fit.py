@@ -537,3 +537,14 @@ def test_jitter_shares_add_in_power():
     assert set(curves) == set(shares)
     with pytest.raises(bench.BenchError):
         bench.jitter_shares(params, stages, dict(lines, power={"pump and Rp": lines["line"]}), 0.5e-12, record)
+
+
+def test_bench_leaves_the_model_package_importable():
+    # the bench runs as a script beside benches/model.py, so its imports must keep the package first
+    script = ("import runpy, sys; runpy.run_path(sys.argv[1], run_name='bench'); "
+              "from model import fit, loop, noise, spectrum; print(fit.RingFit.__name__)")
+    import subprocess
+    run = subprocess.run([sys.executable, "-c", script, str(ROOT / "benches" / "model.py")], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert run.stdout.strip() == "RingFit"
