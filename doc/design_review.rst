@@ -291,11 +291,11 @@ is listed in ``signoff/pending``.
        share and R_g measured at each end's temperature; the worst is the row. The design
        K moved from 0.23 to 0.24, midway between the lowest (ss) and highest (ff) points,
        and the ``gain_spread`` design row holds every point within 15% of it. The margin
-       there is thin (13.8% at ss); an Rp trim by band and code from the logic would widen it.
+       there is thin (13.9% at ss); an Rp trim by band and code from the logic would widen it.
      - ``tests/test_model_fit.py`` (worst of either order, the spread, the lock points);
-       ``signoff sim`` of the model bench at tt, ss and ff, 24 December 2026: K 0.239 to
-       0.255, 0.207 to 0.230 and 0.253 to 0.272, worst bandwidth 2.344, 2.285 and 2.177 MHz,
-       peaking at most 0.44 dB; the sign-off run's rows.
+       ``signoff sim`` of the model bench at tt, ss and ff and the sign-off run of 24 December
+       2026: K 0.239 to 0.255, 0.207 to 0.230 and 0.253 to 0.272, worst bandwidth 2.344, 2.285
+       and 2.177 MHz, peaking at most 0.44 dB; ``gain_spread`` 6.3, 13.9 and 13.5%.
    * - R29
      - Relock starts from zero phase, so the printed 0.40 us is the sequencer's wait.
      - hides relock faults
@@ -476,6 +476,6 @@ is listed in ``signoff/pending``.
      - ``tests/test_isf.py`` (an LC tank's known impulse response, the combination's closed
        forms), ``tests/test_edges.py`` (kT/C and an inverter against 4kT gamma gm),
        ``tests/test_noise.py`` and ``tests/test_spectrum.py`` (closed-form integrals);
-       ``signoff sim`` of the model bench at tt, 24 December 2026: 6.39 ps (ring stages 5.64,
+       ``signoff sim`` of the model bench at tt and the sign-off run, 24 December 2026: 6.39 ps (ring stages 5.64,
        tuning current 1.92, bias lines 1.63, pump 1.62, detectors 0.11, bang-bang and
        modulator 0.02 ps), an estimate; the sign-off run's ``jitter`` row.

@@ -42,7 +42,7 @@ unless a corner is named.
 | Ring | `rentrack_ring` | five starved differential stages drawn at 2.55 times the tuning current (they run 5 to 9% above it, since the copies' switches drop more than the stages' rails), 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, ten equal tap loads; the tails' and heads' bias lines low-passed by one 80 Mohm xhigh poly into 14 pF and 6 pF of MOS capacitance each (about 130 Hz), shorted by line_short; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode and drives a fine tail in each stage; standby opens the stages' common source rails and leaves the lines charged | alpha 0.743, DAC span 29.3% of f, 3.65 mW, drift at fixed code 2.96%, restart 0.001%, K 0.248 to 0.275 over the lock range's bands (ring bench at tt in the sign-off run, schematic, 24 December 2026); the fine input's fast path 98.7 to 103.7% of the full gain at tt (-40, 27, 125 C), ss and ff; the ring's own bias lines 5.5 ppb of f per rtHz at 1 MHz and 1.63 ps behind the loop at tt, an estimate (lines and model benches) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into the ring's diodes | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
 | Fine transconductor | `rentrack_fine_gm` | degenerated LVT pair on followers' sources, tail resistors R_t and R_g of 1.6 kohm poly segments; side a copied into itune by a degenerated LVT mirror, side b drawn from it, no standing output current | conductance 1/9.96 kohm at 27 C (model bench in the sign-off run, tt); 14.5 ppb of the tuning current per rtHz at 1 MHz at code 512 (tuning bench, tt) |
-| Pump | `rentrack_cp` | current steering from the ring's replica, Rp 33.6 kohm (twenty-one 1.6 kohm segments), Cr 0.67 pF | I_cp/I_ref 0.9975 with I_rep/I_ring 0.0964, down and up within 0.32% (0.50% over vmid +-100 mV, 1.16% at 125 C); K 0.231 and ripple pole 6.90 MHz at 640 MHz (model bench in the sign-off run, tt) |
+| Pump | `rentrack_cp` | current steering from the ring's replica, Rp 33.6 kohm (twenty-one 1.6 kohm segments), Cr 0.67 pF | I_cp/I_ref 0.9975 with I_rep/I_ring 0.0964, down and up within 0.32% (0.50% over vmid +-100 mV, 1.16% at 125 C); K 0.249 and ripple pole 6.90 MHz at 640 MHz (model bench in the sign-off run of 24 December 2026, tt) |
 | PFD | `rentrack_pfd` | kit flops, delayed reset | reset pulse 579 ps |
 | Bang-bang detector | `rentrack_bbpd` | StrongARM sampler, NAND latch, falling-edge retime | zero 3.9 ps from the PFD's (10.9 ps at ss, -40 C) |
 | Prescaler | `rentrack_prescaler` | TSPC 2/3 | counts to 2164 MHz and beyond |
@@ -65,17 +65,17 @@ named. `signoff/pending` lists every unmet row with its reason.
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.009 | 0.011, 2882 | 0.006, 0.009 | model bench; at ss the N = 18 heating ramp never locks (pending) |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.008 | 0.010, 2882 | 0.006, 0.010 | model bench; at ss the N = 18 heating ramp never locks (pending) |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.28 | 2.08 | 2.22 | model bench |
-| Peaking (<= 2 dB) | 0.32 | 0.35 | 0.31 | model bench |
+| Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.29 | 2.18 | model bench: worst of 640 MHz and both ends of every ramp, on the estimated dither |
+| Peaking (<= 2 dB) | 0.43 | 0.44 | 0.40 | model bench, the same lock points |
 | Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.011 | 0.010 | 0.019 | loop bench, settling run: fitted ring and divider, other blocks schematic |
 | Static phase error (stretch, <= 60 ps) | 9.7 | 6.9 | 13.5 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
 | Reference spur (<= -30 dBc) | -45.5 | -53.3 | -48.6 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
 | Power at 640 MHz (<= 25 mW, tt) | 5.09 |  |  | loop bench, transistor run |
-| Integrated jitter (<= 12 ps rms, tt) | not built |  |  | see `signoff/pending` |
+| Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.39 | 6.39 | 6.55 | model bench: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.34, 0.12, 6.64, 0.16 |  |  | stock flow on sky130hd, routed |
 
@@ -89,17 +89,33 @@ The project's own design rows, from the same run:
 | vmid back within 5 mV after enable (<= 300 ns) | 11 | 15 | 8 | bias bench, schematic |
 | Ring within 0.05% of its held frequency after enable (<= 300 ns) | 26 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
-| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.63 | 1.89 | 1.62 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
+| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.63 | 1.71 | 1.78 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
+| Loop gain K within 15% of its design value 0.24 at every lock point (%) | 6.3 | 13.9 | 13.5 | model bench: K 0.239 to 0.255, 0.207 to 0.230 and 0.253 to 0.272 |
 
 Printed beside the rows, from the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.92 | 2.82 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
-| Jitter of the pump and Rp behind the loop (ps rms) | 1.62 | 2.29 | 1.24 | model bench, the same estimate |
+| Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.64 | 5.12 | 6.03 | model bench: an estimate from the ring's impulse sensitivity (72 charge kicks) and `.noise` of one stage at 24 bias points over its cycle |
+| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.92 | 2.65 | 1.40 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
+| Jitter of the pump and Rp behind the loop (ps rms) | 1.62 | 2.15 | 1.23 | model bench, the same estimate |
 | Largest DAC-modulator tone, 13-bit word (dBc) | -92.4 | -91.4 | -92.1 | model bench, 8192 locked cycles a lock level, Hann window; -73.6 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
+
+## Phase noise
+
+![Phase noise by source at tt, an estimate](plots/phase_noise_tt.png)
+
+The model bench wrote this plot at tt in the sign-off run of 24 December 2026 (schematic
+blocks, an estimate; `benches/model.py` writes it under `build/` at every run, and the
+committed copy is that run's). It shows each source at the output behind the loop, as L(f) in
+dBc/Hz from 10 kHz to 20 MHz at 640 MHz. The ring's five stages lead at every offset, most of it
+their tails' noise (97% at 10 kHz, 93% at 1 MHz), and the whole integrates to 6.39 ps rms: ring stages
+5.64 ps, tuning current 1.92 ps, the ring's bias lines 1.63 ps, pump and Rp 1.62 ps, reference
+buffer and PFD 0.11 ps, bang-bang detector and modulator 0.02 ps. The model's bandwidth and
+peaking sweeps take their dither from the same estimate (0.94 ps of ring period jitter and
+0.29 ps on the detectors' edges at tt).
 
 ## Operation
 
@@ -163,7 +179,7 @@ registers the write to the control register (`signoff sim signoff/rentrack.toml 
   frequency ratios and a bias whose slope follows the corner remain.
 - The base current and the DAC run through standby into the ring's diodes, so that their
   filtered gate lines and the ring's own see no step at the wake; the ring is back within 0.05%
-  25 ns after the enable at tt. The blocks then draw 622 uA in standby at tt (bias bench,
+  26 ns after the enable at tt (bias bench in the sign-off run). The blocks then draw 622 uA in standby at tt (bias bench,
   `signoff sim` at tt, 23 December 2026), against about 120 uA when the DAC's reference gates
   were pulled to the supply.
 - The model opens the ring's line filters after a count of pull-in cycles, where the logic
@@ -176,12 +192,9 @@ registers the write to the control register (`signoff sim signoff/rentrack.toml 
   resistor no thermal noise, so the gate-line filters' own noise is left out of the tuning
   bench and the model's tuning jitter: by estimate 1.3 and 1.6 ppb/rtHz at 1 MHz at tt.
 - Nothing is drawn; the extracted ring and its rows are to come.
-- The jitter estimate (impulse sensitivity and .noise) is not built.
+- The jitter estimate leaves out the divider's own edge noise and the detector stages' flicker
+  (`jitter_left_out`), and the ring stages take 5.6 ps at tt against their 4 ps share.
 - The lock figure is taken in a 2 us settling run at the pull-in Ki, with the ring and divider
   a model fitted at the corner. Once lock is flagged and Ki drops to 1/64 the phase error
   over the last 20 cycles of a 5.8 us run at tt read 0.017 UI (loop note); ss and ff were not
   run that long.
-- The whole transistor runs keep the solver's device bypass on for their run time. In the
-  settling run it made a phase swing of about 0.05 UI (the bypass failure note); at tt the
-  closed transistor run with it off kept the counts, signs and power and read the spur
-  2.5 dB higher.

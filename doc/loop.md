@@ -198,7 +198,7 @@ at that temperature (`signoff sim` of the model bench, schematic, 24 December 20
 
 alpha and the replica's share move with the process, so K spreads from 0.207 at ss to 0.272
 at ff. The design value was moved from 0.23 to 0.24, midway between them, which leaves every
-corner within 13.8% of it. With R_g taken at the corner's temperature alone, as the bench did
+corner within 13.9% of it (13.5% at ff). With R_g taken at the corner's temperature alone, as the bench did
 at first, K at 125 C read 3 to 5% high, since the pump's Rp there was measured and R_g was not.
 
 ## Results
