@@ -39,7 +39,7 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
 | Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.008 | 0.010, 2882 | 0.006, 0.010 | model bench; at ss the N = 18 heating ramp never locks (pending) |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.29 | 2.18 | model bench: worst of 640 MHz and both ends of every ramp, on the estimated dither |
+| Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.29 | 2.18 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
 | Peaking (<= 2 dB) | 0.43 | 0.44 | 0.40 | model bench, the same lock points |
 | Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.011 | 0.010 | 0.019 | loop bench, settling run: fitted ring and divider, other blocks schematic |
 | Static phase error (stretch, <= 60 ps) | 9.7 | 6.9 | 13.5 | loop bench, settling run |
@@ -47,7 +47,7 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
 | Reference spur (<= -30 dBc) | -45.5 | -53.3 | -48.6 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
 | Power at 640 MHz (<= 25 mW, tt) | 5.09 |  |  | loop bench, transistor run |
-| Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.39 | 6.39 | 6.55 | model bench: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
+| Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.39 | 6.39 | 6.55 | model bench, model fitted to schematic blocks: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.34, 0.12, 6.64, 0.16 |  |  | stock flow on sky130hd, routed |
 
@@ -62,13 +62,13 @@ The project's own design rows, from the same run:
 | Ring within 0.05% of its held frequency after enable (<= 300 ns) | 26 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
 | Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.63 | 1.71 | 1.78 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
-| Loop gain K within 15% of its design value 0.24 at every lock point (%) | 6.3 | 13.9 | 13.5 | model bench: K 0.239 to 0.255, 0.207 to 0.230 and 0.253 to 0.272 |
+| Loop gain K within 15% of its design value 0.24 at every lock point (%) | 6.3 | 13.9 | 13.5 | model bench, model fitted to schematic blocks: K 0.239 to 0.255, 0.207 to 0.230 and 0.253 to 0.272 |
 
 Printed beside the rows, from the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.64 | 5.12 | 6.03 | model bench: an estimate from the ring's impulse sensitivity (72 charge kicks) and `.noise` of one stage at 24 bias points over its cycle |
+| Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.64 | 5.12 | 6.03 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks) and `.noise` of one stage at 24 bias points over its cycle |
 | Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.92 | 2.65 | 1.40 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
 | Jitter of the pump and Rp behind the loop (ps rms) | 1.62 | 2.15 | 1.23 | model bench, the same estimate |
 | Largest DAC-modulator tone, 13-bit word (dBc) | -92.4 | -91.4 | -92.1 | model bench, 8192 locked cycles a lock level, Hann window; -73.6 dBc at tt with the first cut's 10-bit word |
