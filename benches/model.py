@@ -611,10 +611,11 @@ def gain_spread_pct(gains, design=None):
 
 # JITTER ESTIMATE
 
-def bang_bang_record(point):
-    """Phase error of a noiseless locked run at a lock point over BB_CYCLES, after the pull-in and tracking."""
+def bang_bang_record(fit, pump, temp):
+    """Phase error of a noiseless locked run at 640 MHz over BB_CYCLES, after the pull-in and tracking."""
     from model import loop
 
+    point = lock_point(fit, pump, temp)
     params = point["params"].replace(pull_in_cycles=PULL_IN_CYCLES)
     cycles = PULL_IN_CYCLES + TONE_SETTLE_CYCLES + BB_CYCLES
     run = loop.simulate(params, cycles, state=loop.State(level=int(round(point["code"] * 1024))))
@@ -829,7 +830,7 @@ def main(argv=None):
     print("reference buffer and PFD, an estimate from .noise at each stage's switching point:")
     for line in edge_run["text"]:
         print("  " + line)
-    record, bb_cycles = bang_bang_record(lock)
+    record, bb_cycles = bang_bang_record(fit, pump, corner_temp)
     shares, jitter_s, curves = jitter_shares(lock["params"], stage_run, bias_lines, edge_sigma, record)
     print(f"jitter at 640 MHz, {corner_temp:g} C, 10 kHz to 20 MHz behind the loop of K {gain:.3f}, an estimate "
           f"from simulated sensitivities and device noise: {jitter_s * 1e12:.2f} ps rms; by source " + ", ".join(
@@ -846,7 +847,7 @@ def main(argv=None):
     print(f"dither of the phase-modulation sweeps from this estimate: ring period jitter {dither[0] * 1e15:.1f} fs rms "
           f"(white frequency noise at the level of the ring's estimate at {DITHER_AT / 1e6:g} MHz), detector edges "
           f"{dither[1] * 1e15:.1f} fs rms")
-    width = bandwidth(dict(lock, params=lock["params"].replace(ring_jitter=dither[0], ref_jitter=dither[1])))
+    width = bandwidth(lock_point(fit, pump, corner_temp, dither=dither))
     extremes = []
     for n_div, band, temp in gain_points(fit):
         point = lock_point(fits[temp], pump_at(pumps, measured, temp, pump["line"]), temp, n_div, band, dither)
