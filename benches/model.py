@@ -228,9 +228,11 @@ def pump_deck(corner, temps, reference=20e-6):
 
 def grid_points(temps):
     """The first pass: the mid code on MIDDLE_BANDS at every temperature and on the bands of the
-    searches' first two decisions at the end temperatures."""
+    searches' first two decisions at the end temperatures, and the end codes of every band at the
+    end temperatures, which the range rows read."""
     points = [(b, MID_CODE, t) for t in temps for b in MIDDLE_BANDS]
     points += [(b, MID_CODE, t) for t in END_TEMPS for b in FIRST_BANDS]
+    points += [(b, c, t) for t in END_TEMPS for b in range(BANDS) for c in (CODES[0], CODES[-1])]
     return list(dict.fromkeys(points))
 
 
@@ -299,13 +301,14 @@ def search_bands(frequency, target, temp, margin=SEARCH_MARGIN):
     return reached, unknown
 
 
-def ring_points(corner, points, targets, workers):
-    """(Hz, A read back) at each point on the kit mirror, (nan, nan) where it could not be read."""
+def ring_points(corner, points, targets, workers, extra=()):
+    """(Hz, A read back) at each point on the kit mirror, (nan, nan) where it could not be read,
+    with the results of the extra (points, direct, restart) sets run beside them."""
     import ring
 
-    (found,) = ring.measure_sets(corner, [(points, False, False)], workers, targets, tolerate=True)
+    found, *others = ring.measure_sets(corner, [(points, False, False), *extra], workers, targets, tolerate=True)
     values = {p: (r["f_mhz"] * 1e6, r["i_itune"]) if r else (math.nan, math.nan) for p, r in zip(points, found)}
-    return values, list(zip(points, found))
+    return values, list(zip(points, found)), others
 
 
 def characterise(corner, temps, workers=WORKERS):
@@ -337,14 +340,28 @@ def characterise(corner, temps, workers=WORKERS):
         measured.update(zip(half, found))
     pump = parts[1][1]
 
+    # the restart pair runs in the first pass, beside the grid
     targets = {(c, t): measured[(c, t, 0.0)]["total"] for c, t, v in tuning if v == 0.0}
-    found, results, bands, passes = lean_grid(lambda points: ring_points(corner, points, targets, workers),
-                                              temps, corner_temp, targets)
+    again = (MID_BAND, MID_CODE, corner_temp)
+    restart = {}
+
+    def simulate(points):
+        extra = [] if restart else [([again], False, ring.ENABLE_RESTART), ([again], False, ring.HELD_REFERENCE)]
+        values, read, others = ring_points(corner, points, targets, workers, extra)
+        if extra:
+            restart.update(restarted=others[0][0], held=others[1][0], target=targets[(MID_CODE, corner_temp)])
+        return values, read
+
+    missing = set(ring.range_points()) - set(grid_points(temps))
+    if missing:
+        raise BenchError(f"the first pass leaves out {len(missing)} points of the range rows")
+    found, results, bands, passes = lean_grid(simulate, temps, corner_temp, targets)
     frequency = aligned(found, targets)
     for key in ((b, c, t) for t in END_TEMPS for b in range(BANDS) for c in CODES):
         frequency.setdefault(key, math.nan)
-    grid = dict(points=len(results), passes=passes, bands=bands,
-                simulated=sum(r["span"] for _, r in results if r), settling=ring.settling_summary(results))
+    everything = results + [(again, restart["restarted"]), (again, restart["held"])]
+    grid = dict(points=len(everything), passes=passes, bands=bands, restart=restart,
+                simulated=sum(r["span"] for _, r in everything if r), settling=ring.settling_summary(everything))
     return measured, pump, frequency, grid
 
 
@@ -758,8 +775,10 @@ def main(argv=None):
           f"(codes {', '.join(map(str, CODES))} at {', '.join(f'{t:g}' for t in temps)} C, "
           f"vp at vmid {', '.join(f'{v * 1e3:+.0f}' for v in VP_OFFSETS)} mV at {corner_temp:g} C), "
           f"{len(pumps)} pump temperatures, {grid['points']} ring points in {grid['simulated'] * 1e9:.0f} ns "
-          f"over {grid['passes']} passes (every code at {END_TEMPS[0]:g} and {END_TEMPS[1]:g} C on bands "
-          f"{', '.join(map(str, grid['bands']))}, which the band searches reach, and the mid code elsewhere); "
+          f"over {grid['passes']} passes (codes {CODES[0]} and {CODES[-1]} on every band at {END_TEMPS[0]:g} and "
+          f"{END_TEMPS[1]:g} C, the mid code there too on bands {', '.join(map(str, grid['bands']))}, which the "
+          f"band searches reach, and on bands {', '.join(map(str, MIDDLE_BANDS))} at every temperature, with "
+          f"the restart pair); "
           f"{transistor_time:.0f} s wall")
     print(grid["settling"])
     print(f"tuning at code {MID_CODE}, {corner_temp:g} C: I_ring {mid['total'] * 1e6:.1f} uA "
@@ -781,6 +800,18 @@ def main(argv=None):
             row = [frequency[(band, c, temp)] / 1e6 for c in CODES]
             alpha = "" if any(math.isnan(f) for f in row) else f"  alpha {fit.alpha(band, MID_CODE, temp):.3f}"
             print(f"  band {band:2d}: " + " ".join(f"{f:7.1f}" for f in row) + alpha)
+
+    # RING ROWS FROM THE SAME GRID
+    failures = []
+    try:
+        rows = ring_rows(frequency, grid["restart"])
+    except BenchError as exc:
+        rows = None
+        failures.append(f"ring rows: {exc}")
+        print(f"ring rows failed: {exc}")
+    else:
+        for line in rows["text"]:
+            print(line)
 
     # RING LINES AT LOCK
     # the filters' pole and shares come from this run, so the loop runs below need it first
@@ -866,7 +897,7 @@ def main(argv=None):
           f"{widest['temp']:g} C), most peaking {peakiest['result'].peaking:.2f} dB (N = {peakiest['n_div']}, "
           f"{peakiest['temp']:g} C)")
 
-    ramps, failures = [], []
+    ramps = []
     for n, start, stop in RAMP_CASES:
         try:
             ramps.append(ramp(fit, pump, n, start, stop))
@@ -915,6 +946,14 @@ def main(argv=None):
             continue
         common.emit(f"model.ramp_slips_{frequency_mhz}", worst_ramp(cases)["slips"])
         common.emit(f"model.ramp_phase_error_{frequency_mhz}_ui", worst_ramp(cases)["error_ui"])
+    if rows is not None:
+        common.emit("model.low_mhz", rows["low"], "transistor ring grid, schematic")
+        common.emit("model.high_mhz", rows["high"], "transistor ring grid, schematic")
+        common.emit("model.overlap_pct", rows["overlap"])
+        common.emit("model.drift_spare_pct", rows["spare"], f"worst target {rows['worst_target']:.1f} MHz")
+        common.emit("model.drift_fixed_pct", rows["drift"], f"bow {rows['bow']:.2f}%")
+        common.emit("model.top_mhz", rows["high"])
+        common.emit("model.restart_diff_pct", abs(rows["restart_pct"]))
     common.emit("model.relock_us", restart["total"] * 1e6)
     common.emit("model.bandwidth_mhz", widest["result"].bandwidth / 1e6,
                 f"worst of {len(cases)} lock points at the ramps' ends and 640 MHz, on the estimated dither")
@@ -941,6 +980,30 @@ def main(argv=None):
     if failures:
         raise BenchError("; ".join(failures))
     return 0
+
+
+def ring_rows(frequency, restart):
+    """Range, overlap, drift and restart figures of the ring grid (Hz) and restart pair simulated here."""
+    import ring
+
+    rows = ring.range_figures({p: f / 1e6 for p, f in frequency.items() if math.isfinite(f)})
+    if restart["restarted"] is None or restart["held"] is None:
+        raise BenchError("the restart pair could not be read")
+    restarted, held = ({**r, "f_mhz": ring.corrected_mhz(r, restart["target"])}
+                       for r in (restart["restarted"], restart["held"]))
+    rows["restart_pct"] = ring.restart_diff_pct(restarted, held)
+    filled = sum(1 for b in range(BANDS) for t in END_TEMPS if not math.isfinite(frequency.get((b, MID_CODE, t), math.nan)))
+    text = [f"range: lowest band from {rows['low']:.1f} MHz, top band to {rows['high']:.1f} MHz, overlap at least "
+            f"{rows['overlap']:.1f}% of a band's span, band steps at mid code {min(rows['steps']) * 100:.2f} to "
+            f"{max(rows['steps']) * 100:.2f}% (at {END_TEMPS[0]:g} and {END_TEMPS[1]:g} C)",
+            f"drift headroom: at least {rows['spare']:.1f}% of the codes spare (target {rows['worst_target']:.1f} "
+            f"MHz); drift at the mid code {rows['drift']:.2f}% of f at 27 C, bow {rows['bow']:.2f}% (bands "
+            f"{', '.join(map(str, ring.BOW_BANDS))} at {', '.join(f'{t:g}' for t in ring.TEMPS)} C); the mid code "
+            f"filled on {filled} band ends from the bands simulated there",
+            f"restart: band {MID_BAND}, code {MID_CODE}, {held['f_mhz']:.2f} MHz from the held operating point and "
+            f"{restarted['f_mhz']:.2f} MHz after an enable restart ({rows['restart_pct']:+.3f}%)"]
+    rows["text"] = text
+    return rows
 
 
 def line_noise(result, point):

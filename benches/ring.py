@@ -907,9 +907,23 @@ def simulate_sets(corner, sets, workers=2, currents=None):
             continue
         for (band, code, temp), result in zip(points, found):
             target = _target(currents, int(code), float(temp))
-            result["f_mhz"] *= (target / result["i_itune"]) ** CORRECTION_ALPHA
             result["mirror_error"] = result["i_itune"] / target - 1
+            result["f_mhz"] = corrected_mhz(result, target)
     return results
+
+
+def corrected_mhz(result, target):
+    """f of a point fed by the kit mirror, moved to the wanted current with CORRECTION_ALPHA."""
+    if not (target > 0 and result["i_itune"] > 0):
+        raise BenchError(f"tuning current {result['i_itune']!r} A against {target!r} A")
+    return result["f_mhz"] * (target / result["i_itune"]) ** CORRECTION_ALPHA
+
+
+def restart_diff_pct(restarted, held):
+    """f after an enable restart against f from the held operating point, in %."""
+    if not (restarted["f_mhz"] > 0 and held["f_mhz"] > 0):
+        raise BenchError("a restart point has no frequency")
+    return (restarted["f_mhz"] / held["f_mhz"] - 1) * 100
 
 
 def _target(currents, code, temp):
@@ -1024,15 +1038,48 @@ def frequencies(corner, points, workers=2):
 
 
 def lean_grid(corner_temp):
-    points = [(b, c, t) for t in END_TEMPS for b in range(BANDS) for c in (0, FULL_CODE)]
-    points += [(b, MID_CODE, t) for t in TEMPS for b in BOW_BANDS]
-    points += [(MID_BAND, c, corner_temp) for c in END_CODES]
+    points = range_points() + [(MID_BAND, c, corner_temp) for c in END_CODES]
     seen, unique = set(), []
     for p in points:
         if p not in seen:
             seen.add(p)
             unique.append(p)
     return unique
+
+
+def range_points():
+    """The grid that the range, overlap and drift rows read: codes 0 and 1023 on every band at the
+    end temperatures, and the mid code on BOW_BANDS at every temperature."""
+    points = [(b, c, t) for t in END_TEMPS for b in range(BANDS) for c in (0, FULL_CODE)]
+    points += [(b, MID_CODE, t) for t in TEMPS for b in BOW_BANDS]
+    return list(dict.fromkeys(points))
+
+
+def range_figures(grid):
+    """Range, overlap, band steps and drift of a grid in MHz holding range_points (more mid codes may
+    stand; the missing ones at the end temperatures are filled from the bands that have them)."""
+    missing = [point_name(p) for p in range_points() if not math.isfinite(grid.get(p, math.nan))]
+    if missing:
+        raise BenchError(f"the range rows lack {len(missing)} ring points: {', '.join(missing[:6])}")
+    grid = complete_mid_code({p: f for p, f in grid.items() if math.isfinite(f)})
+
+    # RANGE AND OVERLAP
+    low = max(grid[(0, 0, t)] for t in END_TEMPS)
+    high = min(grid[(BANDS - 1, FULL_CODE, t)] for t in END_TEMPS)
+    overlap = min(band_overlap_pct([grid[(b, 0, t)] for b in range(BANDS)],
+                                   [grid[(b, FULL_CODE, t)] for b in range(BANDS)]) for t in END_TEMPS)
+    steps = [grid[(b + 1, MID_CODE, t)] / grid[(b, MID_CODE, t)] - 1 for t in END_TEMPS for b in range(BANDS - 1)]
+
+    # DRIFT
+    bands = {b: band_curves(grid, b) for b in range(BANDS)}
+    spare, worst_target = drift_spare(bands, TARGETS_MHZ)
+    bow = max(bow_pct(TEMPS, [grid[(b, MID_CODE, t)] for t in TEMPS]) for b in BOW_BANDS)
+    drift = max(drift_fixed_pct(TEMPS, [grid[(b, MID_CODE, t)] for t in TEMPS]) for b in BOW_BANDS)
+    middle_temps = [t for t in TEMPS if t not in END_TEMPS]
+    bows = {t: max((bow_at(TEMPS, [grid[(b, MID_CODE, u)] for u in TEMPS], t) for b in BOW_BANDS), key=abs)
+            for t in middle_temps}
+    return dict(grid=grid, low=low, high=high, overlap=overlap, steps=steps, spare=spare,
+                worst_target=worst_target, bow=bow, drift=drift, middle_temps=middle_temps, bows=bows)
 
 
 def alpha_between(a, b):
@@ -1059,7 +1106,8 @@ def main(argv=None):
         corner, [(points, False, False), (middle, real, False), ([again], False, ENABLE_RESTART),
                  ([again], False, HELD_REFERENCE)], args.workers, currents)
     at = dict(zip(points, results))
-    grid = complete_mid_code({p: r["f_mhz"] for p, r in at.items()})
+    rows = range_figures({p: r["f_mhz"] for p, r in at.items()})
+    grid = rows["grid"]
     direct = dict(zip(middle, middle_results))
     everything = list(zip(points, results)) + list(zip(middle, middle_results)) + [(again, restarted), (again, held)]
     simulated = sum(r["span"] for _, r in everything)
@@ -1091,21 +1139,9 @@ def main(argv=None):
             print(f"mid code at {temp:g} C, bands {', '.join(map(str, BOW_BANDS))}: "
                   + " ".join(f"{grid[(b, MID_CODE, temp)]:.1f}" for b in BOW_BANDS))
 
-    # RANGE AND OVERLAP
-    low = max(grid[(0, 0, t)] for t in END_TEMPS)
-    high = min(grid[(BANDS - 1, FULL_CODE, t)] for t in END_TEMPS)
-    overlap = min(band_overlap_pct([grid[(b, 0, t)] for b in range(BANDS)],
-                                   [grid[(b, FULL_CODE, t)] for b in range(BANDS)]) for t in END_TEMPS)
-    steps = [grid[(b + 1, MID_CODE, t)] / grid[(b, MID_CODE, t)] - 1 for t in END_TEMPS for b in range(BANDS - 1)]
-
-    # DRIFT
-    bands = {b: band_curves(grid, b) for b in range(BANDS)}
-    spare, worst_target = drift_spare(bands, TARGETS_MHZ)
-    bow = max(bow_pct(TEMPS, [grid[(b, MID_CODE, t)] for t in TEMPS]) for b in BOW_BANDS)
-    drift = max(drift_fixed_pct(TEMPS, [grid[(b, MID_CODE, t)] for t in TEMPS]) for b in BOW_BANDS)
-    middle_temps = [t for t in TEMPS if t not in END_TEMPS]
-    bows = {t: max((bow_at(TEMPS, [grid[(b, MID_CODE, u)] for u in TEMPS], t) for b in BOW_BANDS), key=abs)
-            for t in middle_temps}
+    low, high, overlap, steps = rows["low"], rows["high"], rows["overlap"], rows["steps"]
+    spare, worst_target, bow, drift = rows["spare"], rows["worst_target"], rows["bow"], rows["drift"]
+    middle_temps, bows = rows["middle_temps"], rows["bows"]
 
     # MIDDLE BAND AT THE CORNER TEMPERATURE
     mid = {c: direct[(MID_BAND, c, tc)] for c in MIDDLE_CODES}
@@ -1115,7 +1151,7 @@ def main(argv=None):
     ratio_hi = mid[921]["i_irep"] / mid[921]["i_itune"]
     centre = mid[MID_CODE]
     power = (centre["i_ring"] + centre["i_itune"]) * corner.vdd * 1e3
-    restart_diff = (restarted["f_mhz"] / held["f_mhz"] - 1) * 100
+    restart_diff = restart_diff_pct(restarted, held)
 
     # LOOP GAIN OVER THE BANDS THAT SERVE THE LOCK RANGE
     icp = centre["i_irep"] / centre["i_itune"]

@@ -286,11 +286,16 @@ def test_aligned_takes_the_alpha_of_the_nearest_band_either_way():
 # LEAN GRID
 
 def test_grid_points_hold_the_middle_bands_and_the_first_decisions():
+    import ring
+
     points = bench.grid_points((-40.0, 0.0, 27.0, 85.0, 125.0))
-    assert len(points) == len(set(points)) == 5 * 4 + 2 * 3
-    assert all(code == bench.MID_CODE for _, code, _ in points)
-    assert {b for b, _, t in points if t == 27.0} == set(bench.MIDDLE_BANDS)
-    assert {b for b, _, t in points if t == 125.0} == set(bench.MIDDLE_BANDS) | {4, 8, 12}
+    assert len(points) == len(set(points)) == 5 * 4 + 2 * 3 + 2 * 16 * 2
+    mid = [p for p in points if p[1] == bench.MID_CODE]
+    assert {b for b, _, t in mid if t == 27.0} == set(bench.MIDDLE_BANDS)
+    assert {b for b, _, t in mid if t == 125.0} == set(bench.MIDDLE_BANDS) | {4, 8, 12}
+    assert {(b, c) for b, c, t in points if c != bench.MID_CODE and t == -40.0} == {
+        (b, c) for b in range(16) for c in (0, 1023)}
+    assert set(ring.range_points()) <= set(points)
 
 
 def test_searches_cover_the_ramps_and_the_corner():
@@ -375,6 +380,7 @@ def test_lean_grid_gives_the_fit_every_band_its_searches_read():
     found, results, bands, passes = bench.lean_grid(simulate, temps, 27.0, targets)
     assert passes == len(asked) >= 2
     assert len(results) == sum(map(len, asked)) == len(found) < 16 * 3 * 2 + 3 * 4
+    assert all(p in found for p in bench.grid_points(temps))
     assert all(len(set(batch)) == len(batch) for batch in asked)
     frequency = bench.aligned(found, targets)
     for key in ((b, c, t) for t in bench.END_TEMPS for b in range(16) for c in CODES):
@@ -395,13 +401,50 @@ def test_ring_points_keep_an_unread_point_as_nan(monkeypatch):
 
     def measure_sets(corner, sets, workers, currents, tolerate):
         assert tolerate
-        return [[dict(f_mhz=500.0, i_itune=1.5e-4, span=1e-8), None]]
+        return [[dict(f_mhz=500.0, i_itune=1.5e-4, span=1e-8), None]] + [["extra"] for _ in sets[1:]]
 
     monkeypatch.setattr(ring, "measure_sets", measure_sets)
-    values, read = bench.ring_points(object(), [(3, 0, -40.0), (0, 0, -40.0)], {}, 2)
+    values, read, others = bench.ring_points(object(), [(3, 0, -40.0), (0, 0, -40.0)], {}, 2)
     assert values[(3, 0, -40.0)] == (500e6, 1.5e-4)
     assert all(math.isnan(v) for v in values[(0, 0, -40.0)])
     assert read[1] == ((0, 0, -40.0), None)
+    assert others == []
+    extra = [([(8, 512, 27.0)], False, ring.ENABLE_RESTART)]
+    assert bench.ring_points(object(), [(3, 0, -40.0)], {}, 2, extra)[2] == [["extra"]]
+
+
+def ring_grid(step=1.1):
+    """MHz at the range points of a ring whose bands step by step and whose codes span 30%."""
+    import ring
+
+    grid = {}
+    for band, code, temp in ring.range_points():
+        f = 400.0 * step ** band * (1 + 0.3 * code / 1023) * (1 - 0.0002 * (temp - 27.0))
+        grid[(band, code, temp)] = f
+    return grid
+
+
+def test_ring_rows_read_the_grid_and_the_restart_pair():
+    frequency = {p: f * 1e6 for p, f in ring_grid().items()}
+    restart = dict(restarted=dict(f_mhz=641.0, i_itune=1.0e-4), held=dict(f_mhz=640.0, i_itune=1.0e-4),
+                   target=1.0e-4)
+    rows = bench.ring_rows(frequency, restart)
+    assert rows["low"] == pytest.approx(400.0 * (1 + 0.0002 * 67), rel=1e-9)
+    assert rows["high"] == pytest.approx(400.0 * 1.1 ** 15 * 1.3 * (1 - 0.0002 * 98), rel=1e-9)
+    assert rows["restart_pct"] == pytest.approx(100 / 640, rel=1e-9)
+    swapped = dict(restart, restarted=restart["held"], held=restart["restarted"])
+    assert bench.ring_rows(frequency, swapped)["restart_pct"] == pytest.approx(-100 / 641, rel=1e-9)
+
+
+def test_ring_rows_refuse_a_missing_point_or_restart():
+    frequency = {p: f * 1e6 for p, f in ring_grid().items()}
+    restart = dict(restarted=dict(f_mhz=640.0, i_itune=1e-4), held=None, target=1e-4)
+    with pytest.raises(bench.BenchError):
+        bench.ring_rows(frequency, restart)
+    restart["held"] = dict(f_mhz=640.0, i_itune=1e-4)
+    frequency[(0, 0, -40.0)] = math.nan
+    with pytest.raises(bench.BenchError):
+        bench.ring_rows(frequency, restart)
 
 
 def test_ki_follows_the_rtl_reset():

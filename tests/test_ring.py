@@ -628,3 +628,30 @@ def test_current_guess_interpolates_the_codes_of_a_temperature():
     assert ring._current_guess(currents, 512, 27.0) == 172e-6
     assert ring._current_guess(currents, 512, 125.0) == ring.nominal_current(512)
     assert ring._current_guess(None, 100, 27.0) == ring.nominal_current(100)
+
+
+def test_range_figures_known_answer_and_missing_point():
+    grid = {}
+    for band, code, temp in ring.range_points():
+        grid[(band, code, temp)] = 400.0 * 1.1 ** band * (1 + 0.3 * code / 1023) * (1 - 0.0002 * (temp - 27.0))
+    rows = ring.range_figures(grid)
+    assert rows["low"] == pytest.approx(400.0 * (1 + 0.0002 * 67), rel=1e-9)
+    assert rows["high"] == pytest.approx(400.0 * 1.1 ** 15 * 1.3 * (1 - 0.0002 * 98), rel=1e-9)
+    # spans of 30% stepped by 10%: the next band starts 10% up, so (1.3 - 1.1) / 0.3 of a span
+    assert rows["overlap"] == pytest.approx(100 * (1.3 - 1.1) / 0.3, rel=1e-6)
+    assert rows["drift"] == pytest.approx(100 * 0.0002 * 165 / (1 - 0.0002 * 0), rel=1e-3)
+    del grid[(7, 0, 125.0)]
+    with pytest.raises(ring.BenchError, match="lack"):
+        ring.range_figures(grid)
+
+
+def test_corrected_frequency_and_restart_difference():
+    point = dict(f_mhz=600.0, i_itune=1.0e-4)
+    assert ring.corrected_mhz(point, 1.01e-4) == pytest.approx(600.0 * 1.01 ** ring.CORRECTION_ALPHA, rel=1e-12)
+    with pytest.raises(ring.BenchError):
+        ring.corrected_mhz(dict(f_mhz=600.0, i_itune=0.0), 1e-4)
+    fast, slow = dict(f_mhz=641.0), dict(f_mhz=640.0)
+    assert ring.restart_diff_pct(fast, slow) == pytest.approx(100 / 640)
+    assert ring.restart_diff_pct(slow, fast) == pytest.approx(-100 / 641)
+    with pytest.raises(ring.BenchError):
+        ring.restart_diff_pct(dict(f_mhz=float("nan")), slow)
