@@ -7,7 +7,7 @@ JOBS ?= 1
 RTL := rtl/rentrack_integral.sv rtl/rentrack_logic.sv rtl/rentrack_loop_logic.sv
 LOGIC := rtl/rentrack_integral.sv rtl/rentrack_logic.sv
 
-.PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings signoff sim test sizing clean
+.PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings isf-reference signoff sim test sizing clean
 
 all: build
 
@@ -75,6 +75,12 @@ CROSSINGS ?= ss_cold,ff_hot_low,ff_passives_high,ss_passives_low
 crossings: venv
 	-PATH=$(VENV)/bin:$$PATH signoff sim benches/crossings.toml bias ring divider --corner $(CROSSINGS) --out build/crossings -j $(JOBS)
 	cat build/crossings/spec/table.md
+
+# Ring stages' share against the dense impulse-sensitivity reference, outside CI.
+# Each corner is a whole model bench plus the reference's 192 kicks.
+isf-reference: venv
+	-PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml isf_reference --corner $(CORNER) --out build/isf_reference -j $(JOBS)
+	grep -h "against the dense reference" build/isf_reference/spec/isf_reference/*/command.log
 
 signoff: venv
 	PATH=$(VENV)/bin:$$PATH signoff run signoff/rentrack.toml

@@ -26,6 +26,15 @@ STAGES = 5
 # by the ring's symmetry, which the bias run checks on the waveforms.
 NODES = ("outp", "ns", "ps")
 KICKS_PER_NODE = 24
+KICK_BUDGET = 72       # kicks in all in the product run
+# The kicks' phases follow the bias run's waveforms: h of every kicked node peaks where stage 1
+# switches, over about a seventh of a cycle on each edge, and is near zero between. PLAN_FLOOR of
+# the density is even, the rest follows the slopes of outp, ns and ps on a grid of PLAN_GRID
+# phases, averaged over PLAN_SMOOTH of a cycle so that the kicks cover each peak's flanks too, where
+# h falls off, and not only the steepest part of the edge.
+PLAN_FLOOR = 0.5
+PLAN_SMOOTH = 1 / 12
+PLAN_GRID = 400
 CHARGES = {"outp": 1e-15, "ns": 2e-15, "ps": 2e-15}  # C a kick, larger on the larger nodes
 KICK_WIDTH = 4e-12     # s, triangle
 SPACING = 3            # whole cycles from one kick to the next, each a step later in phase
@@ -39,7 +48,15 @@ STEPS_PER_CYCLE = 200
 # Bias run, from the start state with the lines shorted
 SETTLE = 20e-9
 BIAS_CYCLES = 6
-POINTS = 24
+# .noise of the held stage is read at POINTS phases evenly over the cycle (under a second of the
+# run's time for the lot), and h is carried onto them from the kicks' phases by a shape-preserving
+# cubic, so that both h and the noise are dense where they peak
+POINTS = 96
+
+# Dense reference, a one-off comparison outside CI: kicks at REFERENCE_KICKS phases evenly over the
+# cycle on each node, .noise at REFERENCE_POINTS
+REFERENCE_KICKS = 64
+REFERENCE_POINTS = 192
 
 # Noise of the held stage
 SWEEP = (10, 1e3, 1e9)  # .noise points a decade, first and last frequency
@@ -264,17 +281,110 @@ def check_measurable(node, delays, scatter, measurable=MEASURABLE):
     return largest / floor
 
 
-def kick_plan(reference, period, start, count, nodes=NODES, spacing=SPACING):
+def kick_plan(reference, period, start, count, nodes=NODES, spacing=SPACING, budget=None):
     """(time, node) of every kick, the nodes in turn, the first a cycle or more after start.
 
-    Each kick comes `spacing` cycles and a step of the cycle after the one before, so that each
-    node's `count` kicks fall evenly over the cycle.
+    With `count` a number, each kick comes `spacing` cycles and a step of the cycle after the one
+    before, so that each node's `count` kicks fall evenly over the cycle, each node a step after the
+    one before. With `count` a sequence of phases (fractions of the cycle after the reference's
+    crossing, rising), every node is kicked at each of them in turn, the kicks `spacing` cycles
+    apart plus the step to the next phase. More than `budget` kicks in all are refused.
     """
-    if not (period > 0 and count > 0):
-        raise BenchError("a kick plan needs a period and a count")
+    if not (math.isfinite(period) and period > 0):
+        raise BenchError("a kick plan needs a period")
     first = reference + math.ceil((start - reference) / period + 1) * period
-    total = count * len(nodes)
-    return [(first + j * (spacing + 1 / total) * period, nodes[j % len(nodes)]) for j in range(total)]
+    if np.ndim(count) == 0:
+        if not count > 0:
+            raise BenchError("a kick plan needs a count")
+        total = int(count) * len(nodes)
+        times = [first + j * (spacing + 1 / total) * period for j in range(total)]
+    else:
+        phases = check_phases(count, 1.0, "kick phases")
+        total = phases.size * len(nodes)
+        times = [first + (j * spacing + phases[j // len(nodes)]) * period for j in range(total)]
+    if budget is not None and total > budget:
+        raise BenchError(f"the plan holds {total} kicks, more than the {budget} allowed")
+    return [(at, nodes[j % len(nodes)]) for j, at in enumerate(times)]
+
+
+def check_phases(phases, period, what="phases"):
+    """The phases as an array, refused unless finite, rising, distinct and within one period."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 3:
+        raise BenchError(f"{what}: three or more phases needed")
+    if not np.all(np.isfinite(phases)) or np.any(np.diff(phases) <= 0):
+        raise BenchError(f"{what} must be finite and rising")
+    if phases[0] < 0 or phases[-1] >= period:
+        raise BenchError(f"{what} must lie within one period of {period:g}")
+    return phases
+
+
+def slope_density(wave, vectors, reference, period, nodes=NODES, grid=PLAN_GRID, floor=PLAN_FLOOR,
+                  smooth=PLAN_SMOOTH):
+    """(phases as fractions of the cycle, density) over the cycle after the reference crossing:
+    `floor` even, the rest the mean of the kicked nodes' |dv/dt|, each over its own mean, averaged
+    over `smooth` of a cycle about each phase."""
+    t = np.asarray(wave["time"], dtype=float)
+    if not (math.isfinite(period) and period > 0):
+        raise BenchError(f"period {period!r} is not positive")
+    if not 0 < floor < 1:
+        raise BenchError(f"the even share {floor!r} of the plan must lie between 0 and 1")
+    if not 0 <= smooth < 0.5:
+        raise BenchError(f"the plan's smoothing {smooth!r} must be under half a cycle")
+    if not (t.size > 1 and t[0] <= reference and reference + period <= t[-1]):
+        raise BenchError("the waveform does not hold the cycle that the plan is read from")
+    fractions = np.arange(grid) / grid
+    parts = []
+    for node in nodes:
+        vector = vectors.get(node)
+        if vector is None or vector not in wave:
+            raise BenchError(f"no waveform of {node} for the kick plan")
+        values = np.asarray(wave[vector], dtype=float)
+        if values.shape != t.shape or not np.all(np.isfinite(values)):
+            raise BenchError(f"the waveform of {node} is not finite or does not match the time")
+        v = np.interp(reference + period * fractions, t, values)
+        slope = np.abs(np.roll(v, -1) - np.roll(v, 1))
+        if not np.mean(slope) > 0:
+            raise BenchError(f"{node} does not move over the cycle, so it gives the plan no edges")
+        parts.append(slope / np.mean(slope))
+    slopes = np.mean(parts, axis=0)
+    width = int(round(smooth * grid))
+    if width > 1:
+        slopes = np.mean([np.roll(slopes, shift) for shift in range(-(width // 2), width - width // 2)], axis=0)
+    return fractions, floor + (1 - floor) * slopes
+
+
+def phase_plan(fractions, density, count):
+    """`count` phases (fractions of the cycle), each holding an equal share of the density."""
+    fractions = check_phases(fractions, 1.0, "density phases")
+    density = np.asarray(density, dtype=float)
+    if density.shape != fractions.shape or not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise BenchError("the plan's density must be positive, finite and match its phases")
+    if int(count) != count or count < 3:
+        raise BenchError(f"a plan of {count!r} phases: three or more whole phases needed")
+    # the density holds from each grid phase to the next, the last to the end of the cycle
+    edges = np.append(fractions, 1.0)
+    cumulative = np.concatenate([[0.0], np.cumsum(density * np.diff(edges))])
+    return np.interp((np.arange(count) + 0.5) / count * cumulative[-1], cumulative, edges)
+
+
+def periodic_pchip(phase, h, period, at):
+    """h at `at` from its samples at sorted phases, by a periodic shape-preserving cubic (PCHIP):
+    between samples it never leaves their range, so a narrow peak is neither cut below its own
+    samples, as a straight line between coarse samples cuts it, nor overshot."""
+    from scipy.interpolate import PchipInterpolator
+
+    phase = check_phases(phase, period, "kick phases")
+    h = np.asarray(h, dtype=float)
+    if h.shape != phase.shape or not np.all(np.isfinite(h)):
+        raise BenchError("h must be finite, one value at each phase")
+    at = np.asarray(at, dtype=float)
+    if not np.all(np.isfinite(at)):
+        raise BenchError("the phases to read h at must be finite")
+    wrap = min(3, phase.size)
+    x = np.concatenate([phase[-wrap:] - period, phase, phase[:wrap] + period])
+    y = np.concatenate([h[-wrap:], h, h[:wrap]])
+    return PchipInterpolator(x, y)(np.mod(at, period))
 
 
 # SYMMETRY
@@ -566,9 +676,16 @@ def _in_parallel(jobs):
         return list(pool.map(lambda job: job(), jobs))
 
 
-def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NODE,
-        steps_per_cycle=STEPS_PER_CYCLE):
-    """Free-running S_y(f) of the five stages' own devices, by kicks and .noise at the cycle's bias points."""
+def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NODE, plan="slopes",
+        points=POINTS, budget=KICK_BUDGET, steps_per_cycle=STEPS_PER_CYCLE):
+    """Free-running S_y(f) of the five stages' own devices, by kicks and .noise at the cycle's bias points.
+
+    plan "slopes" places each node's `kicks_per_node` phases by the bias run's slopes (slope_density),
+    "even" spreads them evenly; every node is kicked at the same phases. More than `budget` kicks
+    in all are refused.
+    """
+    if plan not in ("slopes", "even"):
+        raise BenchError(f"unknown kick plan {plan!r}: slopes or even")
     begin = common.cpu_seconds()
     folder = corner.workdir(tag)
     text = lines.netlist_text(corner.netlist)
@@ -592,10 +709,16 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
     f_ring = 1 / period
     rises = trains[0][trains[0] >= SETTLE]
     shifts, departures, half = symmetry(wave, period, SETTLE)
-    phases, points = bias_points(wave, vectors, float(rises[-2]), period)
+    reference = float(rises[-2])
+    phases, points = bias_points(wave, vectors, reference, period, points)
+    if plan == "slopes":
+        planned = phase_plan(*slope_density(wave, vectors, reference, period), kicks_per_node)
+    else:
+        planned = np.arange(kicks_per_node) / kicks_per_node
+    plan_name = plan
 
     # KICKS AND HELD STAGE
-    plan = kick_plan(float(rises[-1]), period, stop, kicks_per_node)
+    plan = kick_plan(float(rises[-1]), period, stop, planned, budget=budget)
     kick_times = np.array([t for t, _ in plan])
     charges = np.array([CHARGES[node] * scale for _, node in plan])
     pulses = {}
@@ -622,7 +745,7 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
         h = response(delays[mine], period, charges[mine])
         order = np.argsort(kick_phases[mine])
         isf[node] = dict(phase=kick_phases[mine][order], h=h[order])
-        at_points[node] = np.interp(phases, isf[node]["phase"], isf[node]["h"], period=period)
+        at_points[node] = periodic_pchip(isf[node]["phase"], isf[node]["h"], period, phases)
 
     # NOISE AT THE BIAS POINTS
     devices = stage_devices(body)
@@ -637,7 +760,7 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
     white_groups = {group: float(values[0]) for group, values in white_only.items()}
 
     # the outn half read directly, h(outn) being h(outp) half a cycle later
-    later = np.interp(phases + period / 2, isf["outp"]["phase"], isf["outp"]["h"], period=period)
+    later = periodic_pchip(isf["outp"]["phase"], isf["outp"]["h"], period, phases + period / 2)
     mirrored = dict(at_points, outn=later)
     outn_half = {n: devices[n][:2] + (1,) for n in read if "outn" in devices[n][:2]}
     outp_half = {n: c[:2] + (1,) for n, c in chosen.items() if c[2] == 2}
@@ -646,7 +769,7 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
 
     simulated = stop + kick_stop
     result = dict(freq=grid, fractional=fractional, groups=groups, devices=per_device, f_ring=f_ring, isf=isf,
-                  kicks=len(plan), simulated=simulated, band=band, code=code, current=current, scale=scale,
+                  kicks=len(plan), plan=plan_name, planned=planned, simulated=simulated, band=band, code=code, current=current, scale=scale,
                   steps_per_cycle=steps_per_cycle, margins=margins, scatter=float(np.median(scatter)),
                   symmetry=(shifts, departures, half), outn_ratio=direct / doubled, flicker_share=flicker_share,
                   points=len(points), white=white, chosen=chosen, h_points=at_points, white_groups=white_groups)
@@ -654,6 +777,16 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
     result["cpu"] = user + system - sum(begin)
     result["text"] = describe(result, corner)
     return result
+
+
+def reference(corner, band, code, tag="isf_reference", *, kicks_per_node=REFERENCE_KICKS, points=REFERENCE_POINTS):
+    """The dense reference that the product run's placement is judged against, a one-off outside CI
+    (make isf-reference): `kicks_per_node` kicks evenly over the cycle on each node, no budget, and
+    .noise at `points` bias points."""
+    if kicks_per_node < 2 * KICKS_PER_NODE or points < POINTS:
+        raise BenchError(f"a dense reference needs {2 * KICKS_PER_NODE} or more kicks a node and "
+                         f"{POINTS} or more bias points")
+    return run(corner, band, code, tag, kicks_per_node=kicks_per_node, plan="even", points=points, budget=None)
 
 
 def slope_power(phase, h, period):
@@ -687,11 +820,20 @@ def describe(result, corner):
     shifts, departures, half = result["symmetry"]
     charges = ", ".join(f"{CHARGES[node] * result['scale'] * 1e15:g} fC into {node}" for node in NODES)
     delays = ", ".join(f"{shifts[k] / period:.3f}" for k in sorted(shifts))
+    planned = result["planned"]
+    if result["plan"] == "slopes":
+        steps = np.diff(np.append(planned, planned[0] + 1))
+        where = (f"at the same {planned.size} phases on each node, placed by a density {PLAN_FLOOR * 100:.0f}% even "
+                 f"and {100 - PLAN_FLOOR * 100:.0f}% the bias run's slopes of {', '.join(NODES)} over "
+                 f"{PLAN_SMOOTH:.3f} of a cycle (steps of {np.min(steps):.3f} to {np.max(steps):.3f} cycles)")
+    else:
+        where = f"at the same {planned.size} phases on each node, evenly over the cycle"
     text = [f"ring stages' own device noise, an estimate: impulse sensitivity from {result['kicks']} kicks into "
-            f"stage 1 in turn ({charges}, {KICK_WIDTH * 1e12:g} ps triangles), one every "
-            f"{SPACING + 1 / result['kicks']:.3f} cycles, read from the crossings of all five stages; "
+            f"stage 1 in turn ({charges}, {KICK_WIDTH * 1e12:g} ps triangles) {where}, "
+            f"{SPACING} cycles apart plus the step to the next phase, read from the crossings of all five stages; "
             f"{result['simulated'] * 1e9:.0f} ns of transient at {result['steps_per_cycle']} steps a cycle; "
-            f".noise of one stage held at {result['points']} bias points over the cycle",
+            f".noise of one stage held at {result['points']} bias points evenly over the cycle, h carried onto "
+            f"them from the kicks' phases by a periodic shape-preserving cubic (PCHIP)",
             f"band {result['band']}, code {result['code']}: tuning current {result['current'] * 1e6:.1f} uA on a kit "
             f"mirror, lines shorted, ring {result['f_ring'] / 1e6:.2f} MHz at {corner.temp:g} C; stages 2 to 5 follow "
             f"stage 1 within {max(departures.values()) * 1e3:.1f} mV at delays of {delays} cycles, and outn its "

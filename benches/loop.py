@@ -23,8 +23,19 @@ OFFSET = 0.02               # transistor run, of a reference period, either sign
 OFFSET_CYCLES = 2           # cycles held at each offset before the reference returns to nominal
 TRANSISTOR_CYCLES = 10
 LOCK_CYCLES = 20
-SETTLE_TIME = 2.0e-6
-SETTLED_UI = 0.05            # the settling time printed is the last entry into this band
+SETTLED_UI = 0.05            # the settling time is the last entry into this band
+# Settling run length: the slowest corner's last entry into SETTLED_UI (ss, 0.77 us in the 2 us
+# runs of the sign-off; tt 0.32, ff 0.34 us) times a margin, then the lock rows' cycles
+SLOWEST_SETTLED = 0.77e-6
+SETTLE_MARGIN = 1.5
+
+
+def settle_time(slowest=SLOWEST_SETTLED, margin=SETTLE_MARGIN, cycles=LOCK_CYCLES):
+    """The settling run's length after the release: slowest settling times a margin, then the lock rows' cycles."""
+    return slowest * margin + cycles * T_REF
+
+
+SETTLE_TIME = settle_time()  # 1.655 us
 DIV_RELEASE = 10e-9
 SETTLE_FIRST_DIV = 30e-9     # the logic takes its preset code before the release
 STEP_RING = 31e-12          # 50 steps a ring period at 640 MHz
@@ -450,13 +461,32 @@ def settling_run(corner, band, code, center, coefficients):
     if errors.size < LOCK_CYCLES + 10:
         raise BenchError(f"settling run: only {errors.size} paired edges")
     tail = errors[-LOCK_CYCLES:]
-    try:
-        settled = wf.last_entry(times, errors / UI, SETTLED_UI) - release
-    except wf.MeasureError:
-        settled = None
     return dict(times=times - release, errors=errors, first=first, trace=logic_trace(out),
                 lock_ui=wf.worst_abs(tail) / UI, static_ps=abs(float(np.mean(tail))) * 1e12,
-                release=release, settled=settled)
+                release=release, length=float(data["t"][-1]) - release)
+
+
+def settled_entry(times, errors, cycles=LOCK_CYCLES, bound=SETTLED_UI):
+    """When the phase error last entered the band, and the cycles from that entry to the run's end.
+
+    times are the reference edges after the release and errors the phase errors in seconds. The
+    lock rows read the last `cycles` errors, so a run whose error ends outside the band, or enters
+    it for the last time with fewer than `cycles` left, would read an unsettled tail: a BenchError.
+    """
+    times = np.asarray(times, dtype=float)
+    errors_ui = np.asarray(errors, dtype=float) / UI
+    try:
+        settled = wf.last_entry(times, errors_ui, bound)
+    except wf.MeasureError:
+        raise BenchError(f"settling run: the phase error ends outside {bound} UI ({errors_ui[-1]:+.3f} UI "
+                         f"{times[-1] * 1e6:.3f} us after the release), so the run ends unsettled") from None
+    left = int(np.count_nonzero(times >= settled))
+    if left < cycles:
+        raise BenchError(f"settling run: the phase error last enters {bound} UI {settled * 1e6:.3f} us after "
+                         f"the release, {left} cycles before the run's end, where the lock rows read "
+                         f"{cycles}; the loop settles slower than SLOWEST_SETTLED ({SLOWEST_SETTLED * 1e6:.2f} us) "
+                         f"times SETTLE_MARGIN ({SETTLE_MARGIN:g}) allows")
+    return settled, left
 
 
 # TRANSISTOR RUN: ten reference cycles, every block on transistors, started in lock
@@ -635,7 +665,13 @@ def plot(path, settle, corner):
     import matplotlib.pyplot as plt
     fig, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     axes[0].plot(settle["times"] * 1e6, settle["errors"] / UI, ".-", ms=3)
-    axes[0].axhspan(-0.05, 0.05, color="0.85")
+    axes[0].axhspan(-SETTLED_UI, SETTLED_UI, color="0.85")
+    # the cycles the lock rows read, and the last entry into the band if the run has one
+    axes[0].axvspan(settle["times"][-LOCK_CYCLES] * 1e6, settle["times"][-1] * 1e6, color="tab:green", alpha=0.15)
+    try:
+        axes[0].axvline(wf.last_entry(settle["times"], settle["errors"] / UI, SETTLED_UI) * 1e6, color="0.4", ls="--")
+    except wf.MeasureError:
+        pass
     axes[0].set_ylabel("phase error (UI at 640 MHz)")
     trace = settle["trace"]
     axes[1].step((trace[:, 0] - settle["release"]) * 1e6, trace[:, 4] / 1024, where="post")
@@ -677,8 +713,6 @@ def main():
         settling = pool.submit(settling_run, corner, band, code, center, coefficients)
         chip = None if args.settling_only else pool.submit(transistor_runs, corner, band, code)
         settle = settling.result()
-        emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
-        emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
         print(f"  settling run: start error {settle['first']:+.3f} of a period, "
               f"accumulator {settle['trace'][0, 4] / 1024:.3f} -> {settle['trace'][-1, 4] / 1024:.3f} LSB")
         flagged = settle["trace"][settle["trace"][:, 5] > 0, 0]
@@ -687,14 +721,24 @@ def main():
                   f"Ki 1/{2 ** KI_SHIFT} LSB before and 1/{2 ** track_shift()} after")
         else:
             print(f"  settling run: lock never flagged, so Ki stayed at its pull-in 1/{2 ** KI_SHIFT} LSB")
-        if settle["settled"] is None:
-            print(f"  settling run: the phase error ends outside {SETTLED_UI} UI")
-        else:
-            print(f"  settling run: phase error last enters {SETTLED_UI} UI {settle['settled'] * 1e6:.3f} us "
-                  f"after the release, of {SETTLE_TIME * 1e6:.1f} us run")
         if args.plot:
             plot(args.plot, settle, corner.name)
+        # the lock rows are printed either way; a late entry fails the bench after the transistor run
+        emit("loop.lock_error_ui", settle["lock_ui"], "settling run: fitted ring and divider, other blocks schematic")
+        emit("loop.static_phase_error_ps", settle["static_ps"], "settling run")
+        try:
+            settled, left = settled_entry(settle["times"], settle["errors"])
+        except BenchError as exc:
+            unsettled = exc
+            print(f"  {exc}")
+        else:
+            unsettled = None
+            print(f"  settling run: phase error last enters {SETTLED_UI} UI {settled * 1e6:.3f} us after the "
+                  f"release, {left} cycles before the end of the {settle['length'] * 1e6:.3f} us run "
+                  f"({LOCK_CYCLES} read)")
         if chip is None:
+            if unsettled is not None:
+                raise unsettled
             return
         chip = chip.result()
     print(f"  transistor run: divider counts {chip['counts'].tolist()}")
@@ -709,6 +753,8 @@ def main():
     emit("loop.ref_spur_dbc", chip["spur"], "transistor run, schematic")
     emit("loop.power_mw", chip["power"], "transistor run, schematic")
     print(f"  wall time {time.time() - started:.0f} s")
+    if unsettled is not None:
+        raise unsettled
 
 
 if __name__ == "__main__":

@@ -678,6 +678,15 @@ def jitter_shares(params, stages, bias_lines, edge_sigma, record):
     return shares, total, curves
 
 
+def stage_jitter(params, stages):
+    """rms jitter in s that the ring stages' spectrum of an isf run leaves behind the loop in params."""
+    from model import noise
+
+    freq = np.asarray(stages["freq"], dtype=float)
+    return noise.frequency_jitter(freq, stages["fractional"], params.f_out, noise.vco_transfer(params, freq),
+                                  *JITTER_BAND)
+
+
 def ring_dither(stages, bias_lines, f_out, at=DITHER_AT):
     """Period jitter in s rms of white frequency noise at the level of the ring's whole estimate at `at`."""
     from model import noise
@@ -736,6 +745,9 @@ def phase_noise_plot(path, curves, total_ps, corner_name, band=JITTER_BAND):
 def main(argv=None):
     parser = common.bench_parser("model")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--isf-reference", action="store_true",
+                        help="also run the ring stages' dense impulse-sensitivity reference and print the stages' "
+                             "share against it (a one-off outside CI: make isf-reference)")
     args = parser.parse_args(argv)
     common.report_cpu_time("model")
     corner = common.Corner("model")
@@ -827,6 +839,7 @@ def main(argv=None):
     import isf
 
     stage_run = isf.run(corner, band=lock_band, code=lock_code, tag="isf")
+    dense_run = isf.reference(corner, band=lock_band, code=lock_code) if args.isf_reference else None
     edge_run = edges.run(corner, tag="edges")
     edge_sigma = math.hypot(edge_run["reference_s"], edge_run["divider_s"])
 
@@ -861,6 +874,16 @@ def main(argv=None):
     print("reference buffer and PFD, an estimate from .noise at each stage's switching point:")
     for line in edge_run["text"]:
         print("  " + line)
+    if dense_run is not None:
+        print("ring stages, the dense reference:")
+        for line in dense_run["text"]:
+            print("  " + line)
+        product = stage_jitter(lock["params"], stage_run)
+        dense = stage_jitter(lock["params"], dense_run)
+        print(f"ring stages against the dense reference, behind the loop of K {gain:.3f} at 640 MHz: "
+              f"{product * 1e12:.3f} ps from {stage_run['kicks']} kicks ({stage_run['cpu']:.1f} s of cpu) against "
+              f"{dense * 1e12:.3f} ps from {dense_run['kicks']} kicks ({dense_run['cpu']:.1f} s of cpu), "
+              f"ratio {product / dense:.4f}")
     record, bb_cycles = bang_bang_record(fit, pump, corner_temp)
     shares, jitter_s, curves = jitter_shares(lock["params"], stage_run, bias_lines, edge_sigma, record)
     print(f"jitter at 640 MHz, {corner_temp:g} C, 10 kHz to 20 MHz behind the loop of K {gain:.3f}, an estimate "

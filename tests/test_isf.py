@@ -68,6 +68,147 @@ def test_kicks_spread_over_the_cycle_on_each_node():
         assert np.sort(fractions) == pytest.approx(np.arange(24) / 24 + k / 72, abs=1e-9)
 
 
+# PLACEMENT AND INTERPOLATION
+PLAN_VECTORS = {"outp": "v(xring.p1)", "ns": "v(xring.x1.ns)", "ps": "v(xring.x1.ps)"}
+
+
+def edged_wave(steep=6.0, period=PERIOD, stop=10e-9):
+    """Stage 1 rising at each whole cycle and falling half a cycle later, with tanh edges; ns dips
+    and ps rises at each edge."""
+    t = np.arange(0.0, stop, period / 400)
+    swing = np.tanh(steep * np.sin(2 * math.pi * t / period))
+    return {"time": t, "v(xring.p1)": 0.9 + 0.9 * swing, "v(xring.x1.ns)": 0.5 * np.abs(swing),
+            "v(xring.x1.ps)": 1.8 - 0.3 * np.abs(swing)}
+
+
+def peaked_h(fraction, width, size=4e12):
+    """A narrow Gaussian peak of h on each edge, of opposite signs, width in cycles."""
+    fraction = np.asarray(fraction, dtype=float) % 1.0
+    rising = (fraction + 0.5) % 1.0 - 0.5
+    return size * (np.exp(-rising ** 2 / (2 * width ** 2)) - np.exp(-(fraction - 0.5) ** 2 / (2 * width ** 2)))
+
+
+def exact_mean_square(width, size=4e12):
+    # two peaks, each of integral size^2 width sqrt(pi) over the cycle; their overlap is below 1e-60
+    return 2 * size ** 2 * width * math.sqrt(math.pi)
+
+
+def old_method(width, offset):
+    """The first cut: 24 kicks evenly a node, `offset` cycles after the bias points, and h drawn
+    straight between them onto the 24 bias points."""
+    kicks = np.arange(24) / 24 + offset
+    return np.mean(np.interp(np.arange(24) / 24, kicks, peaked_h(kicks, width), period=1.0) ** 2)
+
+
+def placed_mean_square(width, drift, steep=6.0):
+    """Mean square of h over the bias points, from the kicks that the plan places on edged_wave,
+    each landing `drift` cycles late, carried onto POINTS bias points by the periodic PCHIP."""
+    fractions, density = isf.slope_density(edged_wave(steep), PLAN_VECTORS, 3 * PERIOD, PERIOD)
+    planned = isf.phase_plan(fractions, density, isf.KICKS_PER_NODE)
+    landed = np.sort((planned + drift) % 1.0)
+    points = np.arange(isf.POINTS) / isf.POINTS
+    return np.mean(isf.periodic_pchip(landed * PERIOD, peaked_h(landed, width), PERIOD, points * PERIOD) ** 2)
+
+
+@pytest.mark.parametrize("width", [0.02, 0.03])
+@pytest.mark.parametrize("drift", [0.0, 0.015, -0.015])
+def test_placed_kicks_hold_a_narrow_peak_and_the_first_cut_does_not(width, drift):
+    exact = exact_mean_square(width)
+    assert placed_mean_square(width, drift) == pytest.approx(exact, rel=0.03)
+    # the first cut on ns, whose kicks came a third of a step after the bias points
+    assert old_method(width, 1 / 72) < 0.85 * exact
+
+
+@pytest.mark.parametrize("steep", [12.0, 25.0])
+def test_placement_holds_with_edges_steeper_than_the_peak(steep):
+    assert placed_mean_square(0.03, 0.01, steep) == pytest.approx(exact_mean_square(0.03), rel=0.03)
+
+
+def test_plan_crowds_the_edges_and_spreads_the_rest():
+    fractions, density = isf.slope_density(edged_wave(), PLAN_VECTORS, 3 * PERIOD, PERIOD)
+    assert fractions.size == isf.PLAN_GRID and np.all(density >= isf.PLAN_FLOOR)
+    assert np.mean(density) == pytest.approx(1.0)
+    planned = isf.phase_plan(fractions, density, 24)
+    assert planned.size == 24 and np.all(np.diff(planned) > 0) and 0 <= planned[0] and planned[-1] < 1
+    near = np.minimum(np.abs((planned + 0.5) % 1 - 0.5), np.abs(planned - 0.5))
+    assert np.sum(near < 0.1) >= 14  # 40% of the cycle holds more than half of the kicks
+    gaps = np.diff(np.append(planned, planned[0] + 1))
+    assert np.max(gaps) < 2 / 24 and np.min(gaps) > 1 / 100
+
+
+def test_product_plan_stays_within_the_budget():
+    assert isf.KICKS_PER_NODE * len(isf.NODES) <= isf.KICK_BUDGET == 72
+    fractions, density = isf.slope_density(edged_wave(), PLAN_VECTORS, 3 * PERIOD, PERIOD)
+    planned = isf.phase_plan(fractions, density, isf.KICKS_PER_NODE)
+    plan = isf.kick_plan(1e-9, PERIOD, 20e-9, planned, budget=isf.KICK_BUDGET)
+    assert len(plan) == 72
+    with pytest.raises(common.BenchError, match="more than the 72 allowed"):
+        isf.kick_plan(1e-9, PERIOD, 20e-9, isf.phase_plan(fractions, density, 25), budget=isf.KICK_BUDGET)
+    with pytest.raises(common.BenchError, match="more than the 72 allowed"):
+        isf.kick_plan(1e-9, PERIOD, 20e-9, 25, budget=isf.KICK_BUDGET)
+
+
+def test_every_node_is_kicked_at_every_planned_phase():
+    planned = np.array([0.05, 0.3, 0.45, 0.5, 0.55, 0.9])
+    plan = isf.kick_plan(1e-9, PERIOD, 20e-9, planned)
+    times = np.array([t for t, _ in plan])
+    assert [n for _, n in plan] == list(isf.NODES) * planned.size
+    assert np.all(np.diff(times) >= isf.SPACING * PERIOD * (1 - 1e-12))
+    assert 20e-9 + PERIOD <= times[0] - 0.05 * PERIOD < 20e-9 + 2 * PERIOD
+    for node in isf.NODES:
+        fractions = ((np.array([t for t, n in plan if n == node]) - 1e-9) / PERIOD) % 1.0
+        assert fractions == pytest.approx(planned, abs=1e-9)
+
+
+def test_pchip_keeps_its_samples_and_their_range():
+    phase = PERIOD * np.array([0.0, 0.1, 0.45, 0.5, 0.55, 0.9])
+    h = np.array([1.0, 0.0, 0.2, 3.0, 0.2, 0.1]) * 1e12
+    assert isf.periodic_pchip(phase, h, PERIOD, phase) == pytest.approx(h)
+    assert isf.periodic_pchip(phase, h, PERIOD, phase + 2 * PERIOD) == pytest.approx(h)
+    between = isf.periodic_pchip(phase, h, PERIOD, PERIOD * np.linspace(0, 1, 1001))
+    assert np.max(between) <= 3e12 * (1 + 1e-12) and np.min(between) >= -1e-3
+    # across the wrap: between 0.9 and 1.0 of the cycle, h stays between its two samples there
+    wrap = isf.periodic_pchip(phase, h, PERIOD, PERIOD * np.array([0.95, 0.99]))
+    assert np.all((wrap >= 0.1e12) & (wrap <= 1e12))
+
+
+def test_garbled_plans_and_samples_are_refused():
+    wave = edged_wave()
+    fractions, density = isf.slope_density(wave, PLAN_VECTORS, 3 * PERIOD, PERIOD)
+    with pytest.raises(common.BenchError, match="does not move"):
+        isf.slope_density(dict(wave, **{"v(xring.x1.ns)": np.full(wave["time"].size, 0.3)}), PLAN_VECTORS,
+                          3 * PERIOD, PERIOD)
+    with pytest.raises(common.BenchError, match="no waveform of ps"):
+        isf.slope_density(wave, dict(PLAN_VECTORS, ps=None), 3 * PERIOD, PERIOD)
+    with pytest.raises(common.BenchError, match="not finite"):
+        bad = wave["v(xring.p1)"].copy()
+        bad[500] = math.nan
+        isf.slope_density(dict(wave, **{"v(xring.p1)": bad}), PLAN_VECTORS, 3 * PERIOD, PERIOD)
+    with pytest.raises(common.BenchError, match="does not hold the cycle"):
+        isf.slope_density(wave, PLAN_VECTORS, 9.5e-9, PERIOD)
+    with pytest.raises(common.BenchError, match="positive, finite"):
+        isf.phase_plan(fractions, np.where(fractions > 0.5, -1.0, density), 24)
+    with pytest.raises(common.BenchError, match="three or more whole phases"):
+        isf.phase_plan(fractions, density, 2.5)
+    with pytest.raises(common.BenchError, match="within one period"):
+        isf.kick_plan(1e-9, PERIOD, 20e-9, [0.1, 0.5, 1.2])
+    phase = PERIOD * np.array([0.1, 0.4, 0.7])
+    with pytest.raises(common.BenchError, match="finite and rising"):
+        isf.periodic_pchip(phase[::-1], np.ones(3), PERIOD, [0.0])
+    with pytest.raises(common.BenchError, match="finite and rising"):
+        isf.periodic_pchip(np.array([0.1, 0.4, 0.4]) * PERIOD, np.ones(3), PERIOD, [0.0])
+    with pytest.raises(common.BenchError, match="one value at each phase"):
+        isf.periodic_pchip(phase, np.array([1.0, math.nan, 2.0]), PERIOD, [0.0])
+    with pytest.raises(common.BenchError, match="three or more"):
+        isf.periodic_pchip(phase[:2], np.ones(2), PERIOD, [0.0])
+
+
+def test_dense_reference_needs_dense_kicks():
+    with pytest.raises(common.BenchError, match="48 or more kicks a node"):
+        isf.reference(None, 8, 537, kicks_per_node=24)
+    assert isf.REFERENCE_KICKS >= 48 and isf.REFERENCE_POINTS >= isf.POINTS
+
+
 # KNOWN CASE: AN LC TANK UNDER SIGNOFF
 @pytest.fixture(scope="module")
 def tank(tmp_path_factory):

@@ -371,3 +371,55 @@ def test_release_past_the_bound_keeps_the_pwl_times_increasing(tmp_path):
     times = [float(x) for x in pwl.split("PWL(")[1].rstrip(")").split()[0::2]]
     assert all(b > a for a, b in zip(times, times[1:]))
     assert times[1] > 4e-7
+
+
+def test_settle_time_follows_the_constants():
+    assert loop.SETTLE_TIME == pytest.approx(loop.SLOWEST_SETTLED * loop.SETTLE_MARGIN
+                                             + loop.LOCK_CYCLES * loop.T_REF)
+    assert loop.settle_time(1e-6, 2.0, 10) == pytest.approx(2e-6 + 10 * loop.T_REF)
+    # a margin above one, and shorter than the 2 us run it replaced
+    assert loop.SETTLE_MARGIN > 1
+    assert loop.SETTLE_TIME < 2e-6
+
+
+def _settling_errors(settled, length=None):
+    """Reference edges after the release as the settling run pairs them, and phase errors that stay
+    at 0.2 UI until `settled` and at 0.01 UI from there."""
+    length = loop.SETTLE_TIME if length is None else length
+    edges = loop.SETTLE_FIRST_DIV - loop.START_ERROR * loop.T_REF + np.arange(100) * loop.T_REF
+    times = edges - (loop.SETTLE_FIRST_DIV + loop.RELEASE_AFTER)
+    times = times[(times > 0) & (times <= length)]
+    errors = np.where(times < settled, 0.2, 0.01) * loop.UI
+    return times, errors
+
+
+def test_settled_entry_accepts_the_slowest_corner_with_its_margin():
+    times, errors = _settling_errors(loop.SLOWEST_SETTLED * loop.SETTLE_MARGIN)
+    settled, left = loop.settled_entry(times, errors)
+    assert settled >= loop.SLOWEST_SETTLED * loop.SETTLE_MARGIN
+    assert settled < loop.SLOWEST_SETTLED * loop.SETTLE_MARGIN + loop.T_REF
+    assert left >= loop.LOCK_CYCLES
+    # the last LOCK_CYCLES errors, which the rows read, all lie after the entry
+    assert np.all(np.abs(errors[-loop.LOCK_CYCLES:]) <= loop.SETTLED_UI * loop.UI)
+
+
+def test_settled_entry_refuses_an_entry_too_late_for_the_lock_cycles():
+    times, _ = _settling_errors(0.0)
+    # entry on the edge that leaves exactly LOCK_CYCLES cycles, and on the one after it
+    exact = times[-loop.LOCK_CYCLES]
+    settled, left = loop.settled_entry(times, np.where(times < exact, 0.2, 0.01) * loop.UI)
+    assert settled == pytest.approx(exact) and left == loop.LOCK_CYCLES
+    late = np.where(times < times[-loop.LOCK_CYCLES + 1], 0.2, 0.01) * loop.UI
+    with pytest.raises(BenchError, match=f"{loop.LOCK_CYCLES - 1} cycles before the run's end"):
+        loop.settled_entry(times, late)
+    # a loop that settles a cycle past the margin's deadline in a run of SETTLE_TIME
+    times, errors = _settling_errors(loop.SETTLE_TIME - (loop.LOCK_CYCLES - 1) * loop.T_REF)
+    with pytest.raises(BenchError):
+        loop.settled_entry(times, errors)
+
+
+def test_settled_entry_refuses_a_run_that_ends_outside_the_band():
+    times, errors = _settling_errors(0.0)
+    errors[-1] = 0.08 * loop.UI
+    with pytest.raises(BenchError, match="ends outside"):
+        loop.settled_entry(times, errors)
