@@ -479,3 +479,23 @@ is listed in ``signoff/pending``.
        ``signoff sim`` of the model bench at tt and the sign-off run, 24 December 2026: 6.39 ps (ring stages 5.64,
        tuning current 1.92, bias lines 1.63, pump 1.62, detectors 0.11, bang-bang and
        modulator 0.02 ps), an estimate; the sign-off run's ``jitter`` row.
+   * - R42
+     - The sign-off's work outgrew a slower machine: 74 minutes and 30482 s of CPU for a fresh
+       clone on 24 December 2026, with the ring's grid simulated in both the ring and the model
+       bench, and each settling run 2 us long while its phase error settles in under 0.8 us.
+     - blocks landings on a slow machine
+     - The model bench simulates the grid once a corner and prints the range, overlap, drift and
+       restart rows; the settling run ends 1.66 us after the release. The transistor run at ff
+       still costs 1.3 times a step at tt (pending).
+     - ``signoff sim`` pairs at tt in one job, 24 December 2026 (model and ring 0.68 of their
+       earlier CPU time); the loop note's table; ``ci_work_budget`` in the pending list (about
+       0.84 by estimate).
+   * - R44
+     - The impulse sensitivity was sampled too coarsely on its narrowest peaks, and the linear
+       interpolation onto the bias points cut them, so the ring stages' share read low.
+     - thins the jitter margin
+     - Kicks placed by the bias run's slopes (72 in all) and a shape-preserving cubic onto 96
+       bias points. Within 3% of a dense reference (64 even kicks a node, 192 bias points) at tt
+       and ff, 0.80 of it at ss (pending, ``isf_dense_ss``).
+     - ``tests/test_isf.py``; ``make isf-reference`` at tt, ss and ff, model bench, schematic,
+       24 December 2026.

@@ -608,3 +608,37 @@ The whole transistor decks now run with bypass off as well (the bypass failure n
 that cost 1.30 times the CPU time with the segmented filters and 1.27 times with one device
 each, so the transistor run with one-device filters and bypass off costs about 1.22 times that
 of the segmented filters with bypass on.
+
+### One ring grid a corner and a shorter settling run
+
+The range, overlap and drift-headroom rows now take their figures from the model bench, which
+simulates codes 0 and 1023 on every band at -40 and 125 C, the mid code on the bands that the
+band searches reach and on bands 0, 5, 10 and 15 at every temperature, and the restart pair,
+once a corner (96 to 100 points). The ring bench left the sign-off and stays for `signoff sim`
+and `make ring`. Timed at tt in one job (`signoff sim`, schematic, 24 December 2026):
+
+| Bench | Before | After | Ratio | Change |
+|---|---|---|---|---|
+| model and ring | 822 s and 700 s | 1033 s | 0.68 | one grid a corner, the ring rows printed by the model bench |
+| ring stages' impulse sensitivity (inside the model bench) | 246 s | 248 s | 1.01 | kicks placed by the bias run's slopes, 96 bias points |
+
+The model bench's ring figures read as the ring bench's within 0.06% in f: at tt the top band
+1445.5 against 1446.3 MHz, drift spare 31.7 against 31.8%, fixed-code drift 2.97 against 2.96%,
+restart 0.0015 against 0.0015%; at ss (`signoff sim` of the model bench) the lowest band 249.8
+MHz as before, drift spare 18.1 against 18.2% and fixed-code drift 9.16 against 9.15%. The two
+benches take the tuning current of each code from their own operating-point decks, which differ
+by about 0.05%.
+
+The settling run now ends 1.66 us after the release: the slowest corner's last entry into 0.05
+UI (0.77 us at ss in the sign-off run of 24 December 2026) times 1.5, and the lock rows' 20
+cycles. The bench fails when the last entry leaves fewer than 20 cycles. At ss it entered 0.05
+UI 0.767 us after the release, 36 cycles before the end, and read 0.0096 UI against 0.010 in the
+2 us run (`signoff sim`, schematic, 24 December 2026).
+
+A transistor step at ff still costs about 1.3 times one at tt. In 20 ns runs of the deck's start
+with ngspice's statistics, ff took 1214 time points, 269 of them rejected, and 7.85 Newton
+iterations a point, against 853, 92 and 5.05 at tt. ff at 27 C and tt at -40 C each stayed near
+tt's count, and a higher iteration limit a point changed nothing, so the truncation error of
+some node that only ff at -40 C makes stiff sets the step. That node is not found yet
+(pending, `loop_ff_step_cost`). Applied to the sign-off run of 24 December 2026 the changes above
+give about 0.84 of its work, against the three quarters of the budget (`ci_work_budget`).
