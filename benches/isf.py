@@ -715,14 +715,13 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
         planned = phase_plan(*slope_density(wave, vectors, reference, period), kicks_per_node)
     else:
         planned = np.arange(kicks_per_node) / kicks_per_node
-    plan_name = plan
 
     # KICKS AND HELD STAGE
-    plan = kick_plan(float(rises[-1]), period, stop, planned, budget=budget)
-    kick_times = np.array([t for t, _ in plan])
-    charges = np.array([CHARGES[node] * scale for _, node in plan])
+    kicks = kick_plan(float(rises[-1]), period, stop, planned, budget=budget)
+    kick_times = np.array([t for t, _ in kicks])
+    charges = np.array([CHARGES[node] * scale for _, node in kicks])
     pulses = {}
-    for (at, node), charge in zip(plan, charges):
+    for (at, node), charge in zip(kicks, charges):
         pulses.setdefault(node, []).append((at, charge))
     kick_dir, held_dir = folder / "kick", folder / "held"
     kick_stop = kick_times[-1] + (RECOVER + WINDOW + 0.5) * period
@@ -738,7 +737,7 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
     # IMPULSE SENSITIVITY
     delays, kick_phases, scatter = kick_steps(read_kicks(kick_dir / "kick.txt", kick_times), kick_times, period)
     isf, at_points, margins = {}, {}, {}
-    names = np.array([node for _, node in plan])
+    names = np.array([node for _, node in kicks])
     for node in NODES:
         mine = names == node
         margins[node] = check_measurable(node, delays[mine], scatter[mine])
@@ -769,7 +768,7 @@ def run(corner, band, code, tag="isf", *, scale=1.0, kicks_per_node=KICKS_PER_NO
 
     simulated = stop + kick_stop
     result = dict(freq=grid, fractional=fractional, groups=groups, devices=per_device, f_ring=f_ring, isf=isf,
-                  kicks=len(plan), plan=plan_name, planned=planned, simulated=simulated, band=band, code=code, current=current, scale=scale,
+                  kicks=len(kicks), plan=plan, planned=planned, simulated=simulated, band=band, code=code, current=current, scale=scale,
                   steps_per_cycle=steps_per_cycle, margins=margins, scatter=float(np.median(scatter)),
                   symmetry=(shifts, departures, half), outn_ratio=direct / doubled, flicker_share=flicker_share,
                   points=len(points), white=white, chosen=chosen, h_points=at_points, white_groups=white_groups)

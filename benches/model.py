@@ -678,15 +678,6 @@ def jitter_shares(params, stages, bias_lines, edge_sigma, record):
     return shares, total, curves
 
 
-def stage_jitter(params, stages):
-    """rms jitter in s that the ring stages' spectrum of an isf run leaves behind the loop in params."""
-    from model import noise
-
-    freq = np.asarray(stages["freq"], dtype=float)
-    return noise.frequency_jitter(freq, stages["fractional"], params.f_out, noise.vco_transfer(params, freq),
-                                  *JITTER_BAND)
-
-
 def ring_dither(stages, bias_lines, f_out, at=DITHER_AT):
     """Period jitter in s rms of white frequency noise at the level of the ring's whole estimate at `at`."""
     from model import noise
@@ -874,18 +865,18 @@ def main(argv=None):
     print("reference buffer and PFD, an estimate from .noise at each stage's switching point:")
     for line in edge_run["text"]:
         print("  " + line)
+    record, bb_cycles = bang_bang_record(fit, pump, corner_temp)
+    shares, jitter_s, curves = jitter_shares(lock["params"], stage_run, bias_lines, edge_sigma, record)
     if dense_run is not None:
         print("ring stages, the dense reference:")
         for line in dense_run["text"]:
             print("  " + line)
-        product = stage_jitter(lock["params"], stage_run)
-        dense = stage_jitter(lock["params"], dense_run)
+        product = shares["ring stages"]
+        dense = jitter_shares(lock["params"], dense_run, bias_lines, edge_sigma, record)[0]["ring stages"]
         print(f"ring stages against the dense reference, behind the loop of K {gain:.3f} at 640 MHz: "
               f"{product * 1e12:.3f} ps from {stage_run['kicks']} kicks ({stage_run['cpu']:.1f} s of cpu) against "
               f"{dense * 1e12:.3f} ps from {dense_run['kicks']} kicks ({dense_run['cpu']:.1f} s of cpu), "
               f"ratio {product / dense:.4f}")
-    record, bb_cycles = bang_bang_record(fit, pump, corner_temp)
-    shares, jitter_s, curves = jitter_shares(lock["params"], stage_run, bias_lines, edge_sigma, record)
     print(f"jitter at 640 MHz, {corner_temp:g} C, 10 kHz to 20 MHz behind the loop of K {gain:.3f}, an estimate "
           f"from simulated sensitivities and device noise: {jitter_s * 1e12:.2f} ps rms; by source " + ", ".join(
               f"{name} {value * 1e12:.2f} ps ({(value / jitter_s) ** 2 * 100:.0f}%)"
