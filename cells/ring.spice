@@ -81,6 +81,20 @@ Xn2 out y vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 Cw_y y vss 0.5f $ 5 um route
 .ends rentrack_ring_tap
 
+.subckt rentrack_ring_dummy in en vdd vss
+* The tap's input stage and the gate load of its first driver, so that the ring node sees the tap's
+* load and x swings as in the tap. No drivers: their edges on a few fF cost the loop's transistor
+* runs short time steps at ff and -40 C, and their power bought nothing.
+Xpa x in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in the tap
+Xpb x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in the tap
+Xna x in m vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in the tap
+Xnb m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in the tap
+Cw_x x vss 0.5f $ 5 um route
+Cw_m m vss 0.1f $ 1 um route
+Xp1 vdd x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the tap's first driver as a gate load
+Xn1 vss x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same
+.ends rentrack_ring_dummy
+
 .subckt rentrack_ring en b0 b1 b2 b3 itune ifine irep short ck_div ck_out vdd vss
 * ITUNE DIODE AND REPLICA
 * The base and DAC currents keep flowing into the diode in standby, so the filtered lines below
@@ -243,22 +257,14 @@ Xkn5n n5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * TAPS AND DUMMIES
 Xtdiv p2 en ck_div vdd vss rentrack_ring_tap
 Xtout p4 en ck_out vdd vss rentrack_ring_tap
-Xdn2 n2 en dn2 vdd vss rentrack_ring_tap
-Xdn4 n4 en dn4 vdd vss rentrack_ring_tap
-Xdp1 p1 en dp1 vdd vss rentrack_ring_tap
-Xdn1 n1 en dn1 vdd vss rentrack_ring_tap
-Xdp3 p3 en dp3 vdd vss rentrack_ring_tap
-Xdn3 n3 en dn3 vdd vss rentrack_ring_tap
-Xdp5 p5 en dp5 vdd vss rentrack_ring_tap
-Xdn5 n5 en dn5 vdd vss rentrack_ring_tap
-Cw_dn2 dn2 vss 3f $ 30 um route, as far as the real taps loads reach
-Cw_dn4 dn4 vss 3f $ 30 um route
-Cw_dp1 dp1 vss 3f $ 30 um route
-Cw_dn1 dn1 vss 3f $ 30 um route
-Cw_dp3 dp3 vss 3f $ 30 um route
-Cw_dn3 dn3 vss 3f $ 30 um route
-Cw_dp5 dp5 vss 3f $ 30 um route
-Cw_dn5 dn5 vss 3f $ 30 um route
+Xdn2 n2 en vdd vss rentrack_ring_dummy
+Xdn4 n4 en vdd vss rentrack_ring_dummy
+Xdp1 p1 en vdd vss rentrack_ring_dummy
+Xdn1 n1 en vdd vss rentrack_ring_dummy
+Xdp3 p3 en vdd vss rentrack_ring_dummy
+Xdn3 n3 en vdd vss rentrack_ring_dummy
+Xdp5 p5 en vdd vss rentrack_ring_dummy
+Xdn5 n5 en vdd vss rentrack_ring_dummy
 Cw_ck_div ck_div vss 3f $ 30 um route
 Cw_ck_out ck_out vss 3f $ 30 um route
 .ends rentrack_ring

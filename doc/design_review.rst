@@ -485,11 +485,12 @@ is listed in ``signoff/pending``.
        bench, and each settling run 2 us long while its phase error settles in under 0.8 us.
      - blocks landings on a slow machine
      - The model bench simulates the grid once a corner and prints the range, overlap, drift and
-       restart rows; the settling run ends 1.66 us after the release. The transistor run at ff
-       still costs 1.3 times a step at tt (pending).
-     - ``signoff sim`` pairs at tt in one job, 24 December 2026 (model and ring 0.68 of their
-       earlier CPU time); the loop note's table; ``ci_work_budget`` in the pending list (about
-       0.84 by estimate).
+       restart rows; the settling run ends 1.66 us after the release. The ring's dummy taps, whose
+       drivers on 3 fF set the transistor run's step at ff, are now the taps' input stage alone.
+     - ``signoff sim`` pairs in one job, 24 December 2026 (model and ring 0.68 of their
+       earlier CPU time at tt, the settling run 0.88 at ss); 20 ns runs of the transistor deck's
+       start (ff 0.48 and tt 0.72 of the transient time before); the loop note's tables;
+       ``ci_work_budget`` in the pending list.
    * - R44
      - The impulse sensitivity was sampled too coarsely on its narrowest peaks, and the linear
        interpolation onto the bias points cut them, so the ring stages' share read low.

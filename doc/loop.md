@@ -635,10 +635,17 @@ cycles. The bench fails when the last entry leaves fewer than 20 cycles. At ss i
 UI 0.767 us after the release, 36 cycles before the end, and read 0.0096 UI against 0.010 in the
 2 us run (`signoff sim`, schematic, 24 December 2026).
 
-A transistor step at ff still costs about 1.3 times one at tt. In 20 ns runs of the deck's start
-with ngspice's statistics, ff took 1214 time points, 269 of them rejected, and 7.85 Newton
-iterations a point, against 853, 92 and 5.05 at tt. ff at 27 C and tt at -40 C each stayed near
-tt's count, and a higher iteration limit a point changed nothing, so the truncation error of
-some node that only ff at -40 C makes stiff sets the step. That node is not found yet
-(pending, `loop_ff_step_cost`). Applied to the sign-off run of 24 December 2026 the changes above
+Timed at ss in one job (`signoff sim` of the loop bench with only its settling run, schematic,
+24 December 2026), the settling run took 504 s for 1687 ns against 595 s for 2032 ns, and the
+whole `signoff sim` 604 s of user and system time against 689 s (0.88; the bench's preset and start are the same in both). Both
+read the lock row at 0.00958 UI; the static phase error read 7.00 against 6.92 ps, over 20 cycles
+that now lie earlier in the run.
+
+A transistor step at ff cost about 1.3 times one at tt. The ring's eight dummy taps, whole copies
+of the output tap whose inverters drove only 3 fF, made sharp edges that set
+the step at ff and -40 C (the failure note on the dummy taps). A dummy is now the tap's input
+stage with its first driver's gates as its load. In 20 ns runs of the deck's start the
+transient took 49 s against 103 s at ff and 33 s against 46 s at tt.
+
+Applied to the sign-off run of 24 December 2026 the changes above
 give about 0.84 of its work, against the three quarters of the budget (`ci_work_budget`).
