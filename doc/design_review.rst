@@ -486,11 +486,14 @@ is listed in ``signoff/pending``.
      - blocks landings on a slow machine
      - The model bench simulates the grid once a corner and prints the range, overlap, drift and
        restart rows; the settling run ends 1.66 us after the release. The ring's dummy taps, whose
-       drivers on 3 fF set the transistor run's step at ff, are now the taps' input stage alone.
-     - ``signoff sim`` pairs in one job, 24 December 2026 (model and ring 0.68 of their
-       earlier CPU time at tt, the settling run 0.88 at ss); 20 ns runs of the transistor deck's
-       start (ff 0.48 and tt 0.72 of the transient time before); the loop note's tables;
-       ``ci_work_budget`` in the pending list.
+       drivers on 3 fF set the transistor run's step at ff, are now the taps' input stage with its
+       load.
+     - ``signoff sim`` pairs in one job, 24 December 2026 (loop 0.81 at tt and 0.56 at ff, model
+       and ring 0.68, bias 0.92, divider 1.01 of their earlier CPU time at tt; the settling run
+       0.88 at ss); 20 ns runs of the transistor deck's start (ff 0.48 and tt 0.72 of the
+       transient time before); the sign-off run of 237d86b (12946 s of CPU, 2025 s on 8
+       processors); the loop note's tables; ``ci_work_budget`` in the pending list (0.77 of the
+       earlier work).
    * - R44
      - The impulse sensitivity was sampled too coarsely on its narrowest peaks, and the linear
        interpolation onto the bias points cut them, so the ring stages' share read low.

@@ -24,30 +24,30 @@ ref ─►[refbuf]─┬──────────────────�
 ## Results
 
 The figures below come from one `signoff run` of every bench at tt, ss and ff in a fresh
-clone (`.ci/run`, 24 December 2026: the sign-off run), except where a row names another run.
+clone (`.ci/run` of 237d86b, 24 December 2026: the sign-off run), except where a row names another run.
 "Schematic" means hand-written SPICE with junction areas and estimated wire loads; nothing is
 extracted yet. `signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 330.5 | 249.8 | 464.3 | ring bench, schematic |
-| Highest band reaches up (>= 720 MHz) | 1446.3 | 1131.5 | 1732.3 | ring bench, schematic |
-| Band overlap (>= 20%) | 48.3 | 32.8 | 59.8 | ring bench, schematic |
-| Drift headroom (>= 20% spare) | 31.8 | 18.2 | 31.6 | ring bench, schematic |
+| Lowest band reaches down (<= 520 MHz) | 330.6 | 249.8 | 464.3 | model bench, schematic ring: codes 0 and 1023 of every band at -40 and 125 C |
+| Highest band reaches up (>= 720 MHz) | 1445.6 | 1130.8 | 1732.0 | model bench, schematic ring, the same points |
+| Band overlap (>= 20%) | 48.3 | 32.6 | 59.8 | model bench, schematic ring, the same points |
+| Drift headroom (>= 20% spare) | 31.7 | 18.0 | 31.6 | model bench, schematic ring, the mid code at every temperature |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.008 | 0.010, 2882 | 0.006, 0.010 | model bench; at ss the N = 18 heating ramp never locks (pending) |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.008 | 0.010, 2882 | 0.006, 0.009 | model bench; at ss the N = 18 heating ramp never locks (pending) |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.29 | 2.18 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
-| Peaking (<= 2 dB) | 0.43 | 0.44 | 0.40 | model bench, the same lock points |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.011 | 0.010 | 0.019 | loop bench, settling run: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 9.7 | 6.9 | 13.5 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.32 | 2.30 | 2.21 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
+| Peaking (<= 2 dB) | 0.44 | 0.44 | 0.41 | model bench, the same lock points |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.010 | 0.008 | 0.013 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 9.8 | 7.1 | 13.0 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -45.5 | -53.3 | -48.6 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
-| Power at 640 MHz (<= 25 mW, tt) | 5.09 |  |  | loop bench, transistor run |
-| Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.39 | 6.39 | 6.55 | model bench, model fitted to schematic blocks: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
+| Reference spur (<= -30 dBc) | -46.4 | -53.3 | -46.0 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
+| Power at 640 MHz (<= 25 mW, tt) | 4.65 |  |  | loop bench, transistor run |
+| Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.55 | 6.39 | 6.60 | model bench, model fitted to schematic blocks: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.34, 0.12, 6.64, 0.16 |  |  | stock flow on sky130hd, routed |
 
@@ -55,34 +55,36 @@ The project's own design rows, from the same run:
 
 | Design row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 2.96 | 9.15 | 6.82 | ring bench, schematic |
-| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1131.5 |  | ring bench, schematic |
-| Restart against held start (<= 0.2%) | 0.001 | 0.011 | 0.001 | ring bench, schematic, against a held start of its own read from 50 ns (0.136% at tt against the grid's point, read before the lines settled; 0.010, 0.030 and 0.004 before the line filters) |
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 2.97 | 9.17 | 6.80 | model bench, schematic ring |
+| Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1130.8 |  | model bench, schematic ring |
+| Restart against held start (<= 0.2%) | 0.007 | 0.011 | 0.0003 | model bench, schematic ring, band 8, code 512: an enable restart against a held start of its own read from 50 ns (0.010, 0.030 and 0.004 before the line filters) |
 | vmid back within 5 mV after enable (<= 300 ns) | 11 | 15 | 8 | bias bench, schematic |
-| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 26 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
-| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.63 | 1.71 | 1.78 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
-| Loop gain K within 15% of its design value 0.24 at every lock point (%) | 6.3 | 13.9 | 13.5 | model bench, model fitted to schematic blocks: K 0.239 to 0.255, 0.207 to 0.230 and 0.253 to 0.272 |
+| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.64 | 1.71 | 1.77 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
+| Loop gain K within 15% of its design value 0.24 at every lock point (%) | 6.1 | 13.9 | 13.5 | model bench, model fitted to schematic blocks: K 0.240 to 0.255, 0.207 to 0.231 and 0.253 to 0.272 |
 
 Printed beside the rows, from the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.64 | 5.12 | 6.03 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks) and `.noise` of one stage at 24 bias points over its cycle |
-| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.92 | 2.65 | 1.40 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
-| Jitter of the pump and Rp behind the loop (ps rms) | 1.62 | 2.15 | 1.23 | model bench, the same estimate |
-| Largest DAC-modulator tone, 13-bit word (dBc) | -92.4 | -91.4 | -92.1 | model bench, 8192 locked cycles a lock level, Hann window; -73.6 dBc at tt with the first cut's 10-bit word |
+| Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.83 | 5.12 | 6.07 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks placed by the bias run's slopes) and `.noise` of one stage at 96 bias points over its cycle; 0.80 of a dense reference at ss (pending) |
+| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.91 | 2.65 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
+| Jitter of the pump and Rp behind the loop (ps rms) | 1.61 | 2.15 | 1.24 | model bench, the same estimate |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -92.2 | -91.5 | -93.6 | model bench, 8192 locked cycles a lock level, Hann window; -72.5 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
-CI (`.ci/run` in a fresh clone with an empty HOME, 8 processors) took 41.9 minutes (2512 s
-wall) and 16929 s of user and system time on 24 December 2026, with a model bench of the same
-commit running beside it for its first 25 minutes: SIGNOFF OPEN with every failing row on the
-pending list, and 745 tests passed. The jitter estimate adds about 330 s of CPU to the model
-bench at each corner (its ring stages' run and its detector edges). CPU time compares across machines only as a
-ratio of runs in one job (the sign-off run of an earlier commit took 23032 s that day, on another machine); the loop note (CPU time of each bench) gives each changed bench's
-time beside its earlier version, and `signoff/pending` lists the sign-off's work budget
-(`ci_work_budget`).
+CI (`.ci/run` of 237d86b in a fresh clone with an empty HOME, 8 processors) took 33.8 minutes
+(2025 s wall) and 12946 s of user and system time on 24 December 2026, with nothing else
+running: SIGNOFF OPEN with every failing row on the pending list, and 767 tests passed. The
+model bench took 1288 to 1409 s of CPU a corner and the loop bench 1304 to 1647 s; the jitter
+estimate's ring-stage run is 240 to 270 s of the model bench's. CPU time compares across
+machines only as a ratio of runs in one job; the loop note (CPU time of each bench) gives each
+bench's time in this run and each changed bench's time beside its earlier version, and
+`signoff/pending` lists the sign-off's work budget (`ci_work_budget`): by the changed benches
+timed beside main's in one job, the sign-off now does 0.77 of the work of main on 24 December
+2026, against the budget's three quarters.
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band
@@ -92,7 +94,7 @@ own slope at fixed current is twice that at tt, so drift headroom and the ramp p
 open there (see the ring's temperature failure note). A wake with valid codes closes the loop
 0.40 us after the wake: the bias core stays on in standby, the base and DAC currents keep
 flowing into the ring's diodes, so the ring's filtered bias lines stay charged, and the off
-band plates are held by a follower, so the ring is back within 0.05% in 26 to 32 ns.
+band plates are held by a follower, so the ring is back within 0.05% in 25 to 32 ns.
 
 The current that tunes the ring is quiet enough for the jitter budget's 4 ps share. Every
 source into the ring's tuning input copies a degenerated reference through a gate line
@@ -107,8 +109,8 @@ The ring's own bias lines, whose diodes' noise reached every stage at once (26.1
 loop), are low-passed by 80 Mohm into 14 pF and 6 pF in lock and shorted outside it; the fine
 current crosses a channel R_f, biased by its twin at the diodes' density, into the diode and
 drives a fine tail in each stage, so the proportional path keeps its gain at every corner
-(the ring's bias-line failure note). The model bench reads their share at 1.63 ps at tt, an
-estimate. The jitter estimate reads 6.39 ps rms at tt (5.64 ps of it the ring's five stages,
+(the ring's bias-line failure note). The model bench reads their share at 1.64 ps at tt, an
+estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
 The model opens those filters after a count of pull-in cycles, where the logic opens
 them on its lock flag, and with the logic's lock detector the model toggled lock; that is

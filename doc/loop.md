@@ -647,5 +647,50 @@ the step at ff and -40 C (the failure note on the dummy taps). A dummy is now th
 stage with its first driver's gates as its load. In 20 ns runs of the deck's start the
 transient took 49 s against 103 s at ff and 33 s against 46 s at tt.
 
-Applied to the sign-off run of 24 December 2026 the changes above
-give about 0.84 of its work, against the three quarters of the budget (`ci_work_budget`).
+Timed in one job beside main before these changes (bbdb100, `signoff sim` at the corner named,
+schematic, 24 December 2026, four to ten ngspice at once on eight processors), user and system
+time of the whole `signoff sim`:
+
+| Bench | Before | After | Ratio | Change |
+|---|---|---|---|---|
+| loop at tt | 1510 s | 1230 s | 0.81 | the settling run ends at 1.66 us; the dummy taps |
+| loop at ff | 2636 s | 1470 s | 0.56 | the same; the transistor run 800 s against 1824 s, 12642 steps against 19017 |
+| model and ring at tt | 1018 s and 795 s | 1237 s | 0.68 | one ring grid a corner; the dummy taps |
+| bias at tt | 336 s | 309 s | 0.92 | the dummy taps in its ring runs |
+| divider at tt | 280 s | 282 s | 1.01 | none that its runs see |
+
+The loop bench's rows moved with the ring's new load and the shorter run, all of them still met:
+lock 0.0105 against 0.0108 UI at tt and 0.0129 against 0.0192 at ff, static phase error 9.8
+against 9.7 ps and 13.0 against 13.5 ps, spur -46.4 against -45.5 dBc and -46.0 against -48.6
+dBc, power 4.65 against 5.09 mW at tt and 5.69 against 6.12 mW at ff (the dummies' drivers drew
+the difference). The bias bench read the ring's wake at 24.8 against 26.3 ns, the ring's restart error at 3.334
+against 3.330%, and its other figures within 0.01 ns and 0.01 uA; the divider's figures did not
+move.
+
+Weighing these ratios by each bench's share of the slow machine's sign-off run on main (loop
+9350, model 6552, ring 6073, bias 2032, divider 2080 s; the loop at ss taken at tt's ratio, since
+its pair was not run, and the FVC, flow, tuning and logic benches at 1) gives 0.77 of that run's
+work, short of the three quarters of the budget (`ci_work_budget`).
+
+### CPU time of each bench in the sign-off run
+
+For placing the faults: each bench's user and system time in the sign-off run of 237d86b
+(`.ci/run` in a fresh clone, 8 processors, nothing else running, 24 December 2026; 12946 s in
+all, 12789 s of it in the benches). `signoff run` reruns a fault's bench at every corner.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 1370 s | 1304 s | 1647 s |
+| model | 1288 s | 1392 s | 1409 s |
+| bias | 357 s | 347 s | 389 s |
+| divider | 328 s | 317 s | 361 s |
+| fvc | 152 s, and 138 to 151 s for each of 8 mismatch samples | 136 s | 154 s |
+| tuning | 44 s | 38 s | 56 s |
+| flow | 471 s, one run | | |
+| logic | 69 s, one run | | |
+
+The benches that no row uses, at tt (`signoff sim` of 237d86b, schematic, 24 December 2026, one
+after another beside the timing runs above, so these read high by up to the machine's sharing): idac
+734 s, ring 695 s, cp 180 s, lines 121 s, pd 102 s, outbuf 1.4 s. cp, pd, lines and outbuf run in
+one to three minutes a corner.
+
