@@ -64,14 +64,18 @@ Cw_cn2 cn2 vss 0.4f $ 4 um route
 Cw_cn3 cn3 vss 0.5f $ 5 um route
 .ends rentrack_ring_stage
 
-.subckt rentrack_ring_tap in en out vdd vss
-* NAND INPUT STAGE
+.subckt rentrack_ring_tap_input in en x vdd vss
+* NAND INPUT STAGE, shared by the taps and the dummies so that every ring node sees one load
 Xpa x in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, sets the load on the ring node
 Xpb x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds x high when stopped
 Xna x in m vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ LVT, threshold near mid swing
 Xnb m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ en gate
 Cw_x x vss 0.5f $ 5 um route
 Cw_m m vss 0.1f $ 1 um route
+.ends rentrack_ring_tap_input
+
+.subckt rentrack_ring_tap in en out vdd vss
+Xin in en x vdd vss rentrack_ring_tap_input $ the load on the ring node
 
 * DRIVERS
 Xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 2
@@ -85,12 +89,7 @@ Cw_y y vss 0.5f $ 5 um route
 * The tap's input stage and the gate load of its first driver, so that the ring node sees the tap's
 * load and x swings as in the tap. No drivers: their edges on a few fF cost the loop's transistor
 * runs short time steps at ff and -40 C, and their power bought nothing.
-Xpa x in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in the tap
-Xpb x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in the tap
-Xna x in m vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in the tap
-Xnb m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in the tap
-Cw_x x vss 0.5f $ 5 um route
-Cw_m m vss 0.1f $ 1 um route
+Xin in en x vdd vss rentrack_ring_tap_input $ as in the tap
 Xp1 vdd x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the tap's first driver as a gate load
 Xn1 vss x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same
 .ends rentrack_ring_dummy
