@@ -246,6 +246,54 @@ ramp's start, at the code the ramp reaches there), each with the pump, the repli
 R_g measured at that temperature. The `gain_spread` row holds K at those points within 15% of
 its design value.
 
+## Integral loop behind the line filters
+
+In lock the ring's bias lines are filtered. A DAC change reaches the ring at once only by the
+share line_fast, and the rest arrives through the filters' pole, so the path has a zero at
+line_pole / line_fast. The fine path's fast share moves the proportional loop's gain between the
+filters' pole and about twice that frequency. `model/integral.py` closes the integral path's own
+loop around the proportional one:
+
+    L_i = K_bb * Ki z^-1.5 / (1 - z^-1) * (d ln f / d code) * H_line * 2pi f_ref / (s (1 + L_p))
+
+K_bb is the sign detector's gain for Gaussian phase error, sqrt(2/pi) / sigma with sigma in
+radians of the reference. H_line is the filters' share and L_p the sampled proportional loop with
+the filters' weights. L_i is the integral term of `model/linear.py` divided by 1 + L_p, and the
+tests hold the two within 0.2% from 300 Hz to 10 kHz. The least margin is the least of
+180 degrees plus the phase of L_i below a tenth of the proportional crossover. It sits between
+the lag's pole and zero whatever the gain, so it is the margin left if the dither moves the
+crossover there.
+
+The event check drifts the ring's frequency sinusoidally by 15 ppm and reads the code's response by
+lock-in over whole periods, after 40,000 cycles to settle and at least 480,000 cycles of lock-in.
+The code is compared with the code whose share through the filters would cancel the drift, so the
+ratio is the closed integral loop L_i / (1 + L_i).
+
+`python3 model/integral.py` gives these figures at alpha 0.75, K = 0.24, a 122 Hz pole,
+line_fast 0.027, fine_fast 1.02, Ki = 1/64 LSB, 0.9 ps rms of ring period jitter and 0.3 ps on
+the detector edges (seed 1).
+
+| Figure | Value |
+|---|---|
+| Phase error at the detector, event run of 200,000 cycles | 5.23 ps rms |
+| Phase error at the detector, linear loop | 5.73 ps rms |
+| Bang-bang gain at the event run's phase error | 607 per radian |
+| Crossover and margin | 11.2 kHz, 68.8 degrees |
+| Crossover and margin at a quarter of the gain | 3.95 kHz, 44.4 degrees |
+| Least margin | 25.7 degrees at 1.03 kHz |
+| Closed-loop peaking, linear | 1.73 dB at 5.2 kHz |
+| Closed-loop peaking, event sweep of nine points from 50 Hz to 20 kHz | 1.52 dB at 4.47 kHz |
+| Event against linear at 5.2 kHz and 33.6 kHz | 1.53 and -10.25 dB against 1.73 and -10.14 dB |
+
+The sweep runs 5.4 million cycles in about 20 s of CPU. Its points lie within 0.4 dB of the
+linear model, and 0.2 dB under it at the peak. With the integral corner at an eighth of the crossover, the setting
+that the jitter estimate assumes, the margin is 55.5 degrees and 34.4 degrees at a quarter of the gain.
+
+The two phase errors differ because the event model adds each cycle's ring noise at the reference
+edge, where the pump acts on it within the same cycle. The gap grows with K, from 2% at
+K = 0.06 to 13% at K = 0.4, and with detector jitter alone the two agree within 1%. The margins take the
+event run's figure.
+
 ## What the model leaves out
 
 - The ring, DAC and fine transconductor are the parametric tables above. Temperature is a
