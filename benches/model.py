@@ -426,9 +426,12 @@ DAC_LEAK = 20e-9              # A, a third of an LSB: more current out of itune 
 RAMP_TIME = 10e-3
 RAMP_STEPS = 166
 DWELL_CYCLES = 10000        # pull-in at the starting temperature before the ramp
-PULL_IN_CYCLES = 6000
+SEQUENCE_CYCLES = 6000      # pull-in and the lock detector's windows before a locked record
+UNLOCK_AT = 0.5             # of the ramp, where one run holds lock low
+UNLOCK_WINDOWS = 2
+SEED = 1
 KI_PULL = 1 / 16            # the logic's reset Ki register: shifts 4 and 6
-KI_TRACK = 1 / 64
+KI_TRACK = 1 / 16
 LOCK_LIMIT_UI = 0.05
 RAMP_CASES = ((13, -40.0, 125.0), (13, 125.0, -40.0), (18, -40.0, 125.0), (18, 125.0, -40.0))
 RELOCK_N = 16
@@ -469,28 +472,48 @@ def searched_band(fit, target, temp):
     return band
 
 
-def ramp(fit, pump, n_div, start, stop):
-    """Search at start, pull in, then ramp to stop in RAMP_TIME; slips and peak error."""
+def ramp(fit, pump, n_div, start, stop, dither=(0.0, 0.0), unlock=False):
+    """Search at start, pull in, then ramp to stop in RAMP_TIME, in the logic's lock sequence.
+
+    With dither the ring's period jitter and the detectors' edge jitter are injected from a fixed
+    seed; with unlock the lock flag is held low for UNLOCK_WINDOWS windows halfway through.
+    """
     from model import loop
 
     target = n_div * F_REF
     band = searched_band(fit, target, start)
-    params = loop_params(fit, pump, band, start, n_div, pull_in_cycles=PULL_IN_CYCLES)
+    params = loop_params(fit, pump, band, start, n_div, ring_jitter=dither[0], ref_jitter=dither[1], seed=SEED)
     dwell = DWELL_CYCLES / F_REF
     temps = np.linspace(start, stop, RAMP_STEPS)
     times = dwell + np.linspace(0.0, RAMP_TIME, RAMP_STEPS)
     factors, needed = fit.ramp_drift(band, target, start, times, temps)
     drift = (np.concatenate(([0.0], times)), np.concatenate(([factors[0]], factors)))
     state = loop.State(level=MID_CODE << 10)
+    cycles = DWELL_CYCLES + int(round(RAMP_TIME * F_REF))
+    held = None
+    if unlock:
+        held = (DWELL_CYCLES + int(round(UNLOCK_AT * RAMP_TIME * F_REF)), UNLOCK_WINDOWS * loop.WINDOW)
 
     settle = loop.simulate(params, DWELL_CYCLES, state=state, drift=drift)
-    run = loop.simulate(params, DWELL_CYCLES + int(round(RAMP_TIME * F_REF)), state=state, drift=drift)
-    locked = float(np.max(np.abs(settle.error_ui[-1000:])))
+    run = loop.simulate(params, cycles, state=state, drift=drift, unlock=held)
+    pull_in = run.locked[:DWELL_CYCLES]
+    if not pull_in.any():
+        raise BenchError(f"no lock flagged in the {DWELL_CYCLES} cycles before the ramp")
+    declared = int(np.argmax(pull_in))
+    # slips in the pull-in move the error by whole reference periods
     tracked = run.error_ui[DWELL_CYCLES:]
-    return dict(n_div=n_div, start=start, stop=stop, band=band, slips=run.slips - settle.slips,
-                pull_in_slips=settle.slips, locked_ui=locked, error_ui=float(np.max(np.abs(tracked))),
+    tracked = tracked - n_div * round(tracked[0] / n_div)
+    open_windows = run.window_early[run.window_open]
+    pull_in_slips = settle.slips
+    return dict(n_div=n_div, start=start, stop=stop, band=band, slips=run.slips - pull_in_slips,
+                pull_in_slips=pull_in_slips, declared=declared, drops=run.drops, locked_slips=run.locked_slips,
+                locked_share=float(np.mean(run.locked[DWELL_CYCLES:])),
+                locked_ui=float(np.max(np.abs(run.error_ui[DWELL_CYCLES - 1000:DWELL_CYCLES]))),
+                error_ui=float(np.max(np.abs(tracked))),
+                early_std=float(np.std(open_windows)) if open_windows.size > 1 else math.nan,
+                open_windows=int(open_windows.size),
                 code_range=(float(run.code[DWELL_CYCLES:].min()), float(run.code[DWELL_CYCLES:].max())),
-                needed=(float(needed.min()), float(needed.max())), cycles=run.error_ui.size)
+                needed=(float(needed.min()), float(needed.max())), cycles=cycles, unlock=held)
 
 
 def relock(fit, pump, temp, restart_error, offset_ui=0.0):
@@ -500,7 +523,7 @@ def relock(fit, pump, temp, restart_error, offset_ui=0.0):
     target = RELOCK_N * F_REF
     band = searched_band(fit, target, temp)
     code = fit.lock_code(band, temp, target)
-    params = loop_params(fit, pump, band, temp, RELOCK_N, pull_in_cycles=PULL_IN_CYCLES)
+    params = loop_params(fit, pump, band, temp, RELOCK_N)
     level = int(round(params.ring.lock_code(target) * (1 << 10)))
     # the ring runs free from the divider's release to the loop's enable
     error = offset_ui - restart_error * RELOCK_N * RELEASE_CYCLES
@@ -523,16 +546,17 @@ def modulator_tone(fit, pump, temp, fraction, fine_bits):
 
     target = RELOCK_N * F_REF
     band = searched_band(fit, target, temp)
-    params = loop_params(fit, pump, band, temp, RELOCK_N, pull_in_cycles=PULL_IN_CYCLES, fine_bits=fine_bits)
+    params = loop_params(fit, pump, band, temp, RELOCK_N, fine_bits=fine_bits)
     lock = math.floor(params.ring.lock_code(target)) + fraction
     factor = target / float(params.ring.frequency(lock))
     drift = (np.array([0.0, 1.0]), np.full(2, factor))
-    cycles = PULL_IN_CYCLES + TONE_SETTLE_CYCLES + TONE_CYCLES
+    cycles = SEQUENCE_CYCLES + TONE_SETTLE_CYCLES + TONE_CYCLES
     run = loop.simulate(params, cycles, state=loop.State(level=int(round(lock * 1024))), drift=drift)
     record = run.error_ui[-TONE_CYCLES:]
-    if run.slips or np.max(np.abs(record)) > LOCK_LIMIT_UI:
+    if run.slips or np.max(np.abs(record)) > LOCK_LIMIT_UI or not run.locked[-TONE_CYCLES:].all():
         raise BenchError(f"tone run at lock level {lock:.4f}, {10 + fine_bits}-bit word: not in lock "
-                         f"({run.slips} slips, {np.max(np.abs(record)):.4f} UI)")
+                         f"({run.slips} slips, {np.max(np.abs(record)):.4f} UI, lock flagged over "
+                         f"{np.mean(run.locked[-TONE_CYCLES:]) * 100:.0f}% of the record)")
     tone = spectrum.largest_tone(record, F_REF)
     return dict(band=band, lock=lock, tone=tone, swing_ui=float(np.ptp(record)), cycles=cycles,
                 words=int(np.ptp(run.word[-TONE_CYCLES:])))
@@ -559,8 +583,11 @@ def lock_point(fit, pump, temp, n_div=RELOCK_N, band=None, dither=(0.0, 0.0)):
         band = searched_band(fit, n_div * F_REF, temp)
     params = loop_params(fit, pump, band, temp, n_div, ring_jitter=dither[0], ref_jitter=dither[1])
     code = params.ring.lock_code(params.f_out)
-    return dict(n_div=n_div, band=band, temp=temp, code=code, params=params, gain=linear.gain(params),
-                alpha=params.ring.alpha(code))
+    gain = linear.gain(params)
+    # in lock the pump's fine current reaches the ring through the lines' fast share and the fine path
+    share = params.line_fast + params.fine_fast if params.line_pole > 0 else 1.0
+    return dict(n_div=n_div, band=band, temp=temp, code=code, params=params, gain=gain, share=share,
+                lock_gain=gain * share, alpha=params.ring.alpha(code))
 
 
 def bandwidth(point):
@@ -626,6 +653,33 @@ def gain_spread_pct(gains, design=None):
     return max(abs(g / design - 1) for g in values) * 100
 
 
+def integral_loops(cases, dither):
+    """The integral path's own loop at the smallest and largest K in lock: linear margins at the
+    estimated dither and a quarter of its gain, checked by event drift sweeps at both dithers."""
+    from model import integral
+
+    if not cases:
+        raise BenchError("no lock point for the integral loop")
+    ordered = sorted(cases, key=lambda c: c["lock_gain"])
+    text, margins, quarters, peaks, cycles = [], [], [], [], 0
+    for case in dict.fromkeys((id(ordered[0]), id(ordered[-1]))):
+        case = next(c for c in ordered if id(c) == case)
+        params = case["params"]
+        result = integral.figures(params, dither)
+        margins.append(result.margins.margin)
+        quarters.append(result.margins.quarter_margin)
+        where = f"N = {case['n_div']}, band {case['band']}, {case['temp']:g} C, K in lock {case['lock_gain']:.3f}"
+        text += [f"integral loop at {where}:"] + ["  " + line for line in integral.report(result, params)]
+        for scale, name in ((1.0, "the estimated dither"), (4.0, "four times the dither, a quarter of its gain")):
+            sweep = integral.drift_sweep(params, (scale * dither[0], scale * dither[1]))
+            peaks.append(sweep.peaking)
+            cycles += sweep.cycles + result.check.cycles
+            text.append(f"  drift sweep at {name}: " + ", ".join(
+                f"{f:.0f} Hz {20 * math.log10(abs(h)):+.2f} dB" for f, h in zip(sweep.freq, sweep.response))
+                + f"; peaking {sweep.peaking:.2f} dB")
+    return dict(margin=min(margins), quarter=min(quarters), peaking=max(peaks), cycles=cycles, text=text)
+
+
 # JITTER ESTIMATE
 
 def bang_bang_record(fit, pump, temp):
@@ -633,11 +687,11 @@ def bang_bang_record(fit, pump, temp):
     from model import loop
 
     point = lock_point(fit, pump, temp)
-    params = point["params"].replace(pull_in_cycles=PULL_IN_CYCLES)
-    cycles = PULL_IN_CYCLES + TONE_SETTLE_CYCLES + BB_CYCLES
+    params = point["params"]
+    cycles = SEQUENCE_CYCLES + TONE_SETTLE_CYCLES + BB_CYCLES
     run = loop.simulate(params, cycles, state=loop.State(level=int(round(point["code"] * 1024))))
     record = run.error_ui[-BB_CYCLES:]
-    if run.slips or np.max(np.abs(record)) > LOCK_LIMIT_UI:
+    if run.slips or np.max(np.abs(record)) > LOCK_LIMIT_UI or not run.locked[-BB_CYCLES:].all():
         raise BenchError(f"bang-bang record at 640 MHz: not in lock ({run.slips} slips, "
                          f"{np.max(np.abs(record)):.4f} UI)")
     return record, cycles
@@ -904,27 +958,54 @@ def main(argv=None):
         print(f"bandwidth at N = {case['n_div']}, band {case['band']}, {case['temp']:g} C, code {case['code']:.1f}: "
               f"alpha {case['alpha']:.3f}, K {case['gain']:.3f}; {sweeps}")
     widest, peakiest = worst_widths(cases)
-    gains = [c["gain"] for c in cases]
+    for case in cases:
+        print(f"gain in lock at N = {case['n_div']}, band {case['band']}, {case['temp']:g} C: K {case['gain']:.3f}, "
+              f"lines' fast share {case['params'].line_fast * 100:.1f}% and fine path {case['params'].fine_fast * 100:.1f}%"
+              f", K in lock {case['lock_gain']:.3f}")
+    gains = [c["lock_gain"] for c in cases]
     spread = gain_spread_pct(gains)
-    print(f"K over these cases {min(gains):.3f} to {max(gains):.3f}, at most {spread:.1f}% from the design's "
+    print(f"K in lock over these cases {min(gains):.3f} to {max(gains):.3f}, at most {spread:.1f}% from the design's "
           f"{design_gain()}; worst bandwidth {widest['result'].bandwidth / 1e6:.3f} MHz (N = {widest['n_div']}, "
           f"{widest['temp']:g} C), most peaking {peakiest['result'].peaking:.2f} dB (N = {peakiest['n_div']}, "
           f"{peakiest['temp']:g} C)")
 
-    ramps = []
+    # INTEGRAL PATH'S OWN LOOP BEHIND THE LINES
+    loops = integral_loops(cases, dither)
+    for line in loops["text"]:
+        print(line)
+
+    ramps, noisy = [], []
     for n, start, stop in RAMP_CASES:
         try:
             ramps.append(ramp(fit, pump, n, start, stop))
+            noisy.append(ramp(fit, pump, n, start, stop, dither))
         except (BenchError, ValueError) as exc:
             failures.append(f"ramp N = {n}, {start:g} to {stop:g} C: {exc}")
             print(f"ramp N = {n}, {start:g} to {stop:g} C failed: {exc}")
             continue
-        r = ramps[-1]
-        print(f"ramp N = {n}, {start:g} to {stop:g} C: band {r['band']}, "
-              f"{r['slips']} slips (pull-in {r['pull_in_slips']}), peak error {r['error_ui']:.4f} UI, "
-              f"codes {r['code_range'][0]:.0f} to {r['code_range'][1]:.0f} "
-              f"(needed {r['needed'][0]:.0f} to {r['needed'][1]:.0f}), "
-              f"error before the ramp {r['locked_ui']:.4f} UI")
+        for r, what in ((ramps[-1], "noiseless"), (noisy[-1], "seeded dither")):
+            print(f"ramp N = {n}, {start:g} to {stop:g} C, {what}: band {r['band']}, lock flagged "
+                  f"{r['declared']} cycles after the start ({r['pull_in_slips']} slips before the ramp), "
+                  f"{r['slips']} slips in the ramp ({r['locked_slips']} while locked), {r['drops']} lock drops, "
+                  f"flag up {r['locked_share'] * 100:.2f}% of the ramp, peak error {r['error_ui']:.4f} UI, "
+                  f"codes {r['code_range'][0]:.0f} to {r['code_range'][1]:.0f} "
+                  f"(needed {r['needed'][0]:.0f} to {r['needed'][1]:.0f}), error before the ramp "
+                  f"{r['locked_ui']:.4f} UI, early count {r['early_std']:.2f} rms over {r['open_windows']} windows "
+                  f"with the lines open")
+    pooled = [r["early_std"] for r in noisy if math.isfinite(r["early_std"])]
+    if pooled:
+        print(f"early count's standard deviation with the lines open, seeded dither: {min(pooled):.2f} to "
+              f"{max(pooled):.2f} over the ramps, against a balance window of 8 and far windows at 4 or 60")
+    unlocked = None
+    try:
+        unlocked = ramp(fit, pump, 18, -40.0, 125.0, unlock=True)
+    except (BenchError, ValueError) as exc:
+        failures.append(f"ramp N = 18 with lock held low: {exc}")
+        print(f"ramp N = 18, -40 to 125 C with lock held low failed: {exc}")
+    else:
+        print(f"ramp N = 18, -40 to 125 C, noiseless, lock held low for {UNLOCK_WINDOWS} windows from cycle "
+              f"{unlocked['unlock'][0]}: peak error {unlocked['error_ui']:.4f} UI, {unlocked['slips']} slips, "
+              f"{unlocked['drops']} drops besides the held one")
     restart = relock(fit, pump, corner_temp, ASSUMED_RESTART)
     print(f"relock at 640 MHz, {corner_temp:g} C: band {restart['band']}, code {restart['code']:.1f}, "
           f"start error {restart['start_ui']:.4f} UI, settles {restart['settle'] * 1e6:.3f} us after the "
@@ -940,26 +1021,37 @@ def main(argv=None):
         levels = [r["tone"].dbc for r in runs]
         print(f"modulator tones, {name}: locked at 640 MHz, {corner_temp:g} C, band {worst['band']}, lock levels "
               f"code {math.floor(worst['lock'])} + k/64 + 1/512 for k = 0..63, {TONE_CYCLES} cycles each after "
-              f"{PULL_IN_CYCLES + TONE_SETTLE_CYCLES} of pull-in and tracking, Hann window, no jitter: "
+              f"{SEQUENCE_CYCLES + TONE_SETTLE_CYCLES} of the lock sequence and tracking, Hann window, no jitter: "
               f"largest {worst['tone'].dbc:.1f} dBc at {worst['tone'].frequency / 1e6:.3f} MHz "
               f"(lock level {worst['lock']:.4f}), median {np.median(levels):.1f} dBc, phase swing up to "
               f"{max(r['swing_ui'] for r in runs):.4f} UI p-p, word span up to {max(r['words'] for r in runs)}")
     model_time = time.time() - started
-    cycles = (sum(c["cycles"] for c in cases) + bb_cycles + sum(r["cycles"] for r in ramps) + 2 * restart["cycles"]
+    cycles = (sum(c["cycles"] for c in cases) + bb_cycles + loops["cycles"] + sum(r["cycles"] + DWELL_CYCLES for r in ramps + noisy)
+              + (unlocked["cycles"] + DWELL_CYCLES if unlocked else 0) + 2 * restart["cycles"]
               + sum(r["cycles"] for _, runs in tones.values() for r in runs))
     print(f"model: {cycles / 1e6:.2f} million reference cycles ({cycles / F_REF * 1e3:.1f} ms simulated), "
           f"{model_time:.0f} s wall")
 
     # FIGURES
     for n in (13, 18):
-        cases = [r for r in ramps if r["n_div"] == n]
         frequency_mhz = n * 40
-        if len(cases) != sum(1 for case in RAMP_CASES if case[0] == n):
+        expected = sum(1 for case in RAMP_CASES if case[0] == n)
+        cases = [r for r in ramps + noisy if r["n_div"] == n]
+        if len(cases) != 2 * expected:
             print(f"model.ramp_slips_{frequency_mhz} and model.ramp_phase_error_{frequency_mhz}_ui: "
                   f"not measured, a ramp at N = {n} did not run")
             continue
-        common.emit(f"model.ramp_slips_{frequency_mhz}", worst_ramp(cases)["slips"])
-        common.emit(f"model.ramp_phase_error_{frequency_mhz}_ui", worst_ramp(cases)["error_ui"])
+        common.emit(f"model.ramp_slips_{frequency_mhz}", max(r["slips"] for r in cases),
+                    "noiseless and seeded-dither ramps in the logic's lock sequence")
+        common.emit(f"model.ramp_phase_error_{frequency_mhz}_ui",
+                    worst_ramp([r for r in ramps if r["n_div"] == n])["error_ui"], "noiseless ramps")
+    if len(noisy) == len(RAMP_CASES):
+        common.emit("model.lock_drops", sum(r["drops"] for r in noisy),
+                    f"seeded dither over {len(noisy)} ramps; noiseless {sum(r['drops'] for r in ramps)}")
+        common.emit("model.locked_slips", sum(r["locked_slips"] for r in noisy),
+                    f"seeded dither over {len(noisy)} ramps; noiseless {sum(r['locked_slips'] for r in ramps)}")
+    else:
+        print("model.lock_drops and model.locked_slips: not measured, a ramp did not run")
     if rows is not None:
         common.emit("model.low_mhz", rows["low"], "transistor ring grid, schematic")
         common.emit("model.high_mhz", rows["high"], "transistor ring grid, schematic")
@@ -972,7 +1064,11 @@ def main(argv=None):
     common.emit("model.bandwidth_mhz", widest["result"].bandwidth / 1e6,
                 f"worst of {len(cases)} lock points at the ramps' ends and 640 MHz, on the estimated dither")
     common.emit("model.peaking_db", peakiest["result"].peaking, "the same lock points")
-    common.emit("model.k_spread_pct", spread, f"K {min(gains):.3f} to {max(gains):.3f} against {design_gain()}")
+    common.emit("model.k_spread_pct", spread, f"K in lock {min(gains):.3f} to {max(gains):.3f} against {design_gain()}")
+    common.emit("model.integral_margin_deg", loops["margin"], "linear, at the estimated dither, worse of the "
+                "smallest and largest K in lock")
+    common.emit("model.integral_margin_quarter_deg", loops["quarter"], "linear, at a quarter of that bang-bang gain")
+    common.emit("model.integral_peaking_db", loops["peaking"], "event drift sweeps, 50 Hz to 20 kHz, largest")
     common.emit("model.jitter_ps", jitter_s * 1e12,
                 "estimate: the ring's impulse sensitivity function and .noise of every block through the loop model")
     common.emit("model.stage_jitter_ps", shares["ring stages"] * 1e12, "estimate: the ring's five stages")

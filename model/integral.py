@@ -265,7 +265,7 @@ def margins(params, sigma_ui, code=None, lines_open=True):
 
 def locked_run(params, cycles, drift=None):
     """Event run that starts in lock, with the lines open and the tracking Ki from the first cycle."""
-    return loop.simulate(params.replace(pull_in_cycles=0), cycles, state=loop.lock_state(params), drift=drift)
+    return loop.simulate(params, cycles, state=loop.lock_state(params), drift=drift)
 
 
 def drift_point(params, f_mod, amplitude=DRIFT_AMPLITUDE, settle=DRIFT_SETTLE_CYCLES, length=DRIFT_MIN_CYCLES,

@@ -8,6 +8,19 @@ from .params import DAC_CODES, FRACTION_BITS, LEVEL_MAX, MODULATOR_BITS, Params,
 
 MODULATOR_MASK = (1 << MODULATOR_BITS) - 1
 
+# LOCK DETECTOR AND LINE CONTROL, as the logic has them
+WINDOW = 64
+HALF_WINDOW = WINDOW // 2
+DECLARE_WINDOWS = 2
+LOSS_WINDOWS = 8         # about the integral path's own settling behind the lines
+SEEN_SHIFT = 18          # the lines' copy moves 5 / 2^18 of its gap a cycle, 1.31 ms at 40 MHz
+SEEN_GAIN = 5
+FAST_SHIFT = 5           # 1/32 of a DAC change passes the lines at once
+STEER_CODES = 32          # codes a missing or extra divider edge moves the accumulator outside lock
+
+# detector state words
+D_CYCLE, D_EARLY, D_EDGES, D_GOOD, D_FAR, D_LOCKED, D_SAMPLE, D_SYNC1, D_SYNC2, D_PREVIOUS, D_PRIMED = range(11)
+
 # Gauss-Legendre nodes and weights on [0, 1]
 _NODES = np.array([0.5 - 0.4305681557970263, 0.5 - 0.1699905217924281,
                    0.5 + 0.1699905217924281, 0.5 + 0.4305681557970263])
@@ -23,6 +36,7 @@ class State:
     residue: int = 0    # modulator remainder, 6 bits
     vp: float = 0.0     # V from vmid
     error_ui: float = 0.0
+    locked: bool = False  # lock flag up, lines open and the tracking Ki in force
 
 
 @dataclasses.dataclass
@@ -38,6 +52,12 @@ class Run:
     frequency: np.ndarray # ring, Hz
     slips: int
     params: Params
+    locked: np.ndarray = None        # lock flag at each edge
+    drops: int = 0                   # lock lost, forced drops left out
+    locked_slips: int = 0            # slips while the flag was up
+    window_early: np.ndarray = None  # early count of each whole window
+    window_open: np.ndarray = None   # the lines stayed open through that window
+    window_edges: np.ndarray = None  # divider edges that the detector counted in it
 
 
 # RING EVALUATION
@@ -160,14 +180,96 @@ def modulator_words(level, cycles, residue=0, fine_bits=3):
     return out
 
 
+# LOCK DETECTOR
+# Windows of WINDOW reference cycles. A window is exact when the divider edges counted
+# through the synchroniser number its reference edges, and balanced when its early count
+# lies within `balance` of half. Lock is declared on DECLARE_WINDOWS exact and balanced
+# windows in a row, and lost on a window that is not exact or on LOSS_WINDOWS far windows
+# in a row.
+
+@numba.njit(cache=False)
+def _detect(detector, early, balance, far):
+    """One rising edge; returns (locked after it, whether it drops lock, the early count of a
+    window that ends here or -1, and its divider count)."""
+    increment = (detector[D_SYNC2] - detector[D_PREVIOUS]) & 3
+    detector[D_PREVIOUS] = detector[D_SYNC2]
+    detector[D_SYNC2] = detector[D_SYNC1]
+    detector[D_SYNC1] = detector[D_SAMPLE]
+    count = detector[D_EARLY] + early
+    edges = detector[D_EDGES] + increment
+    if detector[D_CYCLE] < WINDOW - 1:
+        detector[D_CYCLE] += 1
+        detector[D_EARLY] = count
+        detector[D_EDGES] = edges
+        return detector[D_LOCKED] == 1, False, -1, edges
+
+    detector[D_CYCLE] = 0
+    detector[D_EARLY] = 0
+    detector[D_EDGES] = 0
+    if detector[D_PRIMED] == 0:
+        # the first window after the loop's release holds the divider's start
+        detector[D_PRIMED] = 1
+        return detector[D_LOCKED] == 1, False, -1, WINDOW
+    exact = edges == WINDOW
+    balanced = abs(count - HALF_WINDOW) <= balance
+    far_off = count <= far or count >= WINDOW - far
+    detector[D_GOOD] = detector[D_GOOD] + 1 if exact and balanced else 0
+    detector[D_FAR] = detector[D_FAR] + 1 if far_off else 0
+    dropping = False
+    if detector[D_LOCKED] == 1:
+        if not exact or detector[D_FAR] >= LOSS_WINDOWS:
+            dropping = True
+            detector[D_LOCKED] = 0
+            detector[D_GOOD] = 0
+            detector[D_FAR] = 0
+    elif detector[D_GOOD] >= DECLARE_WINDOWS:
+        detector[D_LOCKED] = 1
+        detector[D_FAR] = 0
+    return detector[D_LOCKED] == 1, dropping, count, edges
+
+
+@numba.njit(cache=False)
+def detector_state(locked=False):
+    """Detector state at a window's start; locked starts it as if lock had just been declared."""
+    detector = np.zeros(11, dtype=np.int64)
+    # the synchroniser as it stands after a divider edge a cycle, so no edge is lost at the start
+    detector[D_PREVIOUS] = 1
+    detector[D_SYNC2] = 2
+    detector[D_SYNC1] = 3
+    if locked:
+        detector[D_LOCKED] = 1
+        detector[D_GOOD] = DECLARE_WINDOWS
+        detector[D_PRIMED] = 1
+    return detector
+
+
+def lock_flags(early, edges, balance=8, far=4, locked=False):
+    """Lock flag after each rising edge for early decisions and the divider edges counted
+    between consecutive falling edges, as the logic's detector takes them."""
+    early = np.asarray(early)
+    edges = np.asarray(edges)
+    if early.shape != edges.shape or early.ndim != 1:
+        raise ValueError("early and edges need one value a cycle each")
+    if np.any((early != 0) & (early != 1)) or np.any(edges < 0) or np.any(edges != np.round(edges)):
+        raise ValueError("early must be 0 or 1, and edges a count")
+    detector = detector_state(locked)
+    total = 0
+    flags = np.zeros(early.size, dtype=np.int64)
+    for k in range(early.size):
+        flags[k] = 1 if _detect(detector, int(early[k]), balance, far)[0] else 0
+        total += int(edges[k])
+        detector[D_SAMPLE] = total & 3
+    return flags
+
+
 # EVENT LOOP
 
 @numba.njit(cache=False)
 def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mismatch,
-         pfd_reset, bb_offset, step_pull, step_track, pull_in, integral, fine_bits,
+         pfd_reset, bb_offset, step_pull, step_track, integral, fine_bits,
          level, residue, vp, phase, ring, line_pole, line_fast, fine_fast, drift_times, drift_scales,
-         ring_jitter, ref_jitter, seed, nodes, weights,
-         out_time, out_error, out_vp, out_word, out_frequency):
+         ring_jitter, ref_jitter, seed, nodes, weights, balance, far, locked_start, unlock_start, unlock_end,
+         out_time, out_error, out_vp, out_word, out_frequency, out_locked, out_window, out_open, out_edges):
     period = 1.0 / f_ref
     unit = period / n_div
     tau = r_p * c_r
@@ -195,6 +297,20 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
     cursor = 0
     k = 0
 
+    # logic's lock sequence: the flag opens the lines and sets the tracking Ki, and the
+    # accumulator takes the level that the ring sees on the edge where lock drops
+    detector = detector_state(locked_start)
+    locked = locked_start
+    shorted = not locked
+    seen = level << SEEN_SHIFT
+    div_edges = 0
+    drops = 0
+    locked_slips = 0
+    windows = 0
+    whole = locked
+    if locked and line_pole > 0.0:
+        line = (1.0, held, line_fast, fine_fast)
+
     while k < cycles:
         scale, cursor = _drift(t, drift_times, drift_scales, cursor)
         pump = (i_up if up else 0.0) - (i_down if down else 0.0)
@@ -220,9 +336,12 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         # DIVIDER RISING EDGE
         if divider:
             threshold += n_div
+            div_edges += 1
             if down:
                 if reset_at == infinity:
                     slips += 1
+                    if locked:
+                        locked_slips += 1
             else:
                 down = True
                 icp = icp_fixed if icp_fixed > 0.0 else icp_ratio * _current(word, vp, ring, line)
@@ -241,6 +360,14 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         # REFERENCE FALLING EDGE: modulator and DAC
         if t == fall_at:
             word, residue = _modulate(level, residue, fine_bits)
+            detector[D_SAMPLE] = div_edges & 3
+            if not locked or line_pole <= 0.0:
+                held = _tuning(word, vp, ring)
+                line = (0.0, held, line_fast, fine_fast)
+            elif shorted:
+                held = _tuning(word, vp, ring)
+                line = (1.0, held, line_fast, fine_fast)
+            shorted = not locked
             fall_at = infinity
             continue
 
@@ -252,19 +379,48 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         out_word[k] = word
         out_frequency[k] = scale * _frequency(word, vp, ring, line)
 
-        # line filters: open with the tracking Ki, their held current moved once a cycle
-        if line_pole > 0.0 and k > pull_in:
+        # line filters, their held current moved once a cycle while open
+        if line_pole > 0.0 and not shorted:
             held = _tuning(word, vp, ring) + (held - _tuning(word, vp, ring)) * hold
             line = (1.0, held, line_fast, fine_fast)
-        else:
-            held = _tuning(word, vp, ring)
-            line = (0.0, held, line_fast, fine_fast)
+        elif line_pole <= 0.0:
+            line = (0.0, _tuning(word, vp, ring), line_fast, fine_fast)
 
-        # accumulator takes the bit retimed on the last falling edge
-        if integral and early >= 0:
-            step = step_pull if k <= pull_in else step_track
+        # lock detector on the bit retimed on the last falling edge
+        forced = unlock_start <= k < unlock_end
+        now_locked, dropping, count, edges = _detect(detector, 1 if early == 1 else 0, balance, far)
+        if forced:
+            dropping = locked
+            now_locked = False
+            detector[D_LOCKED] = 0
+            detector[D_GOOD] = 0
+        elif dropping:
+            drops += 1
+        if count >= 0:
+            out_window[windows] = count
+            out_open[windows] = 1 if whole else 0
+            out_edges[windows] = edges
+            windows += 1
+            whole = now_locked
+
+        # accumulator, or the lines' own level on the edge that shorts them
+        before = level
+        gap = before - (seen >> SEEN_SHIFT)
+        if dropping and line_pole > 0.0:
+            level = (seen >> SEEN_SHIFT) + (gap >> FAST_SHIFT)
+        elif integral and early >= 0:
+            step = step_track if locked else step_pull
             level = level - step if early == 1 else level + step
+            if count >= 0 and not locked and edges != WINDOW:
+                level += (WINDOW - edges) * (STEER_CODES << FRACTION_BITS)
             level = min(max(level, 0), LEVEL_MAX)
+        if shorted:
+            seen = before << SEEN_SHIFT
+        else:
+            seen += SEEN_GAIN * gap
+        locked = now_locked
+        whole = whole and locked
+        out_locked[k] = 1 if locked else 0
 
         # bang-bang sample
         wrapped = error - n_div * math.floor(error / n_div + 0.5)
@@ -292,22 +448,23 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
             if rise_at <= t:
                 rise_at = t + 1e-15
 
-    return slips, level, residue, word, vp
+    return slips, level, residue, word, vp, drops, locked_slips, windows
 
 
 # PYTHON SIDE
 
 def lock_state(params):
-    """Accumulator at the ring's lock code, vp at vmid, no phase error."""
+    """Accumulator at the ring's lock code, vp at vmid, no phase error, lock flagged."""
     code = params.ring.lock_code(params.f_out)
-    return State(level=int(round(code * (1 << FRACTION_BITS))))
+    return State(level=int(round(code * (1 << FRACTION_BITS))), locked=True)
 
 
-def simulate(params, cycles, ref_shift=None, state=None, drift=None):
+def simulate(params, cycles, ref_shift=None, state=None, drift=None, unlock=None):
     """Run the loop for a number of reference cycles.
 
     ref_shift: seconds by which each reference edge is early (leads).
     drift: (times, factors), a piecewise-linear multiplier on the ring frequency.
+    unlock: (first cycle, cycles) over which the lock flag is held low, dropping it at the first.
     """
     if not isinstance(params, Params):
         raise ValueError("params must be a Params")
@@ -341,6 +498,13 @@ def simulate(params, cycles, ref_shift=None, state=None, drift=None):
                 or not np.all(np.isfinite(drift_scales))):
             raise ValueError("drift needs increasing times and positive factors of equal length")
 
+    if unlock is None:
+        unlock = (cycles, 0)
+    if (len(unlock) != 2 or any(isinstance(v, bool) or int(v) != v for v in unlock)
+            or unlock[0] < 0 or unlock[1] < 0):
+        raise ValueError(f"unlock needs a first cycle and a count, got {unlock!r}")
+    unlock_start, unlock_end = int(unlock[0]), int(unlock[0]) + int(unlock[1])
+
     ring = params.ring
     fine_bits = params.fine_bits
     tables = ring_tables(ring, fine_bits)
@@ -348,18 +512,22 @@ def simulate(params, cycles, ref_shift=None, state=None, drift=None):
     phase = -float(ring.frequency(word / (1 << fine_bits), vp)) * drift_scales[0] * 0.5 * period - error
 
     out = [np.zeros(cycles) for _ in range(3)] + [np.zeros(cycles, dtype=np.int64), np.zeros(cycles)]
+    flags = [np.zeros(cycles, dtype=np.int64)] + [np.zeros(cycles // WINDOW + 1, dtype=np.int64) for _ in range(3)]
     step_pull = int(round(params.ki_pull * (1 << FRACTION_BITS)))
     step_track = int(round(params.ki_track * (1 << FRACTION_BITS)))
-    slips, *_ = _run(cycles, params.f_ref, params.n_div, ref_shift, params.r_p, params.c_r,
-                     params.icp_ratio, params.icp_fixed, params.dn_mismatch, params.pfd_reset,
-                     params.bb_offset, step_pull, step_track, params.pull_in_cycles,
-                     params.integral, fine_bits, level, residue, vp, phase, tables,
-                     params.line_pole, params.line_fast, params.fine_fast, drift_times, drift_scales, params.ring_jitter, params.ref_jitter,
-                     params.seed, _NODES, _WEIGHTS, *out)
+    slips, _, _, _, _, drops, locked_slips, windows = _run(
+        cycles, params.f_ref, params.n_div, ref_shift, params.r_p, params.c_r,
+        params.icp_ratio, params.icp_fixed, params.dn_mismatch, params.pfd_reset,
+        params.bb_offset, step_pull, step_track, params.integral, fine_bits, level, residue, vp, phase, tables,
+        params.line_pole, params.line_fast, params.fine_fast, drift_times, drift_scales,
+        params.ring_jitter, params.ref_jitter, params.seed, _NODES, _WEIGHTS,
+        params.balance_window, params.far_window, bool(state.locked), unlock_start, unlock_end, *out, *flags)
     time, error_ui, vp_out, word_out, frequency = out
     return Run(time=time, error_ui=error_ui, error_s=error_ui / params.f_out, vp=vp_out,
                code=(word_out >> fine_bits).astype(float), word=word_out, frequency=frequency,
-               slips=int(slips), params=params)
+               slips=int(slips), params=params, locked=flags[0], drops=int(drops),
+               locked_slips=int(locked_slips), window_early=flags[1][:windows],
+               window_open=flags[2][:windows].astype(bool), window_edges=flags[3][:windows])
 
 
 def ring_tables(ring, fine_bits=3):
@@ -395,4 +563,6 @@ def phase_step(params, step_ui, cycles, lead=16):
     start = run.time[lead]
     return Run(time=run.time[lead:] - start, error_ui=run.error_ui[lead:], error_s=run.error_s[lead:],
                vp=run.vp[lead:], code=run.code[lead:], word=run.word[lead:], frequency=run.frequency[lead:],
-               slips=run.slips, params=params)
+               slips=run.slips, params=params, locked=run.locked[lead:], drops=run.drops,
+               locked_slips=run.locked_slips, window_early=run.window_early, window_open=run.window_open,
+               window_edges=run.window_edges)

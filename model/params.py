@@ -184,14 +184,15 @@ class Params:
     pfd_reset: float = 150e-12  # s
     bb_offset: float = 0.0      # s, divider lag at which early flips
     ki_pull: float = 1 / 16
-    ki_track: float = 1 / 64
-    pull_in_cycles: int = 0     # reference cycles at ki_pull before ki_track
+    ki_track: float = 1 / 16
+    balance_window: int = 8     # lock declared within this many early decisions of half a window
+    far_window: int = 4         # a window this close to all one way counts towards losing lock
     integral: bool = True
     ring_jitter: float = 0.0    # s rms, ring period jitter (white FM)
     ref_jitter: float = 0.0     # s rms, reference edge jitter
     seed: int = 1
     fine_bits: int = FINE_BITS  # 0 for the 10-bit DAC word of the first cut
-    line_pole: float = 0.0      # Hz, the ring's line filters, open once ki_track is in force; 0 for none
+    line_pole: float = 0.0      # Hz, the ring's line filters, open while lock is flagged; 0 for none
     line_fast: float = 0.0      # share of a tuning-current change that reaches the ring past the filters
     fine_fast: float = 0.0      # fine current's fast path past the filters, as a share of its full gain
 
@@ -215,9 +216,11 @@ class Params:
         self.bb_offset = _finite("bb_offset", self.bb_offset)
         for name in ("ki_pull", "ki_track"):
             setattr(self, name, ki_checked(name, getattr(self, name)))
-        if int(self.pull_in_cycles) != self.pull_in_cycles or self.pull_in_cycles < 0:
-            raise ValueError(f"pull_in_cycles must be a count, got {self.pull_in_cycles!r}")
-        self.pull_in_cycles = int(self.pull_in_cycles)
+        for name in ("balance_window", "far_window"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or int(value) != value or not 0 <= value <= 15:
+                raise ValueError(f"{name} must be a 4-bit register value, got {value!r}")
+            setattr(self, name, int(value))
         self.integral = bool(self.integral)
         self.ring_jitter = _nonnegative("ring_jitter", self.ring_jitter)
         self.ref_jitter = _nonnegative("ref_jitter", self.ref_jitter)

@@ -165,7 +165,7 @@ def test_garbled_lines_raise():
     assert integral.line_share(freq, 0.0, 0.027, lines_open=False)[0] == 1.0
     with pytest.raises(ValueError):
         integral.margins(nominal(), 0.0035)
-    assert integral.margins(nominal(), 0.05, lines_open=False).margin > 80
+    assert integral.margins(nominal(ki_track=1 / 64), 0.05, lines_open=False).margin > 80
 
 
 def test_garbled_loop_inputs_raise():

@@ -54,7 +54,7 @@ def test_half_cycle_approximation_overstates_bandwidth():
 
 
 def test_integral_corner_adds_peaking():
-    params = nominal()
+    params = nominal(ki_track=1 / 64)
     without = linear.figures(params)
     gain = linear.bang_bang_gain(0.005, params.n_div)
     with_integral = linear.figures(params, bb_gain=gain)
@@ -273,8 +273,107 @@ def test_open_filters_leave_the_crossover_and_slow_the_integral_path():
 
 
 def test_model_with_open_filters_still_locks_and_holds_its_code():
-    params = nominal(pull_in_cycles=2000, line_pole=800.0, line_fast=0.04, fine_fast=0.96)
+    params = nominal(line_pole=800.0, line_fast=0.04, fine_fast=0.96)
     state = loop.State(level=int(round((params.ring.lock_code(params.f_out) + 40) * 1024)))
     run = loop.simulate(params, 12000, state=state)
     assert run.slips == 0
+    assert run.locked[-2000:].all()
     assert np.max(np.abs(run.error_ui[-2000:])) < 0.05
+
+
+# LOCK DETECTOR
+
+def windows(early_counts, edges=None):
+    """Early bits and divider edges a cycle for windows with the given early counts."""
+    edges = [loop.WINDOW] * len(early_counts) if edges is None else edges
+    early, per_cycle = [], []
+    for count, total in zip(early_counts, edges):
+        early += [1] * count + [0] * (loop.WINDOW - count)
+        cycle = [1] * loop.WINDOW
+        if total < loop.WINDOW:
+            cycle[10:10 + loop.WINDOW - total] = [0] * (loop.WINDOW - total)
+        elif total > loop.WINDOW:
+            cycle[10:10 + total - loop.WINDOW] = [2] * (total - loop.WINDOW)
+        per_cycle += cycle
+    return np.array(early), np.array(per_cycle)
+
+
+def window_flags(flags):
+    return flags.reshape(-1, loop.WINDOW)[:, -1]
+
+
+def test_detector_declares_after_two_exact_balanced_windows():
+    early, edges = windows([32] * 5)
+    # the first window after the release is not judged
+    assert list(window_flags(loop.lock_flags(early, edges))) == [0, 0, 1, 1, 1]
+
+
+def test_detector_balance_and_far_tests_fail_at_reset_values():
+    early, edges = windows([42] * 5)
+    assert not loop.lock_flags(early, edges).any()
+    early, edges = windows([40] * 5)
+    assert loop.lock_flags(early, edges)[-1] == 1
+    early, edges = windows([62] * (loop.LOSS_WINDOWS - 1) + [32])
+    assert loop.lock_flags(early, edges, locked=True).all()
+    early, edges = windows([62] * loop.LOSS_WINDOWS)
+    assert window_flags(loop.lock_flags(early, edges, locked=True))[-1] == 0
+    early, edges = windows([1] * loop.LOSS_WINDOWS)
+    assert window_flags(loop.lock_flags(early, edges, locked=True))[-1] == 0
+
+
+def test_detector_keeps_lock_on_a_window_off_balance_and_drops_on_a_slip():
+    early, edges = windows([32, 52, 12, 32])
+    assert loop.lock_flags(early, edges, locked=True).all()
+    for missing in (63, 65):
+        early, edges = windows([32, 32, 32], [64, missing, 64])
+        assert list(window_flags(loop.lock_flags(early, edges, locked=True))) == [1, 0, 0]
+
+
+def test_detector_never_declares_a_slipping_loop():
+    early, edges = windows([32, 30, 34, 32, 31, 33] * 4, [63, 64, 63, 64, 63, 64] * 4)
+    assert not loop.lock_flags(early, edges).any()
+
+
+def test_detector_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        loop.lock_flags([0, 2], [1, 1])
+    with pytest.raises(ValueError):
+        loop.lock_flags([0, 1], [1])
+    with pytest.raises(ValueError):
+        loop.lock_flags([0, 1], [1, -1])
+
+
+def test_slips_steer_the_pull_in_of_a_ring_beyond_the_fine_input():
+    # a narrow fine input, so the pump alone cannot hold the slow ring
+    params = nominal(i_fine0=5e-6, line_pole=122.0, line_fast=0.027, fine_fast=1.0)
+    code = params.ring.lock_code(params.f_out)
+    drift = (np.array([0.0, 1.0]), np.full(2, 0.95))
+    steered = loop.simulate(params, 12000, state=loop.State(level=round(code) << 10), drift=drift)
+    assert steered.slips > 0
+    assert steered.locked[-2000:].all()
+    assert np.max(np.abs(np.diff(steered.error_ui[-2000:]))) < 0.05
+    assert steered.code[-1] > code + 100
+
+
+def test_shorting_the_lines_loads_the_level_the_ring_sees():
+    params = nominal(line_pole=121.4, line_fast=1 / 32, fine_fast=1.0)
+    state = loop.State(level=int(round(params.ring.lock_code(params.f_out) * 1024)), locked=True)
+    cycles, drop = 120000, 100000
+    drift = (np.array([0.0, cycles / params.f_ref]), np.array([1.0, 0.985]))
+    held = loop.simulate(params, cycles, state=state, drift=drift, unlock=(drop, 128))
+    plain = loop.simulate(params, cycles, state=state, drift=drift)
+    assert held.drops == 0 and plain.drops == 0
+    assert held.locked[drop - 1] == 1 and held.locked[drop] == 0 and held.locked[-1] == 1
+    # the code led the lines by many codes and fell back at the short, while the ring did not step
+    assert plain.code[drop + 5] - held.code[drop + 5] > 20
+    jump = np.max(np.abs(np.diff(held.frequency[drop - 10:drop + 10]))) / held.frequency[drop]
+    assert jump < 3e-4
+    assert np.max(np.abs(held.error_ui[drop:])) < 0.05
+
+
+def test_unlock_needs_a_first_cycle_and_a_count():
+    params = nominal()
+    with pytest.raises(ValueError):
+        loop.simulate(params, 100, unlock=(10,))
+    with pytest.raises(ValueError):
+        loop.simulate(params, 100, unlock=(-1, 5))
