@@ -4,8 +4,9 @@ VPY := $(VENV)/bin/python
 CORNER ?= tt
 # Runs that signoff sim starts at once; each bench starts two ngspice of its own
 JOBS ?= 1
-RTL := rtl/rentrack_integral.sv rtl/rentrack_logic.sv rtl/rentrack_loop_logic.sv
-LOGIC := rtl/rentrack_integral.sv rtl/rentrack_logic.sv
+LOGIC := rtl/rentrack_integral.sv rtl/rentrack_band_search.sv rtl/rentrack_drift.sv rtl/rentrack_registers.sv \
+	rtl/rentrack_lock_detect.sv rtl/rentrack_line_control.sv rtl/rentrack_sequencer.sv rtl/rentrack_logic.sv
+RTL := rtl/rentrack_integral.sv rtl/rentrack_lock_detect.sv rtl/rentrack_line_control.sv rtl/rentrack_loop_logic.sv
 
 .PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings isf-reference signoff sim test sizing clean
 

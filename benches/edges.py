@@ -40,7 +40,7 @@ BLOCKS = ("rentrack_pfd", "rentrack_cp", "rentrack_bbpd", "rentrack_swallow", "r
 TOP_CELL = "rentrack_edges"
 TOP_PORTS = ("ref_src", "pd_en", "div_rst", "s0", "s1", "s2", "fvc_en", "pout", "irep", "vmid", "vdd", "vss")
 KEPT = ("xref1", "xref2", "xref3", "xk_pd_en", "xk_div_rst", "xk_s0", "xk_s1", "xk_s2", "xk_fvc_en",
-        "xpfd", "xcp", "xbbpd", "xearly", "xswal")
+        "xpfd", "xcp", "xbbpd", "xearly", "xswal", "xdivlog")
 PROBE_PORTS = ("probe_in", "probe_inb", "probe_out")
 FET = re.compile(r"sky130_fd_pr__(special_)?[np]fet", re.I)
 

@@ -24,9 +24,9 @@ from model.loop import _NODES, _WEIGHTS, _advance, _crossing, _current, ring_tab
 SHORTED = (0.0, 0.0, 0.0, 0.0)
 
 ROOT = common.ROOT
-RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv"]
-RESET_SOURCES = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
-                 ROOT / "rtl" / "rentrack_logic.sv", ROOT / "tests" / "rtl" / "tb_rentrack_reset.sv"]
+RTL = [ROOT / "rtl" / f"rentrack_{name}.sv" for name in ("integral", "band_search", "drift", "registers",
+                                                          "lock_detect", "line_control", "sequencer", "logic")]
+RESET_SOURCES = [*RTL, ROOT / "rtl" / "rentrack_loop_logic.sv", ROOT / "tests" / "rtl" / "tb_rentrack_reset.sv"]
 
 # LOOP MODEL SETTINGS
 F_REF = 40e6
@@ -73,7 +73,7 @@ ENABLE = 0x01
 STANDBY = 0x02
 
 OUTPUT_FIELDS = ("band", "code", "fine", "thermometer_ok", "swallow", "bias_enable", "fast_start", "ring_enable",
-                 "divider_reset", "loop_enable", "fvc_enable", "fvc_start", "read_data", "ki_shift")
+                 "divider_reset", "loop_enable", "fvc_enable", "fvc_start", "read_data", "ki_shift", "line_short")
 OUTPUT_LINE = re.compile(r"^@ (.*)$")
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)\s*$", re.M)
 CHECKS_LINE = re.compile(r"^reset_checks = (\d+)\s*$", re.M)
@@ -97,6 +97,7 @@ class Outputs:
     fvc_start: int
     read_data: int
     ki_shift: int
+    line_short: int
     known: bool
 
 
@@ -203,7 +204,7 @@ def temperature_factor(temp):
 
 
 S_TIME, S_PHASE, S_THRESHOLD, S_VP, S_IUP, S_IDOWN, S_RESET, S_TOTAL, S_LAST = range(9)
-I_UP, I_DOWN, I_SLIPS, I_EDGES, I_STARTED = range(5)
+I_UP, I_DOWN, I_SLIPS, I_EDGES, I_STARTED, I_FALL_EDGES = range(6)
 
 
 @numba.njit(cache=False)
@@ -306,6 +307,7 @@ def _cycle(fs, flags, t_fall, t_next, word_old, word_new, scale, n_old, n_new,
     running = ring_new and divider_new
     _run_to(t_fall, fs, flags, word_old, scale, n_new, ring_new, running, loop_new,
             r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights)
+    flags[I_FALL_EDGES] = flags[I_EDGES]
     _run_to(t_next, fs, flags, word_new, scale, n_new, ring_new, running, loop_new,
             r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights)
     return early, error
@@ -328,7 +330,8 @@ class LoopModel:
         self.factor = 1.0
         self.divider_held = False
         self.fs = np.array([0.0, 0.0, 16.0, 0.0, 0.0, 0.0, math.inf, 0.0, 0.0])
-        self.flags = np.zeros(5, dtype=np.int64)
+        self.flags = np.zeros(6, dtype=np.int64)
+        self.edges_sent = 0
         self.time = 0.0
         self.word = FINE_STEPS * MID_CODE
         self.n_div = 16
@@ -368,6 +371,17 @@ class LoopModel:
         self.running = ring_on and divider_on
         self.loop = loop_on
         return early, error
+
+    def new_edges(self):
+        """Divider edges up to the last falling edge since the last call, modulo four.
+
+        The lock detector samples its count on the falling edge, half a period from the
+        divider edges in lock, so the edges are split there, not at the rising edge they
+        straddle. Its counter has two bits, so four edges leave it as none do.
+        """
+        count = int(self.flags[I_FALL_EDGES])
+        edges, self.edges_sent = count - self.edges_sent, count
+        return edges % 4
 
     @property
     def total_cycles(self):
@@ -429,11 +443,12 @@ module logic_harness;
   localparam integer STDIN = 32'h8000_0000;
 
   logic        ref_clk = 1'b1;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        write = 1'b0;
   logic [3:0]  address = 4'd5;
   logic [7:0]  write_data = 8'd0;
   logic        early = 1'b0;
+  logic        div = 1'b0;
   logic        faster = 1'b0;
   logic        done = 1'b0;
   wire  [7:0]  read_data;
@@ -442,7 +457,7 @@ module logic_harness;
   wire  [4:0]  bin;
   wire  [2:0]  fine;
   wire  [2:0]  swallow;
-  wire         bias_enable, fast_start, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start;
+  wire         bias_enable, fast_start, ring_enable, divider_reset, loop_enable, fvc_enable, fvc_start, line_short;
 
   rentrack_logic dut (
     .\ref (ref_clk),
@@ -452,6 +467,7 @@ module logic_harness;
     .write_data(write_data),
     .read_data(read_data),
     .early(early),
+    .div(div),
     .faster(faster),
     .done(done),
     .band(band),
@@ -465,29 +481,33 @@ module logic_harness;
     .divider_reset(divider_reset),
     .loop_enable(loop_enable),
     .fvc_enable(fvc_enable),
-    .fvc_start(fvc_start)
+    .fvc_start(fvc_start),
+    .line_short(line_short)
   );
 
   integer fields, command;
-  integer next_rst_n, next_write, next_address, next_data, next_early, next_faster, next_done;
+  integer next_rst_n, next_write, next_address, next_data, next_early, next_faster, next_done, div_edges;
   integer ones;
   logic thermometer_ok;
 
   // The model answers after each falling edge; its inputs change 1 ns later and hold
-  // over the next rising edge.
+  // over the next rising edge. Its divider edges follow as pulses of 2 ns high and 1 ns low.
+  // The reset falls before the first clock edge, since the divider's edge counter, clocked by
+  // div alone, leaves its unknown state only on that edge.
   initial begin
-    #2.5 ref_clk = 1'b0;
+    #0.5 rst_n = 1'b0;
+    #2 ref_clk = 1'b0;
     forever begin
       #1;
       ones = $countones(therm);
       thermometer_ok = (^therm !== 1'bx) && (therm == (31'h7fff_ffff >> (31 - ones)));
-      $display("@ %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+      $display("@ %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                band, 32 * ones + bin, fine, thermometer_ok, swallow, bias_enable, fast_start, ring_enable,
-               divider_reset, loop_enable, fvc_enable, fvc_start, read_data, dut.integral.ki_shift);
+               divider_reset, loop_enable, fvc_enable, fvc_start, read_data, dut.integral.ki_shift, line_short);
       $fflush();
-      fields = $fscanf(STDIN, "%d %d %d %d %d %d %d %d", command, next_rst_n, next_write,
-                       next_address, next_data, next_early, next_faster, next_done);
-      if (fields != 8 || command != 1)
+      fields = $fscanf(STDIN, "%d %d %d %d %d %d %d %d %d", command, next_rst_n, next_write,
+                       next_address, next_data, next_early, next_faster, next_done, div_edges);
+      if (fields != 9 || command != 1 || div_edges < 0 || div_edges > 3)
         $finish;
       rst_n = next_rst_n[0];
       write = next_write[0];
@@ -496,7 +516,13 @@ module logic_harness;
       early = next_early[0];
       faster = next_faster[0];
       done = next_done[0];
-      #11.5 ref_clk = 1'b1;
+      #1;
+      repeat (div_edges) begin
+        div = 1'b1;
+        #2 div = 1'b0;
+        #1;
+      end
+      #(10.5 - 3 * div_edges) ref_clk = 1'b1;
       #12.5 ref_clk = 1'b0;
     end
   end
@@ -541,7 +567,7 @@ class Harness:
     def close(self):
         if self.process.poll() is None:
             try:
-                self.process.stdin.write("0 0 0 0 0 0 0 0\n")
+                self.process.stdin.write("0 0 0 0 0 0 0 0 0\n")
                 self.process.stdin.flush()
                 self.process.stdin.close()
             except BrokenPipeError:
@@ -593,7 +619,8 @@ class Bench:
             address, data = self.pending_write
             write = 1
             self.pending_write = None
-        self.harness.send((self.rst_n, write, address, data, self.early, self.fvc.faster, self.fvc.done))
+        self.harness.send((self.rst_n, write, address, data, self.early, self.fvc.faster, self.fvc.done,
+                           self.loop.new_edges()))
         self.cycle_count += 1
         self.total_cycles += 1
         self.out = self.harness.read()

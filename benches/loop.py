@@ -49,8 +49,9 @@ PLACE_EDGE = 2              # the reference is placed on the divider's third edg
 RELEASE_AFTER = 2e-9        # the pump and logic are released this long after the divider edge that anchors the run
 CLOSED_CYCLES = TRANSISTOR_CYCLES + 0.6  # the transistor run's closed part, in reference periods
 
-RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv", ROOT / "rtl" / "rentrack_loop_logic.sv",
-       ROOT / "benches" / "loop_probe.sv"]
+LOOP_LOGIC = ROOT / "rtl" / "rentrack_loop_logic.sv"
+RTL = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_lock_detect.sv",
+       ROOT / "rtl" / "rentrack_line_control.sv", LOOP_LOGIC, ROOT / "benches" / "loop_probe.sv"]
 TOP = ROOT / "cells" / "rentrack.spice"
 
 
@@ -289,7 +290,7 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
         "* DEVICE UNDER TEST",
         "Xdut ref_in ref_logic en fast_start line_short pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2",
         "+ " + " ".join(f"t{i}" for i in range(31)),
-        "+ " + " ".join(f"d{i}" for i in range(5)) + f" f0 f1 f2 early faster done clk_out vdd 0 {top_name}",
+        "+ " + " ".join(f"d{i}" for i in range(5)) + f" f0 f1 f2 early faster done div_logic clk_out vdd 0 {top_name}",
         "",
         "* REFERENCE, 100 ohm source with 80 ps edges",
         f"Vref ref_src 0 PWL({ref_pwl(ref_edges, vdd, stop)})",
@@ -321,9 +322,9 @@ def deck(corner, top_name, band, code, ref_edges, release, stop, step, vvp, extr
     lines += [
         "",
         "* LOGIC: the integral path through d_cosim, released with the pump",
-        "Ain [ref_logic rst_n early] [ref_d rst_n_d early_d] logic_in",
+        "Ain [ref_logic rst_n early div_logic] [ref_d rst_n_d early_d div_d] logic_in",
         f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
-        "Alogic [ref_d rst_n_d early_d]",
+        "Alogic [ref_d rst_n_d early_d div_d]",
         "+ [" + " ".join(logic_d) + "] loop_logic",
         f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=10p',
         "Aout [" + " ".join(logic_d) + "]",
@@ -385,7 +386,7 @@ def read_data(path, probes):
     return data
 
 
-def track_shift(path=RTL[2]):
+def track_shift(path=LOOP_LOGIC):
     """The loop logic's Ki shift once lock is flagged."""
     found = re.search(r"parameter int TRACK_SHIFT = (\d+)", Path(path).read_text())
     if not found:

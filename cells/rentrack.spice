@@ -1,6 +1,6 @@
 .subckt rentrack ref_in ref_logic en fast_start line_short pd_en div_rst fvc_en fvc_start b0 b1 b2 b3 s0 s1 s2 t0 t1 t2 t3
 + t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26
-+ t27 t28 t29 t30 d0 d1 d2 d3 d4 f0 f1 f2 early faster done clk_out vdd vss
++ t27 t28 t29 t30 d0 d1 d2 d3 d4 f0 f1 f2 early faster done div_logic clk_out vdd vss
 
 * REFERENCE BUFFER
 Xref1 ref_in vss vss vdd vdd ref_n sky130_fd_sc_hd__clkinv_4
@@ -81,6 +81,7 @@ Xearly early_i vss vss vdd vdd early sky130_fd_sc_hd__buf_2 $ to the logic
 * DIVIDER
 Xpre ck_div mc pout vdd vss rentrack_prescaler
 Xswal pout s0_k s1_k s2_k div_rst_k div mc vdd vss rentrack_swallow
+Xdivlog div vss vss vdd vdd div_logic sky130_fd_sc_hd__buf_2 $ to the logic's lock detector
 
 * FREQUENCY ACQUISITION
 Xfvc ref div fvc_start_k fvc_en_k ibias_fvc faster_i done_i vdd vss rentrack_fvc

@@ -6,7 +6,10 @@ export DESIGN_NAME = rentrack_logic
 export DESIGN_NICKNAME = rentrack_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/rentrack_integral.sv $(PROJECT_ROOT)/rtl/rentrack_logic.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/rentrack_integral.sv $(PROJECT_ROOT)/rtl/rentrack_band_search.sv \
+	$(PROJECT_ROOT)/rtl/rentrack_drift.sv $(PROJECT_ROOT)/rtl/rentrack_registers.sv \
+	$(PROJECT_ROOT)/rtl/rentrack_lock_detect.sv $(PROJECT_ROOT)/rtl/rentrack_line_control.sv \
+	$(PROJECT_ROOT)/rtl/rentrack_sequencer.sv $(PROJECT_ROOT)/rtl/rentrack_logic.sv
 export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc

@@ -1,4 +1,4 @@
-// Loop logic for the transistor loop bench: fixed band, the integral path and its lock detector.
+// Loop logic for the transistor loop bench: fixed band, the integral path, lock detector and line control.
 `timescale 1ns / 1ps
 
 // ref is a SystemVerilog keyword, so that port is an escaped identifier.
@@ -11,6 +11,7 @@ module rentrack_loop_logic #(
   input  logic        \ref ,
   input  logic        rst_n,
   input  logic        early,
+  input  logic        div,
   output logic [3:0]  band,
   output logic [30:0] therm,
   output logic [4:0]  bin,
@@ -28,6 +29,8 @@ module rentrack_loop_logic #(
   logic [9:0] code;
   logic locked;
   logic lock_lost;
+  logic dropping;
+  logic [19:0] seen_level;
 
   rentrack_integral #(
     .RESET_CODE(PRESET_CODE)
@@ -37,8 +40,8 @@ module rentrack_loop_logic #(
     .early(early),
     .hold(1'b0),
     .ki_shift(locked ? TRACK_BITS : SHIFT_BITS),
-    .load(1'b0),
-    .load_level(20'd0),
+    .load(dropping),
+    .load_level(seen_level),
     .level(level),
     .code(code),
     .therm(therm),
@@ -47,19 +50,30 @@ module rentrack_loop_logic #(
   );
 
   // LOCK
-  // The logic's reset windows: early count within 8 of half, code spread within 4.
+  // The logic's reset windows: early count within 8 of half to declare, within 4 of an end to lose.
   rentrack_lock_detect lock_detect (
     .ref_clk(\ref ),
     .rst_n(rst_n),
     .active(1'b1),
     .early(early),
-    .code(level[19:10]),
+    .div(div),
     .balance_window(4'd8),
-    .spread_window(4'd4),
+    .far_window(4'd4),
     .locked(locked),
-    .lock_lost(lock_lost)
+    .lock_lost(lock_lost),
+    .dropping(dropping)
   );
 
-  assign line_short = !locked;
+  // LINE FILTERS
+  rentrack_line_control #(
+    .RESET_CODE(PRESET_CODE)
+  ) line_control (
+    .ref_clk(\ref ),
+    .rst_n(rst_n),
+    .locked(locked),
+    .level(level),
+    .line_short(line_short),
+    .seen_level(seen_level)
+  );
 
 endmodule

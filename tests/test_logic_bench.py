@@ -22,10 +22,10 @@ def test_harness_lines():
     out = logic.parse_outputs(lines[0])
     assert (out.band, out.code, out.fine, out.swallow, out.divider_reset, out.read_data, out.known) == (
         8, 512, 3, 4, 1, 32, True)
-    assert (out.fast_start, out.ki_shift) == (0, 4)
+    assert (out.fast_start, out.ki_shift, out.line_short) == (0, 4, 1)
     unknown = logic.parse_outputs(lines[1])
     assert unknown.band == -1 and unknown.fast_start == -1 and unknown.read_data == -1 and not unknown.known
-    for line in lines[2:] + ["8 512 3 1 4 0 0 0 1 0 0 0 32 4", ""]:
+    for line in lines[2:] + ["8 512 3 1 4 0 0 0 1 0 0 0 32 4 1", ""]:
         with pytest.raises(common.BenchError):
             logic.parse_outputs(line)
 
@@ -96,7 +96,7 @@ def test_band_plan():
 def running(band=8, code=512, loop=0, fine=0):
     return logic.Outputs(band=band, code=code, fine=fine, thermometer_ok=1, swallow=4, bias_enable=1, fast_start=0,
                          ring_enable=1, divider_reset=0, loop_enable=loop, fvc_enable=0, fvc_start=0, read_data=0,
-                         ki_shift=4, known=True)
+                         ki_shift=4, line_short=1, known=True)
 
 
 def test_open_loop_frequency_and_edges():
@@ -142,12 +142,14 @@ def test_closed_loop_settles_on_the_needed_code():
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 
 
-def broken_rtl(tmp_path, monkeypatch, old, new):
-    source = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+def broken_rtl(tmp_path, monkeypatch, name, old, new):
+    """The harness's sources with one line of rtl/name edited."""
+    source = (ROOT / "rtl" / name).read_text()
     assert source.count(old) == 1
-    broken = tmp_path / "rentrack_logic.sv"
+    assert name in [path.name for path in logic.RTL]
+    broken = tmp_path / name
     broken.write_text(source.replace(old, new))
-    monkeypatch.setattr(logic, "RTL", [ROOT / "rtl" / "rentrack_integral.sv", broken])
+    monkeypatch.setattr(logic, "RTL", [broken if path.name == name else path for path in logic.RTL])
 
 
 @needs_icarus
@@ -156,7 +158,7 @@ def test_registers_case_passes_and_catches_a_fault(tmp_path, monkeypatch):
     name, passed, lines, cycles = logic.run_worker(tmp_path / "good", ["registers"])[0]
     assert passed, lines
 
-    broken_rtl(tmp_path, monkeypatch, "write_data >= 8'd13 && write_data <= 8'd18",
+    broken_rtl(tmp_path, monkeypatch, "rentrack_registers.sv", "write_data >= 8'd13 && write_data <= 8'd18",
                "write_data >= 8'd13 && write_data <= 8'd19")
     name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", ["registers"])[0]
     assert not passed
@@ -180,7 +182,7 @@ def test_wake_cases_pass(tmp_path):
     ("cold_wake", "if (1'b1) begin", "bias to ring 0 cycles, not 480"),
 ])
 def test_wake_cases_catch_the_wrong_path(tmp_path, monkeypatch, case, new, message):
-    broken_rtl(tmp_path, monkeypatch, "if (codes_valid && !divide_written) begin", new)
+    broken_rtl(tmp_path, monkeypatch, "rentrack_sequencer.sv", "if (codes_valid && !divide_written) begin", new)
     name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", [case])[0]
     assert not passed
     assert message in lines[0]
@@ -220,17 +222,57 @@ def test_fast_start_case_passes(tmp_path):
      "fast_start high 12 cycles on the short wake"),
 ])
 def test_fast_start_case_catches_a_fault(tmp_path, monkeypatch, old, new, message):
-    broken_rtl(tmp_path, monkeypatch, old, new)
+    broken_rtl(tmp_path, monkeypatch, "rentrack_sequencer.sv", old, new)
     name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", ["fast_start"])[0]
     assert not passed
     assert message in lines[0]
 
 
 def test_sequencer_waits_follow_the_rtl():
-    text = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    text = (ROOT / "rtl" / "rentrack_sequencer.sv").read_text()
     header = text[text.index("module rentrack_sequencer #("):]
     header = header[:header.index(") (")]
     values = {name: int(value) for name, value in re.findall(r"parameter int (\w+) = (\d+)", header)}
     assert values["BIAS_CYCLES"] == logic.BIAS_CYCLES
     assert values["FAST_START_CYCLES"] == logic.FAST_START_CYCLES
     assert values["RING_CYCLES"] == logic.RING_CYCLES
+
+
+# DIVIDER EDGES FOR THE LOCK DETECTOR
+
+def test_new_edges_counts_to_the_falling_edge_modulo_four():
+    model = logic.LoopModel()
+    model.flags[logic.I_EDGES] = 9
+    model.flags[logic.I_FALL_EDGES] = 5
+    assert model.new_edges() == 1
+    model.flags[logic.I_FALL_EDGES] = 7
+    assert model.new_edges() == 2
+    assert model.new_edges() == 0
+    model.reset()
+    assert model.new_edges() == 0
+
+
+def test_new_edges_follow_the_divider():
+    model = logic.LoopModel()
+    model.reset()
+    sent = []
+    for _ in range(200):
+        model.step(running(band=9), 16)
+        sent.append(model.new_edges())
+    assert set(sent) <= {0, 1, 2}
+    assert sum(sent) == pytest.approx(200 * 1.07, abs=2)
+    assert sum(sent) <= int(model.flags[logic.I_EDGES])
+
+
+@needs_icarus
+def test_harness_refuses_four_divider_edges(tmp_path):
+    harness = logic.Harness(tmp_path)
+    try:
+        assert harness.read() is not None
+        harness.send((0, 0, 5, 0, 0, 0, 0, 3))
+        assert harness.read() is not None
+        harness.send((0, 0, 5, 0, 0, 0, 0, 4))
+        with pytest.raises(common.BenchError):
+            harness.read()
+    finally:
+        harness.close()

@@ -218,7 +218,7 @@ def test_code_bits_known_answer():
 
 
 def sequencer_parameters():
-    text = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    text = (ROOT / "rtl" / "rentrack_sequencer.sv").read_text()
     header = re.search(r"module rentrack_sequencer #\((.*?)\) \(", text, re.S)
     if header is None:
         raise ValueError("no rentrack_sequencer parameter list")
@@ -448,7 +448,7 @@ def test_ring_rows_refuse_a_missing_point_or_restart():
 
 
 def test_ki_follows_the_rtl_reset():
-    text = (ROOT / "rtl" / "rentrack_logic.sv").read_text()
+    text = (ROOT / "rtl" / "rentrack_registers.sv").read_text()
     pull = re.search(r"pull_in_shift <= 4'd(\d+);", text)
     track = re.search(r"tracking_shift <= 4'd(\d+);", text)
     assert pull is not None and track is not None

@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import common  # noqa: E402
 
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
-SOURCES = [ROOT / "rtl" / "rentrack_integral.sv", ROOT / "rtl" / "rentrack_logic.sv", ROOT / "rtl" / "rentrack_loop_logic.sv"]
+SOURCES = [ROOT / "rtl" / name for name in ("rentrack_integral.sv", "rentrack_lock_detect.sv", "rentrack_line_control.sv",
+                                           "rentrack_loop_logic.sv")]
 
 
 def main():

@@ -19,13 +19,16 @@ Vrst rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Xrst rst vss vss vdd vdd rst_n sky130_fd_sc_hd__inv_2
 Vearly_n early_n 0 pwl(0 {vdd} 230n {vdd} 230.1n 0)
 Xearly early_n vss vss vdd vdd early sky130_fd_sc_hd__inv_2
+* div stays low, so the lock detector counts no divider edge.
+Vdiv_n div_n 0 {vdd}
+Xdiv div_n vss vss vdd vdd div sky130_fd_sc_hd__inv_2
 
 * LOGIC
-Ain [ref rst_n early] [ref_d rst_n_d early_d] logic_in
+Ain [ref rst_n early div] [ref_d rst_n_d early_d div_d] logic_in
 .model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * Vector ports map most significant bit first, in the module's port order.
-Alogic [ref_d rst_n_d early_d]
+Alogic [ref_d rst_n_d early_d div_d]
 + [band3_d band2_d band1_d band0_d
 + therm30_d therm29_d therm28_d therm27_d therm26_d therm25_d therm24_d therm23_d therm22_d therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d
 + bin4_d bin3_d bin2_d bin1_d bin0_d

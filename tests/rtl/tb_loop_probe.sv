@@ -6,6 +6,7 @@ module tb_loop_probe;
   logic ref_clk = 1'b1;
   logic rst_n = 1'b0;
   logic early = 1'b0;
+  logic div = 1'b0;
   logic [3:0] band;
   logic [30:0] therm;
   logic [4:0] bin;
@@ -15,6 +16,7 @@ module tb_loop_probe;
     .\ref (ref_clk),
     .rst_n(rst_n),
     .early(early),
+    .div(div),
     .band(band),
     .therm(therm),
     .bin(bin),

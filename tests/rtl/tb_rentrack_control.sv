@@ -1,4 +1,4 @@
-// Self-checking testbench of the registers, the drift flag and the lock detector.
+// Self-checking testbench of the registers and the drift flag.
 `timescale 1ns / 1ps
 
 module tb_rentrack_control;
@@ -28,9 +28,11 @@ module tb_rentrack_control;
   wire        enable, standby, hold, band_override;
   wire  [3:0] override_band;
   wire  [4:0] divide;
-  wire  [3:0] pull_in_shift, tracking_shift, balance_window, spread_window;
+  wire  [3:0] pull_in_shift, tracking_shift, balance_window, far_window;
   wire        divide_written;
   wire        refused;
+  wire        lost;
+  logic       lock_lost = 1'b0;
   logic [7:0] status_in = 8'd0;
   logic [3:0] band_in = 4'd0;
   logic [9:0] code_in = 10'd0;
@@ -51,9 +53,10 @@ module tb_rentrack_control;
     .pull_in_shift(pull_in_shift),
     .tracking_shift(tracking_shift),
     .balance_window(balance_window),
-    .spread_window(spread_window),
+    .far_window(far_window),
     .divide_written(divide_written),
     .locked(status_in[0]),
+    .lock_lost(lock_lost),
     .cal_fail(status_in[1]),
     .timed_out(status_in[2]),
     .drift(status_in[3]),
@@ -61,7 +64,8 @@ module tb_rentrack_control;
     .busy(status_in[6]),
     .band(band_in),
     .code(code_in),
-    .refused(refused)
+    .refused(refused),
+    .lost(lost)
   );
 
   int divide_pulses = 0;
@@ -83,41 +87,6 @@ module tb_rentrack_control;
     @(negedge ref_clk);
     address = where;
     #1 value = read_data;
-  endtask
-
-  // LOCK DETECTOR
-  logic       active = 1'b0;
-  logic       early = 1'b0;
-  logic [9:0] lock_code = 10'd512;
-  logic [3:0] balance = 4'd8;
-  logic [3:0] spread = 4'd4;
-  wire        locked;
-  wire        lock_lost;
-  int lost_pulses = 0;
-
-  rentrack_lock_detect lock_detect (
-    .ref_clk(ref_clk),
-    .rst_n(rst_n),
-    .active(active),
-    .early(early),
-    .code(lock_code),
-    .balance_window(balance),
-    .spread_window(spread),
-    .locked(locked),
-    .lock_lost(lock_lost)
-  );
-
-  always @(posedge ref_clk)
-    if (lock_lost === 1'b1)
-      lost_pulses++;
-
-  // early pattern: period cycles long, ones of them high
-  task automatic pattern(input int count, input int period, input int ones, input int code_swing);
-    for (int i = 0; i < count; i++) begin
-      @(negedge ref_clk);
-      early = (i % period) < ones;
-      lock_code = 10'd512 + ((i % 2) ? code_swing : 0);
-    end
   endtask
 
   // CASES
@@ -143,6 +112,10 @@ module tb_rentrack_control;
     check(value === 8'd16, "N resets to 16");
     bus_read(4'd2, value);
     check(value === 8'h64, "Ki resets to 1/16 pull-in, 1/64 tracking");
+    bus_read(4'd3, value);
+    check(value === 8'h48 && far_window === 4'd4 && balance_window === 4'd8, "lock windows reset to far 4, balance 8");
+    bus_read(4'd5, value);
+    check(value === 8'h00 && !lost, "status clear after reset");
     check(!refused, "no refusal after reset");
 
     // N in range is taken, every one of them
@@ -188,7 +161,9 @@ module tb_rentrack_control;
     bus_write(4'd0, 8'h0d);
     check(enable && !standby && hold && band_override, "control bits");
     bus_write(4'd3, 8'h5c);
-    check(balance_window === 4'hc && spread_window === 4'h5, "lock windows");
+    check(balance_window === 4'hc && far_window === 4'h5, "lock windows");
+    bus_read(4'd3, value);
+    check(value === 8'h5c, "lock windows readback");
     bus_write(4'd4, 8'h03);
     check(override_band === 4'd3, "override band");
 
@@ -205,37 +180,33 @@ module tb_rentrack_control;
     bus_read(4'd8, value);
     check(value === 8'(677 & 3), "code readback, low bits");
 
-    // lock: alternating early and a still code lock after two windows
-    active = 1'b1;
-    pattern(100, 2, 1, 0);
-    check(!locked, "no lock after one window");
-    pattern(100, 2, 1, 0);
-    check(locked === 1'b1, "lock after two balanced windows");
-
-    // loss of lock: early stuck high for two windows
-    pattern(64, 1, 1, 0);
-    check(locked === 1'b1, "lock kept through one bad window");
-    pattern(100, 1, 1, 0);
-    check(!locked && lost_pulses == 1, "lock lost after two bad windows");
-
-    // imbalance just inside and just outside the window (8 of 64)
-    pattern(256, 64, 32 + 8, 0);
-    check(locked === 1'b1, "imbalance of 8 locks");
-    pattern(256, 64, 32 + 9, 0);
-    check(!locked, "imbalance of 9 loses lock");
-
-    // code spread just inside and just outside the window (4 codes)
-    pattern(256, 2, 1, 4);
-    check(locked === 1'b1, "spread of 4 locks");
-    pattern(256, 2, 1, 5);
-    check(!locked && lost_pulses == 3, "spread of 5 loses lock");
-
-    // inactive clears lock
-    pattern(256, 2, 1, 0);
-    check(locked === 1'b1, "relock");
-    active = 1'b0;
+    // lost: set by a loss pulse, kept, cleared by bit 7 alone
     @(negedge ref_clk);
-    check(!locked && lost_pulses == 3, "inactive clears lock without a loss pulse");
+    lock_lost = 1'b1;
+    @(negedge ref_clk);
+    lock_lost = 1'b0;
+    repeat (5) @(negedge ref_clk);
+    status_in = 8'd0;
+    bus_read(4'd5, value);
+    check(value === 8'h80 && lost === 1'b1, "lost set by a loss pulse and kept");
+    bus_write(4'd5, 8'h20);
+    check(lost === 1'b1, "writing bit 5 leaves lost");
+    bus_write(4'd5, 8'h80);
+    bus_read(4'd5, value);
+    check(value === 8'h00, "lost cleared by writing bit 7");
+
+    // a loss in the cycle of the clearing write stays flagged
+    @(negedge ref_clk);
+    write = 1'b1;
+    address = 4'd5;
+    write_data = 8'h80;
+    lock_lost = 1'b1;
+    @(negedge ref_clk);
+    write = 1'b0;
+    lock_lost = 1'b0;
+    check(lost === 1'b1, "loss beside a clearing write kept");
+    bus_write(4'd5, 8'h80);
+    check(lost === 1'b0, "then cleared");
 
     report_and_finish();
   end

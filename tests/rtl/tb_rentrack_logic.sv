@@ -21,12 +21,14 @@ module tb_rentrack_logic;
   localparam int DRIFT = 3;
   localparam int CODES_VALID = 4;
   localparam int REFUSED = 5;
+  localparam int LOST = 7;
 
   logic        write = 1'b0;
   logic [3:0]  address = 4'd0;
   logic [7:0]  write_data = 8'd0;
   wire  [7:0]  read_data;
   logic        early = 1'b0;
+  logic        div = 1'b0;
   logic        faster = 1'b0;
   logic        done = 1'b0;
   wire  [3:0]  band;
@@ -44,6 +46,7 @@ module tb_rentrack_logic;
     .write_data(write_data),
     .read_data(read_data),
     .early(early),
+    .div(div),
     .faster(faster),
     .done(done),
     .band(band),
@@ -90,6 +93,59 @@ module tb_rentrack_logic;
 
   always @(negedge ref_clk)
     #2 early <= loop_enable && ring_enable && frequency(band, dac_code()) > wanted();
+
+  // DIVIDER
+  // The proportional path holds the divider's phase once the ring is within HOLD of the wanted
+  // frequency, so the divider gives one edge a cycle there and slips at the difference outside it.
+  // Its edges come just after the rising edge, away from the detector's falling-edge sample.
+  localparam real HOLD = 0.005;
+  real div_phase = 0.0;
+
+  always @(posedge ref_clk) begin
+    real ratio;
+    int edges;
+    ratio = frequency(band, dac_code()) / wanted();
+    if (!ring_enable || divider_reset) begin
+      div_phase = 0.0;
+      edges = 0;
+    end else if (loop_enable && ratio > 1.0 - HOLD && ratio < 1.0 + HOLD)
+      edges = 1;
+    else begin
+      div_phase += ratio;
+      edges = int'($floor(div_phase));
+      div_phase -= edges;
+    end
+    #1;
+    repeat (edges) begin
+      div = 1'b1;
+      #2 div = 1'b0;
+      #1;
+    end
+  end
+
+  // LOADS WHEN LOCK DROPS
+  // The search's loads come first; otherwise a dropping edge loads the level the ring saw,
+  // and the lines are shorted on the next falling edge.
+  int drop_loads = 0;
+  int wrong_loads = 0;
+  int late_shorts = 0;
+
+  always @(posedge ref_clk) begin
+    logic taken;
+    logic [19:0] expected;
+    taken = dut.dropping && !dut.search_busy && !dut.search_finished;
+    expected = dut.seen_level;
+    #0.1;
+    if (taken === 1'b1) begin
+      drop_loads++;
+      if (dut.level !== expected)
+        wrong_loads++;
+      @(negedge ref_clk);
+      #0.1;
+      if (line_short !== 1'b1)
+        late_shorts++;
+    end
+  end
 
   always @(posedge ref_clk) begin
     if (fvc_start) begin
@@ -188,7 +244,7 @@ module tb_rentrack_logic;
     bus_read(CODE_HIGH, value);
     check(value === dut.code[9:2], "code readback");
     bus_read(STATUS, value);
-    check(!value[CAL_FAIL] && !value[DRIFT] && !value[REFUSED], "status clean in lock");
+    check(!value[CAL_FAIL] && !value[DRIFT] && !value[REFUSED] && !value[LOST], "status clean in lock");
 
     // standby keeps band and code, and wake needs no search
     // The modulator still dithers the DAC by one LSB while the accumulator holds.
@@ -198,7 +254,8 @@ module tb_rentrack_logic;
     kept_band = band;
     kept_level = dut.level;
     check(!bias_enable && !ring_enable && divider_reset && !loop_enable, "standby: all off");
-    check(line_short === 1'b1, "standby: line filters shorted");
+    // The short follows locked on the falling edge, the one that this check shares.
+    #0.1 check(line_short === 1'b1, "standby: line filters shorted");
     repeat (500) begin
       @(negedge ref_clk);
       if (band !== kept_band || dut.level !== kept_level || dac_code() < kept_level[19:10]
@@ -222,6 +279,11 @@ module tb_rentrack_logic;
     average_code(average);
     check(average > 898.0 && average < 902.0, $sformatf("code %.1f followed the drift to 900", average));
     $display("code after the drift: %.2f", average);
+    bus_read(STATUS, value);
+    check(value[LOST] === 1'b1, "the drift's slips flagged lost");
+    bus_write(STATUS, 8'h80);
+    bus_read(STATUS, value);
+    check(value[LOST] === 1'b0 && value[LOCKED] === 1'b1, "lost cleared, lock kept");
 
     // refused N starts nothing
     starts = conversions;
@@ -267,6 +329,10 @@ module tb_rentrack_logic;
     wait_for_status(CODES_VALID, 1'b1, 2000, cycles);
     bus_read(STATUS, value);
     check(!value[CAL_FAIL] && !value[TIMED_OUT], "recovers once the divider runs");
+
+    check(drop_loads >= 2 && wrong_loads == 0 && late_shorts == 0,
+          $sformatf("%0d loads as lock dropped, %0d wrong, %0d with the lines shorted late",
+                    drop_loads, wrong_loads, late_shorts));
 
     report_and_finish();
   end

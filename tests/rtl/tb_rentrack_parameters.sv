@@ -33,6 +33,7 @@ module tb_rentrack_parameters;
     // reset
     force rentrack_loop_logic.\ref  = 1'b0;
     force rentrack_loop_logic.early = 1'b0;
+    force rentrack_loop_logic.div = 1'b0;
     force rentrack_loop_logic.rst_n = 1'b1;
     #1 force rentrack_loop_logic.rst_n = 1'b0;
     #1;

@@ -6,6 +6,7 @@ module tb_rentrack_reset;
   logic        ref_clk = 1'bx;
   logic        rst_n = 1'bx;
   logic        early = 1'bx;
+  logic        div = 1'bx;
   logic        hold = 1'bx;
   logic [3:0]  ki_shift = 4'bx;
   logic        load = 1'bx;
@@ -15,6 +16,7 @@ module tb_rentrack_reset;
   wire  [30:0] therm;
   wire  [4:0]  bin;
   wire  [2:0]  fine;
+  wire         line_short;
   wire  [19:0] level;
   wire  [9:0]  code;
   wire  [30:0] integral_therm;
@@ -41,10 +43,12 @@ module tb_rentrack_reset;
     .\ref (ref_clk),
     .rst_n(rst_n),
     .early(early),
+    .div(div),
     .band(band),
     .therm(therm),
     .bin(bin),
-    .fine(fine)
+    .fine(fine),
+    .line_short(line_short)
   );
 
   rentrack_integral integral (
@@ -70,6 +74,7 @@ module tb_rentrack_reset;
     .write_data(write_data),
     .read_data(read_data),
     .early(early),
+    .div(div),
     .faster(faster),
     .done(done),
     .band(logic_band),
@@ -97,7 +102,7 @@ module tb_rentrack_reset;
 
   task automatic sample(input string when);
     int count;
-    count = unknown_bits(band, 4) + unknown_bits(therm, 31) + unknown_bits(bin, 5) + unknown_bits(fine, 3)
+    count = unknown_bits(band, 4) + unknown_bits(therm, 31) + unknown_bits(bin, 5) + unknown_bits(fine, 3) + unknown_bits(line_short, 1)
           + unknown_bits(level, 20) + unknown_bits(code, 10)
           + unknown_bits(integral_therm, 31) + unknown_bits(integral_bin, 5) + unknown_bits(integral_fine, 3)
           + unknown_bits(logic_band, 4) + unknown_bits(logic_therm, 31) + unknown_bits(logic_bin, 5)
@@ -126,6 +131,7 @@ module tb_rentrack_reset;
 
     // release with known inputs
     early = 1'b0;
+    div = 1'b0;
     hold = 1'b0;
     ki_shift = 4'd4;
     load = 1'b0;
