@@ -423,3 +423,45 @@ def test_settled_entry_refuses_a_run_that_ends_outside_the_band():
     errors[-1] = 0.08 * loop.UI
     with pytest.raises(BenchError, match="ends outside"):
         loop.settled_entry(times, errors)
+
+
+def _subckt_ports(text, name):
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    ports = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    return ports
+
+
+def _instance_nodes(text, name):
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(f"{name} "))
+    nodes = lines[start].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        nodes += line[1:].split()
+    return nodes[:-1]
+
+
+def test_deck_wires_every_top_port_and_the_divider_to_the_logic(tmp_path):
+    vvp = tmp_path / "loop_probe.vvp"
+    text = loop.deck(_StubCorner, "rentrack", 9, 524, [1e-9], 2e-9, 80e-9, 3.1e-11, vvp, xtrtol=7)
+    ports = _subckt_ports(loop.TOP.read_text(), "rentrack")
+    nodes = _instance_nodes(text, "Xdut")
+    assert len(nodes) == len(ports)
+    assert nodes[ports.index("div_logic")] == "div_logic"
+    assert ports[ports.index("done") + 1] == "div_logic"
+    lines = text.splitlines()
+    bridge = next(line for line in lines if line.startswith("Ain "))
+    logic_in = next(line for line in lines if line.startswith("Alogic "))
+    assert bridge.split("]")[0].split()[-1] == "div_logic"
+    assert logic_in.split("[")[1].split("]")[0].split() == ["ref_d", "rst_n_d", "early_d", "div_d"]
+
+
+def test_top_port_reader_refuses_a_missing_subcircuit():
+    with pytest.raises(StopIteration):
+        _subckt_ports(".subckt other a b\n.ends\n", "rentrack")
