@@ -60,3 +60,14 @@ def test_constraints_name_both_derates_and_the_reference():
                  "set_timing_derate -early 0.95 -net_delay", "set_timing_derate -late 1.05 -net_delay",
                  "-period $period [get_ports ref]", "set period 25.0"):
         assert line in sdc
+
+
+def test_constraints_clock_the_divider_and_bound_its_crossing():
+    sdc = flow.CONSTRAINTS.read_text()
+    for line in ("create_clock -name div -period 7.5 [get_ports div]",
+                 "set_max_delay 7.5 -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref]",
+                 "set_false_path -hold -from [get_clocks div] -to [get_clocks ref]",
+                 "$name ni {ref div early}"):
+        assert line in sdc
+    # clock groups would drop the crossing's bound in OpenSTA
+    assert "set_clock_groups" not in sdc
