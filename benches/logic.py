@@ -876,7 +876,7 @@ class Bench:
         self.check(all(entry[1] & 1 for entry in self.history), "lock dropped while held")
         late_slips = self.history[-1][5] - self.history[0][5]
         self.check(late_slips == 0, f"{late_slips} slips in lock")
-        self.check(self.read(KI) == 0x64, "Ki register changed")
+        self.check(self.read(KI) == 0x44, "Ki register changed")
         return f"lock after {cycles} cycles, {error_pct:+.4f}%, {worst:.4f} UI, slips during pull-in {self.loop.slips - slips_before}"
 
     def loss_of_lock(self):
@@ -1038,7 +1038,7 @@ class Bench:
     def registers(self):
         self.restart()
         notes = []
-        self.check(self.read(DIVIDE) == 16 and self.read(KI) == 0x64, "reset values")
+        self.check(self.read(DIVIDE) == 16 and self.read(KI) == 0x44, "reset values")
         for value in (12, 19, 0, 31, 255):
             self.write(STATUS, 0x20)
             self.write(DIVIDE, value)
@@ -1048,7 +1048,7 @@ class Bench:
             self.write(STATUS, 0x20)
             self.write(KI, value)
             self.check(self.bit(REFUSED) == 1, f"Ki 0x{value:02x} not refused")
-            self.check(self.read(KI) == 0x64, f"Ki 0x{value:02x} taken")
+            self.check(self.read(KI) == 0x44, f"Ki 0x{value:02x} taken")
         self.write(STATUS, 0x20)
         self.check(self.bit(REFUSED) == 0, "refused not cleared")
         for value in (13, 18):

@@ -9,6 +9,7 @@ module rentrack_integral #(
   input  logic        early,       // retimed on ref_clk's falling edge
   input  logic        hold,
   input  logic [3:0]  ki_shift,    // Ki = 2^-ki_shift LSB, 4..10
+  input  logic signed [23:0] nudge,  // added to the step, 10.10 fixed point
   input  logic        load,
   input  logic [19:0] load_level,  // 10.10 fixed point
   output logic [19:0] level,       // 10.10 fixed point
@@ -22,6 +23,7 @@ module rentrack_integral #(
   localparam int WORD_SHIFT = 20 - WORD_BITS;
   localparam int MODULATOR_BITS = 6;
   localparam logic [19:0] LEVEL_MAX = '1;  // 1023 + 1023/1024, so the word reaches 1023 + 7/8
+  localparam logic signed [25:0] LEVEL_TOP = {6'd0, LEVEL_MAX};
   localparam logic [9:0] RESET_CODE_BITS = RESET_CODE[9:0];
 
   // a shift rather than a loop, which Icarus runs several times faster
@@ -44,12 +46,23 @@ module rentrack_integral #(
   end
 
   // ACCUMULATOR
-  // early is sampled on the rising edge, half a cycle after the retime flop moved it.
-  logic [20:0] raised;
-  logic [20:0] lowered;
+  // early is sampled on the rising edge, half a cycle after the retime flop moved it. The
+  // step and the nudge are summed first, and the sum saturates at either end of the level.
+  logic signed [25:0] wide_level;
+  logic signed [25:0] wide_step;
+  logic signed [25:0] wide_nudge;
+  logic signed [25:0] moved;
 
-  assign raised = {1'b0, level} + {10'd0, step};
-  assign lowered = {1'b0, level} - {10'd0, step};
+  assign wide_level = $signed({6'd0, level});
+  assign wide_step = $signed({15'd0, step});
+  assign wide_nudge = $signed({{2{nudge[23]}}, nudge});
+
+  always_comb begin
+    if (early)
+      moved = wide_level - wide_step + wide_nudge;
+    else
+      moved = wide_level + wide_step + wide_nudge;
+  end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
@@ -57,10 +70,12 @@ module rentrack_integral #(
     else if (load)
       level <= load_level;
     else if (!hold) begin
-      if (early)
-        level <= lowered[20] ? 20'd0 : lowered[19:0];
+      if (moved < 0)
+        level <= 20'd0;
+      else if (moved > LEVEL_TOP)
+        level <= LEVEL_MAX;
       else
-        level <= raised[20] ? LEVEL_MAX : raised[19:0];
+        level <= moved[19:0];
     end
   end
 

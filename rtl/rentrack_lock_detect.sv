@@ -4,7 +4,7 @@
 module rentrack_lock_detect #(
   parameter int WINDOW_BITS = 6,      // 64 reference cycles a window
   parameter int DECLARE_WINDOWS = 2,  // exact and balanced windows in a row that declare lock
-  parameter int LOSS_WINDOWS = 4      // far windows in a row that lose it
+  parameter int LOSS_WINDOWS = 8      // far windows in a row that lose it
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -15,7 +15,9 @@ module rentrack_lock_detect #(
   input  logic [3:0] far_window,      // early count this near either end of the window
   output logic       locked,
   output logic       lock_lost,       // one-cycle pulse when lock drops
-  output logic       dropping         // the coming rising edge clears locked
+  output logic       dropping,        // the coming rising edge clears locked
+  output logic       steer,           // the coming rising edge ends a window off its count outside lock
+  output logic signed [WINDOW_BITS+2:0] edge_error  // window length less its divider edges
 );
 
   localparam int WINDOW = 1 << WINDOW_BITS;
@@ -71,8 +73,10 @@ module rentrack_lock_detect #(
   assign new_edges = gray_to_binary(gray_second) - count_before;
 
   // WINDOW VERDICT
-  // Judged on the counts including the window's last cycle.
+  // Judged on the counts including the window's last cycle. The first window after the loop
+  // closes holds the divider's start, so it is only counted out.
   logic [WINDOW_BITS-1:0] cycle;
+  logic primed;
   logic [EARLY_BITS-1:0] early_count;
   logic [EDGE_BITS-1:0] edge_count;
   logic [DECLARE_BITS-1:0] declare_run;
@@ -82,6 +86,7 @@ module rentrack_lock_detect #(
   logic [EDGE_BITS-1:0] final_edges;
   logic [EARLY_BITS-1:0] imbalance;
   logic window_end;
+  logic judged;
   logic exact;
   logic balanced;
   logic far;
@@ -94,6 +99,7 @@ module rentrack_lock_detect #(
                                                        : EARLY_BITS'(HALF) - final_early;
 
   assign window_end = cycle == '1;
+  assign judged = window_end && primed;
   assign exact = final_edges == EDGE_BITS'(WINDOW);
   assign balanced = imbalance <= EARLY_BITS'(balance_window);
   assign far = final_early <= EARLY_BITS'(far_window)
@@ -102,7 +108,18 @@ module rentrack_lock_detect #(
   // A slip loses lock at once; a far early count must last LOSS_WINDOWS windows.
   assign declare = exact && balanced && declare_run == DECLARE_BITS'(DECLARE_WINDOWS - 1);
   assign lose = !exact || (far && !balanced && far_run == LOSS_BITS'(LOSS_WINDOWS - 1));
-  assign dropping = locked && (!active || (window_end && lose));
+  assign dropping = locked && (!active || (judged && lose));
+
+  // STEERING
+  // Built with an if, so a count left unknown by a divider counter that missed its reset
+  // keeps the strobe low in simulation instead of carrying the unknown into the accumulator.
+  always_comb begin
+    steer = 1'b0;
+    if (active && judged && !locked && !exact)
+      steer = 1'b1;
+  end
+
+  assign edge_error = $signed({1'b0, EDGE_BITS'(WINDOW)}) - $signed({1'b0, final_edges});
 
   // RUNS AND LOCK
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -112,6 +129,7 @@ module rentrack_lock_detect #(
       edge_count <= '0;
       declare_run <= '0;
       far_run <= '0;
+      primed <= 1'b0;
       locked <= 1'b0;
       lock_lost <= 1'b0;
     end else if (!active) begin
@@ -120,6 +138,7 @@ module rentrack_lock_detect #(
       edge_count <= '0;
       declare_run <= '0;
       far_run <= '0;
+      primed <= 1'b0;
       locked <= 1'b0;
       lock_lost <= 1'b0;
     end else begin
@@ -128,7 +147,9 @@ module rentrack_lock_detect #(
       if (window_end) begin
         early_count <= '0;
         edge_count <= '0;
-        if (locked && lose) begin
+        if (!primed)
+          primed <= 1'b1;
+        else if (locked && lose) begin
           locked <= 1'b0;
           lock_lost <= 1'b1;
           declare_run <= '0;

@@ -139,13 +139,19 @@ module rentrack_logic #(
   // The search's trial code is loaded every cycle while it runs, so the DAC follows it,
   // and mid-code is loaded as it finishes. When lock drops, the level the ring saw through
   // its filtered lines is loaded, so the ring keeps its current as the lines are shorted.
+  // Outside lock a window with missing divider edges raises the level, and one with extra
+  // edges lowers it, since the bang-bang decisions of a slipping ring can pull the wrong way.
   localparam logic [9:0] MID = 10'd512;
+  localparam int STEER_CODES = 32;  // codes a missing or extra divider edge moves the level
 
   logic integral_load;
   logic [19:0] load_level;
   logic [19:0] seen_level;
   logic integral_hold;
   logic [3:0] ki_shift;
+  logic steer;
+  logic signed [8:0] edge_error;
+  logic signed [23:0] nudge;
 
   assign integral_load = search_busy || search_finished || dropping;
   assign load_level = search_busy ? {search_code, 10'd0}
@@ -154,6 +160,7 @@ module rentrack_logic #(
 
   assign integral_hold = !loop_enable || hold;
   assign ki_shift = locked ? tracking_shift : pull_in_shift;
+  assign nudge = steer ? 24'(edge_error * STEER_CODES) <<< 10 : '0;
 
   rentrack_integral integral (
     .ref_clk(\ref ),
@@ -161,6 +168,7 @@ module rentrack_logic #(
     .early(early),
     .hold(integral_hold),
     .ki_shift(ki_shift),
+    .nudge(nudge),
     .load(integral_load),
     .load_level(load_level),
     .level(level),
@@ -183,7 +191,9 @@ module rentrack_logic #(
     .far_window(far_window),
     .locked(locked),
     .lock_lost(lock_lost),
-    .dropping(dropping)
+    .dropping(dropping),
+    .steer(steer),
+    .edge_error(edge_error)
   );
 
   // LINE FILTERS

@@ -6,7 +6,7 @@ module rentrack_loop_logic #(
   parameter int PRESET_CODE = 512,
   parameter int PRESET_BAND = 8,
   parameter int KI_SHIFT = 4,     // pull-in
-  parameter int TRACK_SHIFT = 6   // once lock is flagged, as the logic's reset KI register
+  parameter int TRACK_SHIFT = 4   // once lock is flagged, as the logic's reset KI register
 ) (
   input  logic        \ref ,
   input  logic        rst_n,
@@ -22,6 +22,7 @@ module rentrack_loop_logic #(
   localparam logic [3:0] BAND_BITS = PRESET_BAND[3:0];
   localparam logic [3:0] SHIFT_BITS = KI_SHIFT[3:0];
   localparam logic [3:0] TRACK_BITS = TRACK_SHIFT[3:0];
+  localparam int STEER_CODES = 32;  // codes a missing or extra divider edge moves the level
 
   assign band = BAND_BITS;
 
@@ -30,7 +31,12 @@ module rentrack_loop_logic #(
   logic locked;
   logic lock_lost;
   logic dropping;
+  logic steer;
+  logic signed [8:0] edge_error;
+  logic signed [23:0] nudge;
   logic [19:0] seen_level;
+
+  assign nudge = steer ? 24'(edge_error * STEER_CODES) <<< 10 : '0;
 
   rentrack_integral #(
     .RESET_CODE(PRESET_CODE)
@@ -40,6 +46,7 @@ module rentrack_loop_logic #(
     .early(early),
     .hold(1'b0),
     .ki_shift(locked ? TRACK_BITS : SHIFT_BITS),
+    .nudge(nudge),
     .load(dropping),
     .load_level(seen_level),
     .level(level),
@@ -61,7 +68,9 @@ module rentrack_loop_logic #(
     .far_window(4'd4),
     .locked(locked),
     .lock_lost(lock_lost),
-    .dropping(dropping)
+    .dropping(dropping),
+    .steer(steer),
+    .edge_error(edge_error)
   );
 
   // LINE FILTERS

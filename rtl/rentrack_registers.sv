@@ -65,7 +65,7 @@ module rentrack_registers (
       override_band <= 4'd8;
       divide <= 5'd16;
       pull_in_shift <= 4'd4;
-      tracking_shift <= 4'd6;
+      tracking_shift <= 4'd4;
       balance_window <= 4'd8;
       far_window <= 4'd4;
       divide_written <= 1'b0;

@@ -128,7 +128,7 @@ def test_step_count_reads_rusage_and_refuses_a_missing_line():
 
 
 def test_track_shift_reads_the_loop_logic(tmp_path):
-    assert loop.track_shift() == 6
+    assert loop.track_shift() == 4
     other = tmp_path / "logic.sv"
     other.write_text("  parameter int TRACK_SHIFT = 9   // once lock is flagged\n")
     assert loop.track_shift(other) == 9

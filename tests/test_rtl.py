@@ -1,11 +1,16 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import loop  # noqa: E402
+
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 INTEGRAL = RTL / "rentrack_integral.sv"
@@ -165,7 +170,10 @@ def test_integral_bench_passes(tmp_path):
     ("if (early)", "if (!early)"),
     ("always_ff @(negedge ref_clk", "always_ff @(posedge ref_clk"),
     ("thermometer = ~(31'h7fff_ffff << count);", "thermometer = ~(31'h7fff_ffff << (count + 5'd1));"),
-    ("level <= lowered[20] ? 20'd0 : lowered[19:0];", "level <= lowered[19:0];"),
+    ("if (moved < 0)", "if (1'b0)"),
+    ("else if (moved > LEVEL_TOP)", "else if (1'b0)"),
+    ("moved = wide_level + wide_step + wide_nudge;", "moved = wide_level + wide_step - wide_nudge;"),
+    ("assign wide_nudge = $signed({{2{nudge[23]}}, nudge});", "assign wide_nudge = $signed({2'd0, nudge});"),
     ("assign next_word = carried[WORD_BITS] ? {WORD_BITS{1'b1}} : carried[WORD_BITS-1:0];",
      "assign next_word = carried[WORD_BITS-1:0];"),
     ("fine <= next_word[2:0];", "fine <= {next_word[0], next_word[1], next_word[2]};"),
@@ -282,6 +290,7 @@ def test_control_bench_passes(tmp_path, bench):
     ("tb_rentrack_control.sv", REGISTERS, "      if (lock_lost)\n        lost <= 1'b1;\n", ""),
     ("tb_rentrack_control.sv", REGISTERS, "            if (write_data[7])\n", "            if (write_data[5])\n"),
     ("tb_rentrack_control.sv", REGISTERS, "      far_window <= 4'd4;", "      far_window <= 4'd5;"),
+    ("tb_rentrack_control.sv", REGISTERS, "      tracking_shift <= 4'd4;", "      tracking_shift <= 4'd6;"),
     ("tb_rentrack_control.sv", DRIFT, "(code <= 10'(LOW_LIMIT))", "(code < 10'(LOW_LIMIT))"),
     ("tb_rentrack_sequencer.sv", SEQUENCER, "if (divide_written || search_run)", "if (search_run)"),
     ("tb_rentrack_sequencer.sv", SEQUENCER, "if (codes_valid && !divide_written) begin", "if (1'b0) begin"),
@@ -316,12 +325,16 @@ def test_lock_detect_bench_passes(tmp_path):
     ("declare_run == DECLARE_BITS'(DECLARE_WINDOWS - 1);", "declare_run == DECLARE_BITS'(0);"),
     ("(far && !balanced && far_run == LOSS_BITS'(LOSS_WINDOWS - 1))", "(far && !balanced)"),
     ("          declare_run <= '0;\n          far_run <= '0;\n        end\n", "        end\n"),
-    ("count_before <= gray_to_binary(gray_second);",
-     "count_before <= active ? gray_to_binary(gray_second) : count_before;"),
     ("gray_to_binary = {gray[1], gray[1] ^ gray[0]};", "gray_to_binary = gray;"),
     ("div_gray <= {div_gray[0], ~div_gray[1]};", "div_gray <= div_gray + 2'd1;"),
-    ("assign dropping = locked && (!active || (window_end && lose));",
-     "assign dropping = locked && window_end && lose;"),
+    ("assign dropping = locked && (!active || (judged && lose));",
+     "assign dropping = locked && judged && lose;"),
+    ("parameter int LOSS_WINDOWS = 8 ", "parameter int LOSS_WINDOWS = 7 "),
+    ("assign judged = window_end && primed;", "assign judged = window_end;"),
+    ("          primed <= 1'b1;", "          primed <= 1'b0;"),
+    ("if (active && judged && !locked && !exact)", "if (active && judged && !exact)"),
+    ("assign edge_error = $signed({1'b0, EDGE_BITS'(WINDOW)}) - $signed({1'b0, final_edges});",
+     "assign edge_error = $signed({1'b0, final_edges}) - $signed({1'b0, EDGE_BITS'(WINDOW)});"),
 ])
 @needs_iverilog
 def test_lock_detect_bench_catches_a_fault(tmp_path, old, new):
@@ -368,9 +381,180 @@ def test_logic_bench_passes(tmp_path):
     ("assign ki_shift = locked ? tracking_shift : pull_in_shift;", "assign ki_shift = pull_in_shift;"),
     ("assign integral_hold = !loop_enable || hold;", "assign integral_hold = hold;"),
     ("    .div(div),\n", "    .div(1'b0),\n"),
+    ("assign nudge = steer ? 24'(edge_error * STEER_CODES) <<< 10 : '0;",
+     "assign nudge = steer ? -24'(edge_error * STEER_CODES) <<< 10 : '0;"),
 ])
 @needs_iverilog
 def test_logic_bench_catches_a_fault(tmp_path, old, new):
     copy = mutated(tmp_path, TOP, old, new)
     passed, failed = summary(simulate(tmp_path, with_copy(LOGIC, copy) + [BENCHES / "tb_rentrack_logic.sv"]))
     assert failed > 0
+
+
+# STEERING OUTSIDE LOCK
+
+@needs_iverilog
+def test_steering_bench_passes(tmp_path):
+    assert passed_without_failure(tmp_path, LOOP + [BENCHES / "tb_rentrack_steering.sv"]) > 25
+
+
+@pytest.mark.parametrize("source, old, new", [
+    (LOOP_LOGIC, "assign nudge = steer ? 24'(edge_error * STEER_CODES) <<< 10 : '0;",
+     "assign nudge = steer ? -24'(edge_error * STEER_CODES) <<< 10 : '0;"),
+    (LOOP_LOGIC, "assign nudge = steer ? 24'(edge_error * STEER_CODES) <<< 10 : '0;",
+     "assign nudge = steer ? 24'(edge_error * STEER_CODES) <<< 9 : '0;"),
+    (LOOP_LOGIC, "    .nudge(nudge),\n", "    .nudge(24'd0),\n"),
+    (LOCK_DETECT, "assign judged = window_end && primed;", "assign judged = window_end;"),
+    (INTEGRAL, "else if (moved > LEVEL_TOP)", "else if (1'b0)"),
+])
+@needs_iverilog
+def test_steering_bench_catches_a_fault(tmp_path, source, old, new):
+    copy = mutated(tmp_path, source, old, new)
+    passed, failed = summary(simulate(tmp_path, with_copy(LOOP, copy) + [BENCHES / "tb_rentrack_steering.sv"]))
+    assert failed > 0
+
+
+# START AS THE LOOP DECK DOES
+# rst_n is low from time zero with no falling edge; the late divider starts after rst_n rises,
+# so the divider's Gray count stays unknown.
+START_UNKNOWNS = re.compile(r"^start_unknowns = (\d+)$", re.M)
+
+
+def start_unknowns(log):
+    found = START_UNKNOWNS.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"expected one start_unknowns line, found {len(found)}")
+    return int(found[0])
+
+
+def test_start_unknowns_rejects_missing():
+    assert start_unknowns("start_unknowns = 0\n") == 0
+    with pytest.raises(ValueError):
+        start_unknowns("start_unknowns =\n")
+
+
+@needs_iverilog
+@pytest.mark.parametrize("plusargs", [(), ("+late_divider",)])
+def test_loop_start_leaves_no_unknown(tmp_path, plusargs):
+    log = simulate(tmp_path, LOOP + [BENCHES / "tb_rentrack_loop_start.sv"], plusargs=plusargs)
+    assert start_unknowns(log) == 0, log
+    assert summary(log) == (5, 0), log
+
+
+@needs_iverilog
+def test_loop_start_catches_an_unknown_steer(tmp_path):
+    copy = mutated(tmp_path, LOCK_DETECT,
+                   "  always_comb begin\n    steer = 1'b0;\n    if (active && judged && !locked && !exact)\n"
+                   "      steer = 1'b1;\n  end\n",
+                   "  assign steer = active && judged && !locked && !exact;\n")
+    log = simulate(tmp_path, with_copy(LOOP, copy) + [BENCHES / "tb_rentrack_loop_start.sv"],
+                   plusargs=["+late_divider"])
+    assert start_unknowns(log) > 0
+
+
+# LOCK DETECTOR AGAINST THE LOOP MODEL
+# The same early decisions and divider edges go to the RTL detector and to the model's, and
+# every rising edge's flag, drop and steering must agree.
+VERDICT = re.compile(r"^verdict (\d+) ([01]) ([01]) ([01]) (-?\d+)$", re.M)
+EARLY_COUNTS = [0, 2, 4, 5, 12, 20, 23, 24, 28, 32, 36, 40, 41, 44, 52, 59, 60, 62, 64]
+
+
+def lock_stimulus(seed, windows):
+    """Early decisions and divider edges a cycle, in runs of windows of one kind."""
+    rng = np.random.default_rng(seed)
+    early, edges = [], []
+    while len(early) < windows * loop.WINDOW:
+        kind = rng.choice(["balanced", "far", "counts", "slip", "random"], p=[0.3, 0.25, 0.2, 0.15, 0.1])
+        for _ in range(int(rng.integers(1, 11))):
+            if kind == "balanced":
+                ones = int(rng.integers(24, 41))
+            elif kind == "far":
+                ones = int(rng.choice([0, 2, 4, 60, 62, 64]))
+            else:
+                ones = int(rng.choice(EARLY_COUNTS))
+            window_early = np.zeros(loop.WINDOW, dtype=int)
+            window_early[rng.permutation(loop.WINDOW)[:ones]] = 1
+            window_edges = np.ones(loop.WINDOW, dtype=int)
+            if kind == "slip":
+                window_edges[rng.integers(0, loop.WINDOW, size=int(rng.integers(1, 3)))] = int(rng.choice([0, 2, 3]))
+            elif kind == "random":
+                window_early = rng.integers(0, 2, size=loop.WINDOW)
+                window_edges = rng.integers(0, 4, size=loop.WINDOW)
+            early += list(window_early)
+            edges += list(window_edges)
+    return np.array(early[:windows * loop.WINDOW]), np.array(edges[:windows * loop.WINDOW])
+
+
+def model_verdicts(early, edges, balance=8, far=4):
+    """(flag after the edge, dropping, steering, edge error) at each rising edge, from the model's detector."""
+    detector = loop.detector_state(False)
+    total = 0
+    rows = []
+    for k in range(early.size):
+        was_locked = detector[loop.D_LOCKED] == 1
+        locked, dropping, count, window_edges = loop._detect(detector, int(early[k]), balance, far)
+        steer = count >= 0 and not was_locked and window_edges != loop.WINDOW
+        rows.append((int(locked), int(dropping), int(steer), loop.WINDOW - int(window_edges) if steer else 0))
+        total += int(edges[k])
+        detector[loop.D_SAMPLE] = total & 3
+    return np.array(rows)
+
+
+def rtl_verdicts(log, cycles):
+    found = VERDICT.findall(log)
+    if len(found) != cycles or [int(row[0]) for row in found] != list(range(cycles)):
+        raise ValueError(f"expected {cycles} verdicts in order, found {len(found)}")
+    return np.array([[int(value) for value in row[1:]] for row in found])
+
+
+def run_lock_model_bench(folder, early, edges, sources=(LOCK_DETECT,)):
+    words = (np.asarray(early) << 2) | np.asarray(edges)
+    (folder / "stimulus.hex").write_text("".join(f"{word:x}\n" for word in words))
+    log = simulate(folder, [*sources, BENCHES / "tb_rentrack_lock_model.sv"], plusargs=[f"+cycles={words.size}"])
+    assert summary(log) == (1, 0), log
+    return rtl_verdicts(log, words.size)
+
+
+def test_lock_stimulus_covers_every_verdict():
+    early, edges = lock_stimulus(7, 240)
+    rows = model_verdicts(early, edges)
+    assert early.shape == edges.shape == (240 * loop.WINDOW,)
+    assert rows[:, 0].sum() > 1000 and rows[:, 1].sum() > 5 and rows[:, 2].sum() > 20
+    assert set(rows[rows[:, 2] == 1, 3]) >= {1, -1}
+
+
+def test_rtl_verdicts_refuse_a_missing_or_garbled_row():
+    assert rtl_verdicts("verdict 0 1 0 1 -3\nverdict 1 0 0 0 0\n", 2).tolist() == [[1, 0, 1, -3], [0, 0, 0, 0]]
+    with pytest.raises(ValueError):
+        rtl_verdicts("verdict 0 1 0 1 -3\n", 2)
+    with pytest.raises(ValueError):
+        rtl_verdicts("verdict 0 1 0 1 -3\nverdict 1 0 0 x 0\n", 2)
+
+
+@needs_iverilog
+def test_lock_detect_follows_the_model(tmp_path):
+    early, edges = lock_stimulus(7, 240)
+    rtl = run_lock_model_bench(tmp_path, early, edges)
+    model = model_verdicts(early, edges)
+    differ = np.flatnonzero(np.any(rtl != model, axis=1))
+    assert differ.size == 0, f"first difference at cycle {differ[0]}: rtl {rtl[differ[0]]}, model {model[differ[0]]}"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("parameter int LOSS_WINDOWS = 8 ", "parameter int LOSS_WINDOWS = 7 "),
+    ("assign judged = window_end && primed;", "assign judged = window_end;"),
+    ("assign edge_error = $signed({1'b0, EDGE_BITS'(WINDOW)}) - $signed({1'b0, final_edges});",
+     "assign edge_error = $signed({1'b0, final_edges}) - $signed({1'b0, EDGE_BITS'(WINDOW)});"),
+])
+@needs_iverilog
+def test_lock_model_comparison_catches_a_fault(tmp_path, old, new):
+    early, edges = lock_stimulus(7, 240)
+    copy = mutated(tmp_path, LOCK_DETECT, old, new)
+    rtl = run_lock_model_bench(tmp_path, early, edges, sources=(copy,))
+    assert np.any(rtl != model_verdicts(early, edges))
+
+
+@needs_iverilog
+def test_lock_model_bench_fails_without_stimulus(tmp_path):
+    log = simulate(tmp_path, [LOCK_DETECT, BENCHES / "tb_rentrack_lock_model.sv"], plusargs=["+cycles=64"])
+    assert summary(log)[1] > 0

@@ -111,7 +111,7 @@ module tb_rentrack_control;
     bus_read(4'd1, value);
     check(value === 8'd16, "N resets to 16");
     bus_read(4'd2, value);
-    check(value === 8'h64, "Ki resets to 1/16 pull-in, 1/64 tracking");
+    check(value === 8'h44, "Ki resets to 1/16 in pull-in and tracking");
     bus_read(4'd3, value);
     check(value === 8'h48 && far_window === 4'd4 && balance_window === 4'd8, "lock windows reset to far 4, balance 8");
     bus_read(4'd5, value);

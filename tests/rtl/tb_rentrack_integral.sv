@@ -11,6 +11,7 @@ module tb_rentrack_integral;
   logic        early = 1'b0;
   logic        hold = 1'b0;
   logic [3:0]  ki_shift = 4'd4;
+  logic signed [23:0] nudge = '0;
   logic        load = 1'b0;
   logic [19:0] load_level = '0;
   wire  [19:0] level;
@@ -25,6 +26,7 @@ module tb_rentrack_integral;
     .early(early),
     .hold(hold),
     .ki_shift(ki_shift),
+    .nudge(nudge),
     .load(load),
     .load_level(load_level),
     .level(level),
@@ -68,6 +70,15 @@ module tb_rentrack_integral;
   function automatic logic [19:0] fixed(input int integer_part, input int fraction);
     return {integer_part[9:0], fraction[9:0]};
   endfunction
+
+  // One rising edge with a nudge of codes on top of the step; the nudge is gone after it.
+  task automatic nudged(input logic value, input int codes);
+    @(negedge ref_clk);
+    #1 early = value;
+    nudge = 24'(codes * 1024);
+    @(posedge ref_clk);
+    #1 nudge = '0;
+  endtask
 
   // EDGE MONITOR
   // Every DAC output change must land on a falling edge of ref_clk.
@@ -179,6 +190,53 @@ module tb_rentrack_integral;
     check(therm === 31'd0 && bin === 5'd0 && fine === 3'd0, "bottom saturation split");
     run(1, 1'b0);
     check(level === fixed(0, 64), "step up from the bottom");
+
+    // NUDGE
+    // added to the step in either direction, then saturated as one sum
+    ki_shift = 4'd4;
+    load_with(fixed(512, 0));
+    nudged(1'b0, 32);
+    check(level === fixed(544, 64), "nudge of 32 codes with a step up");
+    nudged(1'b1, 32);
+    check(level === fixed(576, 0), "nudge of 32 codes with a step down");
+    nudged(1'b0, -64);
+    check(level === fixed(512, 64), "nudge of -64 codes with a step up");
+    nudged(1'b1, -1);
+    check(level === fixed(511, 0), "nudge of -1 code with a step down");
+    ki_shift = 4'd10;
+    nudged(1'b0, 191 * 32);
+    check(level === LEVEL_MAX, "191 x 32 codes up saturate at the top");
+    nudged(1'b1, -191 * 32);
+    check(level === 20'd0, "191 x 32 codes down saturate at the bottom");
+    load_with(fixed(40, 0));
+    nudged(1'b0, -40);
+    check(level === fixed(0, 1), "a nudge to the bottom keeps the step up");
+    nudged(1'b1, 1);
+    check(level === fixed(1, 0), "a nudge from the bottom with a step down");
+    load_with(fixed(1000, 0));
+    nudged(1'b0, 23);
+    check(level === fixed(1023, 1), "a nudge to the top keeps the step");
+    nudged(1'b1, 64 * 32);
+    check(level === LEVEL_MAX, "64 x 32 codes from near the top saturate");
+    nudged(1'b1, -(1 << 13));
+    check(level === 20'd0, "the most negative nudge saturates at the bottom");
+    nudged(1'b0, (1 << 13) - 1);
+    check(level === LEVEL_MAX, "the largest nudge saturates at the top");
+
+    // a load wins, and hold keeps the level
+    ki_shift = 4'd4;
+    @(negedge ref_clk);
+    #1 load = 1'b1;
+    load_level = fixed(300, 0);
+    nudge = 24'(32 * 1024);
+    @(posedge ref_clk);
+    #1 load = 1'b0;
+    nudge = '0;
+    check(level === fixed(300, 0), "a load ignores the nudge");
+    hold = 1'b1;
+    nudged(1'b0, 32);
+    check(level === fixed(300, 0), "hold ignores the nudge");
+    hold = 1'b0;
 
     // full scale loads as it is
     load_with(20'hfffff);

@@ -199,14 +199,16 @@ module tb_rentrack_line_control;
           $sformatf("DAC code %0d on the loaded level %0d on that edge", dac_code(), loaded[19:10]));
     check(code_before - dac_code() >= 3, $sformatf("DAC code moved from %0d to %0d", code_before, dac_code()));
 
-    // lock again, then four far windows load the same way
+    // lock again, then eight far windows load the same way
     windows_run = 0;
     while (loop_logic.locked !== 1'b1 && windows_run < 8) begin
       window(32);
       windows_run++;
     end
-    repeat (4) window(62);
-    check(!loop_logic.locked, "four far windows lose the loop logic's lock");
+    repeat (7) window(62);
+    check(loop_logic.locked === 1'b1, "seven far windows keep the loop logic's lock");
+    window(62);
+    check(!loop_logic.locked, "eight far windows lose the loop logic's lock");
     check(loads == 2 && wrong_loads == 0, $sformatf("%0d loads, %0d wrong", loads, wrong_loads));
 
     report_and_finish();

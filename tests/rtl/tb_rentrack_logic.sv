@@ -12,6 +12,7 @@ module tb_rentrack_logic;
   // REGISTER MAP
   localparam logic [3:0] CONTROL = 4'd0;
   localparam logic [3:0] DIVIDE = 4'd1;
+  localparam logic [3:0] KI = 4'd2;
   localparam logic [3:0] STATUS = 4'd5;
   localparam logic [3:0] BAND_READ = 4'd6;
   localparam logic [3:0] CODE_HIGH = 4'd7;
@@ -147,6 +148,30 @@ module tb_rentrack_logic;
     end
   end
 
+  // STEERING
+  // Outside lock a window off its divider count moves the level by 32 codes an edge on top
+  // of the step, unless the edge loads or holds the level.
+  int steered = 0;
+  int wrong_steers = 0;
+
+  always @(posedge ref_clk) begin
+    logic taken;
+    longint expected;
+    taken = dut.steer && !dut.integral_load && !dut.integral_hold;
+    expected = longint'(dut.level) + (dut.early ? -1 : 1) * (1 << (10 - dut.integral.shift))
+             + longint'(dut.edge_error) * 32 * 1024;
+    if (expected < 0)
+      expected = 0;
+    if (expected > 20'hfffff)
+      expected = 20'hfffff;
+    #0.1;
+    if (taken === 1'b1) begin
+      steered++;
+      if (dut.level !== expected[19:0])
+        wrong_steers++;
+    end
+  end
+
   always @(posedge ref_clk) begin
     if (fvc_start) begin
       conversions++;
@@ -214,6 +239,8 @@ module tb_rentrack_logic;
     check(!bias_enable && !ring_enable && divider_reset && !loop_enable, "reset: all off");
     check(dac_code() == 512 && band == 4'd0, "reset codes");
     check(line_short === 1'b1, "reset: line filters shorted");
+    bus_read(KI, value);
+    check(value === 8'h44, "Ki resets to 1/16 in pull-in and tracking");
 
     // power-up at N = 16
     bus_write(DIVIDE, 8'd16);
@@ -233,7 +260,10 @@ module tb_rentrack_logic;
     wait_for_status(LOCKED, 1'b1, 20000, cycles);
     check(cycles < 20000, $sformatf("lock after %0d cycles", cycles));
     $display("pull-in to lock: %0d reference cycles", cycles);
-    check(dut.integral.ki_shift === 4'd6, "tracking Ki once locked");
+    check(dut.integral.ki_shift === 4'd4, "the reset's tracking Ki once locked");
+    bus_write(KI, 8'h64);
+    @(negedge ref_clk);
+    check(dut.integral.ki_shift === 4'd6, "tracking Ki from the register once locked");
     check(line_short === 1'b0, "line filters open once locked");
     average_code(average);
     check(average > needed - 2.0 && average < needed + 2.0,
@@ -330,6 +360,9 @@ module tb_rentrack_logic;
     bus_read(STATUS, value);
     check(!value[CAL_FAIL] && !value[TIMED_OUT], "recovers once the divider runs");
 
+    $display("steered edges outside lock: %0d", steered);
+    check(steered > 0 && wrong_steers == 0,
+          $sformatf("%0d steered edges outside lock, %0d wrong", steered, wrong_steers));
     check(drop_loads >= 2 && wrong_loads == 0 && late_shorts == 0,
           $sformatf("%0d loads as lock dropped, %0d wrong, %0d with the lines shorted late",
                     drop_loads, wrong_loads, late_shorts));

@@ -17,9 +17,12 @@ module tb_rentrack_parameters;
                      rentrack_loop_logic.band, rentrack_loop_logic.therm, rentrack_loop_logic.bin);
   endfunction
 
+  // one divider edge a cycle, so the windows are exact and steer nothing
   task automatic cycle;
     #12.5 force rentrack_loop_logic.\ref  = 1'b1;
-    #12.5 force rentrack_loop_logic.\ref  = 1'b0;
+    #3 force rentrack_loop_logic.div = 1'b1;
+    #2 force rentrack_loop_logic.div = 1'b0;
+    #7.5 force rentrack_loop_logic.\ref  = 1'b0;
   endtask
 
   initial begin

@@ -9,6 +9,7 @@ module tb_rentrack_reset;
   logic        div = 1'bx;
   logic        hold = 1'bx;
   logic [3:0]  ki_shift = 4'bx;
+  logic [23:0] nudge = 'x;
   logic        load = 1'bx;
   logic [19:0] load_level = 'x;
 
@@ -57,6 +58,7 @@ module tb_rentrack_reset;
     .early(early),
     .hold(hold),
     .ki_shift(ki_shift),
+    .nudge(nudge),
     .load(load),
     .load_level(load_level),
     .level(level),
@@ -134,6 +136,7 @@ module tb_rentrack_reset;
     div = 1'b0;
     hold = 1'b0;
     ki_shift = 4'd4;
+    nudge = '0;
     load = 1'b0;
     load_level = '0;
     write = 1'b0;
