@@ -46,37 +46,37 @@ module rentrack_integral #(
   end
 
   // ACCUMULATOR
-  // early is sampled on the rising edge, half a cycle after the retime flop moved it. The
-  // step and the nudge are summed first, and the sum saturates at either end of the level.
+  // early is sampled on the rising edge, half a cycle after the retime flop moved it, so it
+  // only picks between two sums formed beforehand. Each adds the nudge to the step and
+  // saturates at either end of the level.
+  function automatic logic [19:0] saturated(input logic signed [25:0] value);
+    if (value < 0)
+      saturated = 20'd0;
+    else if (value > LEVEL_TOP)
+      saturated = LEVEL_MAX;
+    else
+      saturated = value[19:0];
+  endfunction
+
   logic signed [25:0] wide_level;
   logic signed [25:0] wide_step;
   logic signed [25:0] wide_nudge;
-  logic signed [25:0] moved;
+  logic signed [25:0] raised;
+  logic signed [25:0] lowered;
 
   assign wide_level = $signed({6'd0, level});
   assign wide_step = $signed({15'd0, step});
   assign wide_nudge = $signed({{2{nudge[23]}}, nudge});
-
-  always_comb begin
-    if (early)
-      moved = wide_level - wide_step + wide_nudge;
-    else
-      moved = wide_level + wide_step + wide_nudge;
-  end
+  assign raised = wide_level + wide_nudge + wide_step;
+  assign lowered = wide_level + wide_nudge - wide_step;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       level <= {RESET_CODE_BITS, 10'd0};
     else if (load)
       level <= load_level;
-    else if (!hold) begin
-      if (moved < 0)
-        level <= 20'd0;
-      else if (moved > LEVEL_TOP)
-        level <= LEVEL_MAX;
-      else
-        level <= moved[19:0];
-    end
+    else if (!hold)
+      level <= early ? saturated(lowered) : saturated(raised);
   end
 
   // MODULATOR AND DAC WORD

@@ -167,12 +167,14 @@ def test_integral_bench_passes(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("if (early)", "if (!early)"),
+    ("level <= early ? saturated(lowered) : saturated(raised);",
+     "level <= early ? saturated(raised) : saturated(lowered);"),
     ("always_ff @(negedge ref_clk", "always_ff @(posedge ref_clk"),
     ("thermometer = ~(31'h7fff_ffff << count);", "thermometer = ~(31'h7fff_ffff << (count + 5'd1));"),
-    ("if (moved < 0)", "if (1'b0)"),
-    ("else if (moved > LEVEL_TOP)", "else if (1'b0)"),
-    ("moved = wide_level + wide_step + wide_nudge;", "moved = wide_level + wide_step - wide_nudge;"),
+    ("if (value < 0)", "if (1'b0)"),
+    ("else if (value > LEVEL_TOP)", "else if (1'b0)"),
+    ("assign raised = wide_level + wide_nudge + wide_step;", "assign raised = wide_level - wide_nudge + wide_step;"),
+    ("assign lowered = wide_level + wide_nudge - wide_step;", "assign lowered = wide_level - wide_nudge - wide_step;"),
     ("assign wide_nudge = $signed({{2{nudge[23]}}, nudge});", "assign wide_nudge = $signed({2'd0, nudge});"),
     ("assign next_word = carried[WORD_BITS] ? {WORD_BITS{1'b1}} : carried[WORD_BITS-1:0];",
      "assign next_word = carried[WORD_BITS-1:0];"),
@@ -405,7 +407,7 @@ def test_steering_bench_passes(tmp_path):
      "assign nudge = steer ? 24'(edge_error * STEER_CODES) <<< 9 : '0;"),
     (LOOP_LOGIC, "    .nudge(nudge),\n", "    .nudge(24'd0),\n"),
     (LOCK_DETECT, "assign judged = window_end && primed;", "assign judged = window_end;"),
-    (INTEGRAL, "else if (moved > LEVEL_TOP)", "else if (1'b0)"),
+    (INTEGRAL, "else if (value > LEVEL_TOP)", "else if (1'b0)"),
 ])
 @needs_iverilog
 def test_steering_bench_catches_a_fault(tmp_path, source, old, new):
