@@ -17,8 +17,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import common  # noqa: E402
+from model import fit as model_fit  # noqa: E402
 from model import params as model_params  # noqa: E402
-from model.loop import _NODES, _WEIGHTS, _advance, _crossing, _current, ring_tables  # noqa: E402
+from model.loop import _NODES, _WEIGHTS, _advance, _crossing, _current, _frequency, _tuning, ring_tables  # noqa: E402
 
 # The ring's line filters as the model's kernel takes them: shorted, as outside lock
 SHORTED = (0.0, 0.0, 0.0, 0.0)
@@ -31,16 +32,13 @@ RESET_SOURCES = [*RTL, ROOT / "rtl" / "rentrack_loop_logic.sv", ROOT / "tests" /
 # LOOP MODEL SETTINGS
 F_REF = 40e6
 TABLE_MHZ = 640.0            # the ring table's frequency at code 512, vp at vmid
-BAND_RATIO = 1.07            # equal band ratios, at most 7% of f
-DRIFT = 0.06                 # ring drift at fixed codes from -40 to 125 C
 ROOM_C = 27.0
-K_GAIN = 0.23
-ALPHA = 0.9
 DEAD_BAND = 0.015            # FVC sign is only guaranteed outside +-1.5%
 MID_CODE = 512
 FULL_CODE = 1023
 FINE_STEPS = 8               # DAC words a code, from the fine bits
 FULL_WORD = FINE_STEPS * (FULL_CODE + 1) - 1
+BANDS = 16
 
 # FVC conversion: each input divided by 2, 8 periods of each, then the comparator
 FVC_OVERHEAD_CYCLES = 4
@@ -58,6 +56,18 @@ DRIFT_RAMP_CYCLES = 100000
 DRIFT_RAMP_CODE = 850
 LOCK_ERROR_UI = 0.05
 
+# Lock detector windows
+WINDOW = 64
+UNLOCKED_WINDOWS = 50        # the flag held low on a ring out of reach
+NOISY_WINDOWS = 200          # the flag held high with the ring's and the detectors' noise
+DROP_AT = 0.75               # share of the ramp done when the slip comes
+DROP_LIMIT = 0.1             # frequency step at the lines' short, a share of the code's lead
+
+# Noise from the model bench's estimate at tt, white frequency noise on the ring
+RING_JITTER = 0.96e-12       # s rms a ring period
+EDGE_JITTER = 0.5e-12        # s rms on the detectors' edges, the top of 0.2 to 0.5 ps
+NOISE_SEED = 7
+
 # Sequencer waits in reference cycles; a wake is timed from the edge that takes the write
 BIAS_CYCLES = 480
 FAST_START_CYCLES = 440      # from the start of a cold start's bias wait
@@ -68,15 +78,51 @@ ENABLE_DELAY = 2             # the state leaving off, then the registered enable
 
 # REGISTER MAP
 CONTROL, DIVIDE, KI, LOCK, BAND, STATUS, BAND_READ, CODE_HIGH, CODE_LOW = range(9)
-LOCKED, CAL_FAIL, TIMED_OUT, DRIFT_BIT, CODES_VALID, REFUSED, BUSY = range(7)
+LOCKED, CAL_FAIL, TIMED_OUT, DRIFT_BIT, CODES_VALID, REFUSED, BUSY, LOST = range(8)
 ENABLE = 0x01
 STANDBY = 0x02
+BAND_OVERRIDE = 0x08
 
 OUTPUT_FIELDS = ("band", "code", "fine", "thermometer_ok", "swallow", "bias_enable", "fast_start", "ring_enable",
                  "divider_reset", "loop_enable", "fvc_enable", "fvc_start", "read_data", "ki_shift", "line_short")
 OUTPUT_LINE = re.compile(r"^@ (.*)$")
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)\s*$", re.M)
 CHECKS_LINE = re.compile(r"^reset_checks = (\d+)\s*$", re.M)
+
+
+# RING PARAMETER SETS
+
+@dataclass(frozen=True)
+class RingSet:
+    """The loop model's ring, pump and line filters at one corner's fitted values."""
+
+    name: str
+    alpha: float
+    gain: float          # loop gain K
+    ratios: tuple        # adjacent band ratios, band 0 to band 1 first
+    anchor: tuple        # (band, MHz) at code 512 and 27 C
+    drift: float         # share of f gained at fixed codes from -40 to 125 C
+    line_pole: float     # Hz
+    line_fast: float     # share of a tuning current step that passes the filters at once
+    fine_fast: float     # fine input's fast path, a share of its full gain
+
+    def describe(self):
+        low, high = min(self.ratios), max(self.ratios)
+        ratios = f"{low:.2f}" if low == high else f"{low:.2f} to {high:.2f}"
+        return (f"{self.name}: alpha {self.alpha:.3f}, K {self.gain:.3f}, band ratios {ratios}, band "
+                f"{self.anchor[0]} at {self.anchor[1]:.0f} MHz (code 512, 27 C), drift {self.drift * 100:+.1f}% "
+                f"from -40 to 125 C, line pole {self.line_pole:.0f} Hz, {self.line_fast * 100:.1f}% past the "
+                f"filters, fine fast path {self.fine_fast * 100:.0f}%")
+
+
+# The slow corner's lock range lies on bands 11 to 14, where the binary band capacitors
+# step 10 to 17% of f; the drift's sign follows the ring at each corner (ss gains hot).
+TYPICAL = RingSet("typical", 0.743, 0.248, (1.07,) * 15, (9, 637.0), -0.030, 122.0, 0.026, 1.00)
+SLOW = RingSet("slow", 0.676, 0.207,
+               (1.07, 1.07, 1.08, 1.08, 1.08, 1.09, 1.09, 1.10, 1.10, 1.10, 1.12, 1.17, 1.10, 1.15, 1.14),
+               (11, 613.0), 0.092, 126.0, 0.027, 0.93)
+FAST = RingSet("fast", 0.754, 0.272, (1.07,) * 15, (5, 649.0), -0.068, 135.0, 0.026, 1.07)
+RING_SETS = (TYPICAL, SLOW, FAST)
 
 
 # PARSERS
@@ -103,6 +149,10 @@ class Outputs:
 
 def parse_outputs(line):
     """One harness line; an unknown bit reads as -1 and clears known."""
+    if line.startswith("@ "):
+        words = line[2:].split()
+        if len(words) == len(OUTPUT_FIELDS) and "".join(words).isdigit():
+            return Outputs(*map(int, words), known=True)
     match = OUTPUT_LINE.match(line.rstrip("\n"))
     if not match:
         raise common.BenchError(f"not a harness line: {line!r}")
@@ -180,36 +230,76 @@ def fvc_cycles(divided_hz, reference_hz):
     return FVC_OVERHEAD_CYCLES + FVC_PERIODS + math.ceil(FVC_PERIODS * reference_hz / divided_hz)
 
 
+def model_search(frequency, n_div, f_ref, inside="wrong"):
+    """The model's band search on a ring given as frequency(band, code) in Hz, with the FVC's sign.
+
+    Returns (band, cal_fail, trials), where trials lists each conversion's (band, code).
+    """
+    trials = []
+
+    def faster(band, code):
+        trials.append((band, code))
+        return fvc_faster(frequency(band, code) / n_div, f_ref, inside=inside)
+
+    band, failed = model_fit.band_search(faster)
+    return band, failed, trials
+
+
+def search_mismatch(rtl, model):
+    """What differs between the logic's search and the model's, each (band, cal_fail, trials); empty if nothing."""
+    band, failed, trials = rtl
+    model_band, model_failed, model_trials = model
+    if list(trials) != list(model_trials):
+        return f"search tried {format_trials(trials)}, the model {format_trials(model_trials)}"
+    if (band, bool(failed)) != (model_band, bool(model_failed)):
+        return (f"search left band {band}{' with cal_fail' if failed else ''}, the model band {model_band}"
+                f"{' with cal_fail' if model_failed else ''}")
+    return ""
+
+
+def format_trials(trials):
+    return " ".join(f"{band}/{code}" for band, code in trials) or "nothing"
+
+
 # RING AND LOOP
 
 class BandPlan:
-    """Band b at code 512 runs at TABLE_MHZ * ratio^(b - centre) at 27 C."""
+    """Band b at code 512 runs at TABLE_MHZ times its scale; adjacent bands differ by ratios[b]."""
 
-    def __init__(self, ratio=BAND_RATIO, centre=8.0):
-        self.ratio = ratio
-        self.centre = centre
+    def __init__(self, ratios=TYPICAL.ratios, anchor=(8, TABLE_MHZ), drift=TYPICAL.drift):
+        if len(ratios) != BANDS - 1 or min(ratios) <= 1.0:
+            raise ValueError(f"a band plan needs {BANDS - 1} ratios above 1")
+        self.ratios = tuple(ratios)
+        self.steps = np.concatenate(([0.0], np.cumsum(np.log(ratios))))
+        self.drift = drift
+        band, mhz = anchor
+        self.offset = math.log(mhz / TABLE_MHZ) - self.steps[band]
 
     @classmethod
-    def with_band_at(cls, ratio, band, mhz, temp):
-        """A plan that puts band at mhz (code 512) at temp."""
-        scale = mhz / (TABLE_MHZ * temperature_factor(temp))
-        return cls(ratio, band - math.log(scale) / math.log(ratio))
+    def for_set(cls, ring_set):
+        return cls(ring_set.ratios, ring_set.anchor, ring_set.drift)
+
+    @classmethod
+    def with_band_at(cls, ratio, band, mhz, temp, drift=TYPICAL.drift):
+        """Equal ratios, with band at mhz (code 512) at temp."""
+        plan = cls((ratio,) * (BANDS - 1), (band, mhz), drift)
+        plan.offset -= math.log(plan.temperature_factor(temp))
+        return plan
+
+    def temperature_factor(self, temp):
+        return 1.0 + self.drift * (temp - ROOM_C) / 165.0
 
     def scale(self, band, temp, factor=1.0):
-        return self.ratio ** (band - self.centre) * temperature_factor(temp) * factor
+        return math.exp(self.offset + self.steps[band]) * self.temperature_factor(temp) * factor
 
 
-def temperature_factor(temp):
-    return 1.0 - DRIFT * (temp - ROOM_C) / 165.0
-
-
-S_TIME, S_PHASE, S_THRESHOLD, S_VP, S_IUP, S_IDOWN, S_RESET, S_TOTAL, S_LAST = range(9)
-I_UP, I_DOWN, I_SLIPS, I_EDGES, I_STARTED, I_FALL_EDGES = range(6)
+S_TIME, S_PHASE, S_THRESHOLD, S_VP, S_IUP, S_IDOWN, S_RESET, S_TOTAL, S_LAST, S_HELD = range(10)
+I_UP, I_DOWN, I_SLIPS, I_EDGES, I_STARTED, I_FALL_EDGES, I_OPEN = range(7)
 
 
 @numba.njit(cache=False)
 def _run_to(t_end, fs, flags, word, scale, n_div, ring_on, divider_on, loop_on,
-            r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights):
+            r_p, c_r, icp_ratio, pfd_reset, ring, line, nodes, weights):
     tau = r_p * c_r
     while True:
         # next event: PFD reset, divider edge or the end of the interval
@@ -225,33 +315,41 @@ def _run_to(t_end, fs, flags, word, scale, n_div, ring_on, divider_on, loop_on,
         h = next_at - t
         if h < 0.0:
             h = 0.0
-        if ring_on and h > 0.0:
-            gained = _advance(h, word, vp, v_inf, tau, scale, ring, SHORTED, nodes, weights)
+        edge = False
+        if ring_on and divider_on and fs[S_PHASE] >= fs[S_THRESHOLD]:
+            # an edge made due by a kick or the ring's noise
+            h = 0.0
+            edge = True
+        elif ring_on and h > 0.0:
+            gained = _advance(h, word, vp, v_inf, tau, scale, ring, line, nodes, weights)
             if divider_on and fs[S_PHASE] + gained >= fs[S_THRESHOLD]:
-                # DIVIDER RISING EDGE
                 target = fs[S_THRESHOLD] - fs[S_PHASE]
-                h = _crossing(target, h, word, vp, v_inf, tau, scale, ring, SHORTED, nodes, weights)
+                h = _crossing(target, h, word, vp, v_inf, tau, scale, ring, line, nodes, weights)
                 fs[S_TOTAL] += target
                 fs[S_PHASE] = fs[S_THRESHOLD]
-                fs[S_LAST] = fs[S_THRESHOLD]
-                fs[S_THRESHOLD] += n_div
-                fs[S_VP] = v_inf + (vp - v_inf) * math.exp(-h / tau)
-                fs[S_TIME] = t + h
-                flags[I_EDGES] += 1
-                flags[I_STARTED] = 1
-                if loop_on:
-                    if down:
-                        if fs[S_RESET] == math.inf:
-                            flags[I_SLIPS] += 1
-                    else:
-                        flags[I_DOWN] = 1
-                        fs[S_IDOWN] = icp_ratio * _current(word, fs[S_VP], ring, SHORTED)
-                        if up:
-                            fs[S_RESET] = fs[S_TIME] + pfd_reset
-                continue
-            fs[S_TOTAL] += gained
-            if divider_on:
-                fs[S_PHASE] += gained
+                edge = True
+            else:
+                fs[S_TOTAL] += gained
+                if divider_on:
+                    fs[S_PHASE] += gained
+        if edge:
+            # DIVIDER RISING EDGE
+            fs[S_LAST] = fs[S_THRESHOLD]
+            fs[S_THRESHOLD] += n_div
+            fs[S_VP] = v_inf + (vp - v_inf) * math.exp(-h / tau)
+            fs[S_TIME] = t + h
+            flags[I_EDGES] += 1
+            flags[I_STARTED] = 1
+            if loop_on:
+                if down:
+                    if fs[S_RESET] == math.inf:
+                        flags[I_SLIPS] += 1
+                else:
+                    flags[I_DOWN] = 1
+                    fs[S_IDOWN] = icp_ratio * _current(word, fs[S_VP], ring, line)
+                    if up:
+                        fs[S_RESET] = fs[S_TIME] + pfd_reset
+            continue
         fs[S_VP] = v_inf + (vp - v_inf) * math.exp(-h / tau)
         fs[S_TIME] = next_at
         if resetting:
@@ -263,9 +361,10 @@ def _run_to(t_end, fs, flags, word, scale, n_div, ring_on, divider_on, loop_on,
 
 
 @numba.njit(cache=False)
-def _cycle(fs, flags, t_fall, t_next, word_old, word_new, scale, n_old, n_new,
+def _cycle(fs, flags, t_fall, t_next, word_old, word_new, open_new, scale, n_old, n_new,
            running_old, loop_old, ring_new, divider_new, loop_new,
-           r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights):
+           r_p, c_r, icp_ratio, pfd_reset, hold, fast, fine_fast, ring_jitter, noise, period,
+           ring, nodes, weights):
     """Reference rising edge, then the cycle up to the next one; returns (early, error UI)."""
     # RISING EDGE, SEEN BY THE OLD SETTINGS
     early = 0
@@ -277,15 +376,31 @@ def _cycle(fs, flags, t_fall, t_next, word_old, word_new, scale, n_old, n_new,
             error = -since
         else:
             error = n_old - since
+
+    # line filters, their held current moved once a cycle
+    tuning = _tuning(word_old, fs[S_VP], ring)
+    if flags[I_OPEN] == 1:
+        fs[S_HELD] = tuning + (fs[S_HELD] - tuning) * hold
+    else:
+        fs[S_HELD] = tuning
+    line = (float(flags[I_OPEN]), fs[S_HELD], fast, fine_fast)
+
     if loop_old:
         if flags[I_UP] == 1:
             if fs[S_RESET] == math.inf:
                 flags[I_SLIPS] += 1
         else:
             flags[I_UP] = 1
-            fs[S_IUP] = icp_ratio * _current(word_old, fs[S_VP], ring, SHORTED)
+            fs[S_IUP] = icp_ratio * _current(word_old, fs[S_VP], ring, line)
             if flags[I_DOWN] == 1:
                 fs[S_RESET] = fs[S_TIME] + pfd_reset
+
+    # ring's white frequency noise, as a phase step each reference period
+    if ring_jitter > 0.0 and ring_new:
+        f = scale * _frequency(word_old, fs[S_VP], ring, line)
+        jump = ring_jitter * f * math.sqrt(f * period) * noise
+        fs[S_TOTAL] += jump
+        fs[S_PHASE] += jump
 
     # SETTINGS REGISTERED ON THIS EDGE
     # A divider held in reset restarts its count from the edge that releases it.
@@ -303,46 +418,71 @@ def _cycle(fs, flags, t_fall, t_next, word_old, word_new, scale, n_old, n_new,
         if fs[S_THRESHOLD] <= fs[S_PHASE]:
             fs[S_THRESHOLD] = fs[S_PHASE] + n_new
 
-    # DAC word moves on the falling edge
+    # DAC word and line switches move on the falling edge
     running = ring_new and divider_new
     _run_to(t_fall, fs, flags, word_old, scale, n_new, ring_new, running, loop_new,
-            r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights)
+            r_p, c_r, icp_ratio, pfd_reset, ring, line, nodes, weights)
     flags[I_FALL_EDGES] = flags[I_EDGES]
+    if open_new and flags[I_OPEN] == 0:
+        fs[S_HELD] = _tuning(word_old, fs[S_VP], ring)
+    flags[I_OPEN] = 1 if open_new else 0
+    line = (float(flags[I_OPEN]), fs[S_HELD], fast, fine_fast)
     _run_to(t_next, fs, flags, word_new, scale, n_new, ring_new, running, loop_new,
-            r_p, c_r, icp_ratio, pfd_reset, ring, nodes, weights)
+            r_p, c_r, icp_ratio, pfd_reset, ring, line, nodes, weights)
     return early, error
 
 
 class LoopModel:
-    """Ring, divider, PFD, pump and filter of model.loop, stepped one reference cycle a call."""
+    """Ring, divider, PFD, pump, filter and the ring's line filters of model.loop, one reference cycle a call."""
 
-    def __init__(self):
-        nominal = model_params.nominal(alpha=ALPHA, k=K_GAIN, n_div=16, f_ref=F_REF)
+    def __init__(self, ring_set=TYPICAL):
+        self.use(ring_set)
+        self.reset()
+
+    def use(self, ring_set):
+        self.ring_set = ring_set
+        nominal = model_params.nominal(alpha=ring_set.alpha, k=ring_set.gain, n_div=16, f_ref=F_REF)
         self.params = nominal
         self.table = nominal.ring
         self.tables = ring_tables(self.table, nominal.fine_bits)
-        self.reset()
+        self.hold = math.exp(-2.0 * math.pi * ring_set.line_pole / F_REF)
 
-    def reset(self, f_ref=F_REF, plan=None, temp=ROOM_C):
+    def reset(self, f_ref=F_REF, plan=None, temp=ROOM_C, ring_set=None):
+        if ring_set is not None and ring_set is not self.ring_set:
+            self.use(ring_set)
         self.f_ref = f_ref
-        self.plan = plan or BandPlan()
+        self.plan = plan or BandPlan.for_set(self.ring_set)
         self.temp = temp
         self.factor = 1.0
         self.divider_held = False
-        self.fs = np.array([0.0, 0.0, 16.0, 0.0, 0.0, 0.0, math.inf, 0.0, 0.0])
-        self.flags = np.zeros(6, dtype=np.int64)
+        self.fs = np.array([0.0, 0.0, 16.0, 0.0, 0.0, 0.0, math.inf, 0.0, 0.0, 0.0])
+        self.flags = np.zeros(7, dtype=np.int64)
         self.edges_sent = 0
         self.time = 0.0
         self.word = FINE_STEPS * MID_CODE
         self.n_div = 16
         self.running = False
         self.loop = False
+        self.ring_jitter = 0.0
+        self.edge_jitter = 0.0
+        self.random = None
+
+    def add_noise(self, ring_jitter, edge_jitter, seed):
+        """Ring period jitter and detector edge jitter in s rms, drawn from seed."""
+        self.ring_jitter = ring_jitter
+        self.edge_jitter = edge_jitter
+        self.random = np.random.default_rng(seed)
+
+    def kick(self, cycles):
+        """Ring phase pushed ahead by cycles of the ring at once."""
+        self.fs[S_PHASE] += cycles
+        self.fs[S_TOTAL] += cycles
 
     def scale(self, band):
         return self.plan.scale(band, self.temp, self.factor)
 
     def frequency(self, band, code, vp=0.0):
-        """Ring frequency in Hz at the present temperature and factor."""
+        """Ring frequency in Hz at the present temperature and factor, lines shorted."""
         return float(self.table.frequency(code, vp)) * self.scale(band)
 
     def needed_code(self, band, target_hz):
@@ -352,6 +492,24 @@ class LoopModel:
         except ValueError:
             return math.inf
 
+    @property
+    def lines_open(self):
+        return self.flags[I_OPEN] == 1
+
+    def line(self):
+        return (float(self.flags[I_OPEN]), float(self.fs[S_HELD]), self.ring_set.line_fast, self.ring_set.fine_fast)
+
+    def ring_now(self, band, shorted=False):
+        """Ring frequency in Hz with the word and vp in force, through the lines or past them."""
+        line = SHORTED if shorted else self.line()
+        return _frequency(self.word, float(self.fs[S_VP]), self.tables, line) * self.scale(band)
+
+    def seen_code(self):
+        """Code at which the shorted ring runs as the ring now runs with vp at vmid."""
+        frequency = _frequency(self.word, 0.0, self.tables, self.line())
+        codes = np.arange(FULL_CODE + 1)
+        return float(np.interp(frequency, self.table.frequency(codes), codes))
+
     def step(self, out, n_div):
         """From this rising edge to the next; returns (early, error UI)."""
         period = 1.0 / self.f_ref
@@ -359,11 +517,15 @@ class LoopModel:
         divider_on = out.divider_reset == 0 and not self.divider_held
         loop_on = out.loop_enable == 1
         word = min(max(FINE_STEPS * out.code + out.fine, 0), FULL_WORD)
+        noise, shift = 0.0, 0.0
+        if self.random is not None:
+            noise, shift = self.random.standard_normal(2)
         early, error = _cycle(
-            self.fs, self.flags, self.time + 0.5 * period, self.time + period,
-            self.word, word, self.scale(out.band), self.n_div, n_div,
+            self.fs, self.flags, self.time + 0.5 * period, self.time + period + self.edge_jitter * shift,
+            self.word, word, out.line_short == 0, self.scale(out.band), self.n_div, n_div,
             self.running, self.loop, ring_on, divider_on, loop_on,
             self.params.r_p, self.params.c_r, self.params.icp_ratio, self.params.pfd_reset,
+            self.hold, self.ring_set.line_fast, self.ring_set.fine_fast, self.ring_jitter, noise, period,
             self.tables, _NODES, _WEIGHTS)
         self.time += period
         self.word = word
@@ -391,7 +553,6 @@ class LoopModel:
     def slips(self):
         return int(self.flags[I_SLIPS])
 
-
 class Fvc:
     """Conversion timing and sign of the FVC and comparator."""
 
@@ -409,10 +570,17 @@ class Fvc:
         self.conversions = 0
         self.length = 0
         self.inside_dead_band = 0
+        self.trials = []
+        self.n_div = 16
 
     def step(self, cycle, out, loop):
         if out.fvc_start == 1 and out.fvc_enable == 1:
             self.conversions += 1
+            # every search starts on band 8 at mid-code, and no later trial is there
+            if (out.band, out.code) == (8, MID_CODE):
+                self.trials = []
+            self.trials.append((out.band, out.code))
+            self.n_div = loop.n_div
             self.done = 0
             self.ends = None
             self.started_total = loop.total_cycles
@@ -559,7 +727,7 @@ class Harness:
 
     def send(self, words):
         try:
-            self.process.stdin.write(" ".join(str(int(word)) for word in (1, *words)) + "\n")
+            self.process.stdin.write("1 " + " ".join(map(str, map(int, words))) + "\n")
             self.process.stdin.flush()
         except BrokenPipeError as exc:
             raise common.BenchError("vvp stopped reading") from exc
@@ -580,6 +748,10 @@ class Harness:
 
 
 # BENCH
+
+# columns of the history a case keeps
+H_CODE, H_STATUS, H_ERROR, H_TOTAL, H_TIME, H_SLIPS, H_BAND, H_LINE, H_EARLY, H_EDGES = range(10)
+
 
 class Bench:
     def __init__(self, folder):
@@ -603,6 +775,11 @@ class Bench:
         self.fast_start_cycles = 0
         self.stray_fast_start = 0
         self.temperature_ramp = None
+        self.ring_set = TYPICAL
+        self.override = False
+        self.line_mismatch = 0
+        self.searches = 0
+        self.search_due = None
 
     # CYCLE
     def cycle(self):
@@ -619,24 +796,34 @@ class Bench:
             address, data = self.pending_write
             write = 1
             self.pending_write = None
-        self.harness.send((self.rst_n, write, address, data, self.early, self.fvc.faster, self.fvc.done,
-                           self.loop.new_edges()))
+        edges = self.loop.new_edges()
+        self.harness.send((self.rst_n, write, address, data, self.early, self.fvc.faster, self.fvc.done, edges))
         self.cycle_count += 1
         self.total_cycles += 1
-        self.out = self.harness.read()
+        out = self.out = self.harness.read()
         if self.rst_n and self.cycle_count > self.released + 2:
-            self.unknown_cycles += not self.out.known
-            self.bad_thermometer += self.out.known and self.out.thermometer_ok != 1
+            self.unknown_cycles += not out.known
+            self.bad_thermometer += out.known and out.thermometer_ok != 1
         # fast_start belongs to the bias wait alone, where the bias is on and the ring still off
-        if self.out.fast_start == 1:
+        if out.fast_start == 1:
             self.fast_start_cycles += 1
-            self.stray_fast_start += not (self.out.bias_enable == 1 and self.out.ring_enable == 0)
-        if self.address == STATUS and not write and self.out.read_data >= 0:
-            self.status = self.out.read_data
+            self.stray_fast_start += not (out.bias_enable == 1 and out.ring_enable == 0)
+        if self.address == STATUS and not write and out.read_data >= 0:
+            before = self.status
+            self.status = out.read_data
+            # the lines open with the lock flag, on the same edge
+            self.line_mismatch += out.known and out.line_short != 1 - (self.status & 1)
+            # a search just ended with a band or with cal_fail
+            rose = self.status & ~before
+            if (rose >> CODES_VALID) & 1 or (rose >> CAL_FAIL) & 1:
+                self.search_due = self.cycle_count + 2
+        if self.search_due == self.cycle_count:
+            self.search_due = None
+            self.compare_search()
         if self.keep_history:
-            self.history.append((self.out.code, self.status, error, self.loop.total_cycles, self.loop.time,
-                                 self.loop.slips, self.out.band))
-        return self.out
+            self.history.append((out.code, self.status, error, self.loop.total_cycles, self.loop.time,
+                                 self.loop.slips, out.band, out.line_short, self.early, edges))
+        return out
 
     def run(self, cycles):
         for _ in range(cycles):
@@ -668,8 +855,10 @@ class Bench:
 
     def restart(self, f_ref=F_REF, plan=None, temp=ROOM_C, inside="wrong"):
         """Reset the logic and the models, and leave the logic off."""
-        self.loop.reset(f_ref, plan, temp)
+        self.loop.reset(f_ref, plan, temp, self.ring_set)
         self.fvc.reset(inside)
+        self.override = False
+        self.search_due = None
         self.temperature_ramp = None
         self.history = []
         self.keep_history = False
@@ -689,8 +878,10 @@ class Bench:
             self.failures.append(what)
 
     def case(self, name, body):
-        """Run one case; returns (name, passed, report lines)."""
+        """Run one case; returns (name, passed, report lines, cycles)."""
         self.failures = []
+        self.line_mismatch = 0
+        self.searches = 0
         self.unknown_cycles = 0
         self.bad_thermometer = 0
         self.fast_start_cycles = 0
@@ -707,6 +898,9 @@ class Bench:
         self.check(self.unknown_cycles == 0, f"unknown outputs in {self.unknown_cycles} cycles")
         self.check(self.bad_thermometer == 0, f"thermometer code broken in {self.bad_thermometer} cycles")
         self.check(self.stray_fast_start == 0, f"fast_start outside the bias wait in {self.stray_fast_start} cycles")
+        self.check(self.line_mismatch == 0, f"line_short not the inverse of the lock flag in {self.line_mismatch} cycles")
+        if self.searches:
+            note += f"{', ' if note else ''}{self.searches} search{'es' if self.searches > 1 else ''} checked on the model"
         cycles = self.total_cycles - start
         verdict = "pass" if not self.failures else "FAIL"
         detail = f" ({'; '.join(self.failures)})" if self.failures else ""
@@ -714,6 +908,23 @@ class Bench:
                  f"  {cycles} reference cycles, {cycles / self.loop.f_ref * 1e3:.3f} ms simulated,"
                  f" {time.time() - began:.1f} s{(', ' + note) if note else ''}"]
         return name, not self.failures, lines, cycles
+
+    def at(self, ring_set, body):
+        """A case body run on the loop model at ring_set."""
+        def run():
+            self.ring_set = ring_set
+            return body()
+        return run
+
+    def compare_search(self):
+        """The logic's last search against the model's decisions on the same ring."""
+        if self.override or self.bit(TIMED_OUT):
+            return
+        loop = self.loop
+        model = model_search(loop.frequency, self.fvc.n_div, loop.f_ref, self.fvc.inside)
+        problem = search_mismatch((self.out.band, self.bit(CAL_FAIL), self.fvc.trials), model)
+        self.searches += 1
+        self.check(not problem, problem)
 
     # MEASURES
     def frequency_over(self, cycles):
@@ -867,17 +1078,22 @@ class Bench:
         self.wait_for(CODES_VALID, 1, 2000)
         slips_before = self.loop.slips
         self.check(self.out.ki_shift == 4, f"Ki shift {self.out.ki_shift} in pull-in, not 4")
-        cycles, error_pct, worst = self.lock_checks(target, "at 640 MHz")
+        self.check(self.out.line_short == 1, "lines open before lock")
+        cycles, error_pct, worst = self.lock_checks(target, "at 640 MHz with the lines open")
         self.check(self.out.ki_shift == 6, f"Ki shift {self.out.ki_shift} in lock, not 6")
+        self.check(self.loop.lines_open, "lines still shorted in lock")
         self.keep_history = True
         self.history = []
         self.run(2000)
         self.keep_history = False
-        self.check(all(entry[1] & 1 for entry in self.history), "lock dropped while held")
-        late_slips = self.history[-1][5] - self.history[0][5]
+        self.check(all(entry[H_STATUS] & 1 for entry in self.history), "lock dropped while held")
+        self.check(all(entry[H_LINE] == 0 for entry in self.history), "lines shorted while locked")
+        late_slips = self.history[-1][H_SLIPS] - self.history[0][H_SLIPS]
         self.check(late_slips == 0, f"{late_slips} slips in lock")
+        seen = self.loop.seen_code()
         self.check(self.read(KI) == 0x64, "Ki register changed")
-        return f"lock after {cycles} cycles, {error_pct:+.4f}%, {worst:.4f} UI, slips during pull-in {self.loop.slips - slips_before}"
+        return (f"lock after {cycles} cycles, {error_pct:+.4f}%, {worst:.4f} UI, slips during pull-in "
+                f"{self.loop.slips - slips_before}, lines open, code {self.out.code} with the ring at code {seen:.1f}")
 
     def loss_of_lock(self):
         target = 16 * F_REF
@@ -887,10 +1103,17 @@ class Bench:
         cycles = self.wait_for(LOCKED, 1, LOCK_CYCLES)
         self.check(cycles is not None, "no lock before the step")
         self.run(500)
+        self.check(self.bit(LOST) == 0, "lost set before the step")
         self.loop.factor = 0.9
         lost = self.wait_for(LOCKED, 0, 1000)
         self.check(lost is not None, "lock held through a 10% step")
+        self.run(1)
+        self.check(self.bit(LOST) == 1, "lost not set when lock dropped")
         relock, error_pct, worst = self.lock_checks(target, "after the step")
+        self.check(self.bit(LOST) == 1, "lost cleared by the relock")
+        self.write(STATUS, 0x80)
+        self.run(1)
+        self.check(self.bit(LOST) == 0, "lost not cleared by a write of bit 7")
         return f"lock lost {lost} cycles after a -10% ring step, relocked after {relock} more"
 
     def drift_flag(self):
@@ -1137,19 +1360,159 @@ class Bench:
             self.run(RAMP_CYCLES + 2000)
             self.temperature_ramp = None
             self.keep_history = False
-            codes = np.array([entry[0] for entry in self.history])
-            locked = np.array([entry[1] & 1 for entry in self.history])
-            errors = np.array([abs(entry[2]) for entry in self.history if not math.isnan(entry[2])])
-            slips = self.history[-1][5] - self.history[0][5]
+            codes = np.array([entry[H_CODE] for entry in self.history])
+            locked = np.array([entry[H_STATUS] & 1 for entry in self.history])
+            errors = np.array([abs(entry[H_ERROR]) for entry in self.history if not math.isnan(entry[H_ERROR])])
+            slips = self.history[-1][H_SLIPS] - self.history[0][H_SLIPS]
             self.check(np.all(locked), f"lock dropped {int(np.sum(np.diff(locked) < 0))} times in the ramp")
+            self.check(self.bit(LOST) == 0, "lost set in the ramp")
             self.check(codes.min() > 0 and codes.max() < FULL_CODE, f"code reached {codes.min()}..{codes.max()}")
             self.check(slips == 0, f"{slips} slips in the ramp")
             final = self.loop.needed_code(band, target)
-            tail = codes[-1024:].mean()
-            self.check(abs(tail - final) < 3.0, f"code {tail:.1f} at {last:.0f} C, needs {final:.1f}")
+            seen = self.loop.seen_code()
+            lead = codes[-WINDOW:].mean() - seen
+            # the code leads the filtered lines, so the ring's own code is the one to hold to the need
+            self.check(abs(seen - final) < 3.0, f"ring at code {seen:.1f} at {last:.0f} C, needs {final:.1f}")
             return (f"band {band} after {self.fvc.conversions} conversions "
                     f"({self.fvc.inside_dead_band} inside the dead band), code {needed:.0f} needed at {first:.0f} C, codes {codes.min()}..{codes.max()}"
-                    f" over the ramp, {final:.0f} needed at {last:.0f} C, worst {errors.max():.4f} UI")
+                    f" over the ramp, {final:.0f} needed at {last:.0f} C with the ring at {seen:.1f} and the code "
+                    f"{lead:+.1f} ahead of it, worst {errors.max():.4f} UI")
+        return body
+
+
+
+    def locked_at(self, n_div, what):
+        """Power up at n_div and wait for lock; returns the lock checks' (cycles, error %, worst UI)."""
+        self.power_up(n_div)
+        self.check(self.wait_for(CODES_VALID, 1, 2000) is not None, "search did not finish")
+        return self.lock_checks(n_div * F_REF, what)
+
+    def window_counts(self, column):
+        """A history column summed over whole windows."""
+        values = np.array([entry[column] for entry in self.history])
+        whole = values.size // WINDOW * WINDOW
+        return values[:whole].reshape(-1, WINDOW).sum(axis=1)
+
+    def beyond_reach(self):
+        """The band forced to one whose code for 640 MHz lies beyond the DAC: the flag stays low."""
+        target = 16 * F_REF
+        self.restart()
+        self.locked_at(16, "before the band is forced")
+        searched = self.out.band
+        below = [band for band in range(searched - 1, -1, -1) if math.isinf(self.loop.needed_code(band, target))]
+        if not below:
+            self.check(False, f"every band below {searched} reaches 640 MHz")
+            return ""
+        band = below[0]
+        short = 100.0 * (self.loop.frequency(band, FULL_CODE) / target - 1.0)
+        self.override = True
+        self.write(BAND, band)
+        self.write(CONTROL, ENABLE | BAND_OVERRIDE)
+        self.run(4 * WINDOW)
+        self.check(self.bit(LOST) == 1, "lost not set when the band left the ring short")
+        self.keep_history = True
+        self.history = []
+        self.run((UNLOCKED_WINDOWS + 4) * WINDOW)
+        self.keep_history = False
+        locked = sum(entry[H_STATUS] & 1 for entry in self.history)
+        shorted = all(entry[H_LINE] == 1 for entry in self.history)
+        edges = self.window_counts(H_EDGES)
+        early = self.window_counts(H_EARLY)
+        codes = [entry[H_CODE] for entry in self.history]
+        self.check(locked == 0, f"lock flagged in {locked} cycles with band {band} out of reach")
+        self.check(shorted, "lines open with the ring out of reach")
+        follows = "follows the reference" if np.all(edges == WINDOW) else "slips"
+        return (f"band {band} forced over {searched}, {short:+.2f}% of 640 MHz at code 1023, codes "
+                f"{min(codes)}..{max(codes)}, {edges.size} windows of {edges.min()} to {edges.max()} divider edges "
+                f"and {early.min()} to {early.max()} early, so the divider {follows}; flag low throughout")
+
+    def noisy_lock(self):
+        """Lock held with the lines open under the ring's and the detectors' random jitter."""
+        target = 16 * F_REF
+        self.restart()
+        self.loop.add_noise(RING_JITTER, EDGE_JITTER, NOISE_SEED)
+        cycles, error_pct, worst = self.locked_at(16, "with noise")
+        self.run(4 * WINDOW)
+        self.keep_history = True
+        self.history = []
+        self.run((NOISY_WINDOWS + 2) * WINDOW)
+        self.keep_history = False
+        locked = np.array([entry[H_STATUS] & 1 for entry in self.history])
+        errors = np.array([entry[H_ERROR] for entry in self.history])
+        slips = self.history[-1][H_SLIPS] - self.history[0][H_SLIPS]
+        early = self.window_counts(H_EARLY)
+        self.check(np.all(locked == 1), f"lock dropped in {int(np.sum(locked == 0))} of {locked.size} cycles")
+        self.check(all(entry[H_LINE] == 0 for entry in self.history), "lines shorted in lock")
+        self.check(self.bit(LOST) == 0, "lost set in noisy lock")
+        self.check(slips == 0, f"{slips} slips in noisy lock")
+        rms_ps = float(np.sqrt(np.nanmean(errors ** 2))) / target * 1e12
+        return (f"ring {RING_JITTER * 1e12:.2f} ps a period, edges {EDGE_JITTER * 1e12:.2f} ps, seed {NOISE_SEED}: "
+                f"lock after {cycles} cycles, held over {early.size} windows, early count {early.mean():.1f} "
+                f"with {early.std():.2f} standard deviation a window ({early.min()} to {early.max()}), "
+                f"phase error {rms_ps:.2f} ps rms")
+
+    def ramp_drop(self, first=-40.0, last=125.0):
+        """A slip mid-ramp with the lines open: lost, the lines shorted without a step, and lock back."""
+        def body():
+            target = 16 * F_REF
+            self.restart(temp=first)
+            self.locked_at(16, f"at {first:.0f} C")
+            self.keep_history = True
+            self.history = []
+            self.temperature_ramp = (self.cycle_count, RAMP_CYCLES, first, last)
+            self.run(int(DROP_AT * RAMP_CYCLES))
+            self.check(all(entry[H_STATUS] & 1 for entry in self.history), "lock dropped before the slip")
+            self.check(self.loop.lines_open, "lines shorted before the slip")
+            band = self.out.band
+            lead_code = self.out.code - self.loop.seen_code()
+            kicked = len(self.history)
+            self.loop.kick(0.5 * self.loop.n_div)
+
+            # run to the lines' short, keeping the code's lead over them in frequency
+            lead = math.nan
+            for _ in range(8 * WINDOW):
+                if self.loop.lines_open:
+                    lead = self.loop.ring_now(band, shorted=True) - self.loop.ring_now(band)
+                self.cycle()
+                if self.out.line_short == 1:
+                    break
+            dropped = len(self.history) - 1
+            if self.out.line_short != 1:
+                self.check(False, "lock held through the slip")
+                self.temperature_ramp = None
+                return f"code {lead_code:+.1f} ahead of the lines at the slip"
+            self.run(3)
+            self.check(self.bit(LOST) == 1, "lost not set by the slip")
+
+            def frequency(index):
+                entry, before = self.history[index], self.history[index - 1]
+                return (entry[H_TOTAL] - before[H_TOTAL]) / (entry[H_TIME] - before[H_TIME])
+
+            # the model takes the short on the fall after the line that shows it
+            step = frequency(dropped + 2) - frequency(dropped)
+            self.check(abs(step) < DROP_LIMIT * abs(lead),
+                       f"ring stepped {step / 1e3:+.1f} kHz at the short, the code's lead {lead / 1e3:+.1f} kHz")
+            relock = self.wait_for(LOCKED, 1, LOCK_CYCLES)
+            self.check(relock is not None, "no lock after the slip")
+            self.run(4 * WINDOW)
+            self.temperature_ramp = None
+            self.keep_history = False
+            errors = np.array([entry[H_ERROR] for entry in self.history])
+            codes = np.array([entry[H_CODE] for entry in self.history])
+            after = dropped + (relock or 0) + 4
+            self.check(all(entry[H_STATUS] & 1 for entry in self.history[after:]), "lock dropped after the relock")
+
+            def worst(start, stop):
+                part = np.abs(errors[start:stop])
+                part = part[~np.isnan(part)]
+                return float(part.max()) if part.size else math.nan
+
+            return (f"code {lead_code:+.1f} ahead of the lines at {self.loop.temp:.0f} C, lead {lead / 1e3:+.1f} kHz;"
+                    f" slip of half a period, lock dropped {dropped - kicked} cycles later, ring step at the short "
+                    f"{step / 1e3:+.1f} kHz, code {codes[dropped]} to {codes[dropped + 2]}, lock back after "
+                    f"{relock} cycles; phase error {worst(kicked - WINDOW, kicked):.4f} UI before the slip, "
+                    f"{worst(kicked, dropped + 1):.2f} to the drop, {worst(dropped + 1, after):.3f} to the relock, "
+                    f"{worst(after, len(errors)):.4f} after")
         return body
 
 
@@ -1166,45 +1529,93 @@ def run_reset_test(folder):
     return reset_unknowns(run.stdout)
 
 
+# The drift flag is decided on the code alone, so its case runs on the typical set only.
+LOGIC_CASES = ("start_up", "reference_out_of_range", "fast_start", "registers", "divider_held", "drift_flag",
+               "ramp_660_726", "ramp_660_726_true_sign")
+RING_CASES = ("search_520", "search_720", "lock", "loss_of_lock", "standby_wake", "short_wake",
+              "cold_wake", "write_n_locked", "write_n_standby", "ramp_520_cold_to_hot", "ramp_520_hot_to_cold",
+              "ramp_720_cold_to_hot", "ramp_720_hot_to_cold", "beyond_reach", "noisy_lock", "ramp_drop")
+
+
+def set_case(name, ring_set):
+    """A ring case's name at a set; the typical set keeps the plain name."""
+    return name if ring_set is TYPICAL else f"{name}_{ring_set.name}"
+
+
+CASES = LOGIC_CASES + tuple(set_case(name, ring_set) for ring_set in RING_SETS for name in RING_CASES)
+
+
 def case_table(bench):
     plan_660 = BandPlan.with_band_at(1.10, 7, 660.0, -40.0)
-    return {
+    logic_cases = {
         "start_up": bench.start_up,
+        "reference_out_of_range": bench.out_of_range,
+        "fast_start": bench.fast_start,
+        "registers": bench.registers,
+        "divider_held": bench.divider_held,
+        "drift_flag": bench.drift_flag,
+        "ramp_660_726": bench.ramp(18, -40.0, 125.0, plan_660, expect_band=8),
+        "ramp_660_726_true_sign": bench.ramp(18, -40.0, 125.0, plan_660, expect_band=8, inside="right"),
+    }
+    ring_cases = {
         "search_520": bench.search(13),
         "search_720": bench.search(18),
-        "reference_out_of_range": bench.out_of_range,
         "lock": bench.lock,
         "loss_of_lock": bench.loss_of_lock,
-        "drift_flag": bench.drift_flag,
         "standby_wake": bench.standby_wake,
         "short_wake": bench.short_wake,
         "cold_wake": bench.cold_wake,
-        "fast_start": bench.fast_start,
-        "registers": bench.registers,
         "write_n_locked": bench.write_n_locked,
         "write_n_standby": bench.write_n_standby,
-        "divider_held": bench.divider_held,
         "ramp_520_cold_to_hot": bench.ramp(13, -40.0, 125.0),
         "ramp_520_hot_to_cold": bench.ramp(13, 125.0, -40.0),
         "ramp_720_cold_to_hot": bench.ramp(18, -40.0, 125.0),
         "ramp_720_hot_to_cold": bench.ramp(18, 125.0, -40.0),
-        "ramp_660_726": bench.ramp(18, -40.0, 125.0, plan_660, expect_band=8),
-        "ramp_660_726_true_sign": bench.ramp(18, -40.0, 125.0, plan_660, expect_band=8, inside="right"),
+        "beyond_reach": bench.beyond_reach,
+        "noisy_lock": bench.noisy_lock,
+        "ramp_drop": bench.ramp_drop(),
     }
+    table = {name: bench.at(TYPICAL, body) for name, body in logic_cases.items()}
+    for ring_set in RING_SETS:
+        table.update({set_case(name, ring_set): bench.at(ring_set, body) for name, body in ring_cases.items()})
+    return table
 
 
-CASES = ("start_up", "search_520", "search_720", "reference_out_of_range", "lock", "loss_of_lock",
-         "drift_flag", "standby_wake", "short_wake", "cold_wake", "fast_start", "registers", "write_n_locked",
-         "write_n_standby", "divider_held", "ramp_520_cold_to_hot", "ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold",
-         "ramp_660_726", "ramp_660_726_true_sign")
+def case_weight(name):
+    """Rough reference cycles of a case, for sharing the cases between the workers."""
+    if name.startswith(("ramp_5", "ramp_7", "ramp_660")):
+        return RAMP_CYCLES + 5000
+    if name.startswith("drift_flag"):
+        return DRIFT_RAMP_CYCLES + 4000
+    if name.startswith("ramp_drop"):
+        return int(DROP_AT * RAMP_CYCLES) + 3000
+    if name.startswith("noisy_lock"):
+        return (NOISY_WINDOWS + 8) * WINDOW + 2000
+    return 4000
 
-# Two workers, each with its own vvp, split so that the long ramps balance
-WORKER_CASES = (
-    ("start_up", "search_520", "search_720", "reference_out_of_range", "lock", "loss_of_lock", "standby_wake",
-     "short_wake", "cold_wake", "fast_start", "registers", "write_n_locked", "write_n_standby", "divider_held",
-     "drift_flag", "ramp_520_cold_to_hot", "ramp_660_726"),
-    ("ramp_520_hot_to_cold", "ramp_720_cold_to_hot", "ramp_720_hot_to_cold", "ramp_660_726_true_sign"),
-)
+
+def worker_groups(names, workers):
+    """Cases shared between the workers, longest first onto the lighter one, each kept in table order."""
+    groups = [[] for _ in range(workers)]
+    loads = [0] * workers
+    for name in sorted(names, key=case_weight, reverse=True):
+        lightest = loads.index(min(loads))
+        groups[lightest].append(name)
+        loads[lightest] += case_weight(name)
+    return [[name for name in names if name in group] for group in groups if group]
+
+
+def warm_up():
+    """Compile the model's kernels once, before the workers fork."""
+    loop = LoopModel()
+    out = Outputs(band=8, code=MID_CODE, fine=0, thermometer_ok=1, swallow=4, bias_enable=1, fast_start=0,
+                  ring_enable=1, divider_reset=0, loop_enable=1, fvc_enable=0, fvc_start=0, read_data=0,
+                  ki_shift=4, line_short=0, known=True)
+    loop.add_noise(RING_JITTER, EDGE_JITTER, NOISE_SEED)
+    for _ in range(4):
+        loop.step(out, 16)
+    loop.ring_now(8, shorted=True)
+    loop.seen_code()
 
 
 def run_worker(folder, names):
@@ -1234,9 +1645,9 @@ def main(argv=None):
     print(f"reset test: {unknowns} unknown output bits after reset")
     sys.stdout.flush()
 
-    groups = [CASES] if args.workers == 1 else WORKER_CASES
-    groups = [[name for name in group if not args.only or name in args.only] for group in groups]
-    groups = [group for group in groups if group]
+    names = [name for name in CASES if not args.only or name in args.only]
+    groups = worker_groups(names, args.workers)
+    warm_up()
     if len(groups) == 1:
         found = [run_worker(folder / "worker0", groups[0])]
     else:
@@ -1252,9 +1663,17 @@ def main(argv=None):
     failures = sum(1 for entry in results.values() if not entry[1])
     cycles = sum(entry[3] for entry in results.values())
     wall = time.time() - began
-    print(f"simulated: rentrack_logic in Icarus around the loop model (alpha {ALPHA}, K {K_GAIN}, band ratio "
-          f"{BAND_RATIO}, drift {DRIFT * 100:.0f}% from -40 to 125 C), {cycles} reference cycles in "
-          f"{len(groups)} simulator process{'es' if len(groups) > 1 else ''}, wall time {wall:.0f} s, no process corner")
+    searched = sum(int(match) for entry in results.values() for line in entry[2]
+                   for match in re.findall(r"(\d+) search(?:es)? checked on the model", line))
+    print("ring sets of the loop model (cases named for the set, the typical set unnamed):")
+    for ring_set in RING_SETS:
+        print(f"  {ring_set.describe()}")
+    print(f"  noise cases: ring {RING_JITTER * 1e12:.2f} ps rms a period (white frequency noise), detector edges "
+          f"{EDGE_JITTER * 1e12:.2f} ps rms, seed {NOISE_SEED}")
+    print(f"band search: {searched} searches of the logic checked against the model's decisions")
+    print(f"simulated: rentrack_logic in Icarus around the loop model, {len(results)} cases, {cycles} reference "
+          f"cycles in {len(groups)} simulator process{'es' if len(groups) > 1 else ''}, wall time {wall:.0f} s, "
+          f"no process corner")
     common.emit("logic.cases", len(results))
     common.emit("logic.failures", failures)
     common.emit("logic.reset_unknowns", unknowns)

@@ -242,33 +242,13 @@ class RingFit:
     # BAND SEARCH
 
     def search(self, target, temp, half_step=SEARCH_HALF_STEP):
-        """Band left by the logic's search for target (Hz) at temp, and whether it failed.
-
-        Four decisions at the mid code on the sign of the frequency error, then the
-        band above at half a band step below mid-code, kept when still not faster.
-        """
+        """Band left by the logic's search for target (Hz) at temp, and whether it failed."""
         def faster(band, code):
             if not self.runs(band, code, temp):
                 raise ValueError(f"band search reached band {band}, which did not run at {temp:g} C")
             return float(self.frequency(band, code, temp)) > target
 
-        result = 0
-        trial = 0
-        fast = False
-        for bit in (8, 4, 2, 1):
-            trial = result | bit
-            fast = faster(trial, MID_CODE)
-            if not fast:
-                result = trial
-        if not fast and trial == BANDS - 1:
-            return result, not faster(BANDS - 1, FULL_CODE)
-        if fast and trial == 1:
-            if faster(0, MID_CODE):
-                return 0, faster(0, 0)
-        trial = result + 1
-        if not faster(trial, max(MID_CODE - half_step, 0)):
-            result = trial
-        return result, False
+        return band_search(faster, half_step)
 
     # TEMPERATURE RAMP
 
@@ -291,3 +271,30 @@ class RingFit:
             needed.append(code if freqs[0] <= target <= freqs[-1] else (0.0 if target < freqs[0] else FULL_CODE))
             factors.append(float(self.frequency(band, needed[-1], temp)) / float(start.frequency(needed[-1])))
         return np.array(factors), np.array(needed)
+
+
+def band_search(faster, half_step=SEARCH_HALF_STEP):
+    """Band left by the logic's search, and whether it flags cal_fail.
+
+    faster(band, code) answers one conversion: is the ring at that band and code faster
+    than the target? Four decisions at the mid code, then band 0 at the mid code when
+    the binary steps end on it, or the band above at half a band step below mid-code,
+    kept when still not faster. An end band is checked at its end code instead.
+    """
+    result = 0
+    trial = 0
+    fast = False
+    for bit in (8, 4, 2, 1):
+        trial = result | bit
+        fast = faster(trial, MID_CODE)
+        if not fast:
+            result = trial
+    if not fast and trial == BANDS - 1:
+        return result, not faster(BANDS - 1, FULL_CODE)
+    if fast and trial == 1:
+        if faster(0, MID_CODE):
+            return 0, faster(0, 0)
+    trial = result + 1
+    if not faster(trial, max(MID_CODE - half_step, 0)):
+        result = trial
+    return result, False

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from model.fit import RingFit  # noqa: E402
+from model.fit import RingFit, band_search  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(_spec)
@@ -108,6 +108,32 @@ def test_search_flags_targets_out_of_reach(fit):
     assert fit.search(float(fit.frequency(15, 1023, 27.0)) * 1.05, 27.0)[1]
     assert fit.search(float(fit.frequency(0, 0, 27.0)) * 0.95, 27.0)[1]
     assert fit.search(float(fit.frequency(15, 1000, 27.0)), 27.0) == (15, False)
+
+
+def test_band_search_takes_any_ring():
+    def ring(band, code):
+        return 600e6 * 1.1 ** (band - 8) * (1 + 0.0004 * (code - 512))
+
+    asked = []
+
+    def faster(band, code):
+        asked.append((band, code))
+        return ring(band, code) > 650e6
+
+    # band 9 at 660 MHz is faster, band 9 at code 388 (628.6 MHz) is not
+    assert band_search(faster) == (9, False)
+    assert asked == [(8, 512), (12, 512), (10, 512), (9, 512), (9, 388)]
+    # 610 MHz lies below band 9 at code 388 and above it at code 312
+    assert band_search(lambda band, code: ring(band, code) > 610e6) == (8, False)
+    assert band_search(lambda band, code: ring(band, code) > 610e6, half_step=200) == (9, False)
+    assert band_search(lambda band, code: False) == (15, True)
+    assert band_search(lambda band, code: True) == (0, True)
+
+
+def test_search_is_the_band_search_on_the_fit(fit):
+    for target in (520e6, 600e6, 640e6, 720e6):
+        expected = band_search(lambda band, code: float(fit.frequency(band, code, 27.0)) > target)
+        assert fit.search(target, 27.0) == expected
 
 
 # RAMP
