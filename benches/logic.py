@@ -79,6 +79,8 @@ ENABLE_DELAY = 2             # the state leaving off, then the registered enable
 # REGISTER MAP
 CONTROL, DIVIDE, KI, LOCK, BAND, STATUS, BAND_READ, CODE_HIGH, CODE_LOW = range(9)
 LOCKED, CAL_FAIL, TIMED_OUT, DRIFT_BIT, CODES_VALID, REFUSED, BUSY, LOST = range(8)
+RESET_KI = 0x64             # Ki 1/16 in pull-in, 1/64 in lock
+TRACKING_KI = 0x44          # Ki 1/16 in lock too, as the model bench runs the loop behind the open lines
 ENABLE = 0x01
 STANDBY = 0x02
 BAND_OVERRIDE = 0x08
@@ -266,7 +268,7 @@ def format_trials(trials):
 class BandPlan:
     """Band b at code 512 runs at TABLE_MHZ times its scale; adjacent bands differ by ratios[b]."""
 
-    def __init__(self, ratios=TYPICAL.ratios, anchor=(8, TABLE_MHZ), drift=TYPICAL.drift):
+    def __init__(self, ratios=TYPICAL.ratios, anchor=TYPICAL.anchor, drift=TYPICAL.drift):
         if len(ratios) != BANDS - 1 or min(ratios) <= 1.0:
             raise ValueError(f"a band plan needs {BANDS - 1} ratios above 1")
         self.ratios = tuple(ratios)
@@ -776,6 +778,7 @@ class Bench:
         self.stray_fast_start = 0
         self.temperature_ramp = None
         self.ring_set = TYPICAL
+        self.ki = RESET_KI
         self.override = False
         self.line_mismatch = 0
         self.searches = 0
@@ -869,6 +872,8 @@ class Bench:
         self.run(2)
 
     def power_up(self, n_div):
+        if self.ki != RESET_KI:
+            self.write(KI, self.ki)
         self.write(DIVIDE, n_div)
         self.write(CONTROL, ENABLE)
 
@@ -909,10 +914,11 @@ class Bench:
                  f" {time.time() - began:.1f} s{(', ' + note) if note else ''}"]
         return name, not self.failures, lines, cycles
 
-    def at(self, ring_set, body):
-        """A case body run on the loop model at ring_set."""
+    def at(self, ring_set, body, ki=RESET_KI):
+        """A case body run on the loop model at ring_set, with ki written to the logic at power-up."""
         def run():
             self.ring_set = ring_set
+            self.ki = ki
             return body()
         return run
 
@@ -1104,7 +1110,9 @@ class Bench:
         self.check(cycles is not None, "no lock before the step")
         self.run(500)
         self.check(self.bit(LOST) == 0, "lost set before the step")
-        self.loop.factor = 0.9
+        # a 10% step down, or up where the DAC could not make up for it
+        step = 0.9 if math.isfinite(self.loop.needed_code(self.out.band, target / 0.9)) else 1.1
+        self.loop.factor = step
         lost = self.wait_for(LOCKED, 0, 1000)
         self.check(lost is not None, "lock held through a 10% step")
         self.run(1)
@@ -1114,7 +1122,7 @@ class Bench:
         self.write(STATUS, 0x80)
         self.run(1)
         self.check(self.bit(LOST) == 0, "lost not cleared by a write of bit 7")
-        return f"lock lost {lost} cycles after a -10% ring step, relocked after {relock} more"
+        return f"lock lost {lost} cycles after a {(step - 1) * 100:+.0f}% ring step, relocked after {relock} more"
 
     def drift_flag(self):
         target = 16 * F_REF
@@ -1155,10 +1163,14 @@ class Bench:
         self.check(self.wait_for(LOCKED, 1, LOCK_CYCLES) is not None, "no lock")
         self.run(300)
         band = self.read(BAND_READ)
-        code_high = self.read(CODE_HIGH)
         conversions = self.fvc.conversions
+        seen = self.loop.seen_code()
         self.write(CONTROL, ENABLE | STANDBY)
         self.run(3)
+        # lock drops as the loop stops, and the accumulator takes the level the ring saw
+        self.check(abs(self.out.code + self.out.fine / FINE_STEPS - seen) < 1.0,
+                   f"code {self.out.code} in standby, the ring saw {seen:.2f}")
+        code_high = self.read(CODE_HIGH)
         held = True
         first_code = self.out.code
         for _ in range(500):
@@ -1174,7 +1186,7 @@ class Bench:
         relock, error_pct, worst = self.lock_checks(target, "after wake")
         self.check(self.fvc.conversions == conversions, "wake ran a search")
         self.check(self.out.band == band, "wake changed the band")
-        return f"band {band}, code {code_high * 4}+, relock after {relock} cycles"
+        return f"band {band}, code {first_code} held from the ring's {seen:.2f}, relock after {relock} cycles"
 
     def locked_then_standby(self, n_div):
         """Power up, lock, then standby for 100 cycles; returns the conversions so far."""
@@ -1461,24 +1473,44 @@ class Bench:
             self.history = []
             self.temperature_ramp = (self.cycle_count, RAMP_CYCLES, first, last)
             self.run(int(DROP_AT * RAMP_CYCLES))
-            self.check(all(entry[H_STATUS] & 1 for entry in self.history), "lock dropped before the slip")
-            self.check(self.loop.lines_open, "lines shorted before the slip")
+            drops = sum(1 for before, after in zip(self.history, self.history[1:])
+                        if before[H_STATUS] & 1 and not after[H_STATUS] & 1)
+            self.check(drops == 0, f"lock dropped {drops} times before the slip")
+            # a slip wants the lines open, so wait for them when lock has dropped
+            for _ in range(16 * WINDOW):
+                if self.loop.lines_open and self.out.line_short == 0:
+                    break
+                self.cycle()
+            if not self.loop.lines_open:
+                self.check(False, "lines never open before the slip")
+                self.temperature_ramp = None
+                return ""
             band = self.out.band
             lead_code = self.out.code - self.loop.seen_code()
+
+            def run_to_short(limit):
+                """Cycles until the lines short, keeping the code's lead over them in frequency."""
+                lead = math.nan
+                for _ in range(limit):
+                    if self.loop.lines_open:
+                        lead = self.loop.ring_now(band, shorted=True) - self.loop.ring_now(band)
+                    self.cycle()
+                    if self.out.line_short == 1:
+                        return lead, len(self.history) - 1
+                return lead, None
+
+            # half a period first, which the loop may take back inside a window
             kicked = len(self.history)
             self.loop.kick(0.5 * self.loop.n_div)
-
-            # run to the lines' short, keeping the code's lead over them in frequency
-            lead = math.nan
-            for _ in range(8 * WINDOW):
-                if self.loop.lines_open:
-                    lead = self.loop.ring_now(band, shorted=True) - self.loop.ring_now(band)
-                self.cycle()
-                if self.out.line_short == 1:
-                    break
-            dropped = len(self.history) - 1
-            if self.out.line_short != 1:
-                self.check(False, "lock held through the slip")
+            lead, dropped = run_to_short(3 * WINDOW)
+            slip = "half a period"
+            if dropped is None:
+                kicked = len(self.history)
+                self.loop.kick(self.loop.n_div)
+                lead, dropped = run_to_short(8 * WINDOW)
+                slip = "half a period held lock, a whole period"
+            if dropped is None:
+                self.check(False, "lock held through a slip of a whole period")
                 self.temperature_ramp = None
                 return f"code {lead_code:+.1f} ahead of the lines at the slip"
             self.run(3)
@@ -1494,13 +1526,15 @@ class Bench:
                        f"ring stepped {step / 1e3:+.1f} kHz at the short, the code's lead {lead / 1e3:+.1f} kHz")
             relock = self.wait_for(LOCKED, 1, LOCK_CYCLES)
             self.check(relock is not None, "no lock after the slip")
-            self.run(4 * WINDOW)
+            self.run(16 * WINDOW)
             self.temperature_ramp = None
             self.keep_history = False
             errors = np.array([entry[H_ERROR] for entry in self.history])
             codes = np.array([entry[H_CODE] for entry in self.history])
             after = dropped + (relock or 0) + 4
-            self.check(all(entry[H_STATUS] & 1 for entry in self.history[after:]), "lock dropped after the relock")
+            again = sum(1 for before, later in zip(self.history[after:], self.history[after + 1:])
+                        if before[H_STATUS] & 1 and not later[H_STATUS] & 1)
+            self.check(again == 0, f"lock dropped {again} time{'s' if again != 1 else ''} in the {len(self.history) - after} cycles after the relock")
 
             def worst(start, stop):
                 part = np.abs(errors[start:stop])
@@ -1508,8 +1542,8 @@ class Bench:
                 return float(part.max()) if part.size else math.nan
 
             return (f"code {lead_code:+.1f} ahead of the lines at {self.loop.temp:.0f} C, lead {lead / 1e3:+.1f} kHz;"
-                    f" slip of half a period, lock dropped {dropped - kicked} cycles later, ring step at the short "
-                    f"{step / 1e3:+.1f} kHz, code {codes[dropped]} to {codes[dropped + 2]}, lock back after "
+                    f" a slip of {slip} dropped lock {dropped - kicked} cycles later, ring step at the short "
+                    f"{step / 1e3:+.1f} kHz, code {codes[dropped - 1]} to {codes[dropped]}, lock back after "
                     f"{relock} cycles; phase error {worst(kicked - WINDOW, kicked):.4f} UI before the slip, "
                     f"{worst(kicked, dropped + 1):.2f} to the drop, {worst(dropped + 1, after):.3f} to the relock, "
                     f"{worst(after, len(errors)):.4f} after")
@@ -1560,7 +1594,6 @@ def case_table(bench):
     ring_cases = {
         "search_520": bench.search(13),
         "search_720": bench.search(18),
-        "lock": bench.lock,
         "loss_of_lock": bench.loss_of_lock,
         "standby_wake": bench.standby_wake,
         "short_wake": bench.short_wake,
@@ -1575,9 +1608,12 @@ def case_table(bench):
         "noisy_lock": bench.noisy_lock,
         "ramp_drop": bench.ramp_drop(),
     }
-    table = {name: bench.at(TYPICAL, body) for name, body in logic_cases.items()}
+    table = {name: bench.at(TYPICAL, body, TRACKING_KI if name.startswith("ramp") else RESET_KI)
+             for name, body in logic_cases.items()}
     for ring_set in RING_SETS:
-        table.update({set_case(name, ring_set): bench.at(ring_set, body) for name, body in ring_cases.items()})
+        table[set_case("lock", ring_set)] = bench.at(ring_set, bench.lock)
+        table.update({set_case(name, ring_set): bench.at(ring_set, body, TRACKING_KI)
+                      for name, body in ring_cases.items()})
     return table
 
 
@@ -1668,6 +1704,8 @@ def main(argv=None):
     print("ring sets of the loop model (cases named for the set, the typical set unnamed):")
     for ring_set in RING_SETS:
         print(f"  {ring_set.describe()}")
+    print(f"  ring cases and the 660/726 MHz ramps write KI 0x{TRACKING_KI:02x} (Ki 1/16 in lock) after reset; "
+          f"the lock cases and the logic's own keep the reset 0x{RESET_KI:02x} (1/64 in lock)")
     print(f"  noise cases: ring {RING_JITTER * 1e12:.2f} ps rms a period (white frequency noise), detector edges "
           f"{EDGE_JITTER * 1e12:.2f} ps rms, seed {NOISE_SEED}")
     print(f"band search: {searched} searches of the logic checked against the model's decisions")

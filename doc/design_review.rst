@@ -219,7 +219,10 @@ is listed in ``signoff/pending``.
      - hides logic faults
      - Loop values that cover every corner's fitted ones; the model's band search equals
        the RTL's.
-     - To come; ``logic_bench_values`` on the pending list.
+     - The logic bench runs its ring cases on three sets of fitted values with the line
+       filters open in lock, and checks every search against the model's decisions
+       (``tests/test_logic_bench.py``). Its failing cases are on the pending list
+       (``logic_failures``).
    * - R22
      - The model's tracking Ki was 1/128 LSB while the logic resets it to 1/64, so the
        bandwidth, peaking and ramp rows described a loop the IP does not build.

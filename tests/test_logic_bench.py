@@ -454,3 +454,30 @@ def test_workers_share_the_cases():
     loads = [sum(logic.case_weight(name) for name in group) for group in groups]
     assert abs(loads[0] - loads[1]) <= max(logic.case_weight(name) for name in logic.CASES)
     assert logic.worker_groups(["registers"], 2) == [["registers"]]
+
+
+# NEW CASES WITH THE RTL
+
+@needs_icarus
+@pytest.mark.slow
+def test_ring_out_of_reach_keeps_the_flag_low(tmp_path, monkeypatch):
+    name, passed, lines, cycles = logic.run_worker(tmp_path / "good", ["beyond_reach_fast"])[0]
+    assert passed, lines
+    assert "so the divider follows the reference; flag low throughout" in lines[1]
+
+    # the fast set's ring follows the reference with every decision late, so only the balance keeps lock off
+    broken_rtl(tmp_path, monkeypatch, "rentrack_lock_detect.sv",
+               "assign balanced = imbalance <= EARLY_BITS'(balance_window);", "assign balanced = 1'b1;")
+    name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", ["beyond_reach_fast"])[0]
+    assert not passed
+    assert "lock flagged in" in lines[0]
+
+
+@needs_icarus
+@pytest.mark.slow
+def test_lines_follow_the_lock_flag(tmp_path, monkeypatch):
+    broken_rtl(tmp_path, monkeypatch, "rentrack_line_control.sv", "line_short <= !locked;", "line_short <= 1'b1;")
+    name, passed, lines, cycles = logic.run_worker(tmp_path / "broken", ["lock_fast"])[0]
+    assert not passed
+    assert "line_short not the inverse of the lock flag" in lines[0]
+    assert "lines still shorted in lock" in lines[0]
