@@ -51,13 +51,14 @@ DRIFT_LOW = 204
 DRIFT_HIGH = 819
 
 LOCK_CYCLES = 30000
-RAMP_CYCLES = 80000          # 2 ms from one temperature end to the other
+RAMP_CYCLES = 400000         # 10 ms from one temperature end to the other, as the specification ramps
 DRIFT_RAMP_CYCLES = 100000
 DRIFT_RAMP_CODE = 850
 LOCK_ERROR_UI = 0.05
 
 # Lock detector windows
 WINDOW = 64
+LOSS_WINDOWS = 8             # far windows in a row that lose lock, as the logic and model.loop have it
 UNLOCKED_WINDOWS = 50        # the flag held low on a ring out of reach
 NOISY_WINDOWS = 200          # the flag held high with the ring's and the detectors' noise
 DROP_AT = 0.75               # share of the ramp done when the slip comes
@@ -1419,7 +1420,7 @@ class Bench:
         self.override = True
         self.write(BAND, band)
         self.write(CONTROL, ENABLE | BAND_OVERRIDE)
-        self.run(4 * WINDOW)
+        self.run((LOSS_WINDOWS + 2) * WINDOW)
         self.check(self.bit(LOST) == 1, "lost not set when the band left the ring short")
         self.keep_history = True
         self.history = []

@@ -6,7 +6,8 @@ review added two cases (S1, S2). The first transistor loop was then reviewed fro
 netlists and its sign-off run (R13 to R26), and the redesigned ring and bias from theirs and a
 ``.noise`` run of the tuning current (R27 to R32), and the ring's own bias lines and the
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
-R37). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
+R37), the lock sequence from the model run in the logic's own sequence (R38 to R41), the
+loop gain in lock from the model bench's line fit (R43). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
 runs, P3 in the model with the logic's lock detector, P4 and P5 in probes of the ring
 bench's deck after the line filters, P6 in a probe of the bias bench's wake, and P7 in the
 jitter estimate's first run. Each row gives the failing case, its severity, the fix taken and
@@ -424,8 +425,10 @@ is listed in ``signoff/pending``.
        104 kHz tone of -28 dBc: with the filters open the integral path reaches the ring only
        through their pole, and the bang-bang count leaves the balance window.
      - risks lock, spur
-     - To come; listed in ``signoff/pending`` (``line_lock_detector``).
-     - The same run, from the model's kernel with the lock detector added.
+     - Closed with R38 to R41. The model's kernel runs the logic's detector and line control,
+       and its pull-in, ramps, relock and tones run in that sequence.
+     - ``tests/test_model.py`` (the detector's windows, steering, the load on a drop); the
+       model bench's ``lock_drops`` and ``locked_slips`` rows at every corner.
    * - P4
      - The grid's held start, the stages' outputs at the rails, left the tails in triode;
        their gate charge kicked the shorted lines when the ring started, and the ring ran
@@ -482,6 +485,53 @@ is listed in ``signoff/pending``.
        ``signoff sim`` of the model bench at tt and the sign-off run, 24 December 2026: 6.39 ps (ring stages 5.64,
        tuning current 1.92, bias lines 1.63, pump 1.62, detectors 0.11, bang-bang and
        modulator 0.02 ps), an estimate; the sign-off run's ``jitter`` row.
+   * - R38
+     - A slipping loop read as locked. The code-spread test could not fail at its reset value,
+       and a slipping ring's phase sweeps through the bang-bang detector, so its early count
+       stays near half the window. At ss and N = 18 the searched band left the ring 2.8% slow,
+       the pump sat at its limit and the detector saw the previous divider edge just ahead of
+       the reference, so the code sank from 512 towards 465 while the ring slipped.
+     - blocked the ramp at ss
+     - Lock needs two windows whose divider edges, counted through a Gray-coded synchroniser,
+       number exactly 64, with the early count within 8 of half. Outside lock a window that is
+       not exact moves the accumulator 32 codes for each missing or extra edge.
+     - ``tb_rentrack_lock_detect``, ``tb_rentrack_steering`` and ``tb_rentrack_lock_model``
+       (the RTL against the model's detector on the same windows); the logic bench's
+       ``beyond_reach`` cases; ``signoff sim`` of the model bench at ss, schematic, 24 December
+       2026: the N = 18 heating ramp flagged lock after 4479 cycles and two slips and tracked
+       within 0.0074 UI.
+   * - R39
+     - Shorting the lines stepped the ring by the code's lead over the filtered lines, up to
+       45 codes at ss during a ramp.
+     - risked the ramps whenever lock drops
+     - A low-pass copy of the accumulator at 2^18/5 cycles (1.31 ms) plus 1/32 of the
+       difference is loaded on the edge that drops lock, and the lines short on the next
+       falling edge with the DAC word.
+     - ``tb_rentrack_line_control``; ``tests/test_model.py``; the model bench's N = 18 heating
+       ramp with lock held low for two windows halfway (0.044 UI at ss, 0.014 UI at tt); the
+       logic bench's ``ramp_drop`` cases.
+   * - R40
+     - With the lines open the early count's own spread exceeds the balance of 8, and the model
+       ran its own count, not the logic's sequence. Run in the logic's sequence with Ki 1/64 and
+       four far windows to lose lock, the ss ramp at N = 13 dropped lock 111 times noiseless and
+       47 times with dither.
+     - blocked lock and the ramps
+     - The balance only declares lock. It is lost at once on a slip, or on eight far windows in
+       a row (4 or fewer, or 60 or more, early decisions). The tracking Ki is 1/16. The model
+       runs the detector and line control with the ring's and detectors' jitter from the
+       estimate injected from seed 1.
+     - The model bench's ``lock_drops`` and ``locked_slips`` rows over the four ramps at every
+       corner, with the early count's standard deviation printed (7.5 to 8.3 at ss).
+   * - R41
+     - The integral path's own loop behind the lines lay below every sweep, and its margin
+       rested on the devices' own fast share, measured at tt alone.
+     - risked the ramps and lock under drift
+     - The model bench measures the lines' pole and fast share at every corner, and holds the
+       margin at the estimated dither and at a quarter of its gain as design rows. With Ki
+       1/16 in lock the margin is about 82 degrees, against 69 at 1/64.
+     - ``tests/test_integral.py``; the model bench's ``integral_margin`` and
+       ``integral_margin_quarter`` rows, and its drift sweeps from 50 Hz to 20 kHz at the
+       smallest and largest K in lock at the estimated dither and four times it.
    * - R42
      - The sign-off's work outgrew a slower machine: 74 minutes and 30482 s of CPU for a fresh
        clone on 24 December 2026, with the ring's grid simulated in both the ring and the model
@@ -497,6 +547,16 @@ is listed in ``signoff/pending``.
        transient time before); the sign-off run of 237d86b (12946 s of CPU, 2025 s on 8
        processors); the loop note's tables; ``ci_work_budget`` in the pending list (0.77 of the
        earlier work).
+   * - R43
+     - The K-spread row held K without the share of the fine current that reaches the ring with
+       the lines open, which the model bench reads at 104.8, 110.1 and 95.8% at tt, ss and ff
+       (the lines' fast share plus the fine path), while the documents gave 98.7 to 103.7% from
+       the lines bench at other points.
+     - hid a gain error
+     - The row holds K in lock, K times that share, at every lock point of the bandwidth sweeps,
+       and the documents give the model bench's figure at its lock point.
+     - The model bench prints K, both shares and their product at every lock point; the
+       ``gain_spread`` row.
    * - R44
      - The impulse sensitivity was sampled too coarsely on its narrowest peaks, and the linear
        interpolation onto the bias points cut them, so the ring stages' share read low.

@@ -481,3 +481,9 @@ def test_lines_follow_the_lock_flag(tmp_path, monkeypatch):
     assert not passed
     assert "line_short not the inverse of the lock flag" in lines[0]
     assert "lines still shorted in lock" in lines[0]
+
+
+def test_bench_detector_constants_follow_the_model():
+    from model import loop
+    assert logic.WINDOW == loop.WINDOW
+    assert logic.LOSS_WINDOWS == loop.LOSS_WINDOWS

@@ -112,9 +112,9 @@ drives a fine tail in each stage, so the proportional path keeps its gain at eve
 (the ring's bias-line failure note). The model bench reads their share at 1.64 ps at tt, an
 estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
-The model opens those filters after a count of pull-in cycles, where the logic opens
-them on its lock flag, and with the logic's lock detector the model toggled lock; that is
-still open (`line_lock_detector`).
+The logic opens those filters on its lock flag, which needs exact divider counts and a
+balanced early count, and the model runs the same sequence with the ring's jitter injected
+from a fixed seed, so its ramps hold lock at every corner (the lock detector failure note).
 
 ## Getting started
 

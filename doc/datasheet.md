@@ -28,6 +28,7 @@ inputs through kit buffers (`sky130_fd_sc_hd__buf_2`) inside the top.
 | line_short | in | high outside lock (the logic's inverse of its lock flag); shorts the ring's two bias-line filters and R_f |
 | early | out | bang-bang detector, high when the divider led the reference |
 | faster, done | out | FVC decision and its valid flag |
+| div_logic | out | buffered divider output, whose edges the logic's lock detector counts |
 | clk_out | out | sampling clock into the ADC sampler |
 | vdd, vss | supply | 1.8 V +-5% |
 
@@ -122,7 +123,8 @@ jitter and 0.29 ps on the detectors' edges at tt).
 At start-up the logic holds the pump parked and the divider in reset, searches the band with
 the FVC, then releases the divider and closes the loop. In lock the PFD and pump set the
 proportional path through Rp and the fine transconductor, and the bang-bang detector steps a
-20-bit accumulator (10.10 fixed point, Ki 1/16 LSB while pulling in, 1/64 once lock is flagged).
+20-bit accumulator (10.10 fixed point, Ki 1/16 LSB by default both while pulling in and once
+lock is flagged).
 The DAC word is the accumulator's top 13 bits: the 10 integer bits (t0..t30 and d0..d4) and
 three fine bits f2..f0 of 1/2, 1/4 and 1/8 LSB. A first-order sigma-delta on the six bits below
 the word adds its carry, so the DAC dithers by 1/8 LSB, and the word moves on
@@ -141,6 +143,23 @@ buffer, the base current and the DAC stay on, and their currents keep flowing in
 diodes, so the ring's filtered bias lines stay charged; en opens only the stages' common source
 rails. Outside lock the logic holds line_short high, so the band search, the pull-in and a wake
 see the ring's lines unfiltered; once lock is flagged it opens the filters.
+
+The lock detector judges windows of 64 reference cycles. It counts the divider's edges through
+a 2-bit Gray counter clocked by div_logic, sampled on the reference's falling edge (half a
+period from the divider's edge in lock) and passed through two more flops, and it counts the
+bang-bang detector's early decisions. The first window after the loop closes is not judged.
+
+| Event | Condition |
+|---|---|
+| Lock declared | two windows in a row with exactly 64 divider edges and an early count within the balance window (LOCK[3:0], reset 8) of 32 |
+| Lock lost | a window whose divider count is not 64, or eight windows in a row with an early count within the far window (LOCK[7:4], reset 4) of either end |
+| Pull-in steering | outside lock, each missing or extra divider edge in a window moves the accumulator by 32 codes |
+| Lines shorted | on the edge that drops lock the accumulator takes the level the ring sees, a low-pass copy of the accumulator at 2^18/5 cycles (1.31 ms) plus 1/32 of the difference, and line_short rises on the next falling edge with the DAC word |
+
+STATUS bit 7 is set whenever lock is lost and stays set until STATUS is written with bit 7
+high. The steering is there because a ring beyond the pump's reach slips with the detector
+seeing the previous divider edge just ahead of the reference, so the bang-bang decisions alone
+pull the code the wrong way (the lock detector failure note).
 A wake with valid codes therefore skips the bias wait and the band search, enables the bias
 outputs and the ring together and gives the ring 12 reference cycles (300 ns) before the
 divider's release. A cold start waits 480 cycles for the bias and 16 for the ring, and
@@ -175,16 +194,13 @@ registers the write to the control register (`signoff sim signoff/rentrack.toml 
 
 - At ss the lock range falls on bands 11 to 14, where the binary band capacitors step 10 to
   17% of f, and the ring gains about twice as much at fixed current as at tt. Drift headroom,
-  the fixed-code drift and the ramp phase rows are unmet there. A band ladder in equal
+  the fixed-code drift rows are unmet there. A band ladder in equal
   frequency ratios and a bias whose slope follows the corner remain.
 - The base current and the DAC run through standby into the ring's diodes, so that their
   filtered gate lines and the ring's own see no step at the wake; the ring is back within 0.05%
   25 ns after the enable at tt (bias bench in the sign-off run). The blocks then draw 622 uA in standby at tt (bias bench,
   `signoff sim` at tt, 23 December 2026), against about 120 uA when the DAC's reference gates
   were pulled to the supply.
-- The model opens the ring's line filters after a count of pull-in cycles, where the logic
-  opens them on its lock flag; with the logic's lock detector the model toggled lock (design
-  review P3), and at ss the heating ramp at N = 18 does not lock before the count opens them.
 - The model's relock figure assumes the ring's restart error instead of taking it from the
   bias bench's wake.
 - The tuning-current noise at 1 MHz is 29.39 ppb/rtHz at ss, within 2% of the 30 of its
@@ -195,6 +211,6 @@ registers the write to the control register (`signoff sim signoff/rentrack.toml 
 - The jitter estimate leaves out the divider's own edge noise and the detector stages' flicker
   (`jitter_left_out`), and the ring stages take 5.6 ps at tt against their 4 ps share.
 - The lock figure is taken in a 2 us settling run at the pull-in Ki, with the ring and divider
-  a model fitted at the corner. Once lock is flagged and Ki drops to 1/64 the phase error
-  over the last 20 cycles of a 5.8 us run at tt read 0.017 UI (loop note); ss and ff were not
-  run that long.
+  a model fitted at the corner. With the earlier tracking Ki of 1/64 the phase error over the
+  last 20 cycles of a 5.8 us run at tt read 0.017 UI once lock was flagged (loop note); no run
+  that long has been made with the tracking Ki of 1/16, nor at ss and ff.

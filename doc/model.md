@@ -191,7 +191,7 @@ allowance for that spread together with the resistor ratio.
 The model bench (`signoff sim signoff/rentrack.toml model --corner tt`, model fitted to
 schematic blocks at tt, 27 C) runs the loop locked at 640 MHz on band 9 at 64 lock levels,
 code 522 + k/64 + 1/512 of an LSB for k = 0 to 63. A constant factor on the ring puts the lock
-at each level. Each run has 6000 cycles of pull-in and 2000 at the tracking Ki, then 8192
+at each level. Each run has 6000 cycles of the lock sequence and 2000 more in lock, then 8192
 cycles whose divider phase error is taken through a Hann window. The largest tone that is not
 DC is summed over its main lobe and read as 20 log10(phi / 2) dBc for a peak of phi radians at
 the output. Jitter is off, so every tone stands clear of a noise floor.
@@ -294,6 +294,25 @@ edge, where the pump acts on it within the same cycle. The gap grows with K, fro
 K = 0.06 to 13% at K = 0.4, and with detector jitter alone the two agree within 1%. The margins take the
 event run's figure.
 
+## Lock sequence
+
+The kernel runs the logic's lock detector and line control as the RTL has them, and
+`tb_rentrack_lock_model` holds the two alike on the same random windows. The detector counts
+the divider's edges through the same two-bit synchroniser, sampled on the reference's falling
+edge, and the bang-bang decisions over windows of 64 cycles. Lock is declared on two exact and
+balanced windows and lost on a window that is not exact or on eight far windows in a row. The
+flag sets Ki and opens the lines, outside lock each missing or extra edge moves the accumulator
+by 32 codes, and on the edge that drops lock the accumulator takes the lines' digital copy.
+`loop.State(locked=True)` starts a run in lock, as the bandwidth sweeps and drift sweeps do,
+and `simulate(..., unlock=(first, cycles))` holds the flag low for a stretch. A run returns the
+flag at every edge, the early count of every window and whether the lines stayed open through
+it, the drops and the slips while locked.
+
+A noiseless bang-bang loop behind the lines' pole limit-cycles where the real one is
+linearised by its jitter, so the model bench's ramps run twice: noiseless for the phase-error
+row, and with the ring's period jitter and the detectors' edge jitter from the estimate,
+seed 1, for the lock-drop and locked-slip rows.
+
 ## What the model leaves out
 
 - The ring, DAC and fine transconductor are the parametric tables above. Temperature is a
@@ -307,6 +326,5 @@ event run's figure.
 - The bang-bang detector has an offset but no metastability or dead zone, and the divider has
   no delay or jitter of its own.
 - Random jitter in the loop runs is white (no flicker), at the level of the jitter estimate.
-- Ki switches from pull-in to tracking after a fixed count of cycles, not from a lock detector.
 - The DAC's fine bits weigh exact fractions of the local LSB, and no switch puts charge into
   the tuning node when the word changes.
