@@ -75,22 +75,7 @@ module tb_rentrack_line_control;
   // STIMULUS
   int seed = 5;
 
-  task automatic pulses(input int n);
-    real start;
-    if (n == 0)
-      return;
-    start = 2.5 + (20.0 - 3.0 * n) * ($unsigned($random(seed)) % 1000) / 1000.0;
-    fork
-      begin
-        #(start);
-        repeat (n) begin
-          div = 1'b1;
-          #2 div = 1'b0;
-          #1;
-        end
-      end
-    join_none
-  endtask
+  `include "divider_pulses.svh"
 
   task automatic window(input int ones, input int slip_edges = 1);
     for (int i = 0; i < WINDOW; i++) begin

@@ -42,7 +42,6 @@ module tb_rentrack_lock_detect;
   int lost_pulses = 0;
   int drops = 0;
   int drop_mismatches = 0;
-  longint edges_sent = 0;
   longint edges_counted = 0;
   int steers = 0;
   int last_error = 0;
@@ -72,25 +71,7 @@ module tb_rentrack_lock_detect;
   // STIMULUS
   int seed = 11;
 
-  // n divider pulses, 2 ns high and 1 ns low, anywhere from 2.5 ns after the falling edge
-  // to 2.5 ns before the next one
-  task automatic pulses(input int n);
-    real start;
-    if (n == 0)
-      return;
-    start = 2.5 + (20.0 - 3.0 * n) * ($unsigned($random(seed)) % 1000) / 1000.0;
-    edges_sent += n;
-    fork
-      begin
-        #(start);
-        repeat (n) begin
-          div = 1'b1;
-          #2 div = 1'b0;
-          #1;
-        end
-      end
-    join_none
-  endtask
+  `include "divider_pulses.svh"
 
   // One reference cycle: early for the coming rising edge, and the cycle's divider edges.
   task automatic cycle(input logic is_early, input int edges);

@@ -42,22 +42,7 @@ module tb_rentrack_lock_model;
   int cycles;
   int seed = 17;
 
-  task automatic pulses(input int n);
-    real start;
-    if (n == 0)
-      return;
-    start = 2.5 + (20.0 - 3.0 * n) * ($unsigned($random(seed)) % 1000) / 1000.0;
-    fork
-      begin
-        #(start);
-        repeat (n) begin
-          div = 1'b1;
-          #2 div = 1'b0;
-          #1;
-        end
-      end
-    join_none
-  endtask
+  `include "divider_pulses.svh"
 
   // VERDICTS
   // Printed for each rising edge: the flag after it, and what was due on it.

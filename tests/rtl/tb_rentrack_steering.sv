@@ -39,22 +39,7 @@ module tb_rentrack_steering;
   // STIMULUS
   int seed = 3;
 
-  task automatic pulses(input int n);
-    real start;
-    if (n == 0)
-      return;
-    start = 2.5 + (20.0 - 3.0 * n) * ($unsigned($random(seed)) % 1000) / 1000.0;
-    fork
-      begin
-        #(start);
-        repeat (n) begin
-          div = 1'b1;
-          #2 div = 1'b0;
-          #1;
-        end
-      end
-    join_none
-  endtask
+  `include "divider_pulses.svh"
 
   // The window's last rising edge is the one after the task returns. Early is ones of the
   // window's decisions, and last sets the decision taken on that edge.
