@@ -401,12 +401,13 @@ def main(argv=None):
     parser.add_argument("--line-pole", type=float, default=122.0)
     parser.add_argument("--line-fast", type=float, default=0.027)
     parser.add_argument("--fine-fast", type=float, default=1.02)
+    parser.add_argument("--ki-shift", type=int, default=4, help="tracking Ki = 2^-shift LSB (the logic's reset 4)")
     parser.add_argument("--ring-jitter", type=float, default=0.9e-12)
     parser.add_argument("--detector-jitter", type=float, default=0.3e-12)
     args = parser.parse_args(argv)
     try:
         params = nominal(alpha=args.alpha, k=args.k, line_pole=args.line_pole, line_fast=args.line_fast,
-                         fine_fast=args.fine_fast, ki_track=1 / 64)
+                         fine_fast=args.fine_fast, ki_track=2.0 ** -args.ki_shift)
         dither = dither_checked((args.ring_jitter, args.detector_jitter))
     except ValueError as error:
         parser.error(str(error))

@@ -109,8 +109,9 @@ unchanged, and the transistor run read:
 The lock figure is the largest error over the last 20 cycles of the settling run. At the
 pull-in Ki of 1/16 LSB those cycles sample a slow wander of the integral path: the
 accumulator ramps by about 1.5 LSB peak to peak over roughly a microsecond, and the phase
-error follows it by 20 to 130 ps. The lock detector needs two good windows of 64 cycles
-before it drops Ki to 1/64.
+error follows it by 20 to 130 ps. The lock detector leaves the first window of 64 cycles
+after the release unjudged and needs two good windows after it before it flags lock, so no
+run of this bench reaches the flag.
 
 Until the redesigned ring the run was 1.4 us long with Ki fixed at 1/16. At ff the
 proportional path pulls the 0.25 period in while the bang-bang detector reports the same sign

@@ -270,24 +270,25 @@ The code is compared with the code whose share through the filters would cancel 
 ratio is the closed integral loop L_i / (1 + L_i).
 
 `python3 model/integral.py` gives these figures at alpha 0.75, K = 0.24, a 122 Hz pole,
-line_fast 0.027, fine_fast 1.02, Ki = 1/64 LSB, 0.9 ps rms of ring period jitter and 0.3 ps on
-the detector edges (seed 1).
+line_fast 0.027, fine_fast 1.02, 0.9 ps rms of ring period jitter and 0.3 ps on the detector
+edges (seed 1), at the logic's tracking Ki of 1/16 LSB and, for comparison, at 1/64
+(`--ki-shift 6`), the tracking Ki until 24 December 2026.
 
-| Figure | Value |
-|---|---|
-| Phase error at the detector, event run of 200,000 cycles | 5.23 ps rms |
-| Phase error at the detector, linear loop | 5.73 ps rms |
-| Bang-bang gain at the event run's phase error | 607 per radian |
-| Crossover and margin | 11.2 kHz, 68.8 degrees |
-| Crossover and margin at a quarter of the gain | 3.95 kHz, 44.4 degrees |
-| Least margin | 25.7 degrees at 1.03 kHz |
-| Closed-loop peaking, linear | 1.73 dB at 5.2 kHz |
-| Closed-loop peaking, event sweep of nine points from 50 Hz to 20 kHz | 1.52 dB at 4.47 kHz |
-| Event against linear at 5.2 kHz and 33.6 kHz | 1.53 and -10.25 dB against 1.73 and -10.14 dB |
+| Figure | Ki 1/16 | Ki 1/64 |
+|---|---|---|
+| Phase error at the detector, event run of 200,000 cycles | 5.26 ps rms | 5.23 ps rms |
+| Phase error at the detector, linear loop | 5.73 ps rms | 5.73 ps rms |
+| Bang-bang gain at the event run's phase error | 604 per radian | 607 per radian |
+| Crossover and margin | 41.7 kHz, 82.6 degrees | 11.2 kHz, 68.8 degrees |
+| Crossover and margin at a quarter of the gain | 11.2 kHz, 68.8 degrees | 3.95 kHz, 44.4 degrees |
+| Least margin | 25.7 degrees at 1.03 kHz | 25.7 degrees at 1.03 kHz |
+| Closed-loop peaking, linear | 0.61 dB at 8.3 kHz | 1.73 dB at 5.2 kHz |
+| Closed-loop peaking, event sweep of nine points from 50 Hz to 20 kHz | 0.86 dB at 9.46 kHz | 1.52 dB at 4.47 kHz |
 
-The sweep runs 5.4 million cycles in about 20 s of CPU. Its points lie within 0.4 dB of the
-linear model, and 0.2 dB under it at the peak. With the integral corner at an eighth of the crossover, the setting
-that the jitter estimate assumes, the margin is 55.5 degrees and 34.4 degrees at a quarter of the gain.
+At Ki 1/16 the sweep runs 5.4 million cycles in 34 s of CPU, and its points lie within 0.4 dB
+of the linear model. The least margin sits between the lag's pole and zero whatever the gain,
+so it is the margin left only if the dither moved the crossover down there, which would take
+a phase error 37 times the estimate at Ki 1/16.
 
 The two phase errors differ because the event model adds each cycle's ring noise at the reference
 edge, where the pump acts on it within the same cycle. The gap grows with K, from 2% at
