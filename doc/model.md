@@ -287,8 +287,7 @@ edges (seed 1), at the logic's tracking Ki of 1/16 LSB and, for comparison, at 1
 
 At Ki 1/16 the sweep runs 5.4 million cycles in 34 s of CPU, and its points lie within 0.4 dB
 of the linear model. The least margin sits between the lag's pole and zero whatever the gain,
-so it is the margin left only if the dither moved the crossover down there, which would take
-a phase error 37 times the estimate at Ki 1/16.
+so it is the margin left only if the dither moved the crossover down there.
 
 The two phase errors differ because the event model adds each cycle's ring noise at the reference
 edge, where the pump acts on it within the same cycle. The gap grows with K, from 2% at
