@@ -24,7 +24,7 @@ ref ─►[refbuf]─┬──────────────────�
 ## Results
 
 The figures below come from one `signoff run` of every bench at tt, ss and ff in a fresh
-clone (`.ci/run` of 237d86b, 24 December 2026: the sign-off run), except where a row names another run.
+clone (`.ci/run` of afc7e34, 24 December 2026: the sign-off run), except where a row names another run.
 "Schematic" means hand-written SPICE with junction areas and estimated wire loads; nothing is
 extracted yet. `signoff/pending` lists every unmet row with its reason.
 
@@ -36,20 +36,20 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | Drift headroom (>= 20% spare) | 31.7 | 18.0 | 31.6 | model bench, schematic ring, the mid code at every temperature |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
-| Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.008 | 0.010, 2882 | 0.006, 0.009 | model bench; at ss the N = 18 heating ramp never locks (pending) |
+| Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: noiseless ramps and ramps with the estimated jitter from seed 1, in the logic's lock sequence |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.007 | 0.005, 0.007 | 0.005, 0.007 | model bench, noiseless ramps in the logic's lock sequence |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.32 | 2.30 | 2.21 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
-| Peaking (<= 2 dB) | 0.44 | 0.44 | 0.41 | model bench, the same lock points |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.010 | 0.008 | 0.013 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 9.8 | 7.1 | 13.0 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.31 | 2.23 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
+| Peaking (<= 2 dB) | 0.62 | 0.63 | 0.61 | model bench, the same lock points |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.014 | 0.011 | 0.018 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 10.0 | 9.5 | 14.3 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -46.4 | -53.3 | -46.0 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
+| Reference spur (<= -30 dBc) | -47.8 | -53.8 | -45.4 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
 | Power at 640 MHz (<= 25 mW, tt) | 4.65 |  |  | loop bench, transistor run |
 | Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.55 | 6.39 | 6.60 | model bench, model fitted to schematic blocks: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
-| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.34, 0.12, 6.64, 0.16 |  |  | stock flow on sky130hd, routed |
+| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 5, 56, 0 |  |  | logic bench, RTL around the model on three ring sets that cover the corners' fitted values; the five misses are on the pending list |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 0.75, 0.63, 5.84, 0.16 |  |  | stock flow on sky130hd, routed |
 
 The project's own design rows, from the same run:
 
@@ -62,7 +62,9 @@ The project's own design rows, from the same run:
 | Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
 | Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.64 | 1.71 | 1.77 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
-| Loop gain K within 15% of its design value 0.24 at every lock point (%) | 6.1 | 13.9 | 13.5 | model bench, model fitted to schematic blocks: K 0.240 to 0.255, 0.207 to 0.231 and 0.253 to 0.272 |
+| Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 11.2 | 5.7 | 8.7 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (104.8, 110.1 and 95.8%), 0.251 to 0.267, 0.227 to 0.254 and 0.243 to 0.261 |
+| Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, the logic's lock sequence, seed 1 |
+| Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.4, 68.0 | 81.6, 65.7 | 81.5, 65.7 | model bench: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
 
 Printed beside the rows, from the same run:
 
@@ -75,16 +77,15 @@ Printed beside the rows, from the same run:
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
-CI (`.ci/run` of 237d86b in a fresh clone with an empty HOME, 8 processors) took 33.8 minutes
-(2025 s wall) and 12946 s of user and system time on 24 December 2026, with nothing else
-running: SIGNOFF OPEN with every failing row on the pending list, and 767 tests passed. The
-model bench took 1288 to 1409 s of CPU a corner and the loop bench 1304 to 1647 s; the jitter
-estimate's ring-stage run is 240 to 270 s of the model bench's. CPU time compares across
+CI (`.ci/run` of afc7e34 in a fresh clone with an empty HOME, 8 processors) took 34.7 minutes
+(2080 s wall) and 12661 s of user and system time on 24 December 2026, with nothing else
+running: SIGNOFF OPEN with every failing row on the pending list, and 874 tests passed. The
+model bench took 1315 to 1395 s of CPU a corner, the loop bench 1192 to 1477 s and the logic
+bench 630 s, whose ramps now run at the specification's 10 ms. CPU time compares across
 machines only as a ratio of runs in one job; the loop note (CPU time of each bench) gives each
-bench's time in this run and each changed bench's time beside its earlier version, and
-`signoff/pending` lists the sign-off's work budget (`ci_work_budget`): by the changed benches
-timed beside main's in one job, the sign-off now does 0.77 of the work of main on 24 December
-2026, against the budget's three quarters.
+bench's time in the run of 237d86b and each changed bench's time beside its earlier version,
+and `signoff/pending` lists the sign-off's work budget (`ci_work_budget`), which is not yet
+met.
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band

@@ -40,7 +40,7 @@ unless a corner is named.
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
 | Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; the base current copies a degenerated LVT reference through a gate line low-passed near 2 kHz (8 Mohm, 10.4 pF), shorted by fast_start; core, vmid and the base current stay on in standby, the base current still flowing into the ring's diodes | I_base 137.9 uA, at 1.070 of it at -40 C and 0.898 at 125 C; standby 276 uA, 622 uA with the ring, DAC, fine transconductor and parked pump (bias bench, `signoff sim` at tt, schematic, 23 December 2026); cold start within 0.05% 11.0 us after the enable at tt, ss and ff (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
-| Ring | `rentrack_ring` | five starved differential stages drawn at 2.55 times the tuning current (they run 5 to 9% above it, since the copies' switches drop more than the stages' rails), 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, equal tap loads on the ten nodes (two taps, and eight dummies of the taps' input stage with their first driver's gates); the tails' and heads' bias lines low-passed by one 80 Mohm xhigh poly into 14 pF and 6 pF of MOS capacitance each (about 130 Hz), shorted by line_short; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode and drives a fine tail in each stage; standby opens the stages' common source rails and leaves the lines charged | alpha 0.743, DAC span 29.3% of f, 3.25 mW (3.65 mW with the dummies' drivers of the earlier cut), drift at fixed code 2.96%, restart 0.007%, K 0.248 to 0.275 over the lock range's bands (ring bench at tt, `signoff sim` of 237d86b, schematic, 24 December 2026); the fine input's fast path 98.7 to 103.7% of the full gain at tt (-40, 27, 125 C), ss and ff; the ring's own bias lines 5.5 ppb of f per rtHz at 1 MHz and 1.63 ps behind the loop at tt, an estimate (lines and model benches) |
+| Ring | `rentrack_ring` | five starved differential stages drawn at 2.55 times the tuning current (they run 5 to 9% above it, since the copies' switches drop more than the stages' rails), 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, equal tap loads on the ten nodes (two taps, and eight dummies of the taps' input stage with their first driver's gates); the tails' and heads' bias lines low-passed by one 80 Mohm xhigh poly into 14 pF and 6 pF of MOS capacitance each (about 130 Hz), shorted by line_short; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode and drives a fine tail in each stage; standby opens the stages' common source rails and leaves the lines charged | alpha 0.743, DAC span 29.3% of f, 3.25 mW (3.65 mW with the dummies' drivers of the earlier cut), drift at fixed code 2.96%, restart 0.007%, K 0.248 to 0.275 over the lock range's bands (ring bench at tt, `signoff sim` of 237d86b, schematic, 24 December 2026); the fine current reaches the ring in lock at 104.8, 110.1 and 95.8% of its full gain at tt, ss and ff (the lines' fast share of 2.7, 2.7 and 2.6% and the fine path of 102.1, 107.4 and 93.2%, model bench at 640 MHz in the sign-off run of afc7e34; the lines bench read the fine path at 98.7 to 103.7% at tt (-40, 27, 125 C), ss and ff at its own band and code), which the loop-gain row holds; the ring's own bias lines 5.5 ppb of f per rtHz at 1 MHz and 1.63 ps behind the loop at tt, an estimate (lines and model benches) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into the ring's diodes | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
 | Fine transconductor | `rentrack_fine_gm` | degenerated LVT pair on followers' sources, tail resistors R_t and R_g of 1.6 kohm poly segments; side a copied into itune by a degenerated LVT mirror, side b drawn from it, no standing output current | conductance 1/9.96 kohm at 27 C (model bench in the sign-off run, tt); 14.5 ppb of the tuning current per rtHz at 1 MHz at code 512 (tuning bench, tt) |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 33.6 kohm (twenty-one 1.6 kohm segments), Cr 0.67 pF | I_cp/I_ref 0.9975 with I_rep/I_ring 0.0964, down and up within 0.32% (0.50% over vmid +-100 mV, 1.16% at 125 C); K 0.249 and ripple pole 6.90 MHz at 640 MHz (model bench in the sign-off run of 24 December 2026, tt) |
@@ -65,20 +65,20 @@ named. `signoff/pending` lists every unmet row with its reason.
 | Drift headroom (>= 20% spare) | 31.7 | 18.0 | 31.6 | model bench, schematic ring, the mid code at every temperature |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
-| Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.008 | 0.010, 2882 | 0.006, 0.009 | model bench; at ss the N = 18 heating ramp never locks (pending) |
+| Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: noiseless ramps and ramps with the estimated jitter from seed 1, in the logic's lock sequence |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.007 | 0.005, 0.007 | 0.005, 0.007 | model bench, noiseless ramps in the logic's lock sequence |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
-| Bandwidth (1.5 to 2.5 MHz) | 2.32 | 2.30 | 2.21 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
-| Peaking (<= 2 dB) | 0.44 | 0.44 | 0.41 | model bench, the same lock points |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.010 | 0.008 | 0.013 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 9.8 | 7.1 | 13.0 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.31 | 2.23 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
+| Peaking (<= 2 dB) | 0.62 | 0.63 | 0.61 | model bench, the same lock points |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.014 | 0.011 | 0.018 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 10.0 | 9.5 | 14.3 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -46.4 | -53.3 | -46.0 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
+| Reference spur (<= -30 dBc) | -47.8 | -53.8 | -45.4 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
 | Power at 640 MHz (<= 25 mW, tt) | 4.65 |  |  | loop bench, transistor run |
 | Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.55 | 6.39 | 6.60 | model bench, model fitted to schematic blocks: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
-| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 0, 21, 0 |  |  | logic bench, RTL around the model |
-| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 1.34, 0.12, 6.64, 0.16 |  |  | stock flow on sky130hd, routed |
+| Logic bench failures (0), cases (>= 8), reset unknowns (0) | 5, 56, 0 |  |  | logic bench, RTL around the model on three ring sets that cover the corners' fitted values; the five misses are on the pending list |
+| Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 0.75, 0.63, 5.84, 0.16 |  |  | stock flow on sky130hd, routed |
 
 The project's own design rows, from the same run:
 
@@ -91,7 +91,9 @@ The project's own design rows, from the same run:
 | Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
 | Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.64 | 1.71 | 1.77 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
-| Loop gain K within 15% of its design value 0.24 at every lock point (%) | 6.1 | 13.9 | 13.5 | model bench, model fitted to schematic blocks: K 0.240 to 0.255, 0.207 to 0.231 and 0.253 to 0.272 |
+| Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 11.2 | 5.7 | 8.7 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (104.8, 110.1 and 95.8%), 0.251 to 0.267, 0.227 to 0.254 and 0.243 to 0.261 |
+| Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, the logic's lock sequence, seed 1 |
+| Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.4, 68.0 | 81.6, 65.7 | 81.5, 65.7 | model bench: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
 
 Printed beside the rows, from the same run:
 
@@ -132,7 +134,7 @@ the reference's falling edge. The accumulator saturates at 1023 + 1023/1024 and 
 1023 + 7/8. The loop's crossover is set by K = alpha (Rp/R_g)(I_cp/I_ring), a product of ratios
 of like parts apart from alpha.
 
-In the model bench of the sign-off run (model fitted to schematic blocks, no jitter), the
+In the model bench of the sign-off run of 237d86b (model fitted to schematic blocks, no jitter), the
 largest phase tone in lock at 640 MHz over 64 lock levels spread across one code is -92.2 dBc
 at tt with the fine bits and the ring's line filters open, and -72.5 dBc with the first cut's
 10-bit word. The fine segment's weights are taken from the measured DAC table, not from the
