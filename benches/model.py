@@ -501,14 +501,14 @@ def ramp(fit, pump, n_div, start, stop, dither=(0.0, 0.0), unlock=False):
         raise BenchError(f"no lock flagged in the {DWELL_CYCLES} cycles before the ramp")
     declared = int(np.argmax(pull_in))
     # slips in the pull-in move the error by whole reference periods
-    tracked = run.error_ui[DWELL_CYCLES:]
-    tracked = tracked - n_div * round(tracked[0] / n_div)
+    error = run.error_ui - n_div * round(run.error_ui[DWELL_CYCLES] / n_div)
+    tracked = error[DWELL_CYCLES:]
     open_windows = run.window_early[run.window_open]
     pull_in_slips = settle.slips
     return dict(n_div=n_div, start=start, stop=stop, band=band, slips=run.slips - pull_in_slips,
                 pull_in_slips=pull_in_slips, declared=declared, drops=run.drops, locked_slips=run.locked_slips,
                 locked_share=float(np.mean(run.locked[DWELL_CYCLES:])),
-                locked_ui=float(np.max(np.abs(run.error_ui[DWELL_CYCLES - 1000:DWELL_CYCLES]))),
+                locked_ui=float(np.max(np.abs(error[DWELL_CYCLES - 1000:DWELL_CYCLES]))),
                 error_ui=float(np.max(np.abs(tracked))),
                 early_std=float(np.std(open_windows)) if open_windows.size > 1 else math.nan,
                 open_windows=int(open_windows.size),
@@ -660,12 +660,13 @@ def integral_loops(cases, dither):
 
     if not cases:
         raise BenchError("no lock point for the integral loop")
-    ordered = sorted(cases, key=lambda c: c["lock_gain"])
+    smallest = min(cases, key=lambda c: c["lock_gain"])
+    largest = max(cases, key=lambda c: c["lock_gain"])
     text, margins, quarters, peaks, cycles = [], [], [], [], 0
-    for case in dict.fromkeys((id(ordered[0]), id(ordered[-1]))):
-        case = next(c for c in ordered if id(c) == case)
+    for case in [smallest] if smallest is largest else [smallest, largest]:
         params = case["params"]
         result = integral.figures(params, dither)
+        cycles += result.check.cycles
         margins.append(result.margins.margin)
         quarters.append(result.margins.quarter_margin)
         where = f"N = {case['n_div']}, band {case['band']}, {case['temp']:g} C, K in lock {case['lock_gain']:.3f}"
@@ -673,7 +674,7 @@ def integral_loops(cases, dither):
         for scale, name in ((1.0, "the estimated dither"), (4.0, "four times the dither, a quarter of its gain")):
             sweep = integral.drift_sweep(params, (scale * dither[0], scale * dither[1]))
             peaks.append(sweep.peaking)
-            cycles += sweep.cycles + result.check.cycles
+            cycles += sweep.cycles
             text.append(f"  drift sweep at {name}: " + ", ".join(
                 f"{f:.0f} Hz {20 * math.log10(abs(h)):+.2f} dB" for f, h in zip(sweep.freq, sweep.response))
                 + f"; peaking {sweep.peaking:.2f} dB")

@@ -362,9 +362,9 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
             word, residue = _modulate(level, residue, fine_bits)
             detector[D_SAMPLE] = div_edges & 3
             if not locked or line_pole <= 0.0:
-                held = _tuning(word, vp, ring)
                 line = (0.0, held, line_fast, fine_fast)
             elif shorted:
+                # the lines open holding the tuning current of this moment
                 held = _tuning(word, vp, ring)
                 line = (1.0, held, line_fast, fine_fast)
             shorted = not locked
@@ -383,8 +383,6 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
         if line_pole > 0.0 and not shorted:
             held = _tuning(word, vp, ring) + (held - _tuning(word, vp, ring)) * hold
             line = (1.0, held, line_fast, fine_fast)
-        elif line_pole <= 0.0:
-            line = (0.0, _tuning(word, vp, ring), line_fast, fine_fast)
 
         # lock detector on the bit retimed on the last falling edge
         forced = unlock_start <= k < unlock_end
