@@ -37,7 +37,7 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: noiseless ramps and ramps with the estimated jitter from seed 1, in the logic's lock sequence |
-| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.007 | 0.005, 0.007 | 0.005, 0.007 | model bench, noiseless ramps in the logic's lock sequence |
+| Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.007 | 0.005, 0.007 | 0.005, 0.007 | model bench, model fitted to schematic blocks: noiseless ramps in the logic's lock sequence |
 | Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
 | Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.31 | 2.23 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
 | Peaking (<= 2 dB) | 0.62 | 0.63 | 0.61 | model bench, the same lock points |
@@ -63,8 +63,8 @@ The project's own design rows, from the same run:
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
 | Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.64 | 1.71 | 1.77 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
 | Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 11.2 | 5.7 | 8.7 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (104.8, 110.1 and 95.8%), 0.251 to 0.267, 0.227 to 0.254 and 0.243 to 0.261 |
-| Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, the logic's lock sequence, seed 1 |
-| Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.4, 68.0 | 81.6, 65.7 | 81.5, 65.7 | model bench: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
+| Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
+| Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.4, 68.0 | 81.6, 65.7 | 81.5, 65.7 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
 
 Printed beside the rows, from the same run:
 

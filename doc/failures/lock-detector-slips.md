@@ -54,3 +54,11 @@ four ramps at every corner, noiseless and with dither. The ss heating ramp at N 
 lock after 4479 cycles and two slips and tracked within 0.0074 UI. The early count with the
 lines open read 7.5 to 8.3 rms. Holding lock low for two windows halfway through that ramp
 moved the phase by at most 0.044 UI at ss and 0.014 UI at tt.
+
+## Logic bench ramps
+
+The logic bench, closing its loops around the RTL with the lines open in lock, first ramped
+temperature in 2 ms. There the slow and fast ring sets dropped lock 108 to 122 times a ramp,
+because the code must lead the lines' 1.3 ms by five times what the specification's 10 ms ramp
+asks, and the bang-bang count stays far off balance while it builds that lead. The bench now
+ramps in 10 ms, and those ramps hold lock (`signoff sim` of the logic bench, 24 December 2026).
