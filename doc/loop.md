@@ -673,6 +673,23 @@ Weighing these ratios by each bench's share of the slow machine's sign-off run o
 its pair was not run, and the FVC, flow, tuning and logic benches at 1) gives 0.77 of that run's
 work, short of the three quarters of the budget (`ci_work_budget`).
 
+### The logic's lock sequence
+
+The model and logic benches run the logic's lock sequence (the lock detector failure note),
+and the loop bench's logic counts the divider's edges. Timed at tt in one job beside 3278d63
+(`signoff sim`, schematic, 24 December 2026, six to eight processes at once on eight
+processors), user and system time of the whole `signoff sim`:
+
+| Bench | Before | After | Ratio | Change |
+|---|---|---|---|---|
+| model | 1154 s | 1258 s | 1.09 | ramps in the lock sequence, noiseless and with seeded jitter, a ramp with lock held low, the integral loop's drift sweeps |
+| logic | 66 s | 701 s | 10.7 | ramps at the specification's 10 ms in place of 2 ms, on three ring sets, and six new cases a set |
+| loop | 1497 s | 1510 s | 1.01 | div_logic into the logic through d_cosim |
+
+Weighing these with the ratios above by main's shares gives about 0.83 of main's work
+(`ci_work_budget`). The logic bench's ramps take most of its time, since the harness exchanges
+a line with Icarus every reference cycle.
+
 ### CPU time of each bench in the sign-off run
 
 For placing the faults: each bench's user and system time in the sign-off run of 237d86b
