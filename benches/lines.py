@@ -36,7 +36,7 @@ SETTLED = 5e-4  # largest move of f between the window's halves, above a common 
 # Groups of the ring's own bias devices, by instance inside the ring
 GROUPS = (
     ("itune diodes", r"xd\d+|xdsw"),
-    ("fine input", r"xrf\d+|xshf|xf[rgs]"),
+    ("fine input", r"xrf\d+|xf[rgs]"),
     ("pump replica", r"xrep|xrsw"),
     ("PMOS mirror and diode", r"xpf|xpd|xfsw|xpsw"),
     ("line filters", r"xrf[np]\d+|xcf[np]\d+|xsh[np]q?"),
@@ -447,15 +447,12 @@ def tuning_current(corner, band, code, folder):
     return current
 
 
-def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
-    """Sensitivities, the noise of each group and what it took, at one band and code."""
+def line_slopes(corner, band=BAND, code=CODE, tag="lines"):
+    """d ln f / dV of each of the stages' bias lines at one band and code, the ring on a kit
+    mirror at the tuning current: (slopes, {line: ring node}, current, [f of each window], windows)."""
     folder = corner.workdir(tag)
-    text = netlist_text(corner.netlist)
-    probe, nodes = probe_ring(text)
-    _, body = subcircuit(text, RING)
-    silent = silent_resistors(body)
+    probe, nodes = probe_ring(netlist_text(corner.netlist))
     current = tuning_current(corner, band, code, folder / "current")
-
     deck = sensitivity_deck(corner, probe, nodes, current, folder / "slope", band)
     common.run_ngspice(deck, folder / "slope", "slope")
     runs = sensitivity_runs(nodes)
@@ -465,6 +462,18 @@ def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
                 for start, end in windows]
     slopes = sensitivities({line: (measured[0], measured[2 * k + 1], measured[2 * k + 2])
                             for k, line in enumerate(sorted(nodes))})
+    return slopes, nodes, current, measured, windows
+
+
+def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
+    """Sensitivities, the noise of each group and what it took, at one band and code."""
+    folder = corner.workdir(tag)
+    text = netlist_text(corner.netlist)
+    probe, nodes = probe_ring(text)
+    _, body = subcircuit(text, RING)
+    silent = silent_resistors(body)
+    slopes, nodes, current, measured, windows = line_slopes(corner, band, code, tag)
+    runs = sensitivity_runs(nodes)
 
     resistances = {}
     if silent:

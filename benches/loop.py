@@ -147,6 +147,15 @@ def fit_ring(corner, band, code, target_mhz=F_OUT / 1e6):
     return refined, center, coefficients
 
 
+def fine_tail_slope(corner, band, code):
+    """d ln f / dV of the fine tails' gate at the preset, from the lines bench's sensitivity run."""
+    import lines
+    slopes = lines.line_slopes(corner, band, code, tag="fine_slope")[0]
+    if "f" not in slopes or not slopes["f"] > 0:
+        raise BenchError(f"the fine tails' gate gave no positive slope: {slopes}")
+    return float(slopes["f"])
+
+
 def ring_input_devices():
     """The ring's diode and replica devices with their source switches, as outside lock.
 
@@ -183,19 +192,49 @@ def ring_sense_device(devices):
     return " ".join(fields) + follower, len(diodes)
 
 
-def ring_model_spice(center, coefficients, start_phase, start_time, vdd):
-    """Behavioural ring and divider fitted at the corner; kit devices at its current input."""
+FINE_DEVICES = ("Xpf", "Xpd", "Xfsw", "Xpsw", "Xfs", "Xfg", "Xfr")
+
+
+def ring_fine_devices():
+    """The ring's R_f with the PMOS diode that biases it, as outside lock: the lines shorted, so the
+    PMOS copy's gate is itune and the heads' line is the PMOS diode's node."""
+    text = (ROOT / "cells" / "ring.spice").read_text()
+    body = text[text.index(".subckt rentrack_ring "):]
+    body = body[:body.index(".ends")]
+    found = {}
+    for line in body.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] in FINE_DEVICES:
+            found[fields[0]] = " ".join({"nf": "itune", "pf": "pd"}.get(f, f) for f in fields)
+    missing = [name for name in FINE_DEVICES if name not in found]
+    if missing:
+        raise BenchError(f"rentrack_ring has no {', '.join(missing)} for the fine input's R_f")
+    # R_f's bias current reaches the diodes through Xfg, so the model takes it out of the diodes'
+    # current, which the fit reads as the current fed into itune from outside
+    fields = found["Xfg"].split()
+    if fields[1:5] != ["vg", "vg", "itune", "itune"]:
+        raise BenchError(f"rentrack_ring's Xfg is not the diode from vg to itune: {found['Xfg']}")
+    found["Xfg"] = " ".join(fields[:3] + ["fg_source"] + fields[4:]) + "\nVfg fg_source itune 0"
+    return "\n".join(found[name] for name in FINE_DEVICES)
+
+
+def ring_model_spice(center, coefficients, start_phase, start_time, vdd, fine_slope):
+    """Behavioural ring and divider fitted at the corner; kit devices at its current input.
+
+    fine_slope is d ln f / dV of the fine tails' gate: the fine current crosses R_f into the
+    diode, and its drop moves the fine tails on top of the diode's current."""
     c2, c1, c0 = coefficients
     devices = ring_input_devices()
     sense, count = ring_sense_device(devices)
-    x = f"({count}*i(vsense)*1e6-{center:.6f})"
-    freq_mhz = f"({c0:.9g}+{c1:.9g}*{x}+{c2:.9g}*{x}*{x})"
+    x = f"({count}*i(vsense)*1e6-i(vfg)*1e6-{center:.6f})"
+    freq_mhz = (f"(({c0:.9g}+{c1:.9g}*{x}+{c2:.9g}*{x}*{x})"
+                f"*(1+{fine_slope:.6g}*(v(ifine)-v(itune))))")
     return f"""
 .subckt ring_divider_model en b0 b1 b2 b3 itune ifine irep short div ck_out vdd vss
-* input of the transistor ring outside lock, with its filters and R_f shorted: its diode and the
-* pump replica, copied from rentrack_ring
+* input of the transistor ring outside lock, with its filters shorted: its diode, the pump
+* replica and R_f, copied from rentrack_ring
 {devices}
-Vfine ifine itune 0
+{ring_fine_devices()}
 * ring current read from one diode's copy, drain held at the diode's voltage
 {sense}
 Esense dsense_e vss itune vss 1
@@ -440,7 +479,7 @@ RING_PROBES = SETTLE_PROBES + [("v(xdut.ck_div)", "ck_div"), ("v(clk_out)", "clk
 
 # SETTLING RUN: fitted ring and divider, every other block on transistors
 
-def settling_run(corner, band, code, center, coefficients):
+def settling_run(corner, band, code, center, coefficients, fine_slope):
     sign = +1   # the divider starts START_ERROR periods behind the reference
     first_div = SETTLE_FIRST_DIV
     start_phase = -2 * np.pi * first_div / T_REF
@@ -449,7 +488,7 @@ def settling_run(corner, band, code, center, coefficients):
     stop = release + SETTLE_TIME
     workdir = corner.workdir("settling")
     vvp = compile_logic(workdir, band, code)
-    model = ring_model_spice(center, coefficients, start_phase, first_div, corner.vdd)
+    model = ring_model_spice(center, coefficients, start_phase, first_div, corner.vdd, fine_slope)
     text = deck(corner, "rentrack_settling", band, code, ref_edges, release, stop, STEP_SETTLE, vvp,
                 extra=settling_top() + model, probes=SETTLE_PROBES)
     data, out = simulate(corner, "settling", text, SETTLE_PROBES, stop)
@@ -708,10 +747,12 @@ def main():
 
     band, code = choose_preset(corner)
     code, center, coefficients = fit_ring(corner, band, code)
-    print(f"  preset: band {band}, code {code}, ring current {center:.2f} uA")
+    fine_slope = fine_tail_slope(corner, band, code)
+    print(f"  preset: band {band}, code {code}, ring current {center:.2f} uA, the fine tails' gate "
+          f"{fine_slope:.3f} of f per V")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, corner, band, code, center, coefficients)
+        settling = pool.submit(settling_run, corner, band, code, center, coefficients, fine_slope)
         chip = None if args.settling_only else pool.submit(transistor_runs, corner, band, code)
         settle = settling.result()
         print(f"  settling run: start error {settle['first']:+.3f} of a period, "

@@ -19,8 +19,11 @@ MID_CODE = 512
 END_TEMPS = (-40.0, 125.0)
 MIDDLE_TEMPS = (0.0, 27.0, 85.0)
 MIDDLE_BANDS = (0, 5, 10, 15)
-VP_OFFSETS = (-0.15, -0.1, 0.1, 0.15)  # V from vmid, at the middle band and the corner temperature
-END_VP_OFFSETS = (-0.1, 0.1)            # and at the pump's other temperatures, for R_g there
+# V from vmid, at the middle band and the corner temperature. The fine current crosses R_f, a
+# channel that compresses it beyond a few uA, so R_g is read from the points 10 mV either side
+# and the outer points give the compression
+VP_OFFSETS = (-0.15, -0.1, -0.01, 0.01, 0.1, 0.15)
+END_VP_OFFSETS = (-0.1, -0.01, 0.01, 0.1)  # and at the pump's other temperatures, for R_g there
 WORKERS = 2
 
 # Ring points
@@ -222,6 +225,73 @@ def pump_deck(corner, temps, reference=20e-6):
         lines.append(f"let cr_{ti} = -imag(i(vvp)) / (2 * pi * 10e6)\nprint cr_{ti}\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
+
+
+# THE LINES' OPENING
+# The tuning blocks into the running ring at the lock point, pump parked (vp at vmid), once with
+# line_short falling at OPEN_AT and once held high; the step is the first against the second
+# over OPEN_READ. The shorts' channel charge is left on the filtered lines, and the loop model
+# takes it as a move of the held current at every opening.
+OPEN_AT = 100e-9
+OPEN_STOP = 300e-9
+OPEN_READ = (160e-9, 300e-9)
+OPEN_STEP = 31e-12     # 50 steps a ring period at 640 MHz
+OPEN_EDGE = 100e-12
+
+
+def opening_deck(corner, band, code, opened):
+    """The tuning blocks into the running ring with line_short falling at OPEN_AT, or held high."""
+    import ring
+
+    vdd = corner.vdd
+    circuit = _tuning_circuit(vdd)
+    held = _buffered("short", f"{vdd}")
+    if held not in circuit:
+        raise BenchError("the tuning circuit drives no line_short to open")
+    if opened:
+        source = f"PWL(0 {vdd:g} {OPEN_AT:.6e} {vdd:g} {OPEN_AT + OPEN_EDGE:.6e} 0)"
+        circuit = circuit.replace(held, _buffered("short", source))
+    lines = [f"rentrack model bench, lines {'opened' if opened else 'shorted'} at band {band}, code {code}, "
+             f"{corner.name}\n", corner.includes(), circuit, *ring.start_state(vdd)]
+    lines.append(".control\n" + common.CONTROL_PREAMBLE)
+    lines.append(_setting_lines(vdd, band, code, 0.0))
+    lines.append(f"option temp={corner.temp:g}\noption bypass=0\nsave v(ck_div)\n")
+    lines.append(f"tran 10p {OPEN_STOP:.6e} 0 {OPEN_STEP:.3e}\nwrdata opening.txt v(ck_div)\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def window_frequency(t, v, level, window):
+    """Mean frequency of the rising crossings of v through level within a window."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    rising = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    edges = t[rising] + (level - v[rising]) * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if edges.size < 20:
+        raise BenchError(f"{edges.size} ring edges in {window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def opening_step(corner, band, code):
+    """df/f of the ring as the lines open at the lock point, against a run that stays shorted."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def run(opened):
+        folder = corner.workdir("opening_" + ("opened" if opened else "shorted"))
+        common.run_ngspice(opening_deck(corner, band, code, opened), folder, "opening")
+        path = folder / "opening.txt"
+        if not path.is_file():
+            raise BenchError(f"no waveform file {path}")
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        if data.ndim != 2 or data.shape[1] != 2 or data[-1, 0] < OPEN_STOP - 1e-12:
+            raise BenchError(f"{path}: not a whole run of time and v(ck_div)")
+        keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+        return window_frequency(data[keep, 0], data[keep, 1], corner.vdd / 2, OPEN_READ)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        opened, shorted = pool.submit(run, True), pool.submit(run, False)
+        opened, shorted = opened.result(), shorted.result()
+    return opened / shorted - 1.0, shorted
 
 
 # TRANSISTOR RUNS
@@ -462,7 +532,7 @@ def loop_params(fit, pump, band, temp, n_div, **options):
     return Params(ring=fit.ring(band, temp), r_p=pump["r_p"], c_r=pump["c_r"], f_ref=F_REF, n_div=n_div,
                   icp_ratio=pump["icp_ratio"], dn_mismatch=pump["mismatch"], bb_offset=pump["bb_offset"],
                   ki_pull=KI_PULL, ki_track=KI_TRACK, line_pole=pole, line_fast=fast, fine_fast=fine_fast,
-                  **options)
+                  open_step=pump["open_step"], **options)
 
 
 def searched_band(fit, target, temp):
@@ -584,8 +654,9 @@ def lock_point(fit, pump, temp, n_div=RELOCK_N, band=None, dither=(0.0, 0.0)):
     params = loop_params(fit, pump, band, temp, n_div, ring_jitter=dither[0], ref_jitter=dither[1])
     code = params.ring.lock_code(params.f_out)
     gain = linear.gain(params)
-    # in lock the pump's fine current reaches the ring through the lines' fast share and the fine path
-    share = params.line_fast + params.fine_fast if params.line_pole > 0 else 1.0
+    # in lock the pump's fine current reaches the ring through the lines' fast share and the fine
+    # path; shorted, through the whole tuning gain and the fine path
+    share = params.line_fast + params.fine_fast if params.line_pole > 0 else 1.0 + params.fine_fast
     return dict(n_div=n_div, band=band, temp=temp, code=code, params=params, gain=gain, share=share,
                 lock_gain=gain * share, alpha=params.ring.alpha(code))
 
@@ -609,8 +680,9 @@ def gain_points(fit, cases=RAMP_CASES):
     return list(dict.fromkeys(points))
 
 
-def pump_at(pumps, measured, temp, line):
-    """The pump measured at temp, with the replica's share of the tuning current at the mid code there."""
+def pump_at(pumps, measured, temp, line, open_step):
+    """The pump measured at temp, with the replica's share of the tuning current at the mid code there,
+    and the lines' measured filters and opening step."""
     if temp not in pumps:
         raise BenchError(f"no pump was simulated at {temp:g} C")
     pump = dict(pumps[temp])
@@ -618,6 +690,7 @@ def pump_at(pumps, measured, temp, line):
     pump["icp_ratio"] = mid["irep"] / mid["total"] * pump["gain"]
     pump["bb_offset"] = ASSUMED_BB_OFFSET
     pump["line"] = line
+    pump["open_step"] = open_step
     return pump
 
 
@@ -879,6 +952,9 @@ def main(argv=None):
     lock_code = int(round(fit.lock_code(lock_band, corner_temp, RELOCK_N * F_REF)))
     line_run = lines.run(corner, band=lock_band, code=lock_code, tag="lines", sweep=NOISE_SWEEP)
     pump["line"] = line_run["filters"]
+    pump["open_step"], opened_at = opening_step(corner, lock_band, lock_code)
+    print(f"lines opening at band {lock_band}, code {lock_code} ({opened_at / 1e6:.2f} MHz shorted, pump parked): "
+          f"the ring steps {pump['open_step'] * 1e6:+.1f} ppm, which every opening of the loop model takes")
 
     # RING STAGES AND DETECTOR EDGES AT LOCK
     import edges
@@ -950,7 +1026,7 @@ def main(argv=None):
     width = bandwidth(lock_point(fit, pump, corner_temp, dither=dither))
     extremes = []
     for n_div, band, temp in gain_points(fit):
-        point = lock_point(fits[temp], pump_at(pumps, measured, temp, pump["line"]), temp, n_div, band, dither)
+        point = lock_point(fits[temp], pump_at(pumps, measured, temp, pump["line"], pump["open_step"]), temp, n_div, band, dither)
         extremes.append(bandwidth(point))
     cases = [width] + extremes
     for case in cases:

@@ -707,8 +707,9 @@ def _header_lines(corner, codes_driven, restart=False):
             lines.append(f"Vt{i} t{i} 0 0\n")
         for i in range(5):
             lines.append(f"Vd{i} d{i} 0 0\n")
-        # with R_f shorted the fine current meets the diode as if it entered itune, where the
-        # sense source counts it with the rest
+        # the fine current meets the diode through R_f, here as if it entered itune, where the sense
+        # source counts it with the rest; the ring on the kit mirror then carries none of it across
+        # R_f, so its points leave out the fine tails' share of the standing fine current
         lines.append("Xgm vp vmid itune vdd 0 rentrack_fine_gm\n")
         lines.append("Xrp vp vmid 0 sky130_fd_pr__res_high_po_0p35 l=3.5\n")
         lines.append(_device("Xfvc", "ibias_fvc", "ibias_fvc", "vdd", "vdd", "pfet_01v8", 2, 1))

@@ -116,12 +116,14 @@ Xrep irep nf rsrc vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.3 ad=1.175 as=1.175 pd=
 * 140 Hz. The resistor's own 4kTR is then the largest part left, and it falls as 1/sqrt(R) above
 * the corner, where the loop's filtered integral path no longer suppresses it. Shorted, the
 * 14 pF settles with the diodes' gm: a DAC step at ss and 125 C was still 0.06% off 40 ns on.
-* Outside lock the logic shorts both filters and R_f, so band search, pull-in and wake see the
-* lines as if unfiltered.
+* Outside lock the logic shorts both filters, so band search, pull-in and wake see the lines as
+* if unfiltered. R_f is never shorted: the standing fine current crosses it before the lines open
+* as after, so opening them leaves the fine tails where they were (outside lock the fine path
+* adds its share to the full gain).
 Xrfn1 itune nf vss sky130_fd_pr__res_xhigh_po_0p35 l=10880 $ 80 Mohm in one device: as ten 8 Mohm segments, with seven MOS capacitors, it cost a fifth of each ring time step, for f within 2 ppm
 Xcfn1 vss nf vss vss sky130_fd_pr__nfet_01v8 w=140 l=12 nf=7 ad=5.8 as=5.8 pd=42 ps=42 $ 14 pF in seven 20/12 fingers, inverted at the line's 0.7 V
 Xshn itune short nf itune sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ about 150 ohm; own p-well at itune, so no junction leaks into nf
-Xshnq nf shortb nf itune sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half-size dummy takes back the short's channel charge
+Xshnq nf shortb nf itune sky130_fd_pr__nfet_01v8 w=10.7 l=0.15 nf=2 ad=1.552 as=1.552 pd=11.28 ps=11.28 $ dummy at 0.535 of the short takes back its charge: nf within 0.02 mV as the lines open (tt, ss, ff), where half the short left it 0.07 to 0.11 mV low
 
 * FINE INPUT
 * The fine current crosses R_f into the diode. Its DC part reaches every stage through the
@@ -137,7 +139,6 @@ Xfs vg pf vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.46 as=0.46 pd=3.78 ps
 Xfg vg vg itune itune sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ the diodes' density; LVT and its own p-well at itune, so vg stays below vdd at ss and -40 C
 Xfr ifine vg itune itune sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ Xfg's twin: R_f = 1 / (n gm of Xfg); at this width the fast gain is 98.7 to 103.7% of the full gain (lines bench)
 Cw_vg vg vss 1f $ 10 um route
-Xshf ifine short itune vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outside lock the fine current meets the diode directly
 Cw_ifine ifine vss 2f $ 20 um route
 
 * PMOS BIAS
@@ -145,8 +146,8 @@ Xpf pd nf fsrc vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=5.8 as=5.8 pd=42 
 Xpd pd pd psrc vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=10 ad=11.6 as=11.6 pd=82 ps=82 $ PMOS diode, 2.5 uA/um: gm/ID 10.9 (pfet_01v8_tt_vds0p3 table), 2x Lmin for flicker
 Xrfp1 pd pf vss sky130_fd_pr__res_xhigh_po_0p35 l=10880 $ 80 Mohm in one device, as Xrfn1
 Xcfp1 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=12 nf=3 ad=5.8 as=5.8 pd=42 ps=42 $ 6 pF in three 20/12 fingers; the heads' line moves f a quarter as much as the tails'
-Xshp pd short pf pd sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ NMOS, since the line sits near 0.75 V, where a PMOS short barely conducts; own p-well at pd
-Xshpq pf shortb pf pd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half-size dummy
+Xshp pd short pf pd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ NMOS, since the line sits near 0.75 V, where a PMOS short barely conducts; own p-well at pd; about 300 ohm beside the PMOS diode's 540, so its charge is half that of 20 um
+Xshpq pf shortb pf pd sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ dummy at 0.55 of the short: pf rises 0.03 to 0.08 mV as the lines open (tt, ss, ff); the share that nulls it runs from 0.52 (ss) to 0.58 (ff)
 Ccomp pf enb 150f $ cancels most of the heads' gate charge at the wake, when vdp returns from about 1.2 V
 Ccompn nf enb 20f $ and most of the tails' gate charge, as they leave triode
 Cw_itune itune vss 5f $ 50 um route

@@ -7,7 +7,8 @@ netlists and its sign-off run (R13 to R26), and the redesigned ring and bias fro
 ``.noise`` run of the tuning current (R27 to R32), and the ring's own bias lines and the
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
 R37), the lock sequence from the model run in the logic's own sequence (R38 to R41), the
-loop gain in lock from the model bench's line fit (R43). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
+loop gain in lock from the model bench's line fit (R43), the lines' opening from a transistor run of
+the running loop (R45). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
 runs, P3 in the model with the logic's lock detector, P4 and P5 in probes of the ring
 bench's deck after the line filters, P6 in a probe of the bias bench's wake, and P7 in the
 jitter estimate's first run. Each row gives the failing case, its severity, the fix taken and
@@ -566,3 +567,9 @@ is listed in ``signoff/pending``.
        and ff, 0.80 of it at ss (pending, ``isf_dense_ss``).
      - ``tests/test_isf.py``; ``make isf-reference`` at tt, ss and ff, model bench, schematic,
        24 December 2026.
+   * - R45
+     - Opening the lines stepped the ring 516 to 915 ppm: the standing fine current first
+       crossed R_f, and half-size dummies left charge.
+     - lock error past 0.05 UI at ff
+     - R_f never shorted; dummies sized to the shorts.
+     - ``line_opening`` row (opening bench).

@@ -159,7 +159,7 @@ def line_share(freq, line_pole, line_fast, lines_open=True):
 def proportional_loop(params, freq, code=None, lines_open=True):
     """Sampled gain of the proportional path alone, with the fine path's share past the filters."""
     freq = np.asarray(freq, dtype=float)
-    line = linear.line_of(params) if lines_open else (0.0, 0.0, 0.0)
+    line = linear.line_of(params) if lines_open else (0.0, 0.0, params.fine_fast)
     if lines_open:
         _line_checked(line[0], line[1])
     return linear.loop_gain(freq, linear.crossover(params, code), params.ripple_pole, params.f_ref, line=line)

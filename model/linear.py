@@ -104,15 +104,16 @@ def line_weights(freq, line_pole=0.0, line_fast=0.0, fine_fast=0.0):
     """(proportional, integral) factors of the ring's open line filters at freq.
 
     A tuning-current change reaches the ring in part at once (line_fast) and in part through
-    the filters' pole; the fine current adds fine_fast of its gain past them. line_pole 0 is a
-    ring without filters, or with them shorted.
+    the filters' pole; the fine current adds fine_fast of its gain past them, through R_f, which
+    it crosses whether the filters are open or not. line_pole 0 is a ring with its filters
+    shorted, or without them (fine_fast 0 then).
     """
     freq = np.asarray(freq, dtype=float)
-    if line_pole == 0.0:
-        return np.ones_like(freq), np.ones_like(freq)
     for name, value in (("line_pole", line_pole), ("line_fast", line_fast), ("fine_fast", fine_fast)):
         if not math.isfinite(value) or value < 0:
             raise ValueError(f"{name} must not be negative, got {value!r}")
+    if line_pole == 0.0:
+        return np.full_like(freq, 1.0 + fine_fast), np.ones_like(freq)
     if line_fast > 1.0:
         raise ValueError(f"line_fast is a share, got {line_fast!r}")
     behind = (1.0 - line_fast) / (1.0 + 1j * freq / line_pole)

@@ -78,18 +78,19 @@ def _uniform(x, start, step, table):
 # ring is (i_base, DAC current of each word, vp grid start and step, fine current,
 # log current grid start and step, log frequency)
 # line is (filters open, tuning current held behind them, share past them, fine path past them).
-# With the filters shorted the ring sees the tuning current as it is.
+# With the filters shorted the ring sees the tuning current as it is. The fine current crosses
+# R_f either way, so the fine path adds its share whether the filters are open or not; the ring's
+# table holds the fine current at vmid with its R_f, so the path carries the move from vmid.
 @numba.njit(cache=False)
 def _current(word, vp, ring, line):
     i_base, dac, vp_start, vp_step, fine, log_start, log_step, log_f = ring
     open_, held, fast, fine_fast = line
     fine_now = _uniform(vp, vp_start, vp_step, fine)
     now = dac[word] + fine_now
+    moved = fine_now - _uniform(0.0, vp_start, vp_step, fine)
     if open_ > 0.0:
-        # the fast fine path carries only the fine current's move from vmid
-        moved = fine_now - _uniform(0.0, vp_start, vp_step, fine)
         return i_base + (1.0 - fast) * held + fast * now + fine_fast * moved
-    return i_base + now
+    return i_base + now + fine_fast * moved
 
 
 @numba.njit(cache=False)
@@ -267,7 +268,7 @@ def lock_flags(early, edges, balance=8, far=4, locked=False):
 @numba.njit(cache=False)
 def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mismatch,
          pfd_reset, bb_offset, step_pull, step_track, integral, fine_bits,
-         level, residue, vp, phase, ring, line_pole, line_fast, fine_fast, drift_times, drift_scales,
+         level, residue, vp, phase, ring, line_pole, line_fast, fine_fast, open_held, drift_times, drift_scales,
          ring_jitter, ref_jitter, seed, nodes, weights, balance, far, locked_start, unlock_start, unlock_end,
          out_time, out_error, out_vp, out_word, out_frequency, out_locked, out_window, out_open, out_edges):
     period = 1.0 / f_ref
@@ -364,8 +365,9 @@ def _run(cycles, f_ref, n_div, ref_shift, r_p, c_r, icp_ratio, icp_fixed, dn_mis
             if not locked or line_pole <= 0.0:
                 line = (0.0, held, line_fast, fine_fast)
             elif shorted:
-                # the lines open holding the tuning current of this moment
-                held = _tuning(word, vp, ring)
+                # the lines open holding the tuning current of this moment, moved by the charge
+                # that the shorts leave on them, which drains with the filters' pole
+                held = _tuning(word, vp, ring) + open_held
                 line = (1.0, held, line_fast, fine_fast)
             shorted = not locked
             fall_at = infinity
@@ -511,13 +513,14 @@ def simulate(params, cycles, ref_shift=None, state=None, drift=None, unlock=None
 
     out = [np.zeros(cycles) for _ in range(3)] + [np.zeros(cycles, dtype=np.int64), np.zeros(cycles)]
     flags = [np.zeros(cycles, dtype=np.int64)] + [np.zeros(cycles // WINDOW + 1, dtype=np.int64) for _ in range(3)]
+    open_held = opening_current(params, word / (1 << fine_bits), vp)
     step_pull = int(round(params.ki_pull * (1 << FRACTION_BITS)))
     step_track = int(round(params.ki_track * (1 << FRACTION_BITS)))
     slips, _, _, _, _, drops, locked_slips, windows = _run(
         cycles, params.f_ref, params.n_div, ref_shift, params.r_p, params.c_r,
         params.icp_ratio, params.icp_fixed, params.dn_mismatch, params.pfd_reset,
         params.bb_offset, step_pull, step_track, params.integral, fine_bits, level, residue, vp, phase, tables,
-        params.line_pole, params.line_fast, params.fine_fast, drift_times, drift_scales,
+        params.line_pole, params.line_fast, params.fine_fast, open_held, drift_times, drift_scales,
         params.ring_jitter, params.ref_jitter, params.seed, _NODES, _WEIGHTS,
         params.balance_window, params.far_window, bool(state.locked), unlock_start, unlock_end, *out, *flags)
     time, error_ui, vp_out, word_out, frequency = out
@@ -526,6 +529,17 @@ def simulate(params, cycles, ref_shift=None, state=None, drift=None, unlock=None
                slips=int(slips), params=params, locked=flags[0], drops=int(drops),
                locked_slips=int(locked_slips), window_early=flags[1][:windows],
                window_open=flags[2][:windows].astype(bool), window_edges=flags[3][:windows])
+
+
+def opening_current(params, code, vp=0.0):
+    """The held current's move that gives the ring params.open_step as the lines open at code.
+
+    Behind the open filters a held move dI reaches the ring as (1 - line_fast) dI, and
+    d ln f = alpha dI / I."""
+    if params.open_step == 0.0 or params.line_pole <= 0.0:
+        return 0.0
+    ring = params.ring
+    return params.open_step * ring.current(code, vp) / (ring.alpha(code, vp) * (1.0 - params.line_fast))
 
 
 def ring_tables(ring, fine_bits=3):

@@ -195,6 +195,7 @@ class Params:
     line_pole: float = 0.0      # Hz, the ring's line filters, open while lock is flagged; 0 for none
     line_fast: float = 0.0      # share of a tuning-current change that reaches the ring past the filters
     fine_fast: float = 0.0      # fine current's fast path past the filters, as a share of its full gain
+    open_step: float = 0.0      # df/f that the ring takes as the lines open (the shorts' charge), measured
 
     def __post_init__(self):
         if not isinstance(self.ring, Ring):
@@ -238,6 +239,9 @@ class Params:
             setattr(self, name, value)
         if self.line_fast > 1.0:
             raise ValueError(f"line_fast is a share, got {self.line_fast}")
+        self.open_step = _finite("open_step", self.open_step)
+        if abs(self.open_step) >= 0.01:
+            raise ValueError(f"open_step must lie within +-1% of f, got {self.open_step}")
 
     @property
     def f_out(self):

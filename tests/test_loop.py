@@ -150,6 +150,25 @@ def test_ring_sense_device_copies_one_diode_without_drain_junction():
     assert [f for f in fields if f.startswith(("w=", "l="))] == [f for f in diodes[0].split() if f.startswith(("w=", "l="))]
 
 
+def test_ring_fine_devices_copy_r_f_with_the_lines_shorted():
+    devices = loop.ring_fine_devices().splitlines()
+    assert [line.split()[0] for line in devices] == ["Xpf", "Xpd", "Xfsw", "Xpsw", "Xfs", "Xfg", "Vfg", "Xfr"]
+    text = "\n".join(devices)
+    assert "Xfr ifine vg itune itune " in text and "Xfs vg pd vdd vdd " in text
+    # R_f's bias current is read apart from the diodes' current
+    assert "Xfg vg vg fg_source itune " in text and "Vfg fg_source itune 0" in text
+    assert "Xpf pd itune fsrc vss " in text
+    # no line node is left, and the devices keep their sizes
+    assert not any(field in ("nf", "pf") for line in devices for field in line.split())
+    assert "pd=42" in text
+
+
+def test_ring_model_adds_the_fine_tails_through_r_f():
+    text = loop.ring_model_spice(300.0, (0.01, 1.2, 640.0), 0.0, 30e-9, VDD, 5.8)
+    assert "*(1+5.8*(v(ifine)-v(itune)))" in text and "-i(vfg)*1e6-300.000000)" in text
+    assert "Vfine" not in text and "Xfr ifine vg itune itune" in text
+
+
 def test_ring_sense_device_refuses_unlike_or_missing_diodes():
     like = "Xa itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1 pd=1\n"
     assert loop.ring_sense_device(like * 3)[1] == 3

@@ -252,6 +252,9 @@ def test_line_weights_known_answers():
     assert abs(integral[1] - 0.04) == pytest.approx(0.96 / math.sqrt(2), rel=1e-6)
     assert abs(proportional[2]) == pytest.approx(1.0, rel=1e-3)
     assert abs(integral[2]) == pytest.approx(0.04, rel=2e-2)
+    # shorted, the fine current still crosses R_f, so its path adds to the whole gain
+    shorted_p, shorted_i = linear.line_weights(freq, 0.0, 0.0, 0.96)
+    assert np.allclose(shorted_p, 1.96) and np.allclose(shorted_i, 1.0)
     flat = linear.line_weights(freq)
     assert np.all(flat[0] == 1.0) and np.all(flat[1] == 1.0)
     with pytest.raises(ValueError):
@@ -344,8 +347,9 @@ def test_detector_refuses_garbled_input():
 
 
 def test_slips_steer_the_pull_in_of_a_ring_beyond_the_fine_input():
-    # a narrow fine input, so the pump alone cannot hold the slow ring
-    params = nominal(i_fine0=5e-6, line_pole=122.0, line_fast=0.027, fine_fast=1.0)
+    # a narrow fine input, so the pump alone cannot hold the slow ring even with R_f's path beside
+    # the diode, which doubles the fine input's reach while the lines are shorted
+    params = nominal(i_fine0=2.5e-6, line_pole=122.0, line_fast=0.027, fine_fast=1.0)
     code = params.ring.lock_code(params.f_out)
     drift = (np.array([0.0, 1.0]), np.full(2, 0.95))
     steered = loop.simulate(params, 12000, state=loop.State(level=round(code) << 10), drift=drift)
@@ -369,6 +373,41 @@ def test_shorting_the_lines_loads_the_level_the_ring_sees():
     jump = np.max(np.abs(np.diff(held.frequency[drop - 10:drop + 10]))) / held.frequency[drop]
     assert jump < 3e-4
     assert np.max(np.abs(held.error_ui[drop:])) < 0.05
+
+
+def test_the_lines_open_with_the_measured_step():
+    # lock forced low for two windows from cycle 100; the lines reopen on the flag's return
+    runs = {}
+    for step in (0.0, 2e-3, -2e-3):
+        params = nominal(line_pole=121.4, line_fast=1 / 32, fine_fast=1.0, open_step=step)
+        state = loop.State(level=int(round(params.ring.lock_code(params.f_out) * 1024)), locked=True)
+        runs[step] = loop.simulate(params, 600, state=state, unlock=(100, 128))
+    flag = runs[0.0].locked
+    reopened = np.flatnonzero((flag[1:] == 1) & (flag[:-1] == 0))
+    # the flag rises on a rising edge, the lines open on the falling edge after it, and the ring's
+    # frequency is sampled on the next rising edge
+    k = reopened[reopened > 228][0] + 2
+    for step in (2e-3, -2e-3):
+        assert np.array_equal(runs[step].locked, flag)
+        moved = (runs[step].frequency[k] - runs[0.0].frequency[k]) / runs[0.0].params.f_out
+        # the first cycle after the opening, before the pump has answered most of it
+        assert 0.7 * abs(step) < moved * np.sign(step) < 1.05 * abs(step)
+        assert np.array_equal(runs[step].frequency[:k], runs[0.0].frequency[:k])
+
+
+def test_opening_current_known_answer():
+    params = nominal(line_pole=121.4, line_fast=0.03, fine_fast=1.0, open_step=1e-3)
+    code = params.ring.lock_code(params.f_out)
+    expected = 1e-3 * params.ring.current(code) / (params.ring.alpha(code) * 0.97)
+    assert loop.opening_current(params, code) == pytest.approx(expected, rel=1e-9)
+    assert loop.opening_current(nominal(line_pole=121.4, line_fast=0.03, open_step=-1e-3), code) \
+        == pytest.approx(-expected, rel=1e-9)
+    # no filters, or no step: nothing moves
+    assert loop.opening_current(nominal(open_step=1e-3), code) == 0.0
+    with pytest.raises(ValueError):
+        nominal(open_step=0.02)
+    with pytest.raises(ValueError):
+        nominal(open_step=float("nan"))
 
 
 def test_unlock_needs_a_first_cycle_and_a_count():

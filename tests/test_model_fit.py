@@ -504,7 +504,7 @@ def test_worst_tone_either_order(levels):
 
 def test_modulator_tone_locks_at_the_asked_level(fit):
     pump = dict(r_p=11.2e3, c_r=2.04e-12, icp_ratio=0.0962, mismatch=0.0032, bb_offset=10e-12,
-                line=(740.0, 0.026, 0.98))
+                line=(740.0, 0.026, 0.98), open_step=-1.2e-4)
     for fine_bits in (3, 0):
         run = bench.modulator_tone(fit, pump, 27.0, 0.25 + 1 / 512, fine_bits)
         assert run["lock"] % 1 == pytest.approx(0.25 + 1 / 512)
@@ -515,7 +515,8 @@ def test_modulator_tone_locks_at_the_asked_level(fit):
 
 # LOOP GAIN CASES
 
-PUMP = dict(r_p=11.2e3, c_r=2.04e-12, icp_ratio=0.0962, mismatch=0.0032, bb_offset=10e-12, line=(740.0, 0.026, 0.98))
+PUMP = dict(r_p=11.2e3, c_r=2.04e-12, icp_ratio=0.0962, mismatch=0.0032, bb_offset=10e-12, line=(740.0, 0.026, 0.98),
+            open_step=-1.2e-4)
 
 
 def _case(bandwidth, peaking, gain=0.23):
@@ -564,11 +565,12 @@ def test_lock_point_locks_at_the_target(fit):
 def test_pump_at_takes_the_replica_at_its_temperature():
     pumps = {125.0: dict(gain=0.99, r_p=1e4, c_r=2e-12, mismatch=0.0)}
     measured = {(bench.MID_CODE, 125.0, 0.0): dict(irep=10e-6, total=100e-6)}
-    pump = bench.pump_at(pumps, measured, 125.0, (740.0, 0.02, 0.98))
+    pump = bench.pump_at(pumps, measured, 125.0, (740.0, 0.02, 0.98), -1.2e-4)
     assert pump["icp_ratio"] == pytest.approx(0.099)
     assert pump["line"] == (740.0, 0.02, 0.98)
+    assert pump["open_step"] == -1.2e-4
     with pytest.raises(bench.BenchError):
-        bench.pump_at(pumps, measured, -40.0, None)
+        bench.pump_at(pumps, measured, -40.0, None, 0.0)
 
 
 # JITTER PIECES
@@ -617,3 +619,27 @@ def test_bench_leaves_the_model_package_importable():
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr[-2000:]
     assert run.stdout.strip() == "RingFit"
+
+
+# THE LINES' OPENING
+
+def test_opening_deck_drops_line_short_only_when_opened():
+    class FakeCorner:
+        name, vdd, temp = "tt", 1.8, 27.0
+
+        def includes(self):
+            return "* models\n"
+
+    opened = bench.opening_deck(FakeCorner(), 8, 535, True)
+    held = bench.opening_deck(FakeCorner(), 8, 535, False)
+    assert "Vshort_src short_src 0 PWL(0 1.8 1.000000e-07 1.8 1.001000e-07 0)" in opened
+    assert "Vshort_src short_src 0 1.8\n" in held and "PWL" not in held.split("Vshort_src")[1].split("\n")[0]
+    assert "tran 10p 3.000000e-07" in opened and "alter vb3_src dc=1.8" in opened
+
+
+def test_window_frequency_known_answer():
+    t = np.linspace(0, 300e-9, 60001)
+    v = 0.9 * (1 + np.sin(2 * np.pi * 637.3e6 * t))
+    assert bench.window_frequency(t, v, 0.9, bench.OPEN_READ) == pytest.approx(637.3e6, rel=1e-4)
+    with pytest.raises(bench.BenchError):
+        bench.window_frequency(t, v, 0.9, (160e-9, 165e-9))

@@ -101,7 +101,8 @@ The current that tunes the ring is quiet enough for the jitter budget's 4 ps sha
 source into the ring's tuning input copies a degenerated reference through a gate line
 low-passed near 2 kHz (8 Mohm of xhigh poly into MIM capacitors for the base current, 6 Mohm
 into a MOS capacitor for the DAC); the fine transconductor is a degenerated pair whose
-currents poly resistors set, with no standing output current. The filtered sources run
+currents poly resistors set; at vmid its output stands 0.17 uA off zero at tt, as its output sits
+79 mV below its mirror's diode. The filtered sources run
 through standby into the ring's diodes, and a cold start shorts the filter resistors for 440
 reference cycles. The DAC takes a 13-bit word whose three fine bits weigh an eighth of its LSB
 (tuning-current noise failure note).
@@ -110,7 +111,9 @@ The ring's own bias lines, whose diodes' noise reached every stage at once (26.1
 loop), are low-passed by 80 Mohm into 14 pF and 6 pF in lock and shorted outside it; the fine
 current crosses a channel R_f, biased by its twin at the diodes' density, into the diode and
 drives a fine tail in each stage, so the proportional path keeps its gain at every corner
-(the ring's bias-line failure note). The model bench reads their share at 1.64 ps at tt, an
+(the ring's bias-line failure note). R_f is never shorted, so the standing fine current crosses
+it before the lines open as after, and opening them moves the ring only by the shorts' charge,
+which dummies sized to the shorts take back (the line opening failure note). The model bench reads their share at 1.64 ps at tt, an
 estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
 The logic opens those filters on its lock flag, which needs exact divider counts and a

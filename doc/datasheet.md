@@ -25,7 +25,7 @@ inputs through kit buffers (`sky130_fd_sc_hd__buf_2`) inside the top.
 | t0..t30, d0..d4 | in | DAC code: 31 thermometer MSBs of 32 LSB, 5 binary LSBs |
 | f0..f2 | in | DAC fine bits of 1/8, 1/4 and 1/2 LSB below d0, driven by the modulator |
 | fast_start | in | high during a cold start; shorts the DAC's gate-line filter so that it follows the reference |
-| line_short | in | high outside lock (the logic's inverse of its lock flag); shorts the ring's two bias-line filters and R_f |
+| line_short | in | high outside lock (the logic's inverse of its lock flag); shorts the ring's two bias-line filters |
 | early | out | bang-bang detector, high when the divider led the reference |
 | faster, done | out | FVC decision and its valid flag |
 | div_logic | out | buffered divider output, whose edges the logic's lock detector counts |
@@ -40,7 +40,7 @@ unless a corner is named.
 | Block | Cell | Design | Key figures |
 |---|---|---|---|
 | Bias | `rentrack_bias` | beta multiplier with start-up biasing a threshold stage (Vgs/R), vmid buffer; the base current copies a degenerated LVT reference through a gate line low-passed near 2 kHz (8 Mohm, 10.4 pF), shorted by fast_start; core, vmid and the base current stay on in standby, the base current still flowing into the ring's diodes | I_base 137.9 uA, at 1.070 of it at -40 C and 0.898 at 125 C; standby 276 uA, 622 uA with the ring, DAC, fine transconductor and parked pump (bias bench, `signoff sim` at tt, schematic, 23 December 2026); cold start within 0.05% 11.0 us after the enable at tt, ss and ff (bias bench in the sign-off run); vmid 0.907 V, 3 ohm at 1 kHz, 100 ohm at 1 MHz (first cut) |
-| Ring | `rentrack_ring` | five starved differential stages drawn at 2.55 times the tuning current (they run 5 to 9% above it, since the copies' switches drop more than the stages' rails), 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, equal tap loads on the ten nodes (two taps, and eight dummies of the taps' input stage with their first driver's gates); the tails' and heads' bias lines low-passed by one 80 Mohm xhigh poly into 14 pF and 6 pF of MOS capacitance each (about 130 Hz), shorted by line_short; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode and drives a fine tail in each stage; standby opens the stages' common source rails and leaves the lines charged | alpha 0.743, DAC span 29.3% of f, 3.25 mW (3.65 mW with the dummies' drivers of the earlier cut), drift at fixed code 2.96%, restart 0.007%, K 0.248 to 0.275 over the lock range's bands (ring bench at tt, `signoff sim` of 237d86b, schematic, 24 December 2026); the fine current reaches the ring in lock at 104.8, 110.1 and 95.8% of its full gain at tt, ss and ff (the lines' fast share of 2.7, 2.7 and 2.6% and the fine path of 102.1, 107.4 and 93.2%, model bench at 640 MHz in the sign-off run of afc7e34; the lines bench read the fine path at 98.7 to 103.7% at tt (-40, 27, 125 C), ss and ff at its own band and code), which the loop-gain row holds; the ring's own bias lines 5.5 ppb of f per rtHz at 1 MHz and 1.63 ps behind the loop at tt, an estimate (lines and model benches) |
+| Ring | `rentrack_ring` | five starved differential stages drawn at 2.55 times the tuning current (they run 5 to 9% above it, since the copies' switches drop more than the stages' rails), 4-bit MIM bands of 6 fF LSB whose off plates a follower holds near 1 V, equal tap loads on the ten nodes (two taps, and eight dummies of the taps' input stage with their first driver's gates); the tails' and heads' bias lines low-passed by one 80 Mohm xhigh poly into 14 pF and 6 pF of MOS capacitance each (about 130 Hz), shorted by line_short through switches whose dummies, sized to the shorts, take back their charge; the fine current crosses R_f, a channel biased by its twin at the diodes' density, into the diode in and out of lock and drives a fine tail in each stage, so the lines open without a step from the standing fine current; standby opens the stages' common source rails and leaves the lines charged | alpha 0.743, DAC span 29.3% of f, 3.25 mW (3.65 mW with the dummies' drivers of the earlier cut), drift at fixed code 2.96%, restart 0.007%, K 0.248 to 0.275 over the lock range's bands (ring bench at tt, `signoff sim` of 237d86b, schematic, 24 December 2026); the fine current reaches the ring in lock at 104.8, 110.1 and 95.8% of its full gain at tt, ss and ff (the lines' fast share of 2.7, 2.7 and 2.6% and the fine path of 102.1, 107.4 and 93.2%, model bench at 640 MHz in the sign-off run of afc7e34; the lines bench read the fine path at 98.7 to 103.7% at tt (-40, 27, 125 C), ss and ff at its own band and code), which the loop-gain row holds; the ring's own bias lines 5.5 ppb of f per rtHz at 1 MHz and 1.63 ps behind the loop at tt, an estimate (lines and model benches) |
 | DAC | `rentrack_idac` | 31 cascoded PMOS units, 5 binary bits and 3 fine bits from the eight legs of a source built like d0; every source gate low-passed at 1.9 kHz (6 Mohm, 15 pF), shorted by fast_start; each bit steers through an NMOS pair into isum or a dump line that follows isum, with a dummy on isum; in standby the units keep running into the ring's diodes | span 64.86 uA, LSB 63.40 nA; step from x.875 to x + 1 0.128 to 0.129 LSB, fine bits within 4.3% of their weight from -40 to 125 C at tt, ss and ff; at most 0.07 fC into itune at a fine LSB or unit carry (0.22 fC at ss, 0.28 fC at ff), against 3 fC before; 11.9 ppb of the tuning current per rtHz at 1 MHz at code 512, against 18.9 before (idac and tuning benches, signoff sim at each corner); with mismatch (seed 1) worst unit carry 0.83 LSB, x.875 to x + 1 within 0.0041 LSB of 1/8, fine bits within 5.1%, 0.035 fC |
 | Fine transconductor | `rentrack_fine_gm` | degenerated LVT pair on followers' sources, tail resistors R_t and R_g of 1.6 kohm poly segments; side a copied into itune by a degenerated LVT mirror, side b drawn from it, no standing output current | conductance 1/9.96 kohm at 27 C (model bench in the sign-off run, tt); 14.5 ppb of the tuning current per rtHz at 1 MHz at code 512 (tuning bench, tt) |
 | Pump | `rentrack_cp` | current steering from the ring's replica, Rp 33.6 kohm (twenty-one 1.6 kohm segments), Cr 0.67 pF | I_cp/I_ref 0.9975 with I_rep/I_ring 0.0964, down and up within 0.32% (0.50% over vmid +-100 mV, 1.16% at 125 C); K 0.249 and ripple pole 6.90 MHz at 640 MHz (model bench in the sign-off run of 24 December 2026, tt) |
@@ -144,7 +144,9 @@ Standby keeps the band and the integral code. The bias core, its reference divid
 buffer, the base current and the DAC stay on, and their currents keep flowing into the ring's
 diodes, so the ring's filtered bias lines stay charged; en opens only the stages' common source
 rails. Outside lock the logic holds line_short high, so the band search, the pull-in and a wake
-see the ring's lines unfiltered; once lock is flagged it opens the filters.
+see the ring's lines unfiltered; once lock is flagged it opens the filters. The fine current
+crosses R_f either way, so outside lock it reaches the ring through the whole tuning gain and the
+fine path beside it, about twice its reach in lock.
 
 The lock detector judges windows of 64 reference cycles. It counts the divider's edges through
 a 2-bit Gray counter clocked by div_logic, sampled on the reference's falling edge (half a

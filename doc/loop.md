@@ -37,6 +37,9 @@ specification allows a corner. The bench therefore makes the specification's two
   the diodes' conducted current from one more copy whose drain follows their voltage (the
   model sense failure note), and integrates `f(I_ring)`, a quadratic fitted to five
   transistor-ring points around the preset (real bias, idac and fine_gm feeding the ring).
+  The fine current reaches the copied diodes through copies of the ring's R_f and the PMOS
+  diode that biases it, and R_f's drop moves f by the fine tails' d ln f / dV, which the lines
+  bench's sensitivity run measures at the preset.
   Divider edges come from the total phase and reach the loop through the swallow counter's
   output cell. The run starts with the divider 0.25 of a reference period behind the
   reference and lasts 2 us after the pump and the logic are released. The loop logic holds

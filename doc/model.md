@@ -308,6 +308,13 @@ and `simulate(..., unlock=(first, cycles))` holds the flag low for a stretch. A 
 flag at every edge, the early count of every window and whether the lines stayed open through
 it, the drops and the slips while locked.
 
+The fine current crosses R_f with the lines shorted as with them open, so its move from vmid
+reaches the ring through the fine path in both states, and shorted also through the whole
+tuning gain. The ring's table holds the fine current at vmid with its drop across R_f. As the
+lines open, the held current moves by the step that the model bench measures on the transistor
+ring at the lock point (the shorts' charge left on the lines, pump parked), and the move drains
+with the filters' pole like the rest of the held current.
+
 A noiseless bang-bang loop behind the lines' pole limit-cycles where the real one is
 linearised by its jitter, so the model bench's ramps run twice: noiseless for the phase-error
 row, and with the ring's period jitter and the detectors' edge jitter from the estimate,

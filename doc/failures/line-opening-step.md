@@ -1,0 +1,81 @@
+# The ring stepped as its line filters opened
+
+## Failure
+
+In lock the logic drops line_short, which opened the ring's two bias-line filters and R_f
+together. No bench opened them on transistors in a running loop: the model opened them holding
+the tuning current of that moment with no step, the lines bench read their sensitivity and fast
+share but never the opening, and the loop bench's settling run is read before lock is flagged.
+
+The opening bench now does (the whole top level on transistors at 640 MHz, the DAC word held at
+the level that the open loop gives for 640 MHz, the pump parked for the step and running for the
+closed run). Before the fix (`signoff sim` of the opening bench, schematic, 25 December 2026):
+
+| Corner | Step, open loop | Shorts' charge left on nf, pf | R_f's drop, shorted then open | Largest error, 20 cycles after |
+|---|---|---|---|---|
+| tt | +516 ppm | -0.08, -0.18 mV | 0.22 then 2.66 mV | 0.032 UI |
+| ss | +562 ppm | -0.07, -0.08 mV | 0.40 then 4.39 mV | 0.021 UI |
+| ff | +915 ppm | -0.10, -0.31 mV | 0.20 then 3.02 mV | 0.072 UI |
+
+At ff the error was still growing after 20 cycles. At tt and ss the proportional path held the
+step within 0.05 UI, with vp - vmid moved by about 1.1 mV at tt and 2.2 mV at ff, about 470
+and 415 ppm a mV: the fine path's gain held with the filters open in these runs.
+
+## Cause
+
+- R_f was shorted outside lock, so the standing fine current crossed it only once the lines
+  opened, and the fine tails took its drop at once. At vp = vmid the fine transconductor puts
+  out 0.17 uA at tt: its output sits at itune (0.743 V), 79 mV below its mirror's diode, and
+  its output conductance is 2.2 uA/V (0.95 of it the PMOS output, the rest the NMOS input's
+  drain). Opening R_f alone, with the lines kept shorted, stepped the ring by +590 ppm at tt;
+  opening the lines alone, with R_f kept shorted, by -133 ppm.
+- The shorts' dummies, half the shorts' width, left part of the channel charge on the lines.
+  The share that nulls it depends on the corner: for the heads' line it ran from 0.52 (ss) to
+  0.58 (ff) of the short.
+
+## What was tried
+
+1. A cascoded fine transconductor (a wide-swing PMOS cascode mirror and NMOS cascodes whose
+   gates follow each input): the output conductance fell only from 2.2 to 1.4 to 1.6 uA/V over
+   tt, ss and ff at 27, -40 and 125 C, and the input device on vp's side was left with 36 mV of
+   Vds at tt, which cut its positive swing from 19 to 7 uA. Dropped (DC runs of the cell alone
+   under the kit's start-up settings).
+2. R_f never shorted. The standing fine current crosses it before the lines open as after, so
+   the opening leaves the fine tails where they were, whatever the transconductor's or the
+   pump's offset. Outside lock the fine path adds its share, about its full gain, to the fine
+   current's reach. Kept. With the shorts' dummies unchanged the step fell to -117 ppm at tt.
+3. Dummies sized to the shorts. On the heads' line the share of the short that nulls the
+   charge ran from 0.52 (ss) to 0.58 (ff) with the 20 um short, so the short was halved to
+   10 um (about 300 ohm beside the PMOS diode's 540) with a dummy at 0.55 of it, and the tails'
+   dummy went to 0.535 of its short. Kept.
+
+R_f now loads the fine transconductor in the pull-in too. Its small-signal share is 3% (R_g
+10.27 against 9.95 kohm at tt), but beyond a few uA the channel compresses the fine current
+(about +6 uA and -10 to -14 uA at 100 to 150 mV of vp - vmid, against 15 uA shorted), so the
+model bench now reads R_g from points 10 mV either side of vmid and keeps the outer points for
+the compression. The loop bench's settling run copies R_f and its bias into the fitted ring's
+input and adds the fine tails' d ln f / dV. At tt its lock figure read 0.021 UI against 0.014,
+and the logic bench still failed 5 of its 56 cases.
+
+## After the fix
+
+Open-loop runs of the whole top level (`signoff sim` of the opening bench at tt, and its decks
+at ss and ff with the cell changed, schematic, 25 December 2026), means over 160 to 300 ns:
+
+| Corner | Step | nf, pf as the lines open | Largest error, 20 cycles after |
+|---|---|---|---|
+| tt | -77 ppm | +0.004, +0.054 mV | 0.017 UI (closed run) |
+| ss | about -100 ppm | +0.008 to +0.011, +0.078 mV | not run |
+| ff | about -130 ppm | -0.018 to -0.011, +0.025 mV | not run |
+
+The shorted runs themselves wander by up to 100 ppm between windows, so the steps at ss and ff
+are known to about that. The model bench measures the step on the ring and tuning blocks at its
+own lock point (-58 ppm at tt) and its loop model opens the lines with it.
+
+## Left open
+
+In transient runs with the lines open, nf rises and pf falls at a steady rate that depends on
+the simulator's settings (53 uV/us on nf with the 31 ps step ceiling, 770 uV/us with 10 ps),
+while the operating point with the lines open puts nf within 4 nV of itune. No device on
+either line conducts, so no physical path was found; `line_drift_open` in the pending list
+holds it.
