@@ -573,3 +573,9 @@ is listed in ``signoff/pending``.
      - lock error past 0.05 UI at ff
      - R_f never shorted; dummies sized to the shorts.
      - ``line_opening`` row (opening bench).
+   * - R46
+     - The relock row gave 0.40 us, the sequencer's loop enable, as the model starts at 0 UI;
+       a transistor wake at tt and ff slips one reference cycle first.
+     - misstates relock
+     - The tables say not measured.
+     - To come (``model_parameters``).

@@ -38,7 +38,7 @@ extracted yet. `signoff/pending` lists every unmet row with its reason.
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: noiseless ramps and ramps with the estimated jitter from seed 1, in the logic's lock sequence |
 | Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.007 | 0.005, 0.007 | 0.005, 0.007 | model bench, model fitted to schematic blocks: noiseless ramps in the logic's lock sequence |
-| Relock from standby (<= 1.5 us) | 0.40 | 0.40 | 0.40 | model bench |
+| Relock from standby (<= 1.5 us) | not measured | not measured | not measured | model bench: 0.40 us is the loop enable, and the model starts at 0 UI; a transistor wake at tt and ff slips one reference cycle first |
 | Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.31 | 2.23 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
 | Peaking (<= 2 dB) | 0.62 | 0.63 | 0.61 | model bench, the same lock points |
 | Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.014 | 0.011 | 0.018 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
