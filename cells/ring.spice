@@ -148,8 +148,8 @@ Xrfp1 pd pf vss sky130_fd_pr__res_xhigh_po_0p35 l=10880 $ 80 Mohm in one device,
 Xcfp1 vdd pf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=12 nf=3 ad=5.8 as=5.8 pd=42 ps=42 $ 6 pF in three 20/12 fingers; the heads' line moves f a quarter as much as the tails'
 Xshp pd short pf pd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ NMOS, since the line sits near 0.75 V, where a PMOS short barely conducts; own p-well at pd; about 300 ohm beside the PMOS diode's 540, so its charge is half that of 20 um
 Xshpq pf shortb pf pd sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ dummy at 0.55 of the short: pf rises 0.03 to 0.08 mV as the lines open (tt, ss, ff); the share that nulls it runs from 0.52 (ss) to 0.58 (ff)
-Ccomp pf enb 150f $ cancels most of the heads' gate charge at the wake, when vdp returns from about 1.2 V
-Ccompn nf enb 20f $ and most of the tails' gate charge, as they leave triode
+Xccomp pf enb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ MIM, 150 fF at tt (171 at ss, 130 at ff, the kit's capacitor corners): cancels most of the heads' gate charge at the wake, when vdp returns from about 1.2 V
+Xccompn nf enb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ MIM, 20 fF at tt (24 at ss, 17 at ff): and most of the tails' gate charge, as they leave triode
 Cw_itune itune vss 5f $ 50 um route
 Cw_nf nf vss 5f $ 50 um route
 Cw_pd pd vss 3f $ 30 um route
@@ -176,7 +176,7 @@ Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable inverter
 Xsip shortb short vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short inverter, for the dummies
 Xsin shortb short vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short inverter
-Cw_enb enb vss 2f $ 20 um route
+Cw_enb enb vss 5f $ 20 um route, and the two MIM capacitors' lower plates over the substrate, about 3 fF
 Cw_shortb shortb vss 1f $ 10 um route
 
 * BAND SWITCH DRIVERS

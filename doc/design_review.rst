@@ -579,3 +579,9 @@ is listed in ``signoff/pending``.
      - misstates relock
      - The tables say not measured.
      - To come (``model_parameters``).
+   * - R47
+     - Ccomp and Ccompn in the ring were plain SPICE capacitors, where the kit has MIM
+       capacitors.
+     - breaks the kit-passives rule
+     - Kit MIM capacitors of the same value at tt.
+     - ``kit_passives`` row (passives check); bias and model benches' wake and restart.

@@ -45,5 +45,6 @@ only. No pair beat the drawn one at every corner.
 
 ## Decision
 
-Ccomp and Ccompn stay at 150 fF and 20 fF. The wake at ff is 2 ns longer than before the
+Ccomp and Ccompn stay at 150 fF and 20 fF, now the kit's MIM capacitors of those values at
+tt (Xccomp and Xccompn). The wake at ff is 2 ns longer than before the
 filters, and `signoff/pending` lists it with the other ring figures that moved.
