@@ -24,30 +24,30 @@ ref ─►[refbuf]─┬──────────────────�
 ## Results
 
 The figures below come from one `signoff run` of every bench at tt, ss and ff in a fresh
-clone (`.ci/run` of afc7e34, 24 December 2026: the sign-off run), except where a row names another run.
+clone (`.ci/run` of 95c4469, 25 December 2026: the sign-off run), except where a row names another run.
 "Schematic" means hand-written SPICE with junction areas and estimated wire loads; nothing is
 extracted yet. `signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lowest band reaches down (<= 520 MHz) | 330.6 | 249.8 | 464.3 | model bench, schematic ring: codes 0 and 1023 of every band at -40 and 125 C |
-| Highest band reaches up (>= 720 MHz) | 1445.6 | 1130.8 | 1732.0 | model bench, schematic ring, the same points |
-| Band overlap (>= 20%) | 48.3 | 32.6 | 59.8 | model bench, schematic ring, the same points |
-| Drift headroom (>= 20% spare) | 31.7 | 18.0 | 31.6 | model bench, schematic ring, the mid code at every temperature |
+| Lowest band reaches down (<= 520 MHz) | 330.6 | 249.8 | 464.2 | model bench, schematic ring: codes 0 and 1023 of every band at -40 and 125 C |
+| Highest band reaches up (>= 720 MHz) | 1445.2 | 1130.8 | 1731.0 | model bench, schematic ring, the same points |
+| Band overlap (>= 20%) | 48.2 | 32.6 | 59.8 | model bench, schematic ring, the same points |
+| Drift headroom (>= 20% spare) | 31.7 | 18.0 | 31.7 | model bench, schematic ring, the mid code at every temperature |
 | Divide ratio errors (0) | 0 | 0 | 0 | divider bench, schematic, to 1.1 times the fastest ring |
 | FVC sign errors at +-1.5% (0) | 0 | 0 | 0 | fvc bench, schematic; 0 over 8 mismatch samples at tt |
 | Ramp slips at 520 and 720 MHz (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: noiseless ramps and ramps with the estimated jitter from seed 1, in the logic's lock sequence |
 | Ramp phase error at 520, 720 MHz (<= 0.05 UI) | 0.005, 0.007 | 0.005, 0.007 | 0.005, 0.007 | model bench, model fitted to schematic blocks: noiseless ramps in the logic's lock sequence |
 | Relock from standby (<= 1.5 us) | not measured | not measured | not measured | model bench: 0.40 us is the loop enable, and the model starts at 0 UI; a transistor wake at tt and ff slips one reference cycle first |
-| Bandwidth (1.5 to 2.5 MHz) | 2.34 | 2.31 | 2.23 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
-| Peaking (<= 2 dB) | 0.62 | 0.63 | 0.61 | model bench, the same lock points |
-| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.014 | 0.011 | 0.018 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
-| Static phase error (stretch, <= 60 ps) | 10.0 | 9.5 | 14.3 | loop bench, settling run |
+| Bandwidth (1.5 to 2.5 MHz) | 2.28 | 2.26 | 1.90 | model bench, model fitted to schematic blocks: worst of 640 MHz and both ends of every ramp, on the estimated dither |
+| Peaking (<= 2 dB) | 0.63 | 0.65 | 0.62 | model bench, the same lock points |
+| Lock, largest phase error over the last 20 cycles (<= 0.05 UI) | 0.015 | 0.033 | 0.020 | loop bench, settling run of 1.66 us: fitted ring and divider, other blocks schematic |
+| Static phase error (stretch, <= 60 ps) | 11.4 | 25.7 | 15.1 | loop bench, settling run |
 | Divider periods of the wrong count, ten cycles in lock (0) | 0 | 0 | 0 | loop bench, transistor run: every block schematic |
 | Corrections of the wrong sign, pump and bang-bang path (0) | 0 | 0 | 0 | loop bench, transistor run |
-| Reference spur (<= -30 dBc) | -47.8 | -53.8 | -45.4 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
+| Reference spur (<= -30 dBc) | -36.4 | -41.7 | -39.4 | loop bench, transistor run on the schematic, read over the five cycles after its phase kicks |
 | Power at 640 MHz (<= 25 mW, tt) | 4.65 |  |  | loop bench, transistor run |
-| Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.55 | 6.39 | 6.60 | model bench, model fitted to schematic blocks: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
+| Integrated jitter at 640 MHz, 10 kHz to 20 MHz (<= 12 ps rms, tt; 10 ps stretch) | 6.62 | 6.54 | 6.78 | model bench, model fitted to schematic blocks: an estimate from the ring's impulse sensitivity function and `.noise` of every block through the loop model (ss and ff printed) |
 | Logic bench failures (0), cases (>= 8), reset unknowns (0) | 5, 56, 0 |  |  | logic bench, RTL around the model on three ring sets that cover the corners' fitted values; the five misses are on the pending list |
 | Route violations (0); setup and hold slack, slow and fast (>= 0 ns) | 0; 0.75, 0.63, 5.84, 0.16 |  |  | stock flow on sky130hd, routed |
 
@@ -55,37 +55,40 @@ The project's own design rows, from the same run:
 
 | Design row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 2.97 | 9.17 | 6.80 | model bench, schematic ring |
+| Ring drift at fixed band and code, -40 to 125 C (<= 6%) | 2.97 | 9.17 | 6.87 | model bench, schematic ring |
 | Top band at ss, -40 and 125 C (>= 950 MHz) |  | 1130.8 |  | model bench, schematic ring |
-| Restart against held start (<= 0.2%) | 0.007 | 0.011 | 0.0003 | model bench, schematic ring, band 8, code 512: an enable restart against a held start of its own read from 50 ns (0.010, 0.030 and 0.004 before the line filters) |
+| Restart against held start (<= 0.2%) | 0.0007 | 0.0022 | 0.0004 | model bench, schematic ring, band 8, code 512: an enable restart against a held start of its own read from 50 ns (0.010, 0.030 and 0.004 before the line filters) |
 | vmid back within 5 mV after enable (<= 300 ns) | 11 | 15 | 8 | bias bench, schematic |
-| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 25 | 32 | 27 | bias bench, schematic, and its slow wake over 400 us |
+| Ring within 0.05% of its held frequency after enable (<= 300 ns) | 28 | 38 | 21 | bias bench, schematic, and its slow wake over 400 us |
 | Tuning-current noise at 1 MHz (<= 30 ppb/rtHz, tt; ss and ff a stretch) | 22.8 | 29.4 | 18.1 | tuning bench, schematic `.noise`; ss met by 2% |
-| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.64 | 1.71 | 1.77 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
-| Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 11.2 | 5.7 | 8.7 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (104.8, 110.1 and 95.8%), 0.251 to 0.267, 0.227 to 0.254 and 0.243 to 0.261 |
+| Ring bias-line jitter behind the loop (<= 3 ps, tt; ss and ff a stretch) | 1.67 | 1.75 | 1.82 | model bench: an estimate from `.noise` of the ring's own bias devices through each line's measured d ln f / dV and the loop model |
+| Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 7.4 | 7.8 | 2.8 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (105.5, 109.1 and 94.7%), 0.248 to 0.258, 0.221 to 0.244 and 0.233 to 0.244 |
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
-| Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.4, 68.0 | 81.6, 65.7 | 81.5, 65.7 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
+| Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
+| Largest phase error over the 20 cycles after the lines open (<= 0.05 UI) | 0.016 | 0.012 | 0.015 | opening bench: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI with R_f shorted outside lock and half-size dummies) |
+| Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
 
 Printed beside the rows, from the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.83 | 5.12 | 6.07 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks placed by the bias run's slopes) and `.noise` of one stage at 96 bias points over its cycle; 0.80 of a dense reference at ss (pending) |
-| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.91 | 2.65 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
-| Jitter of the pump and Rp behind the loop (ps rms) | 1.61 | 2.15 | 1.24 | model bench, the same estimate |
-| Largest DAC-modulator tone, 13-bit word (dBc) | -92.2 | -91.5 | -93.6 | model bench, 8192 locked cycles a lock level, Hann window; -72.5 dBc at tt with the first cut's 10-bit word |
+| Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.88 | 5.29 | 6.25 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks placed by the bias run's slopes) and `.noise` of one stage at 96 bias points over its cycle; 0.80 of a dense reference at ss (pending) |
+| Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.94 | 2.66 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
+| Jitter of the pump and Rp behind the loop (ps rms) | 1.64 | 2.16 | 1.24 | model bench, the same estimate |
+| The ring's step as the lines open, pump parked (ppm) | -37 | -55 | -164 | opening bench, whole top level on transistors, against a run that stays shorted (which wanders by -62, +3 and -21 ppm between its own windows); the model bench reads -82, -62 and -189 ppm on the ring and tuning blocks at its lock point and opens its loop model's lines with it |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -73.4 | -73.0 | -73.6 | model bench, 8192 locked cycles a lock level, Hann window: the record now holds the loop's answer to the lines' opening step as it drains through the filters, which the tone search reads (-92.2, -91.5 and -93.6 dBc in the run of afc7e34, before the model took the step; pending); -70.9 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
-CI (`.ci/run` of afc7e34 in a fresh clone with an empty HOME, 8 processors) took 34.7 minutes
-(2080 s wall) and 12661 s of user and system time on 24 December 2026, with nothing else
-running: SIGNOFF OPEN with every failing row on the pending list, and 874 tests passed. The
-model bench took 1315 to 1395 s of CPU a corner, the loop bench 1192 to 1477 s and the logic
-bench 630 s, whose ramps now run at the specification's 10 ms. CPU time compares across
-machines only as a ratio of runs in one job; the loop note (CPU time of each bench) gives each
-bench's time in the run of 237d86b and each changed bench's time beside its earlier version,
-and `signoff/pending` lists the sign-off's work budget (`ci_work_budget`), which is not yet
-met.
+CI (`.ci/run` of 95c4469 in a fresh clone with an empty HOME, 8 processors) took 80 minutes
+(4797 s wall) and 25141 s of user and system time on 25 December 2026, with nothing else
+running: SIGNOFF OPEN with every failing row on the pending list, and 894 tests passed. The
+opening bench, new in this run, took 2828 to 3890 s of CPU a corner and ended the run; the
+model bench took 1808 to 1956 s a corner, the loop bench 1334 to 1664 s and the logic bench
+701 s. CPU time compares across machines only as a ratio of runs in one job; the loop note (CPU
+time of each bench) gives each bench's time in the run of 237d86b and each changed bench's time
+beside its earlier version, and `signoff/pending` lists the sign-off's work budget
+(`ci_work_budget`), which is not met.
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band
