@@ -69,7 +69,9 @@ at ss and ff with the cell changed, schematic, 25 December 2026), means over 160
 | ff | about -130 ppm | -0.018 to -0.011, +0.025 mV | not run |
 
 The shorted runs themselves wander by up to 100 ppm between windows, so the steps at ss and ff
-are known to about that. The model bench measures the step on the ring and tuning blocks at its
+are known to about that. The sign-off run of 95c4469 (`.ci/run`, schematic, 25 December 2026),
+with the compensation capacitors then drawn as kit MIM capacitors, read steps of -37, -55 and
+-164 ppm and `line_opening` errors of 0.016, 0.012 and 0.015 UI at tt, ss and ff. The model bench measures the step on the ring and tuning blocks at its
 own lock point (-58 ppm at tt) and its loop model opens the lines with it.
 
 ## Left open
