@@ -449,7 +449,8 @@ def tuning_current(corner, band, code, folder):
 
 def line_slopes(corner, band=BAND, code=CODE, tag="lines"):
     """d ln f / dV of each of the stages' bias lines at one band and code, the ring on a kit
-    mirror at the tuning current: (slopes, {line: ring node}, current, [f of each window], windows)."""
+    mirror at the tuning current: (slopes, the probe ring's subcircuit, {line: ring node}, current,
+    [f of each window], windows)."""
     folder = corner.workdir(tag)
     probe, nodes = probe_ring(netlist_text(corner.netlist))
     current = tuning_current(corner, band, code, folder / "current")
@@ -462,17 +463,15 @@ def line_slopes(corner, band=BAND, code=CODE, tag="lines"):
                 for start, end in windows]
     slopes = sensitivities({line: (measured[0], measured[2 * k + 1], measured[2 * k + 2])
                             for k, line in enumerate(sorted(nodes))})
-    return slopes, nodes, current, measured, windows
+    return slopes, probe, nodes, current, measured, windows
 
 
 def run(corner, band=BAND, code=CODE, tag="lines", sweep=SWEEP):
     """Sensitivities, the noise of each group and what it took, at one band and code."""
     folder = corner.workdir(tag)
-    text = netlist_text(corner.netlist)
-    probe, nodes = probe_ring(text)
-    _, body = subcircuit(text, RING)
+    _, body = subcircuit(netlist_text(corner.netlist), RING)
     silent = silent_resistors(body)
-    slopes, nodes, current, measured, windows = line_slopes(corner, band, code, tag)
+    slopes, probe, nodes, current, measured, windows = line_slopes(corner, band, code, tag)
     runs = sensitivity_runs(nodes)
 
     resistances = {}

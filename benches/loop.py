@@ -156,14 +156,19 @@ def fine_tail_slope(corner, band, code):
     return float(slopes["f"])
 
 
+def ring_body():
+    """The lines of rentrack_ring's subcircuit, as cells/ring.spice holds them."""
+    text = (ROOT / "cells" / "ring.spice").read_text()
+    body = text[text.index(".subckt rentrack_ring "):]
+    return body[:body.index(".ends")]
+
+
 def ring_input_devices():
     """The ring's diode and replica devices with their source switches, as outside lock.
 
     The logic shorts the line filters outside lock, so the replica's gate is itune here.
     """
-    text = (ROOT / "cells" / "ring.spice").read_text()
-    body = text[text.index(".subckt rentrack_ring "):]
-    body = body[:body.index(".ends")]
+    body = ring_body()
     found = [line.split("$")[0].strip() for line in body.splitlines()
              if re.match(r"^X\S+ (itune itune dsrc|irep nf rsrc|dsrc vdd vss|rsrc vdd vss) vss sky130_fd_pr__", line)]
     found = [re.sub(r"^(X\S+ irep) nf ", r"\1 itune ", line) for line in found]
@@ -198,9 +203,7 @@ FINE_DEVICES = ("Xpf", "Xpd", "Xfsw", "Xpsw", "Xfs", "Xfg", "Xfr")
 def ring_fine_devices():
     """The ring's R_f with the PMOS diode that biases it, as outside lock: the lines shorted, so the
     PMOS copy's gate is itune and the heads' line is the PMOS diode's node."""
-    text = (ROOT / "cells" / "ring.spice").read_text()
-    body = text[text.index(".subckt rentrack_ring "):]
-    body = body[:body.index(".ends")]
+    body = ring_body()
     found = {}
     for line in body.splitlines():
         fields = line.split("$")[0].split()
@@ -566,6 +569,21 @@ def reference_shifts(ks):
                     np.where((ks > OFFSET_CYCLES) & (ks <= 2 * OFFSET_CYCLES), OFFSET, 0.0))
 
 
+def divider_stop(vdd):
+    """Control lines that stop a run at the divider's third edge after its reset and measure it
+    as place_div: (lines before tran, lines after it)."""
+    half = vdd / 2
+    # between the second edge's fall and the third edge the divider is low, at any ring within
+    # OPEN_LOOP_TOLERANCE (its output is high for half a count)
+    before = [f"stop when time > {DIV_RELEASE + (PLACE_EDGE - 0.25) * T_REF:.6e}"]
+    after = ["delete all",
+             f"stop when v(xdut.div) > {half:g}",
+             "resume",
+             "delete all",
+             f"meas tran place_div when v(xdut.div)={half:g} rise={PLACE_EDGE + 1} td={DIV_RELEASE:.6e}"]
+    return before, after
+
+
 def placement_control(vdd, rise=80e-12):
     """Control lines that stop the run at the divider's third edge after its reset, measure it
     and the ring's last 16 periods before it, place the reference and the release on them, and
@@ -579,14 +597,8 @@ def placement_control(vdd, rise=80e-12):
     half = vdd / 2
     ks = np.arange(1, TRANSISTOR_CYCLES + 2)
     shifts = reference_shifts(ks)
-    # between the second edge's fall and the third edge the divider is low, at any ring within
-    # OPEN_LOOP_TOLERANCE (its output is high for half a count)
-    before = [f"stop when time > {DIV_RELEASE + (PLACE_EDGE - 0.25) * T_REF:.6e}"]
-    lines = ["delete all",
-             f"stop when v(xdut.div) > {half:g}",
-             "resume",
-             "delete all",
-             f"meas tran place_div when v(xdut.div)={half:g} rise={PLACE_EDGE + 1} td={DIV_RELEASE:.6e}",
+    before, lines = divider_stop(vdd)
+    lines += [
              # the ring's last 16 periods: its last rising edge, and the 17th rise after a start
              # half a period earlier than 16 periods before it
              f"meas tran place_last when v(xdut.ck_div)={half:g} rise=last",

@@ -263,9 +263,12 @@ def opening_deck(corner, band, code, opened):
 
 def window_frequency(t, v, level, window):
     """Mean frequency of the rising crossings of v through level within a window."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    rising = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
-    edges = t[rising] + (level - v[rising]) * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    import waveform
+
+    try:
+        edges = waveform.crossings(t, v, level)
+    except waveform.MeasureError as exc:
+        raise BenchError(f"ring waveform: {exc}") from None
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if edges.size < 20:
         raise BenchError(f"{edges.size} ring edges in {window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns")

@@ -29,18 +29,14 @@ import loop  # noqa: E402
 import ring  # noqa: E402
 import waveform as wf  # noqa: E402
 
-F_REF = 40e6
-T_REF = 1 / F_REF
-N_DIV = 16
-F_OUT = N_DIV * F_REF
-UI = 1 / F_OUT
+# the loop bench's reference, ratio, ring time step and placement: the divider's reset released at
+# DIV_RELEASE, the reference placed on its third edge after it, the pump enabled RELEASE_AFTER later
+from loop import DIV_RELEASE, F_OUT, F_REF, N_DIV, PLACE_EDGE, RELEASE_AFTER, T_REF, UI  # noqa: E402
+from loop import STEP_RING as STEP  # noqa: E402
+
 SOURCE_OHMS = 300           # every input driven through 300 ohm
 EDGE = 100e-12              # with 100 ps edges
 SAMPLER_F = 270e-15         # the ADC sampler and its wire on clk_out
-STEP = 31e-12               # 50 steps a ring period at 640 MHz
-DIV_RELEASE = 10e-9
-PLACE_EDGE = 2              # the reference is placed on the divider's third edge after its reset
-RELEASE_AFTER = 2e-9        # the pump is enabled this long after that divider edge
 
 # Open loop: the step is the opened run against the shorted one over READ; the shorted run's own
 # move is READ against BEFORE
@@ -220,14 +216,8 @@ def placement(vdd, open_at_cycles, stop_cycles):
     """Control lines that stop the closed run at the divider's third edge after its reset, place
     the reference's rising edges on it a period apart, enable the pump 2 ns after it and drop
     line_short on a reference falling edge, and resume to the end."""
-    half = vdd / 2
-    before = [f"stop when time > {DIV_RELEASE + (PLACE_EDGE - 0.25) * T_REF:.6e}"]
-    lines = ["delete all",
-             f"stop when v(xdut.div) > {half:g}",
-             "resume",
-             "delete all",
-             f"meas tran place_div when v(xdut.div)={half:g} rise={PLACE_EDGE + 1} td={DIV_RELEASE:.6e}",
-             "print place_div"]
+    before, lines = loop.divider_stop(vdd)
+    lines.append("print place_div")
     corners = []
     for k in range(1, stop_cycles + 2):
         for number, (offset, level) in enumerate(loop.edge_corners(vdd, EDGE)):
