@@ -55,7 +55,10 @@ R_f now loads the fine transconductor in the pull-in too. Its small-signal share
 model bench now reads R_g from points 10 mV either side of vmid and keeps the outer points for
 the compression. The loop bench's settling run copies R_f and its bias into the fitted ring's
 input and adds the fine tails' d ln f / dV. At tt its lock figure read 0.021 UI against 0.014,
-and the logic bench still failed 5 of its 56 cases.
+and the logic bench still failed 5 of its 56 cases. The settling model's first cut read the
+diodes' current with R_f's bias current in it, about 4 uA that the fit's currents leave out, so
+its ring ran 2.8% fast and the run ended 0.87 UI off at tt; it now takes that current out through
+a sense source on the copied Xfg.
 
 ## After the fix
 
