@@ -8,7 +8,7 @@ LOGIC := rtl/rentrack_integral.sv rtl/rentrack_band_search.sv rtl/rentrack_drift
 	rtl/rentrack_lock_detect.sv rtl/rentrack_line_control.sv rtl/rentrack_sequencer.sv rtl/rentrack_logic.sv
 RTL := rtl/rentrack_integral.sv rtl/rentrack_lock_detect.sv rtl/rentrack_line_control.sv rtl/rentrack_loop_logic.sv
 
-.PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings isf-reference signoff sim test sizing clean
+.PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings isf-reference opening-sweep signoff sim test sizing clean
 
 all: build
 
@@ -82,6 +82,12 @@ crossings: venv
 isf-reference: venv
 	-PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml isf_reference --corner $(CORNER) --out build/isf_reference -j $(JOBS)
 	grep -h "against the dense reference" build/isf_reference/spec/isf_reference/*/command.log
+
+# The opening bench's closed run under each simulator setting of its SWEEP, outside CI; the
+# results are written in the line opening failure note.
+opening-sweep: venv
+	-PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml opening_sweep --corner $(CORNER) --out build/opening_sweep
+	grep -A8 "^  sweep at" build/opening_sweep/spec/opening_sweep/$(CORNER)/command.log
 
 signoff: venv
 	PATH=$(VENV)/bin:$$PATH signoff run signoff/rentrack.toml

@@ -15,6 +15,7 @@ the corner, at 640 MHz:
 The integral path is held: over 20 cycles with the lines open its 1/16 LSB a cycle reaches the
 ring only through their fast share, a few ppm.
 """
+import copy
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +32,7 @@ import waveform as wf  # noqa: E402
 
 # the loop bench's reference, ratio, ring time step and placement: the divider's reset released at
 # DIV_RELEASE, the reference placed on its third edge after it, the pump enabled RELEASE_AFTER later
-from loop import DIV_RELEASE, F_OUT, F_REF, N_DIV, PLACE_EDGE, RELEASE_AFTER, T_REF, UI  # noqa: E402
+from loop import DIV_RELEASE, F_OUT, F_REF, N_DIV, PLACE_EDGE, RELEASE_AFTER, T_REF  # noqa: E402
 from loop import STEP_RING as STEP  # noqa: E402
 
 SOURCE_OHMS = 300           # every input driven through 300 ohm
@@ -51,6 +52,20 @@ SETTLE_CYCLES = 16
 BEFORE_CYCLES = 5
 AFTER_CYCLES = 20
 LOCK_UI = 0.05
+
+# The second closed run: at the ratio where the ring sits at the corner's end of the range, with a
+# smaller largest step
+EDGE_N = {"ss": 18, "ff": 13}
+FINE_STEP = 20e-12
+FINE_OPTIONS = ()
+
+# Simulator settings of the sweep (make opening-sweep): label, largest step, control lines
+SWEEP = (("31 ps", 31e-12, ()),
+         ("20 ps", 20e-12, ()),
+         ("10 ps", 10e-12, ()),
+         ("20 ps, reltol 1e-4", 20e-12, ("option reltol=1e-4",)),
+         ("10 ps, reltol 1e-4", 10e-12, ("option reltol=1e-4",)),
+         ("20 ps, reltol 1e-5", 20e-12, ("option reltol=1e-5",)))
 
 FINE_STEPS = 8              # the DAC's fine bits: 1/8 LSB each
 SLOPE_CODES = 64            # the ring bench's codes either side of the preset, for df/dcode
@@ -81,25 +96,28 @@ def level_for(code, f_measured, slope, target=F_OUT):
     return code + (target - f_measured) / slope
 
 
-def word_levels(vdd, band, code, fine):
+def word_levels(vdd, band, code, fine, n_div=N_DIV):
     """The level of every control that sets the band, the DAC word and the divider ratio."""
     therm, binary = ring.code_bits(code)
     levels = {f"b{k}": vdd if (band >> k) & 1 else 0.0 for k in range(4)}
     levels.update({f"t{i}": vdd if bit else 0.0 for i, bit in enumerate(therm)})
     levels.update({f"d{i}": vdd if bit else 0.0 for i, bit in enumerate(binary)})
     levels.update({f"f{i}": vdd if (fine >> i) & 1 else 0.0 for i in range(3)})
-    s = N_DIV - 12
+    s = n_div - 12
     levels.update({f"s{i}": vdd if (s >> i) & 1 else 0.0 for i in range(3)})
     return levels
 
 
 # DECK
 
-def deck(corner, band, code, fine, line_short, pd_en, ref, stop, before_tran=(), after_tran=()):
+def deck(corner, band, code, fine, line_short, pd_en, ref, stop, n_div=N_DIV, step=STEP, options=(),
+         before_tran=(), after_tran=()):
     """The whole top level at the corner with every input from a source through 300 ohm.
 
-    line_short, pd_en and ref are PWL point strings; the closed run alters them once placed."""
+    line_short, pd_en and ref are PWL point strings; the closed run alters them once placed.
+    `step` is the largest time step, and `options` are control lines set before the run."""
     vdd = corner.vdd
+    levels = word_levels(vdd, band, code, fine, n_div)
     lines = [
         f"rentrack line opening at {corner.name}, band {band}, code {code}, fine {fine}/8",
         corner.includes().rstrip(),
@@ -118,10 +136,10 @@ def deck(corner, band, code, fine, line_short, pd_en, ref, stop, before_tran=(),
         "Vfvcst fvc_start_src 0 0",
         fast_start_source(vdd, node="fast_start_src").strip(),
     ]
-    for name, level in word_levels(vdd, band, code, fine).items():
+    for name, level in levels.items():
         lines.append(f"V{name} {name}_src 0 {level:g}")
     for name in ["ref_in", "line_short", "pd_en", "div_rst", "en", "fvc_en", "fvc_start", "fast_start"] \
-            + list(word_levels(vdd, band, code, fine)):
+            + list(levels):
         source = "ref_src" if name == "ref_in" else f"{name}_src"
         lines.append(f"R{name} {source} {name} {SOURCE_OHMS}")
     # the ring's own stopped state, held through the operating point so it starts at once
@@ -136,12 +154,13 @@ def deck(corner, band, code, fine, line_short, pd_en, ref, stop, before_tran=(),
         f"option itl1={loop.OP_ITERATIONS}",
         # bypass leaves the filtered lines unevaluated for many steps (the bypass failure note)
         "option bypass=0",
+        *options,
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
         "save " + " ".join(probe for probe, _ in PROBES),
         *before_tran,
-        f"tran 10p {stop:.6e} 0 {STEP:.3e}",
+        f"tran 10p {stop:.6e} 0 {step:.3e}",
         *after_tran,
         "rusage trantime tranpoints",
         "wrdata wave.txt " + " ".join(probe for probe, _ in PROBES),
@@ -169,31 +188,19 @@ def frequency(t, v, vdd, window):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def open_loop_runs(corner, band, code, fine):
-    """The ring's frequencies in the opened and the shorted open-loop runs: (opened over READ,
-    shorted over READ, shorted over BEFORE), in Hz."""
+def open_loop_run(corner, name, word, n_div, line_short, step=STEP, options=()):
+    """One open-loop run, pump parked, over OPEN_STOP."""
     vdd = corner.vdd
-
-    def run(name, line_short):
-        text = deck(corner, band, code, fine, line_short, held(vdd, 0.0), held(vdd, 0.0), OPEN_STOP)
-        data, _ = loop.simulate(corner, name, text, PROBES, OPEN_STOP)
-        if data["t"][-1] < OPEN_STOP - 1e-12:
-            raise BenchError(f"the {name} run ended at {data['t'][-1] * 1e9:.1f} ns")
-        return data
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        opened = pool.submit(run, "opened", falling(vdd, OPEN_AT))
-        shorted = pool.submit(run, "shorted", held(vdd, vdd))
-        opened, shorted = opened.result(), shorted.result()
-    f_open = frequency(opened["t"], opened["ck_div"], vdd, READ)
-    f_short = frequency(shorted["t"], shorted["ck_div"], vdd, READ)
-    f_before = frequency(shorted["t"], shorted["ck_div"], vdd, BEFORE)
-    for name, data in (("opened", opened), ("shorted", shorted)):
-        means = [lines_at(data, window) for window in (BEFORE, READ)]
-        print(f"  {name} run, means over {BEFORE[0] * 1e9:.0f} to {BEFORE[1] * 1e9:.0f} and "
-              f"{READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns: " + ", ".join(
-                  f"{key} {means[0][key]:.3f} -> {means[1][key]:.3f} mV" for key in means[0]))
-    return f_open, f_short, f_before
+    text = deck(corner, *word, line_short, held(vdd, 0.0), held(vdd, 0.0), OPEN_STOP, n_div=n_div, step=step,
+                options=options)
+    data, _ = loop.simulate(corner, name, text, PROBES, OPEN_STOP)
+    if data["t"][-1] < OPEN_STOP - 1e-12:
+        raise BenchError(f"the {name} run ended at {data['t'][-1] * 1e9:.1f} ns")
+    means = [lines_at(data, window) for window in (BEFORE, READ)]
+    print(f"  {name} run, means over {BEFORE[0] * 1e9:.0f} to {BEFORE[1] * 1e9:.0f} and "
+          f"{READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns: " + ", ".join(
+              f"{key} {means[0][key]:.3f} -> {means[1][key]:.3f} mV" for key in means[0]))
+    return data
 
 
 def window_mean(t, y, window):
@@ -247,25 +254,26 @@ def placed_divider(text):
     raise BenchError("the closed run printed no placement")
 
 
-def closed_run(corner, band, code, fine):
+def closed_run(corner, name, word, n_div=N_DIV, step=STEP, options=()):
+    """The closed run at a DAC word (band, code, fine) and divider ratio; its errors and cycles."""
     vdd = corner.vdd
     stop_cycles = SETTLE_CYCLES + AFTER_CYCLES + 1
     bound = DIV_RELEASE + (PLACE_EDGE + 2 + stop_cycles) * T_REF
     before, after = placement(vdd, SETTLE_CYCLES, stop_cycles)
     # the sources' points given here lie past the bound; the placement replaces them
-    text = deck(corner, band, code, fine, held(vdd, vdd), held(vdd, 0.0), held(vdd, 0.0), bound,
-                before_tran=before, after_tran=after)
-    data, out = loop.simulate(corner, "closed", text, PROBES, bound)
+    text = deck(corner, *word, held(vdd, vdd), held(vdd, 0.0), held(vdd, 0.0), bound, n_div=n_div,
+                step=step, options=options, before_tran=before, after_tran=after)
+    data, out = loop.simulate(corner, name, text, PROBES, bound)
     place = placed_divider(out)
     opened = place + (SETTLE_CYCLES + 0.5) * T_REF
     release = place + RELEASE_AFTER
-    return analyse_closed(data, vdd, release, opened)
+    return analyse_closed(data, vdd, release, opened, n_div, name)
 
 
-def opening_errors(ref, div, release, opened, before=BEFORE_CYCLES, after=AFTER_CYCLES):
+def opening_errors(ref, div, release, opened, n_div=N_DIV, before=BEFORE_CYCLES, after=AFTER_CYCLES):
     """Phase errors in UI over the cycles before and after the opening: (before, after)."""
     times, errors = wf.phase_errors(ref[ref > release], div, T_REF)
-    errors = errors / UI
+    errors = errors * n_div / T_REF
     pre = errors[times < opened][-before:]
     post = errors[times > opened][:after]
     if pre.size < before or post.size < after:
@@ -274,68 +282,196 @@ def opening_errors(ref, div, release, opened, before=BEFORE_CYCLES, after=AFTER_
     return pre, post
 
 
-def analyse_closed(data, vdd, release, opened):
+CYCLE_KEYS = ("nf", "pf", "itune", "ifine", "vp - vmid")
+
+
+def cycles(data, ref, div, opened, n_div, first=-BEFORE_CYCLES, last=AFTER_CYCLES):
+    """Per reference cycle from `first` to `last` (0 the first after the opening): its start, the
+    phase error at it in UI, the ring's offset from n_div times the reference over the divider
+    period that ends nearest it in ppm, and the means of the lines, the tuning nodes and vp - vmid
+    over the cycle in mV."""
+    t = data["t"]
+    rows = []
+    for edge in ref:
+        k = int(np.floor((edge - opened) / T_REF))
+        if not first <= k < last or edge + T_REF > t[-1]:
+            continue
+        near = int(np.argmin(np.abs(div - edge)))
+        if near == 0 or abs(div[near] - edge) > T_REF / 2:
+            raise BenchError(f"no divider edge pairs the reference edge at {edge * 1e9:.2f} ns")
+        window = (edge, edge + T_REF)
+        means = {key: 1e3 * window_mean(t, data[key], window) for key in ("nf", "pf", "itune", "ifine")}
+        means["vp - vmid"] = 1e3 * window_mean(t, data["vp"] - data["vmid"], window)
+        rows.append(dict(cycle=k, start=edge, error=(div[near] - edge) * n_div / T_REF,
+                         ppm=(T_REF / (div[near] - div[near - 1]) - 1) * 1e6, **means))
+    if len(rows) != last - first:
+        raise BenchError(f"the closed run gave {len(rows)} whole reference cycles of the {last - first} asked")
+    return rows
+
+
+def drift(rows, key, skip=2):
+    """Slope of a cycle mean over the cycles after the opening, leaving out the first `skip`, in
+    uV/us."""
+    after = [row for row in rows if row["cycle"] >= skip]
+    if len(after) < 3:
+        raise BenchError(f"{len(after)} cycles after the opening to fit a drift over")
+    times = np.array([row["start"] for row in after])
+    values = np.array([row[key] for row in after])
+    return float(np.polyfit(times * 1e6, values * 1e3, 1)[0])
+
+
+def analyse_closed(data, vdd, release, opened, n_div=N_DIV, name="closed"):
     t = data["t"]
     ref = wf.crossings(t, data["ref"], vdd / 2)
     div = wf.crossings(t, data["div"], vdd / 2)
-    pre, post = opening_errors(ref, div, release, opened)
-    print(f"  closed run: phase error before the opening {np.round(pre, 4).tolist()} UI")
-    print(f"  closed run: after it {np.round(post, 4).tolist()} UI")
-    # over the reference cycle before the opening and over cycles 4, 10 and 19 after it
-    for label, start in (("the cycle before the opening", opened - T_REF),
-                         ("4 cycles after", opened + 4 * T_REF), ("10 cycles after", opened + 10 * T_REF),
-                         ("19 cycles after", opened + 19 * T_REF)):
-        means = lines_at(data, (start, start + T_REF))
-        print(f"  closed run, {label}: " + ", ".join(f"{key} {value:.3f} mV" for key, value in means.items()))
-    return dict(before=wf.worst_abs(pre), after=wf.worst_abs(post))
+    pre, post = opening_errors(ref, div, release, opened, n_div)
+    rows = cycles(data, ref, div, opened, n_div)
+    print(f"  {name} run, per reference cycle (0 is the first after line_short falls; means in mV):")
+    print("    cycle   error UI   ring ppm" + "".join(f"{key:>11}" for key in CYCLE_KEYS))
+    for row in rows:
+        print(f"    {row['cycle']:5d} {row['error']:+10.4f} {row['ppm']:+10.0f}"
+              + "".join(f"{row[key]:11.4f}" for key in CYCLE_KEYS))
+    slopes = {key: drift(rows, key) for key in ("nf", "pf", "itune")}
+    print(f"  {name} run: before the opening {np.round(pre, 4).tolist()} UI; after it "
+          f"{np.round(post, 4).tolist()} UI; from cycle 2 on nf moves {slopes['nf']:+.0f}, pf "
+          f"{slopes['pf']:+.0f} and itune {slopes['itune']:+.0f} uV/us")
+    return dict(before=wf.worst_abs(pre), after=wf.worst_abs(post), rows=rows, **slopes)
 
 
-def preset(corner):
-    """Band and DAC level for 640 MHz from the ring bench: the loop bench's preset, then the ring at
-    codes either side of it for the slope."""
-    band, code = loop.choose_preset(corner)
+def preset(corner, n_div=N_DIV):
+    """Band and DAC level for n_div times the reference from the ring bench: the loop bench's
+    preset, then the ring at codes either side of it for the slope."""
+    target = n_div * F_REF
+    band, code = loop.choose_preset(corner, target / 1e6)
     temp = corner.temp
     codes = [max(0, code - SLOPE_CODES), code, min(ring.FULL_CODE, code + SLOPE_CODES)]
     freqs = np.array(ring.frequencies(corner, [(band, c, temp) for c in codes])) * 1e6
     if np.any(np.diff(freqs) <= 0):
         raise BenchError(f"ring frequency does not rise with code at band {band}: {freqs}")
     fit = np.polyfit(codes, freqs, 2)
-    roots = np.roots(fit - np.array([0, 0, F_OUT]))
+    roots = np.roots(fit - np.array([0, 0, target]))
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and codes[0] - 64 <= r.real <= codes[-1] + 64]
     if len(real) != 1:
-        raise BenchError(f"the ring bench's codes {codes} at band {band} give no one code for 640 MHz")
+        raise BenchError(f"the ring bench's codes {codes} at band {band} give no one code for "
+                         f"{target / 1e6:.0f} MHz")
     level = real[0]
     slope = float(np.polyval(np.polyder(fit), level))
-    return band, level, slope, freqs
+    print(f"  ring bench, {target / 1e6:.0f} MHz: band {band}, {np.round(freqs / 1e6, 3).tolist()} MHz, "
+          f"{target / 1e6:.0f} MHz at level {level:.3f}, {slope / 1e3:.1f} kHz a code")
+    return band, level, slope
+
+
+def lock_word(corner, n_div, found, with_step, step=STEP, options=()):
+    """The DAC word at which the top's own ring path reaches n_div times the reference open loop,
+    lines shorted and pump parked, from the ring bench's preset and one shorted run at it under
+    the simulator settings of the closed run that takes the word; with `with_step` also the
+    opened run, for the step. `found` is the preset's (band, level, slope). Returns the word
+    (band, code, fine) and, with the step, (step, shorted run's own move) in ppm."""
+    target = n_div * F_REF
+    mhz = f"{target / 1e6:.0f} MHz"
+    band, level, slope = found
+    code, fine = dac_word(level)
+    word = (band, code, fine)
+    suffix = "" if (n_div, step, options) == (N_DIV, STEP, ()) else f" {target / 1e6:.0f} MHz at {step * 1e12:.0f} ps"
+    settings = dict(step=step, options=options)
+    if with_step:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            opened = pool.submit(open_loop_run, corner, "opened" + suffix, word, n_div, falling(corner.vdd, OPEN_AT),
+                                 **settings)
+            shorted = pool.submit(open_loop_run, corner, "shorted" + suffix, word, n_div,
+                                  held(corner.vdd, corner.vdd), **settings)
+            opened, shorted = opened.result(), shorted.result()
+    else:
+        shorted = open_loop_run(corner, "shorted" + suffix, word, n_div, held(corner.vdd, corner.vdd), **settings)
+    vdd = corner.vdd
+    f_short = frequency(shorted["t"], shorted["ck_div"], vdd, READ)
+    f_before = frequency(shorted["t"], shorted["ck_div"], vdd, BEFORE)
+    lock_level = level_for(code + fine / FINE_STEPS, f_short, slope, target)
+    lock = (band, *dac_word(lock_level))
+    print(f"  open loop{suffix or ', ' + mhz}, code {code}, fine {fine}/8: shorted {f_short / 1e6:.4f} MHz over {READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns "
+          f"({f_before / 1e6:.4f} MHz over {BEFORE[0] * 1e9:.0f} to {BEFORE[1] * 1e9:.0f} ns); lock level "
+          f"{lock_level:.3f}: code {lock[1]}, fine {lock[2]}/8")
+    if not with_step:
+        return lock, None
+    f_open = frequency(opened["t"], opened["ck_div"], vdd, READ)
+    print(f"  open loop{suffix or ', ' + mhz}: opened {f_open / 1e6:.4f} MHz over {READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns")
+    return lock, ((f_open / f_short - 1) * 1e6, (f_short / f_before - 1) * 1e6)
+
+
+def edge_ratio(corner):
+    """The divider ratio of the second closed run: the top of the range where the ring is
+    slowest (ss, hot), the bottom where it is fastest (ff, cold), and 640 MHz at tt."""
+    return EDGE_N.get(corner.process, N_DIV)
+
+
+def edge_chain(corner, n_div, found):
+    """The second closed run at the corner's own ratio, at FINE_STEP and FINE_OPTIONS, with its own
+    lock word under the same settings."""
+    word = lock_word(corner, n_div, found, False, FINE_STEP, FINE_OPTIONS)[0]
+    return closed_run(corner, f"closed {n_div * F_REF / 1e6:.0f} MHz at {FINE_STEP * 1e12:.0f} ps", word,
+                      n_div, FINE_STEP, FINE_OPTIONS)
+
+
+def sweep(corner):
+    """The closed run at the corner's own ratio once for each of SWEEP's simulator settings, side
+    by side, with the cycle tables and a summary."""
+    n_div = edge_ratio(corner)
+    word, _ = lock_word(corner, n_div, preset(corner, n_div), False)
+    with ThreadPoolExecutor(max_workers=len(SWEEP)) as pool:
+        runs = [pool.submit(closed_run, corner, f"sweep {label}", word, n_div, step, options)
+                for label, step, options in SWEEP]
+        results = [run.result() for run in runs]
+    print(f"  sweep at {n_div * F_REF / 1e6:.0f} MHz, word {word}: largest error after the opening, "
+          "ring offset and vp - vmid over the last 5 cycles, and drifts from cycle 2 on")
+    for (label, _, _), result in zip(SWEEP, results):
+        last = result["rows"][-5:]
+        print(f"    {label:22s} {result['after']:.4f} UI, {np.mean([r['ppm'] for r in last]):+6.0f} ppm, "
+              f"vp - vmid {np.mean([r['vp - vmid'] for r in last]):+.3f} mV, nf {result['nf']:+.0f}, "
+              f"pf {result['pf']:+.0f}, itune {result['itune']:+.0f} uV/us")
 
 
 def main():
     parser = bench_parser("opening")
-    parser.parse_args()
+    parser.add_argument("--sweep", action="store_true",
+                        help="only the closed run at the corner's own ratio under each simulator setting of SWEEP")
+    args = parser.parse_args()
     common.report_cpu_time("opening")
     corner = Corner("opening")
     started = time.time()
-    print(f"opening bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, N = {N_DIV}")
-    band, level, slope, freqs = preset(corner)
-    code, fine = dac_word(level)
-    print(f"  ring bench: band {band}, {np.round(freqs / 1e6, 3).tolist()} MHz, 640 MHz at level "
-          f"{level:.3f}, {slope / 1e3:.1f} kHz a code; open loop at code {code}, fine {fine}/8")
-    f_open, f_short, f_before = open_loop_runs(corner, band, code, fine)
-    step = (f_open / f_short - 1) * 1e6
-    moved = (f_short / f_before - 1) * 1e6
-    lock_level = level_for(code + fine / FINE_STEPS, f_short, slope)
-    lock_code, lock_fine = dac_word(lock_level)
-    print(f"  open loop: shorted {f_short / 1e6:.4f} MHz over {READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns "
-          f"({f_before / 1e6:.4f} MHz over {BEFORE[0] * 1e9:.0f} to {BEFORE[1] * 1e9:.0f} ns), "
-          f"opened {f_open / 1e6:.4f} MHz; lock level {lock_level:.3f}: code {lock_code}, fine {lock_fine}/8")
-    emit("opening.step_ppm", step, "open loop on transistors: line_short falling at 100 ns against held high, "
-         "160 to 300 ns")
-    emit("opening.shorted_ppm", moved, "the shorted run, 160 to 300 ns against 60 to 100 ns")
-    closed = closed_run(corner, band, lock_code, lock_fine)
-    emit("opening.error_before_ui", closed["before"], f"closed loop on transistors, the {BEFORE_CYCLES} "
-         "reference cycles before line_short falls")
-    emit("opening.phase_error_ui", closed["after"], f"closed loop on transistors, the {AFTER_CYCLES} "
-         f"reference cycles after line_short falls, against {LOCK_UI} UI")
+    n_edge = edge_ratio(corner)
+    print(f"opening bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, N = {N_DIV}"
+          f" and {n_edge}")
+    if args.sweep:
+        sweep(corner)
+        print(f"  wall time {time.time() - started:.0f} s")
+        return
+    if n_edge == N_DIV:
+        found = found_edge = preset(corner, N_DIV)
+    else:
+        # side by side, the second preset's ring bench runs in worker folders of its own
+        edge_corner = copy.copy(corner)
+        edge_corner.dir = corner.workdir(f"preset_{n_edge * F_REF / 1e6:.0f}")
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            found_edge = pool.submit(preset, edge_corner, n_edge)
+            found = preset(corner, N_DIV)
+            found_edge = found_edge.result()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # the second run's shorted and closed runs go beside the first's
+        edge = pool.submit(edge_chain, corner, n_edge, found_edge)
+        word, (step, moved) = lock_word(corner, N_DIV, found, True)
+        emit("opening.step_ppm", step, "open loop on transistors: line_short falling at 100 ns against held "
+             "high, 160 to 300 ns")
+        emit("opening.shorted_ppm", moved, "the shorted run, 160 to 300 ns against 60 to 100 ns")
+        closed = closed_run(corner, "closed", word)
+        edge = edge.result()
+    emit("opening.error_before_ui", closed["before"], f"closed loop on transistors at 640 MHz, "
+         f"{STEP * 1e12:.0f} ps step ceiling, the {BEFORE_CYCLES} reference cycles before line_short falls")
+    emit("opening.phase_error_ui", closed["after"], f"closed loop on transistors at 640 MHz, "
+         f"{STEP * 1e12:.0f} ps step ceiling, the {AFTER_CYCLES} reference cycles after line_short falls, "
+         f"against {LOCK_UI} UI")
+    emit("opening.edge_error_ui", edge["after"], f"closed loop on transistors at {n_edge * F_REF / 1e6:.0f} "
+         f"MHz, {FINE_STEP * 1e12:.0f} ps step ceiling, the {AFTER_CYCLES} reference cycles after line_short "
+         f"falls, against {LOCK_UI} UI")
     print(f"  wall time {time.time() - started:.0f} s")
 
 

@@ -8,7 +8,7 @@ netlists and its sign-off run (R13 to R26), and the redesigned ring and bias fro
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
 R37), the lock sequence from the model run in the logic's own sequence (R38 to R41), the
 loop gain in lock from the model bench's line fit (R43), the lines' opening from a transistor run of
-the running loop (R45). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
+the running loop (R45) and from the same run at finer step ceilings (R48). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
 runs, P3 in the model with the logic's lock detector, P4 and P5 in probes of the ring
 bench's deck after the line filters, P6 in a probe of the bias bench's wake, and P7 in the
 jitter estimate's first run. Each row gives the failing case, its severity, the fix taken and
@@ -585,3 +585,8 @@ is listed in ``signoff/pending``.
      - breaks the kit-passives rule
      - Kit MIM capacitors of the same value at tt.
      - ``kit_passives`` row (passives check); bias and model benches' wake and restart.
+   * - R48
+     - The transistor loop walked off after the lines opened at 20 and 10 ps step ceilings.
+     - lock row unproven
+     - Traced to the solver's charge error on the open lines; not yet converged (pending).
+     - ``line_opening_edge`` row; ``make opening-sweep``.

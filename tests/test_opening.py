@@ -41,16 +41,21 @@ def test_frequency_counts_the_edges_in_a_window():
         opening.frequency(t, v, VDD, (160e-9, 170e-9))
 
 
+UI = opening.T_REF / 16
+
+
 def test_opening_errors_split_at_the_opening():
     ref = 50e-9 + np.arange(40) * opening.T_REF
     errors_ui = np.linspace(-0.02, 0.05, 40)
-    div = ref + errors_ui * opening.UI
+    div = ref + errors_ui * UI
     opened = ref[15] + 0.5 * opening.T_REF
     pre, post = opening.opening_errors(ref, div, 40e-9, opened)
     assert np.allclose(pre, errors_ui[11:16])
     assert np.allclose(post, errors_ui[16:36])
     # the largest after the opening, of either sign
-    assert opening.opening_errors(ref, ref - errors_ui * opening.UI, 40e-9, opened)[1].min() == pytest.approx(-errors_ui[35])
+    assert opening.opening_errors(ref, ref - errors_ui * UI, 40e-9, opened)[1].min() == pytest.approx(-errors_ui[35])
+    # at N = 18 the same times are 18/16 as many UI
+    assert np.allclose(opening.opening_errors(ref, div, 40e-9, opened, n_div=18)[1], errors_ui[16:36] * 18 / 16)
     with pytest.raises(BenchError):
         opening.opening_errors(ref[:30], div[:30], 40e-9, opened)
     with pytest.raises(BenchError):
@@ -87,3 +92,121 @@ def test_window_mean_and_lines_at():
     assert before["nf"] == pytest.approx(743.5) and before["pf"] == pytest.approx(732.5)
     assert before["vp - vmid"] == pytest.approx(0.0, abs=1e-9) and after["vp - vmid"] == pytest.approx(1.0)
     assert after["ifine - itune"] == pytest.approx(2.5)
+
+
+def closed_data(ppm=+100.0, nf_slope=50e-6 / 1e-6, vp_step=-2e-3):
+    """A closed run's waves: the divider's edges fall behind the reference's by a growing time
+    for a ring `ppm` slow, nf rises at `nf_slope` V/s, and vp steps at the opening."""
+    t_ref = opening.T_REF
+    t = np.linspace(0, 1.2e-6, 240001)
+    ref = 100e-9 + np.arange(40) * t_ref
+    opened = ref[15] + 0.5 * t_ref
+    # the divider period is t_ref / (1 + ppm): its edges move away from the reference's
+    div = 100e-9 + np.arange(40) * t_ref / (1 + ppm * 1e-6) + 5e-12
+    data = dict(t=t, nf=0.7435 + nf_slope * t, pf=np.full_like(t, 0.7325), itune=np.full_like(t, 0.7435),
+                ifine=np.full_like(t, 0.746), vp=0.9 + vp_step * (t > opened), vmid=np.full_like(t, 0.9))
+    return data, ref, div, opened
+
+
+def test_cycles_read_offset_error_and_means():
+    data, ref, div, opened = closed_data()
+    rows = opening.cycles(data, ref, div, opened, 16)
+    assert [row["cycle"] for row in rows] == list(range(-5, 20))
+    # a ring 100 ppm fast runs the divider's edges ahead: +100 ppm, and errors growing negative
+    assert all(row["ppm"] == pytest.approx(100.0, abs=0.5) for row in rows)
+    assert rows[-1]["error"] < rows[0]["error"] < 0
+    # cycle -5 starts at the fifth reference edge before the opening
+    assert rows[0]["error"] == pytest.approx((div[11] - ref[11]) * 16 / opening.T_REF, rel=1e-9)
+    # means over each cycle, in mV: vp - vmid is 0 before the opening, -1 over the cycle that it
+    # halves, and -2 mV after it
+    assert rows[3]["vp - vmid"] == pytest.approx(0.0, abs=1e-9)
+    assert rows[4]["vp - vmid"] == pytest.approx(-1.0, abs=1e-3)
+    assert rows[5]["vp - vmid"] == pytest.approx(-2.0, abs=1e-3)
+    start = rows[7]["start"]
+    assert rows[7]["nf"] == pytest.approx(1e3 * (0.7435 + 50 * (start + opening.T_REF / 2)), abs=1e-5)
+    assert rows[7]["itune"] == pytest.approx(743.5) and rows[7]["ifine"] == pytest.approx(746.0)
+    # a slow ring reads negative
+    data, ref, div, opened = closed_data(ppm=-300.0)
+    assert opening.cycles(data, ref, div, opened, 16)[3]["ppm"] == pytest.approx(-300.0, abs=0.5)
+
+
+def test_cycles_fail_on_a_missing_edge_or_a_short_run():
+    data, ref, div, opened = closed_data()
+    with pytest.raises(BenchError):
+        opening.cycles(data, ref, np.delete(div, 20), opened, 16)
+    with pytest.raises(BenchError):
+        opening.cycles(data, ref[:30], div, opened, 16)
+
+
+def test_drift_fits_the_cycle_means_in_uv_a_us():
+    for slope in (50.0, -770.0):
+        data, ref, div, opened = closed_data(nf_slope=slope)
+        rows = opening.cycles(data, ref, div, opened, 16)
+        assert opening.drift(rows, "nf") == pytest.approx(slope, rel=1e-3)
+        assert opening.drift(rows, "pf") == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(BenchError):
+        opening.drift(rows[:6], "nf")
+
+
+def test_edge_ratio_takes_the_corner_end_of_the_range():
+    for process, n_div in (("ss", 18), ("ff", 13), ("tt", 16)):
+        corner = type("C", (), {"process": process})()
+        assert opening.edge_ratio(corner) == n_div
+
+
+def fake_bench(monkeypatch, process):
+    """The bench's main with its simulations replaced: records what each run was asked for."""
+    calls = []
+    corner = type("C", (), {"name": process, "process": process, "vdd": VDD, "temp": 27.0, "dir": Path("/nowhere"),
+                            "workdir": lambda self, name: self.dir / name})()
+    monkeypatch.setattr(opening, "Corner", lambda bench: corner)
+    monkeypatch.setattr(opening.common, "report_cpu_time", lambda bench: None)
+    monkeypatch.setattr(sys, "argv", ["opening.py"])
+
+    def preset(corner, n_div=16):
+        calls.append(("preset", n_div, corner.dir))
+        return 8, 534.5, 180e3
+
+    def open_loop_run(corner, name, word, n_div, line_short, step=opening.STEP, options=()):
+        calls.append(("open", name, n_div, step))
+        t = np.linspace(0, opening.OPEN_STOP, 30001)
+        f = n_div * opening.F_REF * (1 - 1e-3) * (1 + (2e-4 if name.startswith("opened") else 0))
+        return dict(t=t, ck_div=VDD / 2 * (1 + np.sin(2 * np.pi * f * t)))
+
+    def closed_run(corner, name, word, n_div=16, step=opening.STEP, options=()):
+        calls.append(("closed", name, word, n_div, step))
+        return dict(before=0.01, after=0.02 if step == opening.STEP else 0.07)
+
+    monkeypatch.setattr(opening, "preset", preset)
+    monkeypatch.setattr(opening, "open_loop_run", open_loop_run)
+    monkeypatch.setattr(opening, "closed_run", closed_run)
+    return calls
+
+
+def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
+    calls = fake_bench(monkeypatch, "ss")
+    opening.main()
+    out = capsys.readouterr().out
+    # the presets come before any run, the second in folders of its own
+    assert sorted(calls[:2]) == [("preset", 16, Path("/nowhere")), ("preset", 18, Path("/nowhere/preset_720"))]
+    opens = {call[1]: call for call in calls if call[0] == "open"}
+    assert opens["shorted 720 MHz at 20 ps"][2:] == (18, 20e-12)
+    assert opens["shorted"][2:] == (16, opening.STEP) and "opened" in opens
+    closed = {call[1]: call for call in calls if call[0] == "closed"}
+    assert closed["closed"][3:] == (16, opening.STEP)
+    assert closed["closed 720 MHz at 20 ps"][3:] == (18, 20e-12)
+    # each word moves the preset up by the shorted run's 0.1% at 180 kHz a code
+    for name, n_div in (("closed", 16), ("closed 720 MHz at 20 ps", 18)):
+        level = 534.5 + n_div * opening.F_REF * 1e-3 / 180e3
+        assert closed[name][2] == (8, *opening.dac_word(level))
+    assert "\nstep_ppm = 200" in out
+    assert "\nphase_error_ui = 0.02\n" in out and "\nedge_error_ui = 0.07\n" in out
+
+
+def test_bench_at_tt_runs_one_preset(monkeypatch, capsys):
+    calls = fake_bench(monkeypatch, "tt")
+    opening.main()
+    assert [call for call in calls if call[0] == "preset"] == [("preset", 16, Path("/nowhere"))]
+    closed = {call[1]: call for call in calls if call[0] == "closed"}
+    assert closed["closed 640 MHz at 20 ps"][3:] == (16, 20e-12)
+    assert "\nedge_error_ui = 0.07\n" in capsys.readouterr().out

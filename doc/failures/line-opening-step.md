@@ -77,10 +77,48 @@ with the compensation capacitors then drawn as kit MIM capacitors, read steps of
 -164 ppm and `line_opening` errors of 0.016, 0.012 and 0.015 UI at tt, ss and ff. The model bench measures the step on the ring and tuning blocks at its
 own lock point (-58 ppm at tt) and its loop model opens the lines with it.
 
+## The closed loop at finer steps
+
+The opening bench read its closed run at the 31 ps step ceiling only. The same closed deck (the
+whole top level on transistors at tt, 640 MHz, the DAC word from the 31 ps open loop, line_short
+falling 16 reference cycles after the pump's release) walked off after the opening at finer
+settings. `make opening-sweep` at tt (`signoff sim`, schematic, 25 December 2026) runs it once for
+each setting; the drifts are fitted to the cycle means from the second cycle after the opening:
+
+| Step ceiling, reltol | Points a ns | vp - vmid before | Error before, largest after (UI) | Ring, last 5 cycles | nf, pf, itune drift (uV/us) |
+|---|---|---|---|---|---|
+| 31 ps, 1e-3 | 35 | +0.0 mV | 0.003, 0.016 | +61 ppm | +66, -18, -37 |
+| 20 ps, 1e-3 | 51 | -2.1 mV | 0.063, 0.150 | +400 ppm | +234, -1175, -297 |
+| 10 ps, 1e-3 | 100 | -3.5 mV | 0.098, 0.533 | +1920 ppm | +1614, -1715, -1412 |
+| 20 ps, 1e-4 | 100 | -2.7 mV | 0.077, 0.089 | +110 ppm | +124, -139, -76 |
+| 10 ps, 1e-4 | 110 | -3.4 mV | 0.096, 0.213 | +530 ppm | +483, -730, -395 |
+
+The opening bench's own closed run at ss, 720 MHz and 20 ps (word from a 31 ps open loop) read
+nf +580, pf -513 uV/us and 0.207 UI.
+
+### Cause
+
+The simulator. With the lines open, nf and pf keep their charge on 14 and 6 pF behind 80 Mohm,
+and nothing on either line conducts: gates, a MOS and a MIM capacitor, and the off shorts and
+their dummies, whose junctions sit at 0 V. A charge error left at a time point stays on the line.
+The drift grows with the number of points (35, 51 and 100 a ns: nf +66, +234 and +1614 uV/us)
+and falls as reltol tightens (pf -1175 to -139 uV/us at 20 ps, -1715 to -730 at 10 ps), as an
+error that the Newton tolerance leaves at each point would. A current in the circuit would not
+change with the step. The pump's growing correction is the loop answering the lines' push.
+
+No setting run so far is converged: at reltol 1e-4 the drift still grows as the step shrinks. A
+closed run of 1 us at 20 ps and reltol 1e-4 took 100 minutes on one processor (five other runs
+beside it), beyond the sign-off's time, so the opening rows are not yet read at a converged
+setting (pending, `line_opening_converged`). The model and the logic bench carry no drift of the
+lines, since the circuit has no path for one.
+
+With the lines still shorted, the ring at the same word ran faster at finer steps: before the
+opening the loop held vp 2.1 to 3.5 mV below vmid, about 0.2% of the ring's frequency at 10 ps
+against 31 ps, and with the integral path held the phase sat 0.06 to 0.10 UI early. So the
+opening bench's second closed run, `line_opening_edge`, takes its word from a shorted open-loop
+run at its own 20 ps ceiling: 720 MHz at ss, 520 MHz at ff and 640 MHz at tt.
+
 ## Left open
 
-In transient runs with the lines open, nf rises and pf falls at a steady rate that depends on
-the simulator's settings (53 uV/us on nf with the 31 ps step ceiling, 770 uV/us with 10 ps),
-while the operating point with the lines open puts nf within 4 nV of itune. No device on
-either line conducts, so no physical path was found; `line_drift_open` in the pending list
-holds it.
+`line_opening_edge` fails while the lines' drift is the simulator's, and the opening rows wait
+for a converged read (`line_opening_converged`, `line_drift_open`).
