@@ -45,6 +45,9 @@ OPEN_AT = 100e-9
 OPEN_STOP = 300e-9
 BEFORE = (60e-9, 100e-9)
 READ = (160e-9, 300e-9)
+# The second closed run's word needs only the shorted run, which ends sooner
+WORD_STOP = 200e-9
+WORD_READ = (100e-9, 200e-9)
 
 # Closed loop: line_short falls on the falling edge after the SETTLE_CYCLES-th reference edge that
 # follows the placement, and the row reads the AFTER_CYCLES reference edges after it
@@ -58,6 +61,7 @@ LOCK_UI = 0.05
 EDGE_N = {"ss": 18, "ff": 13}
 FINE_STEP = 20e-12
 FINE_OPTIONS = ()
+FINE_SETTLE_CYCLES = 12     # with a word from its own ceiling the proportional path settles within it
 
 # Simulator settings of the sweep (make opening-sweep): label, largest step, control lines
 SWEEP = (("31 ps", 31e-12, ()),
@@ -188,17 +192,17 @@ def frequency(t, v, vdd, window):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def open_loop_run(corner, name, word, n_div, line_short, step=STEP, options=()):
-    """One open-loop run, pump parked, over OPEN_STOP."""
+def open_loop_run(corner, name, word, n_div, line_short, step=STEP, options=(), stop=OPEN_STOP, read=READ):
+    """One open-loop run, pump parked, to `stop`."""
     vdd = corner.vdd
-    text = deck(corner, *word, line_short, held(vdd, 0.0), held(vdd, 0.0), OPEN_STOP, n_div=n_div, step=step,
+    text = deck(corner, *word, line_short, held(vdd, 0.0), held(vdd, 0.0), stop, n_div=n_div, step=step,
                 options=options)
-    data, _ = loop.simulate(corner, name, text, PROBES, OPEN_STOP)
-    if data["t"][-1] < OPEN_STOP - 1e-12:
+    data, _ = loop.simulate(corner, name, text, PROBES, stop)
+    if data["t"][-1] < stop - 1e-12:
         raise BenchError(f"the {name} run ended at {data['t'][-1] * 1e9:.1f} ns")
-    means = [lines_at(data, window) for window in (BEFORE, READ)]
+    means = [lines_at(data, window) for window in (BEFORE, read)]
     print(f"  {name} run, means over {BEFORE[0] * 1e9:.0f} to {BEFORE[1] * 1e9:.0f} and "
-          f"{READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns: " + ", ".join(
+          f"{read[0] * 1e9:.0f} to {read[1] * 1e9:.0f} ns: " + ", ".join(
               f"{key} {means[0][key]:.3f} -> {means[1][key]:.3f} mV" for key in means[0]))
     return data
 
@@ -254,18 +258,19 @@ def placed_divider(text):
     raise BenchError("the closed run printed no placement")
 
 
-def closed_run(corner, name, word, n_div=N_DIV, step=STEP, options=()):
-    """The closed run at a DAC word (band, code, fine) and divider ratio; its errors and cycles."""
+def closed_run(corner, name, word, n_div=N_DIV, step=STEP, options=(), settle=SETTLE_CYCLES):
+    """The closed run at a DAC word (band, code, fine) and divider ratio, line_short falling
+    `settle` reference cycles after the placement; its errors and cycles."""
     vdd = corner.vdd
-    stop_cycles = SETTLE_CYCLES + AFTER_CYCLES + 1
+    stop_cycles = settle + AFTER_CYCLES + 1
     bound = DIV_RELEASE + (PLACE_EDGE + 2 + stop_cycles) * T_REF
-    before, after = placement(vdd, SETTLE_CYCLES, stop_cycles)
+    before, after = placement(vdd, settle, stop_cycles)
     # the sources' points given here lie past the bound; the placement replaces them
     text = deck(corner, *word, held(vdd, vdd), held(vdd, 0.0), held(vdd, 0.0), bound, n_div=n_div,
                 step=step, options=options, before_tran=before, after_tran=after)
     data, out = loop.simulate(corner, name, text, PROBES, bound)
     place = placed_divider(out)
-    opened = place + (SETTLE_CYCLES + 0.5) * T_REF
+    opened = place + (settle + 0.5) * T_REF
     release = place + RELEASE_AFTER
     return analyse_closed(data, vdd, release, opened, n_div, name)
 
@@ -374,6 +379,7 @@ def lock_word(corner, n_div, found, with_step, step=STEP, options=()):
     word = (band, code, fine)
     suffix = "" if (n_div, step, options) == (N_DIV, STEP, ()) else f" {target / 1e6:.0f} MHz at {step * 1e12:.0f} ps"
     settings = dict(step=step, options=options)
+    read = READ if with_step else WORD_READ
     if with_step:
         with ThreadPoolExecutor(max_workers=2) as pool:
             opened = pool.submit(open_loop_run, corner, "opened" + suffix, word, n_div, falling(corner.vdd, OPEN_AT),
@@ -382,13 +388,14 @@ def lock_word(corner, n_div, found, with_step, step=STEP, options=()):
                                   held(corner.vdd, corner.vdd), **settings)
             opened, shorted = opened.result(), shorted.result()
     else:
-        shorted = open_loop_run(corner, "shorted" + suffix, word, n_div, held(corner.vdd, corner.vdd), **settings)
+        shorted = open_loop_run(corner, "shorted" + suffix, word, n_div, held(corner.vdd, corner.vdd), **settings,
+                                stop=WORD_STOP, read=read)
     vdd = corner.vdd
-    f_short = frequency(shorted["t"], shorted["ck_div"], vdd, READ)
+    f_short = frequency(shorted["t"], shorted["ck_div"], vdd, read)
     f_before = frequency(shorted["t"], shorted["ck_div"], vdd, BEFORE)
     lock_level = level_for(code + fine / FINE_STEPS, f_short, slope, target)
     lock = (band, *dac_word(lock_level))
-    print(f"  open loop{suffix or ', ' + mhz}, code {code}, fine {fine}/8: shorted {f_short / 1e6:.4f} MHz over {READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns "
+    print(f"  open loop{suffix or ', ' + mhz}, code {code}, fine {fine}/8: shorted {f_short / 1e6:.4f} MHz over {read[0] * 1e9:.0f} to {read[1] * 1e9:.0f} ns "
           f"({f_before / 1e6:.4f} MHz over {BEFORE[0] * 1e9:.0f} to {BEFORE[1] * 1e9:.0f} ns); lock level "
           f"{lock_level:.3f}: code {lock[1]}, fine {lock[2]}/8")
     if not with_step:
@@ -409,7 +416,7 @@ def edge_chain(corner, n_div, found):
     lock word under the same settings."""
     word = lock_word(corner, n_div, found, False, FINE_STEP, FINE_OPTIONS)[0]
     return closed_run(corner, f"closed {n_div * F_REF / 1e6:.0f} MHz at {FINE_STEP * 1e12:.0f} ps", word,
-                      n_div, FINE_STEP, FINE_OPTIONS)
+                      n_div, FINE_STEP, FINE_OPTIONS, FINE_SETTLE_CYCLES)
 
 
 def sweep(corner):

@@ -167,14 +167,15 @@ def fake_bench(monkeypatch, process):
         calls.append(("preset", n_div, corner.dir))
         return 8, 534.5, 180e3
 
-    def open_loop_run(corner, name, word, n_div, line_short, step=opening.STEP, options=()):
-        calls.append(("open", name, n_div, step))
-        t = np.linspace(0, opening.OPEN_STOP, 30001)
+    def open_loop_run(corner, name, word, n_div, line_short, step=opening.STEP, options=(), stop=opening.OPEN_STOP,
+                      read=opening.READ):
+        calls.append(("open", name, n_div, step, stop))
+        t = np.linspace(0, stop, 30001)
         f = n_div * opening.F_REF * (1 - 1e-3) * (1 + (2e-4 if name.startswith("opened") else 0))
         return dict(t=t, ck_div=VDD / 2 * (1 + np.sin(2 * np.pi * f * t)))
 
-    def closed_run(corner, name, word, n_div=16, step=opening.STEP, options=()):
-        calls.append(("closed", name, word, n_div, step))
+    def closed_run(corner, name, word, n_div=16, step=opening.STEP, options=(), settle=opening.SETTLE_CYCLES):
+        calls.append(("closed", name, word, n_div, step, settle))
         return dict(before=0.01, after=0.02 if step == opening.STEP else 0.07)
 
     monkeypatch.setattr(opening, "preset", preset)
@@ -190,11 +191,11 @@ def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
     # the presets come before any run, the second in folders of its own
     assert sorted(calls[:2]) == [("preset", 16, Path("/nowhere")), ("preset", 18, Path("/nowhere/preset_720"))]
     opens = {call[1]: call for call in calls if call[0] == "open"}
-    assert opens["shorted 720 MHz at 20 ps"][2:] == (18, 20e-12)
-    assert opens["shorted"][2:] == (16, opening.STEP) and "opened" in opens
+    assert opens["shorted 720 MHz at 20 ps"][2:] == (18, 20e-12, 200e-9)
+    assert opens["shorted"][2:] == (16, opening.STEP, 300e-9) and "opened" in opens
     closed = {call[1]: call for call in calls if call[0] == "closed"}
-    assert closed["closed"][3:] == (16, opening.STEP)
-    assert closed["closed 720 MHz at 20 ps"][3:] == (18, 20e-12)
+    assert closed["closed"][3:] == (16, opening.STEP, 16)
+    assert closed["closed 720 MHz at 20 ps"][3:] == (18, 20e-12, 12)
     # each word moves the preset up by the shorted run's 0.1% at 180 kHz a code
     for name, n_div in (("closed", 16), ("closed 720 MHz at 20 ps", 18)):
         level = 534.5 + n_div * opening.F_REF * 1e-3 / 180e3
@@ -208,5 +209,5 @@ def test_bench_at_tt_runs_one_preset(monkeypatch, capsys):
     opening.main()
     assert [call for call in calls if call[0] == "preset"] == [("preset", 16, Path("/nowhere"))]
     closed = {call[1]: call for call in calls if call[0] == "closed"}
-    assert closed["closed 640 MHz at 20 ps"][3:] == (16, 20e-12)
+    assert closed["closed 640 MHz at 20 ps"][3:] == (16, 20e-12, 12)
     assert "\nedge_error_ui = 0.07\n" in capsys.readouterr().out

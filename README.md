@@ -116,7 +116,11 @@ current crosses a channel R_f, biased by its twin at the diodes' density, into t
 drives a fine tail in each stage, so the proportional path keeps its gain at every corner
 (the ring's bias-line failure note). R_f is never shorted, so the standing fine current crosses
 it before the lines open as after, and opening them moves the ring only by the shorts' charge,
-which dummies sized to the shorts take back (the line opening failure note). The model bench reads their share at 1.64 ps at tt, an
+which dummies sized to the shorts take back (the line opening failure note). With the lines
+open, the transistor loop holds lock at the 31 ps step ceiling, but at 20 ps it walks off, as
+the simulator's charge error on the open lines pushes the ring up; that drift grows with the
+number of time points and falls with reltol, no setting run is converged yet, and both are
+pending. The model bench reads their share at 1.64 ps at tt, an
 estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
 The logic opens those filters on its lock flag, which needs exact divider counts and a
@@ -139,7 +143,8 @@ and `make bias` run one bench the same way (`CORNER=ss` picks the corner, `SAMPL
 leaves out the FVC's mismatch samples); `make sim BENCH=pd` runs any other bench; `make
 sizing` rebuilds the gm/ID and delay tables at tt, ss and ff; and `make slice` times a
 50 ns slice of the whole transistor loop; `make settling` runs the loop's settling run
-alone; `make crossings` runs the bias, ring and divider
+alone; `make opening-sweep` runs the opening bench's closed run under several step ceilings
+and tolerances (results in the line opening failure note); `make crossings` runs the bias, ring and divider
 at the corner crossings of `benches/crossings.toml` (results in `doc/crossings.md`). A bench started by hand stops and names these
 commands: ngspice runs only under signoff, which gives it the kit's start-up settings
 (`set ngbehavior=hsa`), without which a device of many fingers carries 13% more than as
