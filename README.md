@@ -24,7 +24,7 @@ ref ─►[refbuf]─┬──────────────────�
 ## Results
 
 The figures below come from one `signoff run` of every bench at tt, ss and ff in a fresh
-clone (`.ci/run` of 95c4469, 25 December 2026: the sign-off run), except where a row names another run.
+clone (`.ci/run` of 06795f6, 25 December 2026: the sign-off run), except where a row names another run.
 "Schematic" means hand-written SPICE with junction areas and estimated wire loads; nothing is
 extracted yet. `signoff/pending` lists every unmet row with its reason.
 
@@ -65,7 +65,8 @@ The project's own design rows, from the same run:
 | Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 7.4 | 7.8 | 2.8 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (105.5, 109.1 and 94.7%), 0.248 to 0.258, 0.221 to 0.244 and 0.233 to 0.244 |
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
 | Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
-| Largest phase error over the 20 cycles after the lines open (<= 0.05 UI) | 0.016 | 0.012 | 0.015 | opening bench: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI with R_f shorted outside lock and half-size dummies) |
+| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.016 | 0.012 | 0.015 | opening bench: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI with R_f shorted outside lock and half-size dummies) |
+| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.095 | 0.151 | 0.085 | opening bench, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps: fails at every corner, as the loop walks off once the lines open (errors before the opening 0.013, 0.036 and 0.001 UI); the drift of the open lines that drives it grows with the number of time points and falls with reltol, the simulator's (line opening failure note; pending) |
 | Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
 
 Printed beside the rows, from the same run:
@@ -80,15 +81,15 @@ Printed beside the rows, from the same run:
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
-CI (`.ci/run` of 95c4469 in a fresh clone with an empty HOME, 8 processors) took 80 minutes
-(4797 s wall) and 25141 s of user and system time on 25 December 2026, with nothing else
-running: SIGNOFF OPEN with every failing row on the pending list, and 894 tests passed. The
-opening bench, new in this run, took 2828 to 3890 s of CPU a corner and ended the run; the
-model bench took 1808 to 1956 s a corner, the loop bench 1334 to 1664 s and the logic bench
-701 s. CPU time compares across machines only as a ratio of runs in one job; the loop note (CPU
-time of each bench) gives each bench's time in the run of 237d86b and each changed bench's time
-beside its earlier version, and `signoff/pending` lists the sign-off's work budget
-(`ci_work_budget`), which is not met.
+CI (`.ci/run` of 06795f6 in a fresh clone with an empty HOME, 8 processors) took 82 minutes
+(4913 s wall) and 31443 s of user and system time on 25 December 2026, with one other ngspice
+run beside it: SIGNOFF OPEN with every failing row on the pending list, and 900 tests passed.
+The opening bench, now with its second closed run at 20 ps, took 5297 to 6647 s of CPU a corner
+and ended the run; the model bench took 1823 to 1986 s a corner, the loop bench 1130 to 1508 s
+and the logic bench 587 s. CPU time compares across machines only as a ratio of runs in one
+job; the loop note (CPU time of each bench) gives each bench's time in the run of 237d86b and
+each changed bench's time beside its earlier version, and `signoff/pending` lists the sign-off's
+work budget (`ci_work_budget`), which is not met.
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band

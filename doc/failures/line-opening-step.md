@@ -93,8 +93,14 @@ each setting; the drifts are fitted to the cycle means from the second cycle aft
 | 20 ps, 1e-4 | 100 | -2.7 mV | 0.077, 0.089 | +110 ppm | +124, -139, -76 |
 | 10 ps, 1e-4 | 110 | -3.4 mV | 0.096, 0.213 | +530 ppm | +483, -730, -395 |
 
-The opening bench's own closed run at ss, 720 MHz and 20 ps (word from a 31 ps open loop) read
-nf +580, pf -513 uV/us and 0.207 UI.
+The opening bench's second closed run, 20 ps with its word from a shorted run at 20 ps, in the
+sign-off run of 06795f6 (`.ci/run`, schematic, 25 December 2026):
+
+| Corner | Ratio | Error before, largest after (UI) | nf, pf drift (uV/us) |
+|---|---|---|---|
+| tt | 16 (640 MHz) | 0.013, 0.095 | +233, -1182 |
+| ss | 18 (720 MHz) | 0.036, 0.151 | +656, -567 |
+| ff | 13 (520 MHz) | 0.001, 0.085 | +519, -345 |
 
 ### Cause
 
@@ -116,7 +122,8 @@ With the lines still shorted, the ring at the same word ran faster at finer step
 opening the loop held vp 2.1 to 3.5 mV below vmid, about 0.2% of the ring's frequency at 10 ps
 against 31 ps, and with the integral path held the phase sat 0.06 to 0.10 UI early. So the
 opening bench's second closed run, `line_opening_edge`, takes its word from a shorted open-loop
-run at its own 20 ps ceiling: 720 MHz at ss, 520 MHz at ff and 640 MHz at tt.
+run at its own 20 ps ceiling. At tt that run read 640.427 MHz at code 534 + 4/8, where the 31 ps
+run read 639.260 MHz (+1826 ppm; pending, `step_ceiling_frequency`).
 
 ## Left open
 
