@@ -81,9 +81,10 @@ own lock point (-58 ppm at tt) and its loop model opens the lines with it.
 
 The opening bench read its closed run at the 31 ps step ceiling only. The same closed deck (the
 whole top level on transistors at tt, 640 MHz, the DAC word from the 31 ps open loop, line_short
-falling 16 reference cycles after the pump's release) walked off after the opening at finer
+falling 16 reference cycles after the placement) walked off after the opening at finer
 settings. `make opening-sweep` at tt (`signoff sim`, schematic, 25 December 2026) runs it once for
-each setting; the drifts are fitted to the cycle means from the second cycle after the opening:
+each setting, all at code 538 + 5/8 of band 8; the drifts are fitted to the cycle means from the
+second cycle after the opening:
 
 | Step ceiling, reltol | Points a ns | vp - vmid before | Error before, largest after (UI) | Ring, last 5 cycles | nf, pf, itune drift (uV/us) |
 |---|---|---|---|---|---|
