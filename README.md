@@ -118,10 +118,10 @@ drives a fine tail in each stage, so the proportional path keeps its gain at eve
 (the ring's bias-line failure note). R_f is never shorted, so the standing fine current crosses
 it before the lines open as after, and opening them moves the ring only by the shorts' charge,
 which dummies sized to the shorts take back (the line opening failure note). With the lines
-open, the transistor loop holds lock at the 31 ps step ceiling, but at 20 ps it walks off, as
-the simulator's charge error on the open lines pushes the ring up; that drift grows with the
-number of time points and falls with reltol, no setting run is converged yet, and both are
-pending. The model bench reads their share at 1.64 ps at tt, an
+open, the transistor loop holds lock at the 31 ps step ceiling, but at 20 ps it walks off: the
+open lines drift and push the ring up, at a rate that grows with the number of time points and
+falls as reltol tightens, as a charge error of the simulator would, since nothing on the lines
+conducts. No setting run is converged yet (pending). The model bench reads their share at 1.64 ps at tt, an
 estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
 The logic opens those filters on its lock flag, which needs exact divider counts and a
