@@ -588,5 +588,5 @@ is listed in ``signoff/pending``.
    * - R48
      - The transistor loop walked off after the lines opened at 20 and 10 ps step ceilings.
      - lock row unproven
-     - Traced to the solver's charge error on the open lines; not yet converged (pending).
+     - None yet: the drift changes with solver settings but persists (pending).
      - ``line_opening_edge`` row; ``make opening-sweep``.

@@ -66,7 +66,7 @@ The project's own design rows, from the same run:
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
 | Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
 | Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.016 | 0.012 | 0.015 | opening bench: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI with R_f shorted outside lock and half-size dummies) |
-| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.095 | 0.151 | 0.085 | opening bench, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps: fails at every corner, as the loop walks off once the lines open (errors before the opening 0.013, 0.036 and 0.001 UI); the drift of the open lines that drives it grows with the number of time points and falls with reltol, the simulator's (line opening failure note; pending) |
+| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.095 | 0.151 | 0.085 | opening bench, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps: fails at every corner, as the loop walks off once the lines open (errors before the opening 0.013, 0.036 and 0.001 UI); the open lines' drift that drives it changes with the simulator's settings but does not fall away as they tighten, and is not yet explained (line opening failure note; pending) |
 | Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
 
 Printed beside the rows, from the same run:
@@ -118,10 +118,10 @@ drives a fine tail in each stage, so the proportional path keeps its gain at eve
 (the ring's bias-line failure note). R_f is never shorted, so the standing fine current crosses
 it before the lines open as after, and opening them moves the ring only by the shorts' charge,
 which dummies sized to the shorts take back (the line opening failure note). With the lines
-open, the transistor loop holds lock at the 31 ps step ceiling, but at 20 ps it walks off: the
-open lines drift and push the ring up, at a rate that grows with the number of time points and
-falls as reltol tightens, as a charge error of the simulator would, since nothing on the lines
-conducts. No setting run is converged yet (pending). The model bench reads their share at 1.64 ps at tt, an
+open, the transistor loop holds lock at the 31 ps step ceiling, but at 20 ps it walks off: from
+the opening the lines drift at a steady rate and push the ring up. The rate changes 25-fold on
+nf and 95-fold on pf with the simulator's step and reltol but does not fall away as they tighten, and nothing
+on the lines conducts, so the cause is not yet settled (pending). The model bench reads their share at 1.64 ps at tt, an
 estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
 The logic opens those filters on its lock flag, which needs exact divider counts and a

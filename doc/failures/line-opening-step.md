@@ -93,6 +93,7 @@ second cycle after the opening:
 | 10 ps, 1e-3 | 100 | -3.5 mV | 0.098, 0.533 | +1920 ppm | +1614, -1715, -1412 |
 | 20 ps, 1e-4 | 100 | -2.7 mV | 0.077, 0.089 | +110 ppm | +124, -139, -76 |
 | 10 ps, 1e-4 | 110 | -3.4 mV | 0.096, 0.213 | +530 ppm | +483, -730, -395 |
+| 20 ps, 1e-5 | 250 | -3.6 mV | 0.101, 0.136 | +216 ppm | +208, -297, -146 |
 
 The opening bench's second closed run, 20 ps with its word from a shorted run at 20 ps, in the
 sign-off run of 06795f6 (`.ci/run`, schematic, 25 December 2026):
@@ -103,21 +104,21 @@ sign-off run of 06795f6 (`.ci/run`, schematic, 25 December 2026):
 | ss | 18 (720 MHz) | 0.036, 0.151 | +656, -567 |
 | ff | 13 (520 MHz) | 0.001, 0.085 | +519, -345 |
 
-### Cause
+### What the runs show
 
-The simulator. With the lines open, nf and pf keep their charge on 14 and 6 pF behind 80 Mohm,
-and nothing on either line conducts: gates, a MOS and a MIM capacitor, and the off shorts and
-their dummies, whose junctions sit at 0 V. A charge error left at a time point stays on the line.
-The drift grows with the number of points (35, 51 and 100 a ns: nf +66, +234 and +1614 uV/us)
-and falls as reltol tightens (pf -1175 to -139 uV/us at 20 ps, -1715 to -730 at 10 ps), as an
-error that the Newton tolerance leaves at each point would. A current in the circuit would not
-change with the step. The pump's growing correction is the loop answering the lines' push.
-
-No setting run so far is converged: at reltol 1e-4 the drift still grows as the step shrinks. A
-closed run of 1 us at 20 ps and reltol 1e-4 took 100 minutes on one processor (five other runs
-beside it), beyond the sign-off's time, so the opening rows are not yet read at a converged
-setting (pending, `line_opening_converged`). The model and the logic bench carry no drift of the
-lines, since the circuit has no path for one.
+The drift starts as the lines open and runs at a steady rate from then on, whatever the loop
+does with vp; the pump's growing correction is the loop answering it. Nothing on either line
+conducts: nf and pf keep their charge on 14 and 6 pF behind 80 Mohm, held by gates, a MOS and a
+MIM capacitor, and the off shorts and their dummies, whose junctions sit at 0 V. A current in
+the circuit would not change with the simulator's settings, yet the rate changes 25-fold on nf
+and 95-fold on pf with the step and reltol. It does not fall away as the settings tighten,
+though: at 20 ps, nf read +234, +124 and +208 uV/us and pf -1175, -139 and -297 uV/us at reltol
+1e-3, 1e-4 and 1e-5. So the cause is not settled. Neither the simulator alone (no run converges
+towards no drift) nor a path in the circuit (none is found) is shown. The next runs are to
+follow the charge into each line through each device's terminals, and to run only the cycles
+after the opening at tight settings, started from the state just before it: the run at 20 ps and
+reltol 1e-5 took 14050 s on one processor. Until then the model and the logic bench carry no
+drift of the lines (pending, `line_drift_open`).
 
 With the lines still shorted, the ring at the same word ran faster at finer steps: before the
 opening the loop held vp 2.1 to 3.5 mV below vmid, about 0.2% of the ring's frequency at 10 ps
@@ -128,5 +129,5 @@ run read 639.260 MHz (+1826 ppm; pending, `step_ceiling_frequency`).
 
 ## Left open
 
-`line_opening_edge` fails while the lines' drift is the simulator's, and the opening rows wait
-for a converged read (`line_opening_converged`, `line_drift_open`).
+`line_opening_edge` fails, the lines' drift after the opening is not explained, and the opening
+rows wait for a converged read (`line_drift_open`, `line_opening_converged`).
