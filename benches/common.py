@@ -232,3 +232,11 @@ def emit(name, value, note=""):
 # KLU factors and solves the matrix in less time than the default solver, most on the larger
 # decks. It spoils .noise, so a noise deck writes its own control lines.
 CONTROL_PREAMBLE = "set num_threads=1\noption method=trap\noption klu\n"
+
+# With the ring's line filters open, nothing conducts into nf and pf, so they keep only the charge
+# that each time point's Newton solve leaves them: within reltol of their 0.72 V, and of one
+# sign, which only R_f takes away. At the default reltol that builds into a drift of the lines,
+# so every transistor run that reads a figure with the lines open, and the shorted runs it is
+# read against, runs at reltol 1e-6, with trtol raised by the same factor so that the time points
+# stay where the default puts them (the line opening failure note).
+OPEN_LINES_OPTIONS = ("option reltol=1e-6", "option trtol=7000")

@@ -230,8 +230,8 @@ def pump_deck(corner, temps, reference=20e-6):
 # THE LINES' OPENING
 # The tuning blocks into the running ring at the lock point, pump parked (vp at vmid), once with
 # line_short falling at OPEN_AT and once held high; the step is the first against the second
-# over OPEN_READ. The shorts' channel charge is left on the filtered lines, and the loop model
-# takes it as a move of the held current at every opening.
+# over OPEN_READ, both under common.OPEN_LINES_OPTIONS. The shorts' channel charge is left on the
+# filtered lines, and the loop model takes it as a move of the held current at every opening.
 OPEN_AT = 100e-9
 OPEN_STOP = 300e-9
 OPEN_READ = (160e-9, 300e-9)
@@ -255,7 +255,8 @@ def opening_deck(corner, band, code, opened):
              f"{corner.name}\n", corner.includes(), circuit, *ring.start_state(vdd)]
     lines.append(".control\n" + common.CONTROL_PREAMBLE)
     lines.append(_setting_lines(vdd, band, code, 0.0))
-    lines.append(f"option temp={corner.temp:g}\noption bypass=0\nsave v(ck_div)\n")
+    lines.append(f"option temp={corner.temp:g}\noption bypass=0\n" + "".join(f"{line}\n" for line in common.OPEN_LINES_OPTIONS))
+    lines.append("save v(ck_div)\n")
     lines.append(f"tran 10p {OPEN_STOP:.6e} 0 {OPEN_STEP:.3e}\nwrdata opening.txt v(ck_div)\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)

@@ -10,7 +10,12 @@ the corner, at 640 MHz:
 - closed loop: the DAC word held at the level the open loop gives for 640 MHz, the divider
   released and the pump enabled as the logic steps them, line_short high while the proportional
   path settles and low on a reference falling edge; the largest phase error over the 20
-  reference cycles after the opening is the row.
+  reference cycles after the opening is the row;
+
+and a second closed run at the corner's end of the range at a 20 ps step ceiling, with its word
+from a shorted run at that ceiling. Every run reads under common.OPEN_LINES_OPTIONS, at reltol
+1e-6; the opened open-loop run also gives the lines' drift after the opening, and at tt the
+same run at the default setting gives it beside.
 
 The integral path is held: over 20 cycles with the lines open its 1/16 LSB a cycle reaches the
 ring only through their fast share, a few ppm.
@@ -25,7 +30,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
-from common import BenchError, Corner, bench_parser, emit, fast_start_source  # noqa: E402
+from common import OPEN_LINES_OPTIONS, BenchError, Corner, bench_parser, emit, fast_start_source  # noqa: E402
 import loop  # noqa: E402
 import ring  # noqa: E402
 import waveform as wf  # noqa: E402
@@ -48,10 +53,18 @@ READ = (160e-9, 300e-9)
 # The second closed run's word needs only the shorted run, which ends sooner
 WORD_STOP = 200e-9
 WORD_READ = (100e-9, 200e-9)
+# The lines' drift: the opened run goes on to DRIFT_STOP, and nf - itune and pf - pd, each
+# averaged over DRIFT_PERIODS ring periods, are fitted over DRIFT_READ
+DRIFT_STOP = 400e-9
+DRIFT_READ = (175e-9, 375e-9)
+DRIFT_PERIODS = 16
+# where the opened run also runs at the simulator's default setting, for its drift beside
+DEFAULT_DRIFT_PROCESS = "tt"
 
 # Closed loop: line_short falls on the falling edge after the SETTLE_CYCLES-th reference edge that
 # follows the placement, and the row reads the AFTER_CYCLES reference edges after it
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 12         # each closed run's word comes from its own ceiling and setting, so the
+                           # proportional path settles within it
 BEFORE_CYCLES = 5
 AFTER_CYCLES = 20
 LOCK_UI = 0.05
@@ -60,8 +73,6 @@ LOCK_UI = 0.05
 # smaller largest step
 EDGE_N = {"ss": 18, "ff": 13}
 FINE_STEP = 20e-12
-FINE_OPTIONS = ()
-FINE_SETTLE_CYCLES = 12     # with a word from its own ceiling the proportional path settles within it
 
 # Simulator settings of the sweep (make opening-sweep): label, largest step, control lines
 SWEEP = (("31 ps", 31e-12, ()),
@@ -70,6 +81,7 @@ SWEEP = (("31 ps", 31e-12, ()),
          ("20 ps, reltol 1e-4", 20e-12, ("option reltol=1e-4",)),
          ("10 ps, reltol 1e-4", 10e-12, ("option reltol=1e-4",)),
          ("20 ps, reltol 1e-5", 20e-12, ("option reltol=1e-5",)))
+SWEEP_SETTLE_CYCLES = 16    # one word for every setting, from the 31 ps open loop at the default
 
 FINE_STEPS = 8              # the DAC's fine bits: 1/8 LSB each
 SLOPE_CODES = 64            # the ring bench's codes either side of the preset, for df/dcode
@@ -366,24 +378,49 @@ def preset(corner, n_div=N_DIV):
     return band, level, slope
 
 
-def lock_word(corner, n_div, found, with_step, step=STEP, options=()):
+def line_drift(data, vdd, window=DRIFT_READ, periods=DRIFT_PERIODS):
+    """Slopes of nf - itune and pf - pd over a window in uV/us: each averaged over every run of
+    `periods` ring periods that lies within it, so that the ring's own ripple cancels, and a line
+    fitted to those means."""
+    t = data["t"]
+    edges = wf.crossings(t, data["ck_div"], vdd / 2)
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    spans = [(edges[k], edges[k + periods]) for k in range(0, edges.size - periods, periods)]
+    if len(spans) < 4:
+        raise BenchError(f"{len(spans)} runs of {periods} ring periods in {window[0] * 1e9:.0f} to "
+                         f"{window[1] * 1e9:.0f} ns, 4 needed for the lines' drift")
+    middles = np.array([(a + b) / 2 for a, b in spans])
+    slopes = {}
+    for key, line, source in (("nf", "nf", "itune"), ("pf", "pf", "pd")):
+        means = np.array([window_mean(t, data[line] - data[source], span) for span in spans])
+        slopes[key] = float(np.polyfit(middles * 1e6, means * 1e6, 1)[0])
+    return slopes
+
+
+def largest_drift(slopes):
+    """The larger magnitude of the lines' two drifts."""
+    return max(abs(slopes["nf"]), abs(slopes["pf"]))
+
+
+def lock_word(corner, n_div, found, with_step, step=STEP, options=OPEN_LINES_OPTIONS):
     """The DAC word at which the top's own ring path reaches n_div times the reference open loop,
     lines shorted and pump parked, from the ring bench's preset and one shorted run at it under
     the simulator settings of the closed run that takes the word; with `with_step` also the
-    opened run, for the step. `found` is the preset's (band, level, slope). Returns the word
-    (band, code, fine) and, with the step, (step, shorted run's own move) in ppm."""
+    opened run, for the step and the lines' drift. `found` is the preset's (band, level, slope).
+    Returns the word (band, code, fine) and, with the step, (step, shorted run's own move) in ppm
+    and the opened run's drifts in uV/us."""
     target = n_div * F_REF
     mhz = f"{target / 1e6:.0f} MHz"
     band, level, slope = found
     code, fine = dac_word(level)
     word = (band, code, fine)
-    suffix = "" if (n_div, step, options) == (N_DIV, STEP, ()) else f" {target / 1e6:.0f} MHz at {step * 1e12:.0f} ps"
+    suffix = "" if (n_div, step) == (N_DIV, STEP) else f" {target / 1e6:.0f} MHz at {step * 1e12:.0f} ps"
     settings = dict(step=step, options=options)
     read = READ if with_step else WORD_READ
     if with_step:
         with ThreadPoolExecutor(max_workers=2) as pool:
             opened = pool.submit(open_loop_run, corner, "opened" + suffix, word, n_div, falling(corner.vdd, OPEN_AT),
-                                 **settings)
+                                 **settings, stop=DRIFT_STOP)
             shorted = pool.submit(open_loop_run, corner, "shorted" + suffix, word, n_div,
                                   held(corner.vdd, corner.vdd), **settings)
             opened, shorted = opened.result(), shorted.result()
@@ -399,10 +436,27 @@ def lock_word(corner, n_div, found, with_step, step=STEP, options=()):
           f"({f_before / 1e6:.4f} MHz over {BEFORE[0] * 1e9:.0f} to {BEFORE[1] * 1e9:.0f} ns); lock level "
           f"{lock_level:.3f}: code {lock[1]}, fine {lock[2]}/8")
     if not with_step:
-        return lock, None
+        return lock, None, None
     f_open = frequency(opened["t"], opened["ck_div"], vdd, READ)
-    print(f"  open loop{suffix or ', ' + mhz}: opened {f_open / 1e6:.4f} MHz over {READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns")
-    return lock, ((f_open / f_short - 1) * 1e6, (f_short / f_before - 1) * 1e6)
+    slopes = line_drift(opened, vdd)
+    print(f"  open loop{suffix or ', ' + mhz}: opened {f_open / 1e6:.4f} MHz over {READ[0] * 1e9:.0f} to {READ[1] * 1e9:.0f} ns; "
+          f"{drift_text(slopes)}")
+    return lock, ((f_open / f_short - 1) * 1e6, (f_short / f_before - 1) * 1e6), slopes
+
+
+def drift_text(slopes):
+    return (f"over {DRIFT_READ[0] * 1e9:.0f} to {DRIFT_READ[1] * 1e9:.0f} ns nf - itune moves {slopes['nf']:+.2f} "
+            f"and pf - pd {slopes['pf']:+.2f} uV/us")
+
+
+def default_drift(corner, found):
+    """The opened open-loop run of the step at the simulator's default setting: the lines' drift."""
+    band, level, _ = found
+    data = open_loop_run(corner, "opened at the default setting", (band, *dac_word(level)), N_DIV,
+                         falling(corner.vdd, OPEN_AT), STEP, (), DRIFT_STOP)
+    slopes = line_drift(data, corner.vdd)
+    print(f"  open loop at the default setting: {drift_text(slopes)}")
+    return slopes
 
 
 def edge_ratio(corner):
@@ -412,20 +466,20 @@ def edge_ratio(corner):
 
 
 def edge_chain(corner, n_div, found):
-    """The second closed run at the corner's own ratio, at FINE_STEP and FINE_OPTIONS, with its own
-    lock word under the same settings."""
-    word = lock_word(corner, n_div, found, False, FINE_STEP, FINE_OPTIONS)[0]
+    """The second closed run at the corner's own ratio and FINE_STEP, with its own lock word under
+    the same settings."""
+    word = lock_word(corner, n_div, found, False, FINE_STEP)[0]
     return closed_run(corner, f"closed {n_div * F_REF / 1e6:.0f} MHz at {FINE_STEP * 1e12:.0f} ps", word,
-                      n_div, FINE_STEP, FINE_OPTIONS, FINE_SETTLE_CYCLES)
+                      n_div, FINE_STEP, OPEN_LINES_OPTIONS)
 
 
 def sweep(corner):
     """The closed run at the corner's own ratio once for each of SWEEP's simulator settings, side
     by side, with the cycle tables and a summary."""
     n_div = edge_ratio(corner)
-    word, _ = lock_word(corner, n_div, preset(corner, n_div), False)
+    word = lock_word(corner, n_div, preset(corner, n_div), False, options=())[0]
     with ThreadPoolExecutor(max_workers=len(SWEEP)) as pool:
-        runs = [pool.submit(closed_run, corner, f"sweep {label}", word, n_div, step, options)
+        runs = [pool.submit(closed_run, corner, f"sweep {label}", word, n_div, step, options, SWEEP_SETTLE_CYCLES)
                 for label, step, options in SWEEP]
         results = [run.result() for run in runs]
     print(f"  sweep at {n_div * F_REF / 1e6:.0f} MHz, word {word}: largest error after the opening, "
@@ -462,23 +516,31 @@ def main():
             found_edge = pool.submit(preset, edge_corner, n_edge)
             found = preset(corner, N_DIV)
             found_edge = found_edge.result()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        # the second run's shorted and closed runs go beside the first's
+    setting = "reltol 1e-6, trtol 7000"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # the second run's shorted and closed runs go beside the first's, and at tt the opened run
+        # at the default setting
         edge = pool.submit(edge_chain, corner, n_edge, found_edge)
-        word, (step, moved) = lock_word(corner, N_DIV, found, True)
-        emit("opening.step_ppm", step, "open loop on transistors: line_short falling at 100 ns against held "
-             "high, 160 to 300 ns")
+        default = pool.submit(default_drift, corner, found) if corner.process == DEFAULT_DRIFT_PROCESS else None
+        word, (step, moved), slopes = lock_word(corner, N_DIV, found, True)
+        emit("opening.step_ppm", step, f"open loop on transistors: line_short falling at 100 ns against held "
+             f"high, 160 to 300 ns, {setting}")
         emit("opening.shorted_ppm", moved, "the shorted run, 160 to 300 ns against 60 to 100 ns")
-        closed = closed_run(corner, "closed", word)
+        emit("opening.line_drift_uv_us", largest_drift(slopes), f"the opened run, {setting}: {drift_text(slopes)}")
+        if default is not None:
+            default = default.result()
+            emit("opening.line_drift_default_uv_us", largest_drift(default),
+                 f"the same run at the default reltol 1e-3 and trtol 7: {drift_text(default)}")
+        closed = closed_run(corner, "closed", word, options=OPEN_LINES_OPTIONS)
         edge = edge.result()
     emit("opening.error_before_ui", closed["before"], f"closed loop on transistors at 640 MHz, "
-         f"{STEP * 1e12:.0f} ps step ceiling, the {BEFORE_CYCLES} reference cycles before line_short falls")
+         f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {BEFORE_CYCLES} reference cycles before line_short falls")
     emit("opening.phase_error_ui", closed["after"], f"closed loop on transistors at 640 MHz, "
-         f"{STEP * 1e12:.0f} ps step ceiling, the {AFTER_CYCLES} reference cycles after line_short falls, "
+         f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after line_short falls, "
          f"against {LOCK_UI} UI")
     emit("opening.edge_error_ui", edge["after"], f"closed loop on transistors at {n_edge * F_REF / 1e6:.0f} "
-         f"MHz, {FINE_STEP * 1e12:.0f} ps step ceiling, the {AFTER_CYCLES} reference cycles after line_short "
-         f"falls, against {LOCK_UI} UI")
+         f"MHz, {FINE_STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after "
+         f"line_short falls, against {LOCK_UI} UI")
     print(f"  wall time {time.time() - started:.0f} s")
 
 

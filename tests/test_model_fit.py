@@ -635,6 +635,9 @@ def test_opening_deck_drops_line_short_only_when_opened():
     assert "Vshort_src short_src 0 PWL(0 1.8 1.000000e-07 1.8 1.001000e-07 0)" in opened
     assert "Vshort_src short_src 0 1.8\n" in held and "PWL" not in held.split("Vshort_src")[1].split("\n")[0]
     assert "tran 10p 3.000000e-07" in opened and "alter vb3_src dc=1.8" in opened
+    # both runs of the pair at reltol 1e-6, set before the run
+    for text in (opened, held):
+        assert text.index("option reltol=1e-6\noption trtol=7000\n") < text.index("tran 10p")
 
 
 def test_window_frequency_known_answer():

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -154,6 +155,41 @@ def test_edge_ratio_takes_the_corner_end_of_the_range():
         assert opening.edge_ratio(corner) == n_div
 
 
+def drift_data(nf_slope, pf_slope, f_ring=640e6, stop=400e-9, ripple=2e-3):
+    """An open-loop run whose nf - itune and pf - pd move at the given rates in uV/us, under a
+    ring ripple of `ripple` V at the ring's frequency on every line."""
+    t = np.linspace(0, stop, 400001)
+    wave = np.sin(2 * np.pi * f_ring * t)
+    itune, pd = 0.7435 + 0.3e-3 * wave, 0.95 - 0.2e-3 * wave
+    return dict(t=t, ck_div=VDD / 2 * (1 + wave), itune=itune, pd=pd,
+                nf=itune + 1e-3 + nf_slope * t + ripple * wave, pf=pd - 2e-3 + pf_slope * t - ripple * wave)
+
+
+def test_line_drift_known_answer_under_the_ring_ripple():
+    slopes = opening.line_drift(drift_data(+7.0, -3.5), VDD)
+    assert slopes["nf"] == pytest.approx(7.0, abs=0.05) and slopes["pf"] == pytest.approx(-3.5, abs=0.05)
+    # a drift of 1 uV/us is still read beside 2 mV of ripple
+    slopes = opening.line_drift(drift_data(-1.0, +1.0), VDD)
+    assert slopes["nf"] == pytest.approx(-1.0, abs=0.05) and slopes["pf"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_largest_drift_takes_either_line_in_either_order():
+    assert opening.largest_drift(dict(nf=+3.0, pf=-8.0)) == 8.0
+    assert opening.largest_drift(dict(nf=-8.0, pf=+3.0)) == 8.0
+    assert opening.largest_drift(dict(nf=+9.0, pf=-2.0)) == 9.0
+
+
+def test_line_drift_fails_without_ring_edges_or_a_line():
+    data = drift_data(1.0, 1.0)
+    flat = dict(data, ck_div=np.zeros_like(data["t"]))
+    with pytest.raises((BenchError, opening.wf.MeasureError)):
+        opening.line_drift(flat, VDD)
+    with pytest.raises(BenchError):
+        opening.line_drift(drift_data(1.0, 1.0, stop=250e-9), VDD)
+    with pytest.raises(KeyError):
+        opening.line_drift({k: v for k, v in data.items() if k != "pd"}, VDD)
+
+
 def fake_bench(monkeypatch, process):
     """The bench's main with its simulations replaced: records what each run was asked for."""
     calls = []
@@ -169,19 +205,24 @@ def fake_bench(monkeypatch, process):
 
     def open_loop_run(corner, name, word, n_div, line_short, step=opening.STEP, options=(), stop=opening.OPEN_STOP,
                       read=opening.READ):
-        calls.append(("open", name, n_div, step, stop))
-        t = np.linspace(0, stop, 30001)
-        f = n_div * opening.F_REF * (1 - 1e-3) * (1 + (2e-4 if name.startswith("opened") else 0))
-        return dict(t=t, ck_div=VDD / 2 * (1 + np.sin(2 * np.pi * f * t)))
+        calls.append(("open", name, n_div, step, stop, tuple(options)))
+        opened = name.startswith("opened")
+        f = n_div * opening.F_REF * (1 - 1e-3) * (1 + (2e-4 if opened else 0))
+        # the lines drift with the lines open, more at the default setting
+        rate = (0.0 if not opened else 60.0 if not options else 5.0)
+        return drift_data(rate, -rate / 2, f_ring=f, stop=stop)
 
     def closed_run(corner, name, word, n_div=16, step=opening.STEP, options=(), settle=opening.SETTLE_CYCLES):
-        calls.append(("closed", name, word, n_div, step, settle))
+        calls.append(("closed", name, word, n_div, step, settle, tuple(options)))
         return dict(before=0.01, after=0.02 if step == opening.STEP else 0.07)
 
     monkeypatch.setattr(opening, "preset", preset)
     monkeypatch.setattr(opening, "open_loop_run", open_loop_run)
     monkeypatch.setattr(opening, "closed_run", closed_run)
     return calls
+
+
+CONVERGED = ("option reltol=1e-6", "option trtol=7000")
 
 
 def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
@@ -191,23 +232,31 @@ def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
     # the presets come before any run, the second in folders of its own
     assert sorted(calls[:2]) == [("preset", 16, Path("/nowhere")), ("preset", 18, Path("/nowhere/preset_720"))]
     opens = {call[1]: call for call in calls if call[0] == "open"}
-    assert opens["shorted 720 MHz at 20 ps"][2:] == (18, 20e-12, 200e-9)
-    assert opens["shorted"][2:] == (16, opening.STEP, 300e-9) and "opened" in opens
+    # every run with the lines open, and each shorted run it is read against, at reltol 1e-6
+    assert opens["shorted 720 MHz at 20 ps"][2:] == (18, 20e-12, 200e-9, CONVERGED)
+    assert opens["shorted"][2:] == (16, opening.STEP, 300e-9, CONVERGED)
+    assert opens["opened"][2:] == (16, opening.STEP, 400e-9, CONVERGED)
+    assert len(opens) == 3
     closed = {call[1]: call for call in calls if call[0] == "closed"}
-    assert closed["closed"][3:] == (16, opening.STEP, 16)
-    assert closed["closed 720 MHz at 20 ps"][3:] == (18, 20e-12, 12)
+    assert closed["closed"][3:] == (16, opening.STEP, 12, CONVERGED)
+    assert closed["closed 720 MHz at 20 ps"][3:] == (18, 20e-12, 12, CONVERGED)
     # each word moves the preset up by the shorted run's 0.1% at 180 kHz a code
     for name, n_div in (("closed", 16), ("closed 720 MHz at 20 ps", 18)):
         level = 534.5 + n_div * opening.F_REF * 1e-3 / 180e3
         assert closed[name][2] == (8, *opening.dac_word(level))
     assert "\nstep_ppm = 200" in out
     assert "\nphase_error_ui = 0.02\n" in out and "\nedge_error_ui = 0.07\n" in out
+    assert re.search(r"\nline_drift_uv_us = 5\.00", out) and "line_drift_default" not in out
 
 
-def test_bench_at_tt_runs_one_preset(monkeypatch, capsys):
+def test_bench_at_tt_runs_one_preset_and_the_default_drift(monkeypatch, capsys):
     calls = fake_bench(monkeypatch, "tt")
     opening.main()
+    out = capsys.readouterr().out
     assert [call for call in calls if call[0] == "preset"] == [("preset", 16, Path("/nowhere"))]
     closed = {call[1]: call for call in calls if call[0] == "closed"}
-    assert closed["closed 640 MHz at 20 ps"][3:] == (16, 20e-12, 12)
-    assert "\nedge_error_ui = 0.07\n" in capsys.readouterr().out
+    assert closed["closed 640 MHz at 20 ps"][3:] == (16, 20e-12, 12, CONVERGED)
+    assert "\nedge_error_ui = 0.07\n" in out
+    opens = {call[1]: call for call in calls if call[0] == "open"}
+    assert opens["opened at the default setting"][2:] == (16, opening.STEP, 400e-9, ())
+    assert re.search(r"\nline_drift_uv_us = 5\.00", out) and re.search(r"\nline_drift_default_uv_us = 60\.0", out)
