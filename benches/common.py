@@ -133,9 +133,9 @@ def check_startup():
         raise BenchError(f"{path} lacks the kit's start-up settings {'; '.join(missing)} (from {KIT_SPINIT}); {hint}")
 
 
-# The loop bench's simulations are the sign-off's longest chain. With more runs than processors
-# (.ci/run) the other benches start theirs at this lower priority, so that the chain is not
-# stretched by them; the loop bench sets 0. With nothing else running it changes nothing.
+# The opening and loop benches' simulations are the sign-off's longest chains. With more runs than
+# processors (.ci/run) the other benches start theirs at this lower priority, so that those chains
+# are not stretched by them; those two benches set 0. With nothing else running it changes nothing.
 NICENESS = 10
 
 

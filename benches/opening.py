@@ -497,6 +497,8 @@ def main():
                         help="only the closed run at the corner's own ratio under each simulator setting of SWEEP")
     args = parser.parse_args()
     common.report_cpu_time("opening")
+    # this bench's runs are the sign-off's longest chain, so they keep the normal priority (common)
+    common.NICENESS = 0
     corner = Corner("opening")
     started = time.time()
     n_edge = edge_ratio(corner)

@@ -197,6 +197,8 @@ def fake_bench(monkeypatch, process):
                             "workdir": lambda self, name: self.dir / name})()
     monkeypatch.setattr(opening, "Corner", lambda bench: corner)
     monkeypatch.setattr(opening.common, "report_cpu_time", lambda bench: None)
+    # main sets the priority of its runs; restored after the test
+    monkeypatch.setattr(opening.common, "NICENESS", 10)
     monkeypatch.setattr(sys, "argv", ["opening.py"])
 
     def preset(corner, n_div=16):
@@ -247,6 +249,8 @@ def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
     assert "\nstep_ppm = 200" in out
     assert "\nphase_error_ui = 0.02\n" in out and "\nedge_error_ui = 0.07\n" in out
     assert re.search(r"\nline_drift_uv_us = 5\.00", out) and "line_drift_default" not in out
+    # the sign-off's longest chain runs at the normal priority
+    assert opening.common.NICENESS == 0
 
 
 def test_bench_at_tt_runs_one_preset_and_the_default_drift(monkeypatch, capsys):
