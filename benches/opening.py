@@ -63,8 +63,7 @@ DEFAULT_DRIFT_PROCESS = "tt"
 
 # Closed loop: line_short falls on the falling edge after the SETTLE_CYCLES-th reference edge that
 # follows the placement, and the row reads the AFTER_CYCLES reference edges after it
-SETTLE_CYCLES = 12         # each closed run's word comes from its own ceiling and setting, so the
-                           # proportional path settles within it
+SETTLE_CYCLES = 16
 BEFORE_CYCLES = 5
 AFTER_CYCLES = 20
 LOCK_UI = 0.05
@@ -73,6 +72,7 @@ LOCK_UI = 0.05
 # smaller largest step
 EDGE_N = {"ss": 18, "ff": 13}
 FINE_STEP = 20e-12
+FINE_SETTLE_CYCLES = 12     # with a word from its own ceiling the proportional path settles within it
 
 # Simulator settings of the sweep (make opening-sweep): label, largest step, control lines
 SWEEP = (("31 ps", 31e-12, ()),
@@ -81,7 +81,6 @@ SWEEP = (("31 ps", 31e-12, ()),
          ("20 ps, reltol 1e-4", 20e-12, ("option reltol=1e-4",)),
          ("10 ps, reltol 1e-4", 10e-12, ("option reltol=1e-4",)),
          ("20 ps, reltol 1e-5", 20e-12, ("option reltol=1e-5",)))
-SWEEP_SETTLE_CYCLES = 16    # one word for every setting, from the 31 ps open loop at the default
 
 FINE_STEPS = 8              # the DAC's fine bits: 1/8 LSB each
 SLOPE_CODES = 64            # the ring bench's codes either side of the preset, for df/dcode
@@ -470,7 +469,7 @@ def edge_chain(corner, n_div, found):
     the same settings."""
     word = lock_word(corner, n_div, found, False, FINE_STEP)[0]
     return closed_run(corner, f"closed {n_div * F_REF / 1e6:.0f} MHz at {FINE_STEP * 1e12:.0f} ps", word,
-                      n_div, FINE_STEP, OPEN_LINES_OPTIONS)
+                      n_div, FINE_STEP, OPEN_LINES_OPTIONS, FINE_SETTLE_CYCLES)
 
 
 def sweep(corner):
@@ -479,7 +478,7 @@ def sweep(corner):
     n_div = edge_ratio(corner)
     word = lock_word(corner, n_div, preset(corner, n_div), False, options=())[0]
     with ThreadPoolExecutor(max_workers=len(SWEEP)) as pool:
-        runs = [pool.submit(closed_run, corner, f"sweep {label}", word, n_div, step, options, SWEEP_SETTLE_CYCLES)
+        runs = [pool.submit(closed_run, corner, f"sweep {label}", word, n_div, step, options)
                 for label, step, options in SWEEP]
         results = [run.result() for run in runs]
     print(f"  sweep at {n_div * F_REF / 1e6:.0f} MHz, word {word}: largest error after the opening, "

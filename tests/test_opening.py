@@ -240,7 +240,7 @@ def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
     assert opens["opened"][2:] == (16, opening.STEP, 400e-9, CONVERGED)
     assert len(opens) == 3
     closed = {call[1]: call for call in calls if call[0] == "closed"}
-    assert closed["closed"][3:] == (16, opening.STEP, 12, CONVERGED)
+    assert closed["closed"][3:] == (16, opening.STEP, 16, CONVERGED)
     assert closed["closed 720 MHz at 20 ps"][3:] == (18, 20e-12, 12, CONVERGED)
     # each word moves the preset up by the shorted run's 0.1% at 180 kHz a code
     for name, n_div in (("closed", 16), ("closed 720 MHz at 20 ps", 18)):
