@@ -586,7 +586,7 @@ is listed in ``signoff/pending``.
      - Kit MIM capacitors of the same value at tt.
      - ``kit_passives`` row (passives check); bias and model benches' wake and restart.
    * - R48
-     - The transistor loop walked off after the lines opened at 20 and 10 ps step ceilings.
+     - The transistor loop walked off once the lines opened, at 20 and 10 ps.
      - lock row unproven
-     - None yet: the drift changes with solver settings but persists (pending).
-     - ``line_opening_edge`` row; ``make opening-sweep``.
+     - The Newton tolerance's charge on the floating lines: runs with them open use reltol 1e-6.
+     - ``line_drift`` beside ``line_drift_default``; ``line_opening_edge`` (opening bench).

@@ -65,9 +65,13 @@ The project's own design rows, from the same run:
 | Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 7.4 | 7.8 | 2.8 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (105.5, 109.1 and 94.7%), 0.248 to 0.258, 0.221 to 0.244 and 0.233 to 0.244 |
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
 | Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
-| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.016 | 0.012 | 0.015 | opening bench: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI with R_f shorted outside lock and half-size dummies) |
-| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.095 | 0.151 | 0.085 | opening bench, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps: fails at every corner, as the loop walks off once the lines open (errors before the opening 0.013, 0.036 and 0.001 UI); the open lines' drift that drives it changes with the simulator's settings but does not fall away as they tighten, and is not yet explained (line opening failure note; pending) |
+| The lines' drift once open, open loop at 640 MHz (<= 20 uV/us) | 11.7 | 17.1 | 12.5 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026): the whole top level on transistors (schematic), pump parked, 31 ps step ceiling, the larger of nf - itune and pf - pd from 75 to 275 ns after line_short falls; ss and ff read from that run's open-loop waves with the bench's own functions while its closed runs were still going |
+| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | not yet read | not yet read | opening bench, the same run: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
+| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.007 | not yet read | not yet read | opening bench, the same run, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps (error before the opening 0.013 UI at tt); ss and ff not yet read at reltol 1e-6 (pending) |
 | Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
+
+With the lines open, the rows are read at reltol 1e-6 (trtol 7000), because the lines keep their
+charge only to the Newton tolerance.
 
 Printed beside the rows, from the same run:
 
@@ -76,7 +80,8 @@ Printed beside the rows, from the same run:
 | Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.88 | 5.29 | 6.25 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks placed by the bias run's slopes) and `.noise` of one stage at 96 bias points over its cycle; 0.80 of a dense reference at ss (pending) |
 | Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.94 | 2.66 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
 | Jitter of the pump and Rp behind the loop (ps rms) | 1.64 | 2.16 | 1.24 | model bench, the same estimate |
-| The ring's step as the lines open, pump parked (ppm) | -37 | -55 | -164 | opening bench, whole top level on transistors (schematic), against a run that stays shorted (which wanders by -62, +3 and -21 ppm between its own windows); the model bench reads -82, -62 and -189 ppm on the ring and tuning blocks at its lock point and opens its loop model's lines with it |
+| The ring's step as the lines open, pump parked (ppm) | -125 | -39 | -284 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), whole top level on transistors (schematic), against a run that stays shorted (which wanders by -33, -29 and +61 ppm between its own windows); the model bench read -82, -62 and -189 ppm on the ring and tuning blocks at its lock point in the sign-off run, at the default reltol, and opens its loop model's lines with it; its pair now runs at reltol 1e-6 and has not been read there (pending) |
+| The lines' drift once open at the default reltol 1e-3 (uV/us) | 77.9 |  |  | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), the same open-loop run at tt |
 | Largest DAC-modulator tone, 13-bit word (dBc) | -73.4 | -73.0 | -73.6 | model bench, 8192 locked cycles a lock level, Hann window: the record now holds the loop's answer to the lines' opening step as it drains through the filters, which the tone search reads (-92.2, -91.5 and -93.6 dBc in the run of afc7e34, before the model took the step; pending); -70.9 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
@@ -89,7 +94,11 @@ and ended the run; the model bench took 1823 to 1986 s a corner, the loop bench 
 and the logic bench 587 s. CPU time compares across machines only as a ratio of runs in one
 job; the loop note (CPU time of each bench) gives each bench's time in the run of 237d86b and
 each changed bench's time beside its earlier version, and `signoff/pending` lists the sign-off's
-work budget (`ci_work_budget`), which is not met.
+work budget (`ci_work_budget`), which is not met. The opening bench now reads every figure with
+the lines open at reltol 1e-6; at tt beside its version of 5356afb in one job it took 1.23 of that
+version's CPU time (13419 against 10921 s). No whole sign-off run has been made since: on the
+machine of 26 December 2026, whose ngspice took 1.8 to 3.2 times as long a step, one would have passed the
+120-minute limit (pending).
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band
@@ -117,12 +126,9 @@ current crosses a channel R_f, biased by its twin at the diodes' density, into t
 drives a fine tail in each stage, so the proportional path keeps its gain at every corner
 (the ring's bias-line failure note). R_f is never shorted, so the standing fine current crosses
 it before the lines open as after, and opening them moves the ring only by the shorts' charge,
-which dummies sized to the shorts take back (the line opening failure note). With the lines
-open, the transistor loop holds lock at the 31 ps step ceiling, but at 20 ps it walks off: from
-the opening the lines drift at a steady rate and push the ring up. The rate changes 25-fold on
-nf and 95-fold on pf with the simulator's step and reltol but does not fall away as they tighten, and nothing
-on the lines conducts, so the cause is not yet settled (pending). The model bench reads their share at 1.64 ps at tt, an
-estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
+which dummies sized to the shorts take back (the line opening failure note); at tt the transistor
+loop holds lock through the opening at both step ceilings. The model bench reads the lines' jitter share at
+1.64 ps at tt, an estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
 The logic opens those filters on its lock flag, which needs exact divider counts and a
 balanced early count, and the model runs the same sequence with the ring's jitter injected

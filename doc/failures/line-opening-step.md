@@ -77,14 +77,14 @@ with the compensation capacitors then drawn as kit MIM capacitors, read steps of
 -164 ppm and `line_opening` errors of 0.016, 0.012 and 0.015 UI at tt, ss and ff. The model bench measures the step on the ring and tuning blocks at its
 own lock point (-58 ppm at tt) and its loop model opens the lines with it.
 
-## The closed loop at finer steps
+## The closed loop with the lines open
 
-The opening bench read its closed run at the 31 ps step ceiling only. The same closed deck (the
-whole top level on transistors at tt, 640 MHz, the DAC word from the 31 ps open loop, line_short
-falling 16 reference cycles after the placement) walked off after the opening at finer
-settings. `make opening-sweep` at tt (`signoff sim`, schematic, 25 December 2026) runs it once for
-each setting, all at code 538 + 5/8 of band 8; the drifts are fitted to the cycle means from the
-second cycle after the opening:
+The opening bench first read its closed run at the 31 ps step ceiling only, at ngspice's default
+tolerances. The same closed deck (the whole top level on transistors at tt, 640 MHz, the DAC word
+from the 31 ps open loop, line_short falling 16 reference cycles after the placement) walked off
+after the opening at finer settings. `make opening-sweep` at tt (`signoff sim`, schematic,
+25 December 2026) runs it once for each setting, all at code 538 + 5/8 of band 8; the drifts are
+fitted to the cycle means from the second cycle after the opening:
 
 | Step ceiling, reltol | Points a ns | vp - vmid before | Error before, largest after (UI) | Ring, last 5 cycles | nf, pf, itune drift (uV/us) |
 |---|---|---|---|---|---|
@@ -95,8 +95,9 @@ second cycle after the opening:
 | 10 ps, 1e-4 | 110 | -3.4 mV | 0.096, 0.213 | +530 ppm | +483, -730, -395 |
 | 20 ps, 1e-5 | 250 | -3.6 mV | 0.101, 0.136 | +216 ppm | +208, -297, -146 |
 
-The opening bench's second closed run, 20 ps with its word from a shorted run at 20 ps, in the
-sign-off run of 06795f6 (`.ci/run`, schematic, 25 December 2026):
+The bench's second closed run, at the corner's end of the range and 20 ps with its word from a
+shorted run at 20 ps, failed at every corner in the sign-off run of 06795f6 (`.ci/run`,
+schematic, 25 December 2026), all at the default tolerances:
 
 | Corner | Ratio | Error before, largest after (UI) | nf, pf drift (uV/us) |
 |---|---|---|---|
@@ -104,30 +105,72 @@ sign-off run of 06795f6 (`.ci/run`, schematic, 25 December 2026):
 | ss | 18 (720 MHz) | 0.036, 0.151 | +656, -567 |
 | ff | 13 (520 MHz) | 0.001, 0.085 | +519, -345 |
 
-### What the runs show
+The drift started as the lines opened and ran at a steady rate from then on, whatever the loop
+did with vp; the pump's growing correction was the loop answering it. Since the rate did not fall
+away from reltol 1e-3 to 1e-5, it was first left unexplained, the simulator not shown as the cause.
 
-The drift starts as the lines open and runs at a steady rate from then on, whatever the loop
-does with vp; the pump's growing correction is the loop answering it. Nothing on either line
-conducts: nf and pf keep their charge on 14 and 6 pF behind 80 Mohm, held by gates, a MOS and a
-MIM capacitor, and the off shorts and their dummies, whose junctions sit at 0 V. A current in
-the circuit would not change with the simulator's settings, yet the rate changes 25-fold on nf
-and 95-fold on pf with the step and reltol. It does not fall away as the settings tighten,
-though: at 20 ps, nf read +234, +124 and +208 uV/us and pf -1175, -139 and -297 uV/us at reltol
-1e-3, 1e-4 and 1e-5. So the cause is not settled. Neither the simulator alone (no run converges
-towards no drift) nor a path in the circuit (none is found) is shown. The next runs are to
-follow the charge into each line through each device's terminals, and to run only the cycles
-after the opening at tight settings, started from the state just before it: the run at 20 ps and
-reltol 1e-5 took 14050 s on one processor. Until then the model and the logic bench carry no
-drift of the lines (pending, `line_drift_open`).
+## Cause
 
-With the lines still shorted, the ring at the same word ran faster at finer steps: before the
-opening the loop held vp 2.1 to 3.5 mV below vmid, about 0.2% of the ring's frequency at 10 ps
-against 31 ps, and with the integral path held the phase sat 0.06 to 0.10 UI early. So the
-opening bench's second closed run, `line_opening_edge`, takes its word from a shorted open-loop
-run at its own 20 ps ceiling. At tt that run read 640.427 MHz at code 534 + 4/8, where the 31 ps
-run read 639.260 MHz (+1826 ppm; pending, `step_ceiling_frequency`).
+Nothing on either line conducts. With the lines open, nf and pf keep their charge on 14 and 6 pF
+behind 80 Mohm, held by gates, MOS capacitors and the off shorts and their dummies, whose
+junctions sit at 0 V; the kit's cards have igcmod = igbmod = 0. So the only thing that moves them
+is the charge that each time point's Newton solve leaves behind. ngspice accepts a solve once
+every node moves less than reltol times its voltage plus vntol between iterations, 0.72 mV on a
+0.72 V line at the default reltol of 1e-3. The charge error that this leaves is small on each
+point, but it keeps one sign as the ring repeats its cycle, and only R_f takes it away (about
+1.1 ms on nf), so it builds up into a steady drift whose rate follows the pattern of time points:
+erratic with the step ceiling and reltol. The sweep stopped at reltol 1e-5, where it had not yet
+fallen away; at reltol 1e-6 it falls to about a seventh of the default setting's in the open
+loop at tt, and the closed loop holds lock through the opening (below).
+
+Raising trtol by the factor by which reltol falls (7000 against the default 7) keeps the
+truncation-error tolerance, their product, where it was, so the time points stay where the
+default puts them and the run costs about the same.
+
+## Fix
+
+No circuit changes. Every transistor run that reads a figure with the lines open, and each
+shorted run it is read against or takes its word from, runs at reltol 1e-6 and trtol 7000: the
+opening bench's open-loop pair and both its closed runs with their word runs, and the model
+bench's opening pair (not yet run at it; pending, `model_opening_converged`). The runs whose
+lines stay shorted keep their settings. The model and the logic bench carry no drift of the
+lines.
+
+The opening bench's opened run now goes on to 400 ns, and the `line_drift` row holds the larger
+drift of nf - itune and pf - pd from 175 to 375 ns (each line against its source, averaged over
+runs of 16 ring periods) to 20 uV/us; at tt the same run at the default setting is printed
+beside it (`line_drift_default`). `signoff sim` of the opening bench at tt (schematic,
+26 December 2026), open loop at 640 MHz, pump parked, 31 ps:
+
+| Setting | nf - itune | pf - pd | Time points in 400 ns | Run time |
+|---|---|---|---|---|
+| reltol 1e-3, trtol 7 | +74.5 uV/us | +77.9 uV/us | 14323 | 1379 s |
+| reltol 1e-6, trtol 7000 | +11.7 uV/us | +9.4 uV/us | 14262 | 1482 s |
+
+In the same run both closed runs at 640 MHz held lock through the opening: 0.018 UI at 31 ps
+(0.016 at the default setting in the same job's run of 5356afb) and 0.007 UI at 20 ps (0.095);
+at 20 ps nf rose +10 and pf fell 4 uV/us over the cycles after the opening, against +233 and
+-1182. The converged runs took 1.04 to 1.11 times as long a step on the same number of steps.
+The step as the lines open read -125 ppm at tt, against -37 ppm at the default setting in the
+sign-off run of 06795f6.
+
+The same bench (as of dfa322b) at every corner, `signoff sim`, schematic, 26 December 2026
+(tt in the run above; ss and ff in a second run, whose open-loop figures were read from its
+waves with the bench's own functions while its closed runs were still going):
+
+| Corner | Drift, open loop, nf - itune and pf - pd (uV/us) | Step (ppm) | 31 ps, 640 MHz: before, largest after (UI) | 20 ps: ratio, before, largest after (UI); nf, pf drift (uV/us) |
+|---|---|---|---|---|
+| tt | +11.7, +9.4 | -125 | 0.006, 0.018 | 16 (640 MHz), 0.013, 0.007; +10, -4 |
+| ss | +17.1, +16.5 | -39 | not yet read | 18 (720 MHz), not yet read |
+| ff | +12.5, +5.3 | -284 | not yet read | 13 (520 MHz), not yet read |
 
 ## Left open
 
-`line_opening_edge` fails, the lines' drift after the opening is not explained, and the opening
-rows wait for a converged read (`line_drift_open`, `line_opening_converged`).
+The closed runs at ss and ff have not yet been read at reltol 1e-6 (pending,
+`opening_rows_ss_ff`), nor has the whole sign-off been run on this change. At ss the open
+lines' drift, 17.1 uV/us, meets its 20 uV/us by 14% of the limit.
+
+With the lines shorted, the ring at one word runs faster at finer step ceilings, by about 0.2%
+at 10 ps against 31 ps (`step_ceiling_frequency`): truncation, which reltol does not change.
+Each closed run therefore takes its word from a shorted open-loop run at its own ceiling and
+setting.
