@@ -161,12 +161,12 @@ the bench's own functions while its other runs were still going):
 | Corner | Drift, open loop, nf - itune and pf - pd (uV/us) | Step (ppm) | 31 ps, 640 MHz: before, largest after (UI) | 20 ps: ratio, before, largest after (UI); nf, pf drift (uV/us) |
 |---|---|---|---|---|
 | tt | +11.7, +9.4 | -125 | 0.006, 0.018 | 16 (640 MHz), 0.013, 0.007; +10, -4 |
-| ss | +17.1, +16.5 | -39 | 0.017, 0.013 | 18 (720 MHz), not yet read |
+| ss | +17.1, +16.5 | -39 | 0.017, 0.013 | 18 (720 MHz), 0.035, 0.014; +11, -1 |
 | ff | +12.5, +5.3 | -284 | not yet read | 13 (520 MHz), not yet read |
 
 ## Left open
 
-The closed runs at ss (20 ps) and ff have not yet been read at reltol 1e-6 (pending,
+The closed runs at ff have not yet been read at reltol 1e-6 (pending,
 `opening_rows_ss_ff`), nor has the whole sign-off been run on this change. At ss the open
 lines' drift, 17.1 uV/us, meets its 20 uV/us by 14% of the limit.
 
