@@ -517,7 +517,7 @@ def main():
             found_edge = pool.submit(preset, edge_corner, n_edge)
             found = preset(corner, N_DIV)
             found_edge = found_edge.result()
-    setting = "reltol 1e-6, trtol 7000"
+    setting = ", ".join(option.removeprefix("option ").replace("=", " ") for option in OPEN_LINES_OPTIONS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         # the second run's shorted and closed runs go beside the first's, and at tt the opened run
         # at the default setting
