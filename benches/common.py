@@ -137,6 +137,9 @@ def check_startup():
 # processors (.ci/run) the other benches start theirs at this lower priority, so that those chains
 # are not stretched by them; those two benches set 0. With nothing else running it changes nothing.
 NICENESS = 10
+# Runs that wait for memory queue by this rank, then in the order they asked (memory): the opening
+# bench, whose chain ended the sign-off runs of 95c4469 and 06795f6, sets 0, the loop bench 1.
+QUEUE_RANK = 10
 
 
 def run_ngspice(deck, workdir, name="run"):
@@ -152,7 +155,17 @@ def run_ngspice(deck, workdir, name="run"):
     command = ["ngspice", "-b", deck_path.name]
     if NICENESS:
         command = ["nice", "-n", str(int(NICENESS)), *command]
-    proc = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    import memory  # it takes BenchError and PDK_ROOT from here
+
+    try:
+        need = memory.estimate_mb(memory.kit_devices(deck, workdir))
+    except BenchError as exc:
+        # ngspice judges the deck itself; unknown memory only means no other run goes beside it
+        need = math.inf
+        print(f"  {deck_path}: memory not estimated ({exc}); it runs with no other ngspice run beside it",
+              flush=True)
+    with memory.admitted(need, rank=QUEUE_RANK):
+        proc = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     log_path.write_text(out)
     if proc.returncode != 0:

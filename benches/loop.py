@@ -747,6 +747,7 @@ def main():
     common.report_cpu_time("loop")
     # this bench's runs are the sign-off's longest chain, so they keep the normal priority (common)
     common.NICENESS = 0
+    common.QUEUE_RANK = 1
     corner = Corner("loop")
     started = time.time()
     print(f"loop bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, N = {N_DIV}")

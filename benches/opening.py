@@ -498,6 +498,7 @@ def main():
     common.report_cpu_time("opening")
     # this bench's runs are the sign-off's longest chain, so they keep the normal priority (common)
     common.NICENESS = 0
+    common.QUEUE_RANK = 0
     corner = Corner("opening")
     started = time.time()
     n_edge = edge_ratio(corner)

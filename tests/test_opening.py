@@ -199,6 +199,7 @@ def fake_bench(monkeypatch, process):
     monkeypatch.setattr(opening.common, "report_cpu_time", lambda bench: None)
     # main sets the priority of its runs; restored after the test
     monkeypatch.setattr(opening.common, "NICENESS", 10)
+    monkeypatch.setattr(opening.common, "QUEUE_RANK", 10)
     monkeypatch.setattr(sys, "argv", ["opening.py"])
 
     def preset(corner, n_div=16):
@@ -251,6 +252,8 @@ def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
     assert re.search(r"\nline_drift_uv_us = 5\.00", out) and "line_drift_default" not in out
     # the sign-off's longest chain runs at the normal priority
     assert opening.common.NICENESS == 0
+    # and its runs queue first for memory
+    assert opening.common.QUEUE_RANK == 0
 
 
 def test_bench_at_tt_runs_one_preset_and_the_default_drift(monkeypatch, capsys):
