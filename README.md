@@ -96,9 +96,11 @@ job; the loop note (CPU time of each bench) gives each bench's time in the run o
 each changed bench's time beside its earlier version, and `signoff/pending` lists the sign-off's
 work budget (`ci_work_budget`), which is not met. The opening bench now reads every figure with
 the lines open at reltol 1e-6; at tt beside its version of 5356afb in one job it took 1.23 of that
-version's CPU time (13419 against 10921 s). No whole sign-off run has been made since: on the
-machine of 26 December 2026, whose ngspice took 1.8 to 3.2 times as long a step, one would have passed the
-120-minute limit (pending).
+version's CPU time (13419 against 10921 s). A fresh-clone run of `.ci/run` with that bench and
+with each ngspice run admitted by memory (the sign-off memory failure note) was stopped after 45
+minutes on 26 December 2026: on that machine the whole top level took 92 ms a step alone at ff
+and 156 to 177 ms beside the sign-off's other runs, so the opening bench's 20 ps chain alone
+would pass the 120-minute limit (pending, `ci_work_budget`).
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band

@@ -22,7 +22,7 @@ nothing runs and none is queued before it. The opening bench's runs, whose chain
 sign-off runs of 95c4469 and 06795f6, queue first, then the loop bench's, then the others',
 each rank in the order its runs asked. A run's figures do not depend on when it starts.
 
-In the sign-off run of b04e7c4 (`.ci/run` in a fresh clone, 26 December 2026) 21 to 32
+In a sign-off run of these benches (`.ci/run` in a fresh clone, 26 December 2026) 21 to 32
 ngspice runs went at once, with up to 12 waiting; the machine's available memory stayed at
 5.5 GB or more and the kernel ended no run. That run was stopped after 45 minutes, since its
 opening bench could not end within the 120-minute limit (the sign-off's work, `ci_work_budget`
