@@ -155,20 +155,22 @@ The step as the lines open read -125 ppm at tt, against -37 ppm at the default s
 sign-off run of 06795f6.
 
 The same bench (as of dfa322b) at every corner, `signoff sim`, schematic, 26 December 2026
-(tt in the run above; ss and ff in a second run, whose figures were read from its waves with
-the bench's own functions while its other runs were still going):
+(tt in the run above; ss and ff's open loop in a second run, whose figures were read from its
+waves with the bench's own functions while its other runs were still going; ff's closed runs in
+a third run of the bench as of 4aa826c, alone, which also read ff's open loop as before):
 
 | Corner | Drift, open loop, nf - itune and pf - pd (uV/us) | Step (ppm) | 31 ps, 640 MHz: before, largest after (UI) | 20 ps: ratio, before, largest after (UI); nf, pf drift (uV/us) |
 |---|---|---|---|---|
 | tt | +11.7, +9.4 | -125 | 0.006, 0.018 | 16 (640 MHz), 0.013, 0.007; +10, -4 |
 | ss | +17.1, +16.5 | -39 | 0.017, 0.013 | 18 (720 MHz), 0.035, 0.014; +11, -1 |
-| ff | +12.5, +5.3 | -284 | not yet read | 13 (520 MHz), not yet read |
+| ff | +12.5, +5.3 | -284 | 0.004, 0.019 | 13 (520 MHz), 0.001, 0.017; +4, -6 |
 
 ## Left open
 
-The closed runs at ff have not yet been read at reltol 1e-6 (pending,
-`opening_rows_ss_ff`), nor has the whole sign-off been run on this change. At ss the open
-lines' drift, 17.1 uV/us, meets its 20 uV/us by 14% of the limit.
+The whole sign-off has not ended on this change: on the machine of 26 December 2026 the
+opening bench alone took 106 minutes at ff (6382 s; 13739 s of CPU), and the sign-off's
+120-minute limit is not met (pending, `ci_work_budget`). At ss the open lines' drift,
+17.1 uV/us, meets its 20 uV/us by 14% of the limit.
 
 With the lines shorted, the ring at one word runs faster at finer step ceilings, by about 0.2%
 at 10 ps against 31 ps (`step_ceiling_frequency`): truncation, which reltol does not change.
