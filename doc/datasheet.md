@@ -109,7 +109,7 @@ Printed beside the rows, from the same run:
 | Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.88 | 5.29 | 6.25 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks placed by the bias run's slopes) and `.noise` of one stage at 96 bias points over its cycle; 0.80 of a dense reference at ss (pending) |
 | Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.94 | 2.66 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
 | Jitter of the pump and Rp behind the loop (ps rms) | 1.64 | 2.16 | 1.24 | model bench, the same estimate |
-| The ring's step as the lines open, pump parked (ppm) | -125 | -39 | -284 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), whole top level on transistors (schematic), against a run that stays shorted (which wanders by -33, -29 and +61 ppm between its own windows); the model bench read -82, -62 and -189 ppm on the ring and tuning blocks at its lock point in the sign-off run, at the default reltol, and opens its loop model's lines with it; its pair now runs at reltol 1e-6 and has not been read there (pending) |
+| The ring's step as the lines open, pump parked (ppm) | -125 | -39 | -284 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), whole top level on transistors (schematic), against a run that stays shorted (which wanders by -33, -29 and +61 ppm between its own windows); the model bench read -82, -62 and -189 ppm on the ring and tuning blocks at its lock point in the sign-off run, at the default reltol, and opens its loop model's lines with it; its pair at reltol 1e-6 read -161.5 ppm at tt (`signoff sim` of the model bench as of 4aa826c, 26 December 2026), where every model row printed here read as before but the 13-bit tone (-73.5 dBc); ss and ff not yet read there (pending) |
 | The lines' drift once open at the default reltol 1e-3 (uV/us) | 77.9 |  |  | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), the same open-loop run at tt |
 | Largest DAC-modulator tone, 13-bit word (dBc) | -73.4 | -73.0 | -73.6 | model bench, 8192 locked cycles a lock level, Hann window: the record now holds the loop's answer to the lines' opening step as it drains through the filters, which the tone search reads (-92.2, -91.5 and -93.6 dBc in the run of afc7e34, before the model took the step; pending); -70.9 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |

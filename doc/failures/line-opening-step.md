@@ -132,7 +132,8 @@ default puts them and the run costs about the same.
 No circuit changes. Every transistor run that reads a figure with the lines open, and each
 shorted run it is read against or takes its word from, runs at reltol 1e-6 and trtol 7000: the
 opening bench's open-loop pair and both its closed runs with their word runs, and the model
-bench's opening pair (not yet run at it; pending, `model_opening_converged`). The runs whose
+bench's opening pair (run at it at tt alone so far: -161.5 ppm, against -82 at the default
+reltol; pending, `model_opening_converged`). The runs whose
 lines stay shorted keep their settings. The model and the logic bench carry no drift of the
 lines.
 
