@@ -227,14 +227,13 @@ def _locked(path):
             entries = [entry for entry in parse_ledger(text, path) if alive(entry[2])]
             box = [entries]
             yield box
-            temporary = Path(f"{path}.{os.getpid()}.{threading.get_ident()}")
-            temporary.write_text(ledger_text(box[0]))
-            temporary.replace(path)
+            # a poll that starts nothing and finds no ended process leaves the file as it was
+            if ledger_text(box[0]) != text:
+                temporary = Path(f"{path}.{os.getpid()}.{threading.get_ident()}")
+                temporary.write_text(ledger_text(box[0]))
+                temporary.replace(path)
         finally:
             fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-_sequence = threading.Lock()
 
 
 @contextmanager
@@ -244,7 +243,8 @@ def admitted(mb, rank=0, path=None, budget=None, poll=POLL_SECONDS):
     path = LEDGER if path is None else path
     budget = read_budget() if budget is None else budget
     pid = os.getpid()
-    with _sequence, _locked(path) as box:
+    # each _locked opens the lock file anew, so its flock excludes this process's other threads too
+    with _locked(path) as box:
         seq = max([entry[1] for entry in box[0]], default=0) + 1
         box[0].append((int(rank), seq, pid, "wait", float(mb)))
     try:
