@@ -8,7 +8,7 @@ LOGIC := rtl/rentrack_integral.sv rtl/rentrack_band_search.sv rtl/rentrack_drift
 	rtl/rentrack_lock_detect.sv rtl/rentrack_line_control.sv rtl/rentrack_sequencer.sv rtl/rentrack_logic.sv
 RTL := rtl/rentrack_integral.sv rtl/rentrack_lock_detect.sv rtl/rentrack_line_control.sv rtl/rentrack_loop_logic.sv
 
-.PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings isf-reference opening-sweep signoff sim test sizing clean
+.PHONY: all venv build rtl synth loop settling slice ring divider fvc bias crossings isf-reference opening-sweep opening-closed signoff sim test sizing clean
 
 all: build
 
@@ -82,6 +82,13 @@ crossings: venv
 isf-reference: venv
 	-PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml isf_reference --corner $(CORNER) --out build/isf_reference -j $(JOBS)
 	grep -h "against the dense reference" build/isf_reference/spec/isf_reference/*/command.log
+
+# The opening bench with its two closed runs through the opening, at every corner, outside CI;
+# the results, failures too, are written in the line opening failure note.
+OPENING_CORNERS ?= tt,ss,ff
+opening-closed: venv
+	-PATH=$(VENV)/bin:$$PATH signoff sim signoff/rentrack.toml opening_closed --corner $(OPENING_CORNERS) --out build/opening_closed -j $(JOBS)
+	grep -H "^[a-z_]* = " build/opening_closed/spec/opening_closed/*/command.log
 
 # The opening bench's closed run under each simulator setting of its SWEEP, outside CI; the
 # results are written in the line opening failure note.

@@ -2,23 +2,27 @@
 block on transistors.
 
 In lock the logic drops line_short on a reference falling edge, which opens the ring's two
-bias-line filters and puts R_f in the fine current's path. Three runs of the whole top level at
-the corner, at 640 MHz:
+bias-line filters and puts R_f in the fine current's path. Runs of the whole top level at the
+corner, at 640 MHz, open loop with the pump parked (pd_en low):
 
-- open loop, pump parked (pd_en low), line_short falling at 100 ns: the ring's step;
-- the same with line_short held high: what the ring moves by itself over the same window;
-- closed loop: the DAC word held at the level the open loop gives for 640 MHz, the divider
-  released and the pump enabled as the logic steps them, line_short high while the proportional
-  path settles and low on a reference falling edge; the largest phase error over the 20
-  reference cycles after the opening is the row;
+- line_short falling at 100 ns: the ring's step, and the lines' drift once open;
+- line_short held high: what the ring moves by itself over the same window, and the DAC word at
+  which the ring reaches 640 MHz with the lines shorted;
 
-and a second closed run at the corner's end of the range at a 20 ps step ceiling, with its word
-from a shorted run at that ceiling. Every run reads under common.OPEN_LINES_OPTIONS, at reltol
-1e-6; the opened open-loop run also gives the lines' drift after the opening, and at tt the
-same run at the default setting gives it beside.
+and at tt the opened run again at the simulator's default setting, for its drift beside.
 
-The integral path is held: over 20 cycles with the lines open its 1/16 LSB a cycle reaches the
-ring only through their fast share, a few ppm.
+With --closed (make opening-closed, outside the sign-off) the bench also runs two closed runs:
+the DAC word held at the level the open loop gives, the divider released and the pump enabled
+as the logic steps them, line_short high while the proportional path settles and low on a
+reference falling edge; the largest phase error over the 20 reference cycles after the opening
+is the figure. The first is at 640 MHz at the 31 ps step ceiling, the second at the corner's end
+of the range at a 20 ps ceiling, with its word from a shorted run at that ceiling. Each closed
+run takes 3000 to 4700 s of CPU on the whole top level, and the two chains of word and closed run
+are longer than the sign-off's 120 minutes allow on a machine of 2 GHz processors.
+
+Every run reads under common.OPEN_LINES_OPTIONS, at reltol 1e-6. The integral path is held: over
+20 cycles with the lines open its 1/16 LSB a cycle reaches the ring only through their fast
+share, a few ppm.
 """
 import copy
 import sys
@@ -494,21 +498,24 @@ def main():
     parser = bench_parser("opening")
     parser.add_argument("--sweep", action="store_true",
                         help="only the closed run at the corner's own ratio under each simulator setting of SWEEP")
+    parser.add_argument("--closed", action="store_true",
+                        help="the open-loop runs and both closed runs (make opening-closed)")
     args = parser.parse_args()
     common.report_cpu_time("opening")
-    # this bench's runs are the sign-off's longest chain, so they keep the normal priority (common)
+    # its whole-top runs are among the sign-off's longest single runs, so they keep the normal
+    # priority and queue first for memory (common)
     common.NICENESS = 0
     common.QUEUE_RANK = 0
     corner = Corner("opening")
     started = time.time()
     n_edge = edge_ratio(corner)
     print(f"opening bench at {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, N = {N_DIV}"
-          f" and {n_edge}")
+          + (f" and {n_edge}" if args.closed or args.sweep else ""))
     if args.sweep:
         sweep(corner)
         print(f"  wall time {time.time() - started:.0f} s")
         return
-    if n_edge == N_DIV:
+    if not args.closed or n_edge == N_DIV:
         found = found_edge = preset(corner, N_DIV)
     else:
         # side by side, the second preset's ring bench runs in worker folders of its own
@@ -522,7 +529,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         # the second run's shorted and closed runs go beside the first's, and at tt the opened run
         # at the default setting
-        edge = pool.submit(edge_chain, corner, n_edge, found_edge)
+        edge = pool.submit(edge_chain, corner, n_edge, found_edge) if args.closed else None
         default = pool.submit(default_drift, corner, found) if corner.process == DEFAULT_DRIFT_PROCESS else None
         word, (step, moved), slopes = lock_word(corner, N_DIV, found, True)
         emit("opening.step_ppm", step, f"open loop on transistors: line_short falling at 100 ns against held "
@@ -533,16 +540,19 @@ def main():
             default = default.result()
             emit("opening.line_drift_default_uv_us", largest_drift(default),
                  f"the same run at the default reltol 1e-3 and trtol 7: {drift_text(default)}")
-        closed = closed_run(corner, "closed", word, options=OPEN_LINES_OPTIONS)
-        edge = edge.result()
-    emit("opening.error_before_ui", closed["before"], f"closed loop on transistors at 640 MHz, "
-         f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {BEFORE_CYCLES} reference cycles before line_short falls")
-    emit("opening.phase_error_ui", closed["after"], f"closed loop on transistors at 640 MHz, "
-         f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after line_short falls, "
-         f"against {LOCK_UI} UI")
-    emit("opening.edge_error_ui", edge["after"], f"closed loop on transistors at {n_edge * F_REF / 1e6:.0f} "
-         f"MHz, {FINE_STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after "
-         f"line_short falls, against {LOCK_UI} UI")
+        if args.closed:
+            closed = closed_run(corner, "closed", word, options=OPEN_LINES_OPTIONS)
+            edge = edge.result()
+    if args.closed:
+        emit("opening.error_before_ui", closed["before"], f"closed loop on transistors at 640 MHz, "
+             f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {BEFORE_CYCLES} reference cycles before line_short "
+             f"falls")
+        emit("opening.phase_error_ui", closed["after"], f"closed loop on transistors at 640 MHz, "
+             f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after line_short "
+             f"falls, against {LOCK_UI} UI")
+        emit("opening.edge_error_ui", edge["after"], f"closed loop on transistors at {n_edge * F_REF / 1e6:.0f} "
+             f"MHz, {FINE_STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after "
+             f"line_short falls, against {LOCK_UI} UI")
     print(f"  wall time {time.time() - started:.0f} s")
 
 

@@ -190,7 +190,7 @@ def test_line_drift_fails_without_ring_edges_or_a_line():
         opening.line_drift({k: v for k, v in data.items() if k != "pd"}, VDD)
 
 
-def fake_bench(monkeypatch, process):
+def fake_bench(monkeypatch, process, *flags):
     """The bench's main with its simulations replaced: records what each run was asked for."""
     calls = []
     corner = type("C", (), {"name": process, "process": process, "vdd": VDD, "temp": 27.0, "dir": Path("/nowhere"),
@@ -200,7 +200,7 @@ def fake_bench(monkeypatch, process):
     # main sets the priority of its runs; restored after the test
     monkeypatch.setattr(opening.common, "NICENESS", 10)
     monkeypatch.setattr(opening.common, "QUEUE_RANK", 10)
-    monkeypatch.setattr(sys, "argv", ["opening.py"])
+    monkeypatch.setattr(sys, "argv", ["opening.py", *flags])
 
     def preset(corner, n_div=16):
         calls.append(("preset", n_div, corner.dir))
@@ -229,7 +229,7 @@ CONVERGED = ("option reltol=1e-6", "option trtol=7000")
 
 
 def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
-    calls = fake_bench(monkeypatch, "ss")
+    calls = fake_bench(monkeypatch, "ss", "--closed")
     opening.main()
     out = capsys.readouterr().out
     # the presets come before any run, the second in folders of its own
@@ -257,7 +257,7 @@ def test_bench_runs_both_closed_runs_with_their_own_words(monkeypatch, capsys):
 
 
 def test_bench_at_tt_runs_one_preset_and_the_default_drift(monkeypatch, capsys):
-    calls = fake_bench(monkeypatch, "tt")
+    calls = fake_bench(monkeypatch, "tt", "--closed")
     opening.main()
     out = capsys.readouterr().out
     assert [call for call in calls if call[0] == "preset"] == [("preset", 16, Path("/nowhere"))]
@@ -267,3 +267,28 @@ def test_bench_at_tt_runs_one_preset_and_the_default_drift(monkeypatch, capsys):
     opens = {call[1]: call for call in calls if call[0] == "open"}
     assert opens["opened at the default setting"][2:] == (16, opening.STEP, 400e-9, ())
     assert re.search(r"\nline_drift_uv_us = 5\.00", out) and re.search(r"\nline_drift_default_uv_us = 60\.0", out)
+
+
+def test_bench_in_the_sign_off_runs_the_open_loop_pair_alone(monkeypatch, capsys):
+    calls = fake_bench(monkeypatch, "ff")
+    opening.main()
+    out = capsys.readouterr().out
+    # one preset, at 640 MHz, and no closed run
+    assert [call for call in calls if call[0] == "preset"] == [("preset", 16, Path("/nowhere"))]
+    assert not [call for call in calls if call[0] == "closed"]
+    opens = {call[1]: call for call in calls if call[0] == "open"}
+    assert sorted(opens) == ["opened", "shorted"]
+    assert opens["shorted"][2:] == (16, opening.STEP, 300e-9, CONVERGED)
+    assert opens["opened"][2:] == (16, opening.STEP, 400e-9, CONVERGED)
+    assert "\nstep_ppm = 200" in out and re.search(r"\nline_drift_uv_us = 5\.00", out)
+    assert "phase_error_ui" not in out and "edge_error_ui" not in out and "line_drift_default" not in out
+    assert opening.common.NICENESS == 0 and opening.common.QUEUE_RANK == 0
+
+
+def test_bench_in_the_sign_off_at_tt_adds_the_default_drift(monkeypatch, capsys):
+    calls = fake_bench(monkeypatch, "tt")
+    opening.main()
+    out = capsys.readouterr().out
+    opens = {call[1]: call for call in calls if call[0] == "open"}
+    assert sorted(opens) == ["opened", "opened at the default setting", "shorted"]
+    assert re.search(r"\nline_drift_default_uv_us = 60\.0", out) and "edge_error_ui" not in out
