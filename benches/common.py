@@ -133,9 +133,10 @@ def check_startup():
         raise BenchError(f"{path} lacks the kit's start-up settings {'; '.join(missing)} (from {KIT_SPINIT}); {hint}")
 
 
-# The opening and loop benches' simulations are the sign-off's longest chains. With more runs than
-# processors (.ci/run) the other benches start theirs at this lower priority, so that those chains
-# are not stretched by them; those two benches set 0. With nothing else running it changes nothing.
+# The opening and loop benches' simulations of the whole top level are the sign-off's longest single
+# runs. With more runs than processors (.ci/run) the other benches start theirs at this lower
+# priority, so that those runs are not stretched by them; those two benches set 0. With nothing else
+# running it changes nothing.
 NICENESS = 10
 # Runs that wait for memory queue by this rank, then in the order they asked (memory): the opening
 # bench, whose chain ended the sign-off runs of 95c4469 and 06795f6, sets 0, the loop bench 1.

@@ -8,7 +8,7 @@ netlists and its sign-off run (R13 to R26), and the redesigned ring and bias fro
 sign-off's work from a ``.noise`` run of the ring's lines and the sign-off's times (R33 to
 R37), the lock sequence from the model run in the logic's own sequence (R38 to R41), the
 loop gain in lock from the model bench's line fit (R43), the lines' opening from a transistor run of
-the running loop (R45) and from the same run at finer step ceilings (R48). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
+the running loop (R45) and from the same run at finer step ceilings (R48), and the sign-off's time from its stopped run (R49). P1 was found in the project's own sign-off waveforms, P2 in the redesigned fine input's
 runs, P3 in the model with the logic's lock detector, P4 and P5 in probes of the ring
 bench's deck after the line filters, P6 in a probe of the bias bench's wake, and P7 in the
 jitter estimate's first run. Each row gives the failing case, its severity, the fix taken and
@@ -572,7 +572,8 @@ is listed in ``signoff/pending``.
        crossed R_f, and half-size dummies left charge.
      - lock error past 0.05 UI at ff
      - R_f never shorted; dummies sized to the shorts.
-     - ``line_opening`` row (opening bench).
+     - ``phase_error_ui`` of ``make opening-closed`` (opening bench), outside the sign-off
+       (pending, ``opening_closed_runs``).
    * - R46
      - The relock row gave 0.40 us, the sequencer's loop enable, as the model starts at 0 UI;
        a transistor wake at tt and ff slips one reference cycle first.
@@ -589,4 +590,11 @@ is listed in ``signoff/pending``.
      - The transistor loop walked off once the lines opened, at 20 and 10 ps.
      - lock row unproven
      - The Newton tolerance's charge on the floating lines: runs with them open use reltol 1e-6.
-     - ``line_drift`` beside ``line_drift_default``; ``line_opening_edge`` (opening bench).
+     - ``line_drift`` beside ``line_drift_default`` (opening bench); ``edge_error_ui``
+       of ``make opening-closed``.
+   * - R49
+     - Each chain of a word run and a closed run through the opening took 4000 to 5820 s alone
+       on the whole top level, so the sign-off did not end within 120 minutes.
+     - sign-off does not end
+     - The sign-off runs the open-loop pair alone; the closed runs run outside it.
+     - ``make opening-closed`` at tt, ss and ff; pending, ``opening_closed_runs``.

@@ -24,7 +24,7 @@ ref ─►[refbuf]─┬──────────────────�
 ## Results
 
 The figures below come from one `signoff run` of every bench at tt, ss and ff in a fresh
-clone (`.ci/run` of 06795f6, 25 December 2026: the sign-off run), except where a row names another run.
+clone (`.ci/run` of 8a72b06, 26 December 2026: the sign-off run), except where a row names another run.
 "Schematic" means hand-written SPICE with junction areas and estimated wire loads; nothing is
 extracted yet. `signoff/pending` lists every unmet row with its reason.
 
@@ -65,9 +65,9 @@ The project's own design rows, from the same run:
 | Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 7.4 | 7.8 | 2.8 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (105.5, 109.1 and 94.7%), 0.248 to 0.258, 0.221 to 0.244 and 0.233 to 0.244 |
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
 | Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
-| The lines' drift once open, open loop at 640 MHz (<= 20 uV/us) | 11.7 | 17.1 | 12.5 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026; ff again, the same figure, in the bench's own run as of 4aa826c): the whole top level on transistors (schematic), pump parked, 31 ps step ceiling, the larger of nf - itune and pf - pd from 75 to 275 ns after line_short falls; ss read from the first run's open-loop waves with the bench's own functions while its closed runs were still going |
-| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | opening bench, the same runs (ss read from its closed run's waves with the bench's own functions while the rest was still going; ff from the run as of 4aa826c): the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
-| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.007 | 0.014 | 0.017 | opening bench, the same runs, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps (errors before the opening 0.013, 0.035 and 0.001 UI; ss read from its waves with the bench's own functions) |
+| The lines' drift once open, open loop at 640 MHz (<= 20 uV/us) | 11.7 | 17.1 | 12.5 | opening bench: the whole top level on transistors (schematic), pump parked, 31 ps step ceiling, the larger of nf - itune and pf - pd from 75 to 275 ns after line_short falls |
+| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | outside the sign-off, whose 120 minutes can't hold these closed runs (pending, `opening_closed_runs`): `signoff sim` of the opening bench as of dfa322b with its closed runs (what `make opening-closed` runs), 26 December 2026, ff in the bench's run as of 4aa826c, ss read from its closed run's waves with the bench's own functions while the rest was still going: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
+| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.007 | 0.014 | 0.017 | outside the sign-off, the same runs, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps (errors before the opening 0.013, 0.035 and 0.001 UI; ss read from its waves with the bench's own functions) |
 | Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
 
 With the lines open, the rows are read at reltol 1e-6 (trtol 7000), because the lines keep their
@@ -80,28 +80,24 @@ Printed beside the rows, from the same run:
 | Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.88 | 5.29 | 6.25 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks placed by the bias run's slopes) and `.noise` of one stage at 96 bias points over its cycle; 0.80 of a dense reference at ss (pending) |
 | Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.94 | 2.66 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
 | Jitter of the pump and Rp behind the loop (ps rms) | 1.64 | 2.16 | 1.24 | model bench, the same estimate |
-| The ring's step as the lines open, pump parked (ppm) | -125 | -39 | -284 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), whole top level on transistors (schematic), against a run that stays shorted (which wanders by -33, -29 and +61 ppm between its own windows); the model bench read -82, -62 and -189 ppm on the ring and tuning blocks at its lock point in the sign-off run, at the default reltol, and opens its loop model's lines with it; its pair at reltol 1e-6 read -161.5 ppm at tt (`signoff sim` of the model bench as of 4aa826c, 26 December 2026), where every model row printed here read as before but the 13-bit tone (-73.5 dBc); ss and ff not yet read there (pending) |
-| The lines' drift once open at the default reltol 1e-3 (uV/us) | 77.9 |  |  | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), the same open-loop run at tt |
-| Largest DAC-modulator tone, 13-bit word (dBc) | -73.4 | -73.0 | -73.6 | model bench, 8192 locked cycles a lock level, Hann window: the record now holds the loop's answer to the lines' opening step as it drains through the filters, which the tone search reads (-92.2, -91.5 and -93.6 dBc in the run of afc7e34, before the model took the step; pending); -70.9 dBc at tt with the first cut's 10-bit word |
+| The ring's step as the lines open, pump parked (ppm) | -125 | -39 | -284 | opening bench, whole top level on transistors (schematic), against a run that stays shorted (which wanders by -33, -29 and +61 ppm between its own windows); the model bench's pair on the ring and tuning blocks at its lock point read -161.5, -66.9 and -230.3 ppm, and its loop model opens its lines with that step |
+| The lines' drift once open at the default reltol 1e-3 (uV/us) | 77.9 |  |  | opening bench, the same open-loop run at tt |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -73.5 | -73.1 | -73.6 | model bench, 8192 locked cycles a lock level, Hann window: the record now holds the loop's answer to the lines' opening step as it drains through the filters, which the tone search reads (-92.2, -91.5 and -93.6 dBc in the run of afc7e34, before the model took the step; pending); -70.9 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 
-CI (`.ci/run` of 06795f6 in a fresh clone with an empty HOME, 8 processors) took 82 minutes
-(4913 s wall) and 31443 s of user and system time on 25 December 2026, with one other ngspice
-run beside it: SIGNOFF OPEN with every failing row on the pending list, and 900 tests passed.
-The opening bench, now with its second closed run at 20 ps, took 5297 to 6647 s of CPU a corner
-and ended the run; the model bench took 1823 to 1986 s a corner, the loop bench 1130 to 1508 s
-and the logic bench 587 s. CPU time compares across machines only as a ratio of runs in one
-job; the loop note (CPU time of each bench) gives each bench's time in the run of 237d86b and
-each changed bench's time beside its earlier version, and `signoff/pending` lists the sign-off's
-work budget (`ci_work_budget`), which is not met. The opening bench now reads every figure with
-the lines open at reltol 1e-6; at tt beside its version of 5356afb in one job it took 1.23 of that
-version's CPU time (13419 against 10921 s). A fresh-clone run of `.ci/run` with that bench and
-with each ngspice run admitted by memory (the sign-off memory failure note) was stopped after 45
-minutes on 26 December 2026: on that machine the whole top level took 93 to 114 ms a step with
-only the bench's own runs beside and 156 to 177 ms beside the sign-off's other runs, and the
-opening bench alone at ff took 106 minutes (6382 s, 13739 s of CPU), so no sign-off run there
-can end within the 120-minute limit (pending, `ci_work_budget`).
+CI (`.ci/run` of 8a72b06 in a fresh clone with an empty HOME, 8 processors at 2.0 GHz) took 92
+minutes (5519 s wall) and 36390 s of user and system time on 26 December 2026, with no other
+simulation beside it: SIGNOFF OPEN with every failing row on the pending list, and 919 tests
+passed. The model bench, whose runs start at a lower priority than the opening and loop
+benches', ended the run (5111 to 5308 s of wall, 3035 to 3331 s of CPU a corner); the opening
+bench took 2529 to 4118 s of CPU a corner, the loop bench 2271 to 2581 s, the logic bench 1346 s
+and the flow 1355 s. The opening bench's closed runs are not in the sign-off: each chain of a
+word run and a closed run of the whole top level took more than an hour alone on this machine
+(the opening chain failure note; pending, `opening_closed_runs`). CPU time compares across
+machines only as a ratio of runs in one job; the loop note (CPU time of each bench) gives each
+bench's time in the run of 237d86b and each changed bench's time beside its earlier version, and
+`signoff/pending` lists the sign-off's work budget (`ci_work_budget`), which is not met.
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band
@@ -129,8 +125,8 @@ current crosses a channel R_f, biased by its twin at the diodes' density, into t
 drives a fine tail in each stage, so the proportional path keeps its gain at every corner
 (the ring's bias-line failure note). R_f is never shorted, so the standing fine current crosses
 it before the lines open as after, and opening them moves the ring only by the shorts' charge,
-which dummies sized to the shorts take back (the line opening failure note); at tt the transistor
-loop holds lock through the opening at both step ceilings. The model bench reads the lines' jitter share at
+which dummies sized to the shorts take back (the line opening failure note); the transistor loop
+holds lock through the opening at both step ceilings at every corner (`make opening-closed`). The model bench reads the lines' jitter share at
 1.64 ps at tt, an estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
 mostly their tails' noise), with every source's share printed and plotted by the model bench.
 The logic opens those filters on its lock flag, which needs exact divider counts and a
@@ -153,7 +149,8 @@ and `make bias` run one bench the same way (`CORNER=ss` picks the corner, `SAMPL
 leaves out the FVC's mismatch samples); `make sim BENCH=pd` runs any other bench; `make
 sizing` rebuilds the gm/ID and delay tables at tt, ss and ff; and `make slice` times a
 50 ns slice of the whole transistor loop; `make settling` runs the loop's settling run
-alone; `make opening-sweep` runs the opening bench's closed run under several step ceilings
+alone; `make opening-closed` runs the opening bench with its two closed runs through the
+opening at every corner, outside CI (its figures in the line opening failure note); `make opening-sweep` runs the opening bench's closed run under several step ceilings
 and tolerances (results in the line opening failure note); `make crossings` runs the bias, ring and divider
 at the corner crossings of `benches/crossings.toml` (results in `doc/crossings.md`). A bench started by hand stops and names these
 commands: ngspice runs only under signoff, which gives it the kit's start-up settings

@@ -54,7 +54,7 @@ unless a corner is named.
 
 ## Results against the specification
 
-Figures from the sign-off run of 06795f6 in a fresh clone (`.ci/run`, 25 December 2026), at the corner
+Figures from the sign-off run of 8a72b06 in a fresh clone (`.ci/run`, 26 December 2026), at the corner
 named. `signoff/pending` lists every unmet row with its reason.
 
 | Row (limit) | tt | ss | ff | Run |
@@ -94,9 +94,9 @@ The project's own design rows, from the same run:
 | Loop gain in lock within 15% of its design value 0.24 at every lock point (%) | 7.4 | 7.8 | 2.8 | model bench, model fitted to schematic blocks: K times the lines' fast share and the fine path (105.5, 109.1 and 94.7%), 0.248 to 0.258, 0.221 to 0.244 and 0.233 to 0.244 |
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
 | Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
-| The lines' drift once open, open loop at 640 MHz (<= 20 uV/us) | 11.7 | 17.1 | 12.5 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026; ff again, the same figure, in the bench's own run as of 4aa826c): the whole top level on transistors (schematic), pump parked, 31 ps step ceiling, the larger of nf - itune and pf - pd from 75 to 275 ns after line_short falls; ss read from the first run's open-loop waves with the bench's own functions while its closed runs were still going |
-| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | opening bench, the same runs (ss read from its closed run's waves with the bench's own functions while the rest was still going; ff from the run as of 4aa826c): the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
-| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.007 | 0.014 | 0.017 | opening bench, the same runs, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps (errors before the opening 0.013, 0.035 and 0.001 UI; ss read from its waves with the bench's own functions) |
+| The lines' drift once open, open loop at 640 MHz (<= 20 uV/us) | 11.7 | 17.1 | 12.5 | opening bench: the whole top level on transistors (schematic), pump parked, 31 ps step ceiling, the larger of nf - itune and pf - pd from 75 to 275 ns after line_short falls |
+| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | outside the sign-off, whose 120 minutes can't hold these closed runs (pending, `opening_closed_runs`): `signoff sim` of the opening bench as of dfa322b with its closed runs (what `make opening-closed` runs), 26 December 2026, ff in the bench's run as of 4aa826c, ss read from its closed run's waves with the bench's own functions while the rest was still going: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
+| The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.007 | 0.014 | 0.017 | outside the sign-off, the same runs, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps (errors before the opening 0.013, 0.035 and 0.001 UI; ss read from its waves with the bench's own functions) |
 | Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
 
 With the lines open, the rows are read at reltol 1e-6 (trtol 7000), because the lines keep their
@@ -109,9 +109,9 @@ Printed beside the rows, from the same run:
 | Jitter of the ring's five stages behind the loop, 10 kHz to 20 MHz (ps rms) | 5.88 | 5.29 | 6.25 | model bench: an estimate from the schematic ring's impulse sensitivity (72 charge kicks placed by the bias run's slopes) and `.noise` of one stage at 96 bias points over its cycle; 0.80 of a dense reference at ss (pending) |
 | Jitter of the tuning current behind the loop, 10 kHz to 20 MHz (ps rms) | 1.94 | 2.66 | 1.41 | model bench: an estimate from `.noise` of bias, DAC and fine transconductor through the ring's open filters and the loop model |
 | Jitter of the pump and Rp behind the loop (ps rms) | 1.64 | 2.16 | 1.24 | model bench, the same estimate |
-| The ring's step as the lines open, pump parked (ppm) | -125 | -39 | -284 | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), whole top level on transistors (schematic), against a run that stays shorted (which wanders by -33, -29 and +61 ppm between its own windows); the model bench read -82, -62 and -189 ppm on the ring and tuning blocks at its lock point in the sign-off run, at the default reltol, and opens its loop model's lines with it; its pair at reltol 1e-6 read -161.5 ppm at tt (`signoff sim` of the model bench as of 4aa826c, 26 December 2026), where every model row printed here read as before but the 13-bit tone (-73.5 dBc); ss and ff not yet read there (pending) |
-| The lines' drift once open at the default reltol 1e-3 (uV/us) | 77.9 |  |  | opening bench (`signoff sim` of the bench of dfa322b, 26 December 2026), the same open-loop run at tt |
-| Largest DAC-modulator tone, 13-bit word (dBc) | -73.4 | -73.0 | -73.6 | model bench, 8192 locked cycles a lock level, Hann window: the record now holds the loop's answer to the lines' opening step as it drains through the filters, which the tone search reads (-92.2, -91.5 and -93.6 dBc in the run of afc7e34, before the model took the step; pending); -70.9 dBc at tt with the first cut's 10-bit word |
+| The ring's step as the lines open, pump parked (ppm) | -125 | -39 | -284 | opening bench, whole top level on transistors (schematic), against a run that stays shorted (which wanders by -33, -29 and +61 ppm between its own windows); the model bench's pair on the ring and tuning blocks at its lock point read -161.5, -66.9 and -230.3 ppm, and its loop model opens its lines with that step |
+| The lines' drift once open at the default reltol 1e-3 (uV/us) | 77.9 |  |  | opening bench, the same open-loop run at tt |
+| Largest DAC-modulator tone, 13-bit word (dBc) | -73.5 | -73.1 | -73.6 | model bench, 8192 locked cycles a lock level, Hann window: the record now holds the loop's answer to the lines' opening step as it drains through the filters, which the tone search reads (-92.2, -91.5 and -93.6 dBc in the run of afc7e34, before the model took the step; pending); -70.9 dBc at tt with the first cut's 10-bit word |
 | Cold start: tuning current within 0.05% after the enable (us) | 11.0 | 11.0 | 11.0 | bias bench, schematic, against the logic's 12.4 us of bias and ring waits |
 | Standby draw of bias, ring, DAC, fine transconductor and parked pump (uA) | 622 | 519 | 751 | bias bench, schematic |
 

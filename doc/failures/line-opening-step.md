@@ -132,8 +132,8 @@ default puts them and the run costs about the same.
 No circuit changes. Every transistor run that reads a figure with the lines open, and each
 shorted run it is read against or takes its word from, runs at reltol 1e-6 and trtol 7000: the
 opening bench's open-loop pair and both its closed runs with their word runs, and the model
-bench's opening pair (run at it at tt alone so far: -161.5 ppm, against -82 at the default
-reltol; pending, `model_opening_converged`). The runs whose
+bench's opening pair (-161.5, -66.9 and -230.3 ppm at tt, ss and ff in the sign-off run of
+8a72b06, against -82, -62 and -189 at the default reltol in that of 06795f6). The runs whose
 lines stay shorted keep their settings. The model and the logic bench carry no drift of the
 lines.
 
@@ -168,10 +168,11 @@ a third run of the bench as of 4aa826c, alone, which also read ff's open loop as
 
 ## Left open
 
-The whole sign-off has not ended on this change: on the machine of 26 December 2026 the
-opening bench alone took 106 minutes at ff (6382 s; 13739 s of CPU), and the sign-off's
-120-minute limit is not met (pending, `ci_work_budget`). At ss the open lines' drift,
-17.1 uV/us, meets its 20 uV/us by 14% of the limit.
+The closed runs are outside the sign-off: each chain of a word run and a closed run took more
+than an hour alone on the machine of 26 December 2026, longer than the sign-off can give it (the
+opening chain failure note). `make opening-closed` runs the bench with them at every corner;
+the table above holds its figures until that target runs again (pending, `opening_closed_runs`).
+At ss the open lines' drift, 17.1 uV/us, meets its 20 uV/us by 14% of the limit.
 
 With the lines shorted, the ring at one word runs faster at finer step ceilings, by about 0.2%
 at 10 ps against 31 ps (`step_ceiling_frequency`): truncation, which reltol does not change.

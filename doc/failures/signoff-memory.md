@@ -25,5 +25,4 @@ each rank in the order its runs asked. A run's figures do not depend on when it 
 In a sign-off run of these benches (`.ci/run` in a fresh clone, 26 December 2026) 21 to 32
 ngspice runs went at once, with up to 12 waiting; the machine's available memory stayed at
 5.5 GB or more and the kernel ended no run. That run was stopped after 45 minutes, since its
-opening bench could not end within the 120-minute limit (the sign-off's work, `ci_work_budget`
-in pending).
+opening bench could not end within the 120-minute limit (the opening chain failure note).
