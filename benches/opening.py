@@ -17,8 +17,9 @@ as the logic steps them, line_short high while the proportional path settles and
 reference falling edge; the largest phase error over the 20 reference cycles after the opening
 is the figure. The first is at 640 MHz at the 31 ps step ceiling, the second at the corner's end
 of the range at a 20 ps ceiling, with its word from a shorted run at that ceiling. Each closed
-run takes 3000 to 4700 s of CPU on the whole top level, and the two chains of word and closed run
-are longer than the sign-off's 120 minutes allow on a machine of 2 GHz processors.
+run took 2960 to 4731 s alone on the whole top level on a machine of 2 GHz processors, more than
+the sign-off can give a chain of word run and closed run beside its other work within 120 minutes
+(the opening chain failure note).
 
 Every run reads under common.OPEN_LINES_OPTIONS, at reltol 1e-6. The integral path is held: over
 20 cycles with the lines open its 1/16 LSB a cycle reaches the ring only through their fast

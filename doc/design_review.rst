@@ -597,4 +597,5 @@ is listed in ``signoff/pending``.
        on the whole top level, so the sign-off did not end within 120 minutes.
      - sign-off does not end
      - The sign-off runs the open-loop pair alone; the closed runs run outside it.
-     - ``make opening-closed`` at tt, ss and ff; pending, ``opening_closed_runs``.
+     - ``make opening-closed`` (run at tt, 26 December 2026; ss and ff in ``signoff sim`` of the
+       same closed runs); pending, ``opening_closed_runs``.

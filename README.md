@@ -66,7 +66,7 @@ The project's own design rows, from the same run:
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
 | Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
 | The lines' drift once open, open loop at 640 MHz (<= 20 uV/us) | 11.7 | 17.1 | 12.5 | opening bench: the whole top level on transistors (schematic), pump parked, 31 ps step ceiling, the larger of nf - itune and pf - pd from 75 to 275 ns after line_short falls |
-| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | outside the sign-off, whose 120 minutes can't hold these closed runs (pending, `opening_closed_runs`): `signoff sim` of the opening bench as of dfa322b with its closed runs (what `make opening-closed` runs), 26 December 2026, ff in the bench's run as of 4aa826c, ss read from its closed run's waves with the bench's own functions while the rest was still going: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
+| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | outside the sign-off, whose 120 minutes can't hold these closed runs (pending, `opening_closed_runs`): `signoff sim` of the opening bench as of dfa322b with its closed runs, 26 December 2026 (tt read again to its digits by `make opening-closed` on 8a72b06), ff in the bench's run as of 4aa826c, ss read from its closed run's waves with the bench's own functions while the rest was still going: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
 | The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.007 | 0.014 | 0.017 | outside the sign-off, the same runs, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps (errors before the opening 0.013, 0.035 and 0.001 UI; ss read from its waves with the bench's own functions) |
 | Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
 
@@ -101,13 +101,14 @@ bench's time in the run of 237d86b and each changed bench's time beside its earl
 
 The ring and bias hold the band as the die warms: the beta multiplier biases a threshold
 stage whose current falls when hot, and the ring carries more current with larger band
-capacitors. Range and overlap are met at every corner and the drift rows at tt and ff. At ss
+capacitors. Range and overlap are met at every corner, drift headroom at tt and ff, and the
+fixed-code drift at tt alone (6.87% at ff against 6%). At ss
 the lock range falls on the top bands, whose binary capacitor steps are large, and the ring's
-own slope at fixed current is twice that at tt, so drift headroom and the ramp phase rows stay
+own slope at fixed current is twice that at tt, so drift headroom and the fixed-code drift stay
 open there (see the ring's temperature failure note). A wake with valid codes closes the loop
 0.40 us after the wake: the bias core stays on in standby, the base and DAC currents keep
 flowing into the ring's diodes, so the ring's filtered bias lines stay charged, and the off
-band plates are held by a follower, so the ring is back within 0.05% in 25 to 32 ns.
+band plates are held by a follower, so the ring is back within 0.05% in 21 to 38 ns.
 
 The current that tunes the ring is quiet enough for the jitter budget's 4 ps share. Every
 source into the ring's tuning input copies a degenerated reference through a gate line
@@ -126,9 +127,10 @@ drives a fine tail in each stage, so the proportional path keeps its gain at eve
 (the ring's bias-line failure note). R_f is never shorted, so the standing fine current crosses
 it before the lines open as after, and opening them moves the ring only by the shorts' charge,
 which dummies sized to the shorts take back (the line opening failure note); the transistor loop
-holds lock through the opening at both step ceilings at every corner (`make opening-closed`). The model bench reads the lines' jitter share at
-1.64 ps at tt, an estimate. The jitter estimate reads 6.55 ps rms at tt (5.83 ps of it the ring's five stages,
-mostly their tails' noise), with every source's share printed and plotted by the model bench.
+holds lock through the opening at both step ceilings at every corner (the opening bench's
+closed runs, outside the sign-off). The model bench reads the lines' jitter share at 1.67 ps at
+tt, an estimate. The jitter estimate reads 6.62 ps rms at tt (5.88 ps of it the ring's five
+stages, mostly their tails' noise in the plotted run of 237d86b), with every source's share printed and plotted by the model bench.
 The logic opens those filters on its lock flag, which needs exact divider counts and a
 balanced early count, and the model runs the same sequence with the ring's jitter injected
 from a fixed seed, so its ramps hold lock at every corner (the lock detector failure note).

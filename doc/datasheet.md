@@ -95,7 +95,7 @@ The project's own design rows, from the same run:
 | Lock drops and slips while locked over the four ramps, with the estimated jitter (0) | 0, 0 | 0, 0 | 0, 0 | model bench, model fitted to schematic blocks: the logic's lock sequence, jitter from seed 1 |
 | Integral path's own margin at the estimated dither (>= 45 deg) and at a quarter of its gain (>= 30 deg) | 82.5, 68.3 | 81.8, 66.4 | 80.8, 63.9 | model bench, model fitted to schematic blocks: linear model with the lines' measured pole and fast share at the smallest and largest K in lock, checked against event drift sweeps |
 | The lines' drift once open, open loop at 640 MHz (<= 20 uV/us) | 11.7 | 17.1 | 12.5 | opening bench: the whole top level on transistors (schematic), pump parked, 31 ps step ceiling, the larger of nf - itune and pf - pd from 75 to 275 ns after line_short falls |
-| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | outside the sign-off, whose 120 minutes can't hold these closed runs (pending, `opening_closed_runs`): `signoff sim` of the opening bench as of dfa322b with its closed runs (what `make opening-closed` runs), 26 December 2026, ff in the bench's run as of 4aa826c, ss read from its closed run's waves with the bench's own functions while the rest was still going: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
+| Largest phase error over the 20 cycles after the lines open, 31 ps step ceiling (<= 0.05 UI) | 0.018 | 0.013 | 0.019 | outside the sign-off, whose 120 minutes can't hold these closed runs (pending, `opening_closed_runs`): `signoff sim` of the opening bench as of dfa322b with its closed runs, 26 December 2026 (tt read again to its digits by `make opening-closed` on 8a72b06), ff in the bench's run as of 4aa826c, ss read from its closed run's waves with the bench's own functions while the rest was still going: the whole top level on transistors (schematic) at 640 MHz, the DAC word at the open loop's level, line_short dropped on a reference falling edge (0.032, 0.021 and 0.072 UI in an earlier run with R_f shorted outside lock and half-size dummies) |
 | The same at the corner's end of the range, 20 ps step ceiling (<= 0.05 UI) | 0.007 | 0.014 | 0.017 | outside the sign-off, the same runs, schematic, at 640, 720 and 520 MHz with the word from a shorted run at 20 ps (errors before the opening 0.013, 0.035 and 0.001 UI; ss read from its waves with the bench's own functions) |
 | Plain resistor, capacitor and source lines in the cells besides the wire estimates (0) | 0 |  |  | passives check over every .subckt in cells/ |
 

@@ -166,6 +166,11 @@ a third run of the bench as of 4aa826c, alone, which also read ff's open loop as
 | ss | +17.1, +16.5 | -39 | 0.017, 0.013 | 18 (720 MHz), 0.035, 0.014; +11, -1 |
 | ff | +12.5, +5.3 | -284 | 0.004, 0.019 | 13 (520 MHz), 0.001, 0.017; +4, -6 |
 
+`make opening-closed` at tt (the bench of 8a72b06, which runs the closed runs only with
+`--closed`; schematic, 26 December 2026) read the tt row again to its digits: 0.006 and 0.018 UI
+at 31 ps, 0.013 and 0.007 UI at 20 ps, drift +11.7 and +9.4 uV/us, step -125 ppm. It took 4598 s
+and 11073 s of CPU alone, its chains 885 + 3224 s (31 ps) and 760 + 3767 s (20 ps).
+
 ## Left open
 
 The closed runs are outside the sign-off: each chain of a word run and a closed run took more

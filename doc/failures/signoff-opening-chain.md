@@ -7,8 +7,7 @@ just begun.
 
 Cause: each closed run is one long simulation of the whole top level, and nothing can split it.
 The top level holds 2341 kit devices, whose load took 21 ms a Newton iteration there (9 us a
-device; device bypass, which would skip idle blocks, leaves the filtered lines unevaluated, the
-bypass failure note), at 4.4 to 5.7 iterations a time point: 93 to 114 ms a point with only the
+device), at 4.4 to 5.7 iterations a time point: 93 to 114 ms a point with only the
 bench's own runs beside and 156 to 177 ms beside the sign-off's other runs. A closed run must
 cover the proportional path's settling after the pump starts (its start kicks the phase by 0.1
 to 0.2 UI, and at ss 720 MHz the error still moved by 0.01 UI twelve cycles later) and then the
@@ -32,4 +31,6 @@ high, with the lines' drift, and at tt the opened run at the default setting bes
 longest run is the opened run of 400 ns, which took 1356 to 1767 s in the runs above. `make
 opening-closed` runs the bench with both closed runs at every corner, and the line opening
 failure note holds their figures. Until the closed runs are back in the sign-off,
-`opening_closed_runs` in pending says so.
+`opening_closed_runs` in pending says so. In the sign-off run of 8a72b06 (fresh clone, a machine
+of the same kind) the bench took 2456 to 2889 s of wall and 2529 to 4118 s of CPU a corner, and the whole
+run ended in 5519 s.
