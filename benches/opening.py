@@ -544,16 +544,15 @@ def main():
         if args.closed:
             closed = closed_run(corner, "closed", word, options=OPEN_LINES_OPTIONS)
             edge = edge.result()
-    if args.closed:
-        emit("opening.error_before_ui", closed["before"], f"closed loop on transistors at 640 MHz, "
-             f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {BEFORE_CYCLES} reference cycles before line_short "
-             f"falls")
-        emit("opening.phase_error_ui", closed["after"], f"closed loop on transistors at 640 MHz, "
-             f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after line_short "
-             f"falls, against {LOCK_UI} UI")
-        emit("opening.edge_error_ui", edge["after"], f"closed loop on transistors at {n_edge * F_REF / 1e6:.0f} "
-             f"MHz, {FINE_STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after "
-             f"line_short falls, against {LOCK_UI} UI")
+            emit("opening.error_before_ui", closed["before"], f"closed loop on transistors at 640 MHz, "
+                 f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {BEFORE_CYCLES} reference cycles before "
+                 f"line_short falls")
+            emit("opening.phase_error_ui", closed["after"], f"closed loop on transistors at 640 MHz, "
+                 f"{STEP * 1e12:.0f} ps step ceiling, {setting}, the {AFTER_CYCLES} reference cycles after "
+                 f"line_short falls, against {LOCK_UI} UI")
+            emit("opening.edge_error_ui", edge["after"], f"closed loop on transistors at "
+                 f"{n_edge * F_REF / 1e6:.0f} MHz, {FINE_STEP * 1e12:.0f} ps step ceiling, {setting}, the "
+                 f"{AFTER_CYCLES} reference cycles after line_short falls, against {LOCK_UI} UI")
     print(f"  wall time {time.time() - started:.0f} s")
 
 
